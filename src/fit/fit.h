@@ -1,0 +1,73 @@
+// Sample plan and surrogate
+#pragma once
+
+#include <string>
+#include <vector>
+
+#include <Eigen/Dense>
+
+#include "corners/config.h"
+#include "sim/sim.h"
+
+namespace omleak {
+
+// Cubic spline through (x, y), not-a-knot ends for four points or more, fewer points
+// falling back to a parabola, a line or a constant. Outside the knots it continues
+// along the end tangent.
+class Spline1D {
+ public:
+  Spline1D() = default;
+  Spline1D(std::vector<double> x, std::vector<double> y);   // x strictly increasing
+  double operator()(double x) const;
+ private:
+  std::vector<double> x_, a_, b_, c_, d_;
+};
+
+// Tensor-product cubic spline on a grid: z(i, j) at (x[i], y[j])
+class TensorSpline {
+ public:
+  TensorSpline() = default;
+  TensorSpline(std::vector<double> x, std::vector<double> y, Eigen::MatrixXd z);
+  double operator()(double x, double y) const;
+ private:
+  std::vector<double> x_, y_;
+  std::vector<Spline1D> rows_;     // one spline in y per x[i]
+};
+
+struct SampleGrid {
+  std::vector<double> temps;       // C, increasing
+  std::vector<double> vdds;        // V, increasing
+};
+
+// Temperatures evenly spaced in 1/T over the plan's range, voltages evenly spaced over
+// the listed voltages widened by the margin. Throws when a sample equals a listed corner.
+SampleGrid plan_samples(const SamplePlan& plan, const std::vector<Corner>& corners);
+
+// Throws an Error naming the corner when any sample point equals a listed corner
+void check_held_out(const SampleGrid& grid, const std::vector<Corner>& corners);
+
+// Midpoints between neighbouring samples along T, along VDD, and at cell centres
+std::vector<Point> midpoints(const SampleGrid& grid);
+
+// Spline of ln P in 1/T (K) and VDD for one state
+class Surrogate {
+ public:
+  Surrogate() = default;
+  // power_w(i, j) at (grid.temps[i], grid.vdds[j]); every value must be positive
+  Surrogate(const SampleGrid& grid, const Eigen::MatrixXd& power_w);
+  double predict(double temp, double vdd) const;   // W
+ private:
+  TensorSpline spline_;
+};
+
+struct Extrapolation {
+  bool temp = false;
+  bool vdd = false;
+  bool any() const { return temp || vdd; }
+};
+
+// Outside the characterised temperatures or the sampled voltages
+Extrapolation extrapolation(const SampleGrid& grid, double temp_low, double temp_high,
+                            double temp, double vdd);
+
+}  // namespace omleak

@@ -1,0 +1,60 @@
+// Characterisation decks, runs and results
+#pragma once
+
+#include <filesystem>
+#include <string>
+#include <vector>
+
+#include "corners/config.h"
+#include "netlist/netlist.h"
+
+namespace omleak {
+
+enum class PointKind { sample, midpoint, identity, floor };
+const char* kind_name(PointKind kind);
+PointKind parse_kind(const std::string& word);   // throws Error on an unknown word
+
+struct Point {
+  double temp = 0;          // C
+  double vdd = 0;           // V
+  PointKind kind = PointKind::sample;
+  double gmin = 0;          // S; 0 takes the run's gmin
+};
+
+struct RunSpec {
+  std::string name;                         // run folder name, such as "tt"
+  std::string lib_entry;                    // .lib entry of the models
+  std::filesystem::path models;
+  std::vector<std::filesystem::path> includes;  // netlists that define the cells
+  std::vector<const Cell*> cells;           // every state of each is its own instance
+  std::vector<Point> points;                // solved in this order
+  double gmin = 0;                          // S
+};
+
+// Fill the deck template (decks/characterise.sp) for one run. Every state of every
+// cell is an instance whose terminals are fed through their own zero-volt sources
+// from the supply node `sup` or from ground. Each point sets temp and VDD, runs
+// `destroy all` and `op`, and prints "@point N" and "@plot $curplot" before its vectors.
+std::string write_deck(const RunSpec& run, const std::string& deck_template);
+
+struct Result {
+  std::string cell;
+  int state = 0;
+  std::string when;
+  int point = 0;              // index into RunSpec::points
+  PointKind kind = PointKind::sample;
+  double temp = 0, vdd = 0, gmin = 0;
+  double power_w = 0;         // V*I summed over every source of the state
+};
+
+// Parse an ngspice log of a deck from write_deck. The run fails (Error naming the log and
+// line) on a missing point, a plot other than a fresh op plot, a missing or non-finite vector,
+// or an output outside 10% of the rail that its function gives.
+std::vector<Result> parse_log(const std::string& log_text, const std::string& log_name,
+                              const RunSpec& run);
+
+// Result table of one run folder (results.tsv), and its strict reader
+std::string format_results(const RunSpec& run, const std::vector<Result>& results);
+std::vector<Result> read_results(const std::filesystem::path& file);
+
+}  // namespace omleak
