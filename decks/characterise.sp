@@ -1,0 +1,23 @@
+* omleak characterisation: {title}
+
+* Models and cells
+.lib "{models}" {lib_entry}
+{includes}
+
+* Supply
+Vsup sup 0 DC 1.8
+
+* One instance per state
+{instances}
+
+.control
+set noaskquit
+set numdgt=12
+option gmin={gmin}
+
+{points}
+
+quit
+.endc
+
+.end

@@ -1,0 +1,21 @@
+* omleak verify: direct operating point of every written leakage state
+* Each state is its own instance with independent sources, and every corner of the
+* section is solved in turn with alterparam and reset over one model load.
+
+.lib "@MODELS@" @SECTION@
+
+* Netlists of record
+@NETLISTS@
+
+.param vdd=@VDD@
+
+* States
+@INSTANCES@
+
+.control
+set numdgt=12
+@CORNERS@
+quit
+.endc
+
+.end

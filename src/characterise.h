@@ -1,0 +1,33 @@
+// Characterisation pipeline
+#pragma once
+
+#include <filesystem>
+#include <string>
+#include <vector>
+
+namespace omleak {
+
+struct CharacteriseOptions {
+  std::filesystem::path root;
+  std::filesystem::path config;
+  std::filesystem::path bounds;
+  std::filesystem::path out;                 // build
+  std::vector<std::string> sections;         // empty: every section marked build
+  int workers = 1;
+  bool collect = false;                      // refit from build/runs without simulating
+};
+
+int run_characterise(const CharacteriseOptions& options);
+
+struct FloorOptions {
+  std::filesystem::path root;
+  std::filesystem::path config;
+  std::filesystem::path out;                 // build
+  std::filesystem::path report;              // Markdown report to write
+  int workers = 1;
+  bool check = false;                        // fail when the chosen gmin differs from the config's
+};
+
+int run_floor(const FloorOptions& options);
+
+}  // namespace omleak

@@ -1,0 +1,11 @@
+* Ports over continuation lines, with comments and parameters
+.SUBCKT omleak_case_nand2 A
+* a comment line inside the statement
++ B VGND $ inline comment
++ VNB VPB ; another inline comment
++ VPWR Y params: mult=1 wscale = 2
+X0 Y A n1 VNB sky130_fd_pr__nfet_01v8 w=840000u l=150000u
+X1 n1 B VGND VNB sky130_fd_pr__nfet_01v8 w=840000u l=150000u
+X2 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=820000u l=150000u
+X3 Y B VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=820000u l=150000u
+.ENDS omleak_case_nand2

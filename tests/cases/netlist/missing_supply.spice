@@ -1,0 +1,7 @@
+* A subcircuit with its p-well tied to ground inside
+.subckt omleak_case_nand2 A B VGND VPB VPWR Y $ the error names this line
+X0 Y A n1 VGND sky130_fd_pr__nfet_01v8 w=840000u l=150000u
+X1 n1 B VGND VGND sky130_fd_pr__nfet_01v8 w=840000u l=150000u
+X2 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=820000u l=150000u
+X3 Y B VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=820000u l=150000u
+.ends

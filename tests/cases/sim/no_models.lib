@@ -1,0 +1,3 @@
+* Model library with an empty tt entry, for decks that use no devices
+.lib tt
+.endl tt

@@ -1,0 +1,82 @@
+#!/usr/bin/env bash
+# omleak test run: unit tests, characterisation, proof, mapping and sign-off
+set -euo pipefail
+root=$(cd "$(dirname "$0")/.." && pwd)
+cd "$root"
+jobs=${JOBS:-$(nproc)}
+omleak=build/cmake/omleak
+stage_start=$SECONDS
+times=()
+
+stage() {
+  local now=$SECONDS
+  if [ -n "${stage_name:-}" ]; then
+    times+=("$(printf '%-28s %5d s' "$stage_name" $((now - stage_start)))")
+  fi
+  stage_name=$1
+  stage_start=$now
+  echo
+  echo "=== $stage_name"
+}
+
+finish() {
+  stage ""
+  echo "=== stage times"
+  printf '%s\n' "${times[@]}"
+}
+trap finish EXIT
+
+# Check the tools
+stage "tools"
+for tool in cmake ninja ngspice yosys sta signoff; do
+  command -v "$tool" >/dev/null || { echo "missing tool: $tool" >&2; exit 1; }
+done
+: "${PDK_ROOT:?PDK_ROOT must point at the process kits}"
+
+# Build
+stage "build"
+cmake -S . -B build/cmake -G Ninja -DCMAKE_BUILD_TYPE=Release >/dev/null
+cmake --build build/cmake -j "$jobs"
+
+# Unit tests
+stage "unit tests"
+ctest --test-dir build/cmake --output-on-failure -j "$jobs"
+
+# gmin floor study
+stage "floor study"
+$omleak -j "$jobs" floor --check --report build/report/floor.md
+
+# Characterise
+stage "characterise"
+$omleak -j "$jobs" characterise
+
+# Verify the written libraries and the committed samples
+stage "verify"
+$omleak -j "$jobs" verify
+stage "verify committed samples"
+$omleak -j "$jobs" verify --report build/verify-committed liberty/*.lib
+
+# Read into OpenSTA and map with Yosys
+stage "opensta"
+STA_LIBS="$(ls build/lib/*/omleak__*.lib | tr '\n' ' ')" sta -no_init -no_splash -exit sta/read_libs.tcl \
+  | tee build/sta.out
+if grep -Eq 'Warning|Error' build/sta.out; then
+  echo "OpenSTA complained" >&2
+  exit 1
+fi
+stage "map"
+synth/map_all.sh
+
+# Sign-off
+stage "signoff"
+signoff run signoff/omleak.toml | tee build/signoff.out
+verdict=$(tail -n 1 build/signoff.out)
+case "$verdict" in
+  "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;;
+  *) echo "signoff did not pass: $verdict" >&2; exit 1 ;;
+esac
+
+# Open items
+stage "pending"
+echo "signoff/pending:"
+cat signoff/pending

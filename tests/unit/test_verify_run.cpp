@@ -1,0 +1,296 @@
+// Verify run against a separate ngspice deck
+#include <gtest/gtest.h>
+
+#include <algorithm>
+#include <cstdio>
+#include <cstdlib>
+#include <map>
+#include <string>
+#include <unistd.h>
+
+#include <fmt/format.h>
+
+#include "util/error.h"
+#include "util/files.h"
+#include "util/process.h"
+#include "verify/verify.h"
+
+using namespace omleak;
+
+namespace {
+
+const fs::path source_dir = OMLEAK_SOURCE_DIR;
+
+// ctest may run the tests of this file as parallel processes, so each gets its own folder
+const fs::path work = fs::path(OMLEAK_BINARY_DIR) / "verify_work" / std::to_string(::getpid());
+
+struct InverterPowers {
+  double input_low = 0;    // W, A at 0 V
+  double input_high = 0;   // W, A at VDD
+};
+
+struct Condition {
+  std::string corner;
+  double vdd = 0;
+  double temp = 0;
+};
+
+const Condition room{"tt_025C_1v80", 1.8, 25};
+const Condition warm{"tt_060C_1v60", 1.6, 60};
+
+// Two inverters with plain sources and one operating point, read back with a plain scan
+std::string inverter_deck(const Condition& condition) {
+  std::string pdk = expand_env("$PDK_ROOT", "test");
+  return fmt::format(
+      "* inv_1 leakage at {1}\n"
+      ".lib \"{0}/sky130A/libs.tech/combined/sky130.lib.spice\" tt\n"
+      ".include \"{0}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice\"\n"
+      ".options gmin=1e-17\n"
+      ".temp {3}\n"
+      "xlow al gl bl pl wl yl sky130_fd_sc_hd__inv_1\n"
+      "val al 0 0\nvgl gl 0 0\nvbl bl 0 0\nvpl pl 0 {2}\nvwl wl 0 {2}\n"
+      "xhigh ah gh bh ph wh yh sky130_fd_sc_hd__inv_1\n"
+      "vah ah 0 {2}\nvgh gh 0 0\nvbh bh 0 0\nvph ph 0 {2}\nvwh wh 0 {2}\n"
+      ".control\n"
+      "set numdgt=12\n"
+      "op\n"
+      "print i(val) i(vpl) i(vwl) i(vah) i(vph) i(vwh) v(yl) v(yh)\n"
+      ".endc\n"
+      ".end\n",
+      pdk, condition.corner, condition.vdd, condition.temp);
+}
+
+InverterPowers read_inverter(const fs::path& log, const Condition& condition) {
+  std::map<std::string, double> values;
+  for (const auto& line : split_lines(read_text(log))) {
+    auto words = split_ws(line);
+    if (words.size() == 3 && words[1] == "=") values[words[0]] = parse_double(words[2], log.string());
+  }
+  for (const char* name : {"i(val)", "i(vpl)", "i(vwl)", "i(vah)", "i(vph)", "i(vwh)", "v(yl)", "v(yh)"})
+    if (!values.count(name)) throw Error(log.string() + ": no " + name);
+  if (values["v(yl)"] < 0.9 * condition.vdd || values["v(yh)"] > 0.1 * condition.vdd)
+    throw Error(log.string() + ": outputs off their rails");
+
+  // Inputs at 0 V deliver no power
+  InverterPowers powers;
+  powers.input_low = condition.vdd * -(values["i(vpl)"] + values["i(vwl)"]);
+  powers.input_high = condition.vdd * -(values["i(vah)"] + values["i(vph)"] + values["i(vwh)"]);
+  return powers;
+}
+
+std::vector<InverterPowers> simulate_inverter(const std::vector<Condition>& conditions) {
+  std::vector<Job> jobs;
+  for (const auto& condition : conditions) {
+    fs::path folder = work / "second" / condition.corner;
+    fs::create_directories(folder);
+    write_atomic(folder / "inv.sp", inverter_deck(condition));
+    jobs.push_back({condition.corner, {"ngspice", "-b", "inv.sp"}, folder, folder / "inv.log"});
+  }
+  std::vector<JobResult> results = run_jobs(jobs, 2);
+  std::vector<InverterPowers> powers;
+  for (size_t i = 0; i < conditions.size(); ++i) {
+    if (!results[i].error.empty()) throw Error("second simulation: " + results[i].error);
+    powers.push_back(read_inverter(jobs[i].log, conditions[i]));
+  }
+  return powers;
+}
+
+std::string library_text(const std::string& corner, double voltage, double temp, const std::string& when_low,
+                         const std::string& when_high, const InverterPowers& powers, bool grid) {
+  // Written as the library writer does: values in nW, mean over the states
+  std::string low = fmt::format("{:.6e}", powers.input_low * 1e9);
+  std::string high = fmt::format("{:.6e}", powers.input_high * 1e9);
+  double mean = (std::stod(low) + std::stod(high)) / 2;
+  std::string comments = grid ? "  /* omleak section: tt */\n"
+                                "  /* omleak sample temps_c: -40 -28.1 -14.7 0.6 18.3 38.9 63.2 92.4 125 */\n"
+                                "  /* omleak sample vdds: 1.25 1.4 1.55 1.7 1.85 2 */\n"
+                              : "";
+  return fmt::format(
+      "library (\"omleak__{0}\") {{\n"
+      "{1}"
+      "  technology (\"cmos\");\n"
+      "  delay_model : \"table_lookup\";\n"
+      "  time_unit : \"1ns\";\n"
+      "  voltage_unit : \"1V\";\n"
+      "  leakage_power_unit : \"1nW\";\n"
+      "  current_unit : \"1mA\";\n"
+      "  pulling_resistance_unit : \"1kohm\";\n"
+      "  capacitive_load_unit (1.0, \"pf\");\n"
+      "  nom_process : 1.0;\n"
+      "  nom_temperature : {9};\n"
+      "  nom_voltage : {2};\n"
+      "  default_operating_conditions : \"{0}\";\n"
+      "  operating_conditions (\"{0}\") {{\n"
+      "    process : 1.0;\n"
+      "    temperature : {9};\n"
+      "    voltage : {2};\n"
+      "  }}\n"
+      "  voltage_map (\"VGND\", 0.0);\n"
+      "  voltage_map (\"VNB\", 0.0);\n"
+      "  voltage_map (\"VPB\", {2});\n"
+      "  voltage_map (\"VPWR\", {2});\n"
+      "  cell (\"{3}\") {{\n"
+      "    area : 3.7536;\n"
+      "    cell_leakage_power : {4:.6e};\n"
+      "    leakage_power () {{\n"
+      "      when : \"{5}\";\n"
+      "      related_pg_pin : \"VPWR\";\n"
+      "      value : {6};\n"
+      "    }}\n"
+      "    leakage_power () {{\n"
+      "      when : \"{7}\";\n"
+      "      related_pg_pin : \"VPWR\";\n"
+      "      value : {8};\n"
+      "    }}\n"
+      "    pin (\"A\") {{\n"
+      "      direction : \"input\";\n"
+      "    }}\n"
+      "    pin (\"Y\") {{\n"
+      "      direction : \"output\";\n"
+      "      function : \"(!A)\";\n"
+      "    }}\n"
+      "  }}\n"
+      "}}\n",
+      corner, comments, voltage, "sky130_fd_sc_hd__inv_1", mean, when_low, low, when_high, high, temp);
+}
+
+VerifyOptions options_for(const fs::path& library, const std::string& run) {
+  VerifyOptions options;
+  options.root = source_dir;
+  options.config = source_dir / "config" / "library.toml";
+  options.bounds = source_dir / "spec" / "leakage.toml";
+  options.libraries = {library};
+  options.out = work / run;
+  options.workers = 1;
+  return options;
+}
+
+fs::path write_case(const std::string& name, const std::string& text) {
+  fs::path file = work / "lib" / name;
+  write_atomic(file, text);
+  return file;
+}
+
+std::string error_of(const VerifyOptions& options) {
+  try {
+    run_verify(options);
+  } catch (const Error& error) {
+    return error.what();
+  }
+  return "";
+}
+
+}  // namespace
+
+class VerifyRun : public ::testing::Test {
+ protected:
+  // Simulate both corners once per process, on first use
+  static const std::vector<InverterPowers>& simulated() {
+    if (powers_.empty()) {
+      if (find_program("ngspice").empty()) throw Error("ngspice is not on PATH");
+      if (!std::getenv("PDK_ROOT")) throw Error("PDK_ROOT is not set");
+      std::printf("[ verify   ] simulating inv_1 in separate decks at tt_025C_1v80 and tt_060C_1v60\n");
+      std::fflush(stdout);
+      powers_ = simulate_inverter({room, warm});
+    }
+    return powers_;
+  }
+
+  static void SetUpTestSuite() { fs::remove_all(work); }
+
+  // Keep the folder of a failing run for inspection
+  static void TearDownTestSuite() {
+    if (!::testing::UnitTest::GetInstance()->failed_test_count()) fs::remove_all(work);
+  }
+
+  static std::vector<InverterPowers> powers_;
+};
+
+std::vector<InverterPowers> VerifyRun::powers_;
+
+// Values for checks that stop before any simulation
+const InverterPowers unused{2.2e-13, 2.7e-12};
+
+TEST_F(VerifyRun, MatchingLibraryPasses) {
+  const InverterPowers& powers = simulated()[0];
+  fs::path library = write_case("good.lib", library_text("tt_025C_1v80", 1.8, 25, "!A", "A", powers, true));
+  VerifyOptions options = options_for(library, "good");
+  EXPECT_EQ(run_verify(options), 0);
+
+  std::vector<std::string> rows = split_lines(read_text(options.out / "points.tsv"));
+  ASSERT_EQ(rows.size(), 3u);
+  EXPECT_NE(rows[1].find("\toff-grid both\tpass"), std::string::npos) << rows[1];
+  EXPECT_NE(rows[2].find("\toff-grid both\tpass"), std::string::npos) << rows[2];
+  EXPECT_TRUE(fs::exists(options.out / "report.md"));
+  EXPECT_TRUE(fs::exists(options.out / "runs" / "tt" / "ngspice.log"));
+}
+
+TEST_F(VerifyRun, SwappedWhenMisses) {
+  // The two states of inv_1 must differ far beyond the 5% bound for the swap to show
+  const InverterPowers& powers = simulated()[0];
+  double larger = std::max(powers.input_low, powers.input_high);
+  double smaller = std::min(powers.input_low, powers.input_high);
+  EXPECT_GT(smaller, 0);
+  EXPECT_GT(larger - smaller, 10 * 0.05 * larger) << powers.input_low << " W against " << powers.input_high;
+
+  fs::path library = write_case("swapped.lib", library_text("tt_025C_1v80", 1.8, 25, "A", "!A", powers, true));
+  VerifyOptions options = options_for(library, "swapped");
+  EXPECT_EQ(run_verify(options), 1);
+
+  std::vector<std::string> rows = split_lines(read_text(options.out / "points.tsv"));
+  ASSERT_EQ(rows.size(), 3u);
+  EXPECT_NE(rows[1].find("\tmiss"), std::string::npos) << rows[1];
+  EXPECT_NE(rows[2].find("\tmiss"), std::string::npos) << rows[2];
+}
+
+TEST_F(VerifyRun, LibraryWithoutGridMisses) {
+  const InverterPowers& powers = simulated()[0];
+  fs::path library = write_case("no_grid.lib", library_text("tt_025C_1v80", 1.8, 25, "!A", "A", powers, false));
+  VerifyOptions options = options_for(library, "no_grid");
+  EXPECT_EQ(run_verify(options), 1);
+  std::string rows = read_text(options.out / "points.tsv");
+  EXPECT_NE(rows.find("\tunknown\tmiss"), std::string::npos) << rows;
+}
+
+TEST_F(VerifyRun, TwoCornersShareOneDeck) {
+  const std::vector<InverterPowers>& powers = simulated();
+  fs::path room_library =
+      write_case("room.lib", library_text("tt_025C_1v80", 1.8, 25, "!A", "A", powers[0], true));
+  fs::path warm_library =
+      write_case("warm.lib", library_text("tt_060C_1v60", 1.6, 60, "!A", "A", powers[1], true));
+  VerifyOptions options = options_for(room_library, "two_corners");
+  options.libraries.push_back(warm_library);
+  EXPECT_EQ(run_verify(options), 0);
+
+  // One deck solves both corners in turn
+  std::string deck = read_text(options.out / "runs" / "tt" / "verify.sp");
+  EXPECT_NE(deck.find("alterparam vdd=1.8"), std::string::npos);
+  EXPECT_NE(deck.find("alterparam vdd=1.6"), std::string::npos);
+  std::vector<std::string> rows = split_lines(read_text(options.out / "points.tsv"));
+  ASSERT_EQ(rows.size(), 5u);
+  EXPECT_NE(rows[3].find("tt_060C_1v60"), std::string::npos) << rows[3];
+  for (size_t i = 1; i < rows.size(); ++i) EXPECT_NE(rows[i].find("\tpass"), std::string::npos) << rows[i];
+  EXPECT_GT(powers[1].input_low, 2 * powers[0].input_low);
+}
+
+TEST_F(VerifyRun, CornerVoltageMismatchThrows) {
+  fs::path library = write_case("wrong_vdd.lib", library_text("tt_025C_1v80", 1.7, 25, "!A", "A", unused, true));
+  std::string error = error_of(options_for(library, "wrong_vdd"));
+  EXPECT_NE(error.find("wrong_vdd.lib"), std::string::npos) << error;
+  EXPECT_NE(error.find("voltage"), std::string::npos) << error;
+}
+
+TEST_F(VerifyRun, UnknownCornerThrows) {
+  fs::path library = write_case("nokit.lib", library_text("nokit_025C_1v80", 1.8, 25, "!A", "A", unused, true));
+  std::string error = error_of(options_for(library, "nokit"));
+  EXPECT_NE(error.find("nokit_025C_1v80"), std::string::npos) << error;
+}
+
+TEST_F(VerifyRun, CellInNoClassThrows) {
+  std::string text = library_text("tt_025C_1v80", 1.8, 25, "!A", "A", unused, true);
+  text.replace(text.find("sky130_fd_sc_hd__inv_1"), 22, "nokit_inv_1");
+  fs::path library = write_case("no_class.lib", text);
+  std::string error = error_of(options_for(library, "no_class"));
+  EXPECT_NE(error.find("no_class.lib:"), std::string::npos) << error;
+  EXPECT_NE(error.find("no class"), std::string::npos) << error;
+}

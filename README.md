@@ -1,0 +1,57 @@
+# omleak
+
+omleak characterises the state-dependent leakage of standard cells and writes it as Liberty. One ngspice session per model section loads the sky130 models once and solves every input state of every cell at every sample point. A surrogate of ln P in 1/T and VDD is fitted per state, every listed PVT corner is predicted from it, and one Liberty file per corner is written with a `leakage_power` group per state (`when`, `related_pg_pin`, `value`) and `cell_leakage_power`. `omleak verify` then holds every written value against a direct ngspice run at a point that the fit never saw.
+
+## Tools you need
+
+| tool | use |
+|---|---|
+| `signoff` | the project's sign-off; only `SIGNOFF PASS`, its last line, is signed off |
+| ngspice | characterisation and verification runs |
+| Yosys | mapping a small design with every written library |
+| OpenSTA (`sta`) | reading every written library |
+| CMake, Ninja, g++ | the build |
+| Eigen, toml++, CLI11, fmt, GoogleTest | Debian packages `libeigen3-dev libtomlplusplus-dev libcli11-dev libfmt-dev libgtest-dev` |
+
+`$PDK_ROOT` must hold `sky130A`. The kit's cells, models, headers and LEF are read from it at run time and are never copied into the repository.
+
+## Set up
+
+Write the default library (every built corner under `build/lib/`):
+
+    cmake -S . -B build/cmake -G Ninja && cmake --build build/cmake && build/cmake/omleak characterise
+
+Pass the tests (unit tests, floor study check, characterisation, verification, OpenSTA, Yosys mapping and `signoff run`):
+
+    bash tests/run.sh
+
+`.ci/run` installs the Debian packages and runs the second command. The run ends with `signoff run signoff/omleak.toml`, whose last line is the verdict, and prints `signoff/pending`. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands on the pending list.
+
+## Commands
+
+| command | does |
+|---|---|
+| `omleak characterise` | simulates, fits and writes `build/lib/CORNER/omleak__CORNER.lib` and `build/report/` |
+| `omleak characterise --collect` | refits and writes from the result tables already in `build/runs/` |
+| `omleak characterise --section tt` | builds one section (and nothing that borrows from another) |
+| `omleak verify [LIB...]` | compares every written value with a direct run; writes `build/verify/` and exits 1 on any miss |
+| `omleak floor` | the gmin floor study; `--check` fails when its choice differs from `config/library.toml` |
+
+Every command takes `-j N` for the number of ngspice processes at once (default: the number of cores). Each ngspice process runs one thread in its own folder under `build/runs/`.
+
+## Layout
+
+| path | contents |
+|---|---|
+| `src/` | the program: `liberty/`, `netlist/`, `corners/`, `sim/`, `fit/`, `verify/`, `main.cpp` |
+| `decks/` | SPICE deck templates for characterisation and verification |
+| `cells/` | netlists of record and Verilog models of the team's cells |
+| `config/library.toml` | cells, corners, kit paths, sample plan, gmin |
+| `spec/leakage.toml` | classes and bounds of the specification (locked) |
+| `signoff/` | `omleak.toml`, the locked `omleak.limits.toml`, and `pending` |
+| `synth/`, `sta/` | Yosys mapping and OpenSTA scripts |
+| `liberty/` | committed Liberty samples |
+| `doc/` | method, design review table and reports |
+| `tests/` | unit tests, `cases/` (inputs the project writes), `fixtures/` (files from elsewhere), `faults/` (planted bugs) |
+
+The method, the leakage definition and the bounds are described in `doc/method.md`.
