@@ -165,10 +165,7 @@ KitHeader corner_header(const Config& config, const Corner& corner) {
 
 struct StateFit {
   Surrogate surrogate;
-  double worst_ratio = 0;      // midpoint error over the allowed error
-  double worst_pct = 0;
-  double worst_fw = 0;
-  Point worst_point;
+  MidpointMiss miss;
 };
 
 }  // namespace
@@ -266,32 +263,27 @@ int run_characterise(const CharacteriseOptions& options) {
             power(i, j) = run.at(cell.spec.name, state.index, static_cast<int>(i * vdds + j));
         StateFit fit;
         fit.surrogate = Surrogate(grid, power);
+        std::vector<MidpointCheck> checks;
         for (size_t k = sample_count[section_name]; k < run.spec.points.size(); ++k) {
           const Point& point = run.spec.points[k];
           if (point.kind != PointKind::midpoint) continue;
           double direct = run.at(cell.spec.name, state.index, static_cast<int>(k));
-          double error = std::abs(fit.surrogate.predict(point.temp, point.vdd) - direct);
-          double ratio = error / bounds.allowed(cell.spec.name, direct);
-          if (ratio > fit.worst_ratio) {
-            fit.worst_ratio = ratio;
-            fit.worst_pct = 100.0 * error / direct;
-            fit.worst_fw = error / femto;
-            fit.worst_point = point;
-          }
+          checks.push_back({point, direct, bounds.allowed(cell.spec.name, direct)});
         }
+        fit.miss = worst_midpoint(fit.surrogate, checks);
         midpoint_table << "| " << section_name << " | " << cell.spec.name << " | `" << state.when << "` | "
-                       << fmt::format("{:.3f}", fit.worst_pct) << " | " << fmt::format("{:.4f}", fit.worst_fw)
-                       << " | " << fmt::format("{:.3f}", fit.worst_ratio) << " | "
-                       << number(fit.worst_point.temp) << " C, " << number(fit.worst_point.vdd) << " V |\n";
-        if (fit.worst_ratio > cell_worst) {
-          cell_worst = fit.worst_ratio;
+                       << fmt::format("{:.3f}", fit.miss.error_pct) << " | " << fmt::format("{:.4f}", fit.miss.error_fw)
+                       << " | " << fmt::format("{:.3f}", fit.miss.ratio) << " | " << number(fit.miss.point.temp)
+                       << " C, " << number(fit.miss.point.vdd) << " V |\n";
+        if (fit.miss.misses() && fit.miss.ratio > cell_worst) {
+          cell_worst = fit.miss.ratio;
           cell_worst_state = state.when;
         }
         states.push_back(std::move(fit));
       }
 
       // Leave out a cell whose surrogate misses a midpoint
-      if (cell_worst > 1.0)
+      if (!cell_worst_state.empty())
         for (const auto& corner : corners)
           if (config.surrogate_section(corner).name == section_name)
             left_out.push_back({corner.name, cell.spec.name,

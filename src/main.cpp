@@ -46,7 +46,7 @@ int main(int argc, char** argv) {
 
   CLI11_PARSE(app, argc, argv);
 
-  fs::path root_path = fs::absolute(root);
+  fs::path root_path = fs::weakly_canonical(fs::absolute(root));
   int workers = jobs > 0 ? jobs : omleak::default_workers();
   try {
     if (*characterise_command) {

@@ -38,9 +38,27 @@ stage "build"
 cmake -S . -B build/cmake -G Ninja -DCMAKE_BUILD_TYPE=Release >/dev/null
 cmake --build build/cmake -j "$jobs"
 
-# Unit tests
+# Unit tests, less the listed misses of signoff/pending (rows "miss:NAME  TEST: figure")
 stage "unit tests"
-ctest --test-dir build/cmake --output-on-failure -j "$jobs"
+misses=$(awk '$1 ~ /^miss:/ { sub(/:$/, "", $2); print $2 }' signoff/pending | paste -sd '|')
+if [ -n "$misses" ]; then
+  ctest --test-dir build/cmake --output-on-failure -j "$jobs" -E "^($misses)\$"
+else
+  ctest --test-dir build/cmake --output-on-failure -j "$jobs"
+fi
+
+# Listed misses must still fail; one that passes must leave the list
+if [ -n "$misses" ]; then
+  stage "listed misses"
+  if ctest --test-dir build/cmake -j "$jobs" -R "^($misses)\$" > build/misses.out 2>&1; then
+    cat build/misses.out
+    echo "a listed miss now passes: remove its row from signoff/pending" >&2
+    exit 1
+  fi
+  grep -E 'Test +#' build/misses.out || true
+  echo "listed misses fail as listed (they do not fail this run):"
+  awk '$1 ~ /^miss:/' signoff/pending
+fi
 
 # gmin floor study
 stage "floor study"

@@ -352,4 +352,24 @@ Extrapolation extrapolation(const SampleGrid& grid, double temp_low, double temp
   return result;
 }
 
+MidpointMiss worst_midpoint(const Surrogate& surrogate, const std::vector<MidpointCheck>& checks) {
+  MidpointMiss worst;
+  for (const auto& check : checks) {
+    if (!std::isfinite(check.direct_w) || check.direct_w <= 0 || !std::isfinite(check.allowed_w) ||
+        check.allowed_w <= 0)
+      throw Error("midpoint check at " + std::to_string(check.point.temp) + " C, " +
+                  std::to_string(check.point.vdd) + " V has direct " + std::to_string(check.direct_w) +
+                  " W and bound " + std::to_string(check.allowed_w) + " W");
+    double error = std::abs(surrogate.predict(check.point.temp, check.point.vdd) - check.direct_w);
+    double ratio = error / check.allowed_w;
+    if (ratio > worst.ratio) {
+      worst.ratio = ratio;
+      worst.error_pct = 100.0 * error / check.direct_w;
+      worst.error_fw = error / 1e-15;
+      worst.point = check.point;
+    }
+  }
+  return worst;
+}
+
 }  // namespace omleak

@@ -60,6 +60,25 @@ class Surrogate {
   TensorSpline spline_;
 };
 
+struct MidpointCheck {
+  Point point;              // direct point that the fit never saw
+  double direct_w = 0;
+  double allowed_w = 0;     // the class bound at the direct value
+};
+
+struct MidpointMiss {
+  double ratio = 0;         // |surrogate - direct| over the allowed error; 0 with no check
+  double error_pct = 0;
+  double error_fw = 0;
+  Point point;
+  // A state whose surrogate misses a check by more than its bound is left out
+  bool misses() const { return ratio > 1.0; }
+};
+
+// Worst check of one state, by error over allowed error. Throws on a non-finite or
+// non-positive direct value or bound.
+MidpointMiss worst_midpoint(const Surrogate& surrogate, const std::vector<MidpointCheck>& checks);
+
 struct Extrapolation {
   bool temp = false;
   bool vdd = false;

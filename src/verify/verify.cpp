@@ -263,7 +263,7 @@ int run_verify(const VerifyOptions& options) {
     const Library& library = libraries[i];
     const SectionRun& run = runs[run_of[library.corner->section]];
     size_t corner = run.corner_index.at(library.corner->name);
-    const std::string name = library.file.string();
+    const std::string name = fs::proximate(library.file, options.root).string();
 
     std::vector<Comparison> library_points;
     std::vector<std::string> library_labels;
@@ -287,6 +287,9 @@ int run_verify(const VerifyOptions& options) {
         if (!pass) {
           cell_pass = false;
           ++library_misses;
+          fmt::print("verify: MISS {} {} {}: Liberty {:.6g} W, direct {:.6g} W, error {:.2f}%, allowed {:.6g} W{}\n",
+                     library.corner->name, cell.name, state.when, liberty, direct, comparison.error_pct,
+                     comparison.allowed_w, library.position.held_out ? "" : ", corner is a sample point");
         }
       }
 
@@ -294,6 +297,8 @@ int run_verify(const VerifyOptions& options) {
       if (!mean_ok) {
         cell_pass = false;
         ++library_misses;
+        fmt::print("verify: MISS {} {}: cell_leakage_power is not the mean of the written states\n",
+                   library.corner->name, cell.name);
       }
       cells.push_back({name, library.corner->name, cell.name, cell_points[worst_index(cell_points)],
                        library.position.text, mean_ok, cell_pass});

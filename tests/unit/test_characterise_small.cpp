@@ -1,0 +1,193 @@
+// Smallest library, end to end
+#include <gtest/gtest.h>
+
+#include <cmath>
+#include <cstdlib>
+#include <fstream>
+#include <map>
+#include <regex>
+#include <sstream>
+#include <unistd.h>
+
+#include "characterise.h"
+#include "util/error.h"
+#include "util/files.h"
+#include "util/process.h"
+
+namespace fs = std::filesystem;
+using namespace omleak;
+
+namespace {
+
+const fs::path source = OMLEAK_SOURCE_DIR;
+
+// Each ctest process gets its own folder, because ctest runs the tests of this file in parallel
+fs::path fresh_folder(const std::string& name) {
+  fs::path folder = fs::path(OMLEAK_BINARY_DIR) / "characterise_cases" / (name + "-" + std::to_string(::getpid()));
+  fs::remove_all(folder);
+  fs::create_directories(folder);
+  return folder;
+}
+
+CharacteriseOptions options_for(const std::string& config, const fs::path& out) {
+  CharacteriseOptions options;
+  options.root = source;
+  options.config = source / "tests/cases/characterise" / config;
+  options.bounds = source / "spec/leakage.toml";
+  options.out = out;
+  options.workers = 2;
+  return options;
+}
+
+// Written leakage values in W, by cell and when
+std::map<std::string, std::map<std::string, double>> written_values(const fs::path& file, double unit_w) {
+  std::map<std::string, std::map<std::string, double>> values;
+  std::string cell;
+  std::string when;
+  std::regex cell_line(R"re(^\s*cell \("([^"]+)"\))re"), when_line(R"re(^\s*when : "([^"]+)";)re"),
+      value_line(R"re(^\s*value : ([0-9.eE+-]+);)re"),
+      mean_line(R"re(^\s*cell_leakage_power : ([0-9.eE+-]+);)re");
+  std::smatch match;
+  for (const auto& line : split_lines(read_text(file))) {
+    if (std::regex_search(line, match, cell_line)) cell = match[1];
+    if (std::regex_search(line, match, mean_line)) values[cell]["mean"] = std::stod(match[1]) * unit_w;
+    if (std::regex_search(line, match, when_line)) when = match[1];
+    if (std::regex_search(line, match, value_line)) values[cell][when] = std::stod(match[1]) * unit_w;
+  }
+  return values;
+}
+
+// Run the second deck and sum V*I of every source of each state
+std::map<std::string, double> hand_powers(const fs::path& folder) {
+  const char* pdk = std::getenv("PDK_ROOT");
+  if (!pdk) throw Error("PDK_ROOT is not set");
+  std::string deck = read_text(source / "tests/cases/characterise/nand2_hand.sp");
+  deck = std::regex_replace(deck, std::regex(R"(\{models\})"),
+                            std::string(pdk) + "/sky130A/libs.tech/combined/sky130.lib.spice");
+  deck = std::regex_replace(deck, std::regex(R"(\{cells\})"),
+                            std::string(pdk) + "/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice");
+  write_atomic(folder / "hand.sp", deck);
+  auto results = run_jobs({{"hand", {"stdbuf", "-oL", "ngspice", "-b", "hand.sp"}, folder, folder / "hand.out"}}, 1);
+  if (!results[0].error.empty()) throw Error("second deck: ngspice " + results[0].error);
+
+  std::map<std::string, double> current;
+  std::regex printed(R"(^i\((v[a-z]+[0-9])\) = (\S+)$)");
+  std::smatch match;
+  for (const auto& line : split_lines(read_text(folder / "hand.out")))
+    if (std::regex_match(line, match, printed)) current[match[1]] = parse_double(match[2], "hand.out");
+
+  // Sources at 1.8 V: both supplies and each high input; a source's current flows from + to -
+  const double vdd = 1.8;
+  const char* whens[] = {"!A&!B", "!A&B", "A&!B", "A&B"};
+  std::map<std::string, double> power;
+  for (int state = 0; state < 4; ++state) {
+    std::string n = std::to_string(state);
+    for (const char* name : {"vp", "vb", "va", "vi"})
+      if (!current.count(name + n)) throw Error("second deck printed no current of " + std::string(name) + n);
+    double sum = -vdd * (current["vp" + n] + current["vb" + n]);
+    if (state & 2) sum += -vdd * current["va" + n];
+    if (state & 1) sum += -vdd * current["vi" + n];
+    power[whens[state]] = sum;
+  }
+  return power;
+}
+
+}  // namespace
+
+class SmallLibrary : public ::testing::Test {
+ protected:
+  static void SetUpTestSuite() {
+    out_ = new fs::path(fresh_folder("small"));
+    std::cout << "characterise: " << out_->string() << std::endl;
+    status_ = run_characterise(options_for("small.toml", *out_));
+  }
+  static void TearDownTestSuite() { delete out_; }
+  static fs::path* out_;
+  static int status_;
+};
+
+fs::path* SmallLibrary::out_ = nullptr;
+int SmallLibrary::status_ = -1;
+
+TEST_F(SmallLibrary, WritesBothCorners) {
+  ASSERT_EQ(status_, 0);
+  EXPECT_TRUE(fs::exists(*out_ / "lib/tt_025C_1v80/omleak__tt_025C_1v80.lib"));
+  EXPECT_TRUE(fs::exists(*out_ / "lib/tt_150C_1v80/omleak__tt_150C_1v80.lib"));
+}
+
+TEST_F(SmallLibrary, FlagsOnlyTheExtrapolatedCorner) {
+  ASSERT_EQ(status_, 0);
+  std::string hot = read_text(*out_ / "lib/tt_150C_1v80/omleak__tt_150C_1v80.lib");
+  std::string room = read_text(*out_ / "lib/tt_025C_1v80/omleak__tt_025C_1v80.lib");
+  EXPECT_NE(hot.find("/* omleak extrapolated: temperature 150 C lies outside"), std::string::npos);
+  size_t flagged = 0;
+  for (size_t at = hot.find("/* extrapolated: "); at != std::string::npos; at = hot.find("/* extrapolated: ", at + 1))
+    ++flagged;
+  EXPECT_EQ(flagged, 3u);
+  EXPECT_EQ(room.find("extrapolated"), std::string::npos);
+  EXPECT_NE(read_text(*out_ / "report/characterise.md").find("| tt_150C_1v80 | temperature 150 C"),
+            std::string::npos);
+}
+
+TEST_F(SmallLibrary, AgreesWithSecondDeck) {
+  ASSERT_EQ(status_, 0);
+  auto written = written_values(*out_ / "lib/tt_025C_1v80/omleak__tt_025C_1v80.lib", 1e-9);
+  auto hand = hand_powers(fresh_folder("small_hand"));
+  const auto& nand2 = written.at("sky130_fd_sc_hd__nand2_1");
+
+  // Each state and the mean within 2% of the second deck
+  const double tolerance = 0.02;
+  double mean = 0;
+  for (const auto& [when, direct] : hand) {
+    std::cout << "nand2_1 " << when << ": written " << nand2.at(when) << " W, second deck " << direct << " W\n";
+    EXPECT_NEAR(nand2.at(when), direct, tolerance * direct) << when;
+    mean += direct / 4;
+  }
+  EXPECT_NEAR(nand2.at("mean"), mean, tolerance * mean);
+
+  // Every pair of states lies more than twice the tolerance apart, so any swap or a factor of 2 shows
+  for (const auto& [when, direct] : hand) {
+    for (const auto& [other, other_direct] : hand) {
+      if (when == other) continue;
+      EXPECT_GT(std::abs(direct - other_direct), 2 * tolerance * std::min(direct, other_direct))
+          << when << " against " << other;
+    }
+  }
+}
+
+// Kept as a listed miss: the case asked for a 20% gap, and the states measure 6.4% apart
+TEST_F(SmallLibrary, SingleHighStatesFarApart) {
+  ASSERT_EQ(status_, 0);
+  auto hand = hand_powers(fresh_folder("small_hand_gap"));
+  EXPECT_GT(std::abs(hand["!A&B"] - hand["A&!B"]), 0.2 * std::min(hand["!A&B"], hand["A&!B"]));
+}
+
+TEST_F(SmallLibrary, MapsWithYosys) {
+  ASSERT_EQ(status_, 0);
+  fs::path folder = fresh_folder("small_map");
+  std::string lib = (*out_ / "lib/tt_025C_1v80/omleak__tt_025C_1v80.lib").string();
+  std::string command = "cd " + source.string() + " && TMPDIR=/tmp MAP_LIB=" + lib +
+                        " MAP_DESIGN=tests/cases/map_small.v MAP_TOP=map_small MAP_OUT=" +
+                        (folder / "mapped.v").string() + " yosys -q -c synth/map.tcl > " +
+                        (folder / "yosys.out").string() + " 2>&1";
+  ASSERT_EQ(std::system(command.c_str()), 0) << read_text(folder / "yosys.out");
+  std::string netlist = read_text(folder / "mapped.v");
+  EXPECT_NE(netlist.find("sky130_fd_sc_hd__nand2_1"), std::string::npos);
+}
+
+TEST(SmallLibraryWithoutBuffer, WritesNoCorner) {
+  fs::path out = fresh_folder("no_buffer");
+  ASSERT_EQ(run_characterise(options_for("no_buffer.toml", out)), 0);
+  EXPECT_FALSE(fs::exists(out / "lib/tt_025C_1v80"));
+  EXPECT_FALSE(fs::exists(out / "lib/tt_150C_1v80"));
+  std::string left_out = read_text(out / "report/left_out.tsv");
+  EXPECT_NE(left_out.find("tt_025C_1v80\t*\tleft out whole: the library would lack sky130_fd_sc_hd__buf_1"),
+            std::string::npos)
+      << left_out;
+}
+
+TEST(SmallLibraryWithoutBuffer, MissingConfigurationFails) {
+  fs::path out = fresh_folder("missing_config");
+  EXPECT_THROW(run_characterise(options_for("nokit.toml", out)), Error);
+  EXPECT_FALSE(fs::exists(out / "lib"));
+}
