@@ -15,12 +15,16 @@ stage() {
   fi
   stage_name=$1
   stage_start=$now
-  echo
-  echo "=== $stage_name"
+  if [ -n "$stage_name" ]; then
+    echo
+    echo "=== $stage_name"
+  fi
 }
 
+# Print each stage's time, also after a failure
 finish() {
   stage ""
+  echo
   echo "=== stage times"
   printf '%s\n' "${times[@]}"
 }

@@ -117,3 +117,13 @@ TEST(LibertyHeader, MissingValues) {
   expect_error("no_default_conditions.lib", {"no_default_conditions.lib:41:", "\"slow\""});
   expect_error("missing_voltage.lib", {"missing_voltage.lib:26:", "voltage"});
 }
+
+// The kit ships a ccsnoise file beside this corner; the reader opens the exact name it is given
+TEST(LibertyHeader, ExactFileBesideCcsnoise) {
+  fs::path plain = kit_liberty("ss_n40C_1v60");
+  fs::path noise = kit_liberty("ss_n40C_1v60_ccsnoise");
+  ASSERT_TRUE(fs::exists(noise));
+  KitHeader header = read_kit_header(plain);
+  EXPECT_EQ(header.file, plain);
+  EXPECT_EQ(header.default_operating_conditions, "ss_n40C_1v60");
+}
