@@ -1,0 +1,65 @@
+// gmin floor study
+#include "sim/floor.h"
+
+#include <algorithm>
+#include <cmath>
+
+#include "util/error.h"
+
+namespace omleak {
+
+FloorChoice choose_gmin(const std::vector<double>& gmins, const std::vector<FloorReading>& readings,
+                        double limit_w) {
+  // Check the inputs
+  if (gmins.size() < 3) throw Error("floor study: fewer than three gmin steps");
+  for (size_t k = 0; k < gmins.size(); ++k)
+    if (!std::isfinite(gmins[k]) || gmins[k] <= 0 || (k > 0 && gmins[k] >= gmins[k - 1]))
+      throw Error("floor study: gmin steps must be positive and fall strictly");
+  if (readings.empty()) throw Error("floor study: no reading");
+  for (const auto& reading : readings) {
+    if (reading.power_w.size() != gmins.size())
+      throw Error("floor study: " + reading.label + " has " + std::to_string(reading.power_w.size()) +
+                  " readings for " + std::to_string(gmins.size()) + " gmin steps");
+    for (double value : reading.power_w)
+      if (!std::isfinite(value)) throw Error("floor study: " + reading.label + " has a value that is not finite");
+  }
+
+  // Largest move over the next two decades at each step
+  FloorChoice choice;
+  size_t steps = gmins.size() - 2;
+  choice.worst_move_w.assign(steps, 0.0);
+  choice.worst_label.assign(steps, "");
+  for (const auto& reading : readings)
+    for (size_t k = 0; k < steps; ++k)
+      for (size_t next = k + 1; next <= k + 2; ++next) {
+        double move = std::abs(reading.power_w[k] - reading.power_w[next]);
+        if (choice.worst_label[k].empty() || move > choice.worst_move_w[k]) {
+          choice.worst_move_w[k] = move;
+          choice.worst_label[k] = reading.label;
+        }
+      }
+
+  // Take the first step, from the largest gmin down, that holds
+  bool found = false;
+  for (size_t k = 0; k < steps && !found; ++k)
+    if (choice.worst_move_w[k] <= limit_w) {
+      choice.index = k;
+      found = true;
+    }
+  if (!found) throw Error("floor study: no gmin holds every state within the limit over two decades");
+  choice.gmin = gmins[choice.index];
+
+  // Spread of each reading from the chosen gmin down
+  for (const auto& reading : readings) {
+    auto begin = reading.power_w.begin() + static_cast<long>(choice.index);
+    auto [low, high] = std::minmax_element(begin, reading.power_w.end());
+    double spread = *high - *low;
+    if (choice.wander_label.empty() || spread > choice.wander_w) {
+      choice.wander_w = spread;
+      choice.wander_label = reading.label;
+    }
+  }
+  return choice;
+}
+
+}  // namespace omleak
