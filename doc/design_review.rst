@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan of omleak was reviewed before any design work. This table holds each finding with its failing case, its severity, the fix in omleak or the reason for none, and the test or run that covers it. Tests are GoogleTest cases run by ``ctest`` (``Suite.Case``). Runs are stages of ``tests/run.sh``, which CI calls.
+This table holds each finding of the design review of the omleak plan, with its failing case, its severity, the fix in omleak or the reason for none, and the test or run that covers it. Tests are GoogleTest cases run by ``ctest`` (``Suite.Case``). Runs are stages of ``tests/run.sh``, which CI calls.
 
 Serious findings
 ----------------

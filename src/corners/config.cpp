@@ -334,6 +334,9 @@ Config load_config(const fs::path& file, const fs::path& root) {
       if (!fs::is_regular_file(cell.netlist))
         fail_at(name, line_of(fields.need("netlist")),
                 "netlist of " + cell.name + " does not exist: " + cell.netlist.string());
+      if (!fs::is_regular_file(cell.verilog))
+        fail_at(name, line_of(fields.need("verilog")),
+                "Verilog model of " + cell.name + " does not exist: " + cell.verilog.string());
     }
 
     // Check the pins

@@ -182,6 +182,7 @@ INSTANTIATE_TEST_SUITE_P(
                     GarbledCase{"surrogate_self.toml", "names itself as its surrogate"},
                     GarbledCase{"output_unknown_key.toml", "unknown key 'drive'"},
                     GarbledCase{"missing_netlist.toml", "does not exist"},
+                    GarbledCase{"missing_verilog.toml", "does not exist"},
                     GarbledCase{"missing_verilog_key.toml", "has no 'verilog'"},
                     GarbledCase{"unknown_table.toml", "unknown key 'library'"},
                     GarbledCase{"missing_table.toml", "has no 'plan'"},

@@ -1,0 +1,216 @@
+// omleak command line on bad input
+#include <gtest/gtest.h>
+
+#include <cstdlib>
+#include <filesystem>
+#include <regex>
+#include <string>
+#include <sys/wait.h>
+#include <unistd.h>
+#include <vector>
+
+#include "util/files.h"
+#include "util/process.h"
+
+namespace fs = std::filesystem;
+using namespace omleak;
+
+namespace {
+
+const fs::path source = OMLEAK_SOURCE_DIR;
+const fs::path cases = source / "tests/cases/cli";
+
+struct Outcome {
+  bool exited = false;   // false when a signal ended omleak
+  int code = -1;
+  std::string out, err;
+};
+
+std::string quoted(const std::string& text) {
+  std::string result = "'";
+  for (char c : text) result += c == '\'' ? std::string("'\\''") : std::string(1, c);
+  return result + "'";
+}
+
+// Number of the first line that holds the text, or 0
+int line_holding(const fs::path& file, const std::string& text) {
+  auto lines = split_lines(read_text(file));
+  for (size_t i = 0; i < lines.size(); ++i)
+    if (lines[i].find(text) != std::string::npos) return static_cast<int>(i + 1);
+  return 0;
+}
+
+class CliBadInput : public ::testing::Test {
+ protected:
+  void SetUp() override {
+    // Find the binary, which every case needs
+    const char* bin = std::getenv("OMLEAK_BIN");
+    ASSERT_TRUE(bin && *bin) << "OMLEAK_BIN is not set; run through ctest or set it to the built omleak";
+    binary_ = bin;
+    ASSERT_TRUE(fs::is_regular_file(binary_)) << "OMLEAK_BIN names no file: " << binary_;
+
+    // Give each test and each ctest process its own folder, because ctest runs these in parallel
+    std::string name = ::testing::UnitTest::GetInstance()->current_test_info()->name();
+    folder_ = fs::path(OMLEAK_BINARY_DIR) / "cli_bad_input" / (name + "-" + std::to_string(::getpid()));
+    fs::remove_all(folder_);
+    fs::create_directories(folder_);
+    out_ = folder_ / "out";
+  }
+
+  Outcome run(const std::vector<std::string>& arguments) {
+    std::string command = "cd " + quoted(source.string()) + " && exec " + quoted(binary_.string());
+    for (const auto& argument : arguments) command += " " + quoted(argument);
+    command += " </dev/null >" + quoted((folder_ / "stdout.txt").string()) + " 2>" +
+               quoted((folder_ / "stderr.txt").string());
+    std::cout << "run: " << command << "\n" << std::flush;
+    int status = std::system(command.c_str());
+
+    Outcome outcome;
+    EXPECT_NE(status, -1) << "the shell could not be started";
+    if (status != -1 && WIFEXITED(status)) {
+      outcome.exited = true;
+      outcome.code = WEXITSTATUS(status);
+    }
+    outcome.out = read_text(folder_ / "stdout.txt");
+    outcome.err = read_text(folder_ / "stderr.txt");
+    std::cout << "exit " << outcome.code << ", stderr: " << outcome.err << std::flush;
+    return outcome;
+  }
+
+  Outcome characterise(const std::string& config) {
+    return run({"--root", source.string(), "--config", config, "--out", out_.string(), "-j", "2", "characterise"});
+  }
+
+  Outcome verify(const fs::path& library) {
+    return run({"--root", source.string(), "--config", "tests/cases/characterise/small.toml", "--out",
+                out_.string(), "verify", library.string()});
+  }
+
+  // Require an error exit and no library written
+  void expect_failed(const Outcome& outcome) {
+    EXPECT_TRUE(outcome.exited) << "omleak was ended by a signal";
+    EXPECT_NE(outcome.code, 0) << "omleak exited with 0 on bad input";
+    EXPECT_NE(outcome.err.find("omleak: error: "), std::string::npos) << "no error message on stderr";
+    EXPECT_FALSE(fs::exists(out_ / "lib")) << out_ / "lib" << " was written by a failed run";
+  }
+
+  // Require "FILE:LINE:" in the message, FILE given from the root
+  void expect_names(const Outcome& outcome, const std::string& file, int line) {
+    ASSERT_GT(line, 0) << "the case file " << file << " lost its damaged line";
+    std::string place = file + ":" + std::to_string(line) + ":";
+    EXPECT_NE(outcome.err.find(place), std::string::npos) << "the message does not name " << place;
+  }
+
+  fs::path binary_;
+  fs::path folder_;
+  fs::path out_;
+};
+
+TEST_F(CliBadInput, TomlSyntaxError) {
+  Outcome outcome = characterise("tests/cases/cli/bad_syntax.toml");
+  expect_failed(outcome);
+  expect_names(outcome, "tests/cases/cli/bad_syntax.toml", line_holding(cases / "bad_syntax.toml", "voltages = 2 3"));
+}
+
+TEST_F(CliBadInput, OwnCellPortWithoutRole) {
+  Outcome outcome = characterise("tests/cases/cli/unknown_port.toml");
+  expect_failed(outcome);
+  expect_names(outcome, "tests/cases/cli/unknown_port.spice", line_holding(cases / "unknown_port.spice", ".subckt"));
+  EXPECT_NE(outcome.err.find("EXTRA"), std::string::npos) << "the message does not name the port";
+}
+
+TEST_F(CliBadInput, MissingNetlist) {
+  ASSERT_FALSE(fs::exists(cases / "no_such_cell.spice"));
+  Outcome outcome = characterise("tests/cases/cli/missing_netlist.toml");
+  expect_failed(outcome);
+
+  // Accept the configuration line or the netlist path
+  int line = line_holding(cases / "missing_netlist.toml", "no_such_cell.spice");
+  ASSERT_GT(line, 0);
+  bool names_config = outcome.err.find("tests/cases/cli/missing_netlist.toml:" + std::to_string(line) + ":") !=
+                      std::string::npos;
+  bool names_netlist = outcome.err.find("tests/cases/cli/no_such_cell.spice") != std::string::npos;
+  EXPECT_TRUE(names_config || names_netlist)
+      << "the message names neither line " << line << " of the configuration nor the netlist";
+}
+
+TEST_F(CliBadInput, GarbledKitHeader) {
+  const fs::path kit_file = cases / "kit_lib/sky130_fd_sc_hd__tt_025C_1v80.lib";
+  ASSERT_NE(line_holding(kit_file, "cell ("), 0) << "the damaged header must still reach a cell group";
+  Outcome outcome = characterise("tests/cases/cli/garbled_kit_header.toml");
+  expect_failed(outcome);
+  expect_names(outcome, "tests/cases/cli/kit_lib/sky130_fd_sc_hd__tt_025C_1v80.lib",
+               line_holding(kit_file, "nom_voltage 1.8;"));
+}
+
+TEST_F(CliBadInput, NgspiceNotFound) {
+  ASSERT_TRUE(find_program("nokit-ngspice").empty()) << "nokit-ngspice is on PATH";
+  Outcome outcome = characterise("tests/cases/cli/no_ngspice.toml");
+  expect_failed(outcome);
+  EXPECT_NE(outcome.err.find("tests/cases/cli/no_ngspice.toml"), std::string::npos)
+      << "the message does not name the configuration";
+  EXPECT_NE(outcome.err.find("nokit-ngspice"), std::string::npos) << "the message does not name the program";
+  EXPECT_NE(outcome.err.find("not found"), std::string::npos) << "the message does not say the program is missing";
+}
+
+TEST_F(CliBadInput, OutputOnWrongRail) {
+  // Check the tools, because this case runs ngspice over the kit
+  ASSERT_FALSE(find_program("ngspice").empty()) << "ngspice is not on PATH";
+  ASSERT_NE(std::getenv("PDK_ROOT"), nullptr) << "PDK_ROOT is not set";
+
+  Outcome outcome = characterise("tests/cases/cli/wrong_function.toml");
+  expect_failed(outcome);
+
+  // Find the log line in the message and look at it
+  std::smatch match;
+  ASSERT_TRUE(std::regex_search(outcome.err, match, std::regex(R"((/\S*/runs/tt/ngspice\.log):([0-9]+):)")))
+      << "the message names no line of the ngspice log";
+  fs::path log = match[1].str();
+  int line = std::stoi(match[2].str());
+  EXPECT_EQ(log.lexically_normal(), (out_ / "runs/tt/ngspice.log").lexically_normal());
+  ASSERT_TRUE(fs::is_regular_file(log));
+  auto lines = split_lines(read_text(log));
+  ASSERT_GE(line, 1) << "line 0 is no line of the log";
+  ASSERT_LE(line, static_cast<int>(lines.size()));
+  EXPECT_EQ(lines[line - 1].rfind("v(", 0), 0u) << "log line " << line << " holds no voltage: " << lines[line - 1];
+  EXPECT_NE(outcome.err.find("sky130_fd_sc_hd__inv_1"), std::string::npos) << "the message does not name the cell";
+}
+
+TEST_F(CliBadInput, EarlierLibrarySurvives) {
+  // Place a library from an earlier run
+  const fs::path earlier = out_ / "lib/tt_025C_1v80/omleak__tt_025C_1v80.lib";
+  const std::string text = "/* library of an earlier run */\nlibrary (\"omleak__tt_025C_1v80\") {\n}\n";
+  write_atomic(earlier, text);
+
+  Outcome outcome = characterise("tests/cases/cli/bad_syntax.toml");
+  EXPECT_TRUE(outcome.exited);
+  EXPECT_NE(outcome.code, 0);
+  expect_names(outcome, "tests/cases/cli/bad_syntax.toml", line_holding(cases / "bad_syntax.toml", "voltages = 2 3"));
+
+  // Require the library folder exactly as it was
+  ASSERT_TRUE(fs::is_regular_file(earlier)) << earlier << " was removed";
+  EXPECT_EQ(read_text(earlier), text) << earlier << " was changed";
+  std::vector<fs::path> files;
+  for (const auto& entry : fs::recursive_directory_iterator(out_ / "lib"))
+    if (!entry.is_directory()) files.push_back(entry.path());
+  EXPECT_EQ(files, std::vector<fs::path>{earlier});
+}
+
+TEST_F(CliBadInput, VerifyMissingLibrary) {
+  const fs::path library = cases / "no_such_library.lib";
+  ASSERT_FALSE(fs::exists(library));
+  Outcome outcome = verify(library);
+  expect_failed(outcome);
+  EXPECT_NE(outcome.err.find("tests/cases/cli/no_such_library.lib"), std::string::npos)
+      << "the message does not name the library";
+  EXPECT_FALSE(fs::exists(out_ / "verify/report.md")) << "a report was written for a failed check";
+}
+
+TEST_F(CliBadInput, VerifyGarbledLibrary) {
+  Outcome outcome = verify(cases / "garbled_cell.lib");
+  expect_failed(outcome);
+  expect_names(outcome, "tests/cases/cli/garbled_cell.lib", line_holding(cases / "garbled_cell.lib", "value 1.0"));
+  EXPECT_FALSE(fs::exists(out_ / "verify/report.md")) << "a report was written for a failed check";
+}
+
+}  // namespace
