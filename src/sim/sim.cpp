@@ -326,16 +326,18 @@ std::vector<Result> parse_log(const std::string& log_text, const std::string& lo
   std::vector<Result> results;
   int point = -1;
   bool plotted = false, temperature_seen = false;
+  int point_line = 0;
   std::vector<Reading> readings;
   std::vector<bool> seen;
 
   auto finish = [&]() {
     const Point& spec = run.points[point];
     std::string label = "point " + std::to_string(point);
-    if (!plotted) fail_at(log_name, 0, label + ": no @plot line");
-    if (!temperature_seen) fail_at(log_name, 0, label + ": no analysis temperature line");
+    // A missing line is reported at the point's marker
+    if (!plotted) fail_at(log_name, point_line, label + ": no @plot line");
+    if (!temperature_seen) fail_at(log_name, point_line, label + ": no analysis temperature line");
     for (size_t i = 0; i < names.size(); ++i)
-      if (!seen[i]) fail_at(log_name, 0, label + ": vector " + names[i] + " missing");
+      if (!seen[i]) fail_at(log_name, point_line, label + ": vector " + names[i] + " missing");
 
     // Check the supply against the point
     const Reading& supply = readings[0];
@@ -398,6 +400,7 @@ std::vector<Result> parse_log(const std::string& log_text, const std::string& lo
         fail_at(log_name, line, "@point " + std::to_string(next) + " beyond the run's " +
                                     std::to_string(point_count) + " points");
       point = next;
+      point_line = line;
       plotted = temperature_seen = false;
       readings.assign(names.size(), Reading());
       seen.assign(names.size(), false);

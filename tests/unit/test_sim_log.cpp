@@ -119,7 +119,7 @@ TEST_F(SimLog, PointGminIsReported) {
 
 TEST_F(SimLog, StalePlotThrows) { expect_case_failure("stale_plot.log", 33, "plot \"const\""); }
 
-TEST_F(SimLog, MissingVectorThrows) { expect_case_failure("missing_vector.log", 0, "i(vs1_vpb) missing"); }
+TEST_F(SimLog, MissingVectorThrows) { expect_case_failure("missing_vector.log", 27, "i(vs1_vpb) missing"); }
 
 TEST_F(SimLog, NanThrows) { expect_case_failure("nan.log", 20, "nan is not a finite number"); }
 
@@ -195,7 +195,7 @@ TEST_F(SimLog, TemperatureMustMatchThePoint) {
   text = edit(good(), "TEMP = -40.000000", "TEMP = -40.000020");
   expect_failure("edited.log", text, 28, "solved at -40.000020 C but the point asks for -40 C");
   text = edit(good(), "Doing analysis at TEMP = 25.000000 and TNOM = 27.000000\n", "");
-  expect_failure("edited.log", text, 0, "point 0: no analysis temperature line");
+  expect_failure("edited.log", text, 7, "point 0: no analysis temperature line");
 }
 
 TEST_F(SimLog, ExtraPointThrows) {
