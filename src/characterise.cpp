@@ -314,12 +314,13 @@ int run_characterise(const CharacteriseOptions& options) {
         for (const auto& state : cell.states) {
           double difference = std::abs(own.at(cell.spec.name, state.index, static_cast<int>(k)) -
                                        owner.at(cell.spec.name, state.index, owner_point));
-          if (difference >= worst) {
+          if (difference > worst) {
             worst = difference;
             worst_where = cell.spec.name + " `" + state.when + "`";
           }
         }
     }
+    if (worst_where.empty()) worst_where = "every state equal";
     identity_table << "| " << section->name << " | " << section->surrogate << " | " << own.spec.points.size()
                    << " | " << fmt::format("{:.4f}", worst / femto) << " | " << worst_where << " |\n";
     if (worst > config.resolution_fw * femto)
