@@ -19,6 +19,14 @@ std::string lower(std::string text) {
   return text;
 }
 
+// ngspice reports a failed or substituted DC solution with these words, and still names a plot
+bool failed_solution(const std::string& line) {
+  for (const char* words : {"DC solution failed", "doAnalyses:", "Transient op started", "simulation(s) aborted",
+                            "Warning from checkvalid"})
+    if (line.find(words) != std::string::npos) return true;
+  return false;
+}
+
 bool fresh_plot(const std::string& plot) {
   if (plot.size() < 3 || plot.compare(0, 2, "op") != 0) return false;
   for (size_t i = 2; i < plot.size(); ++i)
@@ -58,6 +66,7 @@ std::vector<std::vector<double>> read_log(const std::string& text, const std::st
     int number = static_cast<int>(i + 1);
     std::string line = trim(lines[i]);
     if (lower(line).compare(0, 5, "error") == 0) fail_at(log_file, number, "ngspice: " + line);
+    if (failed_solution(line)) fail_at(log_file, number, "ngspice found no DC solution: " + line);
 
     // Take the temperature that ngspice prints for each analysis
     std::vector<std::string> words = split_ws(line);

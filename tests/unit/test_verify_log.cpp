@@ -174,6 +174,24 @@ TEST(VerifyLog, MissingCornerAndErrorLineThrow) {
   EXPECT_THROW(read_log(text, "order.log", swapped, probes()), Error);
 }
 
+// An op that ngspice could not solve still leaves a plot named op1, so its notes must fail the run
+TEST(VerifyLog, FailedDcSolutionThrows) {
+  std::string text = read_text(cases + "good_log.txt");
+  for (const char* note : {"Note: Transient op started\n", "DC solution failed -\n",
+                           "doAnalyses: OP:  Timestep too small; cause unrecorded.\n", "op simulation(s) aborted\n"}) {
+    std::string failed = text;
+    failed.insert(failed.find("omleak corner tt_060C_1v60"), note);
+    std::string error;
+    try {
+      read_log(failed, "failed.log", corners(), probes());
+    } catch (const Error& caught) {
+      error = caught.what();
+    }
+    EXPECT_NE(error.find("failed.log:48:"), std::string::npos) << note << error;
+    EXPECT_NE(error.find("no DC solution"), std::string::npos) << note << error;
+  }
+}
+
 TEST(VerifyLog, SupplyAtWrongVoltageThrows) {
   std::string text = read_text(cases + "good_log.txt");
   size_t at = text.find("v(s1_vpwr) = 1.600000000000e+00");
