@@ -53,7 +53,7 @@ Serious findings
    * - R10
      - hh and ll have one corner each, so a fit in VDD is singular.
      - hh and ll take tt's surrogate. One direct point per state in each of their sessions is compared with tt's at the same conditions and must differ by no more than 0.2 fW.
-     - ``PlanSamples.SingleCorner``, ``PlanSamples.CornersSharingOneVoltage``. The characterise stage reports the hh and ll differences (``build/report/characterise.md``).
+     - ``Identity.JustPastTheResolutionFails``, ``Identity.JustInsideTheResolutionHolds``, ``Identity.WorstStateInEitherOrder``, ``PlanSamples.SingleCorner``, ``PlanSamples.CornersSharingOneVoltage``. The characterise stage reports the hh and ll differences (``build/report/characterise.md``).
 
 Minor findings
 --------------

@@ -299,8 +299,7 @@ int run_characterise(const CharacteriseOptions& options) {
     if (section->surrogate.empty()) continue;
     const Run& own = *run_of.at(section->name);
     const Run& owner = *run_of.at(section->surrogate);
-    double worst = 0;
-    std::string worst_where;
+    std::vector<IdentityReading> readings;
     for (size_t k = 0; k < own.spec.points.size(); ++k) {
       const Point& point = own.spec.points[k];
       int owner_point = -1;
@@ -311,24 +310,21 @@ int run_characterise(const CharacteriseOptions& options) {
       }
       if (owner_point < 0) throw Error(owner.folder.string() + ": no identity point for section " + section->name);
       for (const auto& cell : cells)
-        for (const auto& state : cell.states) {
-          double difference = std::abs(own.at(cell.spec.name, state.index, static_cast<int>(k)) -
-                                       owner.at(cell.spec.name, state.index, owner_point));
-          if (difference > worst) {
-            worst = difference;
-            worst_where = cell.spec.name + " `" + state.when + "`";
-          }
-        }
+        for (const auto& state : cell.states)
+          readings.push_back({cell.spec.name + " `" + state.when + "`",
+                              own.at(cell.spec.name, state.index, static_cast<int>(k)),
+                              owner.at(cell.spec.name, state.index, owner_point)});
     }
-    if (worst_where.empty()) worst_where = "every state equal";
+    IdentityCheck identity = compare_identity(readings, config.resolution_fw * femto);
     identity_table << "| " << section->name << " | " << section->surrogate << " | " << own.spec.points.size()
-                   << " | " << fmt::format("{:.4f}", worst / femto) << " | " << worst_where << " |\n";
-    if (worst > config.resolution_fw * femto)
+                   << " | " << fmt::format("{:.4f}", identity.worst_w / femto) << " | "
+                   << (identity.worst_label.empty() ? "every state equal" : identity.worst_label) << " |\n";
+    if (!identity.within)
       for (const auto& corner : corners)
         if (corner.section == section->name)
           left_out.push_back({corner.name, "*",
                               fmt::format("section {} differs from {} by {:.3f} fW, above the resolution of {} fW",
-                                          section->name, section->surrogate, worst / femto,
+                                          section->name, section->surrogate, identity.worst_w / femto,
                                           number(config.resolution_fw))});
   }
 

@@ -372,4 +372,20 @@ MidpointMiss worst_midpoint(const Surrogate& surrogate, const std::vector<Midpoi
   return worst;
 }
 
+IdentityCheck compare_identity(const std::vector<IdentityReading>& readings, double resolution_w) {
+  if (readings.empty()) throw Error("identity check: no reading");
+  IdentityCheck check;
+  for (const auto& reading : readings) {
+    if (!std::isfinite(reading.own_w) || !std::isfinite(reading.owner_w))
+      throw Error("identity check: " + reading.label + " has a value that is not finite");
+    double difference = std::abs(reading.own_w - reading.owner_w);
+    if (difference > check.worst_w) {
+      check.worst_w = difference;
+      check.worst_label = reading.label;
+    }
+  }
+  check.within = check.worst_w <= resolution_w;
+  return check;
+}
+
 }  // namespace omleak

@@ -79,6 +79,22 @@ struct MidpointMiss {
 // non-positive direct value or bound.
 MidpointMiss worst_midpoint(const Surrogate& surrogate, const std::vector<MidpointCheck>& checks);
 
+struct IdentityReading {
+  std::string label;        // cell and state
+  double own_w = 0;         // direct point of the borrowing section
+  double owner_w = 0;       // direct point of the section that owns the surrogate
+};
+
+struct IdentityCheck {
+  double worst_w = 0;
+  std::string worst_label;  // empty when every state agrees exactly
+  bool within = true;       // worst difference no more than the resolution
+};
+
+// A section may take another's surrogate only while its direct points agree within the
+// simulator's resolution. Throws on no reading or a value that is not finite.
+IdentityCheck compare_identity(const std::vector<IdentityReading>& readings, double resolution_w);
+
 struct Extrapolation {
   bool temp = false;
   bool vdd = false;
