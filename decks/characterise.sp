@@ -16,8 +16,6 @@ set numdgt=12
 option gmin={gmin}
 
 {points}
-
-quit
 .endc
 
 .end

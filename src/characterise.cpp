@@ -4,8 +4,11 @@
 #include <algorithm>
 #include <cmath>
 #include <cstdio>
+#include <fstream>
 #include <iostream>
 #include <map>
+#include <memory>
+#include <mutex>
 #include <set>
 #include <sstream>
 
@@ -13,13 +16,16 @@
 
 #include "corners/config.h"
 #include "fit/fit.h"
+#include "fit/forms.h"
 #include "liberty/liberty.h"
 #include "netlist/netlist.h"
 #include "sim/floor.h"
+#include "sim/session.h"
 #include "sim/sim.h"
 #include "util/error.h"
 #include "util/files.h"
 #include "util/process.h"
+#include "verify/verify.h"
 
 namespace omleak {
 
@@ -27,26 +33,52 @@ namespace {
 
 constexpr double femto = 1e-15;
 
-struct Run {
-  RunSpec spec;
-  fs::path folder;
-  std::vector<Result> results;
-  // power by (cell, state, point)
-  std::map<std::tuple<std::string, int, int>, double> power;
+// A library must keep these to be mapped
+const std::vector<std::string> needed_cells = {"sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__buf_1",
+                                               "sky130_fd_sc_hd__nand2_1"};
 
-  double at(const std::string& cell, int state, int point) const {
-    auto found = power.find({cell, state, point});
-    if (found == power.end())
-      throw Error(folder.string() + ": no result for " + cell + " state " + std::to_string(state) +
-                  " point " + std::to_string(point));
-    return found->second;
-  }
-};
+std::mutex output_mutex;
 
 struct LeftOutRow {
   std::string corner;
   std::string cell;    // "*" for the whole corner
   std::string reason;
+};
+
+struct Exclusion {
+  std::string cell, corner, when;
+  double error_pct = 0, error_fw = 0;
+};
+
+// What every step reads
+struct Setup {
+  CharacteriseOptions options;
+  Config config;
+  Bounds bounds;
+  std::vector<Cell> cells;
+  std::vector<const Section*> built;
+  std::vector<Corner> corners;                 // corners of the built sections
+  std::map<std::string, KitHeader> headers;
+  FitSettings fit;
+  fs::path deck_template;
+};
+
+// One model section's session and what it gave
+struct SectionRun {
+  const Section* section = nullptr;
+  bool own = true;                             // fits a surrogate; else identity points only
+  std::vector<Corner> served;                  // corners predicted from its surrogate
+  RunSpec spec;                                // the point list grows with refinement
+  fs::path folder;
+  SampleGrid grid;
+  std::vector<size_t> checks;                  // indices of check points off the grid
+  std::map<std::pair<double, double>, size_t> point_of;
+  std::vector<Result> results;
+  std::map<std::tuple<std::string, int, int>, size_t> result_of;
+  int passes = 0, temps_added = 0, vdds_added = 0;
+  bool capped = false;
+  std::map<std::string, std::vector<std::unique_ptr<StateModel>>> models;  // by cell
+  std::map<std::string, std::vector<MidpointMiss>> misses;                 // by cell, per state
 };
 
 std::string number(double value) { return fmt::format("{:.10g}", value); }
@@ -55,6 +87,11 @@ std::string join_numbers(const std::vector<double>& values) {
   std::string out;
   for (double value : values) out += (out.empty() ? "" : " ") + number(value);
   return out;
+}
+
+void say(const std::string& line) {
+  std::lock_guard<std::mutex> lock(output_mutex);
+  std::cout << line << "\n" << std::flush;
 }
 
 // Include every netlist that defines a configured cell
@@ -72,78 +109,16 @@ std::vector<fs::path> cell_includes(const Config& config) {
   return includes;
 }
 
-// Make a run spec for one model section
-RunSpec make_spec(const Config& config, const Section& section, const std::vector<Cell>& cells,
-                  std::vector<Point> points, const std::string& name) {
+RunSpec make_spec(const Setup& job, const Section& section, const std::string& name) {
   RunSpec spec;
   spec.name = name;
   spec.lib_entry = section.lib_entry;
-  spec.models = config.kit.models;
-  spec.includes = cell_includes(config);
-  for (const auto& cell : cells) spec.cells.push_back(&cell);
-  spec.points = std::move(points);
-  spec.gmin = config.gmin;
+  spec.models = job.config.kit.models;
+  spec.includes = cell_includes(job.config);
+  for (const auto& cell : job.cells) spec.cells.push_back(&cell);
+  spec.gmin = job.config.gmin;
+  spec.deck_template = job.deck_template;
   return spec;
-}
-
-void index_results(Run& run) {
-  run.power.clear();
-  for (const auto& result : run.results) run.power[{result.cell, result.state, result.point}] = result.power_w;
-  size_t states = 0;
-  for (const Cell* cell : run.spec.cells) states += cell->states.size();
-  if (run.power.size() != states * run.spec.points.size())
-    throw Error(run.folder.string() + ": " + std::to_string(run.power.size()) + " results for " +
-                std::to_string(states * run.spec.points.size()) + " expected");
-}
-
-// Check that a result table was made by this plan
-void check_plan(const Run& run) {
-  for (const auto& result : run.results) {
-    if (result.point < 0 || result.point >= static_cast<int>(run.spec.points.size()))
-      throw Error(run.folder.string() + ": result for unknown point " + std::to_string(result.point));
-    const Point& point = run.spec.points[result.point];
-    if (std::abs(point.temp - result.temp) > 1e-9 || std::abs(point.vdd - result.vdd) > 1e-9 ||
-        point.kind != result.kind)
-      throw Error(run.folder.string() + ": point " + std::to_string(result.point) +
-                  " of the result table differs from the plan; simulate again without --collect");
-  }
-}
-
-// Simulate every run, or read back its result table
-void simulate(std::vector<Run>& runs, const Config& config, const fs::path& deck_template,
-              int workers, bool collect) {
-  if (!collect) {
-    if (find_program(config.ngspice).empty())
-      throw Error(config.file.string() + ": " + config.ngspice + " was not found on PATH");
-    std::string deck_text = read_text(deck_template);
-    std::vector<Job> jobs;
-    for (auto& run : runs) {
-      fs::create_directories(run.folder);
-      fs::remove(run.folder / "results.tsv");
-      write_atomic(run.folder / "deck.sp", write_deck(run.spec, deck_text));
-      // Line-buffer stdout so that ngspice's stderr lines never land inside a printed vector
-      jobs.push_back({run.spec.name, {"stdbuf", "-oL", config.ngspice, "-b", "deck.sp"}, run.folder,
-                      run.folder / "ngspice.log"});
-    }
-    std::cout << "simulate: " << jobs.size() << " runs on " << workers << " workers\n" << std::flush;
-    auto outcomes = run_jobs(jobs, workers);
-    std::string failures;
-    for (size_t i = 0; i < outcomes.size(); ++i)
-      if (!outcomes[i].error.empty())
-        failures += "\n  " + runs[i].folder.string() + ": ngspice " + outcomes[i].error + " (see ngspice.log)";
-    if (!failures.empty()) throw Error("simulation failed:" + failures);
-    for (auto& run : runs) {
-      fs::path log = run.folder / "ngspice.log";
-      run.results = parse_log(read_text(log), log.string(), run.spec);
-      write_atomic(run.folder / "results.tsv", format_results(run.spec, run.results));
-    }
-  } else {
-    for (auto& run : runs) {
-      run.results = read_results(run.folder / "results.tsv");
-      check_plan(run);
-    }
-  }
-  for (auto& run : runs) index_results(run);
 }
 
 // Take a kit-shipped corner's header as it stands, else the template's units
@@ -164,186 +139,334 @@ KitHeader corner_header(const Config& config, const Corner& corner) {
   return header_for_corner(read_kit_header(config.kit_liberty(config.kit.header_template)), corner);
 }
 
-struct StateFit {
-  Surrogate surrogate;
-  MidpointMiss miss;
-};
-
-}  // namespace
-
-int run_characterise(const CharacteriseOptions& options) {
-  Config config = load_config(options.config, options.root);
-  Bounds bounds = load_bounds(options.bounds);
-  std::vector<Cell> cells = load_cells(config);
-  for (const auto& cell : cells) bounds.allowed(cell.spec.name, 1.0);
+// Header, corners and cells
+Setup load_job(const CharacteriseOptions& options) {
+  Setup job;
+  job.options = options;
+  job.config = load_config(options.config, options.root);
+  job.bounds = load_bounds(options.bounds);
+  job.cells = load_cells(job.config);
+  for (const auto& cell : job.cells) job.bounds.allowed(cell.spec.name, 1.0);
+  job.fit.form = parse_form(job.config.plan.form);
+  job.deck_template = options.root / "decks" / "characterise.sp";
 
   // Sections to build
+  const Config& config = job.config;
   std::set<std::string> wanted(options.sections.begin(), options.sections.end());
   for (const auto& name : wanted) config.section(name);
-  std::vector<const Section*> built;
   for (const auto& section : config.sections)
-    if (section.build && (wanted.empty() || wanted.count(section.name))) built.push_back(&section);
-  if (built.empty()) throw Error(config.file.string() + ": no section to build");
-  for (const Section* section : built)
+    if (section.build && (wanted.empty() || wanted.count(section.name))) job.built.push_back(&section);
+  if (job.built.empty()) throw Error(config.file.string() + ": no section to build");
+  for (const Section* section : job.built)
     if (!section->surrogate.empty()) {
       bool owner_built = false;
-      for (const Section* other : built) owner_built |= other->name == section->surrogate;
+      for (const Section* other : job.built) owner_built |= other->name == section->surrogate;
       if (!owner_built)
         throw Error(config.file.string() + ": section " + section->name + " takes the surrogate of " +
                     section->surrogate + ", which is not being built");
     }
 
   // Headers of every corner to write
-  std::vector<Corner> corners;
   for (const auto& corner : config.corners)
-    for (const Section* section : built)
-      if (corner.section == section->name) corners.push_back(corner);
-  std::map<std::string, KitHeader> headers;
-  for (const auto& corner : corners) headers[corner.name] = corner_header(config, corner);
+    for (const Section* section : job.built)
+      if (corner.section == section->name) job.corners.push_back(corner);
+  for (const auto& corner : job.corners) job.headers[corner.name] = corner_header(config, corner);
+  return job;
+}
 
-  // Plan every run
-  std::map<std::string, SampleGrid> grids;
-  std::map<std::string, size_t> sample_count;
-  std::vector<Run> runs;
-  for (const Section* section : built) {
-    if (!section->surrogate.empty()) continue;
-    std::vector<Corner> served;
-    for (const auto& corner : corners)
-      if (config.surrogate_section(corner).name == section->name) served.push_back(corner);
-    SampleGrid grid = plan_samples(config.plan, served);
-    grids[section->name] = grid;
+// Record points to simulate, once each; returns the index of the first new one
+size_t add_points(SectionRun& run, const std::vector<Point>& points) {
+  size_t first = run.spec.points.size();
+  for (const auto& point : points)
+    if (run.point_of.emplace(std::make_pair(point.temp, point.vdd), run.spec.points.size()).second)
+      run.spec.points.push_back(point);
+  return first;
+}
 
-    std::vector<Point> points;
-    for (double temp : grid.temps)
-      for (double vdd : grid.vdds) points.push_back({temp, vdd, PointKind::sample, 0});
-    sample_count[section->name] = points.size();
-    for (const auto& point : midpoints(grid)) points.push_back(point);
-    std::set<std::pair<double, double>> identity;
-    for (const auto& corner : corners)
-      if (corner.section != section->name && config.surrogate_section(corner).name == section->name)
-        identity.insert({corner.temp, corner.vdd});
-    for (const auto& [temp, vdd] : identity) points.push_back({temp, vdd, PointKind::identity, 0});
-
-    Run run;
-    run.spec = make_spec(config, *section, cells, points, section->name);
-    run.folder = options.out / "runs" / section->name;
-    runs.push_back(std::move(run));
+void record(SectionRun& run, const std::vector<Result>& results) {
+  for (const auto& result : results) {
+    run.result_of[{result.cell, result.state, result.point}] = run.results.size();
+    run.results.push_back(result);
   }
-  for (const Section* section : built) {
-    if (section->surrogate.empty()) continue;
-    std::set<std::pair<double, double>> identity;
-    for (const auto& corner : corners)
-      if (corner.section == section->name) identity.insert({corner.temp, corner.vdd});
-    std::vector<Point> points;
-    for (const auto& [temp, vdd] : identity) points.push_back({temp, vdd, PointKind::identity, 0});
-    Run run;
-    run.spec = make_spec(config, *section, cells, points, section->name);
-    run.folder = options.out / "runs" / section->name;
-    runs.push_back(std::move(run));
+}
+
+const Result& result_at(const SectionRun& run, const std::string& cell, int state, size_t point) {
+  auto found = run.result_of.find({cell, state, static_cast<int>(point)});
+  if (found == run.result_of.end())
+    throw Error(run.folder.string() + ": no result for " + cell + " state " + std::to_string(state) + " point " +
+                std::to_string(point));
+  return run.results[found->second];
+}
+
+// Mark every simulated point on the grid a sample, and the others checks
+void classify_points(SectionRun& run) {
+  std::set<double> temps(run.grid.temps.begin(), run.grid.temps.end());
+  std::set<double> vdds(run.grid.vdds.begin(), run.grid.vdds.end());
+  run.checks.clear();
+  for (size_t k = 0; k < run.spec.points.size(); ++k) {
+    Point& point = run.spec.points[k];
+    if (point.kind == PointKind::identity) continue;
+    bool on_grid = temps.count(point.temp) && vdds.count(point.vdd);
+    point.kind = on_grid ? PointKind::sample : PointKind::midpoint;
+    if (!on_grid) run.checks.push_back(k);
   }
+  for (auto& result : run.results) result.kind = run.spec.points[result.point].kind;
+}
 
-  simulate(runs, config, options.root / "decks" / "characterise.sp", options.workers, options.collect);
-  std::map<std::string, const Run*> run_of;
-  for (const auto& run : runs) run_of[run.spec.name] = &run;
+std::vector<Point> grid_points(const SampleGrid& grid) {
+  std::vector<Point> points;
+  for (double temp : grid.temps)
+    for (double vdd : grid.vdds) points.push_back({temp, vdd, PointKind::sample, 0});
+  return points;
+}
 
-  // Fit each state and check it at the midpoints
-  std::map<std::pair<std::string, std::string>, std::vector<StateFit>> fits;  // (section, cell)
-  std::vector<LeftOutRow> left_out;
-  std::ostringstream midpoint_table;
-  for (const auto& [section_name, grid] : grids) {
-    const Run& run = *run_of.at(section_name);
-    size_t temps = grid.temps.size(), vdds = grid.vdds.size();
-    for (const auto& cell : cells) {
-      auto& states = fits[{section_name, cell.spec.name}];
-      double cell_worst = 0;
-      std::string cell_worst_state;
-      for (const auto& state : cell.states) {
-        Eigen::MatrixXd power(temps, vdds);
-        for (size_t i = 0; i < temps; ++i)
-          for (size_t j = 0; j < vdds; ++j)
-            power(i, j) = run.at(cell.spec.name, state.index, static_cast<int>(i * vdds + j));
-        StateFit fit;
-        fit.surrogate = Surrogate(grid, power);
-        std::vector<MidpointCheck> checks;
-        for (size_t k = sample_count[section_name]; k < run.spec.points.size(); ++k) {
-          const Point& point = run.spec.points[k];
-          if (point.kind != PointKind::midpoint) continue;
-          double direct = run.at(cell.spec.name, state.index, static_cast<int>(k));
-          checks.push_back({point, direct, bounds.allowed(cell.spec.name, direct)});
-        }
-        fit.miss = worst_midpoint(fit.surrogate, checks);
-        midpoint_table << "| " << section_name << " | " << cell.spec.name << " | `" << state.when << "` | "
-                       << fmt::format("{:.3f}", fit.miss.error_pct) << " | " << fmt::format("{:.4f}", fit.miss.error_fw)
-                       << " | " << fmt::format("{:.3f}", fit.miss.ratio) << " | " << number(fit.miss.point.temp)
-                       << " C, " << number(fit.miss.point.vdd) << " V |\n";
-        if (fit.miss.misses() && fit.miss.ratio > cell_worst) {
-          cell_worst = fit.miss.ratio;
-          cell_worst_state = state.when;
-        }
-        states.push_back(std::move(fit));
-      }
+std::vector<Point> check_list(const Setup& job, const SampleGrid& grid) {
+  std::vector<Point> points;
+  for (const auto& check : check_points(grid, job.config.plan.checks)) points.push_back(check.point);
+  return points;
+}
 
-      // Leave out a cell whose surrogate misses a midpoint
-      if (!cell_worst_state.empty())
-        for (const auto& corner : corners)
-          if (config.surrogate_section(corner).name == section_name)
-            left_out.push_back({corner.name, cell.spec.name,
-                                fmt::format("midpoint miss of {:.2f} times the bound in state {} of section {}",
-                                            cell_worst, cell_worst_state, section_name)});
+Reading reading_of(const Result& result) {
+  Reading reading;
+  reading.vdd = result.vdd;
+  reading.power_w = result.power_w;
+  reading.currents = result.currents;
+  return reading;
+}
+
+// Fit every state on the grid and hold it against every check point
+std::vector<CheckOutcome> fit_section(const Setup& job, SectionRun& run) {
+  std::vector<double> worst(run.checks.size(), 0.0);
+  run.models.clear();
+  run.misses.clear();
+  for (const auto& cell : job.cells) {
+    std::vector<StateTable> tables;
+    for (const auto& state : cell.states) {
+      StateTable table;
+      table.label = cell.spec.name + " `" + state.when + "` in section " + run.section->name;
+      for (double temp : run.grid.temps)
+        for (double vdd : run.grid.vdds)
+          table.readings.push_back(
+              reading_of(result_at(run, cell.spec.name, state.index, run.point_of.at({temp, vdd}))));
+      tables.push_back(std::move(table));
     }
+    auto models = fit_cell(job.fit, run.grid, tables);
+
+    // Compare with the clean direct value at each check
+    auto& misses = run.misses[cell.spec.name];
+    for (size_t s = 0; s < cell.states.size(); ++s) {
+      SideChoice side = choose_side(tables[s].readings);
+      std::vector<MidpointCheck> checks;
+      for (size_t c = 0; c < run.checks.size(); ++c) {
+        const Point& point = run.spec.points[run.checks[c]];
+        double direct = clean_power(side, reading_of(result_at(run, cell.spec.name, cell.states[s].index,
+                                                               run.checks[c])));
+        double allowed = job.bounds.allowed(cell.spec.name, direct);
+        checks.push_back({point, direct, allowed});
+        worst[c] = std::max(worst[c], std::abs(models[s]->predict(point.temp, point.vdd) - direct) / allowed);
+      }
+      misses.push_back(worst_midpoint(*models[s], checks));
+    }
+    run.models[cell.spec.name] = std::move(models);
   }
 
-  // Compare borrowing sections with their owner at one direct point per state
-  std::ostringstream identity_table;
-  for (const Section* section : built) {
-    if (section->surrogate.empty()) continue;
-    const Run& own = *run_of.at(section->name);
-    const Run& owner = *run_of.at(section->surrogate);
+  std::vector<CheckOutcome> outcomes;
+  for (size_t c = 0; c < run.checks.size(); ++c) {
+    CheckOutcome outcome;
+    outcome.check.point = run.spec.points[run.checks[c]];
+    bool on_temp = std::find(run.grid.temps.begin(), run.grid.temps.end(), outcome.check.point.temp) !=
+                   run.grid.temps.end();
+    outcome.check.along_temperature = !on_temp;
+    outcome.ratio = worst[c];
+    outcomes.push_back(outcome);
+  }
+  return outcomes;
+}
+
+// Simulate, fit and refine one section in one ngspice session
+void simulate_section(const Setup& job, SectionRun& run) {
+  Session session(run.spec, run.folder, job.config.ngspice);
+  size_t first = 0;
+  while (true) {
+    ++run.passes;
+    record(run, session.solve(first, run.spec.points.size() - first, "pass " + std::to_string(run.passes)));
+    if (!run.own) break;
+    classify_points(run);
+    auto outcomes = fit_section(job, run);
+
+    // Turn missed checks into sample lines while the limit allows
+    Refinement refinement = refine_grid(run.grid, outcomes, job.config.plan.refine_limit, run.temps_added,
+                                        run.vdds_added, run.served);
+    run.capped = refinement.capped;
+    if (refinement.temps.empty() && refinement.vdds.empty()) break;
+    run.grid = extend_grid(run.grid, refinement);
+    run.temps_added += static_cast<int>(refinement.temps.size());
+    run.vdds_added += static_cast<int>(refinement.vdds.size());
+    say(fmt::format("refine {}: {} temperatures and {} voltages added, grid {} x {}", run.section->name,
+                    refinement.temps.size(), refinement.vdds.size(), run.grid.temps.size(), run.grid.vdds.size()));
+    first = add_points(run, grid_points(run.grid));
+    add_points(run, check_list(job, run.grid));
+    classify_points(run);
+  }
+  session.close();
+  write_atomic(run.folder / "results.tsv", format_results(run.spec, run.results));
+}
+
+// Read a section back from its result table and refit it
+void collect_section(const Setup& job, SectionRun& run) {
+  fs::path table = run.folder / "results.tsv";
+  auto results = read_results(table);
+
+  // Rebuild the point list from the table
+  std::map<int, Point> points;
+  for (const auto& result : results) points[result.point] = {result.temp, result.vdd, result.kind, 0};
+  std::vector<Point> planned = run.spec.points;
+  run.spec.points.clear();
+  run.point_of.clear();
+  for (const auto& [index, point] : points) {
+    if (index != static_cast<int>(run.spec.points.size())) fail_in(table.string(), "point indices have a gap");
+    run.point_of[{point.temp, point.vdd}] = run.spec.points.size();
+    run.spec.points.push_back(point);
+  }
+  for (const auto& point : planned)
+    if (!run.point_of.count({point.temp, point.vdd}))
+      fail_in(table.string(), fmt::format("the plan's point at {} C, {} V is missing; simulate again without --collect",
+                                          number(point.temp), number(point.vdd)));
+  record(run, results);
+  if (!run.own) return;
+
+  // Take the grid from the sample points
+  std::set<double> temps, vdds;
+  for (const auto& point : run.spec.points)
+    if (point.kind == PointKind::sample) {
+      temps.insert(point.temp);
+      vdds.insert(point.vdd);
+    }
+  run.grid.temps.assign(temps.begin(), temps.end());
+  run.grid.vdds.assign(vdds.begin(), vdds.end());
+  for (double temp : temps)
+    for (double vdd : vdds)
+      if (!run.point_of.count({temp, vdd}))
+        fail_in(table.string(), fmt::format("the samples are no full grid: {} C, {} V is missing", number(temp),
+                                            number(vdd)));
+  check_held_out(run.grid, run.served);
+  classify_points(run);
+  fit_section(job, run);
+}
+
+// Plan every section's first pass
+std::vector<SectionRun> plan_runs(const Setup& job) {
+  const Config& config = job.config;
+  std::vector<SectionRun> runs;
+  for (const Section* section : job.built) {
+    SectionRun run;
+    run.section = section;
+    run.own = section->surrogate.empty();
+    run.spec = make_spec(job, *section, section->name);
+    run.folder = job.options.out / "runs" / section->name;
+    if (run.own) {
+      for (const auto& corner : job.corners)
+        if (config.surrogate_section(corner).name == section->name) run.served.push_back(corner);
+      run.grid = plan_samples(config.plan, run.served);
+      add_points(run, grid_points(run.grid));
+      add_points(run, check_list(job, run.grid));
+    }
+
+    // Add one direct point per corner of a section that borrows, here and in the borrower
+    std::vector<Point> identity;
+    for (const auto& corner : job.corners)
+      if ((run.own && corner.section != section->name && config.surrogate_section(corner).name == section->name) ||
+          (!run.own && corner.section == section->name))
+        identity.push_back({corner.temp, corner.vdd, PointKind::identity, 0});
+    add_points(run, identity);
+    runs.push_back(std::move(run));
+  }
+  return runs;
+}
+
+// Compare borrowing sections with their owner at one direct point per state
+std::string compare_borrowed(const Setup& job, const std::vector<SectionRun>& runs, std::vector<LeftOutRow>& left_out) {
+  std::ostringstream table;
+  for (const auto& own : runs) {
+    if (own.own) continue;
+    const SectionRun* owner = nullptr;
+    for (const auto& run : runs)
+      if (run.section->name == own.section->surrogate) owner = &run;
+    if (!owner) throw Error("section " + own.section->name + ": its owner was not run");
     std::vector<IdentityReading> readings;
     for (size_t k = 0; k < own.spec.points.size(); ++k) {
       const Point& point = own.spec.points[k];
-      int owner_point = -1;
-      for (size_t m = 0; m < owner.spec.points.size(); ++m) {
-        const Point& other = owner.spec.points[m];
-        if (other.kind == PointKind::identity && other.temp == point.temp && other.vdd == point.vdd)
-          owner_point = static_cast<int>(m);
-      }
-      if (owner_point < 0) throw Error(owner.folder.string() + ": no identity point for section " + section->name);
-      for (const auto& cell : cells)
+      auto found = owner->point_of.find({point.temp, point.vdd});
+      if (found == owner->point_of.end() || owner->spec.points[found->second].kind != PointKind::identity)
+        throw Error(owner->folder.string() + ": no identity point for section " + own.section->name);
+      for (const auto& cell : job.cells)
         for (const auto& state : cell.states)
           readings.push_back({cell.spec.name + " `" + state.when + "`",
-                              own.at(cell.spec.name, state.index, static_cast<int>(k)),
-                              owner.at(cell.spec.name, state.index, owner_point)});
+                              result_at(own, cell.spec.name, state.index, k).power_w,
+                              result_at(*owner, cell.spec.name, state.index, found->second).power_w});
     }
-    IdentityCheck identity = compare_identity(readings, config.resolution_fw * femto);
-    identity_table << "| " << section->name << " | " << section->surrogate << " | " << own.spec.points.size()
-                   << " | " << fmt::format("{:.4f}", identity.worst_w / femto) << " | "
-                   << (identity.worst_label.empty() ? "every state equal" : identity.worst_label) << " |\n";
+    IdentityCheck identity = compare_identity(readings, job.config.resolution_fw * femto);
+    table << "| " << own.section->name << " | " << own.section->surrogate << " | " << own.spec.points.size() << " | "
+          << fmt::format("{:.4f}", identity.worst_w / femto) << " | "
+          << (identity.worst_label.empty() ? "every state equal" : identity.worst_label) << " |\n";
     if (!identity.within)
-      for (const auto& corner : corners)
-        if (corner.section == section->name)
+      for (const auto& corner : job.corners)
+        if (corner.section == own.section->name)
           left_out.push_back({corner.name, "*",
                               fmt::format("section {} differs from {} by {:.3f} fW, above the resolution of {} fW",
-                                          section->name, section->surrogate, identity.worst_w / femto,
-                                          number(config.resolution_fw))});
+                                          own.section->name, own.section->surrogate, identity.worst_w / femto,
+                                          number(job.config.resolution_fw))});
   }
+  return table.str();
+}
 
-  // Leave out what the configuration lists
-  for (const auto& entry : config.left_out)
-    for (const auto& corner : corners)
-      if (corner.name == entry.corner) left_out.push_back({entry.corner, entry.cell, entry.reason});
+// Leave a cell out of the corners of a section where a check still misses
+void leave_out_misses(const Setup& job, const std::vector<SectionRun>& runs, std::vector<LeftOutRow>& left_out) {
+  for (const auto& run : runs) {
+    if (!run.own) continue;
+    for (const auto& cell : job.cells) {
+      const auto& misses = run.misses.at(cell.spec.name);
+      double worst = 0;
+      std::string state;
+      for (size_t s = 0; s < misses.size(); ++s)
+        if (misses[s].misses() && misses[s].ratio > worst) {
+          worst = misses[s].ratio;
+          state = cell.states[s].when;
+        }
+      if (state.empty()) continue;
+      for (const auto& corner : run.served)
+        left_out.push_back({corner.name, cell.spec.name,
+                            fmt::format("check miss of {:.2f} times the bound in state {} of section {}", worst, state,
+                                        run.section->name)});
+    }
+  }
+}
 
-  // Predict every corner
-  auto is_left_out = [&](const std::string& corner, const std::string& cell) {
-    for (const auto& row : left_out)
-      if (row.corner == corner && (row.cell == "*" || row.cell == cell)) return true;
-    return false;
-  };
+struct Prediction {
   std::vector<std::pair<fs::path, LibraryEntry>> libraries;
-  std::ostringstream prediction_table, extrapolation_table;
-  for (const auto& corner : corners) {
+  std::string table;          // predictions.tsv rows
+  std::string extrapolated;   // report rows
+};
+
+bool is_left_out(const std::vector<LeftOutRow>& left_out, const std::string& corner, const std::string& cell) {
+  for (const auto& row : left_out)
+    if (row.corner == corner && (row.cell == "*" || row.cell == cell)) return true;
+  return false;
+}
+
+// Predict every corner's library, without what is left out
+Prediction predict_corners(const Setup& job, const std::vector<SectionRun>& runs, std::vector<LeftOutRow>& left_out) {
+  const Config& config = job.config;
+  Prediction prediction;
+  std::ostringstream table, extrapolated;
+  for (const auto& corner : job.corners) {
+    if (is_left_out(left_out, corner.name, "*")) continue;
     const std::string& section_name = config.surrogate_section(corner).name;
-    const SampleGrid& grid = grids.at(section_name);
+    const SectionRun* run = nullptr;
+    for (const auto& entry : runs)
+      if (entry.own && entry.section->name == section_name) run = &entry;
+    if (!run) throw Error("corner " + corner.name + ": section " + section_name + " was not run");
+    const SampleGrid& grid = run->grid;
     Extrapolation flags = extrapolation(grid, config.plan.temp_low, config.plan.temp_high, corner.temp, corner.vdd);
     std::string flag_text;
     if (flags.temp)
@@ -355,23 +478,24 @@ int run_characterise(const CharacteriseOptions& options) {
                                number(grid.vdds.front()), number(grid.vdds.back()));
     if (flags.any()) {
       std::cerr << "omleak: warning: " << corner.name << " is extrapolated: " << flag_text << "\n";
-      extrapolation_table << "| " << corner.name << " | " << flag_text << " |\n";
+      extrapolated << "| " << corner.name << " | " << flag_text << " |\n";
     }
 
     LibraryEntry library;
     library.name = "omleak__" + corner.name;
-    library.header = headers.at(corner.name);
+    library.header = job.headers.at(corner.name);
     library.comments = {
         "Generated by omleak characterise from its own ngspice runs; do not edit.",
         "omleak section: " + section_name,
         "omleak model section: " + corner.section,
+        std::string("omleak surrogate form: ") + form_name(job.fit.form),
         "omleak sample temps_c: " + join_numbers(grid.temps),
         "omleak sample vdds: " + join_numbers(grid.vdds),
     };
     if (flags.any()) library.comments.push_back("omleak extrapolated: " + flag_text);
 
-    for (const auto& cell : cells) {
-      if (is_left_out(corner.name, cell.spec.name)) continue;
+    for (const auto& cell : job.cells) {
+      if (is_left_out(left_out, corner.name, cell.spec.name)) continue;
       CellEntry entry;
       entry.name = cell.spec.name;
       entry.area_um2 = cell.spec.area_um2 ? *cell.spec.area_um2 : read_lef_area(config.kit.lef, cell.spec.name);
@@ -379,19 +503,19 @@ int run_characterise(const CharacteriseOptions& options) {
       entry.outputs = cell.spec.outputs;
       if (cell.spec.area_um2) entry.comments.push_back("area is an estimate until the layout exists");
       if (flags.any()) entry.comments.push_back("extrapolated: " + flag_text);
-      const auto& state_fits = fits.at({section_name, cell.spec.name});
+      const auto& models = run->models.at(cell.spec.name);
       for (const auto& state : cell.states) {
-        double power = state_fits[state.index].surrogate.predict(corner.temp, corner.vdd);
+        double power = models[state.index]->predict(corner.temp, corner.vdd);
         entry.states.push_back({state.when, power});
-        prediction_table << corner.name << "\t" << cell.spec.name << "\t" << state.when << "\t" << number(power)
-                         << "\t" << (flags.any() ? "extrapolated" : "interpolated") << "\n";
+        table << corner.name << "\t" << cell.spec.name << "\t" << state.when << "\t" << number(power) << "\t"
+              << (flags.any() ? "extrapolated" : "interpolated") << "\n";
       }
       library.cells.push_back(std::move(entry));
     }
 
     // Keep a corner only when it can be mapped
     std::string missing;
-    for (const char* needed : {"sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__nand2_1"}) {
+    for (const auto& needed : needed_cells) {
       bool found = false;
       for (const auto& entry : library.cells) found |= entry.name == needed;
       if (!found) missing += std::string(missing.empty() ? "" : ", ") + needed;
@@ -400,114 +524,302 @@ int run_characterise(const CharacteriseOptions& options) {
       left_out.push_back({corner.name, "*", "left out whole: the library would lack " + missing});
       continue;
     }
-    libraries.push_back({options.out / "lib" / corner.name / (library.name + ".lib"), std::move(library)});
+    prediction.libraries.push_back(
+        {job.options.out / "stage" / corner.name / (library.name + ".lib"), std::move(library)});
   }
+  prediction.table = table.str();
+  prediction.extrapolated = extrapolated.str();
+  return prediction;
+}
 
-  // Format everything before the first file is written
-  std::vector<std::pair<fs::path, std::string>> texts;
-  for (const auto& [file, library] : libraries) texts.push_back({file, format_library(library)});
-  for (const auto& corner : corners) fs::remove_all(options.out / "lib" / corner.name);
-  for (const auto& [file, text] : texts) {
-    write_atomic(file, text);
-    std::cout << "write: " << fs::relative(file, options.root).string() << "\n";
+fs::path exclusion_file(const Setup& job) { return job.options.out / "verify" / "excluded.tsv"; }
+
+// Read the exclusions of earlier runs, so that a miss never comes back published
+std::vector<Exclusion> read_exclusions(const Setup& job) {
+  std::vector<Exclusion> rows;
+  fs::path file = exclusion_file(job);
+  if (!fs::exists(file)) return rows;
+  auto lines = split_lines(read_text(file));
+  if (lines.empty() || lines[0] != "cell\tcorner\twhen\terror_pct\terror_fw")
+    fail_at(file.string(), 1, "missing or wrong column header");
+  for (size_t i = 1; i < lines.size(); ++i) {
+    if (trim(lines[i]).empty()) continue;
+    std::vector<std::string> columns;
+    std::stringstream stream(lines[i]);
+    std::string column;
+    while (std::getline(stream, column, '\t')) columns.push_back(column);
+    if (columns.size() != 5) fail_at(file.string(), static_cast<int>(i + 1), "expected 5 columns");
+    std::string where = file.string() + ":" + std::to_string(i + 1);
+    rows.push_back({columns[0], columns[1], columns[2], parse_double(columns[3], where),
+                    parse_double(columns[4], where)});
   }
+  return rows;
+}
 
-  // Report
+void write_exclusions(const Setup& job, const std::vector<Exclusion>& rows) {
+  std::string text = "cell\tcorner\twhen\terror_pct\terror_fw\n";
+  for (const auto& row : rows)
+    text += fmt::format("{}\t{}\t{}\t{:.4f}\t{:.4f}\n", row.cell, row.corner, row.when, row.error_pct, row.error_fw);
+  write_atomic(exclusion_file(job), text);
+}
+
+std::string exclusion_reason(const Exclusion& row) {
+  return fmt::format("verify miss of {:.2f}% ({:.3f} fW) in state {}", row.error_pct, row.error_fw,
+                     row.when.empty() ? "cell_leakage_power" : row.when);
+}
+
+// Write the staged libraries, verify them, and leave out every cell that misses
+struct Staging {
+  std::vector<fs::path> published;
+  size_t verified_points = 0;
+  size_t passes = 0;
+};
+
+Staging stage_and_verify(const Setup& job, const std::vector<SectionRun>& runs, std::vector<LeftOutRow>& left_out,
+                         std::vector<Exclusion>& exclusions, Prediction& prediction) {
+  Staging staging;
+  fs::remove_all(job.options.out / "stage");
+  std::vector<std::pair<fs::path, LibraryEntry>> current;
+
+  // Apply the exclusions of earlier runs
+  for (const auto& row : exclusions)
+    for (const auto& corner : job.corners)
+      if (corner.name == row.corner) left_out.push_back({row.corner, row.cell, "earlier " + exclusion_reason(row)});
+  prediction = predict_corners(job, runs, left_out);
+  current = prediction.libraries;
+
+  // Verify until no staged value misses; each pass can only remove cells
+  while (!current.empty()) {
+    for (const auto& [file, library] : current) write_atomic(file, format_library(library));
+    VerifyOptions options;
+    options.root = job.options.root;
+    options.config = job.options.config;
+    options.bounds = job.options.bounds;
+    options.out = job.options.out / "verify";
+    options.workers = job.options.workers;
+    for (const auto& entry : current) options.libraries.push_back(entry.first);
+    say(fmt::format("verify: {} staged libraries", options.libraries.size()));
+    VerifyResult result = verify_libraries(options);
+    staging.verified_points += result.points;
+    ++staging.passes;
+    if (result.misses.empty()) break;
+
+    // Leave out every cell that missed at its corner
+    std::set<std::string> changed;
+    for (const auto& miss : result.misses) {
+      Exclusion row{miss.cell, miss.corner, miss.when, miss.error_pct, miss.error_w / femto};
+      bool known = false;
+      for (auto& existing : exclusions)
+        if (existing.cell == row.cell && existing.corner == row.corner) {
+          known = true;
+          if (std::abs(row.error_pct) > std::abs(existing.error_pct)) existing = row;
+        }
+      if (!known) exclusions.push_back(row);
+      if (!is_left_out(left_out, miss.corner, miss.cell)) left_out.push_back({miss.corner, miss.cell, ""});
+      changed.insert(miss.corner);
+    }
+    for (auto& row : left_out)
+      if (row.reason.empty())
+        for (const auto& exclusion : exclusions)
+          if (exclusion.cell == row.cell && exclusion.corner == row.corner) row.reason = exclusion_reason(exclusion);
+    write_exclusions(job, exclusions);
+
+    // Rewrite only the corners that changed
+    prediction = predict_corners(job, runs, left_out);
+    fs::remove_all(job.options.out / "stage");
+    std::vector<std::pair<fs::path, LibraryEntry>> next;
+    for (const auto& entry : prediction.libraries) {
+      const std::string corner = entry.first.parent_path().filename().string();
+      if (changed.count(corner)) next.push_back(entry);
+      else write_atomic(entry.first, format_library(entry.second));
+    }
+    current = next;
+  }
+  if (!fs::exists(exclusion_file(job))) write_exclusions(job, exclusions);
+  for (const auto& entry : prediction.libraries) staging.published.push_back(entry.first);
+  return staging;
+}
+
+// Move the verified libraries into build/lib
+std::vector<fs::path> publish(const Setup& job, const Staging& staging) {
+  for (const auto& corner : job.corners) fs::remove_all(job.options.out / "lib" / corner.name);
+  std::vector<fs::path> published;
+  for (const auto& staged : staging.published) {
+    fs::path target = job.options.out / "lib" / staged.parent_path().filename() / staged.filename();
+    fs::create_directories(target.parent_path());
+    fs::rename(staged, target);
+    published.push_back(target);
+    say("publish: " + fs::relative(target, job.options.root).string());
+  }
+  return published;
+}
+
+void write_report(const Setup& job, const std::vector<SectionRun>& runs, const std::string& identity,
+                  const Prediction& prediction, const Staging& staging, const std::vector<LeftOutRow>& left_out) {
+  const CharacteriseOptions& options = job.options;
   std::ostringstream report;
   report << "# Characterisation report\n\n"
-         << "Generated by `omleak characterise" << (options.collect ? " --collect" : "") << "`.\n\n"
-         << "## Runs\n\n| run | model section | operating points | states | model loads |\n|---|---|---|---|---|\n";
+         << "Generated by `omleak characterise" << (options.collect ? " --collect" : "") << "`. The surrogate form is `"
+         << form_name(job.fit.form) << "`, the checks follow the `" << job.config.plan.checks
+         << "` pattern, and a state line gains at most " << job.config.plan.refine_limit << " samples.\n\n"
+         << "## Runs\n\n"
+         << "| run | model section | passes | samples | checks | identity | operating points | model loads |\n"
+         << "|---|---|---|---|---|---|---|---|\n";
   size_t loads = 0, operating_points = 0;
   for (const auto& run : runs) {
-    size_t states = 0;
-    for (const Cell* cell : run.spec.cells) states += cell->states.size();
-    report << "| " << run.spec.name << " | " << run.spec.lib_entry << " | " << run.spec.points.size() << " | "
-           << states << " | 1 |\n";
+    size_t samples = 0, checks = 0, identities = 0;
+    for (const auto& point : run.spec.points) {
+      samples += point.kind == PointKind::sample;
+      checks += point.kind == PointKind::midpoint;
+      identities += point.kind == PointKind::identity;
+    }
+    report << "| " << run.spec.name << " | " << run.spec.lib_entry << " | " << run.passes << " | " << samples << " | "
+           << checks << " | " << identities << " | " << run.spec.points.size() << " | 1 |\n";
     loads += 1;
     operating_points += run.spec.points.size();
   }
-  report << "\nIn all " << loads << " model loads and " << operating_points
-         << " operating points, each of which solves every state at once.\n\n";
-  for (const auto& [section_name, grid] : grids)
-    report << "Section " << section_name << " samples " << grid.temps.size() << " temperatures ("
-           << join_numbers(grid.temps) << " C) by " << grid.vdds.size() << " voltages (" << join_numbers(grid.vdds)
-           << " V).\n";
-  report << "\n## Worst midpoint miss per state\n\n"
-         << "The surrogate is compared with direct operating points halfway between samples, in the same session. "
-            "The ratio is the error over the allowed error of the cell's class.\n\n"
-         << "| section | cell | state | error % | error fW | ratio | at |\n|---|---|---|---|---|---|---|\n"
-         << midpoint_table.str();
-  if (!identity_table.str().empty())
+  size_t states = 0;
+  for (const auto& cell : job.cells) states += cell.states.size();
+  report << "\nIn all " << loads << " model loads and " << operating_points << " operating points, each of which "
+         << "solves all " << states << " states at once.\n\n";
+  for (const auto& run : runs)
+    if (run.own)
+      report << "Section " << run.section->name << " samples " << run.grid.temps.size() << " temperatures ("
+             << join_numbers(run.grid.temps) << " C) by " << run.grid.vdds.size() << " voltages ("
+             << join_numbers(run.grid.vdds) << " V); refinement added " << run.temps_added << " temperatures and "
+             << run.vdds_added << " voltages" << (run.capped ? " and stopped at the limit" : "") << ".\n";
+
+  report << "\n## Worst check per state\n\n"
+         << "The surrogate is compared with direct operating points between samples, in the same session. The "
+            "direct value is the total read on the side of the cell whose bias pin carries a real current. The "
+            "ratio is the error over the allowed error of the cell's class.\n\n"
+         << "| section | cell | state | error % | error fW | ratio | at |\n|---|---|---|---|---|---|---|\n";
+  for (const auto& run : runs) {
+    if (!run.own) continue;
+    for (const auto& cell : job.cells) {
+      const auto& misses = run.misses.at(cell.spec.name);
+      for (size_t s = 0; s < misses.size(); ++s)
+        report << "| " << run.section->name << " | " << cell.spec.name << " | `" << cell.states[s].when << "` | "
+               << fmt::format("{:.3f} | {:.4f} | {:.3f}", misses[s].error_pct, misses[s].error_fw, misses[s].ratio)
+               << " | " << number(misses[s].point.temp) << " C, " << number(misses[s].point.vdd) << " V |\n";
+    }
+  }
+  if (!identity.empty())
     report << "\n## Borrowed surrogates\n\n"
            << "| section | takes | direct points | largest difference fW | state |\n|---|---|---|---|---|\n"
-           << identity_table.str();
+           << identity;
   report << "\n## Extrapolated corners\n\n";
-  if (extrapolation_table.str().empty())
-    report << "None.\n";
-  else
-    report << "| corner | flag |\n|---|---|\n" << extrapolation_table.str();
+  if (prediction.extrapolated.empty()) report << "None.\n";
+  else report << "| corner | flag |\n|---|---|\n" << prediction.extrapolated;
+  report << "\n## Verify before publishing\n\n"
+         << "The staged libraries were verified in " << staging.passes << " passes over " << staging.verified_points
+         << " points, and " << staging.published.size() << " libraries were published.\n";
   report << "\n## Left out\n\n";
-  if (left_out.empty()) report << "Nothing.\n";
-  else {
+  if (left_out.empty()) {
+    report << "Nothing.\n";
+  } else {
     report << "| corner | cell | reason |\n|---|---|---|\n";
     for (const auto& row : left_out) report << "| " << row.corner << " | " << row.cell << " | " << row.reason << " |\n";
   }
-  fs::path report_folder = options.out / "report";
-  write_atomic(report_folder / "characterise.md", report.str());
-  write_atomic(report_folder / "predictions.tsv",
-               "corner\tcell\twhen\tpower_w\tposition\n" + prediction_table.str());
-  std::ostringstream left_out_text;
-  left_out_text << "corner\tcell\treason\n";
-  for (const auto& row : left_out) left_out_text << row.corner << "\t" << row.cell << "\t" << row.reason << "\n";
-  write_atomic(report_folder / "left_out.tsv", left_out_text.str());
 
-  std::cout << "characterise: " << libraries.size() << " libraries, " << loads << " model loads, "
-            << operating_points << " operating points, " << left_out.size() << " left out\n";
-  for (const auto& row : left_out)
-    std::cout << "left out: " << row.corner << " " << row.cell << ": " << row.reason << "\n";
+  fs::path folder = options.out / "report";
+  write_atomic(folder / "characterise.md", report.str());
+  write_atomic(folder / "predictions.tsv", "corner\tcell\twhen\tpower_w\tposition\n" + prediction.table);
+  std::string rows = "corner\tcell\treason\n";
+  for (const auto& row : left_out) rows += row.corner + "\t" + row.cell + "\t" + row.reason + "\n";
+  write_atomic(folder / "left_out.tsv", rows);
+
+  say(fmt::format("characterise: {} libraries, {} model loads, {} operating points, {} left out",
+                  staging.published.size(), loads, operating_points, left_out.size()));
+  for (const auto& row : left_out) say("left out: " + row.corner + " " + row.cell + ": " + row.reason);
+}
+
+}  // namespace
+
+int run_characterise(const CharacteriseOptions& options) {
+  Setup job = load_job(options);
+  if (!options.collect && find_program(job.config.ngspice).empty())
+    throw Error(job.config.file.string() + ": " + job.config.ngspice + " was not found on PATH");
+  std::vector<SectionRun> runs = plan_runs(job);
+
+  // Simulate, fit and refine each section in its own session
+  run_parallel(runs.size(), options.workers, [&](size_t i) {
+    if (options.collect) collect_section(job, runs[i]);
+    else simulate_section(job, runs[i]);
+  });
+
+  // Leave out what misses or differs
+  std::vector<LeftOutRow> left_out;
+  std::string identity = compare_borrowed(job, runs, left_out);
+  leave_out_misses(job, runs, left_out);
+  for (const auto& entry : job.config.left_out)
+    for (const auto& corner : job.corners)
+      if (corner.name == entry.corner) left_out.push_back({entry.corner, entry.cell, entry.reason});
+
+  // Stage, verify, publish
+  std::vector<Exclusion> exclusions = read_exclusions(job);
+  Prediction prediction;
+  Staging staging = stage_and_verify(job, runs, left_out, exclusions, prediction);
+  publish(job, staging);
+  write_report(job, runs, identity, prediction, staging, left_out);
+  if (staging.published.empty()) {
+    std::cerr << "omleak: characterise published no library\n";
+    return 1;
+  }
   return 0;
 }
 
 int run_floor(const FloorOptions& options) {
-  Config config = load_config(options.config, options.root);
-  std::vector<Cell> cells = load_cells(config);
+  CharacteriseOptions base;
+  base.root = options.root;
+  base.config = options.config;
+  base.out = options.out;
+  Setup job;
+  job.options = base;
+  job.config = load_config(options.config, options.root);
+  job.cells = load_cells(job.config);
+  job.deck_template = options.root / "decks" / "characterise.sp";
+  const Config& config = job.config;
+  if (find_program(config.ngspice).empty())
+    throw Error(config.file.string() + ": " + config.ngspice + " was not found on PATH");
 
   // Decades of gmin from the default down
   std::vector<double> gmins;
   for (int exponent = -12; exponent >= -24; --exponent) gmins.push_back(std::pow(10.0, exponent));
 
-  std::vector<Run> runs;
+  std::vector<SectionRun> runs;
   for (const auto& section : config.sections) {
     if (!section.build || !section.surrogate.empty()) continue;
     std::vector<Corner> served;
     for (const auto& corner : config.corners)
       if (config.surrogate_section(corner).name == section.name) served.push_back(corner);
     SampleGrid grid = plan_samples(config.plan, served);
-    std::vector<Point> points;
-    for (double gmin : gmins) points.push_back({grid.temps.front(), grid.vdds.front(), PointKind::floor, gmin});
-    Run run;
-    run.spec = make_spec(config, section, cells, points, "floor-" + section.name);
+    SectionRun run;
+    run.section = &section;
+    run.own = false;
+    run.spec = make_spec(job, section, "floor-" + section.name);
+    for (double gmin : gmins) run.spec.points.push_back({grid.temps.front(), grid.vdds.front(), PointKind::floor, gmin});
     run.folder = options.out / "runs" / run.spec.name;
     runs.push_back(std::move(run));
   }
   if (runs.empty()) throw Error(config.file.string() + ": no section to study");
-  simulate(runs, config, options.root / "decks" / "characterise.sp", options.workers, false);
+  run_parallel(runs.size(), options.workers, [&](size_t i) {
+    Session session(runs[i].spec, runs[i].folder, config.ngspice);
+    record(runs[i], session.solve(0, runs[i].spec.points.size(), "floor"));
+    session.close();
+  });
 
   // Largest gmin whose reading holds over the next two decades
   std::vector<FloorReading> readings;
   for (const auto& run : runs)
-    for (const auto& cell : cells)
+    for (const auto& cell : job.cells)
       for (const auto& state : cell.states) {
         FloorReading reading{run.spec.name + " " + cell.spec.name + " `" + state.when + "`", {}};
         for (size_t k = 0; k < gmins.size(); ++k)
-          reading.power_w.push_back(run.at(cell.spec.name, state.index, static_cast<int>(k)));
+          reading.power_w.push_back(result_at(run, cell.spec.name, state.index, k).power_w);
         readings.push_back(std::move(reading));
       }
   FloorChoice choice = choose_gmin(gmins, readings, 0.1 * femto);
-  const auto& worst_move = choice.worst_move_w;
-  const auto& worst_state = choice.worst_label;
-  double wander = choice.wander_w;
-  const std::string& wander_state = choice.wander_label;
 
   double gmin = choice.gmin;
   std::ostringstream report;
@@ -520,15 +832,15 @@ int run_floor(const FloorOptions& options) {
   report << ", with gmin stepped by decades from 1e-12 S to 1e-24 S in one session per section.\n\n"
          << "The chosen gmin is the largest at which no state's power moves by more than 0.1 fW over the next "
             "two decades.\n\n| gmin S | largest move over the next two decades fW | state |\n|---|---|---|\n";
-  for (size_t k = 0; k < worst_move.size(); ++k)
-    report << "| " << fmt::format("{:.0e}", gmins[k]) << " | " << fmt::format("{:.4f}", worst_move[k] / femto)
-           << " | " << worst_state[k] << " |\n";
+  for (size_t k = 0; k < choice.worst_move_w.size(); ++k)
+    report << "| " << fmt::format("{:.0e}", gmins[k]) << " | " << fmt::format("{:.4f}", choice.worst_move_w[k] / femto)
+           << " | " << choice.worst_label[k] << " |\n";
   report << "\nChosen gmin: " << fmt::format("{:.0e}", gmin) << " S. Below it, the largest spread of any state's "
-         << "power over the remaining decades (ngspice's wander) is " << fmt::format("{:.4f}", wander / femto)
-         << " fW, in " << wander_state << ".\n";
+         << "power over the remaining decades (ngspice's wander) is " << fmt::format("{:.4f}", choice.wander_w / femto)
+         << " fW, in " << choice.wander_label << ".\n";
   write_atomic(options.report, report.str());
-  std::cout << "floor: gmin " << fmt::format("{:.0e}", gmin) << " S, wander " << fmt::format("{:.4f}", wander / femto)
-            << " fW; report " << options.report.string() << "\n";
+  std::cout << "floor: gmin " << fmt::format("{:.0e}", gmin) << " S, wander "
+            << fmt::format("{:.4f}", choice.wander_w / femto) << " fW; report " << options.report.string() << "\n";
 
   if (options.check && std::abs(gmin - config.gmin) > 1e-6 * gmin) {
     std::cerr << "omleak: floor study chooses gmin " << fmt::format("{:.0e}", gmin) << " S but "

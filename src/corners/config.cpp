@@ -256,10 +256,26 @@ Config load_config(const fs::path& file, const fs::path& root) {
 
   // Read the sample plan
   {
-    Fields plan(top.table("plan"), name, "[plan]", {"temperatures", "temp_range_c", "voltages", "vdd_margin"});
+    Fields plan(top.table("plan"), name, "[plan]",
+                {"temperatures", "temp_range_c", "voltages", "voltage_step", "vdd_margin", "form", "checks",
+                 "refine_limit"});
     config.plan.temperatures = plan.integer("temperatures");
     config.plan.voltages = plan.integer("voltages");
     config.plan.vdd_margin = plan.number("vdd_margin");
+    config.plan.voltage_step = plan.optional_number("voltage_step").value_or(0.0);
+    config.plan.form = plan.optional_text("form").value_or("split");
+    config.plan.checks = plan.optional_text("checks").value_or("edges");
+    if (plan.find("refine_limit")) config.plan.refine_limit = plan.integer("refine_limit");
+    if (config.plan.voltage_step < 0)
+      fail_at(name, line_of(plan.need("voltage_step")), "'voltage_step' must not be negative");
+    if (config.plan.form != "spline" && config.plan.form != "split" && config.plan.form != "mechanism" &&
+        config.plan.form != "lowrank")
+      fail_at(name, line_of(plan.need("form")),
+              "'form' must be spline, split, mechanism or lowrank, not '" + config.plan.form + "'");
+    if (config.plan.checks != "edges" && config.plan.checks != "all")
+      fail_at(name, line_of(plan.need("checks")), "'checks' must be edges or all, not '" + config.plan.checks + "'");
+    if (config.plan.refine_limit < 0)
+      fail_at(name, line_of(plan.need("refine_limit")), "'refine_limit' must not be negative");
     const toml::array& range = plan.array("temp_range_c");
     int range_line = line_of(plan.need("temp_range_c"));
     if (range.size() != 2) fail_at(name, range_line, "'temp_range_c' must hold two temperatures");

@@ -44,8 +44,12 @@ struct CellSpec {
 struct SamplePlan {
   int temperatures = 12;                 // spaced evenly in 1/T
   double temp_low = -40, temp_high = 125;
-  int voltages = 6;                      // spaced evenly in VDD
+  int voltages = 6;                      // spaced evenly in VDD, at least this many
+  double voltage_step = 0;               // V; more voltages until no step is wider
   double vdd_margin = 0.05;              // V beyond the listed voltages
+  std::string form = "split";            // surrogate form
+  std::string checks = "edges";          // midpoint pattern: edges or all
+  int refine_limit = 0;                  // samples added to a state line at most
 };
 
 struct Kit {

@@ -3,6 +3,7 @@
 
 #include <algorithm>
 #include <cmath>
+#include <set>
 #include <sstream>
 #include <string>
 #include <utility>
@@ -180,6 +181,8 @@ SampleGrid plan_samples(const SamplePlan& plan, const std::vector<Corner>& corne
       plan.temp_low <= -kelvin_offset || !(plan.temp_high > plan.temp_low))
     throw Error("sample plan: temperature range " + number(plan.temp_low) + " C to " +
                 number(plan.temp_high) + " C is not a rising range above absolute zero");
+  if (!std::isfinite(plan.voltage_step) || plan.voltage_step < 0)
+    throw Error("sample plan: voltage step " + number(plan.voltage_step) + " V must be zero or more");
   if (!std::isfinite(plan.vdd_margin) || plan.vdd_margin < 0)
     throw Error("sample plan: voltage margin " + number(plan.vdd_margin) +
                 " V must be zero or more");
@@ -220,8 +223,10 @@ SampleGrid plan_samples(const SamplePlan& plan, const std::vector<Corner>& corne
   grid.temps.front() = plan.temp_low;
   grid.temps.back() = plan.temp_high;
 
-  // Space voltages evenly, or place a single one mid-span
-  const int vdd_count = plan.voltages;
+  // Space voltages evenly, as many as the step needs, or place a single one mid-span
+  int vdd_count = plan.voltages;
+  if (plan.voltage_step > 0 && vdd_high > vdd_low)
+    vdd_count = std::max(vdd_count, 1 + static_cast<int>(std::ceil((vdd_high - vdd_low) / plan.voltage_step - 1e-9)));
   grid.vdds.resize(vdd_count);
   if (vdd_count == 1) {
     grid.vdds[0] = 0.5 * (vdd_low + vdd_high);
@@ -289,6 +294,110 @@ std::vector<Point> midpoints(const SampleGrid& grid) {
   return points;
 }
 
+double middle_temperature(double low, double high) {
+  return celsius_of_inverse(0.5 * (inverse_kelvin(low) + inverse_kelvin(high)));
+}
+
+std::vector<CheckPoint> check_points(const SampleGrid& grid, const std::string& pattern) {
+  if (grid.temps.empty() || grid.vdds.empty()) throw Error("check points: the grid is empty");
+  std::vector<CheckPoint> checks;
+  auto add = [&](double temp, double vdd, bool along_temperature) {
+    CheckPoint check;
+    check.point.temp = temp;
+    check.point.vdd = vdd;
+    check.point.kind = PointKind::midpoint;
+    check.along_temperature = along_temperature;
+    checks.push_back(check);
+  };
+  const size_t temps = grid.temps.size(), vdds = grid.vdds.size();
+
+  if (pattern == "all") {
+    for (const Point& point : midpoints(grid)) {
+      bool on_temp = false;
+      for (double temp : grid.temps) on_temp |= temp == point.temp;
+      add(point.temp, point.vdd, !on_temp);
+    }
+    return checks;
+  }
+  if (pattern != "edges") throw Error("check points: unknown pattern \"" + pattern + "\" (edges or all)");
+
+  // Check along T on the lowest and the highest voltage
+  std::vector<size_t> lines{0};
+  if (vdds > 1) lines.push_back(vdds - 1);
+  for (size_t j : lines)
+    for (size_t i = 0; i + 1 < temps; ++i) add(middle_temperature(grid.temps[i], grid.temps[i + 1]), grid.vdds[j], true);
+
+  // Check along VDD at the coldest, the middle and the hottest temperature
+  std::vector<size_t> rows{0};
+  if (temps > 2) rows.push_back(temps / 2);
+  if (temps > 1) rows.push_back(temps - 1);
+  for (size_t i : rows)
+    for (size_t j = 0; j + 1 < vdds; ++j) add(grid.temps[i], 0.5 * (grid.vdds[j] + grid.vdds[j + 1]), false);
+  return checks;
+}
+
+Refinement refine_grid(const SampleGrid& grid, const std::vector<CheckOutcome>& outcomes, int limit,
+                       int temps_added, int vdds_added, const std::vector<Corner>& corners) {
+  Refinement refinement;
+  std::set<double> temps, vdds;
+  for (const auto& outcome : outcomes) {
+    if (!std::isfinite(outcome.ratio)) throw Error("refinement: a check has no finite ratio");
+    if (outcome.ratio <= 0.5) continue;
+    if (outcome.check.along_temperature) {
+      if (std::find(grid.temps.begin(), grid.temps.end(), outcome.check.point.temp) == grid.temps.end())
+        temps.insert(outcome.check.point.temp);
+    } else if (std::find(grid.vdds.begin(), grid.vdds.end(), outcome.check.point.vdd) == grid.vdds.end()) {
+      vdds.insert(outcome.check.point.vdd);
+    }
+  }
+
+  // Take the worst misses first while the limit allows
+  auto worst_first = [&](const std::set<double>& values, bool along_temperature, int room) {
+    std::vector<std::pair<double, double>> ranked;
+    for (double value : values) {
+      double worst = 0;
+      for (const auto& outcome : outcomes)
+        if (outcome.check.along_temperature == along_temperature &&
+            (along_temperature ? outcome.check.point.temp : outcome.check.point.vdd) == value)
+          worst = std::max(worst, outcome.ratio);
+      ranked.push_back({-worst, value});
+    }
+    std::sort(ranked.begin(), ranked.end());
+    std::vector<double> chosen;
+    for (const auto& entry : ranked)
+      if (static_cast<int>(chosen.size()) < room) chosen.push_back(entry.second);
+    std::sort(chosen.begin(), chosen.end());
+    return chosen;
+  };
+  refinement.temps = worst_first(temps, true, std::max(0, limit - temps_added));
+  refinement.vdds = worst_first(vdds, false, std::max(0, limit - vdds_added));
+  refinement.capped = refinement.temps.size() < temps.size() || refinement.vdds.size() < vdds.size();
+
+  // Move a new sample line off any listed corner so that every corner stays held out
+  for (double& temp : refinement.temps)
+    for (const Corner& corner : corners)
+      if (std::abs(temp - corner.temp) <= held_out_tolerance) temp += 0.5;
+  for (double& vdd : refinement.vdds)
+    for (const Corner& corner : corners)
+      if (std::abs(vdd - corner.vdd) <= held_out_tolerance) vdd += 0.01;
+  return refinement;
+}
+
+SampleGrid extend_grid(const SampleGrid& grid, const Refinement& refinement) {
+  SampleGrid extended = grid;
+  extended.temps.insert(extended.temps.end(), refinement.temps.begin(), refinement.temps.end());
+  extended.vdds.insert(extended.vdds.end(), refinement.vdds.begin(), refinement.vdds.end());
+  std::sort(extended.temps.begin(), extended.temps.end());
+  std::sort(extended.vdds.begin(), extended.vdds.end());
+  for (size_t i = 1; i < extended.temps.size(); ++i)
+    if (!(extended.temps[i] > extended.temps[i - 1]))
+      throw Error("refinement: temperature " + number(extended.temps[i]) + " C is already a sample");
+  for (size_t j = 1; j < extended.vdds.size(); ++j)
+    if (!(extended.vdds[j] > extended.vdds[j - 1]))
+      throw Error("refinement: voltage " + number(extended.vdds[j]) + " V is already a sample");
+  return extended;
+}
+
 // Surrogate
 
 Surrogate::Surrogate(const SampleGrid& grid, const Eigen::MatrixXd& power_w) {
@@ -352,7 +461,7 @@ Extrapolation extrapolation(const SampleGrid& grid, double temp_low, double temp
   return result;
 }
 
-MidpointMiss worst_midpoint(const Surrogate& surrogate, const std::vector<MidpointCheck>& checks) {
+MidpointMiss worst_midpoint(const StateModel& surrogate, const std::vector<MidpointCheck>& checks) {
   MidpointMiss worst;
   for (const auto& check : checks) {
     if (!std::isfinite(check.direct_w) || check.direct_w <= 0 || !std::isfinite(check.allowed_w) ||

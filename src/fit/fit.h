@@ -49,13 +49,52 @@ void check_held_out(const SampleGrid& grid, const std::vector<Corner>& corners);
 // Midpoints between neighbouring samples along T, along VDD, and at cell centres
 std::vector<Point> midpoints(const SampleGrid& grid);
 
+// A fitted state: power in W at a temperature in C and a supply in V
+class StateModel {
+ public:
+  virtual ~StateModel() = default;
+  virtual double predict(double temp, double vdd) const = 0;
+};
+
+// Temperature halfway between two in 1/T (K)
+double middle_temperature(double low, double high);
+
+struct CheckPoint {
+  Point point;                  // kind midpoint
+  bool along_temperature = true;  // between two sample temperatures, else two voltages
+};
+
+// Midpoints to check a grid with. "edges": along T on the lowest and highest voltage and
+// along VDD at the coldest, middle and hottest temperature. "all": every midpoint.
+std::vector<CheckPoint> check_points(const SampleGrid& grid, const std::string& pattern);
+
+struct CheckOutcome {
+  CheckPoint check;
+  double ratio = 0;             // worst over the states of |surrogate - direct| / allowed
+};
+
+struct Refinement {
+  std::vector<double> temps;    // C, to add to every voltage line
+  std::vector<double> vdds;     // V, to add to every temperature line
+  bool capped = false;          // a miss was left because the limit was reached
+};
+
+// A check that misses by more than half the bound turns its temperature (or voltage) into
+// a sample line, worst first, while each state line has gained fewer than `limit` samples.
+// A new line that would hit a listed corner moves by 0.5 C or 10 mV.
+Refinement refine_grid(const SampleGrid& grid, const std::vector<CheckOutcome>& outcomes, int limit,
+                       int temps_added, int vdds_added, const std::vector<Corner>& corners);
+
+// The grid with the refinement's lines; throws when a line is already a sample
+SampleGrid extend_grid(const SampleGrid& grid, const Refinement& refinement);
+
 // Spline of ln P in 1/T (K) and VDD for one state
-class Surrogate {
+class Surrogate : public StateModel {
  public:
   Surrogate() = default;
   // power_w(i, j) at (grid.temps[i], grid.vdds[j]); every value must be positive
   Surrogate(const SampleGrid& grid, const Eigen::MatrixXd& power_w);
-  double predict(double temp, double vdd) const;   // W
+  double predict(double temp, double vdd) const override;   // W
  private:
   TensorSpline spline_;
 };
@@ -77,7 +116,7 @@ struct MidpointMiss {
 
 // Worst check of one state, by error over allowed error. Throws on a non-finite or
 // non-positive direct value or bound.
-MidpointMiss worst_midpoint(const Surrogate& surrogate, const std::vector<MidpointCheck>& checks);
+MidpointMiss worst_midpoint(const StateModel& surrogate, const std::vector<MidpointCheck>& checks);
 
 struct IdentityReading {
   std::string label;        // cell and state

@@ -18,9 +18,12 @@ namespace omleak {
 
 namespace {
 
+enum class Terminal { vpwr, vpb, vgnd, vnb, in_high, in_low, output };
+
 struct Source {
   std::string port;
   bool high = false;
+  Terminal terminal = Terminal::output;
 };
 
 struct Instance {
@@ -103,23 +106,28 @@ std::vector<Instance> lay_out(const RunSpec& run) {
         instance.ports.push_back(port);
         switch (cell->roles[i]) {
           case Role::power:
+            instance.sources.push_back({port, true, Terminal::vpwr});
+            break;
           case Role::nwell:
-            instance.sources.push_back({port, true});
+            instance.sources.push_back({port, true, Terminal::vpb});
             break;
           case Role::ground:
+            instance.sources.push_back({port, false, Terminal::vgnd});
+            break;
           case Role::pwell:
-            instance.sources.push_back({port, false});
+            instance.sources.push_back({port, false, Terminal::vnb});
             break;
           case Role::input: {
             int pin = find_pin(cell->spec.inputs, ports[i]);
             if (pin < 0) fail_at(file, line, name + ": input port " + ports[i] + " is not an input pin");
-            instance.sources.push_back({port, static_cast<bool>(state.inputs[pin])});
+            bool high = state.inputs[pin];
+            instance.sources.push_back({port, high, high ? Terminal::in_high : Terminal::in_low});
             break;
           }
           case Role::output: {
             int pin = find_pin(output_pins, ports[i]);
             if (pin < 0) fail_at(file, line, name + ": output port " + ports[i] + " is not an output pin");
-            instance.outputs.push_back({port, static_cast<bool>(state.outputs[pin])});
+            instance.outputs.push_back({port, static_cast<bool>(state.outputs[pin]), Terminal::output});
             break;
           }
         }
@@ -213,6 +221,9 @@ struct Reading {
   int line = 0;
 };
 
+const char* const result_columns =
+    "cell\tstate\twhen\tpoint\tkind\ttemp_c\tvdd\tgmin\tpower_w\ti_vpwr\ti_vpb\ti_in_high\ti_vgnd\ti_vnb\ti_in_low";
+
 }  // namespace
 
 const char* kind_name(PointKind kind) {
@@ -221,17 +232,40 @@ const char* kind_name(PointKind kind) {
     case PointKind::midpoint: return "midpoint";
     case PointKind::identity: return "identity";
     case PointKind::floor: return "floor";
+    case PointKind::reference: return "reference";
   }
   return "sample";
 }
 
 PointKind parse_kind(const std::string& word) {
-  for (PointKind kind : {PointKind::sample, PointKind::midpoint, PointKind::identity, PointKind::floor})
+  for (PointKind kind :
+       {PointKind::sample, PointKind::midpoint, PointKind::identity, PointKind::floor, PointKind::reference})
     if (word == kind_name(kind)) return kind;
   throw Error("unknown point kind \"" + word + "\"");
 }
 
-std::string write_deck(const RunSpec& run, const std::string& deck_template) {
+std::string point_commands(const RunSpec& run, size_t k) {
+  check_run(run);
+  if (k >= run.points.size()) throw Error("run " + run.name + ": no point " + std::to_string(k));
+  auto names = vector_names(lay_out(run));
+  const Point& point = run.points[k];
+  std::string text;
+  text += "option temp=" + number(point.temp) + "\n";
+  text += "alter vsup dc=" + number(point.vdd) + "\n";
+  text += "option gmin=" + number(point_gmin(run, point)) + "\n";
+  text += "destroy all\n";
+  text += "echo \"@point " + std::to_string(k) + "\"\n";
+  text += "op\n";
+  text += "echo \"@plot $curplot\"\n";
+  for (size_t first = 0; first < names.size(); first += 8) {
+    text += "print";
+    for (size_t i = first; i < names.size() && i < first + 8; ++i) text += " " + names[i];
+    text += "\n";
+  }
+  return text;
+}
+
+std::string write_deck(const RunSpec& run, const std::string& deck_template, bool with_points) {
   check_run(run);
   auto instances = lay_out(run);
 
@@ -253,22 +287,10 @@ std::string write_deck(const RunSpec& run, const std::string& deck_template) {
   }
 
   // Solve each point from a clean plot list
-  auto names = vector_names(instances);
   std::string points;
-  for (size_t k = 0; k < run.points.size(); ++k) {
-    const Point& point = run.points[k];
-    points += "option temp=" + number(point.temp) + "\n";
-    points += "alter vsup dc=" + number(point.vdd) + "\n";
-    points += "option gmin=" + number(point_gmin(run, point)) + "\n";
-    points += "destroy all\n";
-    points += "echo \"@point " + std::to_string(k) + "\"\n";
-    points += "op\n";
-    points += "echo \"@plot $curplot\"\n";
-    for (size_t first = 0; first < names.size(); first += 8) {
-      points += "print";
-      for (size_t i = first; i < names.size() && i < first + 8; ++i) points += " " + names[i];
-      points += "\n";
-    }
+  if (with_points) {
+    for (size_t k = 0; k < run.points.size(); ++k) points += point_commands(run, k);
+    points += "quit\n";
   }
 
   auto strip = [](std::string text) {
@@ -287,7 +309,15 @@ std::string write_deck(const RunSpec& run, const std::string& deck_template) {
 }
 
 std::vector<Result> parse_log(const std::string& log_text, const std::string& log_name, const RunSpec& run) {
+  return parse_points(log_text, log_name, run, 0, run.points.size());
+}
+
+std::vector<Result> parse_points(const std::string& log_text, const std::string& log_name, const RunSpec& run,
+                                 size_t first, size_t count) {
   check_run(run);
+  if (count == 0 || first + count > run.points.size())
+    throw Error("run " + run.name + ": points " + std::to_string(first) + " to " + std::to_string(first + count) +
+                " are not all in the run's " + std::to_string(run.points.size()));
   auto instances = lay_out(run);
   auto names = vector_names(instances);
   std::map<std::string, size_t> slot;
@@ -307,7 +337,8 @@ std::vector<Result> parse_log(const std::string& log_text, const std::string& lo
       start = stop + 1;
     }
   }
-  const int point_count = static_cast<int>(run.points.size());
+  const int first_point = static_cast<int>(first);
+  const int end_point = static_cast<int>(first + count);
 
   // Fail on any failure report, wherever it landed: stderr is unbuffered and stdout is not,
   // so in a shared log these lines often come ahead of the point that caused them.
@@ -324,7 +355,7 @@ std::vector<Result> parse_log(const std::string& log_text, const std::string& lo
   }
 
   std::vector<Result> results;
-  int point = -1;
+  int point = first_point - 1;
   bool plotted = false, temperature_seen = false;
   int point_line = 0;
   std::vector<Reading> readings;
@@ -363,11 +394,21 @@ std::vector<Result> parse_log(const std::string& log_text, const std::string& lo
                       number(rail) + " V)");
       }
 
-      // Sum V*I over the sources fed from sup
+      // Sum V*I over the sources fed from sup, and keep each kind of source's current
       double current = 0;
+      Currents currents;
       for (const auto& source : instance.sources) {
         const Reading& reading = readings[at++];
         if (source.high) current += reading.value;
+        switch (source.terminal) {
+          case Terminal::vpwr: currents.vpwr += reading.value; break;
+          case Terminal::vpb: currents.vpb += reading.value; break;
+          case Terminal::vgnd: currents.vgnd += reading.value; break;
+          case Terminal::vnb: currents.vnb += reading.value; break;
+          case Terminal::in_high: currents.in_high += reading.value; break;
+          case Terminal::in_low: currents.in_low += reading.value; break;
+          case Terminal::output: break;
+        }
       }
 
       Result result;
@@ -380,6 +421,7 @@ std::vector<Result> parse_log(const std::string& log_text, const std::string& lo
       result.vdd = spec.vdd;
       result.gmin = point_gmin(run, spec);
       result.power_w = vdd * current;
+      result.currents = currents;
       results.push_back(result);
     }
   };
@@ -392,13 +434,13 @@ std::vector<Result> parse_log(const std::string& log_text, const std::string& lo
     if (words[0] == "@point") {
       int next = -1;
       if (words.size() != 2 || !parse_int(words[1], next)) fail_at(log_name, line, "garbled point line: " + trim(lines[i]));
-      if (point >= 0) finish();
+      if (point >= first_point) finish();
       if (next != point + 1)
         fail_at(log_name, line, "@point " + std::to_string(next) + " out of order, expected @point " +
                                     std::to_string(point + 1));
-      if (next >= point_count)
-        fail_at(log_name, line, "@point " + std::to_string(next) + " beyond the run's " +
-                                    std::to_string(point_count) + " points");
+      if (next >= end_point)
+        fail_at(log_name, line, "@point " + std::to_string(next) + " beyond the last point " +
+                                    std::to_string(end_point - 1) + " of this pass");
       point = next;
       point_line = line;
       plotted = temperature_seen = false;
@@ -408,7 +450,7 @@ std::vector<Result> parse_log(const std::string& log_text, const std::string& lo
     }
 
     if (words[0] == "@plot") {
-      if (point < 0) fail_at(log_name, line, "@plot line before any point");
+      if (point < first_point) fail_at(log_name, line, "@plot line before any point");
       std::string label = "point " + std::to_string(point);
       if (plotted) fail_at(log_name, line, label + ": second @plot line");
       std::string plot = words.size() == 2 ? words[1] : trim(lines[i].substr(lines[i].find("@plot") + 5));
@@ -421,7 +463,7 @@ std::vector<Result> parse_log(const std::string& log_text, const std::string& lo
 
     // Check the analysis temperature, "Doing analysis at TEMP = 25.000000 and TNOM = 27.000000"
     if (words.size() >= 6 && words[0] == "Doing" && words[1] == "analysis" && words[3] == "TEMP") {
-      if (point < 0) continue;
+      if (point < first_point) continue;
       std::string label = "point " + std::to_string(point);
       double temp = 0;
       if (plotted) fail_at(log_name, line, label + ": analysis after the @plot line");
@@ -437,7 +479,7 @@ std::vector<Result> parse_log(const std::string& log_text, const std::string& lo
     // Read "name = value" vector lines
     if (words.size() == 3 && words[1] == "=" && (words[0].rfind("v(", 0) == 0 || words[0].rfind("i(", 0) == 0)) {
       const std::string& name = words[0];
-      if (point < 0) fail_at(log_name, line, "vector " + name + " before any point");
+      if (point < first_point) fail_at(log_name, line, "vector " + name + " before any point");
       std::string label = "point " + std::to_string(point);
       if (!plotted) fail_at(log_name, line, label + ": vector " + name + " before the @plot line");
       auto found = slot.find(name);
@@ -451,8 +493,8 @@ std::vector<Result> parse_log(const std::string& log_text, const std::string& lo
     }
   }
 
-  if (point >= 0) finish();
-  if (point + 1 < point_count) fail_at(log_name, 0, "point " + std::to_string(point + 1) + " missing");
+  if (point >= first_point) finish();
+  if (point + 1 < end_point) fail_at(log_name, 0, "point " + std::to_string(point + 1) + " missing");
   return results;
 }
 
@@ -466,14 +508,17 @@ std::string format_results(const RunSpec& run, const std::vector<Result>& result
 
   std::string text = "# omleak results run=" + run.name + " lib=" + run.lib_entry + " gmin=" + number(run.gmin) +
                      " points=" + std::to_string(run.points.size()) + " states=" + std::to_string(states) + "\n";
-  text += "cell\tstate\twhen\tpoint\tkind\ttemp_c\tvdd\tgmin\tpower_w\n";
+  text += std::string(result_columns) + "\n";
   for (const auto& result : results) {
     for (const std::string* field : {&result.cell, &result.when})
       if (field->find_first_of("\t\r\n") != std::string::npos)
         throw Error("run " + run.name + ": a tab or line break in \"" + *field + "\"");
     text += result.cell + "\t" + std::to_string(result.state) + "\t" + result.when + "\t" +
             std::to_string(result.point) + "\t" + kind_name(result.kind) + "\t" + number(result.temp) + "\t" +
-            number(result.vdd) + "\t" + number(result.gmin) + "\t" + number(result.power_w) + "\n";
+            number(result.vdd) + "\t" + number(result.gmin) + "\t" + number(result.power_w);
+    const Currents& c = result.currents;
+    for (double current : {c.vpwr, c.vpb, c.in_high, c.vgnd, c.vnb, c.in_low}) text += "\t" + number(current);
+    text += "\n";
   }
   return text;
 }
@@ -502,7 +547,7 @@ std::vector<Result> read_results(const std::filesystem::path& file) {
   if (!parse_int(fields["states"], states) || states < 1) fail_at(name, 1, "garbled states=" + fields["states"]);
   if (!parse_finite(fields["gmin"], gmin) || gmin <= 0) fail_at(name, 1, "garbled gmin=" + fields["gmin"]);
 
-  if (lines.size() < 2 || lines[1] != "cell\tstate\twhen\tpoint\tkind\ttemp_c\tvdd\tgmin\tpower_w")
+  if (lines.size() < 2 || lines[1] != result_columns)
     fail_at(name, 2, "missing or wrong column header");
 
   // Read the rows
@@ -518,8 +563,8 @@ std::vector<Result> read_results(const std::filesystem::path& file) {
       if (tab == std::string::npos) break;
       start = tab + 1;
     }
-    if (columns.size() != 9)
-      fail_at(name, line, std::to_string(columns.size()) + " columns, expected 9");
+    if (columns.size() != 15)
+      fail_at(name, line, std::to_string(columns.size()) + " columns, expected 15");
 
     Result result;
     result.cell = columns[0];
@@ -533,9 +578,12 @@ std::vector<Result> read_results(const std::filesystem::path& file) {
     } catch (const Error& error) {
       fail_at(name, line, error.what());
     }
-    const char* headings[] = {"temp_c", "vdd", "gmin", "power_w"};
-    double* values[] = {&result.temp, &result.vdd, &result.gmin, &result.power_w};
-    for (int c = 0; c < 4; ++c)
+    const char* headings[] = {"temp_c", "vdd", "gmin", "power_w", "i_vpwr", "i_vpb", "i_in_high",
+                              "i_vgnd", "i_vnb", "i_in_low"};
+    Currents& currents = result.currents;
+    double* values[] = {&result.temp, &result.vdd, &result.gmin, &result.power_w, &currents.vpwr,
+                        &currents.vpb, &currents.in_high, &currents.vgnd, &currents.vnb, &currents.in_low};
+    for (int c = 0; c < 10; ++c)
       if (!parse_finite(columns[5 + c], *values[c]))
         fail_at(name, line, std::string(headings[c]) + " \"" + columns[5 + c] + "\" is not a finite number");
     if (!keys.insert({result.cell, result.state, result.point}).second)

@@ -10,7 +10,7 @@
 
 namespace omleak {
 
-enum class PointKind { sample, midpoint, identity, floor };
+enum class PointKind { sample, midpoint, identity, floor, reference };
 const char* kind_name(PointKind kind);
 PointKind parse_kind(const std::string& word);   // throws Error on an unknown word
 
@@ -29,13 +29,26 @@ struct RunSpec {
   std::vector<const Cell*> cells;           // every state of each is its own instance
   std::vector<Point> points;                // solved in this order
   double gmin = 0;                          // S
+  std::filesystem::path deck_template;      // decks/characterise.sp, for sessions
 };
 
 // Fill the deck template (decks/characterise.sp) for one run. Every state of every
 // cell is an instance whose terminals are fed through their own zero-volt sources
 // from the supply node `sup` or from ground. Each point sets temp and VDD, runs
 // `destroy all` and `op`, and prints "@point N" and "@plot $curplot" before its vectors.
-std::string write_deck(const RunSpec& run, const std::string& deck_template);
+// With with_points false the control block only sets options, so that an interactive
+// session can send the points later.
+std::string write_deck(const RunSpec& run, const std::string& deck_template, bool with_points = true);
+
+// Commands that solve and print run.points[index]
+std::string point_commands(const RunSpec& run, size_t index);
+
+// Currents in A that each kind of source drives into the cell. VPWR, VPB and the high
+// inputs sit at VDD, VGND, VNB and the low inputs at 0 V.
+struct Currents {
+  double vpwr = 0, vpb = 0, in_high = 0;
+  double vgnd = 0, vnb = 0, in_low = 0;
+};
 
 struct Result {
   std::string cell;
@@ -45,6 +58,7 @@ struct Result {
   PointKind kind = PointKind::sample;
   double temp = 0, vdd = 0, gmin = 0;
   double power_w = 0;         // V*I summed over every source of the state
+  Currents currents;
 };
 
 // Parse an ngspice log of a deck from write_deck. The run fails (Error naming the log and
@@ -52,6 +66,10 @@ struct Result {
 // or an output outside 10% of the rail that its function gives.
 std::vector<Result> parse_log(const std::string& log_text, const std::string& log_name,
                               const RunSpec& run);
+
+// The same for the `count` points from `first` on, as an interactive session prints them
+std::vector<Result> parse_points(const std::string& log_text, const std::string& log_name,
+                                 const RunSpec& run, size_t first, size_t count);
 
 // Result table of one run folder (results.tsv), and its strict reader
 std::string format_results(const RunSpec& run, const std::vector<Result>& results);

@@ -1,6 +1,8 @@
 // Child processes
 #include "util/process.h"
 
+#include "util/error.h"
+
 #include <atomic>
 #include <cstdlib>
 #include <fcntl.h>
@@ -99,6 +101,31 @@ std::vector<JobResult> run_jobs(const std::vector<Job>& jobs, int workers) {
   }
   for (auto& thread : pool) thread.join();
   return results;
+}
+
+void run_parallel(size_t count, int workers, const std::function<void(size_t)>& task) {
+  std::atomic<size_t> next{0};
+  std::mutex mutex;
+  std::vector<std::string> errors(count);
+  if (workers < 1) workers = 1;
+  std::vector<std::thread> pool;
+  for (int w = 0; w < workers && static_cast<size_t>(w) < count; ++w) {
+    pool.emplace_back([&] {
+      for (size_t i = next++; i < count; i = next++) {
+        try {
+          task(i);
+        } catch (const std::exception& error) {
+          std::lock_guard<std::mutex> lock(mutex);
+          errors[i] = error.what();
+        }
+      }
+    });
+  }
+  for (auto& thread : pool) thread.join();
+  std::string message;
+  for (const auto& error : errors)
+    if (!error.empty()) message += (message.empty() ? "" : "\n  ") + error;
+  if (!message.empty()) throw Error(message);
 }
 
 }  // namespace omleak

@@ -2,6 +2,7 @@
 #pragma once
 
 #include <filesystem>
+#include <functional>
 #include <string>
 #include <vector>
 
@@ -29,5 +30,9 @@ std::vector<JobResult> run_jobs(const std::vector<Job>& jobs, int workers);
 
 // Number of workers to use when none is given
 int default_workers();
+
+// Run task(0) to task(count - 1) on up to `workers` threads. Every task runs; afterwards
+// an Error lists the messages of those that threw.
+void run_parallel(size_t count, int workers, const std::function<void(size_t)>& task);
 
 }  // namespace omleak

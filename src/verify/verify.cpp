@@ -210,7 +210,8 @@ std::string points_tsv(const std::vector<PointRow>& points) {
 
 }  // namespace
 
-int run_verify(const VerifyOptions& options) {
+VerifyResult verify_libraries(const VerifyOptions& options) {
+  VerifyResult result;
   VerifyConfig config = read_config(options.config, options.root);
   Spec spec = read_spec(options.bounds);
   if (options.libraries.empty()) throw Error("verify: no library given");
@@ -287,6 +288,8 @@ int run_verify(const VerifyOptions& options) {
         if (!pass) {
           cell_pass = false;
           ++library_misses;
+          result.misses.push_back(
+              {library.file, library.corner->name, cell.name, state.when, comparison.error_pct, comparison.error_w});
           fmt::print("verify: MISS {} {} {}: Liberty {:.6g} W, direct {:.6g} W, error {:.2f}%, allowed {:.6g} W{}\n",
                      library.corner->name, cell.name, state.when, liberty, direct, comparison.error_pct,
                      comparison.allowed_w, library.position.held_out ? "" : ", corner is a sample point");
@@ -297,6 +300,7 @@ int run_verify(const VerifyOptions& options) {
       if (!mean_ok) {
         cell_pass = false;
         ++library_misses;
+        result.misses.push_back({library.file, library.corner->name, cell.name, "", 0, 0});
         fmt::print("verify: MISS {} {}: cell_leakage_power is not the mean of the written states\n",
                    library.corner->name, cell.name);
       }
@@ -317,7 +321,10 @@ int run_verify(const VerifyOptions& options) {
   write_atomic(options.out / "report.md", report_text(cells, points, config, spec, misses));
   fmt::print("verify: {} points, {} misses\n", points.size(), misses);
   std::fflush(stdout);
-  return misses == 0 ? 0 : 1;
+  result.points = points.size();
+  return result;
 }
+
+int run_verify(const VerifyOptions& options) { return verify_libraries(options).misses.empty() ? 0 : 1; }
 
 }  // namespace omleak

@@ -177,7 +177,8 @@ TEST_F(SmallLibrary, MapsWithYosys) {
 
 TEST(SmallLibraryWithoutBuffer, WritesNoCorner) {
   fs::path out = fresh_folder("no_buffer");
-  ASSERT_EQ(run_characterise(options_for("no_buffer.toml", out)), 0);
+  // Publish nothing, and say so by the exit code
+  ASSERT_EQ(run_characterise(options_for("no_buffer.toml", out)), 1);
   EXPECT_FALSE(fs::exists(out / "lib/tt_025C_1v80"));
   EXPECT_FALSE(fs::exists(out / "lib/tt_150C_1v80"));
   std::string left_out = read_text(out / "report/left_out.tsv");

@@ -66,11 +66,15 @@ TEST(CornersConfig, LoadsLibraryConfiguration) {
   EXPECT_EQ(config.ngspice, "ngspice");
   EXPECT_DOUBLE_EQ(config.gmin, 1e-17);
   EXPECT_DOUBLE_EQ(config.resolution_fw, 0.2);
-  EXPECT_EQ(config.plan.temperatures, 12);
+  EXPECT_EQ(config.plan.temperatures, 9);
   EXPECT_DOUBLE_EQ(config.plan.temp_low, -40);
   EXPECT_DOUBLE_EQ(config.plan.temp_high, 125);
-  EXPECT_EQ(config.plan.voltages, 6);
+  EXPECT_EQ(config.plan.voltages, 3);
+  EXPECT_DOUBLE_EQ(config.plan.voltage_step, 0.25);
   EXPECT_DOUBLE_EQ(config.plan.vdd_margin, 0.05);
+  EXPECT_EQ(config.plan.form, "split");
+  EXPECT_EQ(config.plan.checks, "edges");
+  EXPECT_EQ(config.plan.refine_limit, 3);
 
   EXPECT_EQ(config.sections.size(), 7u);
   EXPECT_EQ(config.cells.size(), 4u);
@@ -84,7 +88,7 @@ TEST(CornersConfig, SectionsAndSurrogates) {
   EXPECT_TRUE(config.section("tt").surrogate.empty());
   EXPECT_TRUE(config.section("tt").build);
   EXPECT_EQ(config.section("hh").surrogate, "tt");
-  EXPECT_FALSE(config.section("ss").build);
+  EXPECT_TRUE(config.section("ss").build);
 
   Corner hh = config.corners[20];
   ASSERT_EQ(hh.name, "hh_025C_1v80");

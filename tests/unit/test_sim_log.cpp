@@ -200,7 +200,7 @@ TEST_F(SimLog, TemperatureMustMatchThePoint) {
 
 TEST_F(SimLog, ExtraPointThrows) {
   run.points.pop_back();
-  expect_case_failure("good.log", 27, "@point 1 beyond the run's 1 points");
+  expect_case_failure("good.log", 27, "@point 1 beyond the last point 0 of this pass");
 }
 
 TEST_F(SimLog, EmptyLogThrows) { expect_failure("empty.log", "", 0, "point 0 missing"); }

@@ -102,7 +102,7 @@ TEST_F(SimResults, RoundTrip) {
   auto lines = split_lines(text);
   ASSERT_EQ(lines.size(), 6u);
   EXPECT_EQ(lines[0], "# omleak results run=tt lib=tt gmin=1e-17 points=2 states=2");
-  EXPECT_EQ(lines[1], "cell\tstate\twhen\tpoint\tkind\ttemp_c\tvdd\tgmin\tpower_w");
+  EXPECT_EQ(lines[1], "cell\tstate\twhen\tpoint\tkind\ttemp_c\tvdd\tgmin\tpower_w\ti_vpwr\ti_vpb\ti_in_high\ti_vgnd\ti_vnb\ti_in_low");
 
   write_atomic(folder / "results.tsv", text);
   auto back = read_results(folder / "results.tsv");
@@ -141,7 +141,7 @@ TEST_F(SimResults, MissingFileThrows) { expect_failure(folder / "absent.tsv", 0,
 
 TEST_F(SimResults, GarbledRowsThrow) {
   expect_failure(edited("columns.tsv", "\t1e-17\t2.21849504316422e-13", "\t2.21849504316422e-13"), 3,
-                 "8 columns, expected 9");
+                 "14 columns, expected 15");
   expect_failure(edited("kind.tsv", "\tmidpoint\t-40\t1.3\t1e-17\t1.32140227001315e-14",
                         "\tmiddle\t-40\t1.3\t1e-17\t1.32140227001315e-14"),
                  5, "unknown point kind \"middle\"");
