@@ -1,15 +1,41 @@
 // omleak command line
+#include <algorithm>
 #include <cstdio>
 #include <iostream>
 
 #include <CLI/CLI.hpp>
 
+#include "bench.h"
 #include "characterise.h"
+#include "study.h"
 #include "util/error.h"
 #include "util/process.h"
 #include "verify/verify.h"
 
 namespace fs = std::filesystem;
+
+namespace {
+
+// Accept -j before or after the subcommand, as make users type it
+void add_jobs(CLI::App& command, std::string& jobs) {
+  command.add_option("-j,--jobs", jobs, "ngspice processes at once (default: the number of cores)");
+}
+
+int parse_jobs(const std::string& text) {
+  if (text.empty()) return omleak::default_workers();
+  size_t used = 0;
+  int value = 0;
+  try {
+    value = std::stoi(text, &used);
+  } catch (const std::exception&) {
+    used = 0;
+  }
+  if (used != text.size() || value < 1)
+    throw omleak::Error("-j wants a whole number of ngspice processes, at least 1, not \"" + text + "\"");
+  return value;
+}
+
+}  // namespace
 
 int main(int argc, char** argv) {
   CLI::App app{"omleak: state-dependent leakage of standard cells, written as Liberty"};
@@ -19,36 +45,53 @@ int main(int argc, char** argv) {
   std::string config = "config/library.toml";
   std::string bounds = "spec/leakage.toml";
   std::string out = "build";
-  int jobs = 0;
+  std::string jobs;
   app.add_option("--root", root, "project root");
   app.add_option("--config", config, "library configuration, relative to the root");
   app.add_option("--bounds", bounds, "classes and bounds, relative to the root");
   app.add_option("--out", out, "build folder, relative to the root");
-  app.add_option("-j,--jobs", jobs, "ngspice processes at once (default: the number of cores)");
+  add_jobs(app, jobs);
 
   omleak::CharacteriseOptions characterise;
-  auto* characterise_command = app.add_subcommand("characterise", "simulate, fit and write every corner");
+  auto* characterise_command = app.add_subcommand("characterise", "simulate, fit, verify and publish every corner");
   characterise_command->add_flag("--collect", characterise.collect,
                                  "refit from the result tables in build/runs without simulating");
   characterise_command->add_option("--section", characterise.sections, "build only these sections");
+  add_jobs(*characterise_command, jobs);
 
   std::vector<std::string> libraries;
   std::string verify_out = "";
   auto* verify_command = app.add_subcommand("verify", "hold every written value against a direct ngspice run");
   verify_command->add_option("libraries", libraries, "Liberty files (default: build/lib/*/*.lib)");
   verify_command->add_option("--report", verify_out, "report folder (default: build/verify)");
+  add_jobs(*verify_command, jobs);
 
   omleak::FloorOptions floor;
   std::string floor_report = "doc/reports/floor.md";
   auto* floor_command = app.add_subcommand("floor", "gmin floor study");
   floor_command->add_option("--report", floor_report, "Markdown report, relative to the root");
   floor_command->add_flag("--check", floor.check, "fail when the study's gmin differs from the configuration's");
+  add_jobs(*floor_command, jobs);
+
+  omleak::StudyOptions study;
+  std::string study_report = "doc/reports/surrogate.md";
+  auto* study_command = app.add_subcommand("study", "surrogate study against dense reference sweeps");
+  study_command->add_option("--report", study_report, "Markdown report, relative to the root");
+  study_command->add_option("--section", study.sections, "study only these sections");
+  add_jobs(*study_command, jobs);
+
+  omleak::BenchOptions bench;
+  std::string bench_report = "doc/reports/benchmark.md";
+  auto* bench_command = app.add_subcommand("bench", "omleak against direct runs of every listed corner");
+  bench_command->add_option("--report", bench_report, "Markdown report, relative to the root");
+  bench_command->add_option("--sample", bench.sample, "(state, corner) pairs timed one process each");
+  add_jobs(*bench_command, jobs);
 
   CLI11_PARSE(app, argc, argv);
 
   fs::path root_path = fs::weakly_canonical(fs::absolute(root));
-  int workers = jobs > 0 ? jobs : omleak::default_workers();
   try {
+    int workers = parse_jobs(jobs);
     if (*characterise_command) {
       characterise.root = root_path;
       characterise.config = root_path / config;
@@ -83,6 +126,24 @@ int main(int argc, char** argv) {
       floor.report = root_path / floor_report;
       floor.workers = workers;
       return omleak::run_floor(floor);
+    }
+    if (*study_command) {
+      study.root = root_path;
+      study.config = root_path / config;
+      study.bounds = root_path / bounds;
+      study.out = root_path / out / "study";
+      study.report = root_path / study_report;
+      study.workers = workers;
+      return omleak::run_study(study);
+    }
+    if (*bench_command) {
+      bench.root = root_path;
+      bench.config = root_path / config;
+      bench.bounds = root_path / bounds;
+      bench.out = root_path / out / "bench";
+      bench.report = root_path / bench_report;
+      bench.workers = workers;
+      return omleak::run_bench(bench);
     }
   } catch (const omleak::Error& error) {
     std::cerr << "omleak: error: " << error.what() << "\n";

@@ -68,11 +68,30 @@ fi
 stage "floor study"
 $omleak -j "$jobs" floor --check --report build/report/floor.md
 
-# Characterise
+# Characterise, verify the staged libraries and publish those that pass
 stage "characterise"
 $omleak -j "$jobs" characterise
 
-# Verify the written libraries and the committed samples
+# Every cell or corner left out must stand on the pending list
+stage "left out"
+status=0
+while IFS=$'\t' read -r corner cell reason; do
+  if [ "$cell" = "*" ]; then key="omleak:liberty:$corner/present"; else key="omleak:liberty:$cell/$corner/present"; fi
+  listed=0
+  while read -r pattern _; do
+    # shellcheck disable=SC2254
+    case "$key" in $pattern) listed=1 ;; esac
+  done < <(awk '$1 ~ /^omleak:liberty:/ {print $1}' signoff/pending)
+  if [ $listed -eq 0 ]; then
+    echo "left out but not on signoff/pending: $key ($reason)" >&2
+    status=1
+  else
+    echo "left out and listed: $key ($reason)"
+  fi
+done < <(tail -n +2 build/report/left_out.tsv)
+[ $status -eq 0 ]
+
+# Verify the published libraries and the committed samples
 stage "verify"
 $omleak -j "$jobs" verify
 stage "verify committed samples"

@@ -1,0 +1,329 @@
+// Model-section runs
+#include "section.h"
+
+#include <algorithm>
+#include <cmath>
+#include <iostream>
+#include <mutex>
+#include <set>
+
+#include <fmt/format.h>
+
+#include "sim/session.h"
+#include "util/error.h"
+#include "util/files.h"
+#include "util/process.h"
+
+namespace omleak {
+
+namespace {
+
+std::mutex output_mutex;
+
+// Mark every simulated point on the grid a sample, and the others checks
+void classify_points(SectionRun& run) {
+  std::set<double> temps(run.grid.temps.begin(), run.grid.temps.end());
+  std::set<double> vdds(run.grid.vdds.begin(), run.grid.vdds.end());
+  run.checks.clear();
+  for (size_t k = 0; k < run.spec.points.size(); ++k) {
+    Point& point = run.spec.points[k];
+    if (point.kind == PointKind::identity) continue;
+    bool on_grid = temps.count(point.temp) && vdds.count(point.vdd);
+    point.kind = on_grid ? PointKind::sample : PointKind::midpoint;
+    if (!on_grid) run.checks.push_back(k);
+  }
+  for (auto& result : run.results) result.kind = run.spec.points[result.point].kind;
+}
+
+std::vector<Point> check_list(const Setup& job, const SampleGrid& grid) {
+  std::vector<Point> points;
+  for (const auto& check : check_points(grid, job.config.plan.checks)) points.push_back(check.point);
+  return points;
+}
+
+}  // namespace
+
+// Record points to simulate, once each; returns the index of the first new one
+size_t add_points(SectionRun& run, const std::vector<Point>& points) {
+  size_t first = run.spec.points.size();
+  for (const auto& point : points)
+    if (run.point_of.emplace(std::make_pair(point.temp, point.vdd), run.spec.points.size()).second)
+      run.spec.points.push_back(point);
+  return first;
+}
+
+void record(SectionRun& run, const std::vector<Result>& results) {
+  for (const auto& result : results) {
+    run.result_of[{result.cell, result.state, result.point}] = run.results.size();
+    run.results.push_back(result);
+  }
+}
+
+const Result& result_at(const SectionRun& run, const std::string& cell, int state, size_t point) {
+  auto found = run.result_of.find({cell, state, static_cast<int>(point)});
+  if (found == run.result_of.end())
+    throw Error(run.folder.string() + ": no result for " + cell + " state " + std::to_string(state) + " point " +
+                std::to_string(point));
+  return run.results[found->second];
+}
+
+std::vector<Point> grid_points(const SampleGrid& grid) {
+  std::vector<Point> points;
+  for (double temp : grid.temps)
+    for (double vdd : grid.vdds) points.push_back({temp, vdd, PointKind::sample, 0});
+  return points;
+}
+
+std::string number(double value) { return fmt::format("{:.10g}", value); }
+
+std::string join_numbers(const std::vector<double>& values) {
+  std::string out;
+  for (double value : values) out += (out.empty() ? "" : " ") + number(value);
+  return out;
+}
+
+void say(const std::string& line) {
+  std::lock_guard<std::mutex> lock(output_mutex);
+  std::cout << line << "\n" << std::flush;
+}
+
+// Include every netlist that defines a configured cell
+std::vector<fs::path> cell_includes(const Config& config) {
+  std::vector<fs::path> includes;
+  bool kit = false;
+  for (const auto& cell : config.cells) {
+    if (cell.kit) {
+      if (!kit) includes.push_back(config.kit.cells_spice);
+      kit = true;
+    } else {
+      includes.push_back(cell.netlist);
+    }
+  }
+  return includes;
+}
+
+RunSpec make_spec(const Setup& job, const Section& section, const std::string& name) {
+  RunSpec spec;
+  spec.name = name;
+  spec.lib_entry = section.lib_entry;
+  spec.models = job.config.kit.models;
+  spec.includes = cell_includes(job.config);
+  for (const auto& cell : job.cells) spec.cells.push_back(&cell);
+  spec.gmin = job.config.gmin;
+  spec.deck_template = job.deck_template;
+  return spec;
+}
+
+// Take a kit-shipped corner's header as it stands, else the template's units
+KitHeader corner_header(const Config& config, const Corner& corner) {
+  fs::path kit_file = config.kit_liberty(corner.name);
+  if (fs::exists(kit_file)) {
+    KitHeader header = read_kit_header(kit_file);
+    const OperatingConditions* conditions = nullptr;
+    for (const auto& entry : header.operating_conditions)
+      if (entry.name == header.default_operating_conditions) conditions = &entry;
+    if (!conditions) throw Error(kit_file.string() + ": no default operating conditions");
+    if (std::abs(conditions->voltage - corner.vdd) > 1e-9 || std::abs(conditions->temperature - corner.temp) > 1e-9)
+      throw Error(kit_file.string() + ": conditions " + number(conditions->voltage) + " V " +
+                  number(conditions->temperature) + " C differ from corner " + corner.name + " of " +
+                  config.file.string());
+    return header;
+  }
+  return header_for_corner(read_kit_header(config.kit_liberty(config.kit.header_template)), corner);
+}
+
+// Header, corners and cells
+Setup load_job(const CharacteriseOptions& options) {
+  Setup job;
+  job.options = options;
+  job.config = load_config(options.config, options.root);
+  job.bounds = load_bounds(options.bounds);
+  job.cells = load_cells(job.config);
+  for (const auto& cell : job.cells) job.bounds.allowed(cell.spec.name, 1.0);
+  job.fit.form = parse_form(job.config.plan.form);
+  job.deck_template = options.root / "decks" / "characterise.sp";
+
+  // Sections to build
+  const Config& config = job.config;
+  std::set<std::string> wanted(options.sections.begin(), options.sections.end());
+  for (const auto& name : wanted) config.section(name);
+  for (const auto& section : config.sections)
+    if (section.build && (wanted.empty() || wanted.count(section.name))) job.built.push_back(&section);
+  if (job.built.empty()) throw Error(config.file.string() + ": no section to build");
+  for (const Section* section : job.built)
+    if (!section->surrogate.empty()) {
+      bool owner_built = false;
+      for (const Section* other : job.built) owner_built |= other->name == section->surrogate;
+      if (!owner_built)
+        throw Error(config.file.string() + ": section " + section->name + " takes the surrogate of " +
+                    section->surrogate + ", which is not being built");
+    }
+
+  // Headers of every corner to write
+  for (const auto& corner : config.corners)
+    for (const Section* section : job.built)
+      if (corner.section == section->name) job.corners.push_back(corner);
+  for (const auto& corner : job.corners) job.headers[corner.name] = corner_header(config, corner);
+  return job;
+}
+
+
+Reading reading_of(const Result& result) {
+  Reading reading;
+  reading.vdd = result.vdd;
+  reading.power_w = result.power_w;
+  reading.currents = result.currents;
+  return reading;
+}
+
+// Fit every state on the grid and hold it against every check point
+std::vector<CheckOutcome> fit_section(const Setup& job, SectionRun& run) {
+  std::vector<double> worst(run.checks.size(), 0.0);
+  run.models.clear();
+  run.misses.clear();
+  for (const auto& cell : job.cells) {
+    std::vector<StateTable> tables;
+    for (const auto& state : cell.states) {
+      StateTable table;
+      table.label = cell.spec.name + " `" + state.when + "` in section " + run.section->name;
+      for (double temp : run.grid.temps)
+        for (double vdd : run.grid.vdds)
+          table.readings.push_back(
+              reading_of(result_at(run, cell.spec.name, state.index, run.point_of.at({temp, vdd}))));
+      tables.push_back(std::move(table));
+    }
+    auto models = fit_cell(job.fit, run.grid, tables);
+
+    // Compare with the clean direct value at each check
+    auto& misses = run.misses[cell.spec.name];
+    for (size_t s = 0; s < cell.states.size(); ++s) {
+      SideChoice side = choose_side(tables[s].readings);
+      std::vector<MidpointCheck> checks;
+      for (size_t c = 0; c < run.checks.size(); ++c) {
+        const Point& point = run.spec.points[run.checks[c]];
+        double direct = clean_power(side, reading_of(result_at(run, cell.spec.name, cell.states[s].index,
+                                                               run.checks[c])));
+        double allowed = job.bounds.allowed(cell.spec.name, direct);
+        checks.push_back({point, direct, allowed});
+        worst[c] = std::max(worst[c], std::abs(models[s]->predict(point.temp, point.vdd) - direct) / allowed);
+      }
+      misses.push_back(worst_midpoint(*models[s], checks));
+    }
+    run.models[cell.spec.name] = std::move(models);
+  }
+
+  std::vector<CheckOutcome> outcomes;
+  for (size_t c = 0; c < run.checks.size(); ++c) {
+    CheckOutcome outcome;
+    outcome.check.point = run.spec.points[run.checks[c]];
+    bool on_temp = std::find(run.grid.temps.begin(), run.grid.temps.end(), outcome.check.point.temp) !=
+                   run.grid.temps.end();
+    outcome.check.along_temperature = !on_temp;
+    outcome.ratio = worst[c];
+    outcomes.push_back(outcome);
+  }
+  return outcomes;
+}
+
+// Simulate, fit and refine one section in one ngspice session
+void simulate_section(const Setup& job, SectionRun& run) {
+  Session session(run.spec, run.folder, job.config.ngspice);
+  size_t first = 0;
+  while (true) {
+    ++run.passes;
+    record(run, session.solve(first, run.spec.points.size() - first, "pass " + std::to_string(run.passes)));
+    if (!run.own) break;
+    classify_points(run);
+    auto outcomes = fit_section(job, run);
+
+    // Turn missed checks into sample lines while the limit allows
+    Refinement refinement = refine_grid(run.grid, outcomes, job.config.plan.refine_limit, run.temps_added,
+                                        run.vdds_added, run.served);
+    run.capped = refinement.capped;
+    if (refinement.temps.empty() && refinement.vdds.empty()) break;
+    run.grid = extend_grid(run.grid, refinement);
+    run.temps_added += static_cast<int>(refinement.temps.size());
+    run.vdds_added += static_cast<int>(refinement.vdds.size());
+    say(fmt::format("refine {}: {} temperatures and {} voltages added, grid {} x {}", run.section->name,
+                    refinement.temps.size(), refinement.vdds.size(), run.grid.temps.size(), run.grid.vdds.size()));
+    first = add_points(run, grid_points(run.grid));
+    add_points(run, check_list(job, run.grid));
+    classify_points(run);
+  }
+  session.close();
+  write_atomic(run.folder / "results.tsv", format_results(run.spec, run.results));
+}
+
+// Read a section back from its result table and refit it
+void collect_section(const Setup& job, SectionRun& run) {
+  fs::path table = run.folder / "results.tsv";
+  auto results = read_results(table);
+
+  // Rebuild the point list from the table
+  std::map<int, Point> points;
+  for (const auto& result : results) points[result.point] = {result.temp, result.vdd, result.kind, 0};
+  std::vector<Point> planned = run.spec.points;
+  run.spec.points.clear();
+  run.point_of.clear();
+  for (const auto& [index, point] : points) {
+    if (index != static_cast<int>(run.spec.points.size())) fail_in(table.string(), "point indices have a gap");
+    run.point_of[{point.temp, point.vdd}] = run.spec.points.size();
+    run.spec.points.push_back(point);
+  }
+  for (const auto& point : planned)
+    if (!run.point_of.count({point.temp, point.vdd}))
+      fail_in(table.string(), fmt::format("the plan's point at {} C, {} V is missing; simulate again without --collect",
+                                          number(point.temp), number(point.vdd)));
+  record(run, results);
+  if (!run.own) return;
+
+  // Take the grid from the sample points
+  std::set<double> temps, vdds;
+  for (const auto& point : run.spec.points)
+    if (point.kind == PointKind::sample) {
+      temps.insert(point.temp);
+      vdds.insert(point.vdd);
+    }
+  run.grid.temps.assign(temps.begin(), temps.end());
+  run.grid.vdds.assign(vdds.begin(), vdds.end());
+  for (double temp : temps)
+    for (double vdd : vdds)
+      if (!run.point_of.count({temp, vdd}))
+        fail_in(table.string(), fmt::format("the samples are no full grid: {} C, {} V is missing", number(temp),
+                                            number(vdd)));
+  check_held_out(run.grid, run.served);
+  classify_points(run);
+  fit_section(job, run);
+}
+
+// Plan every section's first pass
+std::vector<SectionRun> plan_runs(const Setup& job) {
+  const Config& config = job.config;
+  std::vector<SectionRun> runs;
+  for (const Section* section : job.built) {
+    SectionRun run;
+    run.section = section;
+    run.own = section->surrogate.empty();
+    run.spec = make_spec(job, *section, section->name);
+    run.folder = job.options.out / "runs" / section->name;
+    if (run.own) {
+      for (const auto& corner : job.corners)
+        if (config.surrogate_section(corner).name == section->name) run.served.push_back(corner);
+      run.grid = plan_samples(config.plan, run.served);
+      add_points(run, grid_points(run.grid));
+      add_points(run, check_list(job, run.grid));
+    }
+
+    // Add one direct point per corner of a section that borrows, here and in the borrower
+    std::vector<Point> identity;
+    for (const auto& corner : job.corners)
+      if ((run.own && corner.section != section->name && config.surrogate_section(corner).name == section->name) ||
+          (!run.own && corner.section == section->name))
+        identity.push_back({corner.temp, corner.vdd, PointKind::identity, 0});
+    add_points(run, identity);
+    runs.push_back(std::move(run));
+  }
+  return runs;
+}
+
+}  // namespace omleak
