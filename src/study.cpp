@@ -1,8 +1,333 @@
 // Surrogate study
 #include "study.h"
 
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <deque>
+#include <map>
+#include <set>
+#include <sstream>
+
+#include <fmt/format.h>
+
+#include "section.h"
+#include "util/error.h"
+#include "util/files.h"
+#include "util/process.h"
+
 namespace omleak {
 
-int run_study(const StudyOptions&) { return 1; }
+namespace {
+
+struct Budget {
+  std::string name;
+  int temperatures = 9;
+  int voltages = 3;
+  double voltage_step = 0.25;
+  std::string checks = "edges";
+  int refine_limit = 3;
+};
+
+// Sample budgets from a lean start to the first landing's grid
+std::vector<Budget> budgets(const SamplePlan& plan) {
+  return {
+      {"6 T", 6, plan.voltages, plan.voltage_step, plan.checks, plan.refine_limit},
+      {"7 T", 7, plan.voltages, plan.voltage_step, plan.checks, plan.refine_limit},
+      {"7 T, 0.35 V step", 7, plan.voltages, 0.35, plan.checks, plan.refine_limit},
+      {"9 T", 9, plan.voltages, plan.voltage_step, plan.checks, plan.refine_limit},
+      {"12 x 6, every midpoint", 12, 6, 0.0, "all", 0},
+  };
+}
+
+struct Score {
+  double worst_ratio = 0;
+  double worst_pct = 0;
+  std::string worst_state;
+  std::vector<double> errors_pct;
+  double extrapolated_pct = 0;      // worst at 150 C over the sampled voltages
+  std::map<std::string, double> corner_pct;   // worst over states at each extrapolated listed corner
+
+  double median_pct() const {
+    if (errors_pct.empty()) return 0;
+    std::vector<double> sorted = errors_pct;
+    std::sort(sorted.begin(), sorted.end());
+    size_t middle = sorted.size() / 2;
+    return sorted.size() % 2 ? sorted[middle] : 0.5 * (sorted[middle - 1] + sorted[middle]);
+  }
+
+  void add(const Score& other) {
+    if (other.worst_ratio > worst_ratio) {
+      worst_ratio = other.worst_ratio;
+      worst_state = other.worst_state;
+    }
+    worst_pct = std::max(worst_pct, other.worst_pct);
+    errors_pct.insert(errors_pct.end(), other.errors_pct.begin(), other.errors_pct.end());
+    extrapolated_pct = std::max(extrapolated_pct, other.extrapolated_pct);
+    for (const auto& [corner, pct] : other.corner_pct) corner_pct[corner] = std::max(corner_pct[corner], pct);
+  }
+};
+
+struct Trial {
+  const Budget* budget = nullptr;
+  Form form = Form::split;
+  const Setup* setup = nullptr;
+  SectionRun run;
+  std::string failure;
+  std::map<std::string, Score> cells;     // by cell
+  Score section;
+};
+
+// Reference voltages: a 50 mV grid over the sampled span and every listed voltage
+std::vector<double> reference_vdds(const SampleGrid& grid, const std::vector<Corner>& corners) {
+  std::set<double> vdds;
+  double low = grid.vdds.front(), high = grid.vdds.back();
+  for (int k = 0;; ++k) {
+    double vdd = std::round((low + 0.05 * k) * 1e6) / 1e6;
+    if (vdd > high + 1e-9) break;
+    vdds.insert(vdd);
+  }
+  vdds.insert(high);
+  for (const auto& corner : corners) vdds.insert(corner.vdd);
+  return {vdds.begin(), vdds.end()};
+}
+
+std::vector<Point> reference_points(const SampleGrid& grid, const std::vector<Corner>& corners) {
+  std::vector<Point> points;
+  std::vector<double> temps;
+  for (int temp = -40; temp <= 125; temp += 5) temps.push_back(temp);
+  temps.push_back(135);
+  temps.push_back(150);
+  for (double temp : temps)
+    for (double vdd : reference_vdds(grid, corners)) points.push_back({temp, vdd, PointKind::reference, 0});
+  return points;
+}
+
+// Hold a trial's models against every reference point it never simulated
+void score(const Setup& setup, Trial& trial, const SectionRun& reference, double temp_high) {
+  const SectionRun& run = trial.run;
+  double vdd_low = run.grid.vdds.front(), vdd_high = run.grid.vdds.back();
+  for (const auto& cell : setup.cells) {
+    Score& cell_score = trial.cells[cell.spec.name];
+    const auto& models = run.models.at(cell.spec.name);
+    for (size_t k = 0; k < reference.spec.points.size(); ++k) {
+      const Point& point = reference.spec.points[k];
+      if (point.vdd < vdd_low - 1e-9 || point.vdd > vdd_high + 1e-9) continue;
+      if (run.point_of.count({point.temp, point.vdd})) continue;
+      for (const auto& state : cell.states) {
+        double direct = result_at(reference, cell.spec.name, state.index, k).power_w;
+        double predicted = models[state.index]->predict(point.temp, point.vdd);
+        double error = std::abs(predicted - direct);
+        double pct = 100.0 * error / direct;
+        if (point.temp > temp_high) {
+          if (point.temp == 150) cell_score.extrapolated_pct = std::max(cell_score.extrapolated_pct, pct);
+          for (const auto& corner : run.served)
+            if (corner.temp == point.temp && std::abs(corner.vdd - point.vdd) < 1e-9)
+              cell_score.corner_pct[corner.name] = std::max(cell_score.corner_pct[corner.name], pct);
+          continue;
+        }
+        double ratio = error / setup.bounds.allowed(cell.spec.name, direct);
+        cell_score.errors_pct.push_back(pct);
+        cell_score.worst_pct = std::max(cell_score.worst_pct, pct);
+        if (ratio > cell_score.worst_ratio) {
+          cell_score.worst_ratio = ratio;
+          cell_score.worst_state = fmt::format("{} `{}` at {} C, {} V", cell.spec.name, state.when,
+                                               number(point.temp), number(point.vdd));
+        }
+      }
+    }
+    trial.section.add(cell_score);
+  }
+}
+
+std::string git_commit(const fs::path& root) {
+  std::string command = "git -C '" + root.string() + "' rev-parse --short HEAD 2>/dev/null";
+  FILE* pipe = ::popen(command.c_str(), "r");
+  if (!pipe) return "unknown";
+  char buffer[64] = {};
+  std::string text = std::fgets(buffer, sizeof buffer, pipe) ? trim(buffer) : "";
+  int status = ::pclose(pipe);
+  return status == 0 && !text.empty() ? text : "unknown";
+}
+
+std::string ratio_text(const Trial& trial, const Score& score) {
+  if (!trial.failure.empty()) return "failed";
+  return fmt::format("{:.2f}", score.worst_ratio);
+}
+
+}  // namespace
+
+int run_study(const StudyOptions& options) {
+  CharacteriseOptions base;
+  base.root = options.root;
+  base.config = options.config;
+  base.bounds = options.bounds;
+  base.out = options.out;
+  base.sections = options.sections;
+  base.workers = options.workers;
+  Setup setup = load_job(base);
+  if (find_program(setup.config.ngspice).empty())
+    throw Error(setup.config.file.string() + ": " + setup.config.ngspice + " was not found on PATH");
+
+  // Plan the reference sweeps on the default plan's span
+  std::vector<SectionRun> plans = plan_runs(setup);
+  std::vector<SectionRun> references;
+  for (const auto& plan : plans) {
+    if (!plan.own) continue;
+    SectionRun reference;
+    reference.section = plan.section;
+    reference.own = false;
+    reference.served = plan.served;
+    reference.spec = make_spec(setup, *plan.section, "reference-" + plan.section->name);
+    reference.folder = options.out / "reference" / plan.section->name;
+    add_points(reference, reference_points(plan.grid, plan.served));
+    references.push_back(std::move(reference));
+  }
+  if (references.empty()) throw Error(setup.config.file.string() + ": no section with its own surrogate to study");
+
+  // Plan one trial per form, budget and section, each with its own setup
+  const std::vector<Budget> budget_list = budgets(setup.config.plan);
+  const std::vector<Form> forms = {Form::spline, Form::split, Form::mechanism, Form::lowrank};
+  std::deque<Setup> setups;
+  std::deque<Trial> trials;
+  for (const auto& budget : budget_list)
+    for (Form form : forms) {
+      Setup variant = setup;
+      variant.config.plan.temperatures = budget.temperatures;
+      variant.config.plan.voltages = budget.voltages;
+      variant.config.plan.voltage_step = budget.voltage_step;
+      variant.config.plan.checks = budget.checks;
+      variant.config.plan.refine_limit = budget.refine_limit;
+      variant.fit.form = form;
+      setups.push_back(std::move(variant));
+      Setup& own = setups.back();
+      for (auto& run : plan_runs(own)) {
+        if (!run.own) continue;
+        Trial trial;
+        trial.budget = &budget;
+        trial.form = form;
+        trial.setup = &own;
+        trial.run = std::move(run);
+        trial.run.spec.name = trial.run.section->name + " " + budget.name + " " + form_name(form);
+        std::string folder = fmt::format("{}T{}V{:g}{}-{}", budget.temperatures, budget.voltages, budget.voltage_step,
+                                         budget.checks == "all" ? "-all" : "", form_name(form));
+        trial.run.folder = options.out / "runs" / trial.run.section->name / folder;
+        trials.push_back(std::move(trial));
+      }
+    }
+
+  // Simulate the references, then every trial with its own refinement
+  say(fmt::format("study: {} reference sweeps, {} trials", references.size(), trials.size()));
+  run_parallel(references.size(), options.workers, [&](size_t i) { simulate_section(setup, references[i]); });
+  run_parallel(trials.size(), options.workers, [&](size_t i) {
+    Trial& trial = trials[i];
+    try {
+      simulate_section(*trial.setup, trial.run);
+    } catch (const Error& error) {
+      trial.failure = error.what();
+      say("study: " + trial.run.spec.name + " failed: " + trial.failure);
+      return;
+    }
+    for (const auto& reference : references)
+      if (reference.section == trial.run.section) score(*trial.setup, trial, reference, setup.config.plan.temp_high);
+  });
+
+  // Sum each form and budget over the sections
+  std::map<std::pair<const Budget*, Form>, Score> totals;
+  std::map<std::pair<const Budget*, Form>, size_t> points;
+  std::map<std::pair<const Budget*, Form>, bool> failed;
+  for (const auto& trial : trials) {
+    auto key = std::make_pair(trial.budget, trial.form);
+    totals[key].add(trial.section);
+    points[key] += trial.run.spec.points.size();
+    failed[key] = failed[key] || !trial.failure.empty();
+  }
+
+  // Write the report
+  std::string commit = git_commit(options.root);
+  size_t states = 0;
+  for (const auto& cell : setup.cells) states += cell.states.size();
+  std::ostringstream text;
+  text << "# Surrogate study\n\n"
+       << "Generated by `omleak study` at commit " << commit << ". Every figure below comes from this one run. "
+       << "Each trial simulates its samples and checks in one ngspice session, refines by its checks, and is then "
+          "held against a dense reference sweep of the same section that it never simulated: every 5 C from -40 C "
+          "to 125 C at every 50 mV of the sampled span and at every listed voltage. A point's ratio is its error "
+          "over the allowed error of the cell's class, and the gate is 1. Errors at 135 C and 150 C are "
+          "extrapolations and are reported apart.\n\n";
+  text << "| section | reference points | states |\n|---|---|---|\n";
+  for (const auto& reference : references)
+    text << "| " << reference.section->name << " | " << reference.spec.points.size() << " | " << states << " |\n";
+
+  text << "\n## Forms and budgets over every section\n\n"
+       << "The operating points are the samples and checks of every section together, refinement included.\n\n"
+       << "| form | budget | operating points | worst ratio | worst error % | median error % | worst at 150 C % | "
+          "tt_150C_1v80 % |\n|---|---|---|---|---|---|---|---|\n";
+  for (const auto& budget : budget_list)
+    for (Form form : forms) {
+      auto key = std::make_pair(&budget, form);
+      const Score& total = totals[key];
+      std::string corner = total.corner_pct.count("tt_150C_1v80")
+                               ? fmt::format("{:.2f}", total.corner_pct.at("tt_150C_1v80"))
+                               : "not studied";
+      text << "| " << form_name(form) << " | " << budget.name << " | " << points[key] << " | "
+           << (failed[key] ? "failed" : fmt::format("{:.2f}", total.worst_ratio)) << " | "
+           << fmt::format("{:.2f} | {:.3f} | {:.2f}", total.worst_pct, total.median_pct(), total.extrapolated_pct)
+           << " | " << corner << " |\n";
+    }
+
+  // Name the cheapest form and budget that meets the bound everywhere
+  const Budget* best_budget = nullptr;
+  Form best_form = Form::split;
+  size_t best_points = 0;
+  for (const auto& budget : budget_list)
+    for (Form form : forms) {
+      auto key = std::make_pair(&budget, form);
+      if (failed[key] || totals[key].worst_ratio > 1.0) continue;
+      if (!best_budget || points[key] < best_points) {
+        best_budget = &budget;
+        best_form = form;
+        best_points = points[key];
+      }
+    }
+  if (best_budget)
+    text << "\nThe fewest operating points that meet the bound at every reference point of every section: "
+         << best_points << ", with the `" << form_name(best_form) << "` form at the budget " << best_budget->name
+         << ".\n";
+  else
+    text << "\nNo form and budget met the bound at every reference point of every section.\n";
+
+  text << "\n## Per section\n\n"
+       << "| form | budget | section | operating points | refinement (T, VDD) | worst ratio | worst error % | "
+          "median error % | worst point |\n|---|---|---|---|---|---|---|---|---|\n";
+  for (const auto& trial : trials)
+    text << "| " << form_name(trial.form) << " | " << trial.budget->name << " | " << trial.run.section->name << " | "
+         << trial.run.spec.points.size() << " | " << trial.run.temps_added << ", " << trial.run.vdds_added << " | "
+         << ratio_text(trial, trial.section) << " | "
+         << fmt::format("{:.2f} | {:.3f}", trial.section.worst_pct, trial.section.median_pct()) << " | "
+         << (trial.failure.empty() ? trial.section.worst_state : trial.failure) << " |\n";
+
+  text << "\n## Per cell at the default plan\n\n"
+       << "The default plan is the configuration's: form `" << setup.config.plan.form << "`, "
+       << setup.config.plan.temperatures << " temperatures.\n\n"
+       << "| section | cell | worst ratio | worst error % | median error % | worst at 150 C % |\n|---|---|---|---|---|---|\n";
+  for (const auto& trial : trials) {
+    if (form_name(trial.form) != setup.config.plan.form || trial.budget->temperatures != setup.config.plan.temperatures ||
+        trial.budget->checks != setup.config.plan.checks)
+      continue;
+    for (const auto& cell : setup.cells) {
+      auto found = trial.cells.find(cell.spec.name);
+      if (found == trial.cells.end()) continue;
+      const Score& score = found->second;
+      text << "| " << trial.run.section->name << " | " << cell.spec.name << " | "
+           << fmt::format("{:.2f} | {:.2f} | {:.3f} | {:.2f}", score.worst_ratio, score.worst_pct, score.median_pct(),
+                          score.extrapolated_pct)
+           << " |\n";
+    }
+  }
+  write_atomic(options.report, text.str());
+  say("study: report " + options.report.string());
+  return 0;
+}
 
 }  // namespace omleak

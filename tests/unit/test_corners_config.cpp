@@ -64,7 +64,7 @@ TEST(CornersConfig, LoadsLibraryConfiguration) {
             pdk_root() + "/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_n40C_1v28.lib");
 
   EXPECT_EQ(config.ngspice, "ngspice");
-  EXPECT_DOUBLE_EQ(config.gmin, 1e-17);
+  EXPECT_DOUBLE_EQ(config.gmin, 1e-19);
   EXPECT_DOUBLE_EQ(config.resolution_fw, 0.2);
   EXPECT_EQ(config.plan.temperatures, 9);
   EXPECT_DOUBLE_EQ(config.plan.temp_low, -40);
@@ -227,7 +227,7 @@ TEST_P(CornersLimit, ThrowsAtChangedLine) {
 INSTANTIATE_TEST_SUITE_P(
     Cases, CornersLimit,
     testing::Values(
-        Limit{"gmin_zero", "gmin = 1e-17", "gmin = 0.0", "'gmin' must be above 0"},
+        Limit{"gmin_zero", "gmin = 1e-19", "gmin = 0.0", "'gmin' must be above 0"},
         Limit{"resolution_zero", "resolution_fw = 0.2", "resolution_fw = 0.0", "above 0 fW"},
         Limit{"one_temperature", "temperatures = 12", "temperatures = 1", "at least 2"},
         Limit{"temperatures_float", "temperatures = 12", "temperatures = 12.0", "must be an integer"},
