@@ -227,12 +227,17 @@ TEST_P(CornersLimit, ThrowsAtChangedLine) {
 INSTANTIATE_TEST_SUITE_P(
     Cases, CornersLimit,
     testing::Values(
-        Limit{"gmin_zero", "gmin = 1e-19", "gmin = 0.0", "'gmin' must be above 0"},
+        Limit{"gmin_zero", "gmin = 1e-17", "gmin = 0.0", "'gmin' must be above 0"},
         Limit{"resolution_zero", "resolution_fw = 0.2", "resolution_fw = 0.0", "above 0 fW"},
         Limit{"one_temperature", "temperatures = 12", "temperatures = 1", "at least 2"},
         Limit{"temperatures_float", "temperatures = 12", "temperatures = 12.0", "must be an integer"},
         Limit{"no_voltages", "voltages = 6", "voltages = 0", "at least 1"},
         Limit{"negative_margin", "vdd_margin = 0.05", "vdd_margin = -0.001", "must not be negative"},
+        Limit{"negative_step", "voltage_step = 0.25", "voltage_step = -0.001", "must not be negative"},
+        Limit{"unknown_form", "form = \"split\"", "form = \"splines\"", "'form' must be spline, split"},
+        Limit{"unknown_checks", "checks = \"edges\"", "checks = \"edge\"", "'checks' must be edges or all"},
+        Limit{"negative_refine", "refine_limit = 3", "refine_limit = -1", "must not be negative"},
+        Limit{"refine_float", "refine_limit = 3", "refine_limit = 1.5", "must be an integer"},
         Limit{"equal_range", "temp_range_c = [-40.0, 125.0]", "temp_range_c = [25.0, 25.0]", "low to high"},
         Limit{"reversed_range", "temp_range_c = [-40.0, 125.0]", "temp_range_c = [125.0, -40.0]", "low to high"},
         Limit{"short_range", "temp_range_c = [-40.0, 125.0]", "temp_range_c = [-40.0]", "two temperatures"},

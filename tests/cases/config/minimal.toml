@@ -16,7 +16,11 @@ resolution_fw = 0.2
 temperatures = 12
 temp_range_c = [-40.0, 125.0]
 voltages = 6
+voltage_step = 0.25
 vdd_margin = 0.05
+form = "split"
+checks = "edges"
+refine_limit = 3
 
 [[section]]
 name = "tt"
