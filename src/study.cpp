@@ -190,9 +190,16 @@ int run_study(const StudyOptions& options) {
   const std::vector<Form> forms = {Form::spline, Form::split, Form::mechanism, Form::lowrank};
   std::deque<Setup> setups;
   std::deque<Trial> trials;
+  std::vector<std::string> not_run;
+  std::map<std::pair<const Budget*, Form>, bool> failed;
   for (const auto& budget : budget_list)
-    for (Form form : forms) {
+    for (Form form : forms)
+      for (const auto& reference : references) {
       Setup variant = setup;
+      variant.built = {reference.section};
+      variant.corners.clear();
+      for (const auto& corner : setup.corners)
+        if (corner.section == reference.section->name) variant.corners.push_back(corner);
       variant.config.plan.temperatures = budget.temperatures;
       variant.config.plan.voltages = budget.voltages;
       variant.config.plan.voltage_step = budget.voltage_step;
@@ -201,7 +208,16 @@ int run_study(const StudyOptions& options) {
       variant.fit.form = form;
       setups.push_back(std::move(variant));
       Setup& own = setups.back();
-      for (auto& run : plan_runs(own)) {
+      std::vector<SectionRun> planned;
+      try {
+        planned = plan_runs(own);
+      } catch (const Error& error) {
+        not_run.push_back(fmt::format("`{}` at the budget {} on section {}: {}", form_name(form), budget.name,
+                                      reference.section->name, error.what()));
+        failed[{&budget, form}] = true;
+        continue;
+      }
+      for (auto& run : planned) {
         if (!run.own) continue;
         Trial trial;
         trial.budget = &budget;
@@ -235,7 +251,6 @@ int run_study(const StudyOptions& options) {
   // Sum each form and budget over the sections
   std::map<std::pair<const Budget*, Form>, Score> totals;
   std::map<std::pair<const Budget*, Form>, size_t> points;
-  std::map<std::pair<const Budget*, Form>, bool> failed;
   for (const auto& trial : trials) {
     auto key = std::make_pair(trial.budget, trial.form);
     totals[key].add(trial.section);
@@ -266,6 +281,7 @@ int run_study(const StudyOptions& options) {
   for (const auto& budget : budget_list)
     for (Form form : forms) {
       auto key = std::make_pair(&budget, form);
+      if (!points.count(key)) continue;
       const Score& total = totals[key];
       std::string corner = total.corner_pct.count("tt_150C_1v80")
                                ? fmt::format("{:.2f}", total.corner_pct.at("tt_150C_1v80"))
@@ -283,7 +299,7 @@ int run_study(const StudyOptions& options) {
   for (const auto& budget : budget_list)
     for (Form form : forms) {
       auto key = std::make_pair(&budget, form);
-      if (failed[key] || totals[key].worst_ratio > 1.0) continue;
+      if (!points.count(key) || failed[key] || totals[key].worst_ratio > 1.0) continue;
       if (!best_budget || points[key] < best_points) {
         best_budget = &budget;
         best_form = form;
@@ -296,6 +312,11 @@ int run_study(const StudyOptions& options) {
          << ".\n";
   else
     text << "\nNo form and budget met the bound at every reference point of every section.\n";
+
+  if (!not_run.empty()) {
+    text << "\nThese trials could not be planned and were not run:\n\n";
+    for (const auto& line : not_run) text << "- " << line << "\n";
+  }
 
   text << "\n## Per section\n\n"
        << "| form | budget | section | operating points | refinement (T, VDD) | worst ratio | worst error % | "

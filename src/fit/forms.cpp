@@ -1,6 +1,7 @@
 // Surrogate forms
 #include "fit/forms.h"
 
+#include <algorithm>
 #include <cmath>
 #include <utility>
 
@@ -34,11 +35,14 @@ double mean_magnitude(const std::vector<double>& values) {
   return values.empty() ? 0 : sum / static_cast<double>(values.size());
 }
 
-// Tensor spline of ln(part + floor) in 1/T and 1/VDD
+// Tensor spline of ln(part) in 1/T and 1/VDD. Where a part is below `negligible` of the
+// state's total, or not positive, its logarithm is continued linearly in 1/T from the samples
+// where it counts. A part that sinks under ngspice's resolution would otherwise put a knee
+// or round-off into the spline, which rings into every interval of the line.
 class PartSpline {
  public:
-  PartSpline(const SampleGrid& grid, const std::vector<double>& part_w, double floor_w, const std::string& label)
-      : floor_w_(floor_w) {
+  PartSpline(const SampleGrid& grid, const std::vector<double>& part_w, const std::vector<double>& total_w,
+             double negligible) {
     const size_t temps = grid.temps.size(), vdds = grid.vdds.size();
     std::vector<double> inverse_t(temps), inverse_v(vdds);
 
@@ -46,31 +50,77 @@ class PartSpline {
     for (size_t k = 0; k < temps; ++k) inverse_t[k] = 1.0 / (grid.temps[temps - 1 - k] + kelvin_offset);
     for (size_t k = 0; k < vdds; ++k) inverse_v[k] = 1.0 / grid.vdds[vdds - 1 - k];
     Eigen::MatrixXd table(temps, vdds);
-    for (size_t i = 0; i < temps; ++i)
-      for (size_t j = 0; j < vdds; ++j) {
-        double value = part_w[(temps - 1 - i) * vdds + (vdds - 1 - j)] + floor_w;
-        if (!std::isfinite(value) || value <= 0)
-          throw Error(label + ": part " + number(value - floor_w) + " W is below the floor at " +
-                      number(grid.temps[temps - 1 - i]) + " C, " + number(grid.vdds[vdds - 1 - j]) + " V");
-        table(i, j) = std::log(value);
+    for (size_t j = 0; j < vdds; ++j) {
+      std::vector<double> values(temps);
+      std::vector<bool> counts(temps);
+      for (size_t i = 0; i < temps; ++i) {
+        size_t k = (temps - 1 - i) * vdds + (vdds - 1 - j);
+        values[i] = part_w[k];
+        counts[i] = part_w[k] > 0 && part_w[k] > negligible * total_w[k];
       }
+      auto line = continue_line(inverse_t, values, counts, total_w, negligible, temps, vdds, vdds - 1 - j);
+      for (size_t i = 0; i < temps; ++i) table(i, j) = line[i];
+    }
     spline_ = TensorSpline(std::move(inverse_t), std::move(inverse_v), std::move(table));
   }
 
   double operator()(double temp, double vdd) const {
-    return std::exp(spline_(1.0 / (temp + kelvin_offset), 1.0 / vdd)) - floor_w_;
+    return std::exp(spline_(1.0 / (temp + kelvin_offset), 1.0 / vdd));
   }
 
  private:
+  // ln of the part where it counts, continued linearly elsewhere
+  static std::vector<double> continue_line(const std::vector<double>& x, const std::vector<double>& values,
+                                           const std::vector<bool>& counts, const std::vector<double>& total_w,
+                                           double negligible, size_t temps, size_t vdds, size_t column) {
+    std::vector<size_t> kept;
+    for (size_t i = 0; i < values.size(); ++i)
+      if (counts[i]) kept.push_back(i);
+    std::vector<double> line(values.size());
+
+    // Follow the total's shape, far below it, where the part never counts on this line
+    if (kept.empty()) {
+      for (size_t i = 0; i < values.size(); ++i)
+        line[i] = std::log(negligible * total_w[(temps - 1 - i) * vdds + column]);
+      return line;
+    }
+    for (size_t i = 0; i < values.size(); ++i) {
+      if (counts[i]) {
+        line[i] = std::log(values[i]);
+        continue;
+      }
+      if (kept.size() == 1) {
+        line[i] = std::log(values[kept[0]]);
+        continue;
+      }
+
+      // Interpolate between the neighbours that count, or extend the two nearest
+      auto after = std::upper_bound(kept.begin(), kept.end(), i);
+      size_t a, b;
+      if (after == kept.begin()) {
+        a = kept[0];
+        b = kept[1];
+      } else if (after == kept.end()) {
+        a = kept[kept.size() - 2];
+        b = kept[kept.size() - 1];
+      } else {
+        a = *(after - 1);
+        b = *after;
+      }
+      double slope = (std::log(values[b]) - std::log(values[a])) / (x[b] - x[a]);
+      line[i] = std::log(values[a]) + slope * (x[i] - x[a]);
+    }
+    return line;
+  }
+
   TensorSpline spline_;
-  double floor_w_;
 };
 
-// Sum of the bias-pin parts and the channel part, or the clean total where a part dips
-// below the floor
+// Sum of the bias-pin parts and the channel part, or the clean total where a part is
+// negative beyond what it may neglect
 class SplitModel : public StateModel {
  public:
-  SplitModel(const SampleGrid& grid, const StateTable& table, double floor_w) {
+  SplitModel(const SampleGrid& grid, const StateTable& table, double negligible) {
     SideChoice side = choose_side(table.readings);
     std::array<std::vector<double>, 3> parts;
     std::vector<double> total;
@@ -79,19 +129,23 @@ class SplitModel : public StateModel {
       for (size_t p = 0; p < 3; ++p) parts[p].push_back(split[p]);
       total.push_back(clean_power(side, reading));
     }
-    bool below = false;
+    for (size_t k = 0; k < total.size(); ++k)
+      if (!std::isfinite(total[k]) || total[k] <= 0)
+        throw Error(table.label + ": total " + number(total[k]) + " W at sample " + std::to_string(k) +
+                    " is not positive");
+    bool negative = false;
     for (const auto& part : parts)
-      for (double value : part) below |= !(value + floor_w > 0);
-    if (below) {
-      parts_.emplace_back(grid, total, 0.0, table.label);
+      for (size_t k = 0; k < part.size(); ++k) negative |= part[k] < -negligible * total[k];
+    if (negative) {
+      parts_.emplace_back(grid, total, total, 0.0);
       return;
     }
     for (const auto& part : parts) {
-      bool zero = true;
-      for (double value : part) zero &= value == 0;
-      if (!zero) parts_.emplace_back(grid, part, floor_w, table.label);
+      bool counts = false;
+      for (size_t k = 0; k < part.size(); ++k) counts |= part[k] > negligible * total[k];
+      if (counts) parts_.emplace_back(grid, part, total, negligible);
     }
-    if (parts_.empty()) throw Error(table.label + ": every part is zero");
+    if (parts_.empty()) throw Error(table.label + ": no part counts");
   }
 
   double predict(double temp, double vdd) const override {
@@ -192,7 +246,7 @@ std::vector<std::unique_ptr<StateModel>> fit_cell(const FitSettings& settings, c
       }
       break;
     case Form::split:
-      for (const auto& state : states) models.push_back(std::make_unique<SplitModel>(grid, state, settings.floor_w));
+      for (const auto& state : states) models.push_back(std::make_unique<SplitModel>(grid, state, settings.negligible));
       break;
     case Form::mechanism:
       for (const auto& state : states) models.push_back(fit_mechanism(grid, clean_totals(state), state.label));

@@ -49,7 +49,7 @@ struct StateTable {
 
 struct FitSettings {
   Form form = Form::split;
-  double floor_w = 1e-17;  // split: offset under each part's logarithm
+  double negligible = 1e-4;  // split: share of the total below which a part is continued
   int rank = 3;            // lowrank: basis functions shared by a cell's states
 };
 
