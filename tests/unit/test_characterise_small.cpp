@@ -99,15 +99,60 @@ class SmallLibrary : public ::testing::Test {
   static void SetUpTestSuite() {
     out_ = new fs::path(fresh_folder("small"));
     std::cout << "characterise: " << out_->string() << std::endl;
+    testing::internal::CaptureStderr();
     status_ = run_characterise(options_for("small.toml", *out_));
+    progress_ = new std::string(testing::internal::GetCapturedStderr());
+    std::cout << *progress_ << std::flush;
   }
-  static void TearDownTestSuite() { delete out_; }
+  static void TearDownTestSuite() {
+    delete out_;
+    delete progress_;
+  }
   static fs::path* out_;
+  static std::string* progress_;
   static int status_;
 };
 
 fs::path* SmallLibrary::out_ = nullptr;
+std::string* SmallLibrary::progress_ = nullptr;
 int SmallLibrary::status_ = -1;
+
+// Report each pass at its tenths and its end, in a handful of lines
+TEST_F(SmallLibrary, ReportsProgress) {
+  ASSERT_EQ(status_, 0);
+  std::regex step(R"(^simulate tt pass 1: point ([0-9]+) of ([0-9]+)$)");
+  std::smatch match;
+  int lines = 0, last = 0, total = 0;
+  bool done = false;
+  for (const auto& line : split_lines(*progress_)) {
+    if (std::regex_match(line, match, step)) {
+      int point = std::stoi(match[1]);
+      total = std::stoi(match[2]);
+      EXPECT_GT(point, last) << line;
+      last = point;
+      ++lines;
+    }
+    done |= line.rfind("simulate tt pass 1: ", 0) == 0 && line.find(" points done") != std::string::npos;
+  }
+  EXPECT_GT(total, 10);
+  EXPECT_EQ(last, total);
+  EXPECT_GE(lines, 5);
+  EXPECT_LE(lines, 10);
+  EXPECT_TRUE(done) << "no end line for the pass";
+}
+
+// Refit from the result tables and write the same libraries byte for byte
+TEST_F(SmallLibrary, CollectRepeatsTheLibraries) {
+  ASSERT_EQ(status_, 0);
+  std::map<std::string, std::string> first;
+  for (const char* corner : {"tt_025C_1v80", "tt_150C_1v80"})
+    first[corner] = read_text(*out_ / "lib" / corner / (std::string("omleak__") + corner + ".lib"));
+  CharacteriseOptions options = options_for("small.toml", *out_);
+  options.collect = true;
+  ASSERT_EQ(run_characterise(options), 0);
+  for (const auto& [corner, text] : first)
+    EXPECT_EQ(read_text(*out_ / "lib" / corner / ("omleak__" + corner + ".lib")), text) << corner;
+}
 
 TEST_F(SmallLibrary, WritesBothCorners) {
   ASSERT_EQ(status_, 0);

@@ -214,3 +214,25 @@ TEST_F(CliBadInput, VerifyGarbledLibrary) {
 }
 
 }  // namespace
+
+// Take -j before or after the subcommand, and refuse a count that is no whole number above 0
+TEST_F(CliBadInput, JobCountInEitherPosition) {
+  for (const auto& arguments :
+       {std::vector<std::string>{"-j", "2", "characterise"}, std::vector<std::string>{"characterise", "-j", "2"}}) {
+    std::vector<std::string> command{"--root", source.string(), "--config", "tests/cases/cli/bad_syntax.toml",
+                                     "--out", out_.string()};
+    command.insert(command.end(), arguments.begin(), arguments.end());
+    Outcome outcome = run(command);
+    EXPECT_EQ(outcome.err.find("-j"), std::string::npos) << "the job count was refused";
+    EXPECT_NE(outcome.err.find("bad_syntax.toml"), std::string::npos) << "the run did not reach the configuration";
+  }
+  for (const auto& arguments : {std::vector<std::string>{"-j", "0", "characterise"},
+                                std::vector<std::string>{"characterise", "-j", "x"},
+                                std::vector<std::string>{"verify", "-j", "2x"}}) {
+    std::vector<std::string> command{"--root", source.string(), "--out", out_.string()};
+    command.insert(command.end(), arguments.begin(), arguments.end());
+    Outcome outcome = run(command);
+    expect_failed(outcome);
+    EXPECT_NE(outcome.err.find("-j wants a whole number of ngspice processes"), std::string::npos);
+  }
+}
