@@ -42,6 +42,7 @@ std::vector<Budget> budgets(const SamplePlan& plan) {
 
 struct Score {
   double worst_ratio = 0;
+  double clean_ratio = 0;           // against the total read without a noise pin
   double worst_pct = 0;
   std::string worst_state;
   std::vector<double> errors_pct;
@@ -57,6 +58,7 @@ struct Score {
   }
 
   void add(const Score& other) {
+    clean_ratio = std::max(clean_ratio, other.clean_ratio);
     if (other.worst_ratio > worst_ratio) {
       worst_ratio = other.worst_ratio;
       worst_state = other.worst_state;
@@ -110,6 +112,15 @@ void score(const Setup& setup, Trial& trial, const SectionRun& reference, double
   for (const auto& cell : setup.cells) {
     Score& cell_score = trial.cells[cell.spec.name];
     const auto& models = run.models.at(cell.spec.name);
+
+    // Tell the noise pin of each state from the whole reference line
+    std::vector<SideChoice> sides;
+    for (const auto& state : cell.states) {
+      std::vector<Reading> line;
+      for (size_t k = 0; k < reference.spec.points.size(); ++k)
+        line.push_back(reading_of(result_at(reference, cell.spec.name, state.index, k)));
+      sides.push_back(choose_side(line));
+    }
     for (size_t k = 0; k < reference.spec.points.size(); ++k) {
       const Point& point = reference.spec.points[k];
       if (point.vdd < vdd_low - 1e-9 || point.vdd > vdd_high + 1e-9) continue;
@@ -127,6 +138,9 @@ void score(const Setup& setup, Trial& trial, const SectionRun& reference, double
           continue;
         }
         double ratio = error / setup.bounds.allowed(cell.spec.name, direct);
+        double clean = clean_power(sides[state.index], reading_of(result_at(reference, cell.spec.name, state.index, k)));
+        cell_score.clean_ratio =
+            std::max(cell_score.clean_ratio, std::abs(predicted - clean) / setup.bounds.allowed(cell.spec.name, clean));
         cell_score.errors_pct.push_back(pct);
         cell_score.worst_pct = std::max(cell_score.worst_pct, pct);
         if (ratio > cell_score.worst_ratio) {
@@ -196,7 +210,7 @@ int run_study(const StudyOptions& options) {
     for (Form form : forms)
       for (const auto& reference : references) {
       Setup variant = setup;
-      variant.built = {reference.section};
+      variant.built.assign(1, reference.section);
       variant.corners.clear();
       for (const auto& corner : setup.corners)
         if (corner.section == reference.section->name) variant.corners.push_back(corner);
@@ -268,16 +282,20 @@ int run_study(const StudyOptions& options) {
        << "Each trial simulates its samples and checks in one ngspice session, refines by its checks, and is then "
           "held against a dense reference sweep of the same section that it never simulated: every 5 C from -40 C "
           "to 125 C at every 50 mV of the sampled span and at every listed voltage. A point's ratio is its error "
-          "over the allowed error of the cell's class, and the gate is 1. Errors at 135 C and 150 C are "
-          "extrapolations and are reported apart.\n\n";
+          "over the allowed error of the cell's class, and the gate is 1. The worst ratio compares with the "
+          "reference's total as defined, which holds ngspice's round-off on a zero-biased bias pin (a few 0.1 fW). "
+          "The clean ratio compares with the total read on the side of the cell whose bias pin carries a real "
+          "current, and so shows the surrogate's own error. Errors at 135 C and 150 C are extrapolations and are "
+          "reported apart. The budget `12 x 6, every midpoint` is the first landing's grid and check pattern, "
+          "without refinement.\n\n";
   text << "| section | reference points | states |\n|---|---|---|\n";
   for (const auto& reference : references)
     text << "| " << reference.section->name << " | " << reference.spec.points.size() << " | " << states << " |\n";
 
   text << "\n## Forms and budgets over every section\n\n"
        << "The operating points are the samples and checks of every section together, refinement included.\n\n"
-       << "| form | budget | operating points | worst ratio | worst error % | median error % | worst at 150 C % | "
-          "tt_150C_1v80 % |\n|---|---|---|---|---|---|---|---|\n";
+       << "| form | budget | operating points | worst ratio | worst ratio, clean | worst error % | median error % | "
+          "worst at 150 C % | tt_150C_1v80 % |\n|---|---|---|---|---|---|---|---|---|\n";
   for (const auto& budget : budget_list)
     for (Form form : forms) {
       auto key = std::make_pair(&budget, form);
@@ -287,8 +305,9 @@ int run_study(const StudyOptions& options) {
                                ? fmt::format("{:.2f}", total.corner_pct.at("tt_150C_1v80"))
                                : "not studied";
       text << "| " << form_name(form) << " | " << budget.name << " | " << points[key] << " | "
-           << (failed[key] ? "failed" : fmt::format("{:.2f}", total.worst_ratio)) << " | "
-           << fmt::format("{:.2f} | {:.3f} | {:.2f}", total.worst_pct, total.median_pct(), total.extrapolated_pct)
+           << fmt::format("{:.2f}{} | {:.2f}", total.worst_ratio, failed[key] ? " (not every section)" : "",
+                          total.clean_ratio)
+           << " | " << fmt::format("{:.2f} | {:.3f} | {:.2f}", total.worst_pct, total.median_pct(), total.extrapolated_pct)
            << " | " << corner << " |\n";
     }
 
@@ -319,30 +338,32 @@ int run_study(const StudyOptions& options) {
   }
 
   text << "\n## Per section\n\n"
-       << "| form | budget | section | operating points | refinement (T, VDD) | worst ratio | worst error % | "
-          "median error % | worst point |\n|---|---|---|---|---|---|---|---|---|\n";
+       << "| form | budget | section | operating points | refinement (T, VDD) | worst ratio | worst ratio, clean | "
+          "worst error % | median error % | worst point |\n|---|---|---|---|---|---|---|---|---|---|\n";
   for (const auto& trial : trials)
     text << "| " << form_name(trial.form) << " | " << trial.budget->name << " | " << trial.run.section->name << " | "
          << trial.run.spec.points.size() << " | " << trial.run.temps_added << ", " << trial.run.vdds_added << " | "
          << ratio_text(trial, trial.section) << " | "
+         << (trial.failure.empty() ? fmt::format("{:.2f}", trial.section.clean_ratio) : "failed") << " | "
          << fmt::format("{:.2f} | {:.3f}", trial.section.worst_pct, trial.section.median_pct()) << " | "
          << (trial.failure.empty() ? trial.section.worst_state : trial.failure) << " |\n";
 
   text << "\n## Per cell at the default plan\n\n"
        << "The default plan is the configuration's: form `" << setup.config.plan.form << "`, "
        << setup.config.plan.temperatures << " temperatures.\n\n"
-       << "| section | cell | worst ratio | worst error % | median error % | worst at 150 C % |\n|---|---|---|---|---|---|\n";
+       << "| section | cell | worst ratio | worst ratio, clean | worst error % | median error % | worst at 150 C % |\n"
+       << "|---|---|---|---|---|---|---|\n";
   for (const auto& trial : trials) {
     if (form_name(trial.form) != setup.config.plan.form || trial.budget->temperatures != setup.config.plan.temperatures ||
-        trial.budget->checks != setup.config.plan.checks)
+        trial.budget->checks != setup.config.plan.checks || trial.budget->voltage_step != setup.config.plan.voltage_step)
       continue;
     for (const auto& cell : setup.cells) {
       auto found = trial.cells.find(cell.spec.name);
       if (found == trial.cells.end()) continue;
       const Score& score = found->second;
       text << "| " << trial.run.section->name << " | " << cell.spec.name << " | "
-           << fmt::format("{:.2f} | {:.2f} | {:.3f} | {:.2f}", score.worst_ratio, score.worst_pct, score.median_pct(),
-                          score.extrapolated_pct)
+           << fmt::format("{:.2f} | {:.2f} | {:.2f} | {:.3f} | {:.2f}", score.worst_ratio, score.clean_ratio,
+                          score.worst_pct, score.median_pct(), score.extrapolated_pct)
            << " |\n";
     }
   }

@@ -97,6 +97,10 @@ $omleak -j "$jobs" verify
 stage "verify committed samples"
 $omleak -j "$jobs" verify --report build/verify-committed liberty/*.lib
 
+# A planted miss in a patched copy leaves one cell out of one corner and publishes the rest
+stage "planted miss"
+JOBS=$jobs bash tests/planted_miss.sh
+
 # Read into OpenSTA and map with Yosys
 stage "opensta"
 STA_LIBS="$(ls build/lib/*/omleak__*.lib | tr '\n' ' ')" sta -no_init -no_splash -exit sta/read_libs.tcl \

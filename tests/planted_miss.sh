@@ -1,0 +1,69 @@
+#!/usr/bin/env bash
+# Planted miss: publish everything but the cell that misses at its corner
+set -euo pipefail
+root=$(cd "$(dirname "$0")/.." && pwd)
+cd "$root"
+jobs=${JOBS:-$(nproc)}
+copy=$root/build/planted
+corner=tt_100C_1v80
+cell=omleak_nand4_1
+
+# Copy the sources and the result tables of the main run
+[ -d build/runs ] || { echo "planted miss: build/runs is missing; run omleak characterise first" >&2; exit 1; }
+echo "planted miss: copying the project to $copy"
+rm -rf "$copy"
+mkdir -p "$copy/build"
+git ls-files -z | tar --null -T - -cf - | tar -xf - -C "$copy"
+cp -r build/runs "$copy/build/runs"
+
+# Apply the deliberate bug and build the copy
+echo "planted miss: applying tests/faults/planted_miss.patch"
+patch -s -d "$copy" -p1 < tests/faults/planted_miss.patch
+echo "planted miss: building the patched omleak"
+cmake -S "$copy" -B "$copy/build/cmake" -G Ninja -DCMAKE_BUILD_TYPE=Release > /dev/null
+cmake --build "$copy/build/cmake" --target omleak -j "$jobs" > "$copy/build/build.out"
+
+# Refit, stage, verify and publish the tt section from the copied tables
+echo "planted miss: characterise --collect --section tt in the copy"
+(cd "$copy" && build/cmake/omleak -j "$jobs" characterise --collect --section tt) > "$copy/build/characterise.out"
+
+status=0
+fail() {
+  echo "planted miss: FAIL: $*" >&2
+  status=1
+}
+
+# Leave the cell out of its corner only
+lib=$copy/build/lib/$corner/omleak__$corner.lib
+[ -f "$lib" ] || fail "$corner was not published"
+if [ -f "$lib" ]; then
+  grep -q "cell (\"$cell\")" "$lib" && fail "$cell is still in $corner"
+  for kept in sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__buf_1 sky130_fd_sc_hd__nand2_1; do
+    grep -q "cell (\"$kept\")" "$lib" || fail "$kept is missing from $corner"
+  done
+fi
+published=0
+for other in "$copy"/build/lib/*/omleak__*.lib; do
+  [ "$other" = "$lib" ] && continue
+  published=$((published + 1))
+  grep -q "cell (\"$cell\")" "$other" || fail "$cell is missing from $(basename "$other")"
+done
+expected=$(find build/lib -name 'omleak__tt_*.lib' | wc -l)
+[ "$published" -eq $((expected - 1)) ] || fail "$published other libraries published, $((expected - 1)) expected"
+
+# List the cell with its measured error
+row=$(awk -F'\t' -v c="$corner" -v n="$cell" '$1 == c && $2 == n' "$copy/build/report/left_out.tsv")
+echo "planted miss: left out: $row"
+case "$row" in
+  *"verify miss of "*%*) ;;
+  *) fail "left_out.tsv gives no measured error for $cell at $corner" ;;
+esac
+awk -F'\t' -v c="$corner" -v n="$cell" '$1 == n && $2 == c' "$copy/build/verify/excluded.tsv" | grep -q . ||
+  fail "build/verify/excluded.tsv does not list $cell at $corner"
+
+# Start again from the same exclusion list
+(cd "$copy" && build/cmake/omleak -j "$jobs" characterise --collect --section tt) > "$copy/build/characterise2.out"
+grep -q "cell (\"$cell\")" "$lib" && fail "a second run published $cell at $corner again"
+
+[ $status -eq 0 ] && echo "planted miss: $cell left out of $corner with its figure; $published other libraries published"
+exit $status
