@@ -29,13 +29,15 @@ struct Budget {
   int refine_limit = 3;
 };
 
-// Sample budgets from a lean start to the first landing's grid
+// Sample budgets from a few temperatures to the first landing's grid
 std::vector<Budget> budgets(const SamplePlan& plan) {
   return {
       {"6 T", 6, plan.voltages, plan.voltage_step, plan.checks, plan.refine_limit},
       {"7 T", 7, plan.voltages, plan.voltage_step, plan.checks, plan.refine_limit},
       {"7 T, 0.35 V step", 7, plan.voltages, 0.35, plan.checks, plan.refine_limit},
+      {"7 T, lean checks", 7, plan.voltages, plan.voltage_step, "lean", plan.refine_limit},
       {"9 T", 9, plan.voltages, plan.voltage_step, plan.checks, plan.refine_limit},
+      {"9 T, lean checks", 9, plan.voltages, plan.voltage_step, "lean", plan.refine_limit},
       {"12 x 6, every midpoint", 12, 6, 0.0, "all", 0},
   };
 }
@@ -209,42 +211,42 @@ int run_study(const StudyOptions& options) {
   for (const auto& budget : budget_list)
     for (Form form : forms)
       for (const auto& reference : references) {
-      Setup variant = setup;
-      variant.built.assign(1, reference.section);
-      variant.corners.clear();
-      for (const auto& corner : setup.corners)
-        if (corner.section == reference.section->name) variant.corners.push_back(corner);
-      variant.config.plan.temperatures = budget.temperatures;
-      variant.config.plan.voltages = budget.voltages;
-      variant.config.plan.voltage_step = budget.voltage_step;
-      variant.config.plan.checks = budget.checks;
-      variant.config.plan.refine_limit = budget.refine_limit;
-      variant.fit.form = form;
-      setups.push_back(std::move(variant));
-      Setup& own = setups.back();
-      std::vector<SectionRun> planned;
-      try {
-        planned = plan_runs(own);
-      } catch (const Error& error) {
-        not_run.push_back(fmt::format("`{}` at the budget {} on section {}: {}", form_name(form), budget.name,
-                                      reference.section->name, error.what()));
-        failed[{&budget, form}] = true;
-        continue;
+        Setup variant = setup;
+        variant.built.assign(1, reference.section);
+        variant.corners.clear();
+        for (const auto& corner : setup.corners)
+          if (corner.section == reference.section->name) variant.corners.push_back(corner);
+        variant.config.plan.temperatures = budget.temperatures;
+        variant.config.plan.voltages = budget.voltages;
+        variant.config.plan.voltage_step = budget.voltage_step;
+        variant.config.plan.checks = budget.checks;
+        variant.config.plan.refine_limit = budget.refine_limit;
+        variant.fit.form = form;
+        setups.push_back(std::move(variant));
+        Setup& own = setups.back();
+        std::vector<SectionRun> planned;
+        try {
+          planned = plan_runs(own);
+        } catch (const Error& error) {
+          not_run.push_back(fmt::format("`{}` at the budget {} on section {}: {}", form_name(form), budget.name,
+                                        reference.section->name, error.what()));
+          failed[{&budget, form}] = true;
+          continue;
+        }
+        for (auto& run : planned) {
+          if (!run.own) continue;
+          Trial trial;
+          trial.budget = &budget;
+          trial.form = form;
+          trial.setup = &own;
+          trial.run = std::move(run);
+          trial.run.spec.name = trial.run.section->name + " " + budget.name + " " + form_name(form);
+          std::string folder = fmt::format("{}T{}V{:g}-{}-{}", budget.temperatures, budget.voltages,
+                                           budget.voltage_step, budget.checks, form_name(form));
+          trial.run.folder = options.out / "runs" / trial.run.section->name / folder;
+          trials.push_back(std::move(trial));
+        }
       }
-      for (auto& run : planned) {
-        if (!run.own) continue;
-        Trial trial;
-        trial.budget = &budget;
-        trial.form = form;
-        trial.setup = &own;
-        trial.run = std::move(run);
-        trial.run.spec.name = trial.run.section->name + " " + budget.name + " " + form_name(form);
-        std::string folder = fmt::format("{}T{}V{:g}{}-{}", budget.temperatures, budget.voltages, budget.voltage_step,
-                                         budget.checks == "all" ? "-all" : "", form_name(form));
-        trial.run.folder = options.out / "runs" / trial.run.section->name / folder;
-        trials.push_back(std::move(trial));
-      }
-    }
 
   // Simulate the references, then every trial with its own refinement
   say(fmt::format("study: {} reference sweeps, {} trials", references.size(), trials.size()));

@@ -272,8 +272,9 @@ Config load_config(const fs::path& file, const fs::path& root) {
         config.plan.form != "lowrank")
       fail_at(name, line_of(plan.need("form")),
               "'form' must be spline, split, mechanism or lowrank, not '" + config.plan.form + "'");
-    if (config.plan.checks != "edges" && config.plan.checks != "all")
-      fail_at(name, line_of(plan.need("checks")), "'checks' must be edges or all, not '" + config.plan.checks + "'");
+    if (config.plan.checks != "edges" && config.plan.checks != "lean" && config.plan.checks != "all")
+      fail_at(name, line_of(plan.need("checks")),
+              "'checks' must be edges, lean or all, not '" + config.plan.checks + "'");
     if (config.plan.refine_limit < 0)
       fail_at(name, line_of(plan.need("refine_limit")), "'refine_limit' must not be negative");
     const toml::array& range = plan.array("temp_range_c");

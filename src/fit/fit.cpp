@@ -319,17 +319,19 @@ std::vector<CheckPoint> check_points(const SampleGrid& grid, const std::string& 
     }
     return checks;
   }
-  if (pattern != "edges") throw Error("check points: unknown pattern \"" + pattern + "\" (edges or all)");
+  if (pattern != "edges" && pattern != "lean")
+    throw Error("check points: unknown pattern \"" + pattern + "\" (edges, lean or all)");
+  const bool lean = pattern == "lean";
 
-  // Check along T on the lowest and the highest voltage
+  // Check along T on the lowest and, unless lean, the highest voltage
   std::vector<size_t> lines{0};
-  if (vdds > 1) lines.push_back(vdds - 1);
+  if (vdds > 1 && !lean) lines.push_back(vdds - 1);
   for (size_t j : lines)
     for (size_t i = 0; i + 1 < temps; ++i) add(middle_temperature(grid.temps[i], grid.temps[i + 1]), grid.vdds[j], true);
 
-  // Check along VDD at the coldest, the middle and the hottest temperature
+  // Check along VDD at the coldest, unless lean the middle, and the hottest temperature
   std::vector<size_t> rows{0};
-  if (temps > 2) rows.push_back(temps / 2);
+  if (temps > 2 && !lean) rows.push_back(temps / 2);
   if (temps > 1) rows.push_back(temps - 1);
   for (size_t i : rows)
     for (size_t j = 0; j + 1 < vdds; ++j) add(grid.temps[i], 0.5 * (grid.vdds[j] + grid.vdds[j + 1]), false);

@@ -65,7 +65,8 @@ struct CheckPoint {
 };
 
 // Midpoints to check a grid with. "edges": along T on the lowest and highest voltage and
-// along VDD at the coldest, middle and hottest temperature. "all": every midpoint.
+// along VDD at the coldest, middle and hottest temperature. "lean": along T on the lowest
+// voltage and along VDD at the coldest and hottest temperature. "all": every midpoint.
 std::vector<CheckPoint> check_points(const SampleGrid& grid, const std::string& pattern);
 
 struct CheckOutcome {

@@ -235,7 +235,7 @@ INSTANTIATE_TEST_SUITE_P(
         Limit{"negative_margin", "vdd_margin = 0.05", "vdd_margin = -0.001", "must not be negative"},
         Limit{"negative_step", "voltage_step = 0.25", "voltage_step = -0.001", "must not be negative"},
         Limit{"unknown_form", "form = \"split\"", "form = \"splines\"", "'form' must be spline, split"},
-        Limit{"unknown_checks", "checks = \"edges\"", "checks = \"edge\"", "'checks' must be edges or all"},
+        Limit{"unknown_checks", "checks = \"edges\"", "checks = \"edge\"", "'checks' must be edges, lean or all"},
         Limit{"negative_refine", "refine_limit = 3", "refine_limit = -1", "must not be negative"},
         Limit{"refine_float", "refine_limit = 3", "refine_limit = 1.5", "must be an integer"},
         Limit{"equal_range", "temp_range_c = [-40.0, 125.0]", "temp_range_c = [25.0, 25.0]", "low to high"},

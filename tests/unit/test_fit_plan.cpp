@@ -304,3 +304,38 @@ TEST(Extrapolation, RejectsMissingInputs) {
       omleak::extrapolation(grid, -40, 125, 25, std::numeric_limits<double>::quiet_NaN()),
       Error);
 }
+
+TEST(PlanSamples, VoltageStepSetsTheCount) {
+  SamplePlan plan = standard_plan();
+  plan.voltages = 3;
+  plan.voltage_step = 0.25;
+
+  // Span tt's 1.25 V to 2.00 V in 0.25 V steps, one more voltage than three
+  SampleGrid grid = omleak::plan_samples(plan, tt_corners());
+  expect_valid(grid, 12, 4);
+  EXPECT_NEAR(grid.vdds[1] - grid.vdds[0], 0.25, 1e-12);
+
+  // Keep the minimum where the span is narrow
+  grid = omleak::plan_samples(plan, {tt_corner("tt_025C_1v80", 25, 1.80), tt_corner("tt_040C_1v95", 40, 1.95)});
+  expect_valid(grid, 12, 3);
+
+  // Take a step just past the span's third and get five voltages
+  plan.voltage_step = 0.75 / 3 - 1e-6;
+  expect_valid(omleak::plan_samples(plan, tt_corners()), 12, 5);
+
+  plan.voltage_step = -0.1;
+  EXPECT_THROW(omleak::plan_samples(plan, tt_corners()), Error);
+}
+
+// One corner and no margin give a zero span: one voltage, and no step divides by it
+TEST(PlanSamples, ZeroSpanWithAStep) {
+  SamplePlan plan = standard_plan();
+  plan.vdd_margin = 0;
+  plan.voltages = 1;
+  plan.voltage_step = 0.25;
+  const SampleGrid grid = omleak::plan_samples(plan, {tt_corner("tt_025C_1v80", 25, 1.80)});
+  expect_valid(grid, 12, 1);
+  EXPECT_DOUBLE_EQ(grid.vdds[0], 1.80);
+  plan.voltages = 3;
+  EXPECT_THROW(omleak::plan_samples(plan, {tt_corner("tt_025C_1v80", 25, 1.80)}), Error);
+}

@@ -68,6 +68,17 @@ TEST(CheckPoints, EdgesPattern) {
   std::cout << "edges pattern: " << checks.size() << " checks on a 4 x 3 grid" << std::endl;
 }
 
+TEST(CheckPoints, LeanPattern) {
+  auto checks = check_points(small_grid(), "lean");
+
+  // Expect 3 T-midpoints on the lowest voltage and 2 V-midpoints at the coldest and hottest temperature
+  ASSERT_EQ(checks.size(), 3u + 2u * 2u);
+  for (const auto& check : checks) {
+    if (check.along_temperature) EXPECT_EQ(check.point.vdd, 1.2);
+    else EXPECT_TRUE(check.point.temp == -40 || check.point.temp == 125) << check.point.temp;
+  }
+}
+
 TEST(CheckPoints, AllPatternIsEveryMidpoint) {
   SampleGrid grid = small_grid();
   auto checks = check_points(grid, "all");
