@@ -290,9 +290,33 @@ int run_study(const StudyOptions& options) {
           "current, and so shows the surrogate's own error. Errors at 135 C and 150 C are extrapolations and are "
           "reported apart. The budget `12 x 6, every midpoint` is the first landing's grid and check pattern, "
           "without refinement.\n\n";
-  text << "| section | reference points | states |\n|---|---|---|\n";
-  for (const auto& reference : references)
-    text << "| " << reference.section->name << " | " << reference.spec.points.size() << " | " << states << " |\n";
+  text << "The last two columns give the largest difference between the defined total and the clean total over "
+          "the reference points of each section, which is ngspice's round-off on a zero-biased bias pin, and the "
+          "largest share of the allowed error that it takes by itself.\n\n"
+       << "| section | reference points | states | largest bias-pin round-off fW | largest share of the allowed error |"
+          "\n|---|---|---|---|---|\n";
+  for (const auto& reference : references) {
+    double largest = 0, share = 0;
+    std::string where;
+    for (const auto& cell : setup.cells)
+      for (const auto& state : cell.states) {
+        std::vector<Reading> line;
+        for (size_t k = 0; k < reference.spec.points.size(); ++k)
+          line.push_back(reading_of(result_at(reference, cell.spec.name, state.index, k)));
+        SideChoice side = choose_side(line);
+        for (size_t k = 0; k < line.size(); ++k) {
+          double difference = std::abs(line[k].power_w - clean_power(side, line[k]));
+          share = std::max(share, difference / setup.bounds.allowed(cell.spec.name, line[k].power_w));
+          if (difference > largest) {
+            largest = difference;
+            where = fmt::format("{} `{}` at {} C, {} V", cell.spec.name, state.when,
+                                number(reference.spec.points[k].temp), number(reference.spec.points[k].vdd));
+          }
+        }
+      }
+    text << "| " << reference.section->name << " | " << reference.spec.points.size() << " | " << states << " | "
+         << fmt::format("{:.3f} ({})", largest / femto, where) << " | " << fmt::format("{:.2f}", share) << " |\n";
+  }
 
   text << "\n## Forms and budgets over every section\n\n"
        << "The operating points are the samples and checks of every section together, refinement included.\n\n"

@@ -1,6 +1,6 @@
 # omleak
 
-omleak characterises the state-dependent leakage of standard cells and writes it as Liberty. One ngspice session per model section loads the sky130 models once and solves every input state of every cell at every sample point. A surrogate of ln P in 1/T and VDD is fitted per state, every listed PVT corner is predicted from it, and one Liberty file per corner is written with a `leakage_power` group per state (`when`, `related_pg_pin`, `value`) and `cell_leakage_power`. `omleak verify` then holds every written value against a direct ngspice run at a point that the fit never saw.
+omleak characterises the state-dependent leakage of standard cells and writes it as Liberty. One ngspice session per model section loads the sky130 models once and solves every input state of every cell at every sample point. A surrogate in 1/T and VDD is fitted per state, checked between the samples and refined in the same session, every listed PVT corner is predicted from it, and one Liberty file per corner is written with a `leakage_power` group per state (`when`, `related_pg_pin`, `value`) and `cell_leakage_power`. Every written value is held against a direct ngspice run at a point that the fit never saw before the library is published.
 
 ## Tools you need
 
@@ -17,11 +17,11 @@ omleak characterises the state-dependent leakage of standard cells and writes it
 
 ## Set up
 
-Write the default library (every built corner under `build/lib/`):
+Write the default library (every corner that passes verify, under `build/lib/`):
 
     cmake -S . -B build/cmake -G Ninja && cmake --build build/cmake && build/cmake/omleak characterise
 
-Pass the tests (unit tests, floor study check, characterisation, verification, OpenSTA, Yosys mapping and `signoff run`):
+Pass the tests (unit tests, floor study check, characterisation with its verify, the pending check of what was left out, verification of the published and committed libraries, a planted miss on a patched copy, OpenSTA, Yosys mapping and `signoff run`):
 
     bash tests/run.sh
 
@@ -31,19 +31,21 @@ Pass the tests (unit tests, floor study check, characterisation, verification, O
 
 | command | does |
 |---|---|
-| `omleak characterise` | simulates, fits and writes `build/lib/CORNER/omleak__CORNER.lib` and `build/report/` |
-| `omleak characterise --collect` | refits and writes from the result tables already in `build/runs/` |
+| `omleak characterise` | simulates, fits and refines each section, writes `build/stage/`, verifies it, and publishes what passes to `build/lib/CORNER/omleak__CORNER.lib`, with reports in `build/report/` |
+| `omleak characterise --collect` | refits, verifies and publishes from the result tables already in `build/runs/` |
 | `omleak characterise --section tt` | builds one section (and nothing that borrows from another) |
 | `omleak verify [LIB...]` | compares every written value with a direct run; writes `build/verify/` and exits 1 on any miss |
 | `omleak floor` | the gmin floor study; `--check` fails when its choice differs from `config/library.toml` |
+| `omleak study` | the surrogate study: every form at several sample budgets against dense reference sweeps; writes `doc/reports/surrogate.md` |
+| `omleak bench` | omleak against a direct run of every listed corner and one process per (state, corner); writes `doc/reports/benchmark.md` |
 
-Every command takes `-j N` for the number of ngspice processes at once (default: the number of cores). Each ngspice process runs one thread in its own folder under `build/runs/`.
+Every command takes `-j N` for the number of ngspice processes at once (default: the number of cores), before or after the command's name. Each ngspice process runs one thread in its own folder under `build/`, and prints its progress on standard error. A cell that misses at a corner is left out of that corner and listed in `build/verify/excluded.tsv`, which later runs start from.
 
 ## Layout
 
 | path | contents |
 |---|---|
-| `src/` | the program: `liberty/`, `netlist/`, `corners/`, `sim/`, `fit/`, `verify/`, `main.cpp` |
+| `src/` | the program: `liberty/`, `netlist/`, `corners/`, `sim/` (decks, sessions, results), `fit/` (plan, forms), `verify/`, the commands in `characterise.cpp`, `section.cpp`, `study.cpp`, `bench.cpp`, and `main.cpp` |
 | `decks/` | SPICE deck templates for characterisation and verification |
 | `cells/` | netlists of record and Verilog models of the team's cells |
 | `config/library.toml` | cells, corners, kit paths, sample plan, gmin |
@@ -52,6 +54,6 @@ Every command takes `-j N` for the number of ngspice processes at once (default:
 | `synth/`, `sta/` | Yosys mapping and OpenSTA scripts |
 | `liberty/` | committed Liberty samples |
 | `doc/` | method, design review table and reports |
-| `tests/` | unit tests, `cases/` (inputs the project writes), `fixtures/` (files from elsewhere), `faults/` (planted bugs) |
+| `tests/` | unit tests, `run.sh` (the test command), `planted_miss.sh`, `cases/` (inputs the project writes), `fixtures/` (files from elsewhere), `faults/` (planted bugs) |
 
-The method, the leakage definition and the bounds are described in `doc/method.md`.
+The method, the leakage definition and the bounds are described in `doc/method.md`. The surrogate study and the benchmark are in `doc/reports/`.

@@ -1,6 +1,6 @@
 # Method
 
-omleak writes the DC leakage of every input state of a cell as one Liberty `leakage_power` group. It never runs one simulation per state and corner. Instead it loads a model section once, solves every state of every cell at a set of sample points in that one session, fits a surrogate per state, and predicts every listed corner from it. `omleak verify` then checks each written value against a direct ngspice run at the corner itself, which no sample ever equals.
+omleak writes the DC leakage of every input state of a cell as one Liberty `leakage_power` group. It never runs one simulation per state and corner. Instead it loads a model section once, solves every state of every cell at a set of sample points in that one session, fits a surrogate per state, checks it at points between the samples and refines it in the same session, and predicts every listed corner from it. Before a library is published, every written value is checked against a direct ngspice run at the corner itself, which no sample ever equals.
 
 ## Leakage definition
 
@@ -8,13 +8,17 @@ The leakage power of a state is the DC power that all sources deliver into the c
 
     P = V(sup) * (sum of the currents of the state's sources fed from sup)
 
-Sources fed from ground add nothing to the sum, but their currents are still read and must be finite. Input drivers are counted because a transmission-gate cell draws part of its leakage through them. The fit works on this sum, because a single terminal can carry a current that is noise around zero.
+Sources fed from ground add nothing to the sum, but their currents are still read and must be finite. Input drivers are counted because a transmission-gate cell draws part of its leakage through them. Verify compares every written value with this sum.
+
+### Reading the total for the fit
+
+ngspice resolves the current of a bias pin whose junctions all sit at zero bias (`VPB` of a state whose output is high, `VNB` of one whose output is low) only to its floating-point round-off. The readings come in multiples of about 1.4e-17 A and change sign from point to point. The surrogate study measured up to 0.5 fW of it in the defined total at 1.9 V (`omleak study`, doc/reports/surrogate.md, first table). The same power can be read on either side of the cell, because by Kirchhoff's current law what `VPWR`, `VPB` and the high inputs deliver leaves through `VGND`, `VNB` and the low inputs. The fit therefore takes each state's total on the side whose bias pin carries a real current. A bias pin counts as round-off when its current changes sign over the state's samples. The check points are read the same way, so that refinement judges the surrogate and not the round-off.
 
 The device models are the kit's combined models (`$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice`) as shipped, one `.lib` entry per model section. Kit cells are read from the kit's SPICE netlists at run time. Own cells are plain sky130_fd_pr netlists in `cells/`, in the kit's port order.
 
 ## Operating point checks
 
-Each sample point of a characterisation deck sets the temperature and VDD, runs `destroy all` and `op`, and echoes its point number and `$curplot` before it prints the vectors. A run fails when any point
+omleak runs ngspice in pipe mode (`ngspice -p`), one process per model section, and keeps it open while it fits and refines, so that each section loads its models once. It sends the points of a pass, reads the log up to the pass's end marker, and prints the points done at every tenth of the pass on standard error. Each point sets the temperature and VDD, runs `destroy all` and `op`, and echoes its point number and `$curplot` before it prints the vectors. A run fails when any point
 
 - has no point marker, or markers out of order,
 - has a plot other than a fresh `op` plot, or ngspice reports an error, a failed DC solution or a fallback to a transient operating point,
@@ -22,7 +26,7 @@ Each sample point of a characterisation deck sets the temperature and VDD, runs 
 - has `v(sup)` away from the point's VDD or a temperature other than the point's,
 - has an output outside 10% of VDD of the rail that the Liberty function gives for the state.
 
-A failed run stops the characterisation with the log's name and line. No default is ever substituted and no neighbouring value is borrowed. ngspice runs with its standard output line-buffered (`stdbuf -oL`), because its error notes go to standard error and could otherwise land inside a printed vector.
+A failed run stops the characterisation with the log's name and line. No default is ever substituted and no neighbouring value is borrowed. ngspice runs with its standard output line-buffered (`stdbuf -oL`) and both streams in one pipe, because its error notes go to standard error and could otherwise land inside a printed vector. Each run folder under `build/runs/` holds the deck, the log of every pass and the result table, which records every terminal current of every state at every point.
 
 ## gmin
 
@@ -30,41 +34,69 @@ ngspice's `gmin` is a shunt conductance that it adds across junctions. At its de
 
 | figure | value | run |
 |---|---|---|
-| chosen gmin | 1e-17 S | `omleak floor`, doc/reports/floor.md |
-| point of the study (tt) | -40 C, 1.25 V | the same run |
-| largest move over the next two decades at 1e-17 S | 0.0813 fW | the same run |
-| wander below 1e-17 S (largest spread of any state) | 0.0813 fW | the same run |
-| largest move at 1e-16 S | 0.8289 fW | the same run |
+| chosen gmin | 1e-19 S | `omleak floor`, doc/reports/floor.md |
+| points of the study | the coldest, lowest-voltage sample of tt, ss, ff, sf and fs | the same run |
+| largest move over the next two decades at 1e-19 S | 0.0585 fW | the same run |
+| wander below 1e-19 S (largest spread of any state) | 0.0721 fW | the same run |
+| largest move at 1e-17 S | 0.6163 fW (fs, `omleak_nand4_1` all inputs low) | the same run |
+
+With tt alone the study chose 1e-17 S. The fs section, added since, moves by 0.62 fW between 1e-17 S and 1e-19 S, so the choice is now 1e-19 S. Below it the readings of every state repeat to within 0.07 fW.
 
 The same gmin serves characterisation, verification and `signoff` (`[spice] options` in `signoff/omleak.toml`). CI runs `omleak floor --check`, which fails when the study's choice differs from `config/library.toml`. Run the study again when you add a section or a cell class.
 
 ## Sample plan
 
-Each model section that owns a surrogate is sampled on a grid of 12 temperatures spaced evenly in 1/T from -40 C to 125 C and 6 voltages spaced evenly over the section's listed voltages widened by 0.05 V. For tt this is 1.25 V to 2.00 V in steps of 0.15 V. The planner fails when any sample point equals a listed corner, so every listed corner is held out.
+Each model section that owns a surrogate is sampled on a grid of temperatures and voltages that `[plan]` in `config/library.toml` sets.
 
-In the same session the deck also solves the midpoints between neighbouring samples: along T at each sample voltage (the mean in 1/T), along VDD at each sample temperature, and at the centre of each grid cell. The characterisation report (`build/report/characterise.md`) gives each state's worst midpoint miss, as a percentage, in fW and as a ratio to its class bound. A cell with a state whose worst midpoint miss exceeds its bound is left out of every corner that the surrogate serves. Midpoints that miss by more than half the bound do not yet become samples. Refinement is listed on `signoff/pending`.
+| key | value | meaning |
+|---|---|---|
+| `temperatures` | 9 | temperatures spaced evenly in 1/T from -40 C to 125 C |
+| `voltage_step` | 0.25 V | voltages spaced evenly over the listed voltages widened by `vdd_margin`, as many as keep every step within 0.25 V |
+| `voltages` | 3 | the fewest voltages |
+| `vdd_margin` | 0.05 V | widening beyond the lowest and highest listed voltage |
+| `checks` | `edges` | where the check points lie |
+| `refine_limit` | 3 | samples that refinement may add to a state line |
+| `form` | `split` | the surrogate form |
+
+tt thus starts with 4 voltages from 1.25 V to 2.00 V, ss with 4, and ff, sf and fs with 3. The planner fails when any sample point equals a listed corner, so every listed corner is held out.
+
+The first pass solves the samples and the check points together. With `edges` the checks are the midpoints along T (the mean in 1/T) on the lowest and the highest sample voltage, and the midpoints along VDD at the coldest, the middle and the hottest sample temperature. `lean` checks along T on the lowest voltage only and along VDD at the coldest and hottest temperature, and `all` checks every midpoint and cell centre of the grid, as the first landing did.
+
+omleak then fits every state and compares it with every check point. Where a check misses by more than half its bound, its temperature (for a check along T) or its voltage (along VDD) becomes a sample line of the whole grid, worst first. A new line that would hit a listed corner moves by 0.5 C or 10 mV. The same session solves the new samples and the midpoints beside them, and omleak fits again. This stops when no check misses by more than half its bound or when a state line has gained `refine_limit` samples. A state whose worst check still misses its bound is reported by name with its miss, and its cell is left out of every corner that the surrogate serves. The characterisation report (`build/report/characterise.md`) gives each section's passes, samples and checks, the lines that refinement added, and each state's worst check.
 
 ## Surrogate
 
-The surrogate of a state is a tensor-product cubic spline of ln P in x = 1/T (T in kelvin) and VDD. Each axis uses not-a-knot end conditions, and the spline passes through every sample. Beyond the sampled range it continues along the tangent at the end knot, so that ln P extrapolates linearly in 1/T and VDD.
+The default form (`split`) separates the mechanisms in linear power, using the currents that the session reads anyway. Each state's total is split into three parts:
 
-A prediction outside -40 C to 125 C, or outside the sampled voltages, is flagged as extrapolated. The flag is written as a comment on the library and on every cell, in the characterisation report and on standard error. An extrapolated corner is held to the same bound as any other.
+| part | read as | carries |
+|---|---|---|
+| `VPB` | the power that the n-well pin delivers | drain leakage and junctions of the pfets |
+| `VNB` | the power that flows out through the p-well pin | drain leakage and junctions of the nfets |
+| channel | the rest, on the side of the cell that does not subtract the larger bias part | subthreshold conduction between the rails and through the inputs |
+
+A bias pin read as round-off has no part. Each part gets a tensor-product cubic spline of its logarithm in x = 1/T (T in kelvin) and 1/VDD, with not-a-knot ends, and the parts are added. Each part on its own is a smooth exponential, so the knee of the total (for example a drain-leakage floor that a 0.9 eV term overtakes near 60 C) needs no samples of its own. Where a part is below 1e-4 of the state's total, or not positive, its logarithm is continued linearly in 1/T from the samples where it counts, because a part that sinks to ngspice's resolution would otherwise ring through the whole spline. A state whose part is negative beyond that share is fitted on its total.
+
+Three more forms can be chosen with `form`: `spline` (one spline of ln P of the total in 1/T and VDD, the first landing's form), `mechanism` (a sum of drain-leakage, subthreshold, junction and linear-floor terms in linear power, fitted by Levenberg-Marquardt on ln P) and `lowrank` (the states of a cell share the mean and 3 basis functions of ln P over the grid, each interpolated by a spline). `omleak study` compares all four on dense reference sweeps at several budgets and writes doc/reports/surrogate.md. The split form is the default because it met the bound with the fewest operating points there, and because it extrapolates to 150 C several times better than the others (same report).
+
+Beyond the sampled range a spline continues along the tangent at its end knot. A prediction outside -40 C to 125 C, or outside the sampled voltages, is flagged as extrapolated. The flag is written as a comment on the library and on every cell, in the characterisation report and on standard error. An extrapolated corner is held to the same bound as any other.
 
 ## Sections that take another section's surrogate
 
 In the combined models, hh and ll load the same transistor parameters as tt and differ only in resistors and capacitors, which the plain netlists do not hold. Their corners therefore take tt's surrogate. omleak still runs one direct operating point per state at each such corner in a session of its own section, and compares it with a direct point of tt at the same conditions. The largest difference must stay within the resolution in `config/library.toml` (0.2 fW), or the section's corners are left out. The run of `omleak characterise` in `tests/run.sh` reports 0.0000 fW for hh and for ll.
 
-## Writing
+## Writing and publishing
 
-Each corner is written to `build/lib/CORNER/omleak__CORNER.lib` through a temporary name. The units, operating conditions and voltage map are the kit's Liberty header of that corner where the kit ships one (read up to the first `cell` group, from the exact file name). For other corners the units come from the kit's `tt_025C_1v80` header, and the conditions from the corner. Each state gets one `leakage_power` group with the full minterm as `when` (`!A&B`), `related_pg_pin : "VPWR"` and its value in the header's `leakage_power_unit`. `cell_leakage_power` is the mean over all states, the leakage at equal state probability. The area of a kit cell is read from the kit's LEF. The area of an own cell comes from `config/library.toml`, where it is stated as an estimate until its layout exists.
+Each corner is first written to `build/stage/CORNER/omleak__CORNER.lib`. The units, operating conditions and voltage map are the kit's Liberty header of that corner where the kit ships one (read up to the first `cell` group, from the exact file name). For other corners the units come from the kit's `tt_025C_1v80` header, and the conditions from the corner. Each state gets one `leakage_power` group with the full minterm as `when` (`!A&B`), `related_pg_pin : "VPWR"` and its value in the header's `leakage_power_unit`. `cell_leakage_power` is the mean over all states, the leakage at equal state probability. The area of a kit cell is read from the kit's LEF. The area of an own cell comes from `config/library.toml`, where it is stated as an estimate until its layout exists.
 
-A corner is written only when it keeps `sky130_fd_sc_hd__inv_1`, `sky130_fd_sc_hd__buf_1` and `sky130_fd_sc_hd__nand2_1`, because ABC cannot map with less. A corner that loses one of them is left out whole. Every library is formatted before the first file is written, so an error leaves no half-written library.
+`omleak characterise` then verifies every staged library as `omleak verify` does. A cell with any missed value is added to `build/verify/excluded.tsv` (cell, corner, state and error) and to the report's left-out table, its corner is written again without it and verified again, and only libraries that pass are moved into `build/lib/CORNER/`. A corner is published only when it keeps `sky130_fd_sc_hd__inv_1`, `sky130_fd_sc_hd__buf_1` and `sky130_fd_sc_hd__nand2_1`, because ABC cannot map with less, so a corner that loses one of them is left out whole. A later run starts from the same exclusion list, so a miss never comes back as a published value. Delete the list to try the cell again. `characterise` exits with 1 when it publishes no library.
+
+`tests/run.sh` fails when a cell or corner that characterise left out has no row in `signoff/pending`. Its planted-miss stage builds a copy of omleak with a patch (`tests/faults/planted_miss.patch`) that writes `omleak_nand4_1` 20% high at `tt_100C_1v80`, and requires that run to publish every other library and cell, to list the cell with its measured error, and to leave it out again on a second run.
 
 ## Verification
 
 `omleak verify` shares no code with the characterisation except the Liberty header reader. It parses each written file, turns every `when` back into input levels, and solves each state in a deck of its own (`decks/verify.sp`), one session per model section. There every terminal has its own independent source at 0 V or VDD, VDD is set per corner with `alterparam` and `reset`, and the power is the sum of V times the current delivered by each source. It checks its own operating points in the same way as the characterisation.
 
-A written value passes when its error is within the larger of the relative and absolute bounds of its cell's class, and when its corner is not a sample point. Verify also checks that `cell_leakage_power` is the mean of the written states. The report marks every compared point as off the grid in VDD, in T or in both, and names a last interval or a point beyond the sampled range. Verify fails on any miss. It also checks the committed sample in `liberty/`, so a library that no longer matches its netlists is caught.
+A written value passes when its error against the defined total is within the larger of the relative and absolute bounds of its cell's class, and when its corner is not a sample point. Verify also checks that `cell_leakage_power` is the mean of the written states. The report marks every compared point as off the grid in VDD, in T or in both, and names a last interval or a point beyond the sampled range. Verify fails on any miss. It also checks the committed sample in `liberty/`, so a library that no longer matches its netlists is caught.
 
 ## Bounds
 
@@ -76,13 +108,14 @@ The classes and bounds are the specification's (`spec/leakage.toml`).
 | multi-stage | `buf_1` | 5% | 1 fW |
 | pass-gate | none yet | 5% | 1 fW |
 
-The absolute bounds must sit above ngspice's wander and near 5% of the smallest state power at the coldest, lowest-voltage corner. The measurements of this project support the single-stage bound:
+The absolute bounds must sit above ngspice's resolution and near 5% of the smallest state power at the coldest, lowest-voltage corner. The measurements of this project bear on them as follows:
 
 | figure | value | run |
 |---|---|---|
-| ngspice's wander at gmin 1e-17 S | 0.0813 fW | `omleak floor`, doc/reports/floor.md |
-| smallest single-stage state at the coldest built corner (`tt_n20C_1v45`) | 16.8 fW (`nand2_1`, `!A&!B`) | `omleak verify` in `tests/run.sh`, `build/verify/points.tsv` |
-| 5% of it | 0.84 fW | the same run |
-| smallest multi-stage state at `tt_n20C_1v45` | 158 fW (`buf_1`) | the same run |
+| ngspice's wander over gmin below 1e-19 S | 0.0721 fW | `omleak floor`, doc/reports/floor.md |
+| round-off of a zero-biased bias pin in the defined total | up to 0.5 fW at 1.9 V | `omleak study`, doc/reports/surrogate.md |
+| smallest single-stage state at `ss_n40C_1v28` | 12.85 fW (`inv_1`, `!A`) | the characterise stage of `tests/run.sh`, `build/verify/points.tsv` |
+| 5% of it | 0.64 fW | the same run |
+| smallest multi-stage state at `ss_n40C_1v28` | 41.5 fW (`buf_1`, `!A`) | the same run |
 
-At `tt_n20C_1v45` the relative bound governs both built classes, because 5% of their smallest state is larger than the absolute bound. The multi-stage class holds only the buffer so far, and the pass-gate class has no cell yet, so their absolute bounds are not yet justified by measurements of their own cells. That justification is listed on `signoff/pending`.
+At `ss_n40C_1v28` the relative bound governs both built classes, because 5% of their smallest state is larger than the absolute bound. Note that the bias-pin round-off in the defined total comes close to the single-stage absolute bound at high voltage. It stays within the relative bound of every built state, because the smallest state at those voltages is about 20 fW. The multi-stage class holds only the buffer so far, and the pass-gate class has no cell yet, so their absolute bounds are not yet justified by measurements of their own cells. That justification is listed on `signoff/pending`.
