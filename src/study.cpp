@@ -42,44 +42,14 @@ std::vector<Budget> budgets(const SamplePlan& plan) {
   };
 }
 
-struct Score {
-  double worst_ratio = 0;
-  double clean_ratio = 0;           // against the total read without a noise pin
-  double worst_pct = 0;
-  std::string worst_state;
-  std::vector<double> errors_pct;
-  double extrapolated_pct = 0;      // worst at 150 C over the sampled voltages
-  std::map<std::string, double> corner_pct;   // worst over states at each extrapolated listed corner
-
-  double median_pct() const {
-    if (errors_pct.empty()) return 0;
-    std::vector<double> sorted = errors_pct;
-    std::sort(sorted.begin(), sorted.end());
-    size_t middle = sorted.size() / 2;
-    return sorted.size() % 2 ? sorted[middle] : 0.5 * (sorted[middle - 1] + sorted[middle]);
-  }
-
-  void add(const Score& other) {
-    clean_ratio = std::max(clean_ratio, other.clean_ratio);
-    if (other.worst_ratio > worst_ratio) {
-      worst_ratio = other.worst_ratio;
-      worst_state = other.worst_state;
-    }
-    worst_pct = std::max(worst_pct, other.worst_pct);
-    errors_pct.insert(errors_pct.end(), other.errors_pct.begin(), other.errors_pct.end());
-    extrapolated_pct = std::max(extrapolated_pct, other.extrapolated_pct);
-    for (const auto& [corner, pct] : other.corner_pct) corner_pct[corner] = std::max(corner_pct[corner], pct);
-  }
-};
-
 struct Trial {
   const Budget* budget = nullptr;
   Form form = Form::split;
   const Setup* setup = nullptr;
   SectionRun run;
   std::string failure;
-  std::map<std::string, Score> cells;     // by cell
-  Score section;
+  std::map<std::string, StudyScore> cells;     // by cell
+  StudyScore section;
 };
 
 // Reference voltages: a 50 mV grid over the sampled span and every listed voltage
@@ -112,7 +82,7 @@ void score(const Setup& setup, Trial& trial, const SectionRun& reference, double
   const SectionRun& run = trial.run;
   double vdd_low = run.grid.vdds.front(), vdd_high = run.grid.vdds.back();
   for (const auto& cell : setup.cells) {
-    Score& cell_score = trial.cells[cell.spec.name];
+    StudyScore& cell_score = trial.cells[cell.spec.name];
     const auto& models = run.models.at(cell.spec.name);
 
     // Tell the noise pin of each state from the whole reference line
@@ -166,12 +136,44 @@ std::string git_commit(const fs::path& root) {
   return status == 0 && !text.empty() ? text : "unknown";
 }
 
-std::string ratio_text(const Trial& trial, const Score& score) {
+std::string ratio_text(const Trial& trial, const StudyScore& score) {
   if (!trial.failure.empty()) return "failed";
   return fmt::format("{:.2f}", score.worst_ratio);
 }
 
 }  // namespace
+
+double StudyScore::median_pct() const {
+  if (errors_pct.empty()) return 0;
+  std::vector<double> sorted = errors_pct;
+  std::sort(sorted.begin(), sorted.end());
+  size_t middle = sorted.size() / 2;
+  return sorted.size() % 2 ? sorted[middle] : 0.5 * (sorted[middle - 1] + sorted[middle]);
+}
+
+void StudyScore::add(const StudyScore& other) {
+  clean_ratio = std::max(clean_ratio, other.clean_ratio);
+  if (other.worst_ratio > worst_ratio) {
+    worst_ratio = other.worst_ratio;
+    worst_state = other.worst_state;
+  }
+  worst_pct = std::max(worst_pct, other.worst_pct);
+  errors_pct.insert(errors_pct.end(), other.errors_pct.begin(), other.errors_pct.end());
+  extrapolated_pct = std::max(extrapolated_pct, other.extrapolated_pct);
+  for (const auto& [corner, pct] : other.corner_pct) corner_pct[corner] = std::max(corner_pct[corner], pct);
+}
+
+int cheapest_plan(const std::vector<PlanCost>& plans) {
+  int best = -1;
+  for (size_t i = 0; i < plans.size(); ++i) {
+    const PlanCost& plan = plans[i];
+    if (!std::isfinite(plan.worst_ratio) || plan.worst_ratio < 0)
+      throw Error("study: plan " + plan.name + " has no finite worst ratio");
+    if (!plan.complete || plan.worst_ratio > 1.0) continue;
+    if (best < 0 || plan.points < plans[best].points) best = static_cast<int>(i);
+  }
+  return best;
+}
 
 int run_study(const StudyOptions& options) {
   CharacteriseOptions base;
@@ -265,7 +267,7 @@ int run_study(const StudyOptions& options) {
   });
 
   // Sum each form and budget over the sections
-  std::map<std::pair<const Budget*, Form>, Score> totals;
+  std::map<std::pair<const Budget*, Form>, StudyScore> totals;
   std::map<std::pair<const Budget*, Form>, size_t> points;
   for (const auto& trial : trials) {
     auto key = std::make_pair(trial.budget, trial.form);
@@ -326,7 +328,7 @@ int run_study(const StudyOptions& options) {
     for (Form form : forms) {
       auto key = std::make_pair(&budget, form);
       if (!points.count(key)) continue;
-      const Score& total = totals[key];
+      const StudyScore& total = totals[key];
       std::string corner = total.corner_pct.count("tt_150C_1v80")
                                ? fmt::format("{:.2f}", total.corner_pct.at("tt_150C_1v80"))
                                : "not studied";
@@ -338,23 +340,18 @@ int run_study(const StudyOptions& options) {
     }
 
   // Name the cheapest form and budget that meets the bound everywhere
-  const Budget* best_budget = nullptr;
-  Form best_form = Form::split;
-  size_t best_points = 0;
+  std::vector<PlanCost> costs;
   for (const auto& budget : budget_list)
     for (Form form : forms) {
       auto key = std::make_pair(&budget, form);
-      if (!points.count(key) || failed[key] || totals[key].worst_ratio > 1.0) continue;
-      if (!best_budget || points[key] < best_points) {
-        best_budget = &budget;
-        best_form = form;
-        best_points = points[key];
-      }
+      if (!points.count(key)) continue;
+      costs.push_back({fmt::format("`{}` form at the budget {}", form_name(form), budget.name), points[key],
+                       totals[key].worst_ratio, !failed[key]});
     }
-  if (best_budget)
+  int best = cheapest_plan(costs);
+  if (best >= 0)
     text << "\nThe fewest operating points that meet the bound at every reference point of every section: "
-         << best_points << ", with the `" << form_name(best_form) << "` form at the budget " << best_budget->name
-         << ".\n";
+         << costs[best].points << ", with the " << costs[best].name << ".\n";
   else
     text << "\nNo form and budget met the bound at every reference point of every section.\n";
 
@@ -386,7 +383,7 @@ int run_study(const StudyOptions& options) {
     for (const auto& cell : setup.cells) {
       auto found = trial.cells.find(cell.spec.name);
       if (found == trial.cells.end()) continue;
-      const Score& score = found->second;
+      const StudyScore& score = found->second;
       text << "| " << trial.run.section->name << " | " << cell.spec.name << " | "
            << fmt::format("{:.2f} | {:.2f} | {:.2f} | {:.3f} | {:.2f}", score.worst_ratio, score.clean_ratio,
                           score.worst_pct, score.median_pct(), score.extrapolated_pct)

@@ -236,3 +236,18 @@ TEST_F(CliBadInput, JobCountInEitherPosition) {
     EXPECT_NE(outcome.err.find("-j wants a whole number of ngspice processes"), std::string::npos);
   }
 }
+
+// Refuse an empty benchmark sample and a study of a section that is not configured
+TEST_F(CliBadInput, BenchAndStudyInputs) {
+  Outcome bench = run({"--root", source.string(), "--out", out_.string(), "bench", "--sample", "0",
+                       "--report", (out_ / "bench.md").string()});
+  expect_failed(bench);
+  EXPECT_NE(bench.err.find("at least one (state, corner) pair"), std::string::npos);
+  EXPECT_FALSE(fs::exists(out_ / "bench.md"));
+
+  Outcome study = run({"--root", source.string(), "--out", out_.string(), "study", "--section", "nokit",
+                       "--report", (out_ / "study.md").string()});
+  expect_failed(study);
+  EXPECT_NE(study.err.find("no section named 'nokit'"), std::string::npos);
+  EXPECT_FALSE(fs::exists(out_ / "study.md"));
+}
