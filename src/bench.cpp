@@ -43,8 +43,7 @@ int run_bench(const BenchOptions& options) {
   base.workers = options.workers;
   Setup setup = load_job(base);
   const Config& config = setup.config;
-  if (find_program(config.ngspice).empty())
-    throw Error(config.file.string() + ": " + config.ngspice + " was not found on PATH");
+  require_simulator(config);
   size_t states = 0;
   for (const auto& cell : setup.cells) states += cell.states.size();
 

@@ -401,8 +401,7 @@ void write_report(const Setup& job, const std::vector<SectionRun>& runs, const s
 
 int run_characterise(const CharacteriseOptions& options) {
   Setup job = load_job(options);
-  if (!options.collect && find_program(job.config.ngspice).empty())
-    throw Error(job.config.file.string() + ": " + job.config.ngspice + " was not found on PATH");
+  if (!options.collect) require_simulator(job.config);
   std::vector<SectionRun> runs = plan_runs(job);
 
   // Simulate, fit and refine each section in its own session
@@ -443,8 +442,7 @@ int run_floor(const FloorOptions& options) {
   job.cells = load_cells(job.config);
   job.deck_template = options.root / "decks" / "characterise.sp";
   const Config& config = job.config;
-  if (find_program(config.ngspice).empty())
-    throw Error(config.file.string() + ": " + config.ngspice + " was not found on PATH");
+  require_simulator(config);
 
   // Decades of gmin from the default down
   std::vector<double> gmins;

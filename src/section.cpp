@@ -43,6 +43,11 @@ std::vector<Point> check_list(const Setup& job, const SampleGrid& grid) {
 
 }  // namespace
 
+void require_simulator(const Config& config) {
+  if (find_program(config.ngspice).empty())
+    throw Error(config.file.string() + ": " + config.ngspice + " was not found on PATH");
+}
+
 // Record points to simulate, once each; returns the index of the first new one
 size_t add_points(SectionRun& run, const std::vector<Point>& points) {
   size_t first = run.spec.points.size();

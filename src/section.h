@@ -64,6 +64,9 @@ KitHeader corner_header(const Config& config, const Corner& corner);
 // Header, corners and cells of the sections to build
 Setup load_job(const CharacteriseOptions& options);
 
+// Throw an Error naming the configuration when its ngspice is not on PATH
+void require_simulator(const Config& config);
+
 // Record points to simulate, once each; returns the index of the first new one
 size_t add_points(SectionRun& run, const std::vector<Point>& points);
 void record(SectionRun& run, const std::vector<Result>& results);

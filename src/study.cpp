@@ -184,8 +184,7 @@ int run_study(const StudyOptions& options) {
   base.sections = options.sections;
   base.workers = options.workers;
   Setup setup = load_job(base);
-  if (find_program(setup.config.ngspice).empty())
-    throw Error(setup.config.file.string() + ": " + setup.config.ngspice + " was not found on PATH");
+  require_simulator(setup.config);
 
   // Plan the reference sweeps on the default plan's span
   std::vector<SectionRun> plans = plan_runs(setup);

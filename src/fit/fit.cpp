@@ -8,22 +8,17 @@
 #include <string>
 #include <utility>
 
+#include "fit/units.h"
 #include "util/error.h"
 
 namespace omleak {
 
 namespace {
 
-constexpr double kelvin_offset = 273.15;
 constexpr double held_out_tolerance = 1e-9;
 constexpr double range_tolerance = 1e-12;
 
-std::string number(double value) {
-  std::ostringstream text;
-  text.precision(12);
-  text << value;
-  return text.str();
-}
+std::string number(double value) { return fit_number(value); }
 
 double inverse_kelvin(double temp) { return 1.0 / (temp + kelvin_offset); }
 
@@ -497,6 +492,13 @@ IdentityCheck compare_identity(const std::vector<IdentityReading>& readings, dou
   }
   check.within = check.worst_w <= resolution_w;
   return check;
+}
+
+std::string fit_number(double value) {
+  std::ostringstream text;
+  text.precision(12);
+  text << value;
+  return text.str();
 }
 
 }  // namespace omleak

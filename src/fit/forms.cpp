@@ -5,19 +5,15 @@
 #include <cmath>
 #include <utility>
 
+#include "fit/units.h"
 #include "util/error.h"
 
 namespace omleak {
 
 namespace {
 
-constexpr double kelvin_offset = 273.15;
 
-std::string number(double value) {
-  char text[32];
-  std::snprintf(text, sizeof text, "%.6g", value);
-  return text;
-}
+std::string number(double value) { return fit_number(value); }
 
 // A current series is noise when round-off puts it on both sides of zero
 bool changes_sign(const std::vector<double>& values) {

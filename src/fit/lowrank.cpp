@@ -1,25 +1,20 @@
 // Low-rank surrogate
 #include <algorithm>
 #include <cmath>
-#include <cstdio>
 #include <memory>
 #include <string>
 #include <utility>
 
 #include "fit/forms.h"
+#include "fit/units.h"
 #include "util/error.h"
 
 namespace omleak {
 
 namespace {
 
-constexpr double kelvin_offset = 273.15;
 
-std::string number(double value) {
-  char text[32];
-  std::snprintf(text, sizeof text, "%.6g", value);
-  return text;
-}
+std::string number(double value) { return fit_number(value); }
 
 // Mean of ln P over a cell's states and the shared basis functions, in 1/T (K) and VDD
 struct Basis {

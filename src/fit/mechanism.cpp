@@ -2,7 +2,6 @@
 #include <algorithm>
 #include <array>
 #include <cmath>
-#include <cstdio>
 #include <limits>
 #include <memory>
 #include <string>
@@ -12,13 +11,13 @@
 #include <Eigen/Dense>
 
 #include "fit/forms.h"
+#include "fit/units.h"
 #include "util/error.h"
 
 namespace omleak {
 
 namespace {
 
-constexpr double kelvin_offset = 273.15;
 constexpr double boltzmann_ev = 8.617333262e-5;   // eV/K
 constexpr double reference_kelvin = 300.0;
 constexpr double infinity = std::numeric_limits<double>::infinity();
@@ -48,11 +47,7 @@ constexpr std::array<double, 3> start_junction_energies = {0.55, 0.9, 1.2};
 constexpr int max_iterations = 300;
 constexpr double anchor = 1e-4;   // per eV, per V or per unit exponent
 
-std::string number(double value) {
-  char text[32];
-  std::snprintf(text, sizeof text, "%.6g", value);
-  return text;
-}
+std::string number(double value) { return fit_number(value); }
 
 // Features of one point: slot multipliers and each term's fixed offset
 struct Features {
