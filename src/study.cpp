@@ -32,12 +32,12 @@ struct Budget {
 // Sample budgets from a few temperatures to the first landing's grid
 std::vector<Budget> budgets(const SamplePlan& plan) {
   return {
-      {"6 T", 6, plan.voltages, plan.voltage_step, plan.checks, plan.refine_limit},
-      {"7 T", 7, plan.voltages, plan.voltage_step, plan.checks, plan.refine_limit},
-      {"7 T, 0.35 V step", 7, plan.voltages, 0.35, plan.checks, plan.refine_limit},
-      {"7 T, lean checks", 7, plan.voltages, plan.voltage_step, "lean", plan.refine_limit},
-      {"9 T", 9, plan.voltages, plan.voltage_step, plan.checks, plan.refine_limit},
-      {"9 T, lean checks", 9, plan.voltages, plan.voltage_step, "lean", plan.refine_limit},
+      {"6 T, edges", 6, plan.voltages, plan.voltage_step, "edges", plan.refine_limit},
+      {"7 T, edges", 7, plan.voltages, plan.voltage_step, "edges", plan.refine_limit},
+      {"7 T, 0.35 V step, edges", 7, plan.voltages, 0.35, "edges", plan.refine_limit},
+      {"7 T, lean", 7, plan.voltages, plan.voltage_step, "lean", plan.refine_limit},
+      {"9 T, edges", 9, plan.voltages, plan.voltage_step, "edges", plan.refine_limit},
+      {"9 T, lean", 9, plan.voltages, plan.voltage_step, "lean", plan.refine_limit},
       {"12 x 6, every midpoint", 12, 6, 0.0, "all", 0},
   };
 }

@@ -73,7 +73,7 @@ TEST(CornersConfig, LoadsLibraryConfiguration) {
   EXPECT_DOUBLE_EQ(config.plan.voltage_step, 0.25);
   EXPECT_DOUBLE_EQ(config.plan.vdd_margin, 0.05);
   EXPECT_EQ(config.plan.form, "split");
-  EXPECT_EQ(config.plan.checks, "edges");
+  EXPECT_EQ(config.plan.checks, "lean");
   EXPECT_EQ(config.plan.refine_limit, 3);
 
   EXPECT_EQ(config.sections.size(), 7u);
