@@ -370,6 +370,23 @@ int run_study(const StudyOptions& options) {
          << fmt::format("{:.2f} | {:.3f}", trial.section.worst_pct, trial.section.median_pct()) << " | "
          << (trial.failure.empty() ? trial.section.worst_state : trial.failure) << " |\n";
 
+  text << "\n## Per cell\n\n"
+       << "Worst and median error in % of every cell, against the defined total, for every trial.\n\n"
+       << "| form | budget | section |";
+  for (const auto& cell : setup.cells) text << " " << cell.spec.name << " |";
+  text << "\n|---|---|---|";
+  for (size_t c = 0; c < setup.cells.size(); ++c) text << "---|";
+  text << "\n";
+  for (const auto& trial : trials) {
+    text << "| " << form_name(trial.form) << " | " << trial.budget->name << " | " << trial.run.section->name << " |";
+    for (const auto& cell : setup.cells) {
+      auto found = trial.cells.find(cell.spec.name);
+      if (!trial.failure.empty() || found == trial.cells.end()) text << " failed |";
+      else text << fmt::format(" {:.2f} / {:.3f} |", found->second.worst_pct, found->second.median_pct());
+    }
+    text << "\n";
+  }
+
   text << "\n## Per cell at the default plan\n\n"
        << "The default plan is the configuration's: form `" << setup.config.plan.form << "`, "
        << setup.config.plan.temperatures << " temperatures.\n\n"

@@ -54,13 +54,13 @@ Each model section that owns a surrogate is sampled on a grid of temperatures an
 | `voltage_step` | 0.25 V | voltages spaced evenly over the listed voltages widened by `vdd_margin`, as many as keep every step within 0.25 V |
 | `voltages` | 3 | the fewest voltages |
 | `vdd_margin` | 0.05 V | widening beyond the lowest and highest listed voltage |
-| `checks` | `edges` | where the check points lie |
+| `checks` | `lean` | where the check points lie |
 | `refine_limit` | 3 | samples that refinement may add to a state line |
 | `form` | `split` | the surrogate form |
 
 tt thus starts with 4 voltages from 1.25 V to 2.00 V, ss with 4, and ff, sf and fs with 3. The planner fails when any sample point equals a listed corner, so every listed corner is held out.
 
-The first pass solves the samples and the check points together. With `edges` the checks are the midpoints along T (the mean in 1/T) on the lowest and the highest sample voltage, and the midpoints along VDD at the coldest, the middle and the hottest sample temperature. `lean` checks along T on the lowest voltage only and along VDD at the coldest and hottest temperature, and `all` checks every midpoint and cell centre of the grid, as the first landing did.
+The first pass solves the samples and the check points together. With `lean` the checks are the midpoints along T (the mean in 1/T) on the lowest sample voltage, and the midpoints along VDD at the coldest and the hottest sample temperature. `edges` adds the midpoints along T on the highest voltage and along VDD at the middle temperature, and `all` checks every midpoint and cell centre of the grid, as the first landing did. The plan is the cheapest in operating points, samples and checks together, that met the bound at every reference point of the surrogate study (doc/reports/surrogate.md). Run the study again when you add a cell class, because the checks then guard cells that the study has not seen.
 
 omleak then fits every state and compares it with every check point. Where a check misses by more than half its bound, its temperature (for a check along T) or its voltage (along VDD) becomes a sample line of the whole grid, worst first. A new line that would hit a listed corner moves by 0.5 C or 10 mV. The same session solves the new samples and the midpoints beside them, and omleak fits again. This stops when no check misses by more than half its bound or when a state line has gained `refine_limit` samples. A state whose worst check still misses its bound is reported by name with its miss, and its cell is left out of every corner that the surrogate serves. The characterisation report (`build/report/characterise.md`) gives each section's passes, samples and checks, the lines that refinement added, and each state's worst check.
 
