@@ -32,7 +32,7 @@ trap finish EXIT
 
 # Check the tools
 stage "tools"
-for tool in cmake ninja ngspice yosys sta signoff; do
+for tool in cmake ninja ngspice yosys sta signoff stdbuf patch git; do
   command -v "$tool" >/dev/null || { echo "missing tool: $tool" >&2; exit 1; }
 done
 : "${PDK_ROOT:?PDK_ROOT must point at the process kits}"
