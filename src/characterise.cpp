@@ -258,7 +258,9 @@ Staging stage_and_verify(const Setup& job, const std::vector<SectionRun>& runs, 
     options.root = job.options.root;
     options.config = job.options.config;
     options.bounds = job.options.bounds;
+    // Keep the first pass's report in build/verify and each later pass's beside it
     options.out = job.options.out / "verify";
+    if (staging.passes > 0) options.out /= "pass-" + std::to_string(staging.passes + 1);
     options.workers = job.options.workers;
     for (const auto& entry : current) options.libraries.push_back(entry.first);
     say(fmt::format("verify: {} staged libraries", options.libraries.size()));
