@@ -126,16 +126,6 @@ void score(const Setup& setup, Trial& trial, const SectionRun& reference, double
   }
 }
 
-std::string git_commit(const fs::path& root) {
-  std::string command = "git -C '" + root.string() + "' rev-parse --short HEAD 2>/dev/null";
-  FILE* pipe = ::popen(command.c_str(), "r");
-  if (!pipe) return "unknown";
-  char buffer[64] = {};
-  std::string text = std::fgets(buffer, sizeof buffer, pipe) ? trim(buffer) : "";
-  int status = ::pclose(pipe);
-  return status == 0 && !text.empty() ? text : "unknown";
-}
-
 std::string ratio_text(const Trial& trial, const StudyScore& score) {
   if (!trial.failure.empty()) return "failed";
   return fmt::format("{:.2f}", score.worst_ratio);
@@ -183,6 +173,7 @@ int run_study(const StudyOptions& options) {
   base.out = options.out;
   base.sections = options.sections;
   base.workers = options.workers;
+  const std::string commit = source_commit(options.root);
   Setup setup = load_job(base);
   require_simulator(setup.config);
 
@@ -276,7 +267,6 @@ int run_study(const StudyOptions& options) {
   }
 
   // Write the report
-  std::string commit = git_commit(options.root);
   size_t states = 0;
   for (const auto& cell : setup.cells) states += cell.states.size();
   std::ostringstream text;
