@@ -155,7 +155,8 @@ int run_bench(const BenchOptions& options) {
     if (!run.own) continue;
     size_t listed = 0;
     for (const auto& corner : setup.corners) listed += config.surrogate_section(corner).name == run.section->name;
-    size_t surrogate = run.spec.points.size();
+    size_t surrogate = 0;
+    for (const auto& point : run.spec.points) surrogate += point.kind != PointKind::identity;
     crossover << "| " << run.section->name << " | " << listed << " | " << surrogate << " | " << surrogate + 1 << " |\n";
   }
 
@@ -187,8 +188,9 @@ int run_bench(const BenchOptions& options) {
           "before it publishes, so the full flow pays for the direct run as well. The surrogate pays off where a "
           "section's corner grid is larger than the points that the surrogate needs.\n\n"
        << "## Grid size from which the surrogate wins\n\n"
-       << "A direct run costs one operating point per corner. The surrogate's points do not grow with the corner "
-          "list, so it runs fewer operating points than the direct run from the grid size in the last column.\n\n"
+       << "A direct run costs one operating point per corner. The surrogate's points (samples and checks, without "
+          "the direct points that compare hh and ll with tt) do not grow with the corner list, so it runs fewer "
+          "operating points than the direct run from the grid size in the last column.\n\n"
        << "| section | listed corners served | surrogate operating points | corners from which omleak wins |\n"
        << "|---|---|---|---|\n"
        << crossover.str();
