@@ -12,7 +12,7 @@ Sources fed from ground add nothing to the sum, but their currents are still rea
 
 ### Reading the total for the fit
 
-ngspice resolves the current of a bias pin whose junctions all sit at zero bias (`VPB` of a state whose output is high, `VNB` of one whose output is low) only to its floating-point round-off. The readings come in multiples of about 1.4e-17 A and change sign from point to point. The surrogate study measured up to 0.5 fW of it in the defined total at 1.9 V (`omleak study`, doc/reports/surrogate.md, first table). The same power can be read on either side of the cell, because by Kirchhoff's current law what `VPWR`, `VPB` and the high inputs deliver leaves through `VGND`, `VNB` and the low inputs. The fit therefore takes each state's total on the side whose bias pin carries a real current. A bias pin counts as round-off when its current changes sign over the state's samples. The check points are read the same way, so that refinement judges the surrogate and not the round-off.
+ngspice resolves the current of a bias pin whose junctions all sit at zero bias (`VPB` of a state whose output is high, `VNB` of one whose output is low) only to its floating-point round-off. The readings come in multiples of about 1.4e-17 A and change sign from point to point. The surrogate study measured up to 0.71 fW of it in the defined total, at 1.9 V (`omleak study`, doc/reports/surrogate.md, first table). The same power can be read on either side of the cell, because by Kirchhoff's current law what `VPWR`, `VPB` and the high inputs deliver leaves through `VGND`, `VNB` and the low inputs. The fit therefore takes each state's total on the side whose bias pin carries a real current. A bias pin counts as round-off when its current changes sign over the state's samples. The check points are read the same way, so that refinement judges the surrogate and not the round-off.
 
 The device models are the kit's combined models (`$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice`) as shipped, one `.lib` entry per model section. Kit cells are read from the kit's SPICE netlists at run time. Own cells are plain sky130_fd_pr netlists in `cells/`, in the kit's port order.
 
@@ -62,7 +62,7 @@ tt thus starts with 4 voltages from 1.25 V to 2.00 V, ss with 4, and ff, sf and 
 
 The first pass solves the samples and the check points together. With `lean` the checks are the midpoints along T (the mean in 1/T) on the lowest sample voltage, and the midpoints along VDD at the coldest and the hottest sample temperature. `edges` adds the midpoints along T on the highest voltage and along VDD at the middle temperature, and `all` checks every midpoint and cell centre of the grid, as the first landing did. The plan is the cheapest in operating points, samples and checks together, that met the bound at every reference point of the surrogate study (doc/reports/surrogate.md). Run the study again when you add a cell class, because the checks then guard cells that the study has not seen.
 
-omleak then fits every state and compares it with every check point. Where a check misses by more than half its bound, its temperature (for a check along T) or its voltage (along VDD) becomes a sample line of the whole grid, worst first. A new line that would hit a listed corner moves by 0.5 C or 10 mV. The same session solves the new samples and the midpoints beside them, and omleak fits again. This stops when no check misses by more than half its bound or when a state line has gained `refine_limit` samples. A state whose worst check still misses its bound is reported by name with its miss, and its cell is left out of every corner that the surrogate serves. The characterisation report (`build/report/characterise.md`) gives each section's passes, samples and checks, the lines that refinement added, and each state's worst check.
+omleak then fits every state and compares it with every check point. Where a check misses by more than half its bound, its temperature (for a check along T) or its voltage (along VDD) becomes a sample line of the whole grid, worst first. A new line that would hit a listed corner moves by 0.5 C or 10 mV. The same session solves the new samples and the midpoints beside them, and omleak fits again. This stops when no check misses by more than half its bound or when a state line has gained `refine_limit` samples. A state whose worst check still misses its bound is reported by name with its miss, and its cell is left out of every corner that the surrogate serves. The characterisation report (`build/report/characterise.md`) gives each section's passes, samples and checks, the lines that refinement added, and each state's worst check. In the characterise stage of `tests/run.sh`, tt gained one voltage this way and ended with 9 by 5 samples and 16 checks, and the five sections took 231 operating points in all, against 253 for tt alone with the first landing's 12 by 6 grid and every midpoint (`build/report/characterise.md` of that run, and the per-section table of doc/reports/surrogate.md).
 
 ## Surrogate
 
@@ -113,9 +113,9 @@ The absolute bounds must sit above ngspice's resolution and near 5% of the small
 | figure | value | run |
 |---|---|---|
 | ngspice's wander over gmin below 1e-19 S | 0.0721 fW | `omleak floor`, doc/reports/floor.md |
-| round-off of a zero-biased bias pin in the defined total | up to 0.5 fW at 1.9 V | `omleak study`, doc/reports/surrogate.md |
+| round-off of a zero-biased bias pin in the defined total | up to 0.71 fW, and up to 0.72 of the allowed error at one point | `omleak study`, doc/reports/surrogate.md |
 | smallest single-stage state at `ss_n40C_1v28` | 12.85 fW (`inv_1`, `!A`) | the characterise stage of `tests/run.sh`, `build/verify/points.tsv` |
 | 5% of it | 0.64 fW | the same run |
 | smallest multi-stage state at `ss_n40C_1v28` | 41.5 fW (`buf_1`, `!A`) | the same run |
 
-At `ss_n40C_1v28` the relative bound governs both built classes, because 5% of their smallest state is larger than the absolute bound. Note that the bias-pin round-off in the defined total comes close to the single-stage absolute bound at high voltage. It stays within the relative bound of every built state, because the smallest state at those voltages is about 20 fW. The multi-stage class holds only the buffer so far, and the pass-gate class has no cell yet, so their absolute bounds are not yet justified by measurements of their own cells. That justification is listed on `signoff/pending`.
+At `ss_n40C_1v28` the relative bound governs both built classes, because 5% of their smallest state is larger than the absolute bound. Note that ngspice's round-off in the defined total is larger than its wander over gmin and larger than the single-stage absolute bound. On its own it took up to 0.72 of the allowed error at one reference point of the fs section (`omleak_nand4_1` with every input low, -35 C, 1.9 V), where the state is about 20 fW. Verify compares with the defined total, so a listed corner that landed on such a point would leave little room for the surrogate. The bounds stay as specified. The verify of every written value at every listed corner stayed within 0.47 of its bound (characterise stage of `tests/run.sh`, `build/verify/points.tsv`). The multi-stage class holds only the buffer so far, and the pass-gate class has no cell yet, so their absolute bounds are not yet justified by measurements of their own cells. That justification is listed on `signoff/pending`.
