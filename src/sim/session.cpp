@@ -141,14 +141,15 @@ std::vector<Result> Session::solve(size_t first, size_t count, const std::string
     auto words = split_ws(line);
     if (words.size() == 2 && words[0] == "@point") {
       ++done;
-      // A point's marker comes ahead of its solution, so the count is of points started
+      // Report once a point crosses a tenth; a marker comes ahead of its solution, so the count is of points started
+      bool crossed = false;
       while (next_tenth <= 10 && done * 10 >= next_tenth * count) {
-        if (next_tenth < 10 || done == count) {
-          std::lock_guard<std::mutex> lock(progress_mutex);
-          std::cerr << "simulate " << run_.name << " " << pass_name << ": point " << done << " of " << count
-                    << "\n";
-        }
+        crossed = true;
         ++next_tenth;
+      }
+      if (crossed) {
+        std::lock_guard<std::mutex> lock(progress_mutex);
+        std::cerr << "simulate " << run_.name << " " << pass_name << ": point " << done << " of " << count << "\n";
       }
     }
   }

@@ -53,7 +53,12 @@ TEST_F(SimSession, TwoPassesOneLoad) {
 
   std::cout << "starting one ngspice session on the kit inverter" << std::endl;
   Session session(run, folder, "ngspice");
+  testing::internal::CaptureStderr();
   auto first = session.solve(0, 2, "pass 1");
+  std::string progress = testing::internal::GetCapturedStderr();
+  std::cout << progress;
+  EXPECT_EQ(progress, "simulate tt pass 1: point 1 of 2\nsimulate tt pass 1: point 2 of 2\nsimulate tt pass 1: 2 points done\n")
+      << "a short pass reports each point once";
   ASSERT_EQ(first.size(), 4u);
   run.points.push_back({100, 1.8, PointKind::midpoint, 0});
   auto second = session.solve(2, 1, "pass 2");
