@@ -18,7 +18,6 @@ namespace {
 constexpr double held_out_tolerance = 1e-9;
 constexpr double range_tolerance = 1e-12;
 
-std::string number(double value) { return fit_number(value); }
 
 double inverse_kelvin(double temp) { return 1.0 / (temp + kelvin_offset); }
 
@@ -32,8 +31,8 @@ void check_knots(const std::vector<double>& x, const std::string& what) {
       throw Error(what + ": knot " + std::to_string(i) + " is not finite");
     if (i > 0 && !(x[i] > x[i - 1]))
       throw Error(what + ": knots " + std::to_string(i - 1) + " and " + std::to_string(i) +
-                  " are not strictly increasing (" + number(x[i - 1]) + ", " +
-                  number(x[i]) + ")");
+                  " are not strictly increasing (" + fit_number(x[i - 1]) + ", " +
+                  fit_number(x[i]) + ")");
   }
 }
 
@@ -174,12 +173,12 @@ SampleGrid plan_samples(const SamplePlan& plan, const std::vector<Corner>& corne
                 " voltages, at least 1 is needed");
   if (!std::isfinite(plan.temp_low) || !std::isfinite(plan.temp_high) ||
       plan.temp_low <= -kelvin_offset || !(plan.temp_high > plan.temp_low))
-    throw Error("sample plan: temperature range " + number(plan.temp_low) + " C to " +
-                number(plan.temp_high) + " C is not a rising range above absolute zero");
+    throw Error("sample plan: temperature range " + fit_number(plan.temp_low) + " C to " +
+                fit_number(plan.temp_high) + " C is not a rising range above absolute zero");
   if (!std::isfinite(plan.voltage_step) || plan.voltage_step < 0)
-    throw Error("sample plan: voltage step " + number(plan.voltage_step) + " V must be zero or more");
+    throw Error("sample plan: voltage step " + fit_number(plan.voltage_step) + " V must be zero or more");
   if (!std::isfinite(plan.vdd_margin) || plan.vdd_margin < 0)
-    throw Error("sample plan: voltage margin " + number(plan.vdd_margin) +
+    throw Error("sample plan: voltage margin " + fit_number(plan.vdd_margin) +
                 " V must be zero or more");
 
   // Find the listed voltage span
@@ -188,14 +187,14 @@ SampleGrid plan_samples(const SamplePlan& plan, const std::vector<Corner>& corne
   for (const Corner& corner : corners) {
     if (!std::isfinite(corner.vdd) || corner.vdd <= 0)
       throw Error("sample plan: corner " + corner.name + " has voltage " +
-                  number(corner.vdd) + " V");
+                  fit_number(corner.vdd) + " V");
     vdd_low = std::min(vdd_low, corner.vdd);
     vdd_high = std::max(vdd_high, corner.vdd);
   }
   vdd_low -= plan.vdd_margin;
   vdd_high += plan.vdd_margin;
   if (vdd_low <= 0)
-    throw Error("sample plan: lowest sample voltage " + number(vdd_low) +
+    throw Error("sample plan: lowest sample voltage " + fit_number(vdd_low) +
                 " V is not above zero");
   if (plan.voltages >= 2 && !(vdd_high > vdd_low))
     throw Error("sample plan: " + std::to_string(plan.voltages) +
@@ -244,7 +243,7 @@ void check_held_out(const SampleGrid& grid, const std::vector<Corner>& corners) 
         if (std::abs(temp - corner.temp) <= held_out_tolerance &&
             std::abs(vdd - corner.vdd) <= held_out_tolerance) {
           if (!clashes.empty()) clashes += ", ";
-          clashes += corner.name + " (" + number(temp) + " C, " + number(vdd) + " V)";
+          clashes += corner.name + " (" + fit_number(temp) + " C, " + fit_number(vdd) + " V)";
         }
       }
     }
@@ -388,10 +387,10 @@ SampleGrid extend_grid(const SampleGrid& grid, const Refinement& refinement) {
   std::sort(extended.vdds.begin(), extended.vdds.end());
   for (size_t i = 1; i < extended.temps.size(); ++i)
     if (!(extended.temps[i] > extended.temps[i - 1]))
-      throw Error("refinement: temperature " + number(extended.temps[i]) + " C is already a sample");
+      throw Error("refinement: temperature " + fit_number(extended.temps[i]) + " C is already a sample");
   for (size_t j = 1; j < extended.vdds.size(); ++j)
     if (!(extended.vdds[j] > extended.vdds[j - 1]))
-      throw Error("refinement: voltage " + number(extended.vdds[j]) + " V is already a sample");
+      throw Error("refinement: voltage " + fit_number(extended.vdds[j]) + " V is already a sample");
   return extended;
 }
 
@@ -414,8 +413,8 @@ Surrogate::Surrogate(const SampleGrid& grid, const Eigen::MatrixXd& power_w) {
       const double value = power_w(i, j);
       if (!std::isfinite(value) || value <= 0) {
         if (!bad.empty()) bad += ", ";
-        bad += "(" + std::to_string(i) + ", " + std::to_string(j) + ") = " + number(value) +
-               " W at " + number(grid.temps[i]) + " C, " + number(grid.vdds[j]) + " V";
+        bad += "(" + std::to_string(i) + ", " + std::to_string(j) + ") = " + fit_number(value) +
+               " W at " + fit_number(grid.temps[i]) + " C, " + fit_number(grid.vdds[j]) + " V";
       }
     }
   }
@@ -423,7 +422,7 @@ Surrogate::Surrogate(const SampleGrid& grid, const Eigen::MatrixXd& power_w) {
 
   for (double temp : grid.temps)
     if (!std::isfinite(temp) || temp <= -kelvin_offset)
-      throw Error("surrogate: sample temperature " + number(temp) + " C is not above "
+      throw Error("surrogate: sample temperature " + fit_number(temp) + " C is not above "
                   "absolute zero");
 
   // Sort by rising 1/T, which reverses the temperatures
@@ -440,7 +439,7 @@ Surrogate::Surrogate(const SampleGrid& grid, const Eigen::MatrixXd& power_w) {
 
 double Surrogate::predict(double temp, double vdd) const {
   if (!std::isfinite(temp) || !std::isfinite(vdd) || temp <= -kelvin_offset)
-    throw Error("surrogate: cannot predict at " + number(temp) + " C, " + number(vdd) + " V");
+    throw Error("surrogate: cannot predict at " + fit_number(temp) + " C, " + fit_number(vdd) + " V");
   return std::exp(spline_(inverse_kelvin(temp), vdd));
 }
 
@@ -448,7 +447,7 @@ Extrapolation extrapolation(const SampleGrid& grid, double temp_low, double temp
                             double temp, double vdd) {
   if (grid.vdds.empty()) throw Error("extrapolation: the grid has no sample voltages");
   if (!std::isfinite(temp) || !std::isfinite(vdd))
-    throw Error("extrapolation: point " + number(temp) + " C, " + number(vdd) +
+    throw Error("extrapolation: point " + fit_number(temp) + " C, " + fit_number(vdd) +
                 " V is not finite");
 
   const auto [vdd_low, vdd_high] = std::minmax_element(grid.vdds.begin(), grid.vdds.end());

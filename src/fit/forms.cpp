@@ -12,9 +12,6 @@ namespace omleak {
 
 namespace {
 
-
-std::string number(double value) { return fit_number(value); }
-
 // A current series is noise when round-off puts it on both sides of zero
 bool changes_sign(const std::vector<double>& values) {
   bool positive = false, negative = false;
@@ -127,7 +124,7 @@ class SplitModel : public StateModel {
     }
     for (size_t k = 0; k < total.size(); ++k)
       if (!std::isfinite(total[k]) || total[k] <= 0)
-        throw Error(table.label + ": total " + number(total[k]) + " W at sample " + std::to_string(k) +
+        throw Error(table.label + ": total " + fit_number(total[k]) + " W at sample " + std::to_string(k) +
                     " is not positive");
     bool negative = false;
     for (const auto& part : parts)
@@ -146,7 +143,7 @@ class SplitModel : public StateModel {
 
   double predict(double temp, double vdd) const override {
     if (!std::isfinite(temp) || !std::isfinite(vdd) || temp <= -kelvin_offset || vdd <= 0)
-      throw Error("surrogate: cannot predict at " + number(temp) + " C, " + number(vdd) + " V");
+      throw Error("surrogate: cannot predict at " + fit_number(temp) + " C, " + fit_number(vdd) + " V");
     double sum = 0;
     for (const auto& part : parts_) sum += part(temp, vdd);
     return sum;

@@ -13,9 +13,6 @@ namespace omleak {
 
 namespace {
 
-
-std::string number(double value) { return fit_number(value); }
-
 // Mean of ln P over a cell's states and the shared basis functions, in 1/T (K) and VDD
 struct Basis {
   TensorSpline mean;
@@ -29,7 +26,7 @@ class LowRankModel : public StateModel {
 
   double predict(double temp, double vdd) const override {
     if (!std::isfinite(temp) || !std::isfinite(vdd) || temp <= -kelvin_offset)
-      throw Error("surrogate: cannot predict at " + number(temp) + " C, " + number(vdd) + " V");
+      throw Error("surrogate: cannot predict at " + fit_number(temp) + " C, " + fit_number(vdd) + " V");
     const double inverse = 1.0 / (temp + kelvin_offset);
     double log_power = basis_->mean(inverse, vdd);
     for (std::size_t k = 0; k < weights_.size(); ++k)
@@ -67,7 +64,7 @@ std::vector<std::unique_ptr<StateModel>> fit_lowrank(const SampleGrid& grid,
                 std::to_string(grid.vdds.size()) + " voltages");
   for (double temp : grid.temps)
     if (!std::isfinite(temp) || temp <= -kelvin_offset)
-      throw Error("lowrank: sample temperature " + number(temp) + " C is not above absolute zero");
+      throw Error("lowrank: sample temperature " + fit_number(temp) + " C is not above absolute zero");
 
   const std::size_t temps = grid.temps.size(), vdds = grid.vdds.size();
   const std::size_t points = temps * vdds;
@@ -85,8 +82,8 @@ std::vector<std::unique_ptr<StateModel>> fit_lowrank(const SampleGrid& grid,
       for (std::size_t j = 0; j < vdds; ++j) {
         const double value = table[i * vdds + j];
         if (!std::isfinite(value) || value <= 0)
-          throw Error(labels[s] + ": power " + number(value) + " W at " + number(grid.temps[i]) + " C, " +
-                      number(grid.vdds[j]) + " V is not positive and finite");
+          throw Error(labels[s] + ": power " + fit_number(value) + " W at " + fit_number(grid.temps[i]) + " C, " +
+                      fit_number(grid.vdds[j]) + " V is not positive and finite");
         log_power(s, static_cast<Eigen::Index>(k * vdds + j)) = std::log(value);
       }
     }

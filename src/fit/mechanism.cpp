@@ -47,7 +47,6 @@ constexpr std::array<double, 3> start_junction_energies = {0.55, 0.9, 1.2};
 constexpr int max_iterations = 300;
 constexpr double anchor = 1e-4;   // per eV, per V or per unit exponent
 
-std::string number(double value) { return fit_number(value); }
 
 // Features of one point: slot multipliers and each term's fixed offset
 struct Features {
@@ -108,13 +107,13 @@ class MechanismModel : public StateModel {
 
   double predict(double temp, double vdd) const override {
     if (!std::isfinite(temp) || !std::isfinite(vdd) || temp <= -kelvin_offset || vdd <= 0)
-      throw Error(label_ + ": mechanism surrogate cannot predict at " + number(temp) + " C, " +
-                  number(vdd) + " V");
+      throw Error(label_ + ": mechanism surrogate cannot predict at " + fit_number(temp) + " C, " +
+                  fit_number(vdd) + " V");
     const double value = log_power(params_, active_, features_at(temp + kelvin_offset, vdd, reference_vdd_));
 
     // Cap the logarithm so a steep term extrapolated far out stays finite
-    if (std::isnan(value)) throw Error(label_ + ": mechanism surrogate is undefined at " + number(temp) +
-                                       " C, " + number(vdd) + " V");
+    if (std::isnan(value)) throw Error(label_ + ": mechanism surrogate is undefined at " + fit_number(temp) +
+                                       " C, " + fit_number(vdd) + " V");
     return std::exp(std::min(value, std::log(std::numeric_limits<double>::max())));
   }
 
@@ -294,15 +293,15 @@ std::unique_ptr<StateModel> fit_mechanism(const SampleGrid& grid, const std::vec
   for (std::size_t i = 0; i < temps; ++i)
     if (!std::isfinite(grid.temps[i]) || grid.temps[i] <= -kelvin_offset ||
         (i > 0 && grid.temps[i] <= grid.temps[i - 1]))
-      throw Error(label + ": sample temperature " + number(grid.temps[i]) +
+      throw Error(label + ": sample temperature " + fit_number(grid.temps[i]) +
                   " C is out of order or not above absolute zero");
   for (std::size_t j = 0; j < vdds; ++j)
     if (!std::isfinite(grid.vdds[j]) || grid.vdds[j] <= 0 || (j > 0 && grid.vdds[j] <= grid.vdds[j - 1]))
-      throw Error(label + ": sample voltage " + number(grid.vdds[j]) + " V is out of order or not positive");
+      throw Error(label + ": sample voltage " + fit_number(grid.vdds[j]) + " V is out of order or not positive");
   for (std::size_t k = 0; k < power_w.size(); ++k)
     if (!std::isfinite(power_w[k]) || power_w[k] <= 0)
-      throw Error(label + ": power " + number(power_w[k]) + " W at " + number(grid.temps[k / vdds]) + " C, " +
-                  number(grid.vdds[k % vdds]) + " V is not finite and positive");
+      throw Error(label + ": power " + fit_number(power_w[k]) + " W at " + fit_number(grid.temps[k / vdds]) + " C, " +
+                  fit_number(grid.vdds[k % vdds]) + " V is not finite and positive");
 
   // Centre the voltage terms on the middle of the sampled range
   const double reference_vdd = 0.5 * (grid.vdds.front() + grid.vdds.back());
