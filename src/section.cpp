@@ -275,6 +275,17 @@ void collect_section(const Setup& job, SectionRun& run) {
   fs::path table = run.folder / "results.tsv";
   auto results = read_results(table);
 
+  // Refuse a table made with another model section or gmin
+  auto words = split_ws(split_lines(read_text(table)).front());
+  if (std::find(words.begin(), words.end(), "lib=" + run.spec.lib_entry) == words.end())
+    fail_at(table.string(), 1, "the table was not made with model section " + run.spec.lib_entry +
+                                   "; simulate again without --collect");
+  for (const auto& result : results)
+    if (std::abs(result.gmin - run.spec.gmin) > 1e-6 * run.spec.gmin)
+      fail_in(table.string(), fmt::format("the table was made with gmin {} S, the configuration holds {} S; simulate "
+                                          "again without --collect",
+                                          number(result.gmin), number(run.spec.gmin)));
+
   // Rebuild the point list from the table
   std::map<int, Point> points;
   for (const auto& result : results) points[result.point] = {result.temp, result.vdd, result.kind, 0};

@@ -152,6 +152,21 @@ TEST_F(SmallLibrary, CollectRepeatsTheLibraries) {
   ASSERT_EQ(run_characterise(options), 0);
   for (const auto& [corner, text] : first)
     EXPECT_EQ(read_text(*out_ / "lib" / corner / ("omleak__" + corner + ".lib")), text) << corner;
+
+  // Refuse the same tables under another gmin or model section, and keep the published libraries
+  for (const auto& [config, word] : {std::make_pair("small_gmin.toml", "gmin"), std::make_pair("small_lib.toml", "ss")}) {
+    CharacteriseOptions other = options_for(config, *out_);
+    other.collect = true;
+    try {
+      run_characterise(other);
+      ADD_FAILURE() << config << ": tables made with other settings were refitted";
+    } catch (const Error& error) {
+      std::cout << "refused: " << error.what() << std::endl;
+      EXPECT_NE(std::string(error.what()).find(word), std::string::npos) << error.what();
+    }
+  }
+  for (const auto& [corner, text] : first)
+    EXPECT_EQ(read_text(*out_ / "lib" / corner / ("omleak__" + corner + ".lib")), text) << corner;
 }
 
 TEST_F(SmallLibrary, WritesBothCorners) {
