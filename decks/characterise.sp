@@ -14,6 +14,7 @@ Vsup sup 0 DC 1.8
 set noaskquit
 set numdgt=12
 option gmin={gmin}
+{saves}
 
 {points}
 .endc

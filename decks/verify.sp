@@ -1,6 +1,6 @@
 * omleak verify: direct operating point of every written leakage state
 * Each state is its own instance with independent sources, and every corner of the
-* section is solved in turn with alterparam and reset over one model load.
+* section is solved in turn over one model load, with alter setting VDD on each source.
 
 .lib "@MODELS@" @SECTION@
 

@@ -19,6 +19,7 @@
 #include "fit/forms.h"
 #include "liberty/liberty.h"
 #include "netlist/netlist.h"
+#include "figures.h"
 #include "sim/floor.h"
 #include "sim/session.h"
 #include "sim/sim.h"
@@ -369,6 +370,48 @@ void write_report(const Setup& job, const std::vector<SectionRun>& runs, const s
                << " | " << number(misses[s].point.temp) << " C, " << number(misses[s].point.vdd) << " V |\n";
     }
   }
+  // Share of the input drivers
+  std::vector<Result> results;
+  for (const auto& run : runs) results.insert(results.end(), run.results.begin(), run.results.end());
+  auto shares = input_shares(results, 1e-3);
+  report << "\n## Input drivers\n\n"
+         << "The defined total counts the power that the input drivers deliver. The table lists every state of "
+            "each cell whose inputs deliver more than 0.1% of a state's power at some point. The share is given at "
+            "the first direct identity point and as the least and the most over every operating point of every "
+            "section.\n\n";
+  if (shares.empty()) {
+    report << "No cell.\n";
+  } else {
+    report << "| cell | state | identity point | share there % | least % | most % | points |\n"
+              "|---|---|---|---|---|---|---|\n";
+    for (const auto& share : shares)
+      report << "| " << share.cell << " | `" << share.when << "` | "
+             << (share.identity ? number(share.identity_temp) + " C, " + number(share.identity_vdd) + " V | " +
+                                      fmt::format("{:.2f}", 100 * *share.identity)
+                                : std::string("none | -"))
+             << fmt::format(" | {:.2f} | {:.2f} | {} |\n", 100 * share.least, 100 * share.most, share.points);
+  }
+
+  // Cells of one function at two drives
+  std::vector<std::pair<std::string, LibraryEntry>> written;
+  for (const auto& [file, library] : prediction.libraries)
+    written.push_back({file.parent_path().filename().string(), library});
+  auto ratios = drive_ratios(written, "tt_025C_1v80");
+  report << "\n## Drive strengths\n\n"
+         << "Each state of a cell against the same state of the cell of the same function at a weaker drive, from "
+            "the written values. It is a figure, not a gate.\n\n";
+  if (ratios.empty()) {
+    report << "No pair.\n";
+  } else {
+    report << "| cell | over | state | at tt_025C_1v80 | least | at | most | at | corners |\n"
+              "|---|---|---|---|---|---|---|---|---|\n";
+    for (const auto& ratio : ratios)
+      report << "| " << ratio.cell << " | " << ratio.weaker << " | `" << ratio.when << "` | "
+             << (ratio.reference ? fmt::format("{:.3f}", *ratio.reference) : std::string("not written"))
+             << fmt::format(" | {:.3f} | {} | {:.3f} | {} | {} |\n", ratio.least, ratio.least_corner, ratio.most,
+                            ratio.most_corner, ratio.corners);
+  }
+
   if (!identity.empty())
     report << "\n## Borrowed surrogates\n\n"
            << "| section | takes | direct points | largest difference fW | state |\n|---|---|---|---|---|\n"
@@ -444,6 +487,8 @@ int run_floor(const FloorOptions& options) {
   job.cells = load_cells(job.config);
   job.deck_template = options.root / "decks" / "characterise.sp";
   const Config& config = job.config;
+  const Bounds bounds = load_bounds(options.bounds);
+  for (const auto& cell : job.cells) bounds.allowed(cell.spec.name, 1.0);
   require_simulator(config);
 
   // Decades of gmin from the default down
@@ -477,9 +522,14 @@ int run_floor(const FloorOptions& options) {
   for (const auto& run : runs)
     for (const auto& cell : job.cells)
       for (const auto& state : cell.states) {
-        FloorReading reading{run.spec.name + " " + cell.spec.name + " `" + state.when + "`", {}};
-        for (size_t k = 0; k < gmins.size(); ++k)
-          reading.power_w.push_back(result_at(run, cell.spec.name, state.index, k).power_w);
+        FloorReading reading{run.spec.name + " " + cell.spec.name + " `" + state.when + "`", {},
+                             bounds.class_of.at(cell.spec.name).name, {}};
+        for (size_t k = 0; k < gmins.size(); ++k) {
+          const Result& result = result_at(run, cell.spec.name, state.index, k);
+          const Currents& c = result.currents;
+          reading.power_w.push_back(result.power_w);
+          reading.sink_w.push_back(-result.vdd * (c.vgnd + c.vnb + c.in_low));
+        }
         readings.push_back(std::move(reading));
       }
   FloorChoice choice = choose_gmin(gmins, readings, 0.1 * femto);
@@ -494,13 +544,33 @@ int run_floor(const FloorOptions& options) {
            << number(run.spec.points.front().vdd) << " V)";
   report << ", with gmin stepped by decades from 1e-12 S to 1e-24 S in one session per section.\n\n"
          << "The chosen gmin is the largest at which no state's power moves by more than 0.1 fW over the next "
-            "two decades.\n\n| gmin S | largest move over the next two decades fW | state |\n|---|---|---|\n";
+            "two decades. Each state is read on both sides of the cell: the defined total on the VPWR, VPB and "
+            "high-input side, and the same power on the VGND, VNB and low-input side. A move counts as far as "
+            "both sides move, because a change of the state's power shows on both sides while ngspice's "
+            "round-off of one source's current shows on one.\n\n"
+            "| gmin S | largest move over the next two decades fW | state |\n|---|---|---|\n";
   for (size_t k = 0; k < choice.worst_move_w.size(); ++k)
     report << "| " << fmt::format("{:.0e}", gmins[k]) << " | " << fmt::format("{:.4f}", choice.worst_move_w[k] / femto)
            << " | " << choice.worst_label[k] << " |\n";
   report << "\nChosen gmin: " << fmt::format("{:.0e}", gmin) << " S. Below it, the largest spread of any state's "
          << "power over the remaining decades (ngspice's wander) is " << fmt::format("{:.4f}", choice.wander_w / femto)
          << " fW, in " << choice.wander_label << ".\n";
+
+  // Figures per class at the chosen gmin
+  report << "\n## Classes at the chosen gmin\n\n"
+         << "The wander is the largest spread of a state's power from the chosen gmin down. The smallest state is "
+            "taken at the coldest, lowest-voltage sample point of each section.\n\n"
+         << "| class | absolute bound fW | wander fW | in | smallest state fW | state | 5% of it fW |\n"
+            "|---|---|---|---|---|---|---|\n";
+  for (const auto& group : floor_by_group(readings, choice.index)) {
+    double absolute_fw = 0;
+    for (const auto& [cell, cell_class] : bounds.class_of)
+      if (cell_class.name == group.group) absolute_fw = cell_class.absolute_fw;
+    report << "| " << group.group << " | " << number(absolute_fw) << " | "
+           << fmt::format("{:.4f}", group.wander_w / femto) << " | " << group.wander_label << " | "
+           << fmt::format("{:.2f}", group.smallest_w / femto) << " | " << group.smallest_label << " | "
+           << fmt::format("{:.2f}", bounds.relative_pct / 100 * group.smallest_w / femto) << " |\n";
+  }
   write_atomic(options.report, report.str());
   std::cout << "floor: gmin " << fmt::format("{:.0e}", gmin) << " S, wander "
             << fmt::format("{:.4f}", choice.wander_w / femto) << " fW; report " << options.report.string() << "\n";

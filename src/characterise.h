@@ -24,6 +24,7 @@ struct FloorOptions {
   std::filesystem::path config;
   std::filesystem::path out;                 // build
   std::filesystem::path report;              // Markdown report to write
+  std::filesystem::path bounds;              // spec/leakage.toml, for the classes
   int workers = 1;
   bool check = false;                        // fail when the chosen gmin differs from the config's
 };

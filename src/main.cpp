@@ -124,6 +124,7 @@ int main(int argc, char** argv) {
       floor.config = root_path / config;
       floor.out = root_path / out;
       floor.report = root_path / floor_report;
+      floor.bounds = root_path / bounds;
       floor.workers = workers;
       return omleak::run_floor(floor);
     }

@@ -70,6 +70,22 @@ bool is_keyword(const std::vector<std::string>& words, const char* keyword) {
   return !words.empty() && lower(words[0]) == keyword;
 }
 
+// Gate net of a transistor statement, or "" for any other statement
+std::string gate_of(const std::vector<std::string>& words) {
+  if (words.empty()) return "";
+  char kind = static_cast<char>(std::tolower(static_cast<unsigned char>(words[0][0])));
+  if (kind == 'm') return words.size() >= 6 ? words[2] : "";
+  if (kind != 'x') return "";
+
+  // Nodes run up to the model name, the last word before the parameters
+  size_t model = 0;
+  for (size_t i = 1; i < words.size() && words[i].find('=') == std::string::npos; ++i) model = i;
+  if (model != 5) return "";
+  std::string name = lower(words[model]);
+  bool transistor = name.find("nfet") != std::string::npos || name.find("pfet") != std::string::npos;
+  return transistor ? words[2] : "";
+}
+
 }  // namespace
 
 Subckt read_subckt(const fs::path& file, const std::string& name) {
@@ -102,10 +118,19 @@ Subckt read_subckt(const fs::path& file, const std::string& name) {
     subckt.ports.push_back(words[i]);
   }
 
-  // Require .ends before the next definition
+  // Require .ends before the next definition, and collect the internal gate nets
+  auto is_port = [&](const std::string& net) {
+    for (const auto& port : subckt.ports)
+      if (lower(port) == lower(net)) return true;
+    return false;
+  };
   for (size_t i = start + 1; i < statements.size(); ++i) {
     std::vector<std::string> body = words_of(statements[i].text);
     if (is_keyword(body, ".ends")) return subckt;
+    std::string gate = gate_of(body);
+    if (!gate.empty() && !is_port(gate) &&
+        std::find(subckt.gate_nets.begin(), subckt.gate_nets.end(), lower(gate)) == subckt.gate_nets.end())
+      subckt.gate_nets.push_back(lower(gate));
     if (is_keyword(body, ".end"))
       fail_at(file.string(), subckt.line,
               ".subckt " + subckt.name + " has no .ends before the .end on line " + std::to_string(statements[i].line));

@@ -16,10 +16,12 @@ struct Subckt {
   std::vector<std::string> ports;     // in the order of the .subckt line
   std::filesystem::path file;
   int line = 0;                       // of the .subckt line
+  std::vector<std::string> gate_nets; // internal nets that drive a transistor gate, lower case
 };
 
 // Find `.subckt NAME` (case-insensitive keyword, continuation lines joined).
 // A missing file, a missing subckt or a subckt with no .ends throws an Error with file and line.
+// A transistor is an M line, or an X line of four nodes whose model names an nfet or a pfet.
 Subckt read_subckt(const std::filesystem::path& file, const std::string& name);
 
 enum class Role { input, output, power, ground, nwell, pwell };

@@ -32,6 +32,7 @@ struct Instance {
   std::vector<std::string> ports;
   std::vector<Source> sources;
   std::vector<Source> outputs;
+  std::vector<std::string> gate_nets;   // internal nets that drive a gate
 };
 
 std::string lower(std::string text) {
@@ -101,6 +102,7 @@ std::vector<Instance> lay_out(const RunSpec& run) {
       Instance instance;
       instance.cell = cell;
       instance.state = &state;
+      instance.gate_nets = cell->subckt.gate_nets;
       for (size_t i = 0; i < ports.size(); ++i) {
         std::string port = lower(ports[i]);
         instance.ports.push_back(port);
@@ -139,14 +141,26 @@ std::vector<Instance> lay_out(const RunSpec& run) {
   return instances;
 }
 
-// Vectors printed at every point: v(sup), then each state's outputs and source currents
+std::string inner_node(size_t number, const std::string& net) {
+  return "xs" + std::to_string(number) + "." + net;
+}
+
+// Vectors saved and printed at every point: v(sup), then each state's outputs, internal
+// gate nets and source currents
 std::vector<std::string> vector_names(const std::vector<Instance>& instances) {
   std::vector<std::string> names{"v(sup)"};
   for (size_t n = 0; n < instances.size(); ++n) {
     for (const auto& output : instances[n].outputs) names.push_back("v(" + node(n, output.port) + ")");
+    for (const auto& net : instances[n].gate_nets) names.push_back("v(" + inner_node(n, net) + ")");
     for (const auto& source : instances[n].sources) names.push_back("i(" + source_name(n, source.port) + ")");
   }
   return names;
+}
+
+// Name of a vector as `print all` gives it: a node bare, a source current as NAME#branch
+std::string printed_name(const std::string& name) {
+  std::string inner = name.substr(2, name.size() - 3);
+  return name[0] == 'i' ? inner + "#branch" : inner;
 }
 
 double point_gmin(const RunSpec& run, const Point& point) {
@@ -247,7 +261,6 @@ PointKind parse_kind(const std::string& word) {
 std::string point_commands(const RunSpec& run, size_t k) {
   check_run(run);
   if (k >= run.points.size()) throw Error("run " + run.name + ": no point " + std::to_string(k));
-  auto names = vector_names(lay_out(run));
   const Point& point = run.points[k];
   std::string text;
   text += "option temp=" + number(point.temp) + "\n";
@@ -257,11 +270,9 @@ std::string point_commands(const RunSpec& run, size_t k) {
   text += "echo \"@point " + std::to_string(k) + "\"\n";
   text += "op\n";
   text += "echo \"@plot $curplot\"\n";
-  for (size_t first = 0; first < names.size(); first += 8) {
-    text += "print";
-    for (size_t i = first; i < names.size() && i < first + 8; ++i) text += " " + names[i];
-    text += "\n";
-  }
+
+  // Print the saved vectors at once: a print of named vectors costs about 1 ms a vector
+  text += "print all\n";
   return text;
 }
 
@@ -286,6 +297,15 @@ std::string write_deck(const RunSpec& run, const std::string& deck_template, boo
                 " DC 0\n";
   }
 
+  // Save only the vectors that the points print
+  std::string saves;
+  auto names = vector_names(instances);
+  for (size_t first = 0; first < names.size(); first += 8) {
+    saves += "save";
+    for (size_t i = first; i < names.size() && i < first + 8; ++i) saves += " " + names[i];
+    saves += "\n";
+  }
+
   // Solve each point from a clean plot list
   std::string points;
   if (with_points) {
@@ -304,6 +324,7 @@ std::string write_deck(const RunSpec& run, const std::string& deck_template, boo
                {"includes", strip(includes)},
                {"instances", strip(placed)},
                {"gmin", number(run.gmin)},
+               {"saves", strip(saves)},
                {"points", strip(points)}},
               "run " + run.name);
 }
@@ -321,7 +342,7 @@ std::vector<Result> parse_points(const std::string& log_text, const std::string&
   auto instances = lay_out(run);
   auto names = vector_names(instances);
   std::map<std::string, size_t> slot;
-  for (size_t i = 0; i < names.size(); ++i) slot[names[i]] = i;
+  for (size_t i = 0; i < names.size(); ++i) slot[printed_name(names[i])] = i;
 
   // Split at carriage returns too, because ngspice ends its progress lines with one
   std::vector<std::string> lines;
@@ -392,6 +413,15 @@ std::vector<Result> parse_points(const std::string& log_text, const std::string&
                   label + ": " + state_label + " output " + output.port + " = " + number(reading.value) +
                       " V is not within 10% of VDD of the " + (output.high ? "high" : "low") + " rail (" +
                       number(rail) + " V)");
+      }
+
+      // Check that each internal gate net sits at a rail, either one
+      for (const auto& net : instance.gate_nets) {
+        const Reading& reading = readings[at++];
+        if (std::abs(reading.value) > 0.1 * vdd && std::abs(reading.value - vdd) > 0.1 * vdd)
+          fail_at(log_name, reading.line,
+                  label + ": " + state_label + " internal node " + net + " = " + number(reading.value) +
+                      " V is not within 10% of VDD of either rail");
       }
 
       // Sum V*I over the sources fed from sup, and keep each kind of source's current
@@ -476,14 +506,18 @@ std::vector<Result> parse_points(const std::string& log_text, const std::string&
       continue;
     }
 
-    // Read "name = value" vector lines
-    if (words.size() == 3 && words[1] == "=" && (words[0].rfind("v(", 0) == 0 || words[0].rfind("i(", 0) == 0)) {
-      const std::string& name = words[0];
-      if (point < first_point) fail_at(log_name, line, "vector " + name + " before any point");
+    // Read "name = value" vector lines of print all
+    if (words.size() == 3 && words[1] == "=") {
+      auto found = slot.find(words[0]);
+      if (point < first_point) {
+        if (found != slot.end() || words[0].find("#branch") != std::string::npos)
+          fail_at(log_name, line, "vector " + words[0] + " before any point");
+        continue;
+      }
       std::string label = "point " + std::to_string(point);
-      if (!plotted) fail_at(log_name, line, label + ": vector " + name + " before the @plot line");
-      auto found = slot.find(name);
-      if (found == slot.end()) fail_at(log_name, line, label + ": unexpected vector " + name);
+      if (!plotted) fail_at(log_name, line, label + ": vector " + words[0] + " before the @plot line");
+      if (found == slot.end()) fail_at(log_name, line, label + ": unexpected vector " + words[0]);
+      const std::string& name = names[found->second];
       if (seen[found->second]) fail_at(log_name, line, label + ": vector " + name + " printed twice");
       double value = 0;
       if (!parse_printed(words[2], value))

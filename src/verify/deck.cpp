@@ -176,7 +176,10 @@ std::string build_deck(const std::string& deck_template, const std::string& temp
   std::string corners;
   for (const auto& corner : input.corners) {
     corners += fmt::format("* {}\n", corner.name);
-    corners += fmt::format("alterparam vdd={:.12g}\nreset\n", corner.vdd);
+    // Set VDD on each high source: alter keeps the parsed circuit, where alterparam would need a reset
+    for (const auto& probe : input.probes)
+      for (const auto& source : probe.sources)
+        if (source.high) corners += fmt::format("alter {} dc={:.12g}\n", source.name, corner.vdd);
     corners += fmt::format("option temp={:.12g}\noption gmin={:.6g}\n", corner.temp, input.gmin);
     corners += "destroy all\nop\n";
     corners += fmt::format("echo omleak corner {} $curplot\n", corner.name);

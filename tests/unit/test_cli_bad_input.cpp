@@ -172,7 +172,7 @@ TEST_F(CliBadInput, OutputOnWrongRail) {
   auto lines = split_lines(read_text(log));
   ASSERT_GE(line, 1) << "line 0 is no line of the log";
   ASSERT_LE(line, static_cast<int>(lines.size()));
-  EXPECT_EQ(lines[line - 1].rfind("v(", 0), 0u) << "log line " << line << " holds no voltage: " << lines[line - 1];
+  EXPECT_EQ(lines[line - 1].rfind("s0_y = ", 0), 0u) << "log line " << line << " holds no output voltage: " << lines[line - 1];
   EXPECT_NE(outcome.err.find("sky130_fd_sc_hd__inv_1"), std::string::npos) << "the message does not name the cell";
 }
 

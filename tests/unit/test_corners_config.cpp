@@ -64,7 +64,7 @@ TEST(CornersConfig, LoadsLibraryConfiguration) {
             pdk_root() + "/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_n40C_1v28.lib");
 
   EXPECT_EQ(config.ngspice, "ngspice");
-  EXPECT_DOUBLE_EQ(config.gmin, 1e-19);
+  EXPECT_DOUBLE_EQ(config.gmin, 1e-18);
   EXPECT_DOUBLE_EQ(config.resolution_fw, 0.2);
   EXPECT_EQ(config.plan.temperatures, 9);
   EXPECT_DOUBLE_EQ(config.plan.temp_low, -40);
@@ -77,7 +77,7 @@ TEST(CornersConfig, LoadsLibraryConfiguration) {
   EXPECT_EQ(config.plan.refine_limit, 3);
 
   EXPECT_EQ(config.sections.size(), 7u);
-  EXPECT_EQ(config.cells.size(), 4u);
+  EXPECT_EQ(config.cells.size(), 9u);
   EXPECT_EQ(config.corners.size(), 28u);
   EXPECT_TRUE(config.left_out.empty());
 }

@@ -193,15 +193,17 @@ TEST(NetlistCells, LoadsLibraryCells) {
   ASSERT_TRUE(root && *root) << "PDK_ROOT is not set";
   Config config = load_config(source_dir / "config/library.toml", source_dir);
   std::vector<Cell> cells = load_cells(config);
-  ASSERT_EQ(cells.size(), 4u);
+  ASSERT_EQ(cells.size(), 9u);
 
   EXPECT_EQ(cells[0].spec.name, "sky130_fd_sc_hd__inv_1");
+  EXPECT_TRUE(cells[0].subckt.gate_nets.empty());
   EXPECT_EQ(cells[0].subckt.ports, (std::vector<std::string>{"A", "VGND", "VNB", "VPB", "VPWR", "Y"}));
   EXPECT_EQ(cells[0].states.size(), 2u);
   EXPECT_EQ(cells[0].states[0].outputs, std::vector<bool>{true});
 
   EXPECT_EQ(cells[1].spec.name, "sky130_fd_sc_hd__buf_1");
   EXPECT_EQ(cells[1].subckt.ports.back(), "X");
+  EXPECT_EQ(cells[1].subckt.gate_nets, std::vector<std::string>{"a_27_47#"});
   EXPECT_EQ(cells[1].states[0].outputs, std::vector<bool>{false});
 
   EXPECT_EQ(cells[2].spec.name, "sky130_fd_sc_hd__nand2_1");
@@ -212,4 +214,24 @@ TEST(NetlistCells, LoadsLibraryCells) {
   EXPECT_EQ(cells[3].spec.name, "omleak_nand4_1");
   EXPECT_EQ(cells[3].subckt.file, source_dir / "cells/omleak_nand4_1.spice");
   EXPECT_EQ(cells[3].states.size(), 16u);
+  EXPECT_TRUE(cells[3].subckt.gate_nets.empty());
+
+  // Check the team's other cells and the nets between their stages
+  const std::vector<std::tuple<std::string, size_t, std::vector<std::string>>> own = {
+      {"omleak_nand4_4", 16, {}},
+      {"omleak_aoi221_1", 32, {}},
+      {"omleak_maj3_1", 8, {"xb"}},
+      {"omleak_xnor2_1", 4, {"nb"}},
+      {"omleak_mux2t_1", 8, {"sb"}}};
+  for (size_t i = 0; i < own.size(); ++i) {
+    const Cell& cell = cells[4 + i];
+    EXPECT_EQ(cell.spec.name, std::get<0>(own[i]));
+    EXPECT_EQ(cell.states.size(), std::get<1>(own[i])) << cell.spec.name;
+    EXPECT_EQ(cell.subckt.gate_nets, std::get<2>(own[i])) << cell.spec.name;
+  }
+}
+
+TEST(NetlistSubckt, FindsInternalGateNets) {
+  Subckt subckt = read_subckt(case_dir / "gate_nets.spice", "two_stage");
+  EXPECT_EQ(subckt.gate_nets, std::vector<std::string>{"mid"});
 }

@@ -87,32 +87,32 @@ TEST(SimDeck, PointsSolveFromACleanPlotList) {
   int run_gmin = find_line(lines, "option gmin=1e-17", control);
   EXPECT_GE(run_gmin, 0);
 
+  // Check that the saves hold every vector once, at most 8 to a line
+  std::vector<std::string> saved;
+  int at = run_gmin + 1;
+  while (at < static_cast<int>(lines.size()) && lines[at].rfind("save ", 0) == 0) {
+    auto words = split_ws(lines[at]);
+    EXPECT_LE(words.size(), 9u) << lines[at];
+    saved.insert(saved.end(), words.begin() + 1, words.end());
+    ++at;
+  }
+  const std::vector<std::string> expected = {
+      "v(sup)", "v(s0_y)", "i(vs0_a)", "i(vs0_vgnd)", "i(vs0_vnb)", "i(vs0_vpb)", "i(vs0_vpwr)",
+      "v(s1_y)", "i(vs1_a)", "i(vs1_vgnd)", "i(vs1_vnb)", "i(vs1_vpb)", "i(vs1_vpwr)"};
+  EXPECT_EQ(saved, expected);
+
   // Check the order of each point's commands, with point 1 at its own gmin
   const std::vector<std::vector<std::string>> points = {
       {"option temp=25", "alter vsup dc=1.8", "option gmin=1e-17", "destroy all", "echo \"@point 0\"", "op",
-       "echo \"@plot $curplot\""},
+       "echo \"@plot $curplot\"", "print all"},
       {"option temp=-40", "alter vsup dc=1.3", "option gmin=1e-15", "destroy all", "echo \"@point 1\"", "op",
-       "echo \"@plot $curplot\""}};
-  int at = run_gmin + 1;
+       "echo \"@plot $curplot\"", "print all"}};
   for (const auto& commands : points) {
     for (const auto& command : commands) {
       int found = find_line(lines, command, at);
       ASSERT_GE(found, at) << command;
       at = found + 1;
     }
-
-    // Check that the prints hold every vector once, at most 8 to a line
-    std::vector<std::string> printed;
-    while (at < static_cast<int>(lines.size()) && lines[at].rfind("print ", 0) == 0) {
-      auto words = split_ws(lines[at]);
-      EXPECT_LE(words.size(), 9u) << lines[at];
-      printed.insert(printed.end(), words.begin() + 1, words.end());
-      ++at;
-    }
-    const std::vector<std::string> expected = {
-        "v(sup)", "v(s0_y)", "i(vs0_a)", "i(vs0_vgnd)", "i(vs0_vnb)", "i(vs0_vpb)", "i(vs0_vpwr)",
-        "v(s1_y)", "i(vs1_a)", "i(vs1_vgnd)", "i(vs1_vnb)", "i(vs1_vpb)", "i(vs1_vpwr)"};
-    EXPECT_EQ(printed, expected);
   }
   int quit = find_line(lines, "quit", at);
   EXPECT_GE(quit, at);

@@ -63,6 +63,35 @@ TEST(Floor, WanderIsTheSpreadBelowTheChoice) {
   EXPECT_EQ(second.wander_label, "wandering");
 }
 
+TEST(Floor, MoveCountsAsFarAsBothSidesMove) {
+  // The source side wanders by 0.5 fW at step 1 while the sink side moves 0.0999 fW: it holds
+  auto wanders = falling("wanders", 20, {5, 0.5, -0.5, 0, 0});
+  wanders.sink_w = falling("", 20, {5, 0.0999, 0, 0, 0}).power_w;
+  FloorChoice holds = choose_gmin(gmins, {wanders}, 0.1 * femto);
+  EXPECT_EQ(holds.index, 1u);
+  EXPECT_NEAR(holds.worst_move_w[1], 0.0999 * femto, 1e-21);
+
+  // A move of 0.1001 fW on both sides does not hold, in either order of the sides' sizes
+  auto both = falling("both", 20, {5, 0.1001, 0, 0, 0});
+  both.sink_w = falling("", 20, {5, 0.3, 0, 0, 0}).power_w;
+  EXPECT_EQ(choose_gmin(gmins, {both}, 0.1 * femto).index, 2u);
+  std::swap(both.power_w, both.sink_w);
+  EXPECT_EQ(choose_gmin(gmins, {both}, 0.1 * femto).index, 2u);
+
+  // Without a sink side the source side alone counts
+  wanders.sink_w.clear();
+  EXPECT_EQ(choose_gmin(gmins, {wanders}, 0.1 * femto).index, 3u);
+}
+
+TEST(Floor, GarbledSinkSideFails) {
+  auto reading = falling("short", 20, {});
+  reading.sink_w = {1e-15, 1e-15};
+  EXPECT_THROW(choose_gmin(gmins, {reading}, 0.1 * femto), Error);
+  reading.sink_w = reading.power_w;
+  reading.sink_w[2] = std::nan("");
+  EXPECT_THROW(choose_gmin(gmins, {reading}, 0.1 * femto), Error);
+}
+
 TEST(Floor, NoHoldingGminFails) {
   auto never = falling("never", 100, {5, 5, 5, 5, 5});
   EXPECT_THROW(choose_gmin(gmins, {never}, 0.1 * femto), Error);
@@ -78,4 +107,42 @@ TEST(Floor, GarbledReadingsFail) {
   EXPECT_THROW(choose_gmin({1e-12, 1e-13}, {}, 0.1 * femto), Error);
   EXPECT_THROW(choose_gmin({1e-13, 1e-12, 1e-14}, {falling("x", 1, {})}, 0.1 * femto), Error);
   EXPECT_THROW(choose_gmin(gmins, {}, 0.1 * femto), Error);
+}
+
+TEST(FloorGroups, WanderAndSmallestPerClassInEitherOrder) {
+  // Readings flat from step 2 on but for a small wander
+  auto flat = [](const std::string& label, const std::string& group, double value_fw, double wander_fw) {
+    FloorReading reading{label, {}, group};
+    for (size_t k = 0; k < gmins.size(); ++k)
+      reading.power_w.push_back((k < 2 ? value_fw + 100 : value_fw + (k % 2 ? wander_fw : 0)) * femto);
+    return reading;
+  };
+  std::vector<FloorReading> readings = {flat("a1", "single", 20, 0.05), flat("b1", "multi", 40, 0.3),
+                                        flat("a2", "single", 13, 0.2), flat("b2", "multi", 45, 0.1)};
+  auto groups = floor_by_group(readings, 2);
+  ASSERT_EQ(groups.size(), 2u);
+  EXPECT_EQ(groups[0].group, "single");
+  EXPECT_NEAR(groups[0].wander_w, 0.2 * femto, 1e-6 * femto);
+  EXPECT_EQ(groups[0].wander_label, "a2");
+  EXPECT_NEAR(groups[0].smallest_w, 13 * femto, 1e-6 * femto);
+  EXPECT_EQ(groups[0].smallest_label, "a2");
+  EXPECT_EQ(groups[1].group, "multi");
+  EXPECT_NEAR(groups[1].wander_w, 0.3 * femto, 1e-6 * femto);
+  EXPECT_EQ(groups[1].wander_label, "b1");
+  EXPECT_NEAR(groups[1].smallest_w, 40 * femto, 1e-6 * femto);
+  EXPECT_EQ(groups[1].smallest_label, "b1");
+
+  // Above the chosen step the large values do not count
+  EXPECT_NEAR(floor_by_group(readings, 1)[0].wander_w, 100 * femto, 1e-6 * femto);
+}
+
+TEST(FloorGroups, GarbledReadingsFail) {
+  FloorReading good{"a", std::vector<double>(gmins.size(), 1e-15), "single"};
+  FloorReading short_one{"b", {1e-15, 1e-15}, "single"};
+  FloorReading not_finite = good;
+  not_finite.power_w[3] = std::nan("");
+  EXPECT_THROW(floor_by_group({}, 0), Error);
+  EXPECT_THROW(floor_by_group({good, short_one}, 0), Error);
+  EXPECT_THROW(floor_by_group({good, not_finite}, 0), Error);
+  EXPECT_THROW(floor_by_group({good}, gmins.size() - 1), Error);
 }

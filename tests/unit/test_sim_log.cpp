@@ -96,10 +96,10 @@ TEST_F(SimLog, GoodLogGivesPower) {
 
 TEST_F(SimLog, InputCurrentCountsOnlyWhenHigh) {
   // Give A a current in both states, of which only state 1 (A high) counts
-  std::string text = edit(good(), "i(vs0_a) = 0.000000000000e+00\ni(vs0_vgnd) = -1.13106302109e-13",
-                          "i(vs0_a) = 2.000000000000e-15\ni(vs0_vgnd) = -1.13106302109e-13");
-  text = edit(text, "i(vs1_a) = 0.000000000000e+00\ni(vs1_vgnd) = -1.51366714315e-12",
-              "i(vs1_a) = 3.000000000000e-15\ni(vs1_vgnd) = -1.51366714315e-12");
+  std::string text = edit(good(), "vs0_a#branch = 0.000000000000e+00\nvs0_vgnd#branch = -1.13106302109e-13",
+                          "vs0_a#branch = 2.000000000000e-15\nvs0_vgnd#branch = -1.13106302109e-13");
+  text = edit(text, "vs1_a#branch = 0.000000000000e+00\nvs1_vgnd#branch = -1.51366714315e-12",
+              "vs1_a#branch = 3.000000000000e-15\nvs1_vgnd#branch = -1.51366714315e-12");
   auto results = parse_text(text);
   ASSERT_EQ(results.size(), 4u);
   for (const auto& result : results) {
@@ -151,41 +151,41 @@ TEST_F(SimLog, FailedOperatingPointThrows) {
 }
 
 TEST_F(SimLog, FailureInsideALineThrows) {
-  std::string text = edit(good(), "i(vs1_vpb) = 2.800884524312e-14",
-                          "i(vs1_vpb) = 2.8008845doAnalyses: OP:  Timestep too small; cause unrecorded.");
+  std::string text = edit(good(), "vs1_vpb#branch = 2.800884524312e-14",
+                          "vs1_vpb#branch = 2.8008845doAnalyses: OP:  Timestep too small; cause unrecorded.");
   expect_failure("edited.log", text, 45, "in the section of point 1");
 }
 
 TEST_F(SimLog, CutValueThrows) {
-  std::string text = edit(good(), "i(vs0_vpwr) = 1.232078675195e-13", "i(vs0_vpwr) = 1.232078675195e-1");
+  std::string text = edit(good(), "vs0_vpwr#branch = 1.232078675195e-13", "vs0_vpwr#branch = 1.232078675195e-1");
   expect_failure("edited.log", text, 20, "i(vs0_vpwr) = 1.232078675195e-1 is not a finite number");
-  text = edit(good(), "i(vs0_vpwr) = 1.232078675195e-13", "i(vs0_vpwr) = 1.2320786");
+  text = edit(good(), "vs0_vpwr#branch = 1.232078675195e-13", "vs0_vpwr#branch = 1.2320786");
   expect_failure("edited.log", text, 20, "is not a finite number");
 }
 
 TEST_F(SimLog, DuplicateVectorThrows) {
-  std::string text = edit(good(), "v(s1_y) = 4.950893101289e-11\n",
-                          "v(s1_y) = 4.950893101289e-11\nv(s1_y) = 4.950893101289e-11\n");
+  std::string text = edit(good(), "s1_y = 4.950893101289e-11\n",
+                          "s1_y = 4.950893101289e-11\ns1_y = 4.950893101289e-11\n");
   expect_failure("edited.log", text, 42, "v(s1_y) printed twice");
 }
 
 TEST_F(SimLog, UnexpectedVectorThrows) {
-  std::string text = edit(good(), "v(s1_y) = 4.950893101289e-11\n",
-                          "v(s1_y) = 4.950893101289e-11\nv(s2_y) = 4.950893101289e-11\n");
-  expect_failure("edited.log", text, 42, "unexpected vector v(s2_y)");
+  std::string text = edit(good(), "s1_y = 4.950893101289e-11\n",
+                          "s1_y = 4.950893101289e-11\ns2_y = 4.950893101289e-11\n");
+  expect_failure("edited.log", text, 42, "unexpected vector s2_y");
 }
 
 TEST_F(SimLog, VectorBeforePlotThrows) {
-  std::string text = edit(good(), "@plot op1\nv(sup) = 1.300000000000e+00", "v(sup) = 1.300000000000e+00\n@plot op1");
+  std::string text = edit(good(), "@plot op1\nsup = 1.300000000000e+00", "sup = 1.300000000000e+00\n@plot op1");
   expect_failure("edited.log", text, 33, "before the @plot line");
 }
 
 TEST_F(SimLog, SupplyMustMatchThePoint) {
-  std::string text = edit(good(), "v(sup) = 1.800000000000e+00", "v(sup) = 1.800000900000e+00");
+  std::string text = edit(good(), "sup = 1.800000000000e+00", "sup = 1.800000900000e+00");
   EXPECT_EQ(parse_text(text).size(), 4u);
-  text = edit(good(), "v(sup) = 1.800000000000e+00", "v(sup) = 1.800002000000e+00");
+  text = edit(good(), "sup = 1.800000000000e+00", "sup = 1.800002000000e+00");
   expect_failure("edited.log", text, 14, "v(sup) = 1.800002 but the point asks for 1.8 V");
-  text = edit(good(), "v(sup) = 1.300000000000e+00", "v(sup) = 1.299998000000e+00");
+  text = edit(good(), "sup = 1.300000000000e+00", "sup = 1.299998000000e+00");
   expect_failure("edited.log", text, 34, "v(sup) = 1.299998 but the point asks for 1.3 V");
 }
 
@@ -204,3 +204,31 @@ TEST_F(SimLog, ExtraPointThrows) {
 }
 
 TEST_F(SimLog, EmptyLogThrows) { expect_failure("empty.log", "", 0, "point 0 missing"); }
+
+TEST_F(SimLog, InternalNodeMustSitAtARail) {
+  cell.subckt.gate_nets = {"mid"};
+
+  // Give each state's internal net a level at both points
+  auto with_levels = [&](const std::string& first, const std::string& second) {
+    std::string text = good();
+    size_t at = text.find("@plot op1\n");
+    text.insert(at + 10, "xs0.mid = " + first + "\nxs1.mid = 1.800000000000e+00\n");
+    at = text.find("@plot op1\n", at + 10);
+    text.insert(at + 10, "xs0.mid = 0.000000000000e+00\nxs1.mid = " + second + "\n");
+    return text;
+  };
+
+  // Just inside 10% of VDD from a rail passes, at either rail (the second point is at 1.3 V)
+  EXPECT_EQ(parse_text(with_levels("1.799000000000e-01", "1.170100000000e+00")).size(), 4u);
+
+  // Just past 10% of VDD from the low rail, and from the high rail
+  expect_failure("edited.log", with_levels("1.801000000000e-01", "1.170100000000e+00"), 14,
+                 "sky130_fd_sc_hd__inv_1 state 0 (!A) internal node mid = 0.1801 V is not within 10% of VDD of either rail");
+  expect_failure("edited.log", with_levels("1.799000000000e-01", "1.169900000000e+00"), 37,
+                 "sky130_fd_sc_hd__inv_1 state 1 (A) internal node mid = 1.1699 V");
+
+  // A missing level fails the point
+  std::string text = with_levels("0.000000000000e+00", "1.300000000000e+00");
+  text = edit(text, "xs1.mid = 1.300000000000e+00\n", "");
+  expect_failure("edited.log", text, 29, "vector v(xs1.mid) missing");
+}

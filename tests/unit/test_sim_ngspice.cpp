@@ -8,6 +8,8 @@
 
 #include <gtest/gtest.h>
 
+#include "corners/config.h"
+#include "netlist/netlist.h"
 #include "sim/sim.h"
 #include "sim_cells.h"
 #include "util/error.h"
@@ -106,4 +108,94 @@ TEST_F(SimNgspice, SourceLoopFailsTheRun) {
   } catch (const Error& error) {
     EXPECT_NE(std::string(error.what()).find("ngspice reports a failure"), std::string::npos) << error.what();
   }
+}
+
+TEST_F(SimNgspice, InternalNodeAtMidRailFailsThePoint) {
+  ASSERT_FALSE(find_program("ngspice").empty()) << "ngspice is not on PATH";
+  Cell cell = inverter_cell("mid_node_inv");
+  cell.subckt = read_subckt(cases + "mid_node_cell.spice", "mid_node_inv");
+  ASSERT_EQ(cell.subckt.gate_nets, std::vector<std::string>{"bias"});
+  RunSpec run;
+  run.name = "mid";
+  run.lib_entry = "tt";
+  run.models = expand_env("$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice", "test");
+  run.includes = {cases + "mid_node_cell.spice"};
+  run.cells.assign(1, &cell);
+  run.points = {{25, 1.8, PointKind::sample, 0}};
+  run.gmin = 1e-17;
+
+  std::cout << "running ngspice on an inverter with a net at mid-rail" << std::endl;
+  std::string log = simulate(run);
+  try {
+    parse_log(log, "ngspice.log", run);
+    FAIL() << "a point with an internal node at mid-rail was accepted";
+  } catch (const Error& error) {
+    std::string message = error.what();
+    EXPECT_NE(message.find("internal node bias = 0.9"), std::string::npos) << message;
+    EXPECT_NE(message.find("not within 10% of VDD of either rail"), std::string::npos) << message;
+  }
+}
+
+TEST_F(SimNgspice, MuxMatchesASecondDeckSummedByHand) {
+  ASSERT_FALSE(find_program("ngspice").empty()) << "ngspice is not on PATH";
+  const fs::path root = OMLEAK_SOURCE_DIR;
+  Config config = load_config(root / "config/library.toml", root);
+  std::vector<Cell> cells = load_cells(config);
+  const Cell* mux = nullptr;
+  for (const auto& cell : cells)
+    if (cell.spec.name == "omleak_mux2t_1") mux = &cell;
+  ASSERT_NE(mux, nullptr);
+
+  // Solve the mux's states through the characterisation deck
+  RunSpec run;
+  run.name = "tt";
+  run.lib_entry = "tt";
+  run.models = expand_env("$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice", "test");
+  run.includes = {root / "cells/omleak_mux2t_1.spice"};
+  run.cells.assign(1, mux);
+  run.points = {{25, 1.8, PointKind::sample, 0}};
+  run.gmin = 1e-18;
+  std::cout << "running the characterisation deck on omleak_mux2t_1" << std::endl;
+  auto results = parse_log(simulate(run), "ngspice.log", run);
+  ASSERT_EQ(results.size(), 8u);
+
+  // Run the second deck, in which ngspice gives each source's own power
+  std::string deck = read_text(cases + "mux2t_hand_sum.sp");
+  for (const auto& [key, value] : std::vector<std::pair<std::string, std::string>>{
+           {"@MODELS@", run.models.string()}, {"@CELL@", (root / "cells/omleak_mux2t_1.spice").string()}})
+    deck.replace(deck.find(key), key.size(), value);
+  write_atomic(folder / "hand.sp", deck);
+  Job job{"hand", {"ngspice", "-b", "hand.sp"}, folder, folder / "hand.log"};
+  auto outcome = run_jobs({job}, 1);
+  ASSERT_EQ(outcome.size(), 1u);
+  ASSERT_EQ(outcome[0].error, "") << "see " << (folder / "hand.log");
+
+  // Sum the powers of every source by hand, and the input drivers' part
+  std::vector<double> total(8, 0), inputs(8, 0);
+  std::vector<int> terms(8, 0);
+  int state = -1;
+  for (const auto& line : split_lines(read_text(folder / "hand.log"))) {
+    auto words = split_ws(line);
+    if (words.size() == 2 && words[0] == "@state") state = std::stoi(words[1]);
+    if (words.size() != 3 || words[1] != "=" || words[0][0] != '@') continue;
+    ASSERT_GE(state, 0) << line;
+    double delivered = -std::stod(words[2]);
+    total[state] += delivered;
+    terms[state] += 1;
+    if (words[0] == "@va0[p]" || words[0] == "@va1[p]" || words[0] == "@vs[p]") inputs[state] += delivered;
+  }
+
+  // Compare each state; the largest input share must be far above the tolerance
+  const double tolerance = 0.005;
+  double largest_share = 0;
+  for (const auto& result : results) {
+    int s = result.state;
+    ASSERT_EQ(terms[s], 7) << "state " << s;
+    double share = inputs[s] / total[s];
+    largest_share = std::max(largest_share, share);
+    std::cout << "  " << result.when << ": " << result.power_w * 1e15 << " fW, by hand " << total[s] * 1e15
+              << " fW, inputs " << 100 * share << "%" << std::endl;
+    EXPECT_NEAR(result.power_w, total[s], tolerance * total[s]) << result.when;
+  }
+  EXPECT_GT(largest_share, 4 * tolerance) << "no state would show a dropped or doubled input share";
 }

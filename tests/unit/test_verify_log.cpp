@@ -107,7 +107,11 @@ TEST(VerifyDeck, FillsTemplate) {
   EXPECT_EQ(deck.rfind("* ", 0), 0u);
   EXPECT_NE(deck.find(".lib \"/models/sky130.lib.spice\" tt"), std::string::npos);
   EXPECT_NE(deck.find(".param vdd=1.8"), std::string::npos);
-  EXPECT_NE(deck.find("alterparam vdd=1.6\nreset\noption temp=60\noption gmin=1e-17\ndestroy all\nop\n"
+  EXPECT_EQ(deck.find("alterparam"), std::string::npos);
+  EXPECT_EQ(deck.find("reset"), std::string::npos);
+  EXPECT_NE(deck.find("alter v2_vpwr dc=1.6\n"), std::string::npos) << deck;
+  EXPECT_EQ(deck.find("alter v2_vgnd"), std::string::npos) << deck;
+  EXPECT_NE(deck.find("dc=1.6\noption temp=60\noption gmin=1e-17\ndestroy all\nop\n"
                       "echo omleak corner tt_060C_1v60 $curplot\n"),
             std::string::npos)
       << deck;

@@ -264,8 +264,8 @@ TEST_F(VerifyRun, TwoCornersShareOneDeck) {
 
   // One deck solves both corners in turn
   std::string deck = read_text(options.out / "runs" / "tt" / "verify.sp");
-  EXPECT_NE(deck.find("alterparam vdd=1.8"), std::string::npos);
-  EXPECT_NE(deck.find("alterparam vdd=1.6"), std::string::npos);
+  EXPECT_NE(deck.find("alter v1_vpwr dc=1.8\n"), std::string::npos);
+  EXPECT_NE(deck.find("alter v1_vpwr dc=1.6\n"), std::string::npos);
   std::vector<std::string> rows = split_lines(read_text(options.out / "points.tsv"));
   ASSERT_EQ(rows.size(), 5u);
   EXPECT_NE(rows[3].find("tt_060C_1v60"), std::string::npos) << rows[3];

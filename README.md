@@ -41,6 +41,24 @@ Pass the tests (unit tests, floor study check, characterisation with its verify,
 
 Every command takes `-j N` for the number of ngspice processes at once (default: the number of cores), before or after the command's name. Each ngspice process runs one thread in its own folder under `build/`, and prints its progress on standard error. A cell that misses at a corner is left out of that corner and listed in `build/verify/excluded.tsv`, which later runs start from.
 
+## Cells
+
+Every library holds three kit cells, read from the kit's SPICE, and the team's own cells in `cells/`, each with its netlist of record (sky130_fd_pr devices in the kit's port order) and a Verilog model.
+
+| cell | function | states | class |
+|---|---|---|---|
+| `sky130_fd_sc_hd__inv_1` | `Y = !A` | 2 | single-stage |
+| `sky130_fd_sc_hd__buf_1` | `X = A` | 2 | multi-stage |
+| `sky130_fd_sc_hd__nand2_1` | `Y = !(A&B)` | 4 | single-stage |
+| `omleak_nand4_1` | `Y = !(A&B&C&D)` | 16 | single-stage |
+| `omleak_nand4_4` | `Y = !(A&B&C&D)`, four times the width | 16 | single-stage |
+| `omleak_aoi221_1` | `Y = !((A1&A2)\|(B1&B2)\|C1)` | 32 | single-stage |
+| `omleak_maj3_1` | `X = (A&B)\|(B&C)\|(A&C)`, a mirror stage and an inverter | 8 | multi-stage |
+| `omleak_xnor2_1` | `Y = !(A^B)`, a NAND2 and an OAI21 | 4 | multi-stage |
+| `omleak_mux2t_1` | `X = (A0&!S)\|(A1&S)`, two transmission gates and a select inverter | 8 | pass-gate |
+
+To add a cell, put its netlist and Verilog model in `cells/`, add a `[[cell]]` entry to `config/library.toml` and to `signoff/omleak.toml`, and run the floor study and the surrogate study again when its class is new to the library.
+
 ## Layout
 
 | path | contents |

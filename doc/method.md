@@ -10,6 +10,8 @@ The leakage power of a state is the DC power that all sources deliver into the c
 
 Sources fed from ground add nothing to the sum, but their currents are still read and must be finite. Input drivers are counted because a transmission-gate cell draws part of its leakage through them. Verify compares every written value with this sum.
 
+In `omleak_mux2t_1` the input drivers carry a large share. With both data inputs high and the select low (`A0&A1&!S`), the driver of `A1` feeds the leakage of the off transmission gate and the pfet junctions behind it, and the inputs deliver half the state's power at 25 C and 1.8 V. The characterisation report gives the share of every state of every cell whose inputs deliver more than 0.1% of a state's power (section "Input drivers"). The unit test `SimNgspice.MuxMatchesASecondDeckSummedByHand` solves the mux's eight states once more in a deck of its own (`tests/cases/sim/mux2t_hand_sum.sp`), with every terminal on its own source at its rail, sums the power that ngspice reports for each source (`@v[p]`), and requires each state to agree with the characterisation's sum within 0.5%. Because the largest input share there is far above that, a dropped or doubled input share fails the test.
+
 ### Reading the total for the fit
 
 ngspice resolves the current of a bias pin whose junctions all sit at zero bias (`VPB` of a state whose output is high, `VNB` of one whose output is low) only to its floating-point round-off. The readings come in multiples of about 1.4e-17 A and change sign from point to point. The surrogate study measured up to 0.71 fW of it in the defined total, at 1.9 V (`omleak study`, doc/reports/surrogate.md, first table). The same power can be read on either side of the cell, because by Kirchhoff's current law what `VPWR`, `VPB` and the high inputs deliver leaves through `VGND`, `VNB` and the low inputs. The fit therefore takes each state's total on the side whose bias pin carries a real current. A bias pin counts as round-off when its current changes sign over the state's samples. The check points are read the same way, so that refinement judges the surrogate and not the round-off.
@@ -18,13 +20,16 @@ The device models are the kit's combined models (`$PDK_ROOT/sky130A/libs.tech/co
 
 ## Operating point checks
 
-omleak runs ngspice in pipe mode (`ngspice -p`), one process per model section, and keeps it open while it fits and refines, so that each section loads its models once. It sends the points of a pass, reads the log up to the pass's end marker, and prints the points done at every tenth of the pass on standard error. Each point sets the temperature and VDD, runs `destroy all` and `op`, and echoes its point number and `$curplot` before it prints the vectors. A run fails when any point
+omleak runs ngspice in pipe mode (`ngspice -p`), one process per model section, and keeps it open while it fits and refines, so that each section loads its models once. It sends the points of a pass, reads the log up to the pass's end marker, and prints the points done at every tenth of the pass on standard error. Each point sets the temperature and VDD, runs `destroy all` and `op`, and echoes its point number and `$curplot` before it prints the vectors. The deck saves only the vectors that omleak reads, and each point prints them with one `print all`, because a `print` of named vectors costs about 1 ms per vector in a deck of this size. A run fails when any point
 
 - has no point marker, or markers out of order,
 - has a plot other than a fresh `op` plot, or ngspice reports an error, a failed DC solution or a fallback to a transient operating point,
 - misses a vector, repeats one, or prints one that is not a finite number,
 - has `v(sup)` away from the point's VDD or a temperature other than the point's,
-- has an output outside 10% of VDD of the rail that the Liberty function gives for the state.
+- has an output outside 10% of VDD of the rail that the Liberty function gives for the state,
+- has an internal net that drives a transistor gate (`xb` of `omleak_maj3_1`, `nb` of `omleak_xnor2_1`, `sb` of `omleak_mux2t_1`, the stage net of `buf_1`) outside 10% of VDD of either rail.
+
+Internal nets are found in the netlist of record as the gate nets of its transistors that are not ports. A net between the devices of a stack is no gate net and may sit anywhere. The unit test `SimNgspice.InternalNodeAtMidRailFailsThePoint` holds such a net at half VDD in a cell whose output still reaches its rail, and the run fails there.
 
 A failed run stops the characterisation with the log's name and line. No default is ever substituted and no neighbouring value is borrowed. ngspice runs with its standard output line-buffered (`stdbuf -oL`) and both streams in one pipe, because its error notes go to standard error and could otherwise land inside a printed vector. Each run folder under `build/runs/` holds the deck, the log of every pass and the result table, which records every terminal current of every state at every point.
 
@@ -32,15 +37,17 @@ A failed run stops the characterisation with the log's name and line. No default
 
 ngspice's `gmin` is a shunt conductance that it adds across junctions. At its default of 1e-12 S it swamps cold leakage. The floor study (`omleak floor`) solves every state at the coldest, lowest-voltage sample point of each built section with gmin stepped by decades from 1e-12 S to 1e-24 S, and takes the largest gmin at which no state's power moves by more than 0.1 fW over the next two decades.
 
+Each state is read on both sides of the cell: the defined total on the side of `VPWR`, `VPB` and the high inputs, and the same power on the side of `VGND`, `VNB` and the low inputs. A move counts as far as both sides move. A change of the state's power shows on both sides by Kirchhoff's current law, while ngspice's round-off of one source's current shows on one. With the cells of this library the round-off is far larger than the limit. `omleak_aoi221_1` with its output low draws about 1.9 pW from `VPB` at the fs study point, and that reading wanders by up to 0.68 fW from one gmin to the next with no trend, while the `VGND` reading of the same state repeats to within 0.003 fW. Judged on the defined total alone, no gmin would hold.
+
 | figure | value | run |
 |---|---|---|
-| chosen gmin | 1e-19 S | `omleak floor`, doc/reports/floor.md |
+| chosen gmin | 1e-18 S | `omleak floor`, doc/reports/floor.md |
 | points of the study | the coldest, lowest-voltage sample of tt, ss, ff, sf and fs | the same run |
-| largest move over the next two decades at 1e-19 S | 0.0585 fW | the same run |
-| wander below 1e-19 S (largest spread of any state) | 0.0721 fW | the same run |
-| largest move at 1e-17 S | 0.6163 fW (fs, `omleak_nand4_1` all inputs low) | the same run |
+| largest move on both sides over the next two decades at 1e-18 S | 0.0181 fW (fs, `omleak_aoi221_1` `A1&!A2&B1&!B2&!C1`) | the same run |
+| largest move on both sides at 1e-17 S | 0.1697 fW (fs, `omleak_nand4_4` `A&B&C&!D`) | the same run |
+| wander of the defined total below 1e-18 S (largest spread of any state) | 0.68 fW (fs, `omleak_aoi221_1` `A1&A2&!B1&B2&C1`) | the same run |
 
-With tt alone the study chose 1e-17 S. The fs section, added since, moves by 0.62 fW between 1e-17 S and 1e-19 S, so the choice is now 1e-19 S. Below it the readings of every state repeat to within 0.07 fW.
+With the first four cells the study judged the defined total alone and chose 1e-19 S. The team's other cells brought the round-off of the bias-pin readings above 0.1 fW, and the two-sided reading chooses 1e-18 S. gmin's own shunt current at 1e-18 S is 1.8e-18 A per junction at 1.8 V, 0.002 fW, so the shunts of a cell add well under 0.1 fW to its defined total.
 
 The same gmin serves characterisation, verification and `signoff` (`[spice] options` in `signoff/omleak.toml`). CI runs `omleak floor --check`, which fails when the study's choice differs from `config/library.toml`. Run the study again when you add a section or a cell class.
 
@@ -60,9 +67,9 @@ Each model section that owns a surrogate is sampled on a grid of temperatures an
 
 tt thus starts with 4 voltages from 1.25 V to 2.00 V, ss with 4, and ff, sf and fs with 3. The planner fails when any sample point equals a listed corner, so every listed corner is held out.
 
-The first pass solves the samples and the check points together. With `lean` the checks are the midpoints along T (the mean in 1/T) on the lowest sample voltage, and the midpoints along VDD at the coldest and the hottest sample temperature. `edges` adds the midpoints along T on the highest voltage and along VDD at the middle temperature, and `all` checks every midpoint and cell centre of the grid, as the first landing did. The plan is the cheapest in operating points, samples and checks together, that met the bound at every reference point of the surrogate study (doc/reports/surrogate.md). Run the study again when you add a cell class, because the checks then guard cells that the study has not seen.
+The first pass solves the samples and the check points together. With `lean` the checks are the midpoints along T (the mean in 1/T) on the lowest sample voltage, and the midpoints along VDD at the coldest and the hottest sample temperature. `edges` adds the midpoints along T on the highest voltage and along VDD at the middle temperature, and `all` checks every midpoint and cell centre of the grid, as the first landing did. The plan is the cheapest in operating points, samples and checks together, that met the bound at every reference point of the surrogate study (doc/reports/surrogate.md). Run the study again when you add a cell class, because the checks then guard cells that the study has not seen. The study in doc/reports/surrogate.md was run on the first four cells. It has not been run again since the team's other cells, among them the first pass-gate cell, were added, so on them the plan rests on the check points and the verify alone.
 
-omleak then fits every state and compares it with every check point. Where a check misses by more than half its bound, its temperature (for a check along T) or its voltage (along VDD) becomes a sample line of the whole grid, worst first. A new line that would hit a listed corner moves by 0.5 C or 10 mV. The same session solves the new samples and the midpoints beside them, and omleak fits again. This stops when no check misses by more than half its bound or when a state line has gained `refine_limit` samples. A state whose worst check still misses its bound is reported by name with its miss, and its cell is left out of every corner that the surrogate serves. The characterisation report (`build/report/characterise.md`) gives each section's passes, samples and checks, the lines that refinement added, and each state's worst check. In the characterise stage of `tests/run.sh`, tt gained one voltage this way and ended with 9 by 5 samples and 16 checks, and the five sections took 231 operating points in all, against 253 for tt alone with the first landing's 12 by 6 grid and every midpoint (`build/report/characterise.md` of that run, and the per-section table of doc/reports/surrogate.md).
+omleak then fits every state and compares it with every check point. Where a check misses by more than half its bound, its temperature (for a check along T) or its voltage (along VDD) becomes a sample line of the whole grid, worst first. A new line that would hit a listed corner moves by 0.5 C or 10 mV. The same session solves the new samples and the midpoints beside them, and omleak fits again. This stops when no check misses by more than half its bound or when a state line has gained `refine_limit` samples. A state whose worst check still misses its bound is reported by name with its miss, and its cell is left out of every corner that the surrogate serves. The characterisation report (`build/report/characterise.md`) gives each section's passes, samples and checks, the lines that refinement added, and each state's worst check. With the nine cells of the library, the characterise stage of `tests/run.sh` refined every section but fs: tt gained one temperature and three voltages and ended with 10 by 7 samples and 21 checks, and the seven runs took 316 operating points in all (`build/report/characterise.md` of that run). With the first four cells they took 231, against 253 for tt alone with the first landing's 12 by 6 grid and every midpoint (the per-section table of doc/reports/surrogate.md).
 
 ## Surrogate
 
@@ -94,7 +101,7 @@ Each corner is first written to `build/stage/CORNER/omleak__CORNER.lib`. The uni
 
 ## Verification
 
-`omleak verify` shares no code with the characterisation except the Liberty header reader. It parses each written file, turns every `when` back into input levels, and solves each state in a deck of its own (`decks/verify.sp`), one session per model section. There every terminal has its own independent source at 0 V or VDD, VDD is set per corner with `alterparam` and `reset`, and the power is the sum of V times the current delivered by each source. It checks its own operating points in the same way as the characterisation.
+`omleak verify` shares no code with the characterisation except the Liberty header reader. It parses each written file, turns every `when` back into input levels, and solves each state in a deck of its own (`decks/verify.sp`), one session per model section. There every terminal has its own independent source at 0 V or VDD, VDD is set per corner with `alter` on each source at VDD, which keeps the parsed circuit, and the power is the sum of V times the current delivered by each source. It checks its own operating points in the same way as the characterisation.
 
 A written value passes when its error against the defined total is within the larger of the relative and absolute bounds of its cell's class, and when its corner is not a sample point. Verify also checks that `cell_leakage_power` is the mean of the written states. The report marks every compared point as off the grid in VDD, in T or in both, and names a last interval or a point beyond the sampled range. Verify fails on any miss. It also checks the committed sample in `liberty/`, so a library that no longer matches its netlists is caught.
 
@@ -102,20 +109,37 @@ A written value passes when its error against the defined total is within the la
 
 The classes and bounds are the specification's (`spec/leakage.toml`).
 
-| class | cells built | relative bound | absolute bound |
+| class | cells | relative bound | absolute bound |
 |---|---|---|---|
-| single-stage | `inv_1`, `nand2_1`, `omleak_nand4_1` | 5% | 0.5 fW |
-| multi-stage | `buf_1` | 5% | 1 fW |
-| pass-gate | none yet | 5% | 1 fW |
+| single-stage | `inv_1`, `nand2_1`, `omleak_nand4_1`, `omleak_nand4_4`, `omleak_aoi221_1` | 5% | 0.5 fW |
+| multi-stage | `buf_1`, `omleak_maj3_1`, `omleak_xnor2_1` | 5% | 1 fW |
+| pass-gate | `omleak_mux2t_1` | 5% | 1 fW |
 
-The absolute bounds must sit above ngspice's resolution and near 5% of the smallest state power at the coldest, lowest-voltage corner. The measurements of this project bear on them as follows:
+The absolute bound of a class must sit above ngspice's resolution for the cells of the class, and near 5% of the class's smallest state power at the coldest, lowest-voltage corner (`ss_n40C_1v28`). The project's measurements bear on them as follows.
 
-| figure | value | run |
+| class | smallest state at `ss_n40C_1v28` | 5% of it | wander of the defined total at 1e-18 S | absolute bound |
+|---|---|---|---|---|
+| single-stage | 12.87 fW (`inv_1`, `!A`) | 0.64 fW | 0.68 fW (fs, `omleak_aoi221_1`) | 0.5 fW |
+| multi-stage | 41.49 fW (`buf_1`, `!A`) | 2.07 fW | 0.29 fW (fs, `omleak_maj3_1`) | 1 fW |
+| pass-gate | 64.12 fW (`omleak_mux2t_1`, `A0&A1&!S`) | 3.21 fW | 0.07 fW (fs, `omleak_mux2t_1`) | 1 fW |
+
+The smallest states are direct values of the verify in the characterise stage of `tests/run.sh` (`build/verify/points.tsv`), and the wander is the floor study's figure per class (doc/reports/floor.md, "Classes at the chosen gmin"), the largest spread of a state's defined total from the chosen gmin down at the coldest, lowest-voltage sample point of each section.
+
+At `ss_n40C_1v28` the relative bound governs every class, because 5% of each class's smallest state is larger than its absolute bound. The multi-stage and pass-gate bounds of 1 fW sit above the wander of their cells and below 5% of their smallest states, as the plan intends.
+
+The single-stage class contradicts its absolute bound. ngspice's wander in the defined total of `omleak_aoi221_1` (0.68 fW, in a state that draws 1.9 pW through `VPB`) is larger than the class's 0.5 fW. The bound stays as specified. It does not govern any written value of the cell, because 5% of the cell's smallest state at any corner is larger than the wander, but a single-stage state small enough for the absolute bound to govern would be judged below ngspice's resolution. Earlier, ngspice's round-off of a zero-biased bias pin was measured at up to 0.71 fW in the defined total, 0.72 of the allowed error at one reference point of the fs section (`omleak study`, doc/reports/surrogate.md). Verify compares with the defined total, so such round-off takes part of the allowed error.
+
+Worst verify error per class in the characterise stage of `tests/run.sh` (2576 points at 28 corners, `build/verify/points.tsv`), as a share of the allowed error:
+
+| class | worst ratio | where |
 |---|---|---|
-| ngspice's wander over gmin below 1e-19 S | 0.0721 fW | `omleak floor`, doc/reports/floor.md |
-| round-off of a zero-biased bias pin in the defined total | up to 0.71 fW, and up to 0.72 of the allowed error at one point | `omleak study`, doc/reports/surrogate.md |
-| smallest single-stage state at `ss_n40C_1v28` | 12.85 fW (`inv_1`, `!A`) | the characterise stage of `tests/run.sh`, `build/verify/points.tsv` |
-| 5% of it | 0.64 fW | the same run |
-| smallest multi-stage state at `ss_n40C_1v28` | 41.5 fW (`buf_1`, `!A`) | the same run |
+| single-stage | 1.84, a miss (9.18%) | `omleak_aoi221_1` `A1&A2&B1&B2&C1` at `tt_150C_1v80`, extrapolated; the cell is left out of that corner |
+| single-stage, written values | 0.30 | `omleak_nand4_1` `!A&!B&C&!D` at `ss_n40C_1v28` |
+| multi-stage | 0.99 | `omleak_maj3_1` `A&B&C` at `tt_150C_1v80`, extrapolated |
+| pass-gate | 0.75 | `omleak_mux2t_1` `A0&!A1&!S` at `tt_150C_1v80`, extrapolated |
 
-At `ss_n40C_1v28` the relative bound governs both built classes, because 5% of their smallest state is larger than the absolute bound. Note that ngspice's round-off in the defined total is larger than its wander over gmin and larger than the single-stage absolute bound. On its own it took up to 0.72 of the allowed error at one reference point of the fs section (`omleak_nand4_1` with every input low, -35 C, 1.9 V), where the state is about 20 fW. Verify compares with the defined total, so a listed corner that landed on such a point would leave little room for the surrogate. The bounds stay as specified. The verify of every written value at every listed corner stayed within 0.47 of its bound (characterise stage of `tests/run.sh`, `build/verify/points.tsv`). The multi-stage class holds only the buffer so far, and the pass-gate class has no cell yet, so their absolute bounds are not yet justified by measurements of their own cells. That justification is listed on `signoff/pending`.
+Within the characterised range the worst multi-stage and pass-gate ratios are much lower. `omleak_aoi221_1` at `tt_150C_1v80` stands on `signoff/pending` with its measured miss.
+
+## Drive strengths
+
+`omleak_nand4_4` has the function of `omleak_nand4_1` with every device four times as wide, as one device. The characterisation report compares the two state by state at every written corner (section "Drive strengths"). It is a figure, not a gate. At `tt_025C_1v80` the ratio runs from 0.68 (`A&B&C&D`, where the four off pfets leak) to 12.4 (`!A&B&C&D`), and over all corners from 0.32 to 20.2. The states are therefore not four times those of the small cell. The kit's continuous models give devices of different width different thresholds, so one wide device leaks unlike four narrow ones, and a library team should characterise each drive strength and not scale the 1x cell.
