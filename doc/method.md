@@ -37,7 +37,7 @@ A failed run stops the characterisation with the log's name and line. No default
 
 ngspice's `gmin` is a shunt conductance that it adds across junctions. At its default of 1e-12 S it swamps cold leakage. The floor study (`omleak floor`) solves every state at the coldest, lowest-voltage sample point of each built section with gmin stepped by decades from 1e-12 S to 1e-24 S, and takes the largest gmin at which no state's power moves by more than 0.1 fW over the next two decades.
 
-Each state is read on both sides of the cell: the defined total on the side of `VPWR`, `VPB` and the high inputs, and the same power on the side of `VGND`, `VNB` and the low inputs. A move counts as far as both sides move. A change of the state's power shows on both sides by Kirchhoff's current law, while ngspice's round-off of one source's current shows on one. With the cells of this library the round-off is far larger than the limit. `omleak_aoi221_1` with its output low draws about 1.9 pW from `VPB` at the fs study point, and that reading wanders by up to 0.68 fW from one gmin to the next with no trend, while the `VGND` reading of the same state repeats to within 0.003 fW. Judged on the defined total alone, no gmin would hold.
+Each state is read on both sides of the cell: the defined total on the side of `VPWR`, `VPB` and the high inputs, and the same power on the side of `VGND`, `VNB` and the low inputs. A move counts as far as both sides move. A change of the state's power shows on both sides by Kirchhoff's current law, while ngspice's round-off of one source's current shows on one. With the cells of this library the round-off is far larger than the limit. In the state `A1&A2&!B1&B2&C1` of `omleak_aoi221_1`, whose output is low, the fs study point draws 1.72 pW through `VPB`. From 1e-18 S down that reading wanders over 0.68 fW with no trend, while the `VGND` reading of the same state repeats to within 0.001 fW. Judged on the defined total alone, no gmin would hold.
 
 | figure | value | run |
 |---|---|---|
@@ -127,7 +127,7 @@ The smallest states are direct values of the verify in the characterise stage of
 
 At `ss_n40C_1v28` the relative bound governs every class, because 5% of each class's smallest state is larger than its absolute bound. The multi-stage and pass-gate bounds of 1 fW sit above the wander of their cells and below 5% of their smallest states, as the plan intends.
 
-The single-stage class contradicts its absolute bound. ngspice's wander in the defined total of `omleak_aoi221_1` (0.68 fW, in a state that draws 1.9 pW through `VPB`) is larger than the class's 0.5 fW. The bound stays as specified. It does not govern any written value of the cell, because 5% of the cell's smallest state at any corner is larger than the wander, but a single-stage state small enough for the absolute bound to govern would be judged below ngspice's resolution. Earlier, ngspice's round-off of a zero-biased bias pin was measured at up to 0.71 fW in the defined total, 0.72 of the allowed error at one reference point of the fs section (`omleak study`, doc/reports/surrogate.md). Verify compares with the defined total, so such round-off takes part of the allowed error.
+The single-stage class contradicts its absolute bound. ngspice's wander in the defined total of `omleak_aoi221_1` (0.68 fW, in a state that draws 1.72 pW through `VPB`) is larger than the class's 0.5 fW. The bound stays as specified. It does not govern any written value of the cell, because 5% of the cell's smallest state at any corner is larger than the wander, but a single-stage state small enough for the absolute bound to govern would be judged below ngspice's resolution. Earlier, ngspice's round-off of a zero-biased bias pin was measured at up to 0.71 fW in the defined total, 0.72 of the allowed error at one reference point of the fs section (`omleak study`, doc/reports/surrogate.md). Verify compares with the defined total, so such round-off takes part of the allowed error.
 
 Worst verify error per class in the characterise stage of `tests/run.sh` (2576 points at 28 corners, `build/verify/points.tsv`), as a share of the allowed error:
 
