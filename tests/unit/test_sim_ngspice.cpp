@@ -136,7 +136,7 @@ TEST_F(SimNgspice, InternalNodeAtMidRailFailsThePoint) {
   }
 }
 
-TEST_F(SimNgspice, MuxMatchesASecondDeckSummedByHand) {
+TEST_F(SimNgspice, MuxMatchesASecondDeckOfSourcePowers) {
   ASSERT_FALSE(find_program("ngspice").empty()) << "ngspice is not on PATH";
   const fs::path root = OMLEAK_SOURCE_DIR;
   Config config = load_config(root / "config/library.toml", root);
@@ -160,21 +160,21 @@ TEST_F(SimNgspice, MuxMatchesASecondDeckSummedByHand) {
   ASSERT_EQ(results.size(), 8u);
 
   // Run the second deck, in which ngspice gives each source's own power
-  std::string deck = read_text(cases + "mux2t_hand_sum.sp");
+  std::string deck = read_text(cases + "mux2t_source_powers.sp");
   for (const auto& [key, value] : std::vector<std::pair<std::string, std::string>>{
            {"@MODELS@", run.models.string()}, {"@CELL@", (root / "cells/omleak_mux2t_1.spice").string()}})
     deck.replace(deck.find(key), key.size(), value);
-  write_atomic(folder / "hand.sp", deck);
-  Job job{"hand", {"ngspice", "-b", "hand.sp"}, folder, folder / "hand.log"};
+  write_atomic(folder / "second.sp", deck);
+  Job job{"second", {"ngspice", "-b", "second.sp"}, folder, folder / "second.log"};
   auto outcome = run_jobs({job}, 1);
   ASSERT_EQ(outcome.size(), 1u);
-  ASSERT_EQ(outcome[0].error, "") << "see " << (folder / "hand.log");
+  ASSERT_EQ(outcome[0].error, "") << "see " << (folder / "second.log");
 
-  // Sum the powers of every source by hand, and the input drivers' part
+  // Sum the power of every source, and the input drivers' part
   std::vector<double> total(8, 0), inputs(8, 0);
   std::vector<int> terms(8, 0);
   int state = -1;
-  for (const auto& line : split_lines(read_text(folder / "hand.log"))) {
+  for (const auto& line : split_lines(read_text(folder / "second.log"))) {
     auto words = split_ws(line);
     if (words.size() == 2 && words[0] == "@state") state = std::stoi(words[1]);
     if (words.size() != 3 || words[1] != "=" || words[0][0] != '@') continue;
@@ -193,7 +193,7 @@ TEST_F(SimNgspice, MuxMatchesASecondDeckSummedByHand) {
     ASSERT_EQ(terms[s], 7) << "state " << s;
     double share = inputs[s] / total[s];
     largest_share = std::max(largest_share, share);
-    std::cout << "  " << result.when << ": " << result.power_w * 1e15 << " fW, by hand " << total[s] * 1e15
+    std::cout << "  " << result.when << ": " << result.power_w * 1e15 << " fW, second deck " << total[s] * 1e15
               << " fW, inputs " << 100 * share << "%" << std::endl;
     EXPECT_NEAR(result.power_w, total[s], tolerance * total[s]) << result.when;
   }

@@ -1,4 +1,4 @@
-* omleak_mux2t_1 leakage summed by hand from the power of every source
+* omleak_mux2t_1 leakage as the sum of the power of every source
 * Each terminal has its own source at its rail, and ngspice reports the power of
 * each source itself. The test fills in the models and the netlist of record.
 

@@ -10,7 +10,7 @@ The leakage power of a state is the DC power that all sources deliver into the c
 
 Sources fed from ground add nothing to the sum, but their currents are still read and must be finite. Input drivers are counted because a transmission-gate cell draws part of its leakage through them. Verify compares every written value with this sum.
 
-In `omleak_mux2t_1` the input drivers carry a large share. With both data inputs high and the select low (`A0&A1&!S`), the driver of `A1` feeds the leakage of the off transmission gate and the pfet junctions behind it, and the inputs deliver half the state's power at 25 C and 1.8 V. The characterisation report gives the share of every state of every cell whose inputs deliver more than 0.1% of a state's power (section "Input drivers"). The unit test `SimNgspice.MuxMatchesASecondDeckSummedByHand` solves the mux's eight states once more in a deck of its own (`tests/cases/sim/mux2t_hand_sum.sp`), with every terminal on its own source at its rail, sums the power that ngspice reports for each source (`@v[p]`), and requires each state to agree with the characterisation's sum within 0.5%. Because the largest input share there is far above that, a dropped or doubled input share fails the test.
+In `omleak_mux2t_1` the input drivers carry a large share. With both data inputs high and the select low (`A0&A1&!S`), the driver of `A1` feeds the leakage of the off transmission gate and the pfet junctions behind it, and the inputs deliver half the state's power at 25 C and 1.8 V. The characterisation report gives the share of every state of every cell whose inputs deliver more than 0.1% of a state's power (section "Input drivers"). The unit test `SimNgspice.MuxMatchesASecondDeckOfSourcePowers` solves the mux's eight states once more in a deck of its own (`tests/cases/sim/mux2t_source_powers.sp`), with every terminal on its own source at its rail, sums the power that ngspice reports for each source (`@v[p]`), and requires each state to agree with the characterisation's sum within 0.5%. Because the largest input share there is far above that, a dropped or doubled input share fails the test.
 
 ### Reading the total for the fit
 
