@@ -123,22 +123,22 @@ The absolute bound of a class must sit above ngspice's resolution for the cells 
 | multi-stage | 41.49 fW (`buf_1`, `!A`) | 2.07 fW | 0.29 fW (fs, `omleak_maj3_1`) | 1 fW |
 | pass-gate | 64.12 fW (`omleak_mux2t_1`, `A0&A1&!S`) | 3.21 fW | 0.07 fW (fs, `omleak_mux2t_1`) | 1 fW |
 
-The smallest states are direct values of the verify in the characterise stage of `tests/run.sh` (`build/verify/points.tsv`), and the wander is the floor study's figure per class (doc/reports/floor.md, "Classes at the chosen gmin"), the largest spread of a state's defined total from the chosen gmin down at the coldest, lowest-voltage sample point of each section.
+The smallest states are direct values of the verify stage of `tests/run.sh` (`build/verify/points.tsv`), and the wander is the floor study's figure per class (doc/reports/floor.md, "Classes at the chosen gmin"), the largest spread of a state's defined total from the chosen gmin down at the coldest, lowest-voltage sample point of each section.
 
 At `ss_n40C_1v28` the relative bound governs every class, because 5% of each class's smallest state is larger than its absolute bound. The multi-stage and pass-gate bounds of 1 fW sit above the wander of their cells and below 5% of their smallest states, as the plan intends.
 
 The single-stage class contradicts its absolute bound. ngspice's wander in the defined total of `omleak_aoi221_1` (0.68 fW, in a state that draws 1.72 pW through `VPB`) is larger than the class's 0.5 fW. The bound stays as specified. It does not govern any written value of the cell, because 5% of the cell's smallest state at any corner is larger than the wander, but a single-stage state small enough for the absolute bound to govern would be judged below ngspice's resolution. Earlier, ngspice's round-off of a zero-biased bias pin was measured at up to 0.71 fW in the defined total, 0.72 of the allowed error at one reference point of the fs section (`omleak study`, doc/reports/surrogate.md). Verify compares with the defined total, so such round-off takes part of the allowed error.
 
-Worst verify error per class in the characterise stage of `tests/run.sh` (2576 points at 28 corners, `build/verify/points.tsv`), as a share of the allowed error:
+Worst verify error per class, as a share of the allowed error. The miss comes from the verify inside the characterise stage of `tests/run.sh`, which left the cell out of its corner. The written values are those of the verify stage that follows it (2544 points at 28 corners, `build/verify/points.tsv`).
 
 | class | worst ratio | where |
 |---|---|---|
-| single-stage | 1.84, a miss (9.18%) | `omleak_aoi221_1` `A1&A2&B1&B2&C1` at `tt_150C_1v80`, extrapolated; the cell is left out of that corner |
-| single-stage, written values | 0.30 | `omleak_nand4_1` `!A&!B&C&!D` at `ss_n40C_1v28` |
+| single-stage, the miss | 1.84 (9.18%) | `omleak_aoi221_1` `A1&A2&B1&B2&C1` at `tt_150C_1v80`, extrapolated; the cell is left out of that corner |
+| single-stage, written values | 0.35 | `omleak_aoi221_1` `A1&A2&B1&!B2&C1` at `ss_n40C_1v28` |
 | multi-stage | 0.99 | `omleak_maj3_1` `A&B&C` at `tt_150C_1v80`, extrapolated |
 | pass-gate | 0.75 | `omleak_mux2t_1` `A0&!A1&!S` at `tt_150C_1v80`, extrapolated |
 
-Within the characterised range the worst multi-stage and pass-gate ratios are much lower. `omleak_aoi221_1` at `tt_150C_1v80` stands on `signoff/pending` with its measured miss.
+`omleak_aoi221_1` at `tt_150C_1v80` stands on `signoff/pending` with its measured miss.
 
 ## Drive strengths
 
