@@ -10,7 +10,7 @@ The leakage power of a state is the DC power that all sources deliver into the c
 
 Sources fed from ground add nothing to the sum, but their currents are still read and must be finite. Input drivers are counted because a transmission-gate cell draws part of its leakage through them. Verify compares every written value with this sum.
 
-In `omleak_mux2t_1` the input drivers carry a large share. With both data inputs high and the select low (`A0&A1&!S`), the driver of `A1` feeds the leakage of the off transmission gate and the pfet junctions behind it, and the inputs deliver half the state's power at 25 C and 1.8 V. The characterisation report gives the share of every state of every cell whose inputs deliver more than 0.1% of a state's power (section "Input drivers"). The unit test `SimNgspice.MuxMatchesASecondDeckOfSourcePowers` solves the mux's eight states once more in a deck of its own (`tests/cases/sim/mux2t_source_powers.sp`), with every terminal on its own source at its rail, sums the power that ngspice reports for each source (`@v[p]`), and requires each state to agree with the characterisation's sum within 0.5%. Because the largest input share there is far above that, a dropped or doubled input share fails the test.
+In `omleak_mux2t_1` the input drivers carry a large share. With both data inputs high and the select low (`A0&A1&!S`), the driver of `A1` feeds the leakage of the off transmission gate and the pfet junctions behind it, and the inputs deliver 49.9% of the state's power at 25 C and 1.8 V (the direct identity point of tt in the characterise stage of `tests/run.sh`, `build/report/characterise.md`). The characterisation report gives the share of every state of every cell whose inputs deliver more than 0.1% of a state's power (section "Input drivers"). The unit test `SimNgspice.MuxMatchesASecondDeckOfSourcePowers` solves the mux's eight states once more in a deck of its own (`tests/cases/sim/mux2t_source_powers.sp`), with every terminal on its own source at its rail, sums the power that ngspice reports for each source (`@v[p]`), and requires each state to agree with the characterisation's sum within 0.5%. Because the largest input share there is far above that, a dropped or doubled input share fails the test.
 
 ### Reading the total for the fit
 
@@ -20,7 +20,7 @@ The device models are the kit's combined models (`$PDK_ROOT/sky130A/libs.tech/co
 
 ## Operating point checks
 
-omleak runs ngspice in pipe mode (`ngspice -p`), one process per model section, and keeps it open while it fits and refines, so that each section loads its models once. It sends the points of a pass, reads the log up to the pass's end marker, and prints the points done at every tenth of the pass on standard error. Each point sets the temperature and VDD, runs `destroy all` and `op`, and echoes its point number and `$curplot` before it prints the vectors. The deck saves only the vectors that omleak reads, and each point prints them with one `print all`, because a `print` of named vectors costs about 1 ms per vector in a deck of this size. A run fails when any point
+omleak runs ngspice in pipe mode (`ngspice -p`), one process per model section, and keeps it open while it fits and refines, so that each section loads its models once. It sends the points of a pass, reads the log up to the pass's end marker, and prints the points done at every tenth of the pass on standard error. Each point sets the temperature and VDD, runs `destroy all` and `op`, and echoes its point number and `$curplot` before it prints the vectors. The deck saves only the vectors that omleak reads, and each point prints them with one `print all`, because printing the named vectors took about 1 s a point on the 92-state tt deck, in a one-off timing that is not part of the tests. A run fails when any point
 
 - has no point marker, or markers out of order,
 - has a plot other than a fresh `op` plot, or ngspice reports an error, a failed DC solution or a fallback to a transient operating point,
@@ -142,4 +142,4 @@ Worst verify error per class, as a share of the allowed error. The miss comes fr
 
 ## Drive strengths
 
-`omleak_nand4_4` has the function of `omleak_nand4_1` with every device four times as wide, as one device. The characterisation report compares the two state by state at every written corner (section "Drive strengths"). It is a figure, not a gate. At `tt_025C_1v80` the ratio runs from 0.68 (`A&B&C&D`, where the four off pfets leak) to 12.4 (`!A&B&C&D`), and over all corners from 0.32 to 20.2. The states are therefore not four times those of the small cell. The kit's continuous models give devices of different width different thresholds, so one wide device leaks unlike four narrow ones, and a library team should characterise each drive strength and not scale the 1x cell.
+`omleak_nand4_4` has the function of `omleak_nand4_1` with every device four times as wide, as one device. The characterisation report compares the two state by state at every written corner (section "Drive strengths"). It is a figure, not a gate. In the characterise stage of `tests/run.sh` (`build/report/characterise.md`), at `tt_025C_1v80` the ratio runs from 0.68 (`A&B&C&D`, where the four off pfets leak) to 12.4 (`!A&B&C&D`), and over all corners from 0.32 to 20.2. The states are therefore not four times those of the small cell. The kit's continuous models give devices of different width different thresholds, so one wide device leaks unlike four narrow ones, and a library team should characterise each drive strength and not scale the 1x cell.
