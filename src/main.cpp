@@ -6,6 +6,7 @@
 #include <CLI/CLI.hpp>
 
 #include "bench.h"
+#include "calibrate/calibrate.h"
 #include "characterise.h"
 #include "study.h"
 #include "util/error.h"
@@ -33,6 +34,21 @@ int parse_jobs(const std::string& text) {
   if (used != text.size() || value < 1)
     throw omleak::Error("-j wants a whole number of ngspice processes, at least 1, not \"" + text + "\"");
   return value;
+}
+
+// Written libraries: those given, else every one under build/lib
+std::vector<fs::path> written_libraries(const std::vector<std::string>& given, const fs::path& lib_root) {
+  std::vector<fs::path> files;
+  if (!given.empty()) {
+    for (const auto& library : given) files.push_back(fs::absolute(library));
+    return files;
+  }
+  if (fs::is_directory(lib_root))
+    for (const auto& entry : fs::recursive_directory_iterator(lib_root))
+      if (entry.path().extension() == ".lib") files.push_back(entry.path());
+  std::sort(files.begin(), files.end());
+  if (files.empty()) throw omleak::Error(lib_root.string() + ": no written Liberty file");
+  return files;
 }
 
 }  // namespace
@@ -87,6 +103,24 @@ int main(int argc, char** argv) {
   bench_command->add_option("--sample", bench.sample, "(state, corner) pairs timed one process each");
   add_jobs(*bench_command, jobs);
 
+  std::vector<std::string> calibrate_libraries;
+  std::string calibrate_report = "doc/reports/calibration.md";
+  auto* calibrate_command = app.add_subcommand("calibrate", "kit cells against the kit's shipped tables, and single devices");
+  calibrate_command->add_option("libraries", calibrate_libraries, "written Liberty files (default: build/lib/*/*.lib)");
+  calibrate_command->add_option("--report", calibrate_report, "Markdown report, relative to the root");
+  add_jobs(*calibrate_command, jobs);
+
+  std::vector<std::string> multiplier_libraries;
+  std::string multiplier_report = "doc/reports/multiplier.md";
+  omleak::MultiplierOptions multiplier;
+  auto* multiplier_command = app.add_subcommand("multiplier", "written values against one scale factor per corner");
+  multiplier_command->add_option("libraries", multiplier_libraries, "written Liberty files (default: build/lib/*/*.lib)");
+  multiplier_command->add_option("--report", multiplier_report, "Markdown report, relative to the root");
+  multiplier_command->add_option("--base", multiplier.base_corner, "corner that is scaled");
+  multiplier_command->add_option("--reference", multiplier.reference_cell, "cell whose cell_leakage_power gives the factor");
+  multiplier_command->add_option("--plot-cell", multiplier.plot_cell, "cell drawn against temperature");
+  add_jobs(*multiplier_command, jobs);
+
   CLI11_PARSE(app, argc, argv);
 
   fs::path root_path = fs::weakly_canonical(fs::absolute(root));
@@ -136,6 +170,23 @@ int main(int argc, char** argv) {
       study.report = root_path / study_report;
       study.workers = workers;
       return omleak::run_study(study);
+    }
+    if (*calibrate_command) {
+      omleak::CalibrateOptions options;
+      options.root = root_path;
+      options.config = root_path / config;
+      options.out = root_path / out;
+      options.report = root_path / calibrate_report;
+      options.libraries = written_libraries(calibrate_libraries, root_path / out / "lib");
+      options.workers = workers;
+      return omleak::run_calibrate(options);
+    }
+    if (*multiplier_command) {
+      multiplier.root = root_path;
+      multiplier.out = root_path / out;
+      multiplier.report = root_path / multiplier_report;
+      multiplier.libraries = written_libraries(multiplier_libraries, root_path / out / "lib");
+      return omleak::run_multiplier(multiplier);
     }
     if (*bench_command) {
       bench.root = root_path;

@@ -44,16 +44,6 @@ std::vector<Point> check_list(const Setup& job, const SampleGrid& grid) {
 
 }  // namespace
 
-std::string source_commit(const fs::path& root) {
-  std::string command = "git -C '" + root.string() + "' rev-parse --short HEAD 2>/dev/null";
-  FILE* pipe = ::popen(command.c_str(), "r");
-  if (!pipe) return "unknown";
-  char buffer[64] = {};
-  std::string text = std::fgets(buffer, sizeof buffer, pipe) ? trim(buffer) : "";
-  int status = ::pclose(pipe);
-  return status == 0 && !text.empty() ? text : "unknown";
-}
-
 void require_simulator(const Config& config) {
   if (find_program(config.ngspice).empty())
     throw Error(config.file.string() + ": " + config.ngspice + " was not found on PATH");

@@ -64,9 +64,6 @@ KitHeader corner_header(const Config& config, const Corner& corner);
 // Header, corners and cells of the sections to build
 Setup load_job(const CharacteriseOptions& options);
 
-// The short commit of the project's checkout, or "unknown"
-std::string source_commit(const fs::path& root);
-
 // Throw an Error naming the configuration when its ngspice is not on PATH
 void require_simulator(const Config& config);
 

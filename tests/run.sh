@@ -32,7 +32,7 @@ trap finish EXIT
 
 # Check the tools
 stage "tools"
-for tool in cmake ninja ngspice yosys sta signoff stdbuf patch git; do
+for tool in cmake ninja ngspice yosys sta signoff stdbuf patch git gnuplot; do
   command -v "$tool" >/dev/null || { echo "missing tool: $tool" >&2; exit 1; }
 done
 : "${PDK_ROOT:?PDK_ROOT must point at the process kits}"
@@ -111,6 +111,12 @@ if grep -Eq 'Warning|Error' build/sta.out; then
 fi
 stage "map"
 synth/map_all.sh
+
+# Kit cells against the shipped tables, and one multiplier per corner against the written values
+stage "calibrate"
+$omleak -j "$jobs" calibrate --report build/report/calibration.md
+stage "multiplier"
+$omleak multiplier --report build/report/multiplier.md
 
 # Sign-off
 stage "signoff"

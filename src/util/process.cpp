@@ -2,8 +2,10 @@
 #include "util/process.h"
 
 #include "util/error.h"
+#include "util/files.h"
 
 #include <atomic>
+#include <cstdio>
 #include <cstdlib>
 #include <fcntl.h>
 #include <mutex>
@@ -126,6 +128,16 @@ void run_parallel(size_t count, int workers, const std::function<void(size_t)>& 
   for (const auto& error : errors)
     if (!error.empty()) message += (message.empty() ? "" : "\n  ") + error;
   if (!message.empty()) throw Error(message);
+}
+
+std::string source_commit(const std::filesystem::path& root) {
+  std::string command = "git -C '" + root.string() + "' rev-parse --short HEAD 2>/dev/null";
+  FILE* pipe = ::popen(command.c_str(), "r");
+  if (!pipe) return "unknown";
+  char buffer[64] = {};
+  std::string text = std::fgets(buffer, sizeof buffer, pipe) ? trim(buffer) : "";
+  int status = ::pclose(pipe);
+  return status == 0 && !text.empty() ? text : "unknown";
 }
 
 }  // namespace omleak

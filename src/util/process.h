@@ -28,6 +28,9 @@ std::string find_program(const std::string& name);
 // OMP_NUM_THREADS=1 in each child. Returns one result per job, in order.
 std::vector<JobResult> run_jobs(const std::vector<Job>& jobs, int workers);
 
+// The short commit of the project's checkout, or "unknown"
+std::string source_commit(const std::filesystem::path& root);
+
 // Number of workers to use when none is given
 int default_workers();
 

@@ -100,6 +100,7 @@ VerifyConfig read_config(const fs::path& file, const fs::path& root) {
   config.models = expand_env(string_at(kit, "models", file), where + ": [kit] models");
   config.cells_spice =
       expand_env(string_at(kit, "cells_spice", file), where + ": [kit] cells_spice");
+  config.kit_liberty = expand_env(string_at(kit, "liberty", file), where + ": [kit] liberty");
 
   // Read the simulator settings
   const toml::table& simulation = table_at(document, "simulation", file);

@@ -35,6 +35,7 @@ struct VerifyConfig {
   fs::path file;
   fs::path models;
   fs::path cells_spice;
+  std::string kit_liberty;    // shipped Liberty, {corner} standing for the corner's name
   std::string ngspice = "ngspice";
   double gmin = 0;            // S
   std::vector<ConfigSection> sections;

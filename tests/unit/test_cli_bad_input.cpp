@@ -251,3 +251,19 @@ TEST_F(CliBadInput, BenchAndStudyInputs) {
   EXPECT_NE(study.err.find("no section named 'nokit'"), std::string::npos);
   EXPECT_FALSE(fs::exists(out_ / "study.md"));
 }
+
+TEST_F(CliBadInput, CalibrateOnALibraryOmleakDidNotWrite) {
+  Outcome outcome = run({"--root", source.string(), "--out", out_.string(), "calibrate", "--report",
+                         (folder_ / "calibration.md").string(), "tests/cases/calibrate/shipped_tt_025C_1v80.lib"});
+  expect_failed(outcome);
+  EXPECT_NE(outcome.err.find("is not named omleak__CORNER"), std::string::npos);
+  EXPECT_FALSE(fs::exists(folder_ / "calibration.md")) << "a failed run wrote its report";
+}
+
+TEST_F(CliBadInput, MultiplierWithoutTheBaseCorner) {
+  Outcome outcome = run({"--root", source.string(), "--out", out_.string(), "multiplier", "--report",
+                         (folder_ / "multiplier.md").string(), "tests/cases/calibrate/own_tt_100C_1v80.lib"});
+  expect_failed(outcome);
+  EXPECT_NE(outcome.err.find("no written library of the base corner tt_025C_1v80"), std::string::npos);
+  EXPECT_FALSE(fs::exists(folder_ / "multiplier.md")) << "a failed run wrote its report";
+}

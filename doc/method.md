@@ -143,3 +143,13 @@ Worst verify error per class, as a share of the allowed error. The miss comes fr
 ## Drive strengths
 
 `omleak_nand4_4` has the function of `omleak_nand4_1` with every device four times as wide, as one device. The characterisation report compares the two state by state at every written corner (section "Drive strengths"). It is a figure, not a gate. In the characterise stage of `tests/run.sh` (`build/report/characterise.md`), at `tt_025C_1v80` the ratio runs from 0.68 (`A&B&C&D`, where the four off pfets leak) to 12.4 (`!A&B&C&D`), and over all corners from 0.32 to 20.2. The states are therefore not four times those of the small cell. The kit's continuous models give devices of different width different thresholds, so one wide device leaks unlike four narrow ones, and a library team should characterise each drive strength and not scale the 1x cell.
+
+## Calibration against the shipped tables
+
+`omleak calibrate` compares the written states of the kit cells with the kit's shipped `leakage_power` groups at every written corner that the kit ships. States are matched by the truth table of their `when`, so that `!A & B` and `B&!A` are one state, and a state on either side without its partner stops the run. The ratio of omleak's value to the shipped one is reported per state and corner, with the median and the worst per cell and section and the pairs of states that the two rank in the other order. No bound is set, and no shipped value is written to a library or used in a fit. A written corner without a shipped table is listed as such.
+
+The difference is tested with a second simulation of single transistors. Each transistor of the kit cells is solved alone, off with VDD across its channel, and once more on with drain and source at the rail away from its body, in every model section at the configured gmin, in the shipped corners' sections at ngspice's default gmin of 1e-12 S, and with each `pfet_01v8_hvt` replaced by `pfet_01v8` of the same size. A switch-level view of the kit's netlist gives each state's off channels and reverse-biased junctions, and their sum is the state's estimate. A state with a stack of off transistors has no estimate. The report states, per group of states, which explanation holds within a factor of 2 and which is ruled out.
+
+## The single multiplier
+
+`omleak multiplier` scales every written state at `tt_025C_1v80` to each other written corner by one factor, the ratio of the inverter's `cell_leakage_power` at that corner to its value at `tt_025C_1v80`, as a characteriser that scales one typical number per corner would. It reports the worst error of a scaled state per cell and corner, and the pairs of states that the scaled values rank in the other order, counting only pairs whose two states differ by more than 5% of the larger in both the scaled and the written values. A plot of one cell's states against temperature at one voltage is drawn with gnuplot.
