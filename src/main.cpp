@@ -7,6 +7,7 @@
 
 #include "bench.h"
 #include "calibrate/calibrate.h"
+#include "design/design.h"
 #include "characterise.h"
 #include "study.h"
 #include "util/error.h"
@@ -121,6 +122,13 @@ int main(int argc, char** argv) {
   multiplier_command->add_option("--plot-cell", multiplier.plot_cell, "cell drawn against temperature");
   add_jobs(*multiplier_command, jobs);
 
+  std::string design_cases = "tests/cases/design/designs.toml";
+  std::string design_report = "doc/reports/design.md";
+  auto* design_command = app.add_subcommand("design", "OpenSTA on mapped designs against ngspice of the same netlists");
+  design_command->add_option("--cases", design_cases, "designs, vectors and corners, relative to the root");
+  design_command->add_option("--report", design_report, "Markdown report, relative to the root");
+  add_jobs(*design_command, jobs);
+
   CLI11_PARSE(app, argc, argv);
 
   fs::path root_path = fs::weakly_canonical(fs::absolute(root));
@@ -187,6 +195,17 @@ int main(int argc, char** argv) {
       multiplier.report = root_path / multiplier_report;
       multiplier.libraries = written_libraries(multiplier_libraries, root_path / out / "lib");
       return omleak::run_multiplier(multiplier);
+    }
+    if (*design_command) {
+      omleak::DesignOptions options;
+      options.root = root_path;
+      options.config = root_path / config;
+      options.bounds = root_path / bounds;
+      options.cases = root_path / design_cases;
+      options.out = root_path / out;
+      options.report = root_path / design_report;
+      options.workers = workers;
+      return omleak::run_design(options);
     }
     if (*bench_command) {
       bench.root = root_path;

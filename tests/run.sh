@@ -118,6 +118,10 @@ $omleak -j "$jobs" calibrate --report build/report/calibration.md
 stage "multiplier"
 $omleak multiplier --report build/report/multiplier.md
 
+# Mapped designs: OpenSTA's total leakage against ngspice of the same netlist
+stage "design"
+$omleak -j "$jobs" design --report build/report/design.md
+
 # Sign-off
 stage "signoff"
 signoff run signoff/omleak.toml | tee build/signoff.out

@@ -34,6 +34,7 @@ struct CellLeakage {
   std::string name;
   int line = 0;
   std::vector<std::string> inputs;      // pins with direction input, in file order
+  std::vector<std::pair<std::string, std::string>> outputs;   // output pins and their functions
   std::vector<LeakageGroup> states;     // groups with a when
   std::optional<double> cell_leakage;   // leakage_power_unit
 };

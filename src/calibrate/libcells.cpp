@@ -190,9 +190,12 @@ CellLeakage read_cell(const Node& group, const std::string& file) {
     if (child.group && child.name == "pin") {
       const Node* direction = attribute(child, "direction", file);
       if (!direction) fail_at(file, child.line, "pin without a direction");
+      if (child.args.size() != 1) fail_at(file, child.line, "pin group without one name");
       if (direction->value == "input") {
-        if (child.args.size() != 1) fail_at(file, child.line, "pin group without one name");
         cell.inputs.push_back(child.args[0]);
+      } else if (direction->value == "output") {
+        const Node* function = attribute(child, "function", file);
+        cell.outputs.push_back({child.args[0], function ? function->value : ""});
       }
     } else if (child.group && child.name == "leakage_power") {
       const Node* when = attribute(child, "when", file);

@@ -20,6 +20,14 @@ library ("omleak__tt_100C_1v80") {
   voltage_map ("VGND", 0.0);
   cell ("sky130_fd_sc_hd__inv_1") {
     cell_leakage_power : 1.5e-02;
+    pg_pin ("VGND") {
+      pg_type : "primary_ground";
+      voltage_name : "VGND";
+    }
+    pg_pin ("VPWR") {
+      pg_type : "primary_power";
+      voltage_name : "VPWR";
+    }
     leakage_power () {
       when : "!A";
       related_pg_pin : "VPWR";
@@ -40,6 +48,14 @@ library ("omleak__tt_100C_1v80") {
   }
   cell ("sky130_fd_sc_hd__nand2_1") {
     cell_leakage_power : 1.4e-02;
+    pg_pin ("VGND") {
+      pg_type : "primary_ground";
+      voltage_name : "VGND";
+    }
+    pg_pin ("VPWR") {
+      pg_type : "primary_power";
+      voltage_name : "VPWR";
+    }
     leakage_power () {
       when : "!A&!B";
       related_pg_pin : "VPWR";

@@ -8,8 +8,8 @@ omleak characterises the state-dependent leakage of standard cells and writes it
 |---|---|
 | `signoff` | the project's sign-off; only `SIGNOFF PASS`, its last line, is signed off |
 | ngspice | characterisation and verification runs |
-| Yosys | mapping a small design with every written library |
-| OpenSTA (`sta`) | reading every written library |
+| Yosys | mapping a small design with every written library, and the designs of the design leakage check |
+| OpenSTA (`sta`) | reading every written library, and the design leakage check |
 | gnuplot | the plot of the single-multiplier study (Debian package `gnuplot-nox`) |
 | CMake, Ninja, g++ | the build |
 | Eigen, toml++, CLI11, fmt, GoogleTest | Debian packages `libeigen3-dev libtomlplusplus-dev libcli11-dev libfmt-dev libgtest-dev` |
@@ -22,7 +22,7 @@ Write the default library (every corner that passes verify, under `build/lib/`):
 
     cmake -S . -B build/cmake -G Ninja && cmake --build build/cmake && build/cmake/omleak characterise
 
-Pass the tests (unit tests, floor study check, characterisation with its verify, the pending check of what was left out, verification of the published and committed libraries, a planted miss on a patched copy, OpenSTA, Yosys mapping, the calibration and multiplier reports and `signoff run`):
+Pass the tests (unit tests, floor study check, characterisation with its verify, the pending check of what was left out, verification of the published and committed libraries, a planted miss on a patched copy, OpenSTA, Yosys mapping, the calibration and multiplier reports, the design leakage check and `signoff run`):
 
     bash tests/run.sh
 
@@ -40,6 +40,7 @@ Pass the tests (unit tests, floor study check, characterisation with its verify,
 | `omleak study` | the surrogate study: every form at several sample budgets against dense reference sweeps; writes `doc/reports/surrogate.md` |
 | `omleak bench` | omleak against a direct run of every listed corner and one process per (state, corner); writes `doc/reports/benchmark.md` |
 | `omleak calibrate` | the kit cells' written states against the kit's shipped tables, with single-transistor runs that test explanations of the difference; writes `doc/reports/calibration.md` |
+| `omleak design` | maps the designs of `tests/cases/design/designs.toml` onto the written libraries, and holds OpenSTA's total leakage under each input vector against ngspice of the same netlist; writes `doc/reports/design.md` and exits 1 on a miss |
 | `omleak multiplier` | every written corner predicted from `tt_025C_1v80` by one factor per corner, against the written values; writes `doc/reports/multiplier.md` and a plot |
 
 Every command takes `-j N` for the number of ngspice processes at once (default: the number of cores), before or after the command's name. Each ngspice process runs one thread in its own folder under `build/`, and prints its progress on standard error. A cell that misses at a corner is left out of that corner and listed in `build/verify/excluded.tsv`, which later runs start from.
@@ -66,15 +67,15 @@ To add a cell, put its netlist and Verilog model in `cells/`, add a `[[cell]]` e
 
 | path | contents |
 |---|---|
-| `src/` | the program: `liberty/`, `netlist/`, `corners/`, `sim/` (decks, sessions, results), `fit/` (plan, forms), `verify/`, `calibrate/` (calibration and the multiplier study), the commands in `characterise.cpp`, `section.cpp`, `study.cpp`, `bench.cpp`, and `main.cpp` |
+| `src/` | the program: `liberty/`, `netlist/`, `corners/`, `sim/` (decks, sessions, results), `fit/` (plan, forms), `verify/`, `calibrate/` (calibration and the multiplier study), `design/` (the design leakage check), the commands in `characterise.cpp`, `section.cpp`, `study.cpp`, `bench.cpp`, and `main.cpp` |
 | `decks/` | SPICE deck templates for characterisation and verification |
 | `cells/` | netlists of record and Verilog models of the team's cells |
 | `config/library.toml` | cells, corners, kit paths, sample plan, gmin |
 | `spec/leakage.toml` | classes and bounds of the specification (locked) |
 | `signoff/` | `omleak.toml`, the locked `omleak.limits.toml`, and `pending` |
-| `synth/`, `sta/` | Yosys mapping and OpenSTA scripts |
+| `synth/`, `sta/` | Yosys mapping and OpenSTA scripts (`sta/design_power.tcl` reports a design's leakage per vector) |
 | `liberty/` | committed Liberty samples |
 | `doc/` | method, design review table and reports |
 | `tests/` | unit tests, `run.sh` (the test command), `planted_miss.sh`, `cases/` (inputs the project writes), `fixtures/` (files from elsewhere), `faults/` (planted bugs) |
 
-The method, the leakage definition and the bounds are described in `doc/method.md`. The surrogate study, the benchmark, the calibration and the single-multiplier study are in `doc/reports/`.
+The method, the leakage definition and the bounds are described in `doc/method.md`. The surrogate study, the benchmark, the calibration, the single-multiplier study and the design leakage check are in `doc/reports/`.

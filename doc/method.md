@@ -153,3 +153,11 @@ The difference is tested with a second simulation of single transistors. Each tr
 ## The single multiplier
 
 `omleak multiplier` scales every written state at `tt_025C_1v80` to each other written corner by one factor, the ratio of the inverter's `cell_leakage_power` at that corner to its value at `tt_025C_1v80`, as a characteriser that scales one typical number per corner would. It reports the worst error of a scaled state per cell and corner, and the pairs of states that the scaled values rank in the other order, counting only pairs whose two states differ by more than 5% of the larger in both the scaled and the written values. A plot of one cell's states against temperature at one voltage is drawn with gnuplot.
+
+## Design leakage
+
+`omleak design` checks the written libraries the way a design uses them. Each design of `tests/cases/design/designs.toml` is mapped with `synth/map.tcl` onto the written library of each listed corner (the coldest, `ss_n40C_1v28`, the hottest within the characterised range, `tt_110C_1v90`, and `tt_025C_1v80`). OpenSTA reads the library and the mapped netlist, every input is held by `set_case_analysis`, and the leakage column of `report_power` gives the design total and each instance's share. The same netlist is written as a SPICE deck from the netlists of record, with the inputs on ideal sources and every instance on its own VPWR and VPB sources, and ngspice solves every vector of every corner of a section in one session. The ngspice total is the power of every supply and input source, as in the leakage definition.
+
+OpenSTA weights each `leakage_power` group by the probability that its `when` holds and gives `cell_leakage_power` the weight that remains (read in the leakage function of OpenSTA's power code). How the installed OpenSTA treats a pin held constant was taken from a run, not from the code. The design `one_mux`, a single `omleak_mux2t_1` driven through all eight states, gives an OpenSTA total equal to the written value of the state at every corner in the report, so exactly one `when` holds with weight 1 and `cell_leakage_power` drops out. omleak also evaluates every instance's state from the cells' functions and sums the written values, and the run fails when that sum and OpenSTA's total differ by more than 1e-5 of the sum.
+
+The design total must lie within 5% of the ngspice total (the relative bound of the specification). Per instance, ngspice counts only the instance's own supplies, so the power that a pass-gate cell draws through its inputs shows at the cell that drives them. The report gives the instance whose two values differ most, and the largest distance of any net from the rail of its logic level.
