@@ -13,6 +13,7 @@
 #include <sstream>
 
 #include <fmt/format.h>
+#include <fmt/ranges.h>
 
 #include "corners/config.h"
 #include "fit/fit.h"
@@ -28,6 +29,7 @@
 #include "util/process.h"
 #include "verify/verify.h"
 #include "section.h"
+#include "slurm.h"
 
 namespace omleak {
 
@@ -446,8 +448,49 @@ void write_report(const Setup& job, const std::vector<SectionRun>& runs, const s
 
 int run_characterise(const CharacteriseOptions& options) {
   Setup job = load_job(options);
+
+  // Write, and perhaps submit, the Slurm job array
+  if (options.slurm) {
+    SlurmScripts scripts = write_slurm(job);
+    say(fmt::format("slurm: {} array tasks ({}), scripts in {}", scripts.sections.size(),
+                    fmt::join(scripts.sections, " "), scripts.folder.string()));
+    if (options.submit) {
+      auto [array, collect] = submit_slurm(scripts);
+      say("slurm: array job " + array + ", collect job " + collect + " (afterok:" + array + ")");
+    }
+    return 0;
+  }
+
   if (!options.collect) require_simulator(job.config);
   std::vector<SectionRun> runs = plan_runs(job);
+
+  // As one task of the array: simulate, fit and refine one section and keep its table
+  if (!options.run_section.empty()) {
+    auto run = std::find_if(runs.begin(), runs.end(),
+                            [&](const SectionRun& entry) { return entry.section->name == options.run_section; });
+    if (run == runs.end())
+      throw Error(job.config.file.string() + ": section " + options.run_section + " is not among the sections built");
+    simulate_section(job, *run);
+    say(fmt::format("characterise: section {} simulated, {} points, table {}", run->section->name,
+                    run->spec.points.size(), (run->folder / "results.tsv").string()));
+    return 0;
+  }
+
+  // Name the array task of every table that is missing
+  if (options.collect && !options.manifest.empty()) {
+    std::vector<ManifestTask> tasks = read_manifest(options.manifest);
+    std::string missing;
+    for (const auto& run : runs) {
+      auto task = std::find_if(tasks.begin(), tasks.end(),
+                               [&](const ManifestTask& entry) { return entry.section == run.section->name; });
+      if (task == tasks.end())
+        fail_in(options.manifest.string(), "has no task for section " + run.section->name);
+      if (!fs::exists(run.folder / "results.tsv"))
+        missing += fmt::format("\n  array task {} (section {}) left no result table; see its log {}", task->task,
+                               task->section, task->log.string());
+    }
+    if (!missing.empty()) throw Error("characterise --collect refuses to publish:" + missing);
+  }
 
   // Simulate, fit and refine each section in its own session
   run_parallel(runs.size(), options.workers, [&](size_t i) {

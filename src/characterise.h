@@ -15,6 +15,12 @@ struct CharacteriseOptions {
   std::vector<std::string> sections;         // empty: every section marked build
   int workers = 1;
   bool collect = false;                      // refit from build/runs without simulating
+  std::string run_section;                   // simulate, fit and refine this section only; publish nothing
+  std::filesystem::path manifest;            // Slurm array tasks, named by --collect when a table is missing
+  bool slurm = false;                        // write the Slurm job array instead of running
+  bool submit = false;                       // with slurm: submit the array and its collect job
+  std::vector<std::string> sbatch_options;   // with slurm: added to the configuration's options
+  std::filesystem::path program;             // omleak itself, for the Slurm scripts
 };
 
 int run_characterise(const CharacteriseOptions& options);

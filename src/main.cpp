@@ -74,6 +74,16 @@ int main(int argc, char** argv) {
   characterise_command->add_flag("--collect", characterise.collect,
                                  "refit from the result tables in build/runs without simulating");
   characterise_command->add_option("--section", characterise.sections, "build only these sections");
+  characterise_command->add_option("--run-section", characterise.run_section,
+                                   "simulate, fit and refine one section of the build and keep its result table; "
+                                   "publish nothing (one task of the Slurm array)");
+  characterise_command->add_option("--manifest", characterise.manifest,
+                                   "with --collect: the Slurm array's tasks, named when a table is missing");
+  characterise_command->add_flag("--slurm", characterise.slurm,
+                                 "write build/slurm/ with the job array and its collect job instead of running");
+  characterise_command->add_flag("--submit", characterise.submit, "with --slurm: submit both with sbatch");
+  characterise_command->add_option("--sbatch-option", characterise.sbatch_options,
+                                   "with --slurm: an sbatch option for both scripts, such as --sbatch-option=--partition=short");
   add_jobs(*characterise_command, jobs);
 
   std::vector<std::string> libraries;
@@ -140,6 +150,13 @@ int main(int argc, char** argv) {
       characterise.bounds = root_path / bounds;
       characterise.out = root_path / out;
       characterise.workers = workers;
+      characterise.program = fs::read_symlink("/proc/self/exe");
+      if (!characterise.manifest.empty()) characterise.manifest = fs::absolute(characterise.manifest);
+      if (characterise.submit && !characterise.slurm) throw omleak::Error("--submit goes with --slurm");
+      if (characterise.slurm && (characterise.collect || !characterise.run_section.empty()))
+        throw omleak::Error("--slurm writes the array; it does not go with --collect or --run-section");
+      if (characterise.collect && !characterise.run_section.empty())
+        throw omleak::Error("--collect and --run-section do not go together");
       return omleak::run_characterise(characterise);
     }
     if (*verify_command) {

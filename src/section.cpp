@@ -2,6 +2,7 @@
 #include "section.h"
 
 #include <algorithm>
+#include <cstdint>
 #include <cstdio>
 #include <cmath>
 #include <iostream>
@@ -117,6 +118,7 @@ RunSpec make_spec(const Setup& job, const Section& section, const std::string& n
   for (const auto& cell : job.cells) spec.cells.push_back(&cell);
   spec.gmin = job.config.gmin;
   spec.deck_template = job.deck_template;
+  spec.fingerprint = job.fingerprint;
   return spec;
 }
 
@@ -170,7 +172,32 @@ Setup load_job(const CharacteriseOptions& options) {
     for (const Section* section : job.built)
       if (corner.section == section->name) job.corners.push_back(corner);
   for (const auto& corner : job.corners) job.headers[corner.name] = corner_header(config, corner);
+  job.fingerprint = input_fingerprint(config, job.deck_template);
   return job;
+}
+
+std::string input_fingerprint(const Config& config, const fs::path& deck_template) {
+  std::uint64_t hash = 14695981039346656037ull;
+  auto add = [&](const std::string& text) {
+    // Prefix each text with its length, so that no two lists hash alike by their joins
+    std::string framed = std::to_string(text.size()) + ":" + text;
+    for (unsigned char c : framed) {
+      hash ^= c;
+      hash *= 1099511628211ull;
+    }
+  };
+  add(read_text(config.file));
+  bool kit_added = false;
+  for (const auto& cell : config.cells) {
+    if (!cell.kit) {
+      add(read_text(cell.netlist));
+    } else if (!kit_added) {
+      add(read_text(config.kit.cells_spice));
+      kit_added = true;
+    }
+  }
+  add(read_text(deck_template));
+  return fmt::format("{:016x}", hash);
 }
 
 
@@ -265,7 +292,7 @@ void collect_section(const Setup& job, SectionRun& run) {
   fs::path table = run.folder / "results.tsv";
   auto results = read_results(table);
 
-  // Refuse a table made with another model section or gmin
+  // Refuse a table made with another model section or gmin, or from other inputs
   auto words = split_ws(split_lines(read_text(table)).front());
   if (std::find(words.begin(), words.end(), "lib=" + run.spec.lib_entry) == words.end())
     fail_at(table.string(), 1, "the table was not made with model section " + run.spec.lib_entry +
@@ -275,6 +302,10 @@ void collect_section(const Setup& job, SectionRun& run) {
       fail_in(table.string(), fmt::format("the table was made with gmin {} S, the configuration holds {} S; simulate "
                                           "again without --collect",
                                           number(result.gmin), number(run.spec.gmin)));
+  if (!job.fingerprint.empty() &&
+      std::find(words.begin(), words.end(), "fingerprint=" + job.fingerprint) == words.end())
+    fail_at(table.string(), 1, "the table was made from another configuration, netlist or deck template than the "
+                               "current ones (input fingerprint " + job.fingerprint + "); simulate again without --collect");
 
   // Rebuild the point list from the table
   std::map<int, Point> points;

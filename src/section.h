@@ -32,6 +32,7 @@ struct Setup {
   std::map<std::string, KitHeader> headers;
   FitSettings fit;
   fs::path deck_template;
+  std::string fingerprint;                     // of the configuration, netlists and deck template
 };
 
 // One model section's session and what it gave
@@ -63,6 +64,10 @@ KitHeader corner_header(const Config& config, const Corner& corner);
 
 // Header, corners and cells of the sections to build
 Setup load_job(const CharacteriseOptions& options);
+
+// FNV-1a hash, as 16 hex digits, of the texts that decide a result table: the configuration,
+// every cell's netlist and the deck template
+std::string input_fingerprint(const Config& config, const fs::path& deck_template);
 
 // Throw an Error naming the configuration when its ngspice is not on PATH
 void require_simulator(const Config& config);

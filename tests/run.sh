@@ -122,6 +122,10 @@ $omleak multiplier --report build/report/multiplier.md
 stage "design"
 $omleak -j "$jobs" design --report build/report/design.md
 
+# The job array on a one-node Slurm cluster, against the local run's libraries
+stage "slurm"
+SLURM_SECTIONS="tt ss" bash tests/slurm.sh
+
 # Sign-off
 stage "signoff"
 signoff run signoff/omleak.toml | tee build/signoff.out

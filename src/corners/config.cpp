@@ -222,7 +222,7 @@ Config load_config(const fs::path& file, const fs::path& root) {
   const std::string name = file.string();
   toml::table document = parse_toml(file);
   Fields top(document, name, "the configuration",
-             {"kit", "simulation", "plan", "section", "cell", "corner", "left_out"});
+             {"kit", "simulation", "plan", "section", "cell", "corner", "left_out", "slurm"});
 
   Config config;
   config.file = file;
@@ -252,6 +252,18 @@ Config load_config(const fs::path& file, const fs::path& root) {
     if (!(config.gmin > 0)) fail_at(name, line_of(simulation.need("gmin")), "'gmin' must be above 0 S");
     if (!(config.resolution_fw > 0))
       fail_at(name, line_of(simulation.need("resolution_fw")), "'resolution_fw' must be above 0 fW");
+  }
+
+  // Read the Slurm settings
+  if (top.find("slurm")) {
+    Fields slurm(top.table("slurm"), name, "[slurm]", {"options", "cpus_per_task"});
+    if (slurm.find("options")) config.slurm.options = slurm.texts("options");
+    if (slurm.find("cpus_per_task")) config.slurm.cpus_per_task = slurm.integer("cpus_per_task");
+    if (config.slurm.cpus_per_task < 1)
+      fail_at(name, line_of(slurm.need("cpus_per_task")), "'cpus_per_task' must be at least 1");
+    for (const auto& option : config.slurm.options)
+      if (option.find_first_of("\n\r") != std::string::npos || option.compare(0, 1, "-") != 0)
+        fail_at(name, line_of(slurm.need("options")), "each of 'options' must be one sbatch option, such as --partition=short");
   }
 
   // Read the sample plan

@@ -66,6 +66,12 @@ struct LeftOut {
   std::string reason;
 };
 
+// Site settings for the Slurm job array
+struct SlurmSettings {
+  std::vector<std::string> options;      // written as #SBATCH lines, such as "--partition=short"
+  int cpus_per_task = 1;
+};
+
 struct Config {
   std::filesystem::path file;
   std::filesystem::path root;            // project root: relative paths start here
@@ -78,6 +84,7 @@ struct Config {
   std::vector<Corner> corners;
   std::vector<CellSpec> cells;
   std::vector<LeftOut> left_out;
+  SlurmSettings slurm;
 
   const Section& section(const std::string& name) const;
   const CellSpec& cell(const std::string& name) const;

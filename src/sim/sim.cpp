@@ -541,7 +541,8 @@ std::string format_results(const RunSpec& run, const std::vector<Result>& result
                 std::to_string(run.points.size()) + " points of " + std::to_string(states) + " states");
 
   std::string text = "# omleak results run=" + run.name + " lib=" + run.lib_entry + " gmin=" + number(run.gmin) +
-                     " points=" + std::to_string(run.points.size()) + " states=" + std::to_string(states) + "\n";
+                     " points=" + std::to_string(run.points.size()) + " states=" + std::to_string(states) +
+                     (run.fingerprint.empty() ? "" : " fingerprint=" + run.fingerprint) + "\n";
   text += std::string(result_columns) + "\n";
   for (const auto& result : results) {
     for (const std::string* field : {&result.cell, &result.when})
@@ -565,7 +566,7 @@ std::vector<Result> read_results(const std::filesystem::path& file) {
   // Read the run line
   if (lines.empty()) fail_at(name, 1, "empty result table");
   auto words = split_ws(lines[0]);
-  if (words.size() != 8 || words[0] != "#" || words[1] != "omleak" || words[2] != "results")
+  if (words.size() < 8 || words.size() > 9 || words[0] != "#" || words[1] != "omleak" || words[2] != "results")
     fail_at(name, 1, "not an omleak result table");
   std::map<std::string, std::string> fields;
   for (size_t i = 3; i < words.size(); ++i) {
@@ -577,6 +578,10 @@ std::vector<Result> read_results(const std::filesystem::path& file) {
   double gmin = 0;
   for (const char* key : {"run", "lib", "gmin", "points", "states"})
     if (!fields.count(key)) fail_at(name, 1, std::string("no ") + key + "= field");
+  for (const auto& field : fields)
+    if (field.first != "run" && field.first != "lib" && field.first != "gmin" && field.first != "points" &&
+        field.first != "states" && field.first != "fingerprint")
+      fail_at(name, 1, "unknown field " + field.first + "=");
   if (!parse_int(fields["points"], points) || points < 1) fail_at(name, 1, "garbled points=" + fields["points"]);
   if (!parse_int(fields["states"], states) || states < 1) fail_at(name, 1, "garbled states=" + fields["states"]);
   if (!parse_finite(fields["gmin"], gmin) || gmin <= 0) fail_at(name, 1, "garbled gmin=" + fields["gmin"]);

@@ -30,6 +30,7 @@ struct RunSpec {
   std::vector<Point> points;                // solved in this order
   double gmin = 0;                          // S
   std::filesystem::path deck_template;      // decks/characterise.sp, for sessions
+  std::string fingerprint;                  // of the inputs, written into the result table
 };
 
 // Fill the deck template (decks/characterise.sp) for one run. Every state of every

@@ -169,6 +169,25 @@ TEST_F(SmallLibrary, CollectRepeatsTheLibraries) {
     EXPECT_EQ(read_text(*out_ / "lib" / corner / ("omleak__" + corner + ".lib")), text) << corner;
 }
 
+// Refuse tables made from a configuration whose text has changed since, and publish nothing new
+TEST_F(SmallLibrary, CollectRefusesTablesOfOtherInputs) {
+  ASSERT_EQ(status_, 0);
+  std::string before = read_text(*out_ / "lib/tt_025C_1v80/omleak__tt_025C_1v80.lib");
+  fs::path changed = fresh_folder("changed_config") / "small.toml";
+  write_atomic(changed, read_text(source / "tests/cases/characterise/small.toml") + "# changed since the tables\n");
+  CharacteriseOptions options = options_for("small.toml", *out_);
+  options.config = changed;
+  options.collect = true;
+  try {
+    run_characterise(options);
+    ADD_FAILURE() << "tables of other inputs were refitted";
+  } catch (const Error& error) {
+    EXPECT_NE(std::string(error.what()).find("another configuration, netlist or deck template"), std::string::npos)
+        << error.what();
+  }
+  EXPECT_EQ(read_text(*out_ / "lib/tt_025C_1v80/omleak__tt_025C_1v80.lib"), before);
+}
+
 TEST_F(SmallLibrary, WritesBothCorners) {
   ASSERT_EQ(status_, 0);
   EXPECT_TRUE(fs::exists(*out_ / "lib/tt_025C_1v80/omleak__tt_025C_1v80.lib"));

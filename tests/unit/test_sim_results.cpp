@@ -159,3 +159,17 @@ TEST_F(SimResults, GarbledRunLineThrows) {
   expect_failure(edited("count.tsv", "points=2", "points=two"), 1, "garbled points=two");
   expect_failure(edited("states.tsv", "states=2", "states=3"), 6, "4 rows, the run line gives 2 points x 3 states");
 }
+
+TEST_F(SimResults, FingerprintIsWrittenAndRead) {
+  Cell cell = inverter_cell();
+  RunSpec run = inverter_run(cell);
+  run.fingerprint = "0123456789abcdef";
+  std::string text = format_results(run, inverter_results());
+  EXPECT_EQ(split_lines(text)[0], "# omleak results run=tt lib=tt gmin=1e-17 points=2 states=2 fingerprint=0123456789abcdef");
+  write_atomic(folder / "results.tsv", text);
+  EXPECT_EQ(read_results(folder / "results.tsv").size(), 4u);
+}
+
+TEST_F(SimResults, UnknownHeaderFieldThrows) {
+  expect_failure(edited("extra.tsv", "states=2", "states=2 seed=7"), 1, "unknown field seed=");
+}

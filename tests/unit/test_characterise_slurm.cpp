@@ -1,0 +1,179 @@
+// Slurm job array scripts, manifests and input fingerprints
+#include <gtest/gtest.h>
+
+#include <cstdlib>
+#include <filesystem>
+#include <unistd.h>
+
+#include "characterise.h"
+#include "section.h"
+#include "slurm.h"
+#include "util/error.h"
+#include "util/files.h"
+
+namespace fs = std::filesystem;
+using namespace omleak;
+
+namespace {
+
+const fs::path source = OMLEAK_SOURCE_DIR;
+
+fs::path fresh_folder(const std::string& name) {
+  fs::path folder = fs::path(OMLEAK_BINARY_DIR) / "slurm_cases" / (name + "-" + std::to_string(::getpid()));
+  fs::remove_all(folder);
+  fs::create_directories(folder);
+  return folder;
+}
+
+CharacteriseOptions options_for(const fs::path& config, const fs::path& out) {
+  CharacteriseOptions options;
+  options.root = source;
+  options.config = config;
+  options.bounds = source / "spec/leakage.toml";
+  options.out = out;
+  options.program = "/opt/omleak/bin/omleak";
+  return options;
+}
+
+std::string manifest_error(const std::string& text) {
+  fs::path file = fresh_folder("manifest") / "manifest.tsv";
+  write_atomic(file, text);
+  try {
+    read_manifest(file);
+  } catch (const Error& error) {
+    return error.what();
+  }
+  return "";
+}
+
+// A copy of the project's minimal configuration and the netlist it names, under a new root
+fs::path copy_minimal(const fs::path& root) {
+  fs::create_directories(root / "cells");
+  fs::copy_file(source / "tests/cases/config/minimal.toml", root / "minimal.toml");
+  for (const char* file : {"cells/omleak_nand4_1.spice", "cells/omleak_nand4_1.v"})
+    fs::copy_file(source / file, root / file);
+  return root / "minimal.toml";
+}
+
+}  // namespace
+
+TEST(Slurm, JobIdOfParsableOutput) {
+  EXPECT_EQ(parse_job_id("12\n", "sbatch"), "12");
+  EXPECT_EQ(parse_job_id("345;omleak\n", "sbatch"), "345");
+  EXPECT_THROW(parse_job_id("", "sbatch"), Error);
+  EXPECT_THROW(parse_job_id("sbatch: error: Batch job submission failed", "sbatch"), Error);
+  EXPECT_THROW(parse_job_id("12x", "sbatch"), Error);
+}
+
+TEST(Slurm, ScriptsOfTheSmallLibrary) {
+  fs::path out = fresh_folder("scripts");
+  fs::create_directories(out / "runs/tt");
+  write_atomic(out / "runs/tt/results.tsv", "an earlier table\n");
+  CharacteriseOptions options = options_for(source / "tests/cases/slurm/broken_section.toml", out);
+  options.sbatch_options = {"--partition=short", "--time=30"};
+  omleak::Setup job = load_job(options);
+  SlurmScripts scripts = write_slurm(job);
+
+  // One task per section, each running its own section of the whole build
+  EXPECT_EQ(scripts.sections, (std::vector<std::string>{"tt", "broken"}));
+  std::string array = read_text(scripts.array);
+  EXPECT_EQ(array.rfind("#!/bin/bash\n", 0), 0u);
+  EXPECT_NE(array.find("#SBATCH --array=0-1\n"), std::string::npos);
+  EXPECT_NE(array.find("#SBATCH --cpus-per-task=1\n"), std::string::npos);
+  EXPECT_NE(array.find("#SBATCH --partition=short\n#SBATCH --time=30\n"), std::string::npos);
+  EXPECT_NE(array.find("sections=(tt broken)\n"), std::string::npos);
+  EXPECT_NE(array.find("'/opt/omleak/bin/omleak' --root"), std::string::npos);
+  EXPECT_NE(array.find("-j \"${SLURM_CPUS_PER_TASK:-1}\" characterise --section tt --section broken --run-section "
+                       "\"$section\""),
+            std::string::npos)
+      << array;
+
+  // The collect job refits with the manifest, and waits for every task to end well
+  std::string collect = read_text(scripts.collect);
+  EXPECT_NE(collect.find("--collect --manifest '" + scripts.manifest.string() + "'"), std::string::npos) << collect;
+  EXPECT_EQ(collect.find("--array"), std::string::npos);
+  EXPECT_NE(read_text(scripts.submit).find("--dependency=afterok:${array%%;*}"), std::string::npos);
+  std::vector<ManifestTask> tasks = read_manifest(scripts.manifest);
+  ASSERT_EQ(tasks.size(), 2u);
+  EXPECT_EQ(tasks[1].section, "broken");
+  EXPECT_EQ(tasks[1].log, scripts.folder / "logs/section-1.log");
+
+  // The earlier table is gone, so that it is never collected for this array
+  EXPECT_FALSE(fs::exists(out / "runs/tt/results.tsv"));
+}
+
+TEST(Slurm, BadSbatchOptionFails) {
+  CharacteriseOptions options = options_for(source / "tests/cases/characterise/small.toml", fresh_folder("option"));
+  options.sbatch_options = {"partition=short"};
+  omleak::Setup job = load_job(options);
+  EXPECT_THROW(write_slurm(job), Error);
+}
+
+TEST(Slurm, SubmitWithoutSbatchFails) {
+  CharacteriseOptions options = options_for(source / "tests/cases/characterise/small.toml", fresh_folder("nosbatch"));
+  omleak::Setup job = load_job(options);
+  SlurmScripts scripts = write_slurm(job);
+  std::string path = std::getenv("PATH") ? std::getenv("PATH") : "";
+  ::setenv("PATH", (fs::path(OMLEAK_BINARY_DIR) / "no_such_folder").c_str(), 1);
+  std::string message;
+  try {
+    submit_slurm(scripts);
+  } catch (const Error& error) {
+    message = error.what();
+  }
+  ::setenv("PATH", path.c_str(), 1);
+  EXPECT_NE(message.find("sbatch was not found on PATH"), std::string::npos) << message;
+  EXPECT_FALSE(fs::exists(options.out / "lib"));
+}
+
+TEST(Slurm, GarbledManifestFails) {
+  EXPECT_EQ(manifest_error("task\tsection\tlog\n0\ttt\t/logs/section-0.log\n"), "");
+  EXPECT_NE(manifest_error("task section log\n0\ttt\t/l\n").find(":1:"), std::string::npos);
+  EXPECT_NE(manifest_error("task\tsection\tlog\n1\ttt\t/l\n").find(":2:"), std::string::npos);
+  EXPECT_NE(manifest_error("task\tsection\tlog\n0\ttt\n").find(":2:"), std::string::npos);
+  EXPECT_NE(manifest_error("task\tsection\tlog\n").find("lists no task"), std::string::npos);
+}
+
+TEST(Slurm, CollectNamesTheTaskThatLeftNoTable) {
+  fs::path out = fresh_folder("missing");
+  CharacteriseOptions options = options_for(source / "tests/cases/slurm/broken_section.toml", out);
+  omleak::Setup job = load_job(options);
+  SlurmScripts scripts = write_slurm(job);
+  CharacteriseOptions collect = options;
+  collect.collect = true;
+  collect.manifest = scripts.manifest;
+  try {
+    run_characterise(collect);
+    ADD_FAILURE() << "collect ran without the tables";
+  } catch (const Error& error) {
+    std::string text = error.what();
+    EXPECT_NE(text.find("array task 0 (section tt) left no result table; see its log " +
+                        (scripts.folder / "logs/section-0.log").string()),
+              std::string::npos)
+        << text;
+    EXPECT_NE(text.find("array task 1 (section broken)"), std::string::npos) << text;
+  }
+  EXPECT_FALSE(fs::exists(out / "lib"));
+}
+
+TEST(Slurm, RunSectionOutsideTheBuildFails) {
+  CharacteriseOptions options = options_for(source / "tests/cases/characterise/small.toml", fresh_folder("outside"));
+  options.run_section = "ss";
+  EXPECT_THROW(run_characterise(options), Error);
+}
+
+TEST(Slurm, FingerprintFollowsTheInputsNotTheirPlace) {
+  fs::path first = copy_minimal(fresh_folder("print_first"));
+  fs::path second = copy_minimal(fresh_folder("print_second"));
+  fs::path deck = source / "decks/characterise.sp";
+  std::string reference = input_fingerprint(load_config(first, first.parent_path()), deck);
+  EXPECT_EQ(reference.size(), 16u);
+  EXPECT_EQ(input_fingerprint(load_config(second, second.parent_path()), deck), reference);
+
+  // A changed netlist or configuration changes it
+  fs::path netlist = second.parent_path() / "cells/omleak_nand4_1.spice";
+  write_atomic(netlist, read_text(netlist) + "* changed\n");
+  EXPECT_NE(input_fingerprint(load_config(second, second.parent_path()), deck), reference);
+  write_atomic(first, read_text(first) + "# changed\n");
+  EXPECT_NE(input_fingerprint(load_config(first, first.parent_path()), deck), reference);
+}

@@ -11,6 +11,7 @@ omleak characterises the state-dependent leakage of standard cells and writes it
 | Yosys | mapping a small design with every written library, and the designs of the design leakage check |
 | OpenSTA (`sta`) | reading every written library, and the design leakage check |
 | gnuplot | the plot of the single-multiplier study (Debian package `gnuplot-nox`) |
+| Slurm (`sbatch`, `squeue`, `scontrol`) | running the sections as a job array; `tests/run.sh` starts a one-node cluster from Debian's `slurm-wlm` |
 | CMake, Ninja, g++ | the build |
 | Eigen, toml++, CLI11, fmt, GoogleTest | Debian packages `libeigen3-dev libtomlplusplus-dev libcli11-dev libfmt-dev libgtest-dev` |
 
@@ -44,6 +45,16 @@ Pass the tests (unit tests, floor study check, characterisation with its verify,
 | `omleak multiplier` | every written corner predicted from `tt_025C_1v80` by one factor per corner, against the written values; writes `doc/reports/multiplier.md` and a plot |
 
 Every command takes `-j N` for the number of ngspice processes at once (default: the number of cores), before or after the command's name. Each ngspice process runs one thread in its own folder under `build/`, and prints its progress on standard error. A cell that misses at a corner is left out of that corner and listed in `build/verify/excluded.tsv`, which later runs start from.
+
+## Running on a cluster
+
+On a Slurm cluster, omleak hands its sections to the scheduler:
+
+    build/cmake/omleak characterise --slurm --submit
+
+This writes `build/slurm/` and submits two jobs. `array.sh` is a job array with one task per built section, and each task runs `omleak characterise --run-section S`, so that the section's simulate, fit and refine loop runs with ngspice held open on the node exactly as on a workstation. Each task uses the cores that Slurm gives it (`SLURM_CPUS_PER_TASK`). `collect.sh` waits for the whole array (`afterok`) and runs `omleak characterise --collect`, which refits from the result tables, writes, verifies and publishes to `build/lib/`.
+
+Without `--submit` the scripts are only written, so that you can read them, add site options and run `build/slurm/submit.sh` yourself. Site options go into both scripts as `#SBATCH` lines, from `options` under `[slurm]` in `config/library.toml` or from `--sbatch-option=--partition=short` on the command line, and `cpus_per_task` sets the cores of each task. Writing the scripts removes the result tables of the array's sections, so that a table of an earlier run is never collected. A result table records a fingerprint of the configuration, the cell netlists and the deck template, and `--collect` refuses a table whose fingerprint differs from the current inputs. When a task fails, the collect job never starts (Slurm holds it with the reason `DependencyNeverSatisfied` until you cancel it), and running `collect.sh` by hand stops with the task number and its log (`build/slurm/logs/section-N.log`) and publishes nothing. `--section` limits the array to some sections, as for a local run.
 
 ## Cells
 
