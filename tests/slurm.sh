@@ -165,7 +165,7 @@ published=$(find build/cluster/lib -name 'omleak__*.lib' 2>/dev/null | wc -l)
 [ "$compared" -gt 0 ] || fail "no library was compared"
 echo "slurm: $compared libraries byte-identical to $local_lib; the cluster run took $wall s from submission"
 
-# A failing task: the collect job never starts, and the collect script by hand names the task
+# A failing task: the collect job never starts, and the collect script run outside Slurm names the task
 echo "slurm: submitting an array with a section whose models cannot be read"
 "$omleak" --config tests/cases/slurm/broken_section.toml --out build/cluster-broken characterise --slurm --submit \
   | tee build/cluster-broken.out

@@ -34,15 +34,7 @@ WrittenLibrary read_written(const fs::path& file, const std::set<std::string>& c
 std::vector<StateRatio> state_ratios(const CellLeakage& own, double own_unit_w, const CellLeakage& shipped,
                                      double shipped_unit_w, const std::string& own_file,
                                      const std::string& shipped_file) {
-  // Check that both name the same inputs
-  std::vector<std::string> own_inputs = own.inputs, shipped_inputs = shipped.inputs;
-  std::sort(own_inputs.begin(), own_inputs.end());
-  std::sort(shipped_inputs.begin(), shipped_inputs.end());
-  if (own_inputs != shipped_inputs)
-    fail_at(shipped_file, shipped.line, "cell " + shipped.name + " has other inputs than in " + own_file);
-  if (own.states.empty()) fail_at(own_file, own.line, "cell " + own.name + " has no leakage state");
-
-  std::vector<size_t> partner = match_states(own.states, shipped.states, own.inputs, own_file, shipped_file);
+  std::vector<size_t> partner = match_cells(own, shipped, own_file, shipped_file);
   std::vector<StateRatio> ratios;
   for (size_t i = 0; i < own.states.size(); ++i) {
     StateRatio ratio;

@@ -43,6 +43,10 @@ struct CellLeakage {
 std::map<std::string, CellLeakage> read_cells(const std::string& text, const std::string& file,
                                               const std::set<std::string>& wanted);
 
+// match_states for two groups of one cell, which must name the same inputs and hold a state
+std::vector<size_t> match_cells(const CellLeakage& own, const CellLeakage& other, const std::string& own_file,
+                                const std::string& other_file);
+
 // Ratios
 double median(std::vector<double> values);
 

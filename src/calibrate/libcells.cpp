@@ -1,4 +1,5 @@
 // Leakage groups of selected Liberty cells
+#include <algorithm>
 #include <cctype>
 
 #include "calibrate/detail.h"
@@ -221,6 +222,17 @@ CellLeakage read_cell(const Node& group, const std::string& file) {
 }
 
 }  // namespace
+
+std::vector<size_t> match_cells(const CellLeakage& own, const CellLeakage& other, const std::string& own_file,
+                                const std::string& other_file) {
+  std::vector<std::string> own_inputs = own.inputs, other_inputs = other.inputs;
+  std::sort(own_inputs.begin(), own_inputs.end());
+  std::sort(other_inputs.begin(), other_inputs.end());
+  if (own_inputs != other_inputs)
+    fail_at(other_file, other.line, "cell " + other.name + " has other inputs than in " + own_file);
+  if (own.states.empty()) fail_at(own_file, own.line, "cell " + own.name + " has no leakage state");
+  return match_states(own.states, other.states, own.inputs, own_file, other_file);
+}
 
 std::map<std::string, CellLeakage> read_cells(const std::string& text, const std::string& file,
                                               const std::set<std::string>& wanted) {

@@ -31,15 +31,8 @@ double corner_factor(const WrittenLibrary& base, const WrittenLibrary& corner, c
 
 ScaledCell scale_cell(const CellLeakage& base, double base_unit_w, const CellLeakage& own, double own_unit_w,
                       double factor, const std::string& base_file, const std::string& own_file) {
-  std::vector<std::string> base_inputs = base.inputs, own_inputs = own.inputs;
-  std::sort(base_inputs.begin(), base_inputs.end());
-  std::sort(own_inputs.begin(), own_inputs.end());
-  if (base_inputs != own_inputs)
-    fail_at(own_file, own.line, "cell " + own.name + " has other inputs than in " + base_file);
-  if (own.states.empty()) fail_at(own_file, own.line, "cell " + own.name + " has no leakage state");
   if (!(factor > 0) || !std::isfinite(factor)) throw Error(fmt::format("scale factor {} is not positive", factor));
-
-  std::vector<size_t> partner = match_states(own.states, base.states, own.inputs, own_file, base_file);
+  std::vector<size_t> partner = match_cells(own, base, own_file, base_file);
   ScaledCell scaled;
   for (size_t i = 0; i < own.states.size(); ++i) {
     double own_w = own.states[i].value * own_unit_w;
