@@ -88,6 +88,7 @@ struct DeviceRun {
   std::string section;          // configured section
   std::string lib_entry;
   double gmin = 0;
+  bool default_gmin = false;    // at ngspice's default gmin, for the floor hypothesis
   std::vector<verify::CornerRun> corners;
   std::vector<verify::Probe> probes;
   fs::path folder, log;
@@ -285,6 +286,7 @@ int run_calibrate(const CalibrateOptions& options) {
       run.section = section.name;
       run.lib_entry = section.lib;
       run.gmin = floor ? default_gmin : config.gmin;
+      run.default_gmin = floor;
       run.name = floor ? section.name + "-gmin-default" : section.name;
       for (const auto& library : written) {
         const verify::ConfigCorner* corner = config.corner(library.corner);
@@ -324,7 +326,7 @@ int run_calibrate(const CalibrateOptions& options) {
   };
   auto run_of = [&](const std::string& section, bool floor) -> const DeviceRun& {
     for (const auto& run : runs)
-      if (run.section == section && (run.gmin == default_gmin) == floor) return run;
+      if (run.section == section && run.default_gmin == floor) return run;
     throw Error("calibrate: no device run for section " + section);
   };
 
@@ -332,10 +334,13 @@ int run_calibrate(const CalibrateOptions& options) {
   std::map<std::pair<std::string, std::string>, Estimate> estimates;   // (cell, when)
   std::map<std::string, std::vector<std::string>> stacked;             // cell -> whens without one
   for (const auto& name : kit_cells) {
-    const CellLeakage& cell = written.front().cells.count(name) ? written.front().cells.at(name)
-                                                                : written.back().cells.at(name);
+    // Take the states from the first library that holds the cell
+    auto holder = std::find_if(written.begin(), written.end(),
+                               [&](const WrittenLibrary& library) { return library.cells.count(name) > 0; });
+    if (holder == written.end()) throw Error("calibrate: no written library holds " + name);
+    const CellLeakage& cell = holder->cells.at(name);
     for (const auto& state : cell.states) {
-      std::map<std::string, int> known = minterm_levels(state, cell.inputs, written.front().file.string());
+      std::map<std::string, int> known = minterm_levels(state, cell.inputs, holder->file.string());
       known["VPWR"] = known["VPB"] = 1;
       known["VGND"] = known["VNB"] = 0;
       auto paths = leak_paths(devices[name], known, config.cells_spice.string());
@@ -404,7 +409,7 @@ int run_calibrate(const CalibrateOptions& options) {
       double best = 0;
       std::string best_section;
       for (const auto& run : runs) {
-        if (run.gmin == default_gmin) continue;
+        if (run.default_gmin) continue;
         double ratio = state.shipped_w / estimate_w(row.cell, estimate, run, c, false);
         if (best_section.empty() || std::fabs(std::log(ratio)) < std::fabs(std::log(best))) {
           best = ratio;
