@@ -7,6 +7,8 @@
 #include <map>
 #include <regex>
 #include <sstream>
+#include <fcntl.h>
+#include <sys/file.h>
 #include <unistd.h>
 
 #include "characterise.h"
@@ -27,6 +29,32 @@ fs::path fresh_folder(const std::string& name) {
   fs::remove_all(folder);
   fs::create_directories(folder);
   return folder;
+}
+
+// Under ctest every test of the suite runs in its own process, so one characterisation serves the
+// whole ctest run: its folder is named by ctest's process and start time, and the first test to
+// take the lock makes it. Run alone, the binary characterises into a folder of its own.
+fs::path suite_folder(const std::string& name) {
+  if (!std::getenv("OMLEAK_CTEST")) return fresh_folder(name);
+  std::string parent = std::to_string(::getppid());
+  std::string stat = read_text("/proc/" + parent + "/stat");
+  size_t end = stat.rfind(')');
+  if (end == std::string::npos) throw Error("/proc/" + parent + "/stat: no command name");
+  std::istringstream fields(stat.substr(end + 2));
+  std::string field, start;
+  for (int k = 3; k <= 22 && fields >> field; ++k)
+    if (k == 22) start = field;
+  if (start.empty()) throw Error("/proc/" + parent + "/stat: no start time");
+  fs::path folder = fs::path(OMLEAK_BINARY_DIR) / "characterise_cases" / (name + "-ctest-" + parent + "-" + start);
+  fs::create_directories(folder.parent_path());
+  return folder;
+}
+
+// A private copy of the suite's folder, for a test that runs characterise in it again
+fs::path copy_of(const fs::path& folder, const std::string& name) {
+  fs::path copy = fresh_folder(name);
+  fs::copy(folder, copy, fs::copy_options::recursive | fs::copy_options::overwrite_existing);
+  return copy;
 }
 
 CharacteriseOptions options_for(const std::string& config, const fs::path& out) {
@@ -97,12 +125,36 @@ std::map<std::string, double> hand_powers(const fs::path& folder) {
 class SmallLibrary : public ::testing::Test {
  protected:
   static void SetUpTestSuite() {
-    out_ = new fs::path(fresh_folder("small"));
-    std::cout << "characterise: " << out_->string() << std::endl;
-    testing::internal::CaptureStderr();
-    status_ = run_characterise(options_for("small.toml", *out_));
-    progress_ = new std::string(testing::internal::GetCapturedStderr());
+    out_ = new fs::path(suite_folder("small"));
+    progress_ = new std::string;
+    int lock = ::open((out_->string() + ".lock").c_str(), O_CREAT | O_RDWR, 0644);
+    ASSERT_GE(lock, 0) << "cannot open the lock of " << out_->string();
+    ASSERT_EQ(::flock(lock, LOCK_EX), 0);
+
+    // Characterise once, or read what another test of this ctest run made
+    fs::path status_file = *out_ / "setup_status.txt", progress_file = *out_ / "setup_progress.txt";
+    if (fs::exists(status_file)) {
+      std::cout << "characterise: reusing " << out_->string() << std::endl;
+      status_ = std::stoi(read_text(status_file));
+      *progress_ = read_text(progress_file);
+    } else {
+      fs::remove_all(*out_);
+      fs::create_directories(*out_);
+      std::cout << "characterise: " << out_->string() << std::endl;
+      testing::internal::CaptureStderr();
+      try {
+        status_ = run_characterise(options_for("small.toml", *out_));
+      } catch (const std::exception& error) {
+        status_ = -2;
+        std::cerr << "characterise failed: " << error.what() << "\n";
+      }
+      *progress_ = testing::internal::GetCapturedStderr();
+      write_atomic(progress_file, *progress_);
+      write_atomic(status_file, std::to_string(status_) + "\n");
+    }
     std::cout << *progress_ << std::flush;
+    ::flock(lock, LOCK_UN);
+    ::close(lock);
   }
   static void TearDownTestSuite() {
     delete out_;
@@ -144,18 +196,19 @@ TEST_F(SmallLibrary, ReportsProgress) {
 // Refit from the result tables and write the same libraries byte for byte
 TEST_F(SmallLibrary, CollectRepeatsTheLibraries) {
   ASSERT_EQ(status_, 0);
+  const fs::path out = copy_of(*out_, "small_collect");
   std::map<std::string, std::string> first;
   for (const char* corner : {"tt_025C_1v80", "tt_150C_1v80"})
-    first[corner] = read_text(*out_ / "lib" / corner / (std::string("omleak__") + corner + ".lib"));
-  CharacteriseOptions options = options_for("small.toml", *out_);
+    first[corner] = read_text(out / "lib" / corner / (std::string("omleak__") + corner + ".lib"));
+  CharacteriseOptions options = options_for("small.toml", out);
   options.collect = true;
   ASSERT_EQ(run_characterise(options), 0);
   for (const auto& [corner, text] : first)
-    EXPECT_EQ(read_text(*out_ / "lib" / corner / ("omleak__" + corner + ".lib")), text) << corner;
+    EXPECT_EQ(read_text(out / "lib" / corner / ("omleak__" + corner + ".lib")), text) << corner;
 
   // Refuse the same tables under another gmin or model section, and keep the published libraries
   for (const auto& [config, word] : {std::make_pair("small_gmin.toml", "gmin"), std::make_pair("small_lib.toml", "ss")}) {
-    CharacteriseOptions other = options_for(config, *out_);
+    CharacteriseOptions other = options_for(config, out);
     other.collect = true;
     try {
       run_characterise(other);
@@ -166,16 +219,17 @@ TEST_F(SmallLibrary, CollectRepeatsTheLibraries) {
     }
   }
   for (const auto& [corner, text] : first)
-    EXPECT_EQ(read_text(*out_ / "lib" / corner / ("omleak__" + corner + ".lib")), text) << corner;
+    EXPECT_EQ(read_text(out / "lib" / corner / ("omleak__" + corner + ".lib")), text) << corner;
 }
 
 // Refuse tables made from a configuration whose text has changed since, and publish nothing new
 TEST_F(SmallLibrary, CollectRefusesTablesOfOtherInputs) {
   ASSERT_EQ(status_, 0);
-  std::string before = read_text(*out_ / "lib/tt_025C_1v80/omleak__tt_025C_1v80.lib");
+  const fs::path out = copy_of(*out_, "small_refuse");
+  std::string before = read_text(out / "lib/tt_025C_1v80/omleak__tt_025C_1v80.lib");
   fs::path changed = fresh_folder("changed_config") / "small.toml";
   write_atomic(changed, read_text(source / "tests/cases/characterise/small.toml") + "# changed since the tables\n");
-  CharacteriseOptions options = options_for("small.toml", *out_);
+  CharacteriseOptions options = options_for("small.toml", out);
   options.config = changed;
   options.collect = true;
   try {
@@ -185,7 +239,7 @@ TEST_F(SmallLibrary, CollectRefusesTablesOfOtherInputs) {
     EXPECT_NE(std::string(error.what()).find("another configuration, netlist or deck template"), std::string::npos)
         << error.what();
   }
-  EXPECT_EQ(read_text(*out_ / "lib/tt_025C_1v80/omleak__tt_025C_1v80.lib"), before);
+  EXPECT_EQ(read_text(out / "lib/tt_025C_1v80/omleak__tt_025C_1v80.lib"), before);
 }
 
 TEST_F(SmallLibrary, WritesBothCorners) {
@@ -234,9 +288,9 @@ TEST_F(SmallLibrary, AgreesWithSecondDeck) {
   }
 }
 
-// Kept as a listed miss: the case asked for a 20% gap, and the states measure 6.4% apart
-TEST_F(SmallLibrary, SingleHighStatesFarApart) {
-  ASSERT_EQ(status_, 0);
+// Kept as a listed miss: the case asked for a 20% gap, and the states measure 6.4% apart. It reads
+// the second deck alone, so it does not wait for the suite's characterisation.
+TEST(SecondDeck, SingleHighStatesFarApart) {
   auto hand = hand_powers(fresh_folder("small_hand_gap"));
   EXPECT_GT(std::abs(hand["!A&B"] - hand["A&!B"]), 0.2 * std::min(hand["!A&B"], hand["A&!B"]));
 }
