@@ -4,12 +4,32 @@
 #include <algorithm>
 #include <cmath>
 
+#include <fmt/format.h>
+
 #include "util/error.h"
 
 namespace omleak {
 
 FloorChoice choose_gmin(const std::vector<double>& gmins, const std::vector<FloorReading>& readings,
                         double limit_w) {
+  FloorChoice choice = evaluate_floor(gmins, readings, limit_w);
+  if (!choice.found) throw Error("floor study: no gmin holds every state within the limit over two decades");
+  return choice;
+}
+
+std::vector<double> gmins_for_check(const std::vector<double>& study, double configured) {
+  for (size_t k = 0; k < study.size(); ++k)
+    if (std::abs(study[k] - configured) <= 1e-6 * configured) {
+      if (k + 2 >= study.size())
+        throw Error(fmt::format("floor check: the study has fewer than two gmin steps below the configured {:.0e} S",
+                                configured));
+      return std::vector<double>(study.begin(), study.begin() + static_cast<long>(k) + 3);
+    }
+  throw Error(fmt::format("floor check: the configured gmin {:.0e} S is no step of the study", configured));
+}
+
+FloorChoice evaluate_floor(const std::vector<double>& gmins, const std::vector<FloorReading>& readings,
+                           double limit_w) {
   // Check the inputs
   if (gmins.size() < 3) throw Error("floor study: fewer than three gmin steps");
   for (size_t k = 0; k < gmins.size(); ++k)
@@ -45,13 +65,12 @@ FloorChoice choose_gmin(const std::vector<double>& gmins, const std::vector<Floo
       }
 
   // Take the first step, from the largest gmin down, that holds
-  bool found = false;
-  for (size_t k = 0; k < steps && !found; ++k)
+  for (size_t k = 0; k < steps && !choice.found; ++k)
     if (choice.worst_move_w[k] <= limit_w) {
       choice.index = k;
-      found = true;
+      choice.found = true;
     }
-  if (!found) throw Error("floor study: no gmin holds every state within the limit over two decades");
+  if (!choice.found) return choice;
   choice.gmin = gmins[choice.index];
 
   // Spread of each reading from the chosen gmin down

@@ -14,6 +14,7 @@ struct FloorReading {
 };
 
 struct FloorChoice {
+  bool found = false;                // some gmin holds
   size_t index = 0;                  // into the gmins
   double gmin = 0;
   std::vector<double> worst_move_w;  // per gmin with two decades below it
@@ -30,6 +31,17 @@ struct FloorChoice {
 // is not finite.
 FloorChoice choose_gmin(const std::vector<double>& gmins, const std::vector<FloorReading>& readings,
                         double limit_w);
+
+// choose_gmin without the throw when no gmin holds: found is false then, and index, gmin and
+// the wander are unset. Garbled input still throws.
+FloorChoice evaluate_floor(const std::vector<double>& gmins, const std::vector<FloorReading>& readings,
+                           double limit_w);
+
+// The steps of the study that a check of the configured gmin needs: every step from the largest
+// down to two decades below the configured one, because the choice is the largest step that
+// holds over its next two decades. Throws when the configured gmin is no step of the study or
+// has fewer than two steps below it.
+std::vector<double> gmins_for_check(const std::vector<double>& study, double configured);
 
 // Per group at one gmin: the largest spread of a state from that gmin down, and the smallest
 // state power there

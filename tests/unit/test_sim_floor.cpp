@@ -109,6 +109,50 @@ TEST(Floor, GarbledReadingsFail) {
   EXPECT_THROW(choose_gmin(gmins, {}, 0.1 * femto), Error);
 }
 
+TEST(FloorCheck, SolvesDownToTwoDecadesBelowTheConfiguredGmin) {
+  std::vector<double> study;
+  for (int exponent = -12; exponent >= -24; --exponent) study.push_back(std::pow(10.0, exponent));
+  auto needed = gmins_for_check(study, 1e-18);
+  ASSERT_EQ(needed.size(), 9u);
+  EXPECT_DOUBLE_EQ(needed.front(), 1e-12);
+  EXPECT_DOUBLE_EQ(needed.back(), 1e-20);
+  EXPECT_EQ(gmins_for_check(study, 1e-12).size(), 3u);
+  EXPECT_EQ(gmins_for_check(study, 1e-22).size(), 13u);
+
+  // A gmin off the steps, or without two steps below it, cannot be checked
+  EXPECT_THROW(gmins_for_check(study, 3e-18), Error);
+  EXPECT_THROW(gmins_for_check(study, 1e-23), Error);
+  EXPECT_THROW(gmins_for_check(study, 1e-24), Error);
+  EXPECT_THROW(gmins_for_check({}, 1e-18), Error);
+}
+
+TEST(FloorCheck, CheckLadderGivesTheStudysChoice) {
+  // The full study chooses step 2; the check's ladder ends two steps below it and agrees
+  auto reading = falling("state", 20, {5, 0.0501, 0.0501, 0, 0});
+  auto full = choose_gmin(gmins, {reading}, 0.1 * femto);
+  ASSERT_EQ(full.index, 2u);
+  std::vector<double> needed = gmins_for_check(gmins, gmins[2]);
+  ASSERT_EQ(needed.size(), 5u);
+  FloorReading cut = reading;
+  cut.power_w.resize(needed.size());
+  auto checked = evaluate_floor(needed, {cut}, 0.1 * femto);
+  ASSERT_TRUE(checked.found);
+  EXPECT_EQ(checked.index, 2u);
+  EXPECT_DOUBLE_EQ(checked.gmin, full.gmin);
+}
+
+TEST(FloorCheck, ConfiguredGminThatDoesNotHoldIsFoundNowhere) {
+  // The move at the configured step 1 is 0.1002 fW: no step of the check's ladder holds
+  auto reading = falling("state", 20, {5, 0.0501, 0.0501, 0, 0});
+  std::vector<double> needed = gmins_for_check(gmins, gmins[1]);
+  reading.power_w.resize(needed.size());
+  auto checked = evaluate_floor(needed, {reading}, 0.1 * femto);
+  EXPECT_FALSE(checked.found);
+  ASSERT_EQ(checked.worst_move_w.size(), 2u);
+  EXPECT_NEAR(checked.worst_move_w[1], 0.1002 * femto, 1e-21);
+  EXPECT_THROW(choose_gmin(needed, {reading}, 0.1 * femto), Error);
+}
+
 TEST(FloorGroups, WanderAndSmallestPerClassInEitherOrder) {
   // Readings flat from step 2 on but for a small wander
   auto flat = [](const std::string& label, const std::string& group, double value_fw, double wander_fw) {
