@@ -245,6 +245,12 @@ Staging stage_and_verify(const Setup& job, const std::vector<SectionRun>& runs, 
                          std::vector<Exclusion>& exclusions, Prediction& prediction) {
   Staging staging;
   fs::remove_all(job.options.out / "stage");
+
+  // Drop the later passes of an earlier run, so that the published check reads this run's alone
+  fs::path verify_folder = job.options.out / "verify";
+  if (fs::is_directory(verify_folder))
+    for (const auto& entry : fs::directory_iterator(verify_folder))
+      if (entry.is_directory() && entry.path().filename().string().rfind("pass-", 0) == 0) fs::remove_all(entry.path());
   std::vector<std::pair<fs::path, LibraryEntry>> current;
 
   // Apply the exclusions of earlier runs

@@ -91,6 +91,10 @@ int main(int argc, char** argv) {
   auto* verify_command = app.add_subcommand("verify", "hold every written value against a direct ngspice run");
   verify_command->add_option("libraries", libraries, "Liberty files (default: build/lib/*/*.lib)");
   verify_command->add_option("--report", verify_out, "report folder (default: build/verify)");
+  bool published = false;
+  verify_command->add_flag("--published", published,
+                           "simulate nothing: hold build/lib against the files that characterise's verify passes "
+                           "read and passed, byte for byte");
   add_jobs(*verify_command, jobs);
 
   omleak::FloorOptions floor;
@@ -166,6 +170,10 @@ int main(int argc, char** argv) {
       options.bounds = root_path / bounds;
       options.out = verify_out.empty() ? root_path / out / "verify" : fs::absolute(verify_out);
       options.workers = workers;
+      if (published) {
+        if (!libraries.empty()) throw omleak::Error("--published takes no library; it reads build/lib");
+        return omleak::run_check_published(options.out, root_path / out / "lib");
+      }
       if (libraries.empty()) {
         fs::path lib_root = root_path / out / "lib";
         if (fs::is_directory(lib_root))

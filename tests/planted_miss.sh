@@ -8,30 +8,33 @@ copy=$root/build/planted
 corner=tt_100C_1v80
 cell=omleak_nand4_1
 
-# Copy the sources and the result tables of the main run
+# Copy the sources, the compiler cache and the result tables of the main run
 [ -d build/runs ] || { echo "planted miss: build/runs is missing; run omleak characterise first" >&2; exit 1; }
 echo "planted miss: copying the project to $copy"
 rm -rf "$copy"
 mkdir -p "$copy/build"
 git ls-files -z | tar --null -T - -cf - | tar -xf - -C "$copy"
 cp -r build/runs "$copy/build/runs"
+cp -r build/ccache "$copy/build/ccache"
 
-# Apply the deliberate bug and build the copy
+# Apply the deliberate bug and build the copy as a fault build
 echo "planted miss: applying tests/faults/planted_miss.patch"
 patch -s -d "$copy" -p1 < tests/faults/planted_miss.patch
-echo "planted miss: building the patched omleak"
-cmake -S "$copy" -B "$copy/build/cmake" -G Ninja -DCMAKE_BUILD_TYPE=Release > /dev/null
-cmake --build "$copy/build/cmake" --target omleak -j "$jobs" > "$copy/build/build.out"
+(cd "$copy" && bash tests/fault_build.sh) | tee "$copy/build/fault-build.txt"
 
 # Refit, stage, verify and publish the tt section from the copied tables
 echo "planted miss: characterise --collect --section tt in the copy"
-(cd "$copy" && build/cmake/omleak -j "$jobs" characterise --collect --section tt) > "$copy/build/characterise.out"
+(cd "$copy" && build/fault/omleak -j "$jobs" characterise --collect --section tt) > "$copy/build/characterise.out"
 
 status=0
 fail() {
   echo "planted miss: FAIL: $*" >&2
   status=1
 }
+
+# Compile again only the source that the patch touched; the checks below show that it ran
+grep -qx "fault build: compiled again: src/characterise.cpp; from the cache: [1-9][0-9]* objects" \
+  "$copy/build/fault-build.txt" || fail "the fault build did not compile exactly src/characterise.cpp again"
 
 # Leave the cell out of its corner only
 lib=$copy/build/lib/$corner/omleak__$corner.lib
@@ -62,7 +65,7 @@ awk -F'\t' -v c="$corner" -v n="$cell" '$1 == n && $2 == c' "$copy/build/verify/
   fail "build/verify/excluded.tsv does not list $cell at $corner"
 
 # Start again from the same exclusion list
-(cd "$copy" && build/cmake/omleak -j "$jobs" characterise --collect --section tt) > "$copy/build/characterise2.out"
+(cd "$copy" && build/fault/omleak -j "$jobs" characterise --collect --section tt) > "$copy/build/characterise2.out"
 grep -q "cell (\"$cell\")" "$lib" && fail "a second run published $cell at $corner again"
 
 [ $status -eq 0 ] && echo "planted miss: $cell left out of $corner with its figure; $published other libraries published"

@@ -32,14 +32,15 @@ trap finish EXIT
 
 # Check the tools
 stage "tools"
-for tool in cmake ninja ngspice yosys sta signoff stdbuf patch git gnuplot; do
+for tool in cmake ninja ccache ngspice yosys sta signoff stdbuf patch git gnuplot; do
   command -v "$tool" >/dev/null || { echo "missing tool: $tool" >&2; exit 1; }
 done
 : "${PDK_ROOT:?PDK_ROOT must point at the process kits}"
 
-# Build
+# Build through ccache, whose cache in build/ serves the fault builds of patched copies
 stage "build"
-cmake -S . -B build/cmake -G Ninja -DCMAKE_BUILD_TYPE=Release >/dev/null
+export CCACHE_DIR=$root/build/ccache CCACHE_BASEDIR=$root CCACHE_NOHASHDIR=1
+cmake -S . -B build/cmake -G Ninja -DCMAKE_BUILD_TYPE=Release -DCMAKE_CXX_COMPILER_LAUNCHER=ccache >/dev/null
 cmake --build build/cmake -j "$jobs"
 
 # Unit tests, less the listed misses of signoff/pending (rows "miss:NAME  TEST: figure")
@@ -91,9 +92,11 @@ while IFS=$'\t' read -r corner cell reason; do
 done < <(tail -n +2 build/report/left_out.tsv)
 [ $status -eq 0 ]
 
-# Verify the published libraries and the committed samples
-stage "verify"
-$omleak -j "$jobs" verify
+# The published libraries are the files that characterise's verify passes read and passed
+stage "published"
+$omleak verify --published
+
+# The committed samples against direct runs
 stage "verify committed samples"
 $omleak -j "$jobs" verify --report build/verify-committed liberty/*.lib
 
@@ -122,9 +125,9 @@ $omleak multiplier --report build/report/multiplier.md
 stage "design"
 $omleak -j "$jobs" design --report build/report/design.md
 
-# The job array on a one-node Slurm cluster, against the local run's libraries
+# The job array of a small library on a one-node Slurm cluster, against a local run of it
 stage "slurm"
-SLURM_SECTIONS="tt ss" bash tests/slurm.sh
+JOBS=$jobs bash tests/slurm.sh
 
 # Sign-off
 stage "signoff"

@@ -4,9 +4,11 @@ set -euo pipefail
 root=$(cd "$(dirname "$0")/.." && pwd)
 cd "$root"
 omleak=$root/build/cmake/omleak
-config=${SLURM_CONFIG:-config/library.toml}
+config=${SLURM_CONFIG:-tests/cases/slurm/small.toml}
 sections=${SLURM_SECTIONS:-tt ss}
-local_lib=${SLURM_LOCAL_LIB:-build/lib}
+jobs=${JOBS:-$(nproc)}
+local_out=build/slurm-local
+local_lib=$local_out/lib
 polls=${SLURM_POLLS:-400}
 cluster=$root/build/slurm-cluster
 host=$(hostname -s)
@@ -14,9 +16,16 @@ host=$(hostname -s)
 for tool in slurmctld slurmd sbatch squeue scontrol scancel sinfo; do
   command -v "$tool" >/dev/null || { echo "slurm: missing tool: $tool" >&2; exit 1; }
 done
-[ -d "$local_lib" ] || { echo "slurm: $local_lib is missing; run omleak characterise first" >&2; exit 1; }
+[ -x "$omleak" ] || { echo "slurm: $omleak is missing; build omleak first" >&2; exit 1; }
 section_options=()
 for section in $sections; do section_options+=(--section "$section"); done
+
+# Characterise the same library locally, to compare with
+echo "slurm: characterising $config locally in $local_out"
+rm -rf "$local_out"
+mkdir -p "$local_out"
+"$omleak" -j "$jobs" --config "$config" --out "$local_out" characterise "${section_options[@]}" > "$local_out/characterise.out"
+tail -n 1 "$local_out/characterise.out"
 
 # Write the cluster's configuration and key
 echo "slurm: writing a one-node cluster in $cluster"

@@ -22,6 +22,7 @@ using namespace verify;
 
 struct Library {
   fs::path file;
+  std::string bytes;            // as read, for the copy beside the report
   const ConfigCorner* corner = nullptr;
   double unit_w = 0;
   LibText text;
@@ -80,7 +81,8 @@ Library read_library(const fs::path& file, const VerifyConfig& config, const Spe
   library.unit_w = leakage_unit_watts(header);
 
   // Check every cell against the bounds and the configuration
-  library.text = parse_library(read_text(file), name);
+  library.bytes = read_text(file);
+  library.text = parse_library(library.bytes, name);
   for (const auto& cell : library.text.cells) {
     if (!spec.class_of.count(cell.name))
       fail_at(name, cell.line, "cell " + cell.name + " is in no class of " + spec.file.string());
@@ -259,6 +261,7 @@ VerifyResult verify_libraries(const VerifyOptions& options) {
   // Compare every written value
   std::vector<PointRow> points;
   std::vector<CellRow> cells;
+  std::vector<ReadLibrary> read_rows;
   size_t misses = 0;
   for (size_t i = 0; i < libraries.size(); ++i) {
     const Library& library = libraries[i];
@@ -308,6 +311,8 @@ VerifyResult verify_libraries(const VerifyOptions& options) {
                        library.position.text, mean_ok, cell_pass});
     }
     misses += library_misses;
+    read_rows.push_back({library.file, library.corner->name, fmt::format("{}_{}", i + 1, library.file.filename().string()),
+                         library_points.size(), library_misses});
 
     size_t worst = worst_index(library_points);
     fmt::print("verify: {} at {}: {} cells, {} points, worst {:.2f}% ({} fW) on {}, {} misses, {}\n", name,
@@ -316,7 +321,11 @@ VerifyResult verify_libraries(const VerifyOptions& options) {
                library_misses, library.position.text);
   }
 
-  // Write results
+  // Write results, and each library as it was read, so that a published file can be compared with it
+  fs::remove_all(options.out / "libraries");
+  for (size_t i = 0; i < libraries.size(); ++i)
+    write_atomic(options.out / "libraries" / read_rows[i].copy, libraries[i].bytes);
+  write_atomic(options.out / "libraries.tsv", format_read_libraries(read_rows));
   write_atomic(options.out / "points.tsv", points_tsv(points));
   write_atomic(options.out / "report.md", report_text(cells, points, config, spec, misses));
   fmt::print("verify: {} points, {} misses\n", points.size(), misses);

@@ -35,4 +35,30 @@ VerifyResult verify_libraries(const VerifyOptions& options);
 // verify_libraries as a command: 0 when every value passes, 1 on any miss
 int run_verify(const VerifyOptions& options);
 
+// One library that a verify run read, as recorded in libraries.tsv beside its report; the copy
+// lies in libraries/ there
+struct ReadLibrary {
+  std::filesystem::path file;
+  std::string corner;
+  std::string copy;
+  size_t points = 0;
+  size_t misses = 0;
+};
+
+std::string format_read_libraries(const std::vector<ReadLibrary>& rows);
+
+// Read libraries.tsv; a missing file, a wrong header or a garbled row throws
+std::vector<ReadLibrary> read_read_libraries(const std::filesystem::path& file);
+
+// Hold every library published under lib_folder (CORNER/NAME.lib) against the verify passes of a
+// characterisation: the report folder of the first pass, then its pass-2, pass-3 and so on. Each
+// published file must equal, byte for byte, the copy that the last pass to read its corner read,
+// with no miss there, and every corner whose last pass found no miss must be published. Returns
+// one line per fault, empty when all holds. Throws when a pass's record cannot be read.
+std::vector<std::string> check_published(const std::filesystem::path& verify_folder,
+                                         const std::filesystem::path& lib_folder);
+
+// check_published as a command: 0 when all holds, 1 otherwise
+int run_check_published(const std::filesystem::path& verify_folder, const std::filesystem::path& lib_folder);
+
 }  // namespace omleak
