@@ -6,7 +6,7 @@ set -euo pipefail
 # folder of its own. ccache serves every object whose source and headers the patch left alone.
 # build/fault sits as deep as build/cmake, so that the relative paths that ccache hashes match.
 command -v ccache >/dev/null || { echo "fault build: ccache is not on PATH" >&2; exit 1; }
-[ -d build/ccache ] || { echo "fault build: build/ccache is missing; run the build of tests/run.sh first" >&2; exit 1; }
+[ -d build/ccache ] || echo "fault build: no build/ccache from the original build, so every source is compiled"
 export CCACHE_DIR=$PWD/build/ccache CCACHE_BASEDIR=$PWD CCACHE_NOHASHDIR=1
 export CCACHE_LOGFILE=$PWD/build/fault-ccache.log
 rm -rf build/fault "$CCACHE_LOGFILE"
