@@ -311,8 +311,9 @@ VerifyResult verify_libraries(const VerifyOptions& options) {
                        library.position.text, mean_ok, cell_pass});
     }
     misses += library_misses;
-    read_rows.push_back({library.file, library.corner->name, fmt::format("{}_{}", i + 1, library.file.filename().string()),
-                         library_points.size(), library_misses});
+    read_rows.push_back({library.file, library.corner->name,
+                         fmt::format("{}_{}", i + 1, library.file.filename().string()), library_points.size(),
+                         library_misses});
 
     size_t worst = worst_index(library_points);
     fmt::print("verify: {} at {}: {} cells, {} points, worst {:.2f}% ({} fW) on {}, {} misses, {}\n", name,
