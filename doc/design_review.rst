@@ -24,7 +24,7 @@ Serious findings
      - Listed corners that are also sample points escape the held-out gate (``ss_n40C_1v28`` and ``ss_n40C_1v76`` lie on the ss sample edges).
      - high
      - The planner fails when any sample equals a listed corner, and refinement moves a new sample line off a listed corner. Verify compares every written value and counts a corner that is a sample point as a miss.
-     - ``PlanSamples.FailsWhenACornerLandsOnASample``, ``CheckHeldOut.CornerOnASampleThrows``, ``Refine.NewLineMovesOffAListedCorner``, ``VerifyGrid.SamplePointIsNotHeldOut``. The verify stage reports the grid position of every corner.
+     - ``PlanSamples.FailsWhenACornerLandsOnASample``, ``CheckHeldOut.CornerOnASampleThrows``, ``Refine.NewLineMovesOffAListedCorner``, ``VerifyGrid.SamplePointIsNotHeldOut``. The verify inside the characterise stage reports the grid position of every corner (``build/verify/report.md``).
    * - R3
      - A relative ``gmin`` rule (0.1% for a tenfold decrease) lies below ngspice's resolution and never settles.
      - high
@@ -53,8 +53,8 @@ Serious findings
    * - R8
      - CI on two cores came to 53 to 60 minutes with one script per (cell, section) and fault builds that re-simulate everything.
      - medium
-     - One session per section with refinement inside it. The ``swapped_when`` fault refits with ``--collect`` and does not simulate. The ``doubled_length`` fault simulates the tt section alone.
-     - ``tests/run.sh`` prints the time of each stage at its end.
+     - One session per section with refinement inside it. The ``swapped_when`` fault refits with ``--collect`` and simulates only the verify of the tt section. The ``doubled_length`` fault simulates the tt section alone. R17 holds the cuts that followed.
+     - ``tests/run.sh`` prints the time of each stage at its end, and the method gives the stage table of a two-core run.
    * - R9
      - ABC maps nothing with a library that has no buffer, and a library of an inverter and a NAND2 has only two cell classes.
      - high
@@ -75,6 +75,11 @@ Serious findings
      - medium
      - Refinement runs inside omleak's own session loop, and ``--collect`` only refits from the refined result tables. The Slurm array, whose tasks must run that loop on their node, is not built yet (``brief:slurm``, which states the rule).
      - ``SmallLibrary.CollectRepeatsTheLibraries`` shows that ``--collect`` rewrites the libraries of a session run byte for byte.
+   * - R17
+     - Every part is its own ngspice process with a model load of about 7 s, and the hdll twins and extracted views double each section's transistors. Three parses per section (characterise, verify and the ``swapped_when`` verify) add about 9 minutes on two cores to a suite that took 54 to 58 minutes.
+     - high
+     - The method keeps a time budget per stage, taken from a two-core run, that sums to 50 minutes with the twins and the extracted views. No stage repeats another's simulation to prove the same thing. The second verify of the published libraries became a byte comparison with the files that characterise's verify passes read (``omleak verify --published``), and the ``swapped_when`` fault ends with characterise's own verify. Fault builds and the planted miss compile only what their patch touches, through the ccache of the main build (``tests/fault_build.sh``). The planted miss refits copied result tables. The Slurm stage runs a small library of its own, compared byte for byte with a local run of it. The floor check solves only the gmin steps that its rule needs. The unit tests are one runner at -O0 with a precompiled header, and the small library of the unit tests is characterised once per ``ctest`` run.
+     - The stage table of the two-core run in the method. The planted-miss stage fails unless its fault build compiled exactly the patched source again and the patched value then left the cell out. ``Published.OneByteChangedAfterVerifyFails``, ``Published.LastPassDecidesInEitherOrder``, ``Published.CornerThatPassedMustBePublished``, ``Published.MissingOrGarbledRecordFails``, ``FloorCheck.SolvesDownToTwoDecadesBelowTheConfiguredGmin``, ``FloorCheck.ConfiguredGminThatDoesNotHoldIsFoundNowhere``.
 
 Minor findings
 --------------

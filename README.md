@@ -13,6 +13,7 @@ omleak characterises the state-dependent leakage of standard cells and writes it
 | gnuplot | the plot of the single-multiplier study (Debian package `gnuplot-nox`) |
 | Slurm (`sbatch`, `squeue`, `scontrol`) | running the sections as a job array; `tests/run.sh` starts a one-node cluster from Debian's `slurm-wlm` |
 | CMake, Ninja, g++ | the build |
+| ccache | the build of `tests/run.sh`, so that the fault build of a patched copy compiles only what its patch touches |
 | Eigen, toml++, CLI11, fmt, GoogleTest | Debian packages `libeigen3-dev libtomlplusplus-dev libcli11-dev libfmt-dev libgtest-dev` |
 
 `$PDK_ROOT` must hold `sky130A`. The kit's cells, models, headers and LEF are read from it at run time and are never copied into the repository.
@@ -23,9 +24,11 @@ Write the default library (every corner that passes verify, under `build/lib/`):
 
     cmake -S . -B build/cmake -G Ninja && cmake --build build/cmake && build/cmake/omleak characterise
 
-Pass the tests (unit tests, floor study check, characterisation with its verify, the pending check of what was left out, verification of the published and committed libraries, a planted miss on a patched copy, OpenSTA, Yosys mapping, the calibration and multiplier reports, the design leakage check and `signoff run`):
+Pass the tests (unit tests, floor study check, characterisation with its verify, the pending check of what was left out, a byte comparison of the published libraries with the files that verify passed, verification of the committed samples, a planted miss on a patched copy, OpenSTA, Yosys mapping, the calibration and multiplier reports, the design leakage check, the Slurm job array of a small library and `signoff run`):
 
     bash tests/run.sh
+
+On two pinned cores (`taskset -c 2,3`) the whole `.ci/run` took 31.9 minutes at 0cb686a, with the packages already installed. The section "Test stages and their time" of the method gives each stage's time in that run, what each stage proves, and the time budget per stage.
 
 `.ci/run` installs the Debian packages and runs the second command. The run ends with `signoff run signoff/omleak.toml`, whose last line is the verdict, and prints `signoff/pending`. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands on the pending list.
 
@@ -37,6 +40,7 @@ Pass the tests (unit tests, floor study check, characterisation with its verify,
 | `omleak characterise --collect` | refits, verifies and publishes from the result tables already in `build/runs/` |
 | `omleak characterise --section tt` | builds one section (and nothing that borrows from another) |
 | `omleak verify [LIB...]` | compares every written value with a direct run; writes `build/verify/` and exits 1 on any miss |
+| `omleak verify --published` | simulates nothing: holds `build/lib/` byte for byte against the files that the verify passes of the last `characterise` read and passed |
 | `omleak floor` | the gmin floor study; `--check` fails when its choice differs from `config/library.toml` |
 | `omleak study` | the surrogate study: every form at several sample budgets against dense reference sweeps; writes `doc/reports/surrogate.md` |
 | `omleak bench` | omleak against a direct run of every listed corner and one process per (state, corner); writes `doc/reports/benchmark.md` |
@@ -87,6 +91,6 @@ To add a cell, put its netlist and Verilog model in `cells/`, add a `[[cell]]` e
 | `synth/`, `sta/` | Yosys mapping and OpenSTA scripts (`sta/design_power.tcl` reports a design's leakage per vector) |
 | `liberty/` | committed Liberty samples |
 | `doc/` | method, design review table and reports |
-| `tests/` | unit tests, `run.sh` (the test command), `planted_miss.sh`, `cases/` (inputs the project writes), `fixtures/` (files from elsewhere), `faults/` (planted bugs) |
+| `tests/` | unit tests, `run.sh` (the test command), `planted_miss.sh`, `fault_build.sh` (the build of a patched copy), `slurm.sh` (the one-node cluster), `cases/` (inputs the project writes), `fixtures/` (files from elsewhere), `faults/` (planted bugs) |
 
 The method, the leakage definition and the bounds are described in `doc/method.md`. The surrogate study, the benchmark, the calibration, the single-multiplier study and the design leakage check are in `doc/reports/`.

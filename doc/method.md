@@ -49,7 +49,7 @@ Each state is read on both sides of the cell: the defined total on the side of `
 
 With the first four cells the study judged the defined total alone and chose 1e-19 S. The team's other cells brought the round-off of the bias-pin readings above 0.1 fW, and the two-sided reading chooses 1e-18 S. gmin's own shunt current at 1e-18 S is 1.8e-18 A per junction at 1.8 V, 0.002 fW, so the shunts of a cell add well under 0.1 fW to its defined total.
 
-The same gmin serves characterisation, verification and `signoff` (`[spice] options` in `signoff/omleak.toml`). CI runs `omleak floor --check`, which fails when the study's choice differs from `config/library.toml`. Run the study again when you add a section or a cell class.
+The same gmin serves characterisation, verification and `signoff` (`[spice] options` in `signoff/omleak.toml`). CI runs `omleak floor --check`, which fails when the study's choice differs from `config/library.toml`. The check solves the steps from 1e-12 S down to two decades below the configured gmin, because the choice is the largest step that holds and no lower step can change it. It also fails when the configured gmin itself does not hold. Run the study again when you add a section or a cell class.
 
 ## Sample plan
 
@@ -97,7 +97,11 @@ Each corner is first written to `build/stage/CORNER/omleak__CORNER.lib`. The uni
 
 `omleak characterise` then verifies every staged library as `omleak verify` does. A cell with any missed value is added to `build/verify/excluded.tsv` (cell, corner, state and error) and to the report's left-out table, its corner is written again without it and verified again, and only libraries that pass are moved into `build/lib/CORNER/`. A corner is published only when it keeps `sky130_fd_sc_hd__inv_1`, `sky130_fd_sc_hd__buf_1` and `sky130_fd_sc_hd__nand2_1`, because ABC cannot map with less, so a corner that loses one of them is left out whole. A later run starts from the same exclusion list, so a miss never comes back as a published value. Delete the list to try the cell again. `characterise` exits with 1 when it publishes no library.
 
-`tests/run.sh` fails when a cell or corner that characterise left out has no row in `signoff/pending`. Its planted-miss stage builds a copy of omleak with a patch (`tests/faults/planted_miss.patch`) that writes `omleak_nand4_1` 20% high at `tt_100C_1v80`, and requires that run to publish every other library and cell, to list the cell with its measured error, and to leave it out again on a second run.
+Each verify pass keeps, beside its report, a copy of every library as it read it (`libraries/`) and a table of them with their points and misses (`libraries.tsv`). The first pass reports to `build/verify`, and each later pass to `build/verify/pass-N`. `omleak verify --published` simulates nothing. It holds every file in `build/lib` against the copy that the last pass to read its corner read, byte for byte, requires that pass to have found no miss there, and requires every corner whose last pass found no miss to be published. It fails on a stale corner left in `build/lib`, on a file changed after verify, and on a missing or garbled record.
+
+`tests/run.sh` fails when a cell or corner that characterise left out has no row in `signoff/pending`. Its planted-miss stage builds a copy of omleak with a patch (`tests/faults/planted_miss.patch`) that writes `omleak_nand4_1` 20% high at `tt_100C_1v80`, refits the tt section from the main run's result tables, and requires that run to publish every other library and cell, to list the cell with its measured error, and to leave it out again on a second run.
+
+The copy is built as every fault build is (`tests/fault_build.sh`). The build of `tests/run.sh` compiles through ccache, with its cache in `build/ccache` and paths taken relative to the project, and a copy of the project takes its build folder along. A copied `build/cmake` still names the original's sources in its CMake cache, so an incremental build there would compile the unpatched files. The copy is therefore configured afresh in `build/fault`, which lies as deep as `build/cmake`, and ccache serves every object whose source and headers the patch left alone. The script names the sources it compiled again. The planted-miss stage fails unless that is exactly `src/characterise.cpp`, and the left-out cell then shows that the patched code ran.
 
 ## Verification
 
@@ -123,13 +127,13 @@ The absolute bound of a class must sit above ngspice's resolution for the cells 
 | multi-stage | 41.49 fW (`buf_1`, `!A`) | 2.07 fW | 0.29 fW (fs, `omleak_maj3_1`) | 1 fW |
 | pass-gate | 64.12 fW (`omleak_mux2t_1`, `A0&A1&!S`) | 3.21 fW | 0.07 fW (fs, `omleak_mux2t_1`) | 1 fW |
 
-The smallest states are direct values of the verify stage of `tests/run.sh` (`build/verify/points.tsv`), and the wander is the floor study's figure per class (doc/reports/floor.md, "Classes at the chosen gmin"), the largest spread of a state's defined total from the chosen gmin down at the coldest, lowest-voltage sample point of each section.
+The smallest states are direct values of the first verify pass in the characterise stage of `tests/run.sh` (`build/verify/points.tsv` of the two-core run at 0cb686a), and the wander is the floor study's figure per class (doc/reports/floor.md, "Classes at the chosen gmin"), the largest spread of a state's defined total from the chosen gmin down at the coldest, lowest-voltage sample point of each section.
 
 At `ss_n40C_1v28` the relative bound governs every class, because 5% of each class's smallest state is larger than its absolute bound. The multi-stage and pass-gate bounds of 1 fW sit above the wander of their cells and below 5% of their smallest states, as the plan intends.
 
 The single-stage class contradicts its absolute bound. ngspice's wander in the defined total of `omleak_aoi221_1` (0.68 fW, in a state that draws 1.72 pW through `VPB`) is larger than the class's 0.5 fW. The bound stays as specified. It does not govern any written value of the cell, because 5% of the cell's smallest state at any corner is larger than the wander, but a single-stage state small enough for the absolute bound to govern would be judged below ngspice's resolution. Earlier, ngspice's round-off of a zero-biased bias pin was measured at up to 0.71 fW in the defined total, 0.72 of the allowed error at one reference point of the fs section (`omleak study`, doc/reports/surrogate.md). Verify compares with the defined total, so such round-off takes part of the allowed error.
 
-Worst verify error per class, as a share of the allowed error. The miss comes from the verify inside the characterise stage of `tests/run.sh`, which left the cell out of its corner. The written values are those of the verify stage that follows it (2544 points at 28 corners, `build/verify/points.tsv`).
+Worst verify error per class, as a share of the allowed error, from the first verify pass in the characterise stage of `tests/run.sh` (`build/verify/points.tsv` of the two-core run at 0cb686a, 2576 points at 28 corners). The miss left the cell out of its corner. The written values are the other 2544 points, those of every cell that was published.
 
 | class | worst ratio | where |
 |---|---|---|
@@ -161,3 +165,49 @@ The difference is tested with a second simulation of single transistors. Each tr
 OpenSTA weights each `leakage_power` group by the probability that its `when` holds and gives `cell_leakage_power` the weight that remains (read in the leakage function of OpenSTA's power code). How the installed OpenSTA treats a pin held constant was taken from a run, not from the code. The design `one_mux`, a single `omleak_mux2t_1` driven through all eight states, gives an OpenSTA total equal to the written value of the state at every corner in the report, so exactly one `when` holds with weight 1 and `cell_leakage_power` drops out. omleak also evaluates every instance's state from the cells' functions and sums the written values, and the run fails when that sum and OpenSTA's total differ by more than 1e-5 of the sum.
 
 The design total must lie within 5% of the ngspice total (the relative bound of the specification). Per instance, ngspice counts only the instance's own supplies, so the power that a pass-gate cell draws through its inputs shows at the cell that drives them. The report gives the instance whose two values differ most, and the largest distance of any net from the rail of its logic level.
+
+## Test stages and their time
+
+`bash tests/run.sh` runs the stages below in order, stops at the first that fails, and prints the time of each at its end. Each stage proves one thing, and no stage repeats another's simulation to prove the same thing again. A stage that needs a fact that an earlier stage simulated compares files instead.
+
+| stage | what it proves | what it simulates |
+|---|---|---|
+| build | omleak and the unit test runner compile, and `build/ccache` holds every object of omleak for the fault builds | nothing |
+| unit tests | every unit case, among them the small library characterised end to end once per `ctest` run, its `--collect`, the second decks and the hand checks | the small library, second decks, single cells |
+| listed misses | each listed miss of `signoff/pending` still fails | the second deck of `nand2_1` |
+| floor study | the configured gmin is the largest that holds over its next two decades | every state at the coldest, lowest-voltage sample of each section, gmin 1e-12 S to 1e-20 S |
+| characterise | every published value passed a direct run at its corner, and what missed is left out | one session per section, then one verify session per section and one per rewriting pass |
+| left out | every cell or corner left out stands on `signoff/pending` | nothing |
+| published | `build/lib` is byte for byte what the verify passes read and passed (`omleak verify --published`) | nothing |
+| verify committed samples | the committed sample in `liberty/` still agrees with direct runs of its netlists | the tt verify deck |
+| planted miss | a miss leaves one cell out of one corner and publishes the rest, also on a second run, and a fault build compiles only what its patch touches | the tt verify deck three times, from copied result tables |
+| opensta, map | OpenSTA reads every published library without a warning, and Yosys maps a small design onto each | nothing |
+| calibrate, multiplier | the calibration and single-multiplier reports can be made from the published libraries | single devices |
+| design | OpenSTA's design leakage lies within 5% of ngspice of the same mapped netlists | the mapped designs |
+| slurm | the job array of the small library in `tests/cases/slurm/small.toml` publishes the files of a local run of it byte for byte, and a failed task stops the collect job | the small library twice |
+| signoff | `signoff run signoff/omleak.toml` whole, with its own checks and the three faults | its own decks, and the fault builds |
+
+The table below gives each stage's time in two runs of `.ci/run` on two pinned cores (`taskset -c 0,1` and `taskset -c 2,3`), started together on one machine: the suite before these cuts at f32d9b6 and after them at 0cb686a. The runs share the machine's memory and caches, so a single stage can vary by about a fifth between runs. The budget is the time that each stage may take once the hdll twins and the extracted views are in, and it sums to 50 minutes. A change that adds a stage or grows one states its cost against this table.
+
+| stage | before (s) | after (s) | budget (s) | the budget allows for |
+|---|---|---|---|---|
+| install | 0 | 0 | 120 | the Debian packages on a fresh machine (both runs found them installed) |
+| build | 263 | 184 | 210 | the extraction, the CDL conversion and the Kirchhoff check |
+| unit tests | 193 | 120 | 160 | their tests, with one Magic and one netgen run |
+| listed misses | 21 | 9 | 10 | |
+| floor study | 135 | 112 | 200 | about twice the states per section, in parts on both workers |
+| extract | | | 60 | Magic twice and netgen once for each of the six kit cells |
+| characterise | 554 | 552 | 950 | about twice the transistors per section, in parts on both workers |
+| left out, published | 0 | 0 | 5 | |
+| verify (replaced by published) | 181 | | | |
+| verify committed samples | 28 | 30 | 35 | |
+| planted miss | 272 | 182 | 200 | the tt verify of both libraries, in sessions on both workers |
+| opensta, map | 10 | 16 | 30 | the hdll libraries |
+| calibrate, multiplier | 32 | 49 | 70 | the hdll kit cells at tt and ff |
+| design | 99 | 103 | 130 | one design at one hdll corner |
+| slurm | 355 | 87 | 90 | the same small library |
+| signoff `omleak` | 838 | 469 | 430 | the larger `swapped_when` verify and the `unmerged_resistors` fault, paid for by a `doubled_length` build that simulates only the part of `omleak_nand4_1` |
+| signoff `omleak_hdll` | | | 300 | 12 corners of 9 cells, where the hd library's logic and arcs checks took 174 s and 213 s on 28 corners, and `hdll_pfet_length` |
+| all | 2981 | 1913 | 3000 | |
+
+The whole `.ci/run` took 49.7 minutes before and 31.9 minutes after. In the signoff stage after the cuts, the three faults took 248 s, and `doubled_length` alone took 244 s of it, because its build simulates and verifies the whole tt section. The `swapped_when` fault compiled only `src/liberty/liberty.cpp` again, and on the clean copy nothing.
