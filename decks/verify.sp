@@ -14,6 +14,7 @@
 
 .control
 set numdgt=12
+@SAVE@
 @CORNERS@
 quit
 .endc

@@ -172,6 +172,21 @@ std::string build_deck(const std::string& deck_template, const std::string& temp
   std::string instances;
   for (const auto& probe : input.probes) instances += probe.instance + "\n";
 
+  // Keep only the printed vectors in each plot
+  // A plot of every node and branch of a few hundred instances made each corner's prints take about
+  // 5 s on the tt deck; saved alone they take well under one.
+  std::vector<std::string> printed;
+  for (const auto& probe : input.probes) {
+    for (const auto& source : probe.sources) {
+      printed.push_back("v(" + source.node + ")");
+      printed.push_back("i(" + source.name + ")");
+    }
+    for (const auto& output : probe.outputs) printed.push_back("v(" + output.node + ")");
+  }
+  std::string save;
+  for (size_t i = 0; i < printed.size(); ++i)
+    save += (i % 10 == 0 ? (i == 0 ? "save " : "\nsave ") : " ") + printed[i];
+
   // Solve one operating point per corner
   std::string corners;
   for (const auto& corner : input.corners) {
@@ -198,6 +213,7 @@ std::string build_deck(const std::string& deck_template, const std::string& temp
       {"@NETLISTS@", netlists},
       {"@INSTANCES@", instances},
       {"@CORNERS@", corners},
+      {"@SAVE@", save},
   };
   std::string deck = fill(deck_template, values, template_file);
   return deck;

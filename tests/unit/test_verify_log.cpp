@@ -1,6 +1,7 @@
 // Verify deck and log reader
 #include <gtest/gtest.h>
 
+#include <set>
 #include <string>
 #include <vector>
 
@@ -116,6 +117,22 @@ TEST(VerifyDeck, FillsTemplate) {
             std::string::npos)
       << deck;
   EXPECT_NE(deck.find("print v(s2_a) i(v2_a) v(s2_vgnd) i(v2_vgnd)"), std::string::npos);
+
+  // Every printed vector is saved before the first operating point, and nothing else
+  std::set<std::string> saved, printed;
+  size_t first_op = deck.find("\nop\n");
+  ASSERT_NE(first_op, std::string::npos);
+  for (const auto& line : split_lines(deck)) {
+    auto words = split_ws(line);
+    if (words.empty()) continue;
+    if (words[0] == "save") {
+      EXPECT_LT(deck.find(line), first_op) << line;
+      saved.insert(words.begin() + 1, words.end());
+    }
+    if (words[0] == "print") printed.insert(words.begin() + 1, words.end());
+  }
+  EXPECT_FALSE(printed.empty());
+  EXPECT_EQ(saved, printed);
 
   EXPECT_THROW(build_deck("* title\n@MODELS@\n", "short.sp", input), Error);
   EXPECT_THROW(build_deck(".lib \"@MODELS@\" @SECTION@\n@NETLISTS@\n@VDD@\n@INSTANCES@\n@CORNERS@\n",
