@@ -10,6 +10,7 @@
 
 .control
 set numdgt=12
+@SAVE@
 @CORNERS@
 quit
 .endc

@@ -94,6 +94,24 @@ TEST(VerifyDeck, PortWithoutPinThrows) {
   EXPECT_THROW(make_probe(1, cell, cell.states[0], subckt, "test.lib"), Error);
 }
 
+// Calibrate's device deck is filled by the same builder
+TEST(VerifyDeck, FillsEveryTemplateOfTheBuilder) {
+  DeckInput input;
+  input.models = "/models/sky130.lib.spice";
+  input.lib_entry = "tt";
+  input.netlists = {netlist};
+  input.probes = probes();
+  input.corners = corners();
+  input.gmin = 1e-17;
+  for (const char* name : {"verify.sp", "devices.sp"}) {
+    std::string file = std::string(OMLEAK_SOURCE_DIR) + "/decks/" + name;
+    std::string deck;
+    EXPECT_NO_THROW(deck = build_deck(read_text(file), file, input)) << name;
+    EXPECT_EQ(deck.find('@'), std::string::npos) << name;
+    EXPECT_NE(deck.find("\nsave v("), std::string::npos) << name;
+  }
+}
+
 TEST(VerifyDeck, FillsTemplate) {
   std::string deck_template = read_text(std::string(OMLEAK_SOURCE_DIR) + "/decks/verify.sp");
   DeckInput input;

@@ -105,7 +105,7 @@ The copy is built as every fault build is (`tests/fault_build.sh`). The build of
 
 ## Verification
 
-`omleak verify` shares no code with the characterisation except the Liberty header reader. It parses each written file, turns every `when` back into input levels, and solves each state in a deck of its own (`decks/verify.sp`), one session per model section. There every terminal has its own independent source at 0 V or VDD, VDD is set per corner with `alter` on each source at VDD, which keeps the parsed circuit, and the power is the sum of V times the current delivered by each source. It checks its own operating points in the same way as the characterisation.
+`omleak verify` shares no code with the characterisation except the Liberty header reader. It parses each written file, turns every `when` back into input levels, and solves each state in a deck of its own (`decks/verify.sp`), one session per model section. There every terminal has its own independent source at 0 V or VDD, VDD is set per corner with `alter` on each source at VDD, which keeps the parsed circuit, and the power is the sum of V times the current delivered by each source. The deck saves only the vectors that it prints. With every node and branch kept, the prints of one corner took about 5 s on the tt deck of the nine cells, and a tt verify session took 78 s instead of 54 s on one core, with the same printed values (a one-off timing of the tt verify deck of the run at e58afc4, not part of the tests). It checks its own operating points in the same way as the characterisation.
 
 A written value passes when its error against the defined total is within the larger of the relative and absolute bounds of its cell's class, and when its corner is not a sample point. Verify also checks that `cell_leakage_power` is the mean of the written states. The report marks every compared point as off the grid in VDD, in T or in both, and names a last interval or a point beyond the sampled range. Verify fails on any miss. It also checks the committed sample in `liberty/`, so a library that no longer matches its netlists is caught.
 
