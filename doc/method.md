@@ -210,4 +210,4 @@ The table below gives each stage's time in two runs of `.ci/run` on two pinned c
 | signoff `omleak_hdll` | | | 300 | 12 corners of 9 cells, where the hd library's logic and arcs checks took 174 s and 213 s on 28 corners, and `hdll_pfet_length` |
 | all | 2981 | 1913 | 3000 | |
 
-The whole `.ci/run` took 49.7 minutes before and 31.9 minutes after. In the signoff stage after the cuts, the three faults took 248 s, and `doubled_length` alone took 244 s of it, because its build simulates and verifies the whole tt section. The `swapped_when` fault compiled only `src/liberty/liberty.cpp` again, and on the clean copy nothing.
+The whole `.ci/run` took 49.7 minutes before and 31.9 minutes after. A later run alone on two pinned cores at e58afc4, whose code differs from 0cb686a only in the order in which sections start, took 36.8 minutes, with characterise at 658 s. The machine's speed therefore varies by about a sixth between runs, and the budget keeps that margin. The verify deck's saved vectors (see Verification) came after these runs and are not in the table. In the signoff stage after the cuts, the three faults took 248 s, and `doubled_length` alone took 244 s of it, because its build simulates and verifies the whole tt section. The `swapped_when` fault compiled only `src/liberty/liberty.cpp` again, and on the clean copy nothing.
