@@ -94,8 +94,8 @@ TEST(VerifyDeck, PortWithoutPinThrows) {
   EXPECT_THROW(make_probe(1, cell, cell.states[0], subckt, "test.lib"), Error);
 }
 
-// Calibrate's device deck is filled by the same builder
-TEST(VerifyDeck, FillsEveryTemplateOfTheBuilder) {
+// Two inverter states at two corners
+DeckInput sample_input() {
   DeckInput input;
   input.models = "/models/sky130.lib.spice";
   input.lib_entry = "tt";
@@ -103,6 +103,12 @@ TEST(VerifyDeck, FillsEveryTemplateOfTheBuilder) {
   input.probes = probes();
   input.corners = corners();
   input.gmin = 1e-17;
+  return input;
+}
+
+// Calibrate's device deck is filled by the same builder
+TEST(VerifyDeck, FillsEveryTemplateOfTheBuilder) {
+  DeckInput input = sample_input();
   for (const char* name : {"verify.sp", "devices.sp"}) {
     std::string file = std::string(OMLEAK_SOURCE_DIR) + "/decks/" + name;
     std::string deck;
@@ -114,13 +120,7 @@ TEST(VerifyDeck, FillsEveryTemplateOfTheBuilder) {
 
 TEST(VerifyDeck, FillsTemplate) {
   std::string deck_template = read_text(std::string(OMLEAK_SOURCE_DIR) + "/decks/verify.sp");
-  DeckInput input;
-  input.models = "/models/sky130.lib.spice";
-  input.lib_entry = "tt";
-  input.netlists = {netlist};
-  input.probes = probes();
-  input.corners = corners();
-  input.gmin = 1e-17;
+  DeckInput input = sample_input();
   std::string deck = build_deck(deck_template, "verify.sp", input);
   EXPECT_EQ(deck.find('@'), std::string::npos);
   EXPECT_EQ(deck.rfind("* ", 0), 0u);
