@@ -11,6 +11,7 @@
 #include "characterise.h"
 #include "study.h"
 #include "util/error.h"
+#include "util/interrupt.h"
 #include "util/process.h"
 #include "verify/verify.h"
 
@@ -54,7 +55,7 @@ std::vector<fs::path> written_libraries(const std::vector<std::string>& given, c
 
 }  // namespace
 
-int main(int argc, char** argv) {
+int run_command(int argc, char** argv) {
   CLI::App app{"omleak: state-dependent leakage of standard cells, written as Liberty"};
   app.require_subcommand(1);
 
@@ -242,11 +243,22 @@ int main(int argc, char** argv) {
       return omleak::run_bench(bench);
     }
   } catch (const omleak::Error& error) {
+    omleak::wait_if_interrupted();
     std::cerr << "omleak: error: " << error.what() << "\n";
     return 2;
   } catch (const std::exception& error) {
+    omleak::wait_if_interrupted();
     std::cerr << "omleak: error: " << error.what() << "\n";
     return 2;
   }
   return 0;
+}
+
+int main(int argc, char** argv) {
+  omleak::handle_interrupts();
+  int code = run_command(argc, argv);
+
+  // Leave the exit code to the interrupt watcher once it has begun
+  omleak::wait_if_interrupted();
+  return code;
 }

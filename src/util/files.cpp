@@ -9,6 +9,7 @@
 #include <unistd.h>
 
 #include "util/error.h"
+#include "util/interrupt.h"
 
 namespace omleak {
 
@@ -24,18 +25,24 @@ void write_atomic(const fs::path& file, const std::string& text) {
   if (file.has_parent_path()) fs::create_directories(file.parent_path());
   fs::path temporary = file;
   temporary += ".tmp" + std::to_string(::getpid());
+  track_temporary(temporary);
   {
     std::ofstream out(temporary, std::ios::binary | std::ios::trunc);
-    if (!out) fail_in(temporary.string(), "cannot be written");
+    if (!out) {
+      untrack_temporary(temporary);
+      fail_in(temporary.string(), "cannot be written");
+    }
     out << text;
     out.flush();
     if (!out) {
       out.close();
       fs::remove(temporary);
+      untrack_temporary(temporary);
       fail_in(temporary.string(), "write failed");
     }
   }
   fs::rename(temporary, file);
+  untrack_temporary(temporary);
 }
 
 std::string expand_env(const std::string& text, const std::string& context) {

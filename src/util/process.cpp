@@ -3,8 +3,10 @@
 
 #include "util/error.h"
 #include "util/files.h"
+#include "util/interrupt.h"
 
 #include <atomic>
+#include <cerrno>
 #include <cstdio>
 #include <cstdlib>
 #include <fcntl.h>
@@ -56,9 +58,11 @@ static JobResult run_one(const Job& job) {
   for (const auto& word : job.argv) args.push_back(const_cast<char*>(word.c_str()));
   args.push_back(nullptr);
 
-  pid_t pid = ::fork();
-  if (pid < 0) {
-    result.error = "fork failed";
+  pid_t pid = 0;
+  try {
+    pid = fork_child(job.name);
+  } catch (const Error& error) {
+    result.error = error.what();
     return result;
   }
   if (pid == 0) {
@@ -80,8 +84,9 @@ static JobResult run_one(const Job& job) {
   }
 
   int status = 0;
-  while (::waitpid(pid, &status, 0) < 0) {
+  while (::waitpid(pid, &status, 0) < 0 && errno == EINTR) {
   }
+  child_reaped(pid);
   if (WIFEXITED(status)) {
     result.exit_code = WEXITSTATUS(status);
     if (result.exit_code != 0) result.error = "exited with code " + std::to_string(result.exit_code);
