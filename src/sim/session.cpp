@@ -8,12 +8,14 @@
 #include <fstream>
 #include <iostream>
 #include <mutex>
+#include <regex>
 #include <sys/wait.h>
 #include <thread>
 #include <unistd.h>
 
 #include "util/error.h"
 #include "util/files.h"
+#include "util/interrupt.h"
 #include "util/process.h"
 
 namespace omleak {
@@ -28,7 +30,81 @@ void append_log(const fs::path& log, const std::string& text) {
   if (!out) throw Error(log.string() + ": cannot be written");
 }
 
+std::string join_lines(const std::vector<std::string>& lines) {
+  std::string text;
+  for (const auto& line : lines) text += line + "\n";
+  return text;
+}
+
+size_t instance_count(const RunSpec& run) {
+  size_t count = 0;
+  for (const Cell* cell : run.cells) count += cell->states.size();
+  return count;
+}
+
+std::string lower(std::string text) {
+  for (char& c : text) c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
+  return text;
+}
+
+bool starts_with(const std::string& text, const std::string& start) { return text.rfind(start, 0) == 0; }
+
 }  // namespace
+
+bool is_ngspice_error(const std::string& line) {
+  // Skip printed vectors, whose names come from the cells' pins
+  static const std::regex vector_line(R"(^\s*\S+\s*=\s*[-+0-9.eE]+\s*$)");
+  if (std::regex_match(line, vector_line)) return false;
+
+  std::string text = lower(trim(line));
+  for (const char* start : {"netlist line no.", "undefined parameter", "unknown subckt", "unknown model",
+                            "could not find", "mismatch:", "expression err"})
+    if (starts_with(text, start)) return true;
+  for (const char* part : {"error", "y/n", "no such", "not available or has zero length"})
+    if (text.find(part) != std::string::npos) return true;
+  return false;
+}
+
+std::string trace_netlist_line(const std::vector<std::string>& lines, size_t error_index,
+                               const std::vector<fs::path>& includes) {
+  // Find the line number that ngspice names, at the error or ahead of it
+  static const std::regex numbered(R"(^\s*Netlist line no\.\s*([0-9]+):?\s*$)");
+  long number = -1;
+  size_t at = std::min(error_index, lines.size() - 1);
+  std::smatch match;
+  for (size_t k = at + 1; k-- > 0;) {
+    if (std::regex_match(lines[k], match, numbered)) {
+      number = std::stol(match[1]);
+      break;
+    }
+  }
+  if (number < 1) return "";
+
+  // Take the expression that ngspice quotes, if any, to tell the files apart
+  std::string fragment;
+  static const std::regex quoted(R"(^\s*Expression err:\s*([^\s}]+))");
+  for (size_t k = at; k < lines.size() && k < at + 16; ++k)
+    if (std::regex_search(lines[k], match, quoted)) {
+      fragment = match[1];
+      break;
+    }
+
+  // Keep the included files whose line of that number holds a statement and the expression
+  std::vector<std::string> found;
+  for (const auto& file : includes) {
+    std::ifstream in(file);
+    std::string text;
+    for (long k = 1; k <= number && std::getline(in, text); ++k) {
+      if (k != number) continue;
+      std::string statement = trim(text);
+      if (statement.empty() || statement[0] == '*') break;
+      if (!fragment.empty() && text.find(fragment) == std::string::npos) break;
+      found.push_back(file.string() + ":" + std::to_string(number) + ": " + statement);
+    }
+  }
+  if (found.size() == 1) return found.front();
+  return "";
+}
 
 Session::Session(const RunSpec& run, const fs::path& folder, const std::string& ngspice)
     : run_(run), folder_(fs::absolute(folder)), log_(folder_ / "ngspice.log") {
@@ -46,20 +122,27 @@ Session::Session(const RunSpec& run, const fs::path& folder, const std::string& 
   // A write to an ngspice that has died must fail, not end omleak
   std::signal(SIGPIPE, SIG_IGN);
 
+  // Create the pipes close-on-exec, so that a session started at the same moment in another
+  // thread cannot inherit them and keep this ngspice from ever seeing end of file
   int input[2], output[2];
-  if (::pipe(input) != 0 || ::pipe(output) != 0) throw Error("run " + run.name + ": pipe failed");
-  pid_ = ::fork();
-  if (pid_ < 0) throw Error("run " + run.name + ": fork failed");
+  if (::pipe2(input, O_CLOEXEC) != 0) throw Error("run " + run.name + ": pipe failed");
+  if (::pipe2(output, O_CLOEXEC) != 0) {
+    ::close(input[0]);
+    ::close(input[1]);
+    throw Error("run " + run.name + ": pipe failed");
+  }
+  try {
+    pid_ = fork_child("ngspice " + run.name);
+  } catch (const Error&) {
+    for (int fd : {input[0], input[1], output[0], output[1]}) ::close(fd);
+    throw;
+  }
   if (pid_ == 0) {
     // Child: own folder, one thread, both streams into one pipe so that notes stay in order
     if (::chdir(folder_.c_str()) != 0) _exit(126);
     ::dup2(input[0], 0);
     ::dup2(output[1], 1);
     ::dup2(output[1], 2);
-    ::close(input[0]);
-    ::close(input[1]);
-    ::close(output[0]);
-    ::close(output[1]);
     ::setenv("OMP_NUM_THREADS", "1", 1);
     // Line-buffer stdout so that stderr notes never land inside a printed vector
     const char* args[] = {stdbuf.c_str(), "-oL", program.c_str(), "-p", "deck.sp", nullptr};
@@ -70,8 +153,58 @@ Session::Session(const RunSpec& run, const fs::path& folder, const std::string& 
   ::close(output[1]);
   to_child_ = input[1];
   from_child_ = output[0];
-  ::fcntl(to_child_, F_SETFD, FD_CLOEXEC);
-  ::fcntl(from_child_, F_SETFD, FD_CLOEXEC);
+
+  wait_for_parse();
+}
+
+void Session::wait_for_parse() {
+  const std::string marker = "@parsed";
+  send("echo \"" + marker + "\"\n");
+  std::vector<std::string> lines;
+  std::string line;
+  while (read_line(line)) {
+    if (line == marker) {
+      append_log(log_, join_lines(lines));
+      log_lines_ = static_cast<int>(lines.size());
+      return;
+    }
+    lines.push_back(line);
+    if (is_ngspice_error(line)) fail(lines, lines.size() - 1, "the parse");
+    if (lines.size() > parse_line_limit)
+      fail(lines, lines.size() - 1,
+           "the parse, which printed more than " + std::to_string(parse_line_limit) + " lines without ending");
+  }
+  fail(lines, lines.size(), "the parse, which ngspice left without an error line");
+}
+
+void Session::fail(std::vector<std::string> lines, size_t error_index, const std::string& during) {
+  // Read the rest of the error report, up to a question, a marker or a count of lines
+  if (error_index < lines.size() && pid_ > 0) {
+    std::string line;
+    for (size_t extra = 0; extra < error_context_lines && lines.back().find("y/n") == std::string::npos &&
+                           lines.back().rfind("@", 0) != 0 && read_line(line);
+         ++extra)
+      lines.push_back(line);
+  }
+
+  // End ngspice at once; the run stops here whatever it has queued
+  if (pid_ > 0) ::kill(pid_, SIGKILL);
+  std::string rest, line;
+  while (read_line(line)) rest += line + "\n";
+  stop();
+  append_log(log_, join_lines(lines) + rest);
+
+  std::string message = log_.string() + ": ngspice failed during " + during + " of " + (folder_ / "deck.sp").string();
+  if (error_index < lines.size()) {
+    message += "\n  " + lines[error_index];
+    for (size_t k = error_index + 1; k < lines.size() && k <= error_index + error_context_lines; ++k)
+      message += "\n  " + lines[k];
+    std::string traced = trace_netlist_line(lines, error_index, run_.includes);
+    if (!traced.empty()) message += "\n  netlist: " + traced;
+  } else if (!lines.empty()) {
+    message += "\n  last line: " + lines.back();
+  }
+  throw Error(message);
 }
 
 Session::~Session() { stop(); }
@@ -129,14 +262,25 @@ std::vector<Result> Session::solve(size_t first, size_t count, const std::string
   });
 
   // Read until the pass marker, reporting progress at every tenth
-  std::string text, line;
+  std::vector<std::string> lines;
+  std::string line;
   size_t done = 0, next_tenth = 1;
   bool ended = false;
+  const size_t line_limit = count * (64 + 16 * instance_count(run_));
   while (read_line(line)) {
-    text += line + "\n";
+    lines.push_back(line);
     if (line == marker) {
       ended = true;
       break;
+    }
+    if (is_ngspice_error(line) || lines.size() > line_limit) {
+      // Kill ngspice before joining the writer, which may wait on a pipe that ngspice no longer reads
+      ::kill(pid_, SIGKILL);
+      writer.join();
+      if (is_ngspice_error(line)) fail(lines, lines.size() - 1, pass_name);
+      fail(lines, lines.size() - 1,
+           pass_name + ", which printed more than " + std::to_string(line_limit) + " lines for " +
+               std::to_string(count) + " points");
     }
     auto words = split_ws(line);
     if (words.size() == 2 && words[0] == "@point") {
@@ -154,6 +298,7 @@ std::vector<Result> Session::solve(size_t first, size_t count, const std::string
     }
   }
   writer.join();
+  std::string text = join_lines(lines);
   append_log(log_, text);
   if (!send_error.empty()) throw Error(send_error);
   if (!ended)
@@ -163,7 +308,9 @@ std::vector<Result> Session::solve(size_t first, size_t count, const std::string
     std::lock_guard<std::mutex> lock(progress_mutex);
     std::cerr << "simulate " << run_.name << " " << pass_name << ": " << count << " points done\n";
   }
-  return parse_points(text, log_.string(), run_, first, count);
+  const int offset = log_lines_;
+  log_lines_ += static_cast<int>(lines.size());
+  return parse_points(text, log_.string(), run_, first, count, offset);
 }
 
 void Session::close() {
@@ -184,6 +331,7 @@ void Session::close() {
   int status = 0;
   while (::waitpid(pid_, &status, 0) < 0 && errno == EINTR) {
   }
+  child_reaped(pid_);
   pid_ = -1;
   if (!send_error.empty()) throw Error(send_error);
   if (!WIFEXITED(status) || WEXITSTATUS(status) != 0)
@@ -194,10 +342,12 @@ void Session::stop() {
   if (pid_ < 0) return;
   if (to_child_ >= 0) ::close(to_child_);
   if (from_child_ >= 0) ::close(from_child_);
-  ::kill(pid_, SIGTERM);
+  to_child_ = from_child_ = -1;
+  ::kill(pid_, SIGKILL);
   int status = 0;
   while (::waitpid(pid_, &status, 0) < 0 && errno == EINTR) {
   }
+  child_reaped(pid_);
   pid_ = -1;
 }
 

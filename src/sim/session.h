@@ -10,12 +10,22 @@
 
 namespace omleak {
 
+// True when a line that ngspice printed reports an error, in the parse or in a pass
+bool is_ngspice_error(const std::string& line);
+
+// The included netlist and line that an ngspice error names, as "file:line: statement", or empty
+// when no single file can be told. lines[error_index] is the error or follows its line number.
+std::string trace_netlist_line(const std::vector<std::string>& lines, size_t error_index,
+                               const std::vector<std::filesystem::path>& includes);
+
 // One ngspice process in pipe mode that keeps the models loaded while omleak sends it
 // points in passes. The run's point list may grow between passes.
 class Session {
  public:
-  // Write deck.sp into the folder and start `ngspice -p deck.sp` there with one thread.
-  // Everything ngspice prints goes to ngspice.log in the folder.
+  // Write deck.sp into the folder, start `ngspice -p deck.sp` there with one thread and wait
+  // until the deck is parsed. Everything ngspice prints goes to ngspice.log in the folder. Any
+  // ngspice error ends ngspice and throws an Error with the deck, the line and, where it can be
+  // traced, the netlist file and line.
   Session(const RunSpec& run, const std::filesystem::path& folder, const std::string& ngspice);
   ~Session();
   Session(const Session&) = delete;
@@ -34,6 +44,8 @@ class Session {
   void send(const std::string& text);
   bool read_line(std::string& line);
   void stop();
+  void wait_for_parse();
+  [[noreturn]] void fail(std::vector<std::string> lines, size_t error_index, const std::string& during);
 
   const RunSpec& run_;
   std::filesystem::path folder_, log_;
@@ -41,6 +53,9 @@ class Session {
   int to_child_ = -1, from_child_ = -1;
   std::string pending_;
   int passes_ = 0;
+  int log_lines_ = 0;
+  static constexpr size_t parse_line_limit = 10000;
+  static constexpr size_t error_context_lines = 12;
 };
 
 }  // namespace omleak

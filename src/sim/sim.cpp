@@ -334,7 +334,7 @@ std::vector<Result> parse_log(const std::string& log_text, const std::string& lo
 }
 
 std::vector<Result> parse_points(const std::string& log_text, const std::string& log_name, const RunSpec& run,
-                                 size_t first, size_t count) {
+                                 size_t first, size_t count, int line_offset) {
   check_run(run);
   if (count == 0 || first + count > run.points.size())
     throw Error("run " + run.name + ": points " + std::to_string(first) + " to " + std::to_string(first + count) +
@@ -353,7 +353,7 @@ std::vector<Result> parse_points(const std::string& log_text, const std::string&
     while (true) {
       size_t stop = raw[i].find('\r', start);
       lines.push_back(raw[i].substr(start, stop == std::string::npos ? std::string::npos : stop - start));
-      numbers.push_back(static_cast<int>(i + 1));
+      numbers.push_back(line_offset + static_cast<int>(i + 1));
       if (stop == std::string::npos) break;
       start = stop + 1;
     }

@@ -68,9 +68,10 @@ struct Result {
 std::vector<Result> parse_log(const std::string& log_text, const std::string& log_name,
                               const RunSpec& run);
 
-// The same for the `count` points from `first` on, as an interactive session prints them
+// The same for the `count` points from `first` on, as an interactive session prints them.
+// Line numbers in messages count from line_offset + 1, the first line of log_text in the log.
 std::vector<Result> parse_points(const std::string& log_text, const std::string& log_name,
-                                 const RunSpec& run, size_t first, size_t count);
+                                 const RunSpec& run, size_t first, size_t count, int line_offset = 0);
 
 // Result table of one run folder (results.tsv), and its strict reader
 std::string format_results(const RunSpec& run, const std::vector<Result>& results);

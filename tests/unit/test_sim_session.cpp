@@ -117,3 +117,107 @@ TEST_F(SimSession, MissingSimulator) {
     EXPECT_NE(std::string(error.what()).find("no_such_ngspice"), std::string::npos) << error.what();
   }
 }
+
+// A formula error in a cell netlist ends the parse with the deck, ngspice's lines and the netlist line
+TEST_F(SimSession, FormulaErrorEndsTheParse) {
+  ASSERT_FALSE(find_program("ngspice").empty()) << "ngspice is not on PATH";
+  Cell cell = inverter_cell("formula_error_inv");
+  RunSpec run = inverter_run(cell);
+  const std::string netlist = source_dir + "/tests/cases/sim/formula_error.spice";
+  run.includes.push_back(netlist);
+  run.points = {{25, 1.8, PointKind::sample, 0}};
+
+  std::cout << "starting ngspice on a netlist with an unclosed formula" << std::endl;
+  try {
+    Session session(run, folder, "ngspice");
+    FAIL() << "a deck that ngspice could not parse was accepted";
+  } catch (const Error& error) {
+    const std::string text = error.what();
+    std::cout << text << std::endl;
+    EXPECT_NE(text.find((folder / "deck.sp").string()), std::string::npos) << "names the deck";
+    EXPECT_NE(text.find("Formula() error."), std::string::npos) << "quotes ngspice";
+    EXPECT_NE(text.find(netlist + ":3: X0 Y A VGND VNB"), std::string::npos) << "traces the netlist line";
+  }
+  EXPECT_NE(read_text(folder / "ngspice.log").find("Formula() error."), std::string::npos);
+}
+
+// An error line in a pass ends it, although ngspice goes on reading
+TEST_F(SimSession, ErrorLineEndsThePass) {
+  Cell cell = inverter_cell();
+  RunSpec run = inverter_run(cell);
+  run.points = {{25, 1.8, PointKind::sample, 0}, {50, 1.8, PointKind::sample, 0}};
+  Session session(run, folder, source_dir + "/tests/cases/sim/ngspice_pass_error.sh");
+  try {
+    session.solve(0, 2, "pass 1");
+    FAIL() << "a pass with an ngspice error was accepted";
+  } catch (const Error& error) {
+    const std::string text = error.what();
+    std::cout << text << std::endl;
+    EXPECT_NE(text.find("during pass 1"), std::string::npos);
+    EXPECT_NE(text.find("Error: no such device or model name vzz"), std::string::npos);
+  }
+}
+
+// A question after a parse error never waits for an answer
+TEST_F(SimSession, QuestionEndsTheParse) {
+  Cell cell = inverter_cell();
+  RunSpec run = inverter_run(cell);
+  run.points = {{25, 1.8, PointKind::sample, 0}};
+  try {
+    Session session(run, folder, source_dir + "/tests/cases/sim/ngspice_question.sh");
+    FAIL() << "a parse that asked a question was accepted";
+  } catch (const Error& error) {
+    const std::string text = error.what();
+    std::cout << text << std::endl;
+    EXPECT_NE(text.find("during the parse"), std::string::npos);
+    EXPECT_NE(text.find("Formula() error."), std::string::npos);
+  }
+}
+
+// A parse that prints without end stops at the line limit
+TEST_F(SimSession, EndlessParseStopsAtTheLineLimit) {
+  Cell cell = inverter_cell();
+  RunSpec run = inverter_run(cell);
+  run.points = {{25, 1.8, PointKind::sample, 0}};
+  try {
+    Session session(run, folder, source_dir + "/tests/cases/sim/ngspice_flood.sh");
+    FAIL() << "a parse that never ended was accepted";
+  } catch (const Error& error) {
+    const std::string text = error.what();
+    std::cout << text << std::endl;
+    EXPECT_NE(text.find("more than 10000 lines"), std::string::npos);
+  }
+}
+
+// Lines of ngspice's error reports count as errors, and clean output does not
+TEST(NgspiceErrors, TellsErrorLines) {
+  for (const char* line : {"Netlist line no. 3:", " Formula() error.", "Undefined parameter [swx_nrds]",
+                           "Numparam expansion errors: Run Spice anyway? y/n ?", "ERROR: fatal error in ngspice, exit(1)",
+                           "Error: no such device or model name vzz", "echoo: no such command available in ngspice",
+                           "Warning from checkvalid: vector sup is not available or has zero length.",
+                           "Error: Transient op failed, timestep too small"})
+    EXPECT_TRUE(is_ngspice_error(line)) << line;
+  for (const auto& line : split_lines(read_text(source_dir + "/tests/cases/sim/good.log")))
+    EXPECT_FALSE(is_ngspice_error(line)) << line;
+  for (const char* line : {"Note: No compatibility mode selected!", "Circuit: * omleak characterisation: tt",
+                           "ngspice 6587 -> alter vsup dc=1.25", "s3_error = 1.249999999866e+00",
+                           "Warning: singular matrix:  check node vs0_vpwr#branch"})
+    EXPECT_FALSE(is_ngspice_error(line)) << line;
+}
+
+// The netlist line is traced only when one included file holds it
+TEST(NgspiceErrors, TracesTheNetlistLine) {
+  const fs::path bad = source_dir + "/tests/cases/sim/formula_error.spice";
+  const fs::path loop = source_dir + "/tests/cases/sim/loop_cell.spice";
+  const std::vector<std::string> lines = {"Circuit: * test", "Netlist line no. 3:", " Expression err: (150000u} 1 0",
+                                          "Netlist line no. 3:", " Formula() error."};
+  EXPECT_EQ(trace_netlist_line(lines, 4, {loop, bad}),
+            bad.string() + ":3: X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=(150000u");
+  EXPECT_EQ(trace_netlist_line(lines, 4, {bad, loop}),
+            bad.string() + ":3: X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=(150000u");
+  EXPECT_EQ(trace_netlist_line(lines, 4, {bad, bad}), "") << "two files hold it";
+  EXPECT_EQ(trace_netlist_line({"Formula() error."}, 0, {bad}), "") << "no line number";
+  EXPECT_EQ(trace_netlist_line({"Netlist line no. 3:", " Expression err: (2u}"}, 0, {bad}), "")
+      << "the quoted expression is on no included line";
+  EXPECT_EQ(trace_netlist_line({"Netlist line no. 99:", "Formula() error."}, 1, {bad}), "") << "past the end";
+}
