@@ -344,6 +344,21 @@ void collect_section(const Setup& job, SectionRun& run) {
   fit_section(job, run);
 }
 
+// Name the corners that widen a section's samples beyond the characterised range
+void say_widened(const SamplePlan& plan, const Section& section, const std::vector<Corner>& served) {
+  std::string names;
+  double low = plan.temp_low, high = plan.temp_high;
+  for (const auto& corner : served)
+    if (corner.temp < plan.temp_low || corner.temp > plan.temp_high) {
+      names += (names.empty() ? "" : ", ") + corner.name;
+      low = std::min(low, corner.temp);
+      high = std::max(high, corner.temp);
+    }
+  if (names.empty()) return;
+  say(fmt::format("plan {}: samples run from {} C to {} C, beyond the characterised {} C to {} C, for {}",
+                  section.name, number(low), number(high), number(plan.temp_low), number(plan.temp_high), names));
+}
+
 // Plan every section's first pass
 std::vector<SectionRun> plan_runs(const Setup& job) {
   const Config& config = job.config;
@@ -358,6 +373,7 @@ std::vector<SectionRun> plan_runs(const Setup& job) {
       for (const auto& corner : job.corners)
         if (config.surrogate_section(corner).name == section->name) run.served.push_back(corner);
       run.grid = plan_samples(config.plan, run.served);
+      say_widened(config.plan, *section, run.served);
       add_points(run, grid_points(run.grid));
       add_points(run, check_list(job, run.grid));
     }

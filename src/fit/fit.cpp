@@ -181,6 +181,16 @@ SampleGrid plan_samples(const SamplePlan& plan, const std::vector<Corner>& corne
     throw Error("sample plan: voltage margin " + fit_number(plan.vdd_margin) +
                 " V must be zero or more");
 
+  // Widen the characterised temperatures to every listed corner, so that no corner lies beyond the samples
+  double temp_low = plan.temp_low;
+  double temp_high = plan.temp_high;
+  for (const Corner& corner : corners) {
+    if (!std::isfinite(corner.temp) || corner.temp <= -kelvin_offset)
+      throw Error("sample plan: corner " + corner.name + " has temperature " + fit_number(corner.temp) + " C");
+    temp_low = std::min(temp_low, corner.temp);
+    temp_high = std::max(temp_high, corner.temp);
+  }
+
   // Find the listed voltage span
   double vdd_low = corners.front().vdd;
   double vdd_high = corners.front().vdd;
@@ -205,8 +215,8 @@ SampleGrid plan_samples(const SamplePlan& plan, const std::vector<Corner>& corne
 
   // Space temperatures evenly in 1/T
   const int temp_count = plan.temperatures;
-  const double inverse_low = inverse_kelvin(plan.temp_low);
-  const double inverse_high = inverse_kelvin(plan.temp_high);
+  const double inverse_low = inverse_kelvin(temp_low);
+  const double inverse_high = inverse_kelvin(temp_high);
   grid.temps.resize(temp_count);
   for (int i = 0; i < temp_count; ++i) {
     const double inverse = inverse_low + (inverse_high - inverse_low) * i / (temp_count - 1);
@@ -214,8 +224,8 @@ SampleGrid plan_samples(const SamplePlan& plan, const std::vector<Corner>& corne
   }
 
   // Pin the ends to the exact limits because the round trip through 1/T can miss them
-  grid.temps.front() = plan.temp_low;
-  grid.temps.back() = plan.temp_high;
+  grid.temps.front() = temp_low;
+  grid.temps.back() = temp_high;
 
   // Space voltages evenly, as many as the step needs, or place a single one mid-span
   int vdd_count = plan.voltages;

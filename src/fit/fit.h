@@ -39,8 +39,9 @@ struct SampleGrid {
   std::vector<double> vdds;        // V, increasing
 };
 
-// Temperatures evenly spaced in 1/T over the plan's range, voltages evenly spaced over
-// the listed voltages widened by the margin. Throws when a sample equals a listed corner.
+// Temperatures evenly spaced in 1/T over the plan's characterised range widened to the coldest and
+// hottest listed corner, voltages evenly spaced over the listed voltages widened by the margin.
+// Throws when a sample equals a listed corner.
 SampleGrid plan_samples(const SamplePlan& plan, const std::vector<Corner>& corners);
 
 // Throws an Error naming the corner when any sample point equals a listed corner

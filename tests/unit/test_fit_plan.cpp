@@ -77,10 +77,10 @@ TEST(PlanSamples, TypicalCorners) {
   const std::vector<double> vdds = {1.25, 1.40, 1.55, 1.70, 1.85, 2.00};
   for (std::size_t j = 0; j < vdds.size(); ++j) EXPECT_NEAR(grid.vdds[j], vdds[j], 1e-12);
 
-  // Check temperatures -40 C to 125 C evenly spaced in 1/T
+  // Check temperatures -40 C to the hottest corner's 150 C evenly spaced in 1/T
   EXPECT_EQ(grid.temps.front(), -40.0);
-  EXPECT_EQ(grid.temps.back(), 125.0);
-  const double step = (inverse_kelvin(125) - inverse_kelvin(-40)) / 11;
+  EXPECT_EQ(grid.temps.back(), 150.0);
+  const double step = (inverse_kelvin(150) - inverse_kelvin(-40)) / 11;
   for (std::size_t i = 1; i < grid.temps.size(); ++i) {
     const double actual = inverse_kelvin(grid.temps[i]) - inverse_kelvin(grid.temps[i - 1]);
     EXPECT_NEAR(actual, step, 1e-12 * std::abs(step)) << "interval " << i;
@@ -95,16 +95,35 @@ TEST(PlanSamples, TypicalCorners) {
 }
 
 TEST(PlanSamples, FailsWhenACornerLandsOnASample) {
-  // Place a corner on the 125 C, 1.70 V sample
+  // Place a corner on the 150 C, 1.70 V sample
   std::vector<Corner> corners = tt_corners();
-  corners.push_back(tt_corner("tt_125C_1v70", 125, 1.70));
+  corners.push_back(tt_corner("tt_150C_1v70", 150, 1.70));
   try {
     omleak::plan_samples(standard_plan(), corners);
     FAIL() << "no Error thrown";
   } catch (const Error& error) {
-    EXPECT_NE(std::string(error.what()).find("tt_125C_1v70"), std::string::npos)
+    EXPECT_NE(std::string(error.what()).find("tt_150C_1v70"), std::string::npos)
         << error.what();
   }
+}
+
+// The samples reach a corner beyond either end of the characterised range and no further
+TEST(PlanSamples, WidenToTheListedTemperatures) {
+  auto ends = [](std::vector<Corner> corners) {
+    const SampleGrid grid = omleak::plan_samples(standard_plan(), corners);
+    return std::make_pair(grid.temps.front(), grid.temps.back());
+  };
+  EXPECT_EQ(ends({tt_corner("tt_025C_1v80", 25, 1.80), tt_corner("tt_100C_1v80", 100, 1.80)}),
+            std::make_pair(-40.0, 125.0));
+  EXPECT_EQ(ends({tt_corner("tt_125C_1v80", 125, 1.80)}), std::make_pair(-40.0, 125.0));
+  EXPECT_EQ(ends({tt_corner("hot", 125.5, 1.80)}), std::make_pair(-40.0, 125.5));
+  EXPECT_EQ(ends({tt_corner("cold", -40.5, 1.80)}), std::make_pair(-40.5, 125.0));
+  EXPECT_EQ(ends({tt_corner("hot", 150, 1.80), tt_corner("cold", -55, 1.80)}), std::make_pair(-55.0, 150.0));
+  EXPECT_EQ(ends({tt_corner("cold", -55, 1.80), tt_corner("hot", 150, 1.80)}), std::make_pair(-55.0, 150.0));
+  EXPECT_EQ(ends({tt_corner("hot", 150, 1.80), tt_corner("hotter", 175, 1.80)}), std::make_pair(-40.0, 175.0));
+  EXPECT_EQ(ends({tt_corner("hotter", 175, 1.80), tt_corner("hot", 150, 1.80)}), std::make_pair(-40.0, 175.0));
+  EXPECT_THROW(ends({tt_corner("impossible", -300, 1.80)}), Error);
+  EXPECT_THROW(ends({tt_corner("garbled", std::numeric_limits<double>::quiet_NaN(), 1.80)}), Error);
 }
 
 TEST(CheckHeldOut, CornerOnASampleThrows) {
@@ -158,7 +177,7 @@ TEST(PlanSamples, LimitsOfTheCounts) {
   const SampleGrid grid = omleak::plan_samples(plan, corners);
   expect_valid(grid, 2, 1);
   EXPECT_EQ(grid.temps.front(), -40.0);
-  EXPECT_EQ(grid.temps.back(), 125.0);
+  EXPECT_EQ(grid.temps.back(), 150.0) << "the hottest corner";
   EXPECT_NEAR(grid.vdds.front(), 1.625, 1e-12);
 
   // Reject one temperature, zero voltages and zero corners
