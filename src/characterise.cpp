@@ -316,19 +316,38 @@ Staging stage_and_verify(const Setup& job, const std::vector<SectionRun>& runs, 
   return staging;
 }
 
-// Move the verified libraries into build/lib
-std::vector<fs::path> publish(const Setup& job, const Staging& staging) {
-  for (const auto& corner : job.corners) fs::remove_all(job.options.out / "lib" / corner.name);
+}  // namespace
+
+std::vector<fs::path> publish_staged(const fs::path& out, const std::vector<fs::path>& staged, const fs::path& root) {
+  // Remove the corners that this run did not pass
+  std::set<std::string> passed;
+  for (const auto& file : staged) passed.insert(file.parent_path().filename().string());
+  const fs::path lib = out / "lib";
+  if (fs::is_directory(lib)) {
+    std::vector<fs::path> stale;
+    for (const auto& entry : fs::directory_iterator(lib))
+      if (!passed.count(entry.path().filename().string())) stale.push_back(entry.path());
+    std::sort(stale.begin(), stale.end());
+    for (const auto& folder : stale) {
+      fs::remove_all(folder);
+      say("publish: removed " + fs::relative(folder, root).string() + ", which this run did not pass");
+    }
+  }
+
+  // Move the verified libraries in
+  for (const auto& corner : passed) fs::remove_all(lib / corner);
   std::vector<fs::path> published;
-  for (const auto& staged : staging.published) {
-    fs::path target = job.options.out / "lib" / staged.parent_path().filename() / staged.filename();
+  for (const auto& file : staged) {
+    fs::path target = lib / file.parent_path().filename() / file.filename();
     fs::create_directories(target.parent_path());
-    fs::rename(staged, target);
+    fs::rename(file, target);
     published.push_back(target);
-    say("publish: " + fs::relative(target, job.options.root).string());
+    say("publish: " + fs::relative(target, root).string());
   }
   return published;
 }
+
+namespace {
 
 void write_report(const Setup& job, const std::vector<SectionRun>& runs, const std::string& identity,
                   const Prediction& prediction, const Staging& staging, const std::vector<LeftOutRow>& left_out) {
@@ -524,7 +543,7 @@ int run_characterise(const CharacteriseOptions& options) {
   std::vector<Exclusion> exclusions = read_exclusions(job);
   Prediction prediction;
   Staging staging = stage_and_verify(job, runs, left_out, exclusions, prediction);
-  publish(job, staging);
+  publish_staged(job.options.out, staging.published, job.options.root);
   write_report(job, runs, identity, prediction, staging, left_out);
   if (staging.published.empty()) {
     std::cerr << "omleak: characterise published no library\n";

@@ -25,6 +25,12 @@ struct CharacteriseOptions {
 
 int run_characterise(const CharacteriseOptions& options);
 
+// Move the staged libraries (out/stage/CORNER/FILE.lib) into out/lib and remove every other corner
+// there, so that out/lib holds exactly the corners that this run passed. Returns the published files.
+std::vector<std::filesystem::path> publish_staged(const std::filesystem::path& out,
+                                                  const std::vector<std::filesystem::path>& staged,
+                                                  const std::filesystem::path& root);
+
 struct FloorOptions {
   std::filesystem::path root;
   std::filesystem::path config;

@@ -6,6 +6,7 @@
 #include <initializer_list>
 #include <set>
 
+#include <fmt/format.h>
 #include <toml++/toml.hpp>
 
 #include "util/error.h"
@@ -231,7 +232,7 @@ Config load_config(const fs::path& file, const fs::path& root) {
   // Read the kit paths
   {
     Fields kit(top.table("kit"), name, "[kit]",
-               {"models", "cells_spice", "liberty", "lef", "header_template"});
+               {"models", "cells_spice", "liberty", "lef", "header_template", "vdd_range_v"});
     config.kit.models = kit.path("models", root);
     config.kit.cells_spice = kit.path("cells_spice", root);
     config.kit.liberty_pattern = kit.path("liberty", root).string();
@@ -241,6 +242,15 @@ Config load_config(const fs::path& file, const fs::path& root) {
       fail_at(name, line_of(kit.need("liberty")), "'liberty' must hold the {corner} placeholder");
     if (config.kit.header_template.empty())
       fail_at(name, line_of(kit.need("header_template")), "'header_template' is empty");
+
+    // Read the devices' supply range
+    const toml::array& range = kit.array("vdd_range_v");
+    int range_line = line_of(kit.need("vdd_range_v"));
+    if (range.size() != 2) fail_at(name, range_line, "'vdd_range_v' must hold two voltages");
+    config.kit.vdd_low = kit.as_number(range[0], "vdd_range_v");
+    config.kit.vdd_high = kit.as_number(range[1], "vdd_range_v");
+    if (!(config.kit.vdd_low > 0) || !(config.kit.vdd_low < config.kit.vdd_high))
+      fail_at(name, range_line, "'vdd_range_v' must run from low to high above 0 V");
   }
 
   // Read the simulator settings
@@ -394,6 +404,10 @@ Config load_config(const fs::path& file, const fs::path& root) {
     Fields fields(*table, name, "[[corner]]", {"name", "process", "vdd", "temp", "res", "cap", "section"});
     Corner corner = read_corner(fields);
     corner.section = fields.text("section");
+    if (corner.vdd < config.kit.vdd_low - 1e-9 || corner.vdd > config.kit.vdd_high + 1e-9)
+      fail_at(name, line_of(fields.need("vdd")),
+              fmt::format("corner {}: vdd {} V lies outside the devices' range of {} V to {} V ('vdd_range_v' in [kit])",
+                          corner.name, corner.vdd, config.kit.vdd_low, config.kit.vdd_high));
     if (std::none_of(config.sections.begin(), config.sections.end(),
                      [&](const Section& section) { return section.name == corner.section; }))
       fail_at(name, line_of(fields.need("section")),

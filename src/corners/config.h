@@ -58,6 +58,7 @@ struct Kit {
   std::string liberty_pattern;           // path with {corner}
   std::filesystem::path lef;
   std::string header_template;           // kit corner whose units serve unshipped corners
+  double vdd_low = 0, vdd_high = 0;      // V, the devices' supply range
 };
 
 struct LeftOut {

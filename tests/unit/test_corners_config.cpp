@@ -244,6 +244,14 @@ INSTANTIATE_TEST_SUITE_P(
         Limit{"no_placeholder", "sky130_fd_sc_hd__{corner}.lib", "sky130_fd_sc_hd__tt_025C_1v80.lib",
               "{corner}"},
         Limit{"zero_vdd", "vdd = 1.80", "vdd = 0.0", "vdd must be above 0"},
+        Limit{"vdd_above_range", "vdd = 1.80", "vdd = 1.951", "vdd 1.951 V lies outside the devices' range"},
+        Limit{"vdd_below_range", "vdd = 1.80", "vdd = 1.279", "vdd 1.279 V lies outside the devices' range"},
+        Limit{"vdd_far_above_range", "vdd = 1.80", "vdd = 2.5", "of 1.28 V to 1.95 V"},
+        Limit{"reversed_vdd_range", "vdd_range_v = [1.28, 1.95]", "vdd_range_v = [1.95, 1.28]", "low to high"},
+        Limit{"zero_vdd_range", "vdd_range_v = [1.28, 1.95]", "vdd_range_v = [0.0, 1.95]", "above 0 V"},
+        Limit{"short_vdd_range", "vdd_range_v = [1.28, 1.95]", "vdd_range_v = [1.95]", "two voltages"},
+        Limit{"garbled_vdd_range", "vdd_range_v = [1.28, 1.95]", "vdd_range_v = [1.28, \"high\"]",
+              "must be a number"},
         Limit{"nokit_process", "process = \"tt\"", "process = \"nokit\"", "unknown process 'nokit'"},
         Limit{"medium_res", "process = \"tt\"", "process = \"tt\"\nres = \"medium\"", "'medium'"},
         Limit{"zero_area", "verilog = \"cells/omleak_nand4_1.v\"",
@@ -252,6 +260,19 @@ INSTANTIATE_TEST_SUITE_P(
         Limit{"unset_variable", "$PDK_ROOT/sky130A/libs.tech", "$OMLEAK_NOKIT_ROOT/sky130A/libs.tech",
               "OMLEAK_NOKIT_ROOT is not set"}),
     [](const testing::TestParamInfo<Limit>& info) { return std::string(info.param.name); });
+
+// A corner at either end of the devices' range loads
+TEST(CornersConfig, VddAtTheEndsOfTheRange) {
+  for (const char* vdd : {"vdd = 1.95", "vdd = 1.28"}) {
+    std::string text = read_text(case_dir / "minimal.toml");
+    size_t at = text.find("vdd = 1.80");
+    ASSERT_NE(at, std::string::npos);
+    text.replace(at, 10, vdd);
+    fs::path file = fs::path(OMLEAK_BINARY_DIR) / "corners_config_cases" / "vdd_at_end.toml";
+    write_atomic(file, text);
+    EXPECT_NO_THROW(load_config(file, source_dir)) << vdd;
+  }
+}
 
 TEST(CornersConfig, LeftOutEntriesAreRead) {
   std::string text = read_text(case_dir / "minimal.toml");
