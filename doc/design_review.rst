@@ -1,7 +1,9 @@
 Design review findings
 ======================
 
-This page holds each finding of the design review of the omleak plan, with its failing case, its severity, the fix in omleak or the reason for none, and the test or run that covers it. Tests are GoogleTest cases run by ``ctest`` (``Suite.Case``). Runs are stages of ``tests/run.sh``, which CI calls.
+This page holds each finding of the design review of the omleak plan, with its failing case, its severity, the fix in omleak or the reason for none, and what covers it. Tests are GoogleTest cases run by ``ctest`` (``Suite.Case``). Stages are those of ``tests/run.sh``, which CI runs through ``.ci/run``. Reports are named by their title and section. Where nothing covers a fix, the row says so.
+
+Findings R13 to R16 concern the extracted views and the hdll twins of the next release (``brief:extracted-netlists`` and ``brief:hdll`` in ``signoff/pending``). None of them is built, and they are not listed here.
 
 Serious findings
 ----------------
@@ -18,68 +20,68 @@ Serious findings
    * - R1
      - Refinement triggered by leave-one-out error. On kit ``nand2_1`` at tt leave-one-out read 33% to 67% where the true error at unseen temperatures was at most 3.3%, so every state would refine and hit the cap.
      - high
-     - No leave-one-out anywhere. The session solves check points between samples, and a check that misses by more than half the bound turns its temperature or voltage into a sample line, worst first, up to ``refine_limit`` samples added to a state line. The same session then checks the new midpoints. A state that still misses by more than its bound leaves its cell out of the section's corners.
-     - ``Refine.JustOverHalfTheBoundAddsALine``, ``Refine.JustUnderHalfTheBoundAddsNothing``, ``Refine.SurrogateMissTriggersAtHalfTheBound``, ``Refine.LimitKeepsTheWorstInEitherOrder``, ``Midpoint.JustPastTheBoundMisses``. The characterise stage reports each state's worst check and the lines that refinement added (``build/report/characterise.md``).
+     - No leave-one-out is used. The session solves check points between the samples, and a check that misses by more than half its bound turns its temperature or voltage into a sample line of the grid, worst first, until a state line has gained ``refine_limit`` samples. The same session then checks the new midpoints. A cell with a state that still misses its bound is left out of every corner that the surrogate serves.
+     - ``Refine.JustOverHalfTheBoundAddsALine``, ``Refine.JustUnderHalfTheBoundAddsNothing``, ``Refine.SurrogateMissTriggersAtHalfTheBound``, ``Refine.LimitKeepsTheWorstInEitherOrder``, ``Midpoint.JustPastTheBoundMisses``. In the characterise stage, the characterisation report gives the lines that refinement added to each section (section "Runs") and each state's worst check (section "Worst check per state").
    * - R2
      - Listed corners that are also sample points escape the held-out gate (``ss_n40C_1v28`` and ``ss_n40C_1v76`` lie on the ss sample edges).
      - high
-     - The planner fails when any sample equals a listed corner, and refinement moves a new sample line off a listed corner. Verify compares every written value and counts a corner that is a sample point as a miss.
-     - ``PlanSamples.FailsWhenACornerLandsOnASample``, ``CheckHeldOut.CornerOnASampleThrows``, ``Refine.NewLineMovesOffAListedCorner``, ``VerifyGrid.SamplePointIsNotHeldOut``. The verify inside the characterise stage reports the grid position of every corner (``build/verify/report.md``).
+     - The planner fails when any sample equals a listed corner, and refinement moves a new sample line off a listed corner by 0.5 C or 10 mV. Verify compares every written value and counts a corner that is a sample point as a miss.
+     - ``PlanSamples.FailsWhenACornerLandsOnASample``, ``CheckHeldOut.CornerOnASampleThrows``, ``Refine.NewLineMovesOffAListedCorner``, ``VerifyGrid.SamplePointIsNotHeldOut``. No test runs verify on a library whose corner is a sample point. ``VerifyRun.LibraryWithoutGridMisses`` runs the same rule on a library whose position is unknown, and that library misses. The verify report of the characterise stage gives the grid position of every compared point (sections "Cells" and "Points").
    * - R3
      - A relative ``gmin`` rule (0.1% for a tenfold decrease) lies below ngspice's resolution and never settles.
      - high
-     - The rule is absolute: no state moves by more than 0.1 fW over the next two decades. One gmin serves characterisation, verification and signoff. With every section built the study chooses 1e-19 S.
-     - The floor study stage (``omleak floor --check``), which fails when the study's choice differs from ``config/library.toml``. Its report is ``doc/reports/floor.md``.
+     - The rule is absolute. The chosen gmin is the largest at which no state's power moves by more than 0.1 fW over the next two decades, and a move counts only as far as both sides of the cell move, because ngspice's round-off of a zero-biased bias pin shows on one side alone. The study chooses 1e-18 S, which is ``gmin`` in ``config/library.toml`` and serves characterisation, verification and ``signoff``.
+     - The floor study stage (``omleak floor --check``), which fails when the study's choice differs from ``config/library.toml`` or when the configured gmin does not hold. ``Floor.MoveJustPastTheLimitMovesTheChoiceDown``, ``Floor.MoveJustInsideTheLimitHolds``, ``Floor.MoveCountsAsFarAsBothSidesMove``, ``FloorCheck.CheckLadderGivesTheStudysChoice``, ``FloorCheck.ConfiguredGminThatDoesNotHoldIsFoundNowhere``. The report "gmin floor study" gives the largest move at each step and the wander below the choice. Nothing checks that ``signoff/omleak.toml`` sets the same gmin (last minor finding).
    * - R4
      - A locked pending list accepts only its own rows, so a cell left out or a listed miss could not be listed.
      - medium
-     - ``signoff/pending`` narrows the covering rows ``omleak:liberty:*/present``, ``brief:*`` and ``miss:*``.
-     - The signoff stage: the ``lock`` check passes with the narrowed list. The left-out stage fails when a cell or corner that characterise left out has no pending row.
+     - ``signoff/pending`` narrows the covering rows ``omleak:liberty:*/present``, ``brief:*`` and ``miss:*`` of the locked list.
+     - The signoff stage, whose ``lock`` check fails on a pending row that the locked list does not cover. The left-out stage fails when a cell or corner that characterise left out has no pending row, and the listed-misses stage fails when the test of a ``miss:`` row passes. No stage fails on an ``omleak:liberty`` row whose cell is no longer left out.
    * - R5
      - Sub-ohm resistors in an extracted netlist turn 13.0 fW into 298 pW.
      - medium
-     - Not built in this release, because the netlists of record hold no resistor. Listed as ``brief:extracted-netlists``.
-     - None yet.
+     - Not built in this release, because the netlists of record hold no resistor. The extracted views are listed as ``brief:extracted-netlists``.
+     - Nothing, because no extracted netlist is read.
    * - R6
      - One script per (cell, section) needs 56 model loads and more operating points than a direct run of every listed corner.
      - high
-     - One ngspice session per section holds every state of every cell as its own instance, so one operating point solves every state. ``omleak bench`` measures omleak against the direct in-session run and gives the corner count per section from which the surrogate runs fewer operating points.
-     - ``doc/reports/benchmark.md``, written by ``omleak bench``. The characterise stage reports the model loads and operating points of its run.
+     - One ngspice session per section holds every state of every cell as its own instance, so each section loads its models once and one operating point solves every state. An ngspice error while the deck is parsed (for example ``Formula() error.`` with its ``Run Spice anyway? y/n`` prompt) ends the run with the deck, the log line and the netlist file and line, where the session used to wait for an answer.
+     - The report "Benchmark" compares omleak with the direct in-session run and gives, per section, the corner count from which the surrogate runs fewer operating points (section "Grid size from which the surrogate wins"). It was made at fe2e062 on the first four cells, ``omleak bench`` is not a CI stage, and it has not been run since the other cells were added. In the characterise stage, the characterisation report gives the model loads and operating points of each run (section "Runs"). No test feeds the session a deck that fails to parse.
    * - R7
      - The extrapolated corner ``tt_150C_1v80`` was predicted 9.5% to 10.2% low by a spline in the review.
      - medium
-     - The corner is predicted, flagged in the library, on each cell, in the report and on standard error, and held to the same bound before it is published. The split form reads the bias-pin parts and the channel apart, which the surrogate study shows extrapolates to 150 C several times better than one spline of the total.
-     - ``SmallLibrary.FlagsOnlyTheExtrapolatedCorner``, ``Extrapolation.FlagsEachLimit``, the verify of the staged ``tt_150C_1v80`` in the characterise stage, and ``doc/reports/surrogate.md``.
+     - The samples span the characterised range (-40 C to 125 C, ``temp_range_c`` in ``[plan]``), widened to the coldest and hottest listed temperature of each section, so tt samples up to 150 C. A prediction outside the characterised range is still flagged as extrapolated in the library, on each cell, in the characterisation report and on standard error, and is held to the same bound. A corner whose VDD lies outside ``[kit] vdd_range_v`` (1.28 V to 1.95 V) is refused with its file and line before anything is simulated. In a run of the tt, hh and ll sections at this change, ``omleak_aoi221_1`` at ``tt_150C_1v80`` went from a miss of 9.18%, which had left it out, to 0.02%. The worst ratio of any tt corner became 0.36 of the allowed error (1.79% at ``tt_100C_1v80``), and tt took 108 operating points instead of 92.
+     - The widening cases of ``PlanSamples`` in the plan's unit tests. ``Extrapolation.FlagsEachLimit``. ``SmallLibrary.FlagsOnlyTheExtrapolatedCorner`` finds the library comment and one comment per cell at ``tt_150C_1v80``, none at ``tt_025C_1v80``, and the corner's row in the characterisation report (section "Extrapolated corners"). The characterise stage verifies the staged ``tt_150C_1v80`` before it is published. No test reads the warning on standard error, and no test gives a corner outside ``vdd_range_v``.
    * - R8
      - CI on two cores came to 53 to 60 minutes with one script per (cell, section) and fault builds that re-simulate everything.
      - medium
-     - One session per section with refinement inside it. The ``swapped_when`` fault refits with ``--collect`` and simulates only the verify of the tt section. The ``doubled_length`` fault simulates the tt section alone. R17 holds the cuts that followed.
-     - ``tests/run.sh`` prints the time of each stage at its end, and the method gives the stage table of a two-core run.
+     - One session per section with refinement inside it. The ``swapped_when`` fault refits the tt section with ``--collect`` and simulates only its verify. The ``doubled_length`` fault characterises the tt section alone. R17 holds the cuts that followed.
+     - ``tests/run.sh`` prints the time of each stage at its end, and the method gives the stage table of a two-core run (section "Test stages and their time"). No stage fails on its time, so a stage over its budget shows only in that printout.
    * - R9
      - ABC maps nothing with a library that has no buffer, and a library of an inverter and a NAND2 has only two cell classes.
      - high
      - ``buf_1`` is characterised with ``inv_1`` and ``nand2_1``, and a corner is published only when it keeps all three.
-     - ``SmallLibrary.MapsWithYosys`` maps the smallest library omleak can write. ``SmallLibraryWithoutBuffer.WritesNoCorner``. The map stage maps a small design with every published library.
+     - ``SmallLibrary.MapsWithYosys`` maps a small design onto the smallest library omleak can write (the inverter, the buffer and the NAND2). ``SmallLibraryWithoutBuffer.WritesNoCorner`` leaves every corner out whole when the buffer is missing. The map stage maps a small design onto every published library and fails when one maps onto no cell.
    * - R10
      - hh and ll have one corner each, so a fit in VDD is singular.
      - high
-     - hh and ll take tt's surrogate. One direct point per state in each of their sessions is compared with tt's at the same conditions and must differ by no more than 0.2 fW.
-     - ``Identity.JustPastTheResolutionFails``, ``Identity.JustInsideTheResolutionHolds``, ``PlanSamples.SingleCorner``, ``PlanSamples.ZeroSpanWithAStep``. The characterise stage reports the hh and ll differences.
+     - hh and ll take tt's surrogate. One direct point per state at each of their corners, solved in a session of their own section, is compared with a direct point of tt at the same conditions, and a difference above 0.2 fW (``resolution_fw``) leaves the section's corners out.
+     - ``Identity.JustPastTheResolutionFails``, ``Identity.JustInsideTheResolutionHolds``. ``PlanSamples.SingleCorner`` and ``PlanSamples.ZeroSpanWithAStep`` show how the planner spans a section of one corner. In the characterise stage, the characterisation report gives the largest difference of hh and of ll (section "Borrowed surrogates"), and a section left out fails the left-out stage unless it stands in ``signoff/pending``.
    * - R11
      - ``characterise`` renamed each library into ``build/lib`` before verify checked it, so a missed value stayed published and a second run wrote it again.
      - high
-     - ``characterise`` writes into ``build/stage``, verifies there, adds every cell that misses to ``build/verify/excluded.tsv`` with its error, rewrites the corner without it (or leaves the corner out when it loses the inverter, the buffer or the NAND2), verifies again and only then moves the files into ``build/lib``. A later run starts from the same list.
-     - The planted-miss stage of ``tests/run.sh``: a patched copy writes ``omleak_nand4_1`` 20% high at ``tt_100C_1v80``, and the run must publish every other library and cell, list the cell with its measured error, and leave it out again on a second run.
+     - ``characterise`` writes into ``build/stage``, verifies there, adds every cell that misses to ``build/verify/excluded.tsv`` with its error, rewrites the corner without it (or leaves the corner out when it loses the inverter, the buffer or the NAND2), verifies again and only then moves the files into ``build/lib``. A later run starts from the same list. Publishing leaves ``build/lib`` holding exactly the corners of the current run that passed, so a run with ``--section`` leaves only that section's corners. An interrupt (SIGINT or SIGTERM) ends and reaps every ngspice process and removes half-written files.
+     - The planted-miss stage, in which a patched copy writes ``omleak_nand4_1`` 20% high at ``tt_100C_1v80`` and the run must publish every other library and cell, list the cell with its measured error, and leave it out again on a second run. The published stage (``omleak verify --published``) fails on a file changed after verify, on a corner that passed and is not published, and on a corner in ``build/lib`` that no verify pass read (``Published.OneByteChangedAfterVerifyFails``, ``Published.CornerThatPassedMustBePublished``, ``Published.CornerThatNoPassReadFails``). No test runs ``--section`` over an earlier run's ``build/lib``, and no test interrupts a run.
    * - R12
      - Refinement needs the fit while ngspice is open, but the cluster flow fitted only in ``--collect``, after the session had ended.
      - medium
-     - Refinement runs inside omleak's own session loop, and ``--collect`` only refits from the refined result tables. The Slurm array, whose tasks must run that loop on their node, is not built yet (``brief:slurm``, which states the rule).
-     - ``SmallLibrary.CollectRepeatsTheLibraries`` shows that ``--collect`` rewrites the libraries of a session run byte for byte.
+     - Refinement runs inside omleak's own session loop. Each task of the Slurm array runs ``omleak characterise --run-section S``, which simulates, fits and refines its section with ngspice held open on the node and keeps the refined result table. The collect job waits for the whole array (``afterok``) and runs ``--collect``, which refits from those tables, writes, verifies and publishes. It refuses a table whose fingerprint differs from the current inputs, and names the task and log of a table that is missing.
+     - The slurm stage (``tests/slurm.sh``) starts a one-node cluster, runs the array of the tt and ss sections of ``tests/cases/slurm/small.toml``, and requires every library to equal a local run of the same configuration byte for byte. In the run of ``.ci/run`` at 33b90d2, the ss task refined its section in a second pass on the node. The stage also requires a submission without a controller to fail naming ``sbatch``, and an array with a broken section to leave its collect job unstarted and publish nothing. ``Slurm.ScriptsOfTheSmallLibrary``, ``Slurm.CollectNamesTheTaskThatLeftNoTable``, ``Slurm.FingerprintFollowsTheInputsNotTheirPlace``, ``SmallLibrary.CollectRepeatsTheLibraries``, ``SmallLibrary.CollectRefusesTablesOfOtherInputs``.
    * - R17
      - Every part is its own ngspice process with a model load of about 7 s, and the hdll twins and extracted views double each section's transistors. Three parses per section (characterise, verify and the ``swapped_when`` verify) add about 9 minutes on two cores to a suite that took 54 to 58 minutes.
      - high
      - The method keeps a time budget per stage, taken from a two-core run, that sums to 50 minutes with the twins and the extracted views. No stage repeats another's simulation to prove the same thing. The verify deck saves only the vectors that it prints (the method's section "Verification" gives the timing and the run that made it). The second verify of the published libraries became a byte comparison with the files that characterise's verify passes read (``omleak verify --published``), and the ``swapped_when`` fault ends with characterise's own verify. Fault builds and the planted miss compile only what their patch touches, through the ccache of the main build (``tests/fault_build.sh``). The planted miss refits copied result tables. The Slurm stage runs a small library of its own, compared byte for byte with a local run of it. The floor check solves only the gmin steps that its rule needs. The unit tests are one runner at -O0 with a precompiled header, and the small library of the unit tests is characterised once per ``ctest`` run.
-     - The stage table of the two-core run in the method. The planted-miss stage fails unless its fault build compiled exactly the patched source again and the patched value then left the cell out. ``Published.OneByteChangedAfterVerifyFails``, ``Published.LastPassDecidesInEitherOrder``, ``Published.CornerThatPassedMustBePublished``, ``Published.MissingOrGarbledRecordFails``, ``FloorCheck.SolvesDownToTwoDecadesBelowTheConfiguredGmin``, ``FloorCheck.ConfiguredGminThatDoesNotHoldIsFoundNowhere``, ``VerifyDeck.FillsTemplate`` (every printed vector is saved, and nothing else).
+     - The stage table of the two-core run in the method (section "Test stages and their time"). The planted-miss stage fails unless its fault build compiled exactly the patched source again and the patched value then left the cell out. Nothing checks what the fault builds of ``signoff`` compile again. ``Published.OneByteChangedAfterVerifyFails``, ``Published.LastPassDecidesInEitherOrder``, ``Published.CornerThatPassedMustBePublished``, ``Published.MissingOrGarbledRecordFails``, ``FloorCheck.SolvesDownToTwoDecadesBelowTheConfiguredGmin``, ``FloorCheck.ConfiguredGminThatDoesNotHoldIsFoundNowhere``, ``VerifyDeck.FillsTemplate`` (every printed vector is saved, and nothing else).
 
 Minor findings
 --------------
@@ -94,7 +96,7 @@ Minor findings
      - test or run that covers it
    * - A single terminal carries a current that is noise around zero and can be negative.
      - minor
-     - A bias pin whose current changes sign over a state's samples is taken as ngspice's round-off. The fit reads the total on the other side of the cell, and the split form fits the bias-pin parts and the channel apart. Verify compares with the sum of every source as defined.
+     - A bias pin whose current changes sign over a state's samples is taken as ngspice's round-off. The fit then reads the state's total on the other side of the cell, and the split form fits the bias-pin parts and the channel apart. Verify compares with the sum of every source as defined.
      - ``SideChoice.NoisePinOnEitherSide``, ``SideChoice.SubtractsTheSmallerBiasInEitherOrder``, ``SimLog.GoodLogGivesPower``, ``VerifyLog.GoodLogGivesSumOfSourcePowers``.
    * - The kit ships ``ccsnoise`` files beside two plain corners.
      - minor
@@ -102,17 +104,17 @@ Minor findings
      - ``LibertyHeader.ExactFileBesideCcsnoise``.
    * - The resolution behind the absolute bounds is about 0.2 fW, not 0.05 fW.
      - minor
-     - ``config/library.toml`` holds 0.2 fW as the resolution of the hh and ll comparison. The floor study measures the wander at the chosen gmin.
-     - The floor study stage.
+     - ``resolution_fw`` in ``config/library.toml`` holds 0.2 fW as the resolution of the hh and ll comparison. The floor study reports ngspice's wander at the chosen gmin per class. The wander of the defined total of ``omleak_aoi221_1`` is larger than 0.2 fW and than the single-stage absolute bound of 0.5 fW, as the method sets out (section "Bounds").
+     - ``Identity.JustPastTheResolutionFails`` and ``Identity.JustInsideTheResolutionHolds`` hold the comparison to ``resolution_fw``. The floor study stage writes the wander per class (report "gmin floor study", section "Classes at the chosen gmin") and gates nothing on it.
    * - One ngspice process per (state, corner) would take about 4.9 CPU-hours.
      - minor
-     - ``omleak bench`` times a fixed sample of (state, corner) pairs and scales it.
-     - ``doc/reports/benchmark.md``.
+     - ``omleak bench`` times one ngspice process each for a fixed sample of (state, corner) pairs and scales the mean to every pair.
+     - The report "Benchmark", made at fe2e062 on the first four cells with 6 of 672 pairs timed. ``omleak bench`` is not a CI stage.
    * - The calibration ratio of ``nand2_1`` at ``tt_025C_1v80`` is 0.69 to 0.95 on three states and 2.06 on the all-low state.
      - minor
-     - ``omleak calibrate`` is not built yet (``brief:calibrate``). No value of a shipped table is used anywhere in omleak.
-     - None yet.
+     - ``omleak calibrate`` gives the ratio of every written state of the kit cells to the kit's shipped value, and tests explanations of the difference with runs of single transistors. No bound is set on the ratios. The characterisation reads the kit's Liberty only up to its first cell, and the calibrate code is not linked into it, so no shipped value reaches a written library or a fit.
+     - ``CalibrateHand.RatioOfTheOutputLowStateOfNand2`` works two ratios of ``nand2_1`` by hand, and ``LibertyHeader.StopsAtFirstCell`` covers the header reader. The calibrate stage makes the report from the published libraries and gates nothing on the ratios. The report "Calibration against the kit's shipped tables", made at 148234e, gives the ratios (section "Ratios per state and corner") and the single-transistor explanations (section "Single devices").
    * - signoff's own leakage runs use ngspice's default gmin unless the configuration sets it.
      - minor
-     - ``signoff/omleak.toml`` sets ``gmin=1e-19`` in ``[spice] options``, the value of the floor study.
-     - The signoff stage (``arcs`` leakage items).
+     - ``signoff/omleak.toml`` sets ``gmin=1e-18`` in ``[spice] options``, the gmin of ``config/library.toml``.
+     - The signoff stage, whose ``arcs`` check compares three leakage states per cell with its own runs at that gmin, within a factor of 1.35. Nothing checks that the two files give the same gmin.

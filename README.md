@@ -48,7 +48,11 @@ On two pinned cores (`taskset -c 2,3`) the whole `.ci/run` took 31.9 minutes at 
 | `omleak design` | maps the designs of `tests/cases/design/designs.toml` onto the written libraries, and holds OpenSTA's total leakage under each input vector against ngspice of the same netlist; writes `doc/reports/design.md` and exits 1 on a miss |
 | `omleak multiplier` | every written corner predicted from `tt_025C_1v80` by one factor per corner, against the written values; writes `doc/reports/multiplier.md` and a plot |
 
-Every command takes `-j N` for the number of ngspice processes at once (default: the number of cores), before or after the command's name. Each ngspice process runs one thread in its own folder under `build/`, and prints its progress on standard error. A cell that misses at a corner is left out of that corner and listed in `build/verify/excluded.tsv`, which later runs start from.
+Every command takes `-j N` for the number of ngspice processes at once (default: the number of cores), before or after the command's name. `--config` and `--bounds`, given before the command's name, take another library configuration and specification in place of `config/library.toml` and `spec/leakage.toml`. Each ngspice process runs one thread in its own folder under `build/`, and prints its progress on standard error. A cell that misses at a corner is left out of that corner and listed in `build/verify/excluded.tsv`, which later runs start from. After each `characterise`, `build/lib/` holds exactly the corners of that run that passed verify, so a run with `--section` leaves only that section's corners there.
+
+## What a library holds
+
+A written library holds leakage only. Besides the header and the `leakage_power` groups that the method describes, each cell has its `area`, `cell_leakage_power`, the power and ground pins `VGND`, `VNB`, `VPB` and `VPWR`, and its signal pins. An input pin carries its `direction` and its related power and ground pins, and an output pin carries its `function` as well. There is no pin capacitance, no timing arc and no internal power, so the library is meant to be read beside the timing views of the same corner, such as the kit's Liberty of that corner for the kit cells. The team's own cells have no timing view in this repository.
 
 ## Running on a cluster
 
@@ -76,7 +80,17 @@ Every library holds three kit cells, read from the kit's SPICE, and the team's o
 | `omleak_xnor2_1` | `Y = !(A^B)`, a NAND2 and an OAI21 | 4 | multi-stage |
 | `omleak_mux2t_1` | `X = (A0&!S)\|(A1&S)`, two transmission gates and a select inverter | 8 | pass-gate |
 
-To add a cell, put its netlist and Verilog model in `cells/`, add a `[[cell]]` entry to `config/library.toml` and to `signoff/omleak.toml`, and run the floor study and the surrogate study again when its class is new to the library.
+To add a cell, give it a `[[cell]]` entry in `config/library.toml` with its `name`, `inputs` and `outputs` (each output a `pin` and its `function`). A kit cell sets `kit = true`, and its netlist and area are read from the kit. An own cell names its `netlist` and `verilog` model in `cells/` and states its `area_um2` until its layout exists. The cell must also stand in one class of `spec/leakage.toml`. Otherwise `characterise`, `floor`, `study` and `bench` stop before they simulate anything, with
+
+    omleak: error: leakage bounds: cell NAME belongs to no class
+
+For the sign-off, add the cell to `[library] cells` in `signoff/omleak.toml`, and an own cell also as a `[[cell]]` there with its netlist and Verilog model. Run the floor study and the surrogate study again when its class is new to the library.
+
+## Corners
+
+A corner is a `[[corner]]` entry in `config/library.toml` with its `name`, `process`, `vdd`, `temp` and the `section` whose models simulate it. Its VDD must lie within `[kit] vdd_range_v` (1.28 V to 1.95 V), or the run stops with the file and line of the corner before anything is simulated. A temperature outside the characterised range of -40 C to 125 C (`temp_range_c` in `[plan]`) is allowed. The corner is then flagged as extrapolated in its library, in the characterisation report and on standard error, and is held to the same bound as any other. It also widens the samples of its section to its temperature, which changes the values of every library of that section and of every section that borrows its surrogate (hh and ll borrow tt).
+
+The corner list of this project's `config/library.toml` must equal the specification's list in `signoff/omleak.limits.toml`, or the unit test `CornersSpecList.LibraryMatchesSpecification` fails. A library configuration of your own, passed with `--config`, has no such tie.
 
 ## Layout
 

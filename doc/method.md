@@ -57,7 +57,8 @@ Each model section that owns a surrogate is sampled on a grid of temperatures an
 
 | key | value | meaning |
 |---|---|---|
-| `temperatures` | 9 | temperatures spaced evenly in 1/T from -40 C to 125 C |
+| `temperatures` | 9 | temperatures spaced evenly in 1/T over the characterised range, widened to the section's coldest and hottest listed temperature |
+| `temp_range_c` | -40 C to 125 C | the characterised range |
 | `voltage_step` | 0.25 V | voltages spaced evenly over the listed voltages widened by `vdd_margin`, as many as keep every step within 0.25 V |
 | `voltages` | 3 | the fewest voltages |
 | `vdd_margin` | 0.05 V | widening beyond the lowest and highest listed voltage |
@@ -65,7 +66,7 @@ Each model section that owns a surrogate is sampled on a grid of temperatures an
 | `refine_limit` | 3 | samples that refinement may add to a state line |
 | `form` | `split` | the surrogate form |
 
-tt thus starts with 4 voltages from 1.25 V to 2.00 V, ss with 4, and ff, sf and fs with 3. The planner fails when any sample point equals a listed corner, so every listed corner is held out.
+tt thus starts with 4 voltages from 1.25 V to 2.00 V, ss with 4, and ff, sf and fs with 3. The temperatures of tt reach 150 C, those of `tt_150C_1v80`. The planner fails when any sample point equals a listed corner, so every listed corner is held out.
 
 The first pass solves the samples and the check points together. With `lean` the checks are the midpoints along T (the mean in 1/T) on the lowest sample voltage, and the midpoints along VDD at the coldest and the hottest sample temperature. `edges` adds the midpoints along T on the highest voltage and along VDD at the middle temperature, and `all` checks every midpoint and cell centre of the grid, as the first landing did. The plan is the cheapest in operating points, samples and checks together, that met the bound at every reference point of the surrogate study (doc/reports/surrogate.md). Run the study again when you add a cell class, because the checks then guard cells that the study has not seen. The study in doc/reports/surrogate.md was run on the first four cells. It has not been run again since the team's other cells, among them the first pass-gate cell, were added, so on them the plan rests on the check points and the verify alone.
 
@@ -85,7 +86,7 @@ A bias pin read as round-off has no part. Each part gets a tensor-product cubic 
 
 Three more forms can be chosen with `form`: `spline` (one spline of ln P of the total in 1/T and VDD, the first landing's form), `mechanism` (a sum of drain-leakage, subthreshold, junction and linear-floor terms in linear power, fitted by Levenberg-Marquardt on ln P) and `lowrank` (the states of a cell share the mean and 3 basis functions of ln P over the grid, each interpolated by a spline). `omleak study` compares all four on dense reference sweeps at several budgets and writes doc/reports/surrogate.md. The split form is the default because it met the bound with the fewest operating points there, and because it extrapolates to 150 C several times better than the others (same report).
 
-Beyond the sampled range a spline continues along the tangent at its end knot. A prediction outside -40 C to 125 C, or outside the sampled voltages, is flagged as extrapolated. The flag is written as a comment on the library and on every cell, in the characterisation report and on standard error. An extrapolated corner is held to the same bound as any other.
+Beyond the sampled range a spline continues along the tangent at its end knot. A prediction outside the characterised range, or outside the sampled voltages, is flagged as extrapolated, also where the samples of its section reach it. The flag is written as a comment on the library and on every cell, in the characterisation report and on standard error. An extrapolated corner is held to the same bound as any other.
 
 ## Sections that take another section's surrogate
 
@@ -142,7 +143,7 @@ Worst verify error per class, as a share of the allowed error, from the first ve
 | multi-stage | 0.99 | `omleak_maj3_1` `A&B&C` at `tt_150C_1v80`, extrapolated |
 | pass-gate | 0.75 | `omleak_mux2t_1` `A0&!A1&!S` at `tt_150C_1v80`, extrapolated |
 
-`omleak_aoi221_1` at `tt_150C_1v80` stands on `signoff/pending` with its measured miss.
+Since the samples reach each section's hottest listed temperature, `omleak_aoi221_1` at `tt_150C_1v80` no longer misses. The design review findings give the figures of a run after that change (section "Serious findings", R7).
 
 ## Drive strengths
 
