@@ -46,12 +46,12 @@ Serious findings
      - One script per (cell, section) needs 56 model loads and more operating points than a direct run of every listed corner.
      - high
      - One ngspice session per section holds every state of every cell as its own instance, so each section loads its models once and one operating point solves every state. An ngspice error while the deck is parsed (for example ``Formula() error.`` with its ``Run Spice anyway? y/n`` prompt) ends the run with the deck, the log line and the netlist file and line, where the session used to wait for an answer.
-     - The report "Benchmark" compares omleak with the direct in-session run and gives, per section, the corner count from which the surrogate runs fewer operating points (section "Grid size from which the surrogate wins"). It was made at fe2e062 on the first four cells, ``omleak bench`` is not a CI stage, and it has not been run since the other cells were added. In the characterise stage, the characterisation report gives the model loads and operating points of each run (section "Runs"). No test feeds the session a deck that fails to parse.
+     - The report "Benchmark" compares omleak with the direct in-session run and gives, per section, the corner count from which the surrogate runs fewer operating points (section "Grid size from which the surrogate wins"). It was made at fe2e062 on the first four cells, ``omleak bench`` is not a CI stage, and it has not been run since the other cells were added. In the characterise stage, the characterisation report gives the model loads and operating points of each run (section "Runs"). ``SimSession.FormulaErrorEndsTheParse`` parses a cell netlist with ``l=(150000u`` and requires the deck, ``Formula() error.`` and the netlist line in the message. ``SimSession.QuestionEndsTheParse``, ``SimSession.ErrorLineEndsThePass`` and ``SimSession.EndlessParseStopsAtTheLineLimit`` do the same with stand-ins for ngspice that ask, report an error in a pass, or print without end. ``NgspiceErrors.TellsErrorLines`` and ``NgspiceErrors.TracesTheNetlistLine`` cover the reading of the lines.
    * - R7
      - The extrapolated corner ``tt_150C_1v80`` was predicted 9.5% to 10.2% low by a spline in the review.
      - medium
-     - The samples span the characterised range (-40 C to 125 C, ``temp_range_c`` in ``[plan]``), widened to the coldest and hottest listed temperature of each section, so tt samples up to 150 C. A prediction outside the characterised range is still flagged as extrapolated in the library, on each cell, in the characterisation report and on standard error, and is held to the same bound. A corner whose VDD lies outside ``[kit] vdd_range_v`` (1.28 V to 1.95 V) is refused with its file and line before anything is simulated. In a run of the tt, hh and ll sections at this change, ``omleak_aoi221_1`` at ``tt_150C_1v80`` went from a miss of 9.18%, which had left it out, to 0.02%. The worst ratio of any tt corner became 0.36 of the allowed error (1.79% at ``tt_100C_1v80``), and tt took 108 operating points instead of 92.
-     - The widening cases of ``PlanSamples`` in the plan's unit tests. ``Extrapolation.FlagsEachLimit``. ``SmallLibrary.FlagsOnlyTheExtrapolatedCorner`` finds the library comment and one comment per cell at ``tt_150C_1v80``, none at ``tt_025C_1v80``, and the corner's row in the characterisation report (section "Extrapolated corners"). The characterise stage verifies the staged ``tt_150C_1v80`` before it is published. No test reads the warning on standard error, and no test gives a corner outside ``vdd_range_v``.
+     - The samples span the characterised range (-40 C to 125 C, ``temp_range_c`` in ``[plan]``), widened to the coldest and hottest listed temperature of each section, so tt samples up to 150 C. A prediction outside the characterised range is still flagged as extrapolated in the library, on each cell, in the characterisation report and on standard error, and is held to the same bound. A corner whose VDD lies outside ``[kit] vdd_range_v`` (1.28 V to 1.95 V) is refused with its file and line before anything is simulated. In a run of the tt, hh and ll sections at 2b19a86 with the range widened by configuration, ``omleak_aoi221_1`` at ``tt_150C_1v80`` went from a miss of 9.18%, which had left it out, to 0.02%. The worst ratio of any tt corner became 0.36 of the allowed error (1.79% at ``tt_100C_1v80``), and tt took 108 operating points instead of 92.
+     - ``PlanSamples.WidenToTheListedTemperatures``, ``PlanSamples.TypicalCorners``. ``Extrapolation.FlagsEachLimit``. ``SmallLibrary.FlagsOnlyTheExtrapolatedCorner`` finds the library comment and one comment per cell at ``tt_150C_1v80``, none at ``tt_025C_1v80``, and the corner's row in the characterisation report (section "Extrapolated corners"). The characterise stage verifies the staged ``tt_150C_1v80`` before it is published. The ``vdd_above_range``, ``vdd_below_range``, ``vdd_far_above_range`` and range cases of ``CornersLimit.ThrowsAtChangedLine`` and ``CornersConfig.VddAtTheEndsOfTheRange`` cover the supply range. No test reads the warning on standard error.
    * - R8
      - CI on two cores came to 53 to 60 minutes with one script per (cell, section) and fault builds that re-simulate everything.
      - medium
@@ -71,7 +71,7 @@ Serious findings
      - ``characterise`` renamed each library into ``build/lib`` before verify checked it, so a missed value stayed published and a second run wrote it again.
      - high
      - ``characterise`` writes into ``build/stage``, verifies there, adds every cell that misses to ``build/verify/excluded.tsv`` with its error, rewrites the corner without it (or leaves the corner out when it loses the inverter, the buffer or the NAND2), verifies again and only then moves the files into ``build/lib``. A later run starts from the same list. Publishing leaves ``build/lib`` holding exactly the corners of the current run that passed, so a run with ``--section`` leaves only that section's corners. An interrupt (SIGINT or SIGTERM) ends and reaps every ngspice process and removes half-written files.
-     - The planted-miss stage, in which a patched copy writes ``omleak_nand4_1`` 20% high at ``tt_100C_1v80`` and the run must publish every other library and cell, list the cell with its measured error, and leave it out again on a second run. The published stage (``omleak verify --published``) fails on a file changed after verify, on a corner that passed and is not published, and on a corner in ``build/lib`` that no verify pass read (``Published.OneByteChangedAfterVerifyFails``, ``Published.CornerThatPassedMustBePublished``, ``Published.CornerThatNoPassReadFails``). No test runs ``--section`` over an earlier run's ``build/lib``, and no test interrupts a run.
+     - The planted-miss stage, in which a patched copy writes ``omleak_nand4_1`` 20% high at ``tt_100C_1v80`` and the run must publish every other library and cell, list the cell with its measured error, and leave it out again on a second run. The published stage (``omleak verify --published``) fails on a file changed after verify, on a corner that passed and is not published, and on a corner in ``build/lib`` that no verify pass read (``Published.OneByteChangedAfterVerifyFails``, ``Published.CornerThatPassedMustBePublished``, ``Published.CornerThatNoPassReadFails``). ``PublishStaged.HoldsExactlyThePassedCorners`` and ``PublishStaged.NothingPassed`` remove a corner that the run did not pass. ``Interrupt.AfterTheFirstPass`` sends SIGINT after the first pass and requires exit code 130, no process left in the build folder, no unfinished file in ``build/stage`` or ``build/lib``, and a clean second run. ``Interrupt.TerminatedInThePass`` does the same with SIGTERM inside the pass.
    * - R12
      - Refinement needs the fit while ngspice is open, but the cluster flow fitted only in ``--collect``, after the session had ended.
      - medium

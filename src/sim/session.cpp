@@ -36,12 +36,6 @@ std::string join_lines(const std::vector<std::string>& lines) {
   return text;
 }
 
-size_t instance_count(const RunSpec& run) {
-  size_t count = 0;
-  for (const Cell* cell : run.cells) count += cell->states.size();
-  return count;
-}
-
 std::string lower(std::string text) {
   for (char& c : text) c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
   return text;
@@ -170,9 +164,9 @@ void Session::wait_for_parse() {
     }
     lines.push_back(line);
     if (is_ngspice_error(line)) fail(lines, lines.size() - 1, "the parse");
-    if (lines.size() > parse_line_limit)
+    if (lines.size() > line_limit)
       fail(lines, lines.size() - 1,
-           "the parse, which printed more than " + std::to_string(parse_line_limit) + " lines without ending");
+           "the parse, which printed more than " + std::to_string(line_limit) + " lines without ending");
   }
   fail(lines, lines.size(), "the parse, which ngspice left without an error line");
 }
@@ -266,24 +260,26 @@ std::vector<Result> Session::solve(size_t first, size_t count, const std::string
   std::string line;
   size_t done = 0, next_tenth = 1;
   bool ended = false;
-  const size_t line_limit = count * (64 + 16 * instance_count(run_));
+  size_t since_point = 0;
   while (read_line(line)) {
     lines.push_back(line);
     if (line == marker) {
       ended = true;
       break;
     }
-    if (is_ngspice_error(line) || lines.size() > line_limit) {
+    ++since_point;
+    if (is_ngspice_error(line) || since_point > line_limit) {
       // Kill ngspice before joining the writer, which may wait on a pipe that ngspice no longer reads
       ::kill(pid_, SIGKILL);
       writer.join();
       if (is_ngspice_error(line)) fail(lines, lines.size() - 1, pass_name);
       fail(lines, lines.size() - 1,
-           pass_name + ", which printed more than " + std::to_string(line_limit) + " lines for " +
-               std::to_string(count) + " points");
+           pass_name + ", which printed more than " + std::to_string(line_limit) + " lines after point " +
+               std::to_string(done) + " of " + std::to_string(count) + " began");
     }
     auto words = split_ws(line);
     if (words.size() == 2 && words[0] == "@point") {
+      since_point = 0;
       ++done;
       // Report once a point crosses a tenth; a marker comes ahead of its solution, so the count is of points started
       bool crossed = false;

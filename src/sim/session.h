@@ -54,7 +54,9 @@ class Session {
   std::string pending_;
   int passes_ = 0;
   int log_lines_ = 0;
-  static constexpr size_t parse_line_limit = 10000;
+  // Lines that the parse, or one point of a pass, may print. The ff models print about 2000 lines
+  // of parameter warnings a point for 92 states, so the limit only catches output without end.
+  static constexpr size_t line_limit = 200000;
   static constexpr size_t error_context_lines = 12;
 };
 

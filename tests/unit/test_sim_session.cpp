@@ -185,7 +185,7 @@ TEST_F(SimSession, EndlessParseStopsAtTheLineLimit) {
   } catch (const Error& error) {
     const std::string text = error.what();
     std::cout << text << std::endl;
-    EXPECT_NE(text.find("more than 10000 lines"), std::string::npos);
+    EXPECT_NE(text.find("more than 200000 lines"), std::string::npos);
   }
 }
 
@@ -220,4 +220,20 @@ TEST(NgspiceErrors, TracesTheNetlistLine) {
   EXPECT_EQ(trace_netlist_line({"Netlist line no. 3:", " Expression err: (2u}"}, 0, {bad}), "")
       << "the quoted expression is on no included line";
   EXPECT_EQ(trace_netlist_line({"Netlist line no. 99:", "Formula() error."}, 1, {bad}), "") << "past the end";
+}
+
+// A point that prints without end stops the pass at the line limit
+TEST_F(SimSession, EndlessPointStopsAtTheLineLimit) {
+  Cell cell = inverter_cell();
+  RunSpec run = inverter_run(cell);
+  run.points = {{25, 1.8, PointKind::sample, 0}};
+  Session session(run, folder, source_dir + "/tests/cases/sim/ngspice_pass_flood.sh");
+  try {
+    session.solve(0, 1, "pass 1");
+    FAIL() << "a pass that never ended was accepted";
+  } catch (const Error& error) {
+    const std::string text = error.what();
+    std::cout << text << std::endl;
+    EXPECT_NE(text.find("more than 200000 lines after point 1 of 1 began"), std::string::npos);
+  }
 }
