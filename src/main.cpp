@@ -20,7 +20,8 @@ namespace {
 
 // Accept -j before or after the subcommand, as make users type it
 void add_jobs(CLI::App& command, std::string& jobs) {
-  command.add_option("-j,--jobs", jobs, "ngspice processes at once (default: the number of cores)");
+  command.add_option("-j,--jobs", jobs, "ngspice processes at once (default: the number of cores)")
+      ->type_name("N");
 }
 
 int parse_jobs(const std::string& text) {
@@ -52,11 +53,27 @@ std::vector<fs::path> written_libraries(const std::vector<std::string>& given, c
   return files;
 }
 
+// Report a word in the subcommand's place that names no subcommand, and list the subcommands
+bool unknown_subcommand(const CLI::App& app) {
+  if (!app.get_subcommands().empty()) return false;
+  std::vector<std::string> words = app.remaining();
+  if (words.empty() || words.front().rfind("-", 0) == 0) return false;
+  std::vector<const CLI::App*> commands = app.get_subcommands({});
+  std::string names;
+  for (size_t i = 0; i < commands.size(); ++i)
+    names += (i == 0 ? "" : i + 1 == commands.size() ? " and " : ", ") + commands[i]->get_name();
+  std::cerr << "omleak: error: unknown subcommand \"" << words.front() << "\". The subcommands are " << names
+            << ".\nRun with --help for more information.\n";
+  return true;
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
   CLI::App app{"omleak: state-dependent leakage of standard cells, written as Liberty"};
   app.require_subcommand(1);
+  app.set_version_flag("--version", std::string("omleak ") + OMLEAK_VERSION + " (commit " + OMLEAK_COMMIT + ")",
+                       "print the version and the source commit, and exit");
 
   std::string root = ".";
   std::string config = "config/library.toml";
@@ -143,7 +160,12 @@ int main(int argc, char** argv) {
   design_command->add_option("--report", design_report, "Markdown report, relative to the root");
   add_jobs(*design_command, jobs);
 
-  CLI11_PARSE(app, argc, argv);
+  try {
+    app.parse(argc, argv);
+  } catch (const CLI::ParseError& error) {
+    if (unknown_subcommand(app)) return static_cast<int>(CLI::ExitCodes::ExtrasError);
+    return app.exit(error);
+  }
 
   fs::path root_path = fs::weakly_canonical(fs::absolute(root));
   try {

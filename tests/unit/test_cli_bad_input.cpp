@@ -3,6 +3,7 @@
 
 #include <cstdlib>
 #include <filesystem>
+#include <initializer_list>
 #include <regex>
 #include <string>
 #include <sys/wait.h>
@@ -266,4 +267,43 @@ TEST_F(CliBadInput, MultiplierWithoutTheBaseCorner) {
   expect_failed(outcome);
   EXPECT_NE(outcome.err.find("no written library of the base corner tt_025C_1v80"), std::string::npos);
   EXPECT_FALSE(fs::exists(folder_ / "multiplier.md")) << "a failed run wrote its report";
+}
+
+// Name a mistyped subcommand and list the valid ones
+TEST_F(CliBadInput, UnknownSubcommand) {
+  Outcome outcome = run({"--out", out_.string(), "-j", "2", "charactrise"});
+  EXPECT_TRUE(outcome.exited);
+  EXPECT_NE(outcome.code, 0);
+  EXPECT_EQ(outcome.err.find("A subcommand is required"), std::string::npos);
+  size_t at = outcome.err.find("unknown subcommand");
+  ASSERT_NE(at, std::string::npos) << "the message does not say the subcommand is unknown";
+  EXPECT_NE(outcome.err.find("charactrise", at), std::string::npos) << "the message does not name the word";
+  for (const char* name : {"characterise", "verify", "floor", "study", "bench", "calibrate", "multiplier", "design"})
+    EXPECT_NE(outcome.err.find(std::string(" ") + name, at), std::string::npos) << "the list lacks " << name;
+  EXPECT_FALSE(fs::exists(out_)) << "a mistyped subcommand wrote " << out_;
+}
+
+// Print the project version and the commit of the sources
+TEST_F(CliBadInput, VersionNamesTheCommit) {
+  std::smatch match;
+  std::string cmake = read_text(source / "CMakeLists.txt");
+  ASSERT_TRUE(std::regex_search(cmake, match, std::regex(R"(project\(omleak VERSION ([0-9.]+))")))
+      << "CMakeLists.txt gives no project version";
+  const std::string version = match[1];
+
+  Outcome outcome = run({"--version"});
+  EXPECT_TRUE(outcome.exited);
+  EXPECT_EQ(outcome.code, 0);
+  EXPECT_EQ(outcome.out, "omleak " + version + " (commit " + source_commit(source) + ")\n");
+  EXPECT_EQ(outcome.err, "");
+}
+
+// Show the job count as a number in every help text that takes -j
+TEST_F(CliBadInput, HelpShowsJobsAsACount) {
+  for (const auto& arguments : {std::vector<std::string>{"--help"}, std::vector<std::string>{"verify", "--help"}}) {
+    Outcome outcome = run(arguments);
+    EXPECT_EQ(outcome.code, 0);
+    EXPECT_TRUE(std::regex_search(outcome.out, std::regex(R"(-j,--jobs N +ngspice processes)"))) << outcome.out;
+    EXPECT_EQ(outcome.out.find("--jobs TEXT"), std::string::npos) << outcome.out;
+  }
 }
