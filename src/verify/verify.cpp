@@ -1,9 +1,12 @@
 // Held-out verification run
 #include "verify/verify.h"
 
+#include <chrono>
 #include <cmath>
 #include <cstdio>
+#include <iostream>
 #include <map>
+#include <mutex>
 #include <set>
 
 #include <fmt/format.h>
@@ -249,8 +252,27 @@ VerifyResult verify_libraries(const VerifyOptions& options) {
                     run.folder, run.log});
   }
 
-  // Run ngspice
-  std::vector<JobResult> results = run_jobs(jobs, options.workers);
+  // Run ngspice, one run per section, and report each run as it starts and ends
+  std::vector<JobResult> results(jobs.size());
+  std::mutex progress;
+  size_t started = 0, ended = 0;
+  auto plural = [](size_t count, const std::string& noun) {
+    return std::to_string(count) + " " + noun + (count == 1 ? "" : "s");
+  };
+  run_parallel(jobs.size(), options.workers, [&](size_t i) {
+    const SectionRun& run = runs[i];
+    {
+      std::lock_guard<std::mutex> lock(progress);
+      std::cerr << fmt::format("verify {}: ngspice run {} of {} started, {} at {}\n", run.section->name, ++started,
+                               jobs.size(), plural(run.probes.size(), "state"), plural(run.corners.size(), "corner"));
+    }
+    auto start = std::chrono::steady_clock::now();
+    results[i] = run_jobs({jobs[i]}, 1).front();
+    std::chrono::duration<double> seconds = std::chrono::steady_clock::now() - start;
+    std::lock_guard<std::mutex> lock(progress);
+    std::cerr << fmt::format("verify {}: ngspice run {} after {:.0f} s, {} of {} runs ended\n", run.section->name,
+                             results[i].error.empty() ? "done" : "failed", seconds.count(), ++ended, jobs.size());
+  });
   for (size_t i = 0; i < runs.size(); ++i)
     if (!results[i].error.empty())
       fail_in(runs[i].log.string(), "ngspice run of section " + runs[i].section->name + ": " + results[i].error);

@@ -4,7 +4,9 @@
 #include <algorithm>
 #include <cstdio>
 #include <cstdlib>
+#include <iostream>
 #include <map>
+#include <regex>
 #include <string>
 #include <unistd.h>
 
@@ -293,4 +295,38 @@ TEST_F(VerifyRun, CellInNoClassThrows) {
   std::string error = error_of(options_for(library, "no_class"));
   EXPECT_NE(error.find("no_class.lib:"), std::string::npos) << error;
   EXPECT_NE(error.find("no class"), std::string::npos) << error;
+}
+
+// Report each ngspice run as it starts and ends, with the count of runs
+TEST_F(VerifyRun, ReportsEachRun) {
+  const std::vector<InverterPowers>& powers = simulated();
+  fs::path room_library =
+      write_case("progress_tt.lib", library_text("tt_025C_1v80", 1.8, 25, "!A", "A", powers[0], true));
+  fs::path fast_library =
+      write_case("progress_ff.lib", library_text("ff_100C_1v65", 1.65, 100, "!A", "A", powers[0], true));
+  VerifyOptions options = options_for(room_library, "progress");
+  options.libraries.push_back(fast_library);
+  options.workers = 2;
+
+  testing::internal::CaptureStderr();
+  run_verify(options);
+  std::string progress = testing::internal::GetCapturedStderr();
+  std::cout << progress;
+
+  std::regex started(R"(^verify (tt|ff): ngspice run [12] of 2 started, 2 states at 1 corner$)");
+  std::regex ended(R"(^verify (tt|ff): ngspice run done after [0-9]+ s, ([12]) of 2 runs ended$)");
+  std::smatch match;
+  std::map<std::string, int> starts, ends;
+  std::vector<int> ended_counts;
+  for (const auto& line : split_lines(progress)) {
+    if (std::regex_match(line, match, started)) ++starts[match[1]];
+    if (std::regex_match(line, match, ended)) {
+      EXPECT_EQ(starts[match[1]], 1) << "the run of " << match[1] << " ended before it started";
+      ++ends[match[1]];
+      ended_counts.push_back(std::stoi(match[2]));
+    }
+  }
+  EXPECT_EQ(starts, (std::map<std::string, int>{{"ff", 1}, {"tt", 1}}));
+  EXPECT_EQ(ends, (std::map<std::string, int>{{"ff", 1}, {"tt", 1}}));
+  EXPECT_EQ(ended_counts, (std::vector<int>{1, 2}));
 }
