@@ -111,8 +111,9 @@ void leave_out_misses(const Setup& job, const std::vector<SectionRun>& runs, std
 
 struct Prediction {
   std::vector<std::pair<fs::path, LibraryEntry>> libraries;
-  std::string table;          // predictions.tsv rows
-  std::string extrapolated;   // report rows
+  std::string table;                  // predictions.tsv rows
+  std::string extrapolated;           // report rows
+  std::vector<std::string> warnings;  // one per extrapolated corner
 };
 
 bool is_left_out(const std::vector<LeftOutRow>& left_out, const std::string& corner, const std::string& cell) {
@@ -144,7 +145,7 @@ Prediction predict_corners(const Setup& job, const std::vector<SectionRun>& runs
                    fmt::format("VDD {} V lies outside the sampled range {} V to {} V", number(corner.vdd),
                                number(grid.vdds.front()), number(grid.vdds.back()));
     if (flags.any()) {
-      std::cerr << "omleak: warning: " << corner.name << " is extrapolated: " << flag_text << "\n";
+      prediction.warnings.push_back(corner.name + " is extrapolated: " + flag_text);
       extrapolated << "| " << corner.name << " | " << flag_text << " |\n";
     }
 
@@ -261,6 +262,8 @@ Staging stage_and_verify(const Setup& job, const std::vector<SectionRun>& runs, 
       if (corner.name == row.corner) left_out.push_back({row.corner, row.cell, "earlier " + exclusion_reason(row)});
   prediction = predict_corners(job, runs, left_out);
   current = prediction.libraries;
+  // Warn only here, because a verify miss predicts every corner again
+  for (const auto& warning : prediction.warnings) std::cerr << "omleak: warning: " << warning << "\n";
 
   // Verify until no staged value misses; each pass can only remove cells
   while (!current.empty()) {

@@ -262,6 +262,35 @@ TEST_F(SmallLibrary, FlagsOnlyTheExtrapolatedCorner) {
             std::string::npos);
 }
 
+// Warn once of an extrapolated corner, also when a verify miss predicts the corners again
+TEST_F(SmallLibrary, WarnsOnceOfAnExtrapolatedCorner) {
+  ASSERT_EQ(status_, 0);
+  const fs::path out = copy_of(*out_, "small_tight");
+  CharacteriseOptions options = options_for("small.toml", out);
+  options.bounds = source / "tests/cases/characterise/tight_bounds.toml";
+  options.collect = true;
+  testing::internal::CaptureStderr();
+  std::string error;
+  try {
+    run_characterise(options);
+  } catch (const std::exception& thrown) {
+    error = thrown.what();
+  }
+  std::string progress = testing::internal::GetCapturedStderr();
+  std::cout << progress << std::flush;
+  ASSERT_EQ(error, "");
+
+  // The case needs the miss, which is what predicts the corners a second time
+  std::string excluded = read_text(out / "verify/excluded.tsv");
+  ASSERT_NE(excluded.find("sky130_fd_sc_hd__buf_1\ttt_150C_1v80\t"), std::string::npos) << excluded;
+
+  size_t warnings = 0;
+  for (const auto& line : split_lines(progress))
+    warnings += line.rfind("omleak: warning: tt_150C_1v80 is extrapolated: ", 0) == 0;
+  EXPECT_EQ(warnings, 1u);
+  EXPECT_EQ(progress.find("tt_025C_1v80 is extrapolated"), std::string::npos);
+}
+
 TEST_F(SmallLibrary, AgreesWithSecondDeck) {
   ASSERT_EQ(status_, 0);
   auto written = written_values(*out_ / "lib/tt_025C_1v80/omleak__tt_025C_1v80.lib", 1e-9);
