@@ -333,6 +333,10 @@ std::vector<fs::path> publish(const Setup& job, const Staging& staging) {
   return published;
 }
 
+std::string count_of(size_t count, const std::string& noun) {
+  return std::to_string(count) + " " + noun + (count == 1 ? "" : "s");
+}
+
 void write_report(const Setup& job, const std::vector<SectionRun>& runs, const std::string& identity,
                   const Prediction& prediction, const Staging& staging, const std::vector<LeftOutRow>& left_out) {
   const CharacteriseOptions& options = job.options;
@@ -344,7 +348,7 @@ void write_report(const Setup& job, const std::vector<SectionRun>& runs, const s
          << "## Runs\n\n"
          << "| run | model section | passes | samples | checks | identity | operating points | model loads |\n"
          << "|---|---|---|---|---|---|---|---|\n";
-  size_t loads = 0, operating_points = 0;
+  size_t operating_points = 0;
   for (const auto& run : runs) {
     size_t samples = 0, checks = 0, identities = 0;
     for (const auto& point : run.spec.points) {
@@ -353,14 +357,24 @@ void write_report(const Setup& job, const std::vector<SectionRun>& runs, const s
       identities += point.kind == PointKind::identity;
     }
     report << "| " << run.spec.name << " | " << run.spec.lib_entry << " | " << run.passes << " | " << samples << " | "
-           << checks << " | " << identities << " | " << run.spec.points.size() << " | 1 |\n";
-    loads += 1;
+           << checks << " | " << identities << " | " << run.spec.points.size() << " | " << (options.collect ? 0 : 1)
+           << " |\n";
     operating_points += run.spec.points.size();
   }
   size_t states = 0;
   for (const auto& cell : job.cells) states += cell.states.size();
-  report << "\nIn all " << loads << " model loads and " << operating_points << " operating points, each of which "
-         << "solves all " << states << " states at once.\n\n";
+
+  // Count what this run simulated apart from what it read, because --collect only reads the tables
+  const size_t loads = options.collect ? 0 : runs.size();
+  const size_t simulated = options.collect ? 0 : operating_points;
+  if (options.collect)
+    report << "\nThis run simulated 0 model loads and 0 operating points for the fit. It refitted from the result "
+           << "tables of the runs above, which hold " << count_of(operating_points, "operating point")
+           << ", each of which solves all " << states << " states at once.\n\n";
+  else
+    report << "\nThis run simulated " << count_of(loads, "model load") << " and "
+           << count_of(operating_points, "operating point") << ", each of which solves all " << states
+           << " states at once.\n\n";
   for (const auto& run : runs)
     if (run.own)
       report << "Section " << run.section->name << " samples " << run.grid.temps.size() << " temperatures ("
@@ -444,14 +458,21 @@ void write_report(const Setup& job, const std::vector<SectionRun>& runs, const s
   }
 
   fs::path folder = options.out / "report";
-  write_atomic(folder / "characterise.md", report.str());
+  const fs::path report_file = folder / "characterise.md";
+  write_atomic(report_file, report.str());
   write_atomic(folder / "predictions.tsv", "corner\tcell\twhen\tpower_w\tposition\n" + prediction.table);
   std::string rows = "corner\tcell\treason\n";
   for (const auto& row : left_out) rows += row.corner + "\t" + row.cell + "\t" + row.reason + "\n";
   write_atomic(folder / "left_out.tsv", rows);
 
-  say(fmt::format("characterise: {} libraries, {} model loads, {} operating points, {} left out",
-                  staging.published.size(), loads, operating_points, left_out.size()));
+  // Name the report from the root when it lies there
+  fs::path shown = fs::relative(report_file, options.root);
+  if (shown.empty() || *shown.begin() == "..") shown = report_file;
+  std::string counts = count_of(loads, "model load") + " and " + count_of(simulated, "operating point") + " simulated";
+  if (options.collect) counts += ", " + count_of(operating_points, "operating point") + " reused from result tables";
+  say(fmt::format("characterise: {} {}, {}, {} verified, {} left out, report {}", staging.published.size(),
+                  staging.published.size() == 1 ? "library" : "libraries", counts,
+                  count_of(staging.verified_points, "point"), left_out.size(), shown.string()));
   for (const auto& row : left_out) say("left out: " + row.corner + " " + row.cell + ": " + row.reason);
 }
 

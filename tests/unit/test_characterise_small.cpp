@@ -291,6 +291,67 @@ TEST_F(SmallLibrary, WarnsOnceOfAnExtrapolatedCorner) {
   EXPECT_EQ(progress.find("tt_025C_1v80 is extrapolated"), std::string::npos);
 }
 
+namespace {
+
+// The summary line of a --collect run on a copy of the suite's folder
+std::string collect_summary(const fs::path& out) {
+  CharacteriseOptions options = options_for("small.toml", out);
+  options.collect = true;
+  testing::internal::CaptureStdout();
+  std::string error;
+  try {
+    run_characterise(options);
+  } catch (const std::exception& thrown) {
+    error = thrown.what();
+  }
+  std::string printed = testing::internal::GetCapturedStdout();
+  std::cout << printed << std::flush;
+  EXPECT_EQ(error, "");
+  for (const auto& line : split_lines(printed))
+    if (line.rfind("characterise: ", 0) == 0) return line;
+  ADD_FAILURE() << "no summary line";
+  return "";
+}
+
+}  // namespace
+
+// Say what the run simulated, and under --collect how many points the reused tables hold
+TEST_F(SmallLibrary, CollectSaysItSimulatedNothing) {
+  ASSERT_EQ(status_, 0);
+  std::smatch match;
+  std::string first = read_text(*out_ / "report/characterise.md");
+  ASSERT_TRUE(std::regex_search(first, match,
+                                std::regex(R"(This run simulated 1 model load and ([0-9]+) operating points,)")))
+      << first;
+  const std::string points = match[1];
+
+  const fs::path out = copy_of(*out_, "small_collect_counts");
+  std::string summary = collect_summary(out);
+  EXPECT_NE(summary.find(", 0 model loads and 0 operating points simulated, " + points +
+                         " operating points reused from result tables, "),
+            std::string::npos)
+      << summary;
+  std::string report = read_text(out / "report/characterise.md");
+  EXPECT_NE(report.find("This run simulated 0 model loads and 0 operating points for the fit. It refitted from the "
+                        "result tables of the runs above, which hold " + points + " operating points,"),
+            std::string::npos)
+      << report;
+  EXPECT_EQ(report.find("In all "), std::string::npos);
+}
+
+// Name the report at the end of the summary line
+TEST_F(SmallLibrary, SummaryNamesTheReport) {
+  ASSERT_EQ(status_, 0);
+  const fs::path out = copy_of(*out_, "small_summary");
+  std::string summary = collect_summary(out);
+  std::smatch match;
+  ASSERT_TRUE(std::regex_search(summary, match, std::regex(R"(, report (\S+)$)"))) << summary;
+  fs::path named = match[1].str();
+  if (named.is_relative()) named = source / named;
+  ASSERT_TRUE(fs::exists(named)) << named;
+  EXPECT_TRUE(fs::equivalent(named, out / "report/characterise.md")) << named;
+}
+
 TEST_F(SmallLibrary, AgreesWithSecondDeck) {
   ASSERT_EQ(status_, 0);
   auto written = written_values(*out_ / "lib/tt_025C_1v80/omleak__tt_025C_1v80.lib", 1e-9);
