@@ -51,6 +51,21 @@ fs::path suite_folder(const std::string& name) {
 }
 
 // A private copy of the suite's folder, for a test that runs characterise in it again
+std::vector<std::string> split_tab(const std::string& line) {
+  std::vector<std::string> fields;
+  std::string field;
+  std::istringstream in(line);
+  while (std::getline(in, field, '\t')) fields.push_back(field);
+  return fields;
+}
+
+std::string fmt_number(double value) {
+  std::ostringstream out;
+  out.precision(17);
+  out << value;
+  return out.str();
+}
+
 fs::path copy_of(const fs::path& folder, const std::string& name) {
   fs::path copy = fresh_folder(name);
   fs::copy(folder, copy, fs::copy_options::recursive | fs::copy_options::overwrite_existing);
@@ -266,8 +281,23 @@ TEST_F(SmallLibrary, FlagsOnlyTheExtrapolatedCorner) {
 TEST_F(SmallLibrary, WarnsOnceOfAnExtrapolatedCorner) {
   ASSERT_EQ(status_, 0);
   const fs::path out = copy_of(*out_, "small_tight");
+
+  // Raise every reading of the inverter's state A by 20% in the copied table, so that the refit is
+  // consistent with its own checks and only verify, against ngspice, finds the miss
+  const fs::path table = out / "runs/tt/results.tsv";
+  std::string rewritten;
+  for (const auto& line : split_lines(read_text(table))) {
+    auto fields = split_tab(line);
+    if (fields.size() == 15 && fields[0] == "sky130_fd_sc_hd__inv_1" && fields[2] == "A")
+      for (size_t column = 8; column < 15; ++column)
+        fields[column] = fmt_number(1.2 * std::stod(fields[column]));
+    std::string joined;
+    for (size_t k = 0; k < fields.size(); ++k) joined += (k ? "\t" : "") + fields[k];
+    rewritten += joined + "\n";
+  }
+  write_atomic(table, rewritten);
+
   CharacteriseOptions options = options_for("small.toml", out);
-  options.bounds = source / "tests/cases/characterise/tight_bounds.toml";
   options.collect = true;
   testing::internal::CaptureStderr();
   std::string error;
@@ -282,7 +312,7 @@ TEST_F(SmallLibrary, WarnsOnceOfAnExtrapolatedCorner) {
 
   // The case needs the miss, which is what predicts the corners a second time
   std::string excluded = read_text(out / "verify/excluded.tsv");
-  ASSERT_NE(excluded.find("sky130_fd_sc_hd__buf_1\ttt_150C_1v80\t"), std::string::npos) << excluded;
+  ASSERT_NE(excluded.find("sky130_fd_sc_hd__inv_1\ttt_025C_1v80\tA\t"), std::string::npos) << excluded;
 
   size_t warnings = 0;
   for (const auto& line : split_lines(progress))

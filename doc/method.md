@@ -134,16 +134,15 @@ At `ss_n40C_1v28` the relative bound governs every class, because 5% of each cla
 
 The single-stage class contradicts its absolute bound. ngspice's wander in the defined total of `omleak_aoi221_1` (0.68 fW, in a state that draws 1.72 pW through `VPB`) is larger than the class's 0.5 fW. The bound stays as specified. It does not govern any written value of the cell, because 5% of the cell's smallest state at any corner is larger than the wander, but a single-stage state small enough for the absolute bound to govern would be judged below ngspice's resolution. Earlier, ngspice's round-off of a zero-biased bias pin was measured at up to 0.71 fW in the defined total, 0.72 of the allowed error at one reference point of the fs section (`omleak study`, doc/reports/surrogate.md). Verify compares with the defined total, so such round-off takes part of the allowed error.
 
-Worst verify error per class, as a share of the allowed error, from the first verify pass in the characterise stage of `tests/run.sh` (`build/verify/points.tsv` of the two-core run at 0cb686a, 2576 points at 28 corners). The miss left the cell out of its corner. The written values are the other 2544 points, those of every cell that was published.
+Worst verify error per class, as a share of the allowed error, from the first verify pass of `omleak -j 4 characterise` at aad683d (`build/verify/points.tsv`, 2576 points at 28 corners, no miss). That run samples tt up to 150 C, so no written value is extrapolated from the samples in temperature.
 
 | class | worst ratio | where |
 |---|---|---|
-| single-stage, the miss | 1.84 (9.18%) | `omleak_aoi221_1` `A1&A2&B1&B2&C1` at `tt_150C_1v80`, extrapolated; the cell is left out of that corner |
-| single-stage, written values | 0.35 | `omleak_aoi221_1` `A1&A2&B1&!B2&C1` at `ss_n40C_1v28` |
-| multi-stage | 0.99 | `omleak_maj3_1` `A&B&C` at `tt_150C_1v80`, extrapolated |
-| pass-gate | 0.75 | `omleak_mux2t_1` `A0&!A1&!S` at `tt_150C_1v80`, extrapolated |
+| single-stage | 0.36 (1.79%) | `omleak_aoi221_1` `A1&!A2&B1&B2&C1` at `tt_100C_1v80` |
+| multi-stage | 0.17 (0.84%) | `omleak_maj3_1` `!A&B&!C` at `ss_n40C_1v28` |
+| pass-gate | 0.12 (0.62%) | `omleak_mux2t_1` `!A0&!A1&!S` at `ss_n40C_1v28` |
 
-Since the samples reach each section's hottest listed temperature, `omleak_aoi221_1` at `tt_150C_1v80` no longer misses. The design review findings give the figures of a run after that change (section "Serious findings", R7).
+Before the samples reached the hottest listed temperature, the characterise stage of the two-core run at 0cb686a found a worst ratio of 1.84 (9.18%) for `omleak_aoi221_1` `A1&A2&B1&B2&C1` at `tt_150C_1v80`, which left the cell out of that corner, and 0.99 for `omleak_maj3_1` `A&B&C` there. At aad683d the first reads 0.02%.
 
 ## Drive strengths
 
