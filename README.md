@@ -48,7 +48,7 @@ On two pinned cores (`taskset -c 2,3`) the whole `.ci/run` took 31.9 minutes at 
 | `omleak design` | maps the designs of `tests/cases/design/designs.toml` onto the written libraries, and holds OpenSTA's total leakage under each input vector against ngspice of the same netlist; writes `doc/reports/design.md` and exits 1 on a miss |
 | `omleak multiplier` | every written corner predicted from `tt_025C_1v80` by one factor per corner, against the written values; writes `doc/reports/multiplier.md` and a plot |
 
-Every command takes `-j N` for the number of ngspice processes at once (default: the number of cores), before or after the command's name. `--config` and `--bounds`, given before the command's name, take another library configuration and specification in place of `config/library.toml` and `spec/leakage.toml`. Each ngspice process runs one thread in its own folder under `build/`, and prints its progress on standard error. A cell that misses at a corner is left out of that corner and listed in `build/verify/excluded.tsv`, which later runs start from. `omleak --version` prints the version and the commit that the program was built from. After each `characterise`, `build/lib/` holds exactly the corners of that run that passed verify, so a run with `--section` leaves only that section's corners there.
+Every command takes `-j N` for the number of ngspice processes at once (default: the number of cores), before or after the command's name. `--config` and `--bounds`, given before the command's name, take another library configuration and specification in place of `config/library.toml` and `spec/leakage.toml`. Each ngspice process runs one thread in its own folder under `build/`, and prints its progress on standard error. A cell that misses at a corner is left out of that corner and listed in `build/verify/excluded.tsv`, which later runs start from. `omleak --version` prints the version and the commit that the program was built from. After each `characterise`, `build/lib/` holds exactly the corners of that run that passed verify, so a run with `--section` leaves only that section's corners there. An interrupt (Ctrl-C, SIGTERM or SIGHUP) kills and reaps every ngspice process of the run and removes the files it was writing, and omleak exits with 128 plus the signal number (130 for Ctrl-C). An ngspice error in the parse or in a pass ends the run with the deck, ngspice's lines and, where one included netlist holds it, the netlist file and line.
 
 ## What a library holds
 
