@@ -127,6 +127,8 @@ int run_command(int argc, char** argv) {
   auto* study_command = app.add_subcommand("study", "surrogate study against dense reference sweeps");
   study_command->add_option("--report", study_report, "Markdown report, relative to the root");
   study_command->add_option("--section", study.sections, "study only these sections");
+  study_command->add_option("--form", study.forms, "try only these forms (spline, split, mechanism, lowrank)");
+  study_command->add_option("--budget", study.budgets, "try only these budgets, by name, such as \"9 T, lean\"");
   add_jobs(*study_command, jobs);
 
   omleak::BenchOptions bench;

@@ -194,8 +194,29 @@ int run_study(const StudyOptions& options) {
   if (references.empty()) throw Error(setup.config.file.string() + ": no section with its own surrogate to study");
 
   // Plan one trial per form, budget and section, each with its own setup
-  const std::vector<Budget> budget_list = budgets(setup.config.plan);
-  const std::vector<Form> forms = {Form::spline, Form::split, Form::mechanism, Form::lowrank};
+  std::vector<Budget> budget_list = budgets(setup.config.plan);
+  std::vector<Form> forms = {Form::spline, Form::split, Form::mechanism, Form::lowrank};
+
+  // Keep the forms and budgets asked for
+  if (!options.forms.empty()) {
+    std::vector<Form> chosen;
+    for (const auto& name : options.forms) chosen.push_back(parse_form(name));
+    forms = chosen;
+  }
+  if (!options.budgets.empty()) {
+    std::vector<Budget> chosen;
+    for (const auto& name : options.budgets) {
+      auto found = std::find_if(budget_list.begin(), budget_list.end(),
+                                [&](const Budget& budget) { return budget.name == name; });
+      if (found == budget_list.end()) {
+        std::string known;
+        for (const auto& budget : budget_list) known += (known.empty() ? "\"" : ", \"") + budget.name + "\"";
+        throw Error("study: no budget \"" + name + "\"; the budgets are " + known);
+      }
+      chosen.push_back(*found);
+    }
+    budget_list = chosen;
+  }
   std::deque<Setup> setups;
   std::deque<Trial> trials;
   std::vector<std::string> not_run;
@@ -278,9 +299,18 @@ int run_study(const StudyOptions& options) {
           "over the allowed error of the cell's class, and the gate is 1. The worst ratio compares with the "
           "reference's total as defined, which holds ngspice's round-off on a zero-biased bias pin (a few 0.1 fW). "
           "The clean ratio compares with the total read on the side of the cell whose bias pin carries a real "
-          "current, and so shows the surrogate's own error. Errors at 135 C and 150 C are extrapolations and are "
-          "reported apart. The budget `12 x 6, every midpoint` is the first landing's grid and check pattern, "
-          "without refinement.\n\n";
+          "current, and so shows the surrogate's own error. Errors at 135 C and 150 C lie outside the "
+          "characterised range and are reported apart. They are extrapolations in a section whose samples end at "
+          "125 C, and interpolations in one whose samples reach a listed corner at 150 C (tt). The budget "
+          "`12 x 6, every midpoint` is the first landing's grid and check pattern, without refinement.\n\n";
+  if (!options.forms.empty() || !options.budgets.empty()) {
+    std::string names;
+    for (Form form : forms) names += (names.empty() ? "`" : ", `") + std::string(form_name(form)) + "`";
+    std::string budget_names;
+    for (const auto& budget : budget_list) budget_names += (budget_names.empty() ? "`" : ", `") + budget.name + "`";
+    text << "This run tried the forms " << names << " at the budgets " << budget_names
+         << " only, as chosen with `--form` and `--budget`. The other forms and budgets were not run.\n\n";
+  }
   text << "The last two columns give the largest difference between the defined total and the clean total over "
           "the reference points of each section, which is ngspice's round-off on a zero-biased bias pin, and the "
           "largest share of the allowed error that it takes by itself.\n\n"

@@ -13,6 +13,8 @@ struct StudyOptions {
   std::filesystem::path out;                 // build/study
   std::filesystem::path report;              // doc/reports/surrogate.md
   std::vector<std::string> sections;         // empty: every section with its own surrogate
+  std::vector<std::string> forms;            // empty: every form
+  std::vector<std::string> budgets;          // budget names; empty: every budget
   int workers = 1;
 };
 

@@ -307,3 +307,18 @@ TEST_F(CliBadInput, HelpShowsJobsAsACount) {
     EXPECT_EQ(outcome.out.find("--jobs TEXT"), std::string::npos) << outcome.out;
   }
 }
+
+// A study form or budget that does not exist stops the study before it simulates
+TEST_F(CliBadInput, StudyUnknownFormOrBudget) {
+  Outcome outcome = run({"--out", out_.string(), "study", "--form", "splined"});
+  EXPECT_TRUE(outcome.exited);
+  EXPECT_NE(outcome.code, 0);
+  EXPECT_NE(outcome.err.find("unknown surrogate form \"splined\""), std::string::npos);
+
+  outcome = run({"--out", out_.string(), "study", "--form", "split", "--budget", "9 T, lea"});
+  EXPECT_TRUE(outcome.exited);
+  EXPECT_NE(outcome.code, 0);
+  EXPECT_NE(outcome.err.find("no budget \"9 T, lea\"; the budgets are"), std::string::npos);
+  EXPECT_NE(outcome.err.find("\"9 T, lean\""), std::string::npos) << "the known budgets are listed";
+  EXPECT_FALSE(fs::exists(out_ / "study/reference")) << "nothing is simulated";
+}
