@@ -50,7 +50,7 @@ int run_bench(const BenchOptions& options) {
 
   // Time omleak's own sessions, refinement included
   std::vector<SectionRun> runs = plan_runs(setup);
-  for (auto& run : runs) run.folder = options.out / "omleak" / run.section->name;
+  for (auto& run : runs) run.folder = options.out / "omleak" / run.name;
   say(fmt::format("bench: omleak, {} sessions", runs.size()));
   auto start = std::chrono::steady_clock::now();
   run_parallel(runs.size(), options.workers, [&](size_t i) { simulate_section(setup, runs[i]); });
@@ -88,11 +88,14 @@ int run_bench(const BenchOptions& options) {
   double omleak_ratio = 0, omleak_pct = 0;
   std::string omleak_worst;
   for (const auto& corner : setup.corners) {
-    const SectionRun* owner = nullptr;
-    for (const auto& run : runs)
-      if (run.own && run.section->name == config.surrogate_section(corner).name) owner = &run;
     for (const auto& cell : setup.cells)
       for (const auto& state : cell.states) {
+        const SectionRun* owner = nullptr;
+        for (const auto& run : runs)
+          if (run.own && run.section->name == config.surrogate_section(corner).name &&
+              std::find(run.cells.begin(), run.cells.end(), &cell) != run.cells.end())
+            owner = &run;
+        if (!owner) throw Error("bench: no run of " + corner.section + " holds " + cell.spec.name);
         double value = direct_value(corner, cell.spec.name, state.index);
         double predicted = owner->models.at(cell.spec.name)[state.index]->predict(corner.temp, corner.vdd);
         double error = std::abs(predicted - value);

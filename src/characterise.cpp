@@ -58,30 +58,30 @@ std::string compare_borrowed(const Setup& job, const std::vector<SectionRun>& ru
     if (own.own) continue;
     const SectionRun* owner = nullptr;
     for (const auto& run : runs)
-      if (run.section->name == own.section->surrogate) owner = &run;
-    if (!owner) throw Error("section " + own.section->name + ": its owner was not run");
+      if (run.section->name == own.section->surrogate && run.part == own.part) owner = &run;
+    if (!owner) throw Error("run " + own.name + ": the same part of " + own.section->surrogate + " was not run");
     std::vector<IdentityReading> readings;
     for (size_t k = 0; k < own.spec.points.size(); ++k) {
       const Point& point = own.spec.points[k];
       auto found = owner->point_of.find({point.temp, point.vdd});
       if (found == owner->point_of.end() || owner->spec.points[found->second].kind != PointKind::identity)
         throw Error(owner->folder.string() + ": no identity point for section " + own.section->name);
-      for (const auto& cell : job.cells)
-        for (const auto& state : cell.states)
-          readings.push_back({cell.spec.name + " `" + state.when + "`",
-                              result_at(own, cell.spec.name, state.index, k).power_w,
-                              result_at(*owner, cell.spec.name, state.index, found->second).power_w});
+      for (const Cell* cell : own.cells)
+        for (const auto& state : cell->states)
+          readings.push_back({cell->spec.name + " `" + state.when + "`",
+                              result_at(own, cell->spec.name, state.index, k).power_w,
+                              result_at(*owner, cell->spec.name, state.index, found->second).power_w});
     }
     IdentityCheck identity = compare_identity(readings, job.config.resolution_fw * femto);
-    table << "| " << own.section->name << " | " << own.section->surrogate << " | " << own.spec.points.size() << " | "
+    table << "| " << own.name << " | " << owner->name << " | " << own.spec.points.size() << " | "
           << fmt::format("{:.4f}", identity.worst_w / femto) << " | "
           << (identity.worst_label.empty() ? "every state equal" : identity.worst_label) << " |\n";
     if (!identity.within)
       for (const auto& corner : job.corners)
         if (corner.section == own.section->name)
           left_out.push_back({corner.name, "*",
-                              fmt::format("section {} differs from {} by {:.3f} fW, above the resolution of {} fW",
-                                          own.section->name, own.section->surrogate, identity.worst_w / femto,
+                              fmt::format("run {} differs from {} by {:.3f} fW, above the resolution of {} fW",
+                                          own.name, owner->name, identity.worst_w / femto,
                                           number(job.config.resolution_fw))});
   }
   return table.str();
@@ -91,7 +91,8 @@ std::string compare_borrowed(const Setup& job, const std::vector<SectionRun>& ru
 void leave_out_misses(const Setup& job, const std::vector<SectionRun>& runs, std::vector<LeftOutRow>& left_out) {
   for (const auto& run : runs) {
     if (!run.own) continue;
-    for (const auto& cell : job.cells) {
+    for (const Cell* part_cell : run.cells) {
+      const Cell& cell = *part_cell;
       const auto& misses = run.misses.at(cell.spec.name);
       double worst = 0;
       std::string state;
@@ -103,8 +104,8 @@ void leave_out_misses(const Setup& job, const std::vector<SectionRun>& runs, std
       if (state.empty()) continue;
       for (const auto& corner : run.served)
         left_out.push_back({corner.name, cell.spec.name,
-                            fmt::format("check miss of {:.2f} times the bound in state {} of section {}", worst, state,
-                                        run.section->name)});
+                            fmt::format("check miss of {:.2f} times the bound in state {} of run {}", worst, state,
+                                        run.name)});
     }
   }
 }
@@ -122,6 +123,17 @@ bool is_left_out(const std::vector<LeftOutRow>& left_out, const std::string& cor
   return false;
 }
 
+// Every sample line of any part of a section, so that a corner off this grid is off the grid of each part
+SampleGrid section_grid(const std::vector<SectionRun>& runs, const std::string& section_name) {
+  std::set<double> temps, vdds;
+  for (const auto& run : runs)
+    if (run.own && run.section->name == section_name) {
+      temps.insert(run.grid.temps.begin(), run.grid.temps.end());
+      vdds.insert(run.grid.vdds.begin(), run.grid.vdds.end());
+    }
+  return SampleGrid{{temps.begin(), temps.end()}, {vdds.begin(), vdds.end()}};
+}
+
 // Predict every corner's library, without what is left out
 Prediction predict_corners(const Setup& job, const std::vector<SectionRun>& runs, std::vector<LeftOutRow>& left_out) {
   const Config& config = job.config;
@@ -130,11 +142,12 @@ Prediction predict_corners(const Setup& job, const std::vector<SectionRun>& runs
   for (const auto& corner : job.corners) {
     if (is_left_out(left_out, corner.name, "*")) continue;
     const std::string& section_name = config.surrogate_section(corner).name;
-    const SectionRun* run = nullptr;
+    std::map<std::string, const SectionRun*> run_of;
     for (const auto& entry : runs)
-      if (entry.own && entry.section->name == section_name) run = &entry;
-    if (!run) throw Error("corner " + corner.name + ": section " + section_name + " was not run");
-    const SampleGrid& grid = run->grid;
+      if (entry.own && entry.section->name == section_name)
+        for (const Cell* cell : entry.cells) run_of[cell->spec.name] = &entry;
+    if (run_of.empty()) throw Error("corner " + corner.name + ": section " + section_name + " was not run");
+    const SampleGrid grid = section_grid(runs, section_name);
     Extrapolation flags = extrapolation(grid, config.plan.temp_low, config.plan.temp_high, corner.temp, corner.vdd);
     std::string flag_text;
     if (flags.temp)
@@ -171,7 +184,9 @@ Prediction predict_corners(const Setup& job, const std::vector<SectionRun>& runs
       entry.outputs = cell.spec.outputs;
       if (cell.spec.area_um2) entry.comments.push_back("area is an estimate until the layout exists");
       if (flags.any()) entry.comments.push_back("extrapolated: " + flag_text);
-      const auto& models = run->models.at(cell.spec.name);
+      auto owner = run_of.find(cell.spec.name);
+      if (owner == run_of.end()) throw Error("corner " + corner.name + ": no run of " + section_name + " holds " + cell.spec.name);
+      const auto& models = owner->second->models.at(cell.spec.name);
       for (const auto& state : cell.states) {
         double power = models[state.index]->predict(corner.temp, corner.vdd);
         entry.states.push_back({state.when, power});
@@ -365,38 +380,40 @@ void write_report(const Setup& job, const std::vector<SectionRun>& runs, const s
          << form_name(job.fit.form) << "`, the checks follow the `" << job.config.plan.checks
          << "` pattern, and a state line gains at most " << job.config.plan.refine_limit << " samples.\n\n"
          << "## Runs\n\n"
-         << "| run | model section | passes | samples | checks | identity | operating points | model loads |\n"
-         << "|---|---|---|---|---|---|---|---|\n";
-  size_t operating_points = 0;
+         << "Each run is one part of a model section: whole cells, in configuration order, up to "
+         << job.config.plan.part_transistors << " transistors in its deck, in a session of its own.\n\n"
+         << "| run | model section | cells | states | passes | samples | checks | identity | operating points | "
+            "table | wall s | ngspice CPU s | ngspice peak MB |\n|---|---|---|---|---|---|---|---|---|---|---|---|---|\n";
+  size_t simulated = 0, reused = 0, loads = 0;
   for (const auto& run : runs) {
-    size_t samples = 0, checks = 0, identities = 0;
+    size_t samples = 0, checks = 0, identities = 0, states = 0;
     for (const auto& point : run.spec.points) {
       samples += point.kind == PointKind::sample;
       checks += point.kind == PointKind::midpoint;
       identities += point.kind == PointKind::identity;
     }
-    report << "| " << run.spec.name << " | " << run.spec.lib_entry << " | " << run.passes << " | " << samples << " | "
-           << checks << " | " << identities << " | " << run.spec.points.size() << " | " << (options.collect ? 0 : 1)
-           << " |\n";
-    operating_points += run.spec.points.size();
+    for (const Cell* cell : run.cells) states += cell->states.size();
+    report << "| " << run.spec.name << " | " << run.spec.lib_entry << " | " << run.cells.size() << " | " << states
+           << " | " << run.passes << " | " << samples << " | " << checks << " | " << identities << " | "
+           << run.spec.points.size() << " | " << (run.reused ? "reused" : "simulated") << " | "
+           << (run.reused ? std::string("-") : fmt::format("{:.1f} | {:.1f} | {:.0f}", run.wall_s, run.cpu_s,
+                                                           run.peak_kb / 1024.0))
+           << (run.reused ? " | - | -" : "") << " |\n";
+    if (run.reused) {
+      reused += run.spec.points.size();
+    } else {
+      simulated += run.spec.points.size();
+      ++loads;
+    }
   }
-  size_t states = 0;
-  for (const auto& cell : job.cells) states += cell.states.size();
 
-  // Count what this run simulated apart from what it read, because --collect only reads the tables
-  const size_t loads = options.collect ? 0 : runs.size();
-  const size_t simulated = options.collect ? 0 : operating_points;
-  if (options.collect)
-    report << "\nThis run simulated 0 model loads and 0 operating points for the fit. It refitted from the result "
-           << "tables of the runs above, which hold " << count_of(operating_points, "operating point")
-           << ", each of which solves all " << states << " states at once.\n\n";
-  else
-    report << "\nThis run simulated " << count_of(loads, "model load") << " and "
-           << count_of(operating_points, "operating point") << ", each of which solves all " << states
-           << " states at once.\n\n";
+  // Count what this run simulated apart from what it read from earlier result tables
+  report << "\nThis run simulated " << count_of(loads, "model load") << " and " << count_of(simulated, "operating point")
+         << " for the fit, and reused result tables that hold " << count_of(reused, "operating point")
+         << ". Each operating point solves every state of its run at once.\n\n";
   for (const auto& run : runs)
     if (run.own)
-      report << "Section " << run.section->name << " samples " << run.grid.temps.size() << " temperatures ("
+      report << "Run " << run.name << " samples " << run.grid.temps.size() << " temperatures ("
              << join_numbers(run.grid.temps) << " C) by " << run.grid.vdds.size() << " voltages ("
              << join_numbers(run.grid.vdds) << " V); refinement added " << run.temps_added << " temperatures and "
              << run.vdds_added << " voltages" << (run.capped ? " and stopped at the limit" : "") << ".\n";
@@ -405,13 +422,14 @@ void write_report(const Setup& job, const std::vector<SectionRun>& runs, const s
          << "The surrogate is compared with direct operating points between samples, in the same session. The "
             "direct value is the total read on the side of the cell whose bias pin carries a real current. The "
             "ratio is the error over the allowed error of the cell's class.\n\n"
-         << "| section | cell | state | error % | error fW | ratio | at |\n|---|---|---|---|---|---|---|\n";
+         << "| run | cell | state | error % | error fW | ratio | at |\n|---|---|---|---|---|---|---|\n";
   for (const auto& run : runs) {
     if (!run.own) continue;
-    for (const auto& cell : job.cells) {
+    for (const Cell* part_cell : run.cells) {
+      const Cell& cell = *part_cell;
       const auto& misses = run.misses.at(cell.spec.name);
       for (size_t s = 0; s < misses.size(); ++s)
-        report << "| " << run.section->name << " | " << cell.spec.name << " | `" << cell.states[s].when << "` | "
+        report << "| " << run.name << " | " << cell.spec.name << " | `" << cell.states[s].when << "` | "
                << fmt::format("{:.3f} | {:.4f} | {:.3f}", misses[s].error_pct, misses[s].error_fw, misses[s].ratio)
                << " | " << number(misses[s].point.temp) << " C, " << number(misses[s].point.vdd) << " V |\n";
     }
@@ -460,7 +478,7 @@ void write_report(const Setup& job, const std::vector<SectionRun>& runs, const s
 
   if (!identity.empty())
     report << "\n## Borrowed surrogates\n\n"
-           << "| section | takes | direct points | largest difference fW | state |\n|---|---|---|---|---|\n"
+           << "| run | takes | direct points | largest difference fW | state |\n|---|---|---|---|---|\n"
            << identity;
   report << "\n## Extrapolated corners\n\n";
   if (prediction.extrapolated.empty()) report << "None.\n";
@@ -488,7 +506,7 @@ void write_report(const Setup& job, const std::vector<SectionRun>& runs, const s
   fs::path shown = fs::relative(report_file, options.root);
   if (shown.empty() || *shown.begin() == "..") shown = report_file;
   std::string counts = count_of(loads, "model load") + " and " + count_of(simulated, "operating point") + " simulated";
-  if (options.collect) counts += ", " + count_of(operating_points, "operating point") + " reused from result tables";
+  if (reused > 0) counts += ", " + count_of(reused, "operating point") + " reused from result tables";
   say(fmt::format("characterise: {} {}, {}, {} verified, {} left out, report {}", staging.published.size(),
                   staging.published.size() == 1 ? "library" : "libraries", counts,
                   count_of(staging.verified_points, "point"), left_out.size(), shown.string()));
@@ -503,8 +521,8 @@ int run_characterise(const CharacteriseOptions& options) {
   // Write, and perhaps submit, the Slurm job array
   if (options.slurm) {
     SlurmScripts scripts = write_slurm(job);
-    say(fmt::format("slurm: {} array tasks ({}), scripts in {}", scripts.sections.size(),
-                    fmt::join(scripts.sections, " "), scripts.folder.string()));
+    say(fmt::format("slurm: {} array tasks ({}), scripts in {}", scripts.runs.size(),
+                    fmt::join(scripts.runs, " "), scripts.folder.string()));
     if (options.submit) {
       auto [array, collect] = submit_slurm(scripts);
       say("slurm: array job " + array + ", collect job " + collect + " (afterok:" + array + ")");
@@ -515,15 +533,20 @@ int run_characterise(const CharacteriseOptions& options) {
   if (!options.collect) require_simulator(job.config);
   std::vector<SectionRun> runs = plan_runs(job);
 
-  // As one task of the array: simulate, fit and refine one section and keep its table
+  // As one task of the array: simulate, fit and refine one part and keep its table
   if (!options.run_section.empty()) {
     auto run = std::find_if(runs.begin(), runs.end(),
-                            [&](const SectionRun& entry) { return entry.section->name == options.run_section; });
-    if (run == runs.end())
-      throw Error(job.config.file.string() + ": section " + options.run_section + " is not among the sections built");
+                            [&](const SectionRun& entry) { return entry.name == options.run_section; });
+    if (run == runs.end()) {
+      std::string names;
+      for (const auto& entry : runs) names += " " + entry.name;
+      throw Error(job.config.file.string() + ": run " + options.run_section + " is not among the parts built:" + names);
+    }
     simulate_section(job, *run);
-    say(fmt::format("characterise: section {} simulated, {} points, table {}", run->section->name,
-                    run->spec.points.size(), (run->folder / "results.tsv").string()));
+    say(fmt::format("characterise: run {} simulated, {} points in {:.1f} s, ngspice {:.1f} s CPU and {:.0f} MB at "
+                    "peak, table {}",
+                    run->name, run->spec.points.size(), run->wall_s, run->cpu_s, run->peak_kb / 1024.0,
+                    (run->folder / "results.tsv").string()));
     return 0;
   }
 
@@ -533,26 +556,40 @@ int run_characterise(const CharacteriseOptions& options) {
     std::string missing;
     for (const auto& run : runs) {
       auto task = std::find_if(tasks.begin(), tasks.end(),
-                               [&](const ManifestTask& entry) { return entry.section == run.section->name; });
-      if (task == tasks.end())
-        fail_in(options.manifest.string(), "has no task for section " + run.section->name);
+                               [&](const ManifestTask& entry) { return entry.run == run.name; });
+      if (task == tasks.end()) fail_in(options.manifest.string(), "has no task for run " + run.name);
       if (!fs::exists(run.folder / "results.tsv"))
-        missing += fmt::format("\n  array task {} (section {}) left no result table; see its log {}", task->task,
-                               task->section, task->log.string());
+        missing += fmt::format("\n  array task {} (run {}) left no result table; see its log {}", task->task,
+                               task->run, task->log.string());
     }
     if (!missing.empty()) throw Error("characterise --collect refuses to publish:" + missing);
   }
 
-  // Simulate, fit and refine each section in its own session
-  // Sections that fit a surrogate start first. A section that borrows one solves a single identity
-  // point per state, so it fills the last gap of a worker instead of starting after the longest run.
+  // Simulate, fit and refine each part in its own session, or refit it from a table of the same inputs
+  // Parts that fit a surrogate start first. A part that borrows one solves a single identity point per
+  // state, so it fills the last gap of a worker instead of starting after the longest run.
   std::vector<size_t> order(runs.size());
   std::iota(order.begin(), order.end(), 0);
   std::stable_partition(order.begin(), order.end(), [&](size_t i) { return runs[i].own; });
   run_parallel(runs.size(), options.workers, [&](size_t k) {
     SectionRun& run = runs[order[k]];
-    if (options.collect) collect_section(job, run);
-    else simulate_section(job, run);
+    if (options.collect) {
+      collect_section(job, run);
+      return;
+    }
+    if (table_matches(run)) {
+      try {
+        collect_section(job, run);
+        say(fmt::format("reuse {}: its result table was made from the same inputs", run.name));
+        return;
+      } catch (const Error& error) {
+        say(fmt::format("simulate {} again: {}", run.name, error.what()));
+        run = plan_part(job, *run.section, run.part);
+      }
+    } else if (fs::exists(run.folder / "results.tsv")) {
+      say(fmt::format("simulate {} again: its result table was made from other inputs", run.name));
+    }
+    simulate_section(job, run);
   });
 
   // Leave out what misses or differs

@@ -2,8 +2,10 @@
 #include "section.h"
 
 #include <algorithm>
+#include <chrono>
 #include <cstdint>
 #include <cstdio>
+#include <fstream>
 #include <cmath>
 #include <iostream>
 #include <mutex>
@@ -94,31 +96,34 @@ void say(const std::string& line) {
   std::cout << line << "\n" << std::flush;
 }
 
-// Include every netlist that defines a configured cell
-std::vector<fs::path> cell_includes(const Config& config) {
+// Include every netlist that defines one of the cells
+std::vector<fs::path> cell_includes(const Config& config, const std::vector<const Cell*>& cells) {
   std::vector<fs::path> includes;
   bool kit = false;
-  for (const auto& cell : config.cells) {
-    if (cell.kit) {
+  for (const Cell* cell : cells) {
+    if (cell->spec.kit) {
       if (!kit) includes.push_back(config.kit.cells_spice);
       kit = true;
     } else {
-      includes.push_back(cell.netlist);
+      includes.push_back(cell->spec.netlist);
     }
   }
   return includes;
 }
 
-RunSpec make_spec(const Setup& job, const Section& section, const std::string& name) {
+RunSpec make_spec(const Setup& job, const Section& section, const std::string& name,
+                  const std::vector<const Cell*>& cells) {
   RunSpec spec;
   spec.name = name;
   spec.lib_entry = section.lib_entry;
   spec.models = job.config.kit.models;
-  spec.includes = cell_includes(job.config);
-  for (const auto& cell : job.cells) spec.cells.push_back(&cell);
+  if (cells.empty())
+    for (const auto& cell : job.cells) spec.cells.push_back(&cell);
+  else
+    spec.cells = cells;
+  spec.includes = cell_includes(job.config, spec.cells);
   spec.gmin = job.config.gmin;
   spec.deck_template = job.deck_template;
-  spec.fingerprint = job.fingerprint;
   return spec;
 }
 
@@ -172,11 +177,30 @@ Setup load_job(const CharacteriseOptions& options) {
     for (const Section* section : job.built)
       if (corner.section == section->name) job.corners.push_back(corner);
   for (const auto& corner : job.corners) job.headers[corner.name] = corner_header(config, corner);
-  job.fingerprint = input_fingerprint(config, job.deck_template);
   return job;
 }
 
-std::string input_fingerprint(const Config& config, const fs::path& deck_template) {
+
+
+int deck_transistors(const Cell& cell) { return static_cast<int>(cell.states.size()) * cell.subckt.transistors; }
+
+std::vector<std::vector<const Cell*>> split_parts(const std::vector<Cell>& cells, int limit) {
+  if (limit < 1) throw Error("parts: the transistor limit " + std::to_string(limit) + " is not at least 1");
+  std::vector<std::vector<const Cell*>> parts;
+  int count = 0;
+  for (const auto& cell : cells) {
+    int size = deck_transistors(cell);
+    if (parts.empty() || count + size > limit) {
+      parts.emplace_back();
+      count = 0;
+    }
+    parts.back().push_back(&cell);
+    count += size;
+  }
+  return parts;
+}
+
+std::string part_fingerprint(const Setup& job, const SectionRun& run) {
   std::uint64_t hash = 14695981039346656037ull;
   auto add = [&](const std::string& text) {
     // Prefix each text with its length, so that no two lists hash alike by their joins
@@ -186,20 +210,38 @@ std::string input_fingerprint(const Config& config, const fs::path& deck_templat
       hash *= 1099511628211ull;
     }
   };
-  add(read_text(config.file));
+  const Config& config = job.config;
+  const SamplePlan& plan = config.plan;
+
+  // Models, gmin, plan and deck
+  add(read_text(config.kit.models));
+  add(run.spec.lib_entry);
+  add(number(config.gmin));
+  add(fmt::format("{} {} {} {} {} {} {} {} {} {}", plan.temperatures, number(plan.temp_low), number(plan.temp_high),
+                  plan.voltages, number(plan.voltage_step), number(plan.vdd_margin), plan.form, plan.checks,
+                  plan.refine_limit, plan.part_transistors));
+  add(read_text(job.deck_template));
+
+  // Cells of the part
   bool kit_added = false;
-  for (const auto& cell : config.cells) {
-    if (!cell.kit) {
-      add(read_text(cell.netlist));
+  for (const Cell* cell : run.cells) {
+    std::string pins = cell->spec.name + " " + (cell->spec.kit ? "kit" : "own");
+    for (const auto& input : cell->spec.inputs) pins += " " + input;
+    for (const auto& output : cell->spec.outputs) pins += " " + output.pin + "=" + output.function;
+    add(pins);
+    if (!cell->spec.kit) {
+      add(read_text(cell->spec.netlist));
     } else if (!kit_added) {
       add(read_text(config.kit.cells_spice));
       kit_added = true;
     }
   }
-  add(read_text(deck_template));
+
+  // Planned points, which hold the sampled range and the identity points
+  for (const auto& point : run.spec.points)
+    add(fmt::format("{} {} {}", number(point.temp), number(point.vdd), kind_name(point.kind)));
   return fmt::format("{:016x}", hash);
 }
-
 
 Reading reading_of(const Result& result) {
   Reading reading;
@@ -214,7 +256,8 @@ std::vector<CheckOutcome> fit_section(const Setup& job, SectionRun& run) {
   std::vector<double> worst(run.checks.size(), 0.0);
   run.models.clear();
   run.misses.clear();
-  for (const auto& cell : job.cells) {
+  for (const Cell* part_cell : run.cells) {
+    const Cell& cell = *part_cell;
     std::vector<StateTable> tables;
     for (const auto& state : cell.states) {
       StateTable table;
@@ -260,6 +303,7 @@ std::vector<CheckOutcome> fit_section(const Setup& job, SectionRun& run) {
 
 // Simulate, fit and refine one section in one ngspice session
 void simulate_section(const Setup& job, SectionRun& run) {
+  const auto start = std::chrono::steady_clock::now();
   Session session(run.spec, run.folder, job.config.ngspice);
   size_t first = 0;
   while (true) {
@@ -277,13 +321,16 @@ void simulate_section(const Setup& job, SectionRun& run) {
     run.grid = extend_grid(run.grid, refinement);
     run.temps_added += static_cast<int>(refinement.temps.size());
     run.vdds_added += static_cast<int>(refinement.vdds.size());
-    say(fmt::format("refine {}: {} temperatures and {} voltages added, grid {} x {}", run.section->name,
+    say(fmt::format("refine {}: {} temperatures and {} voltages added, grid {} x {}", run.name,
                     refinement.temps.size(), refinement.vdds.size(), run.grid.temps.size(), run.grid.vdds.size()));
     first = add_points(run, grid_points(run.grid));
     add_points(run, check_list(job, run.grid));
     classify_points(run);
   }
   session.close();
+  run.wall_s = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
+  run.cpu_s = session.cpu_seconds();
+  run.peak_kb = session.peak_kb();
   write_atomic(run.folder / "results.tsv", format_results(run.spec, run.results));
 }
 
@@ -302,10 +349,10 @@ void collect_section(const Setup& job, SectionRun& run) {
       fail_in(table.string(), fmt::format("the table was made with gmin {} S, the configuration holds {} S; simulate "
                                           "again without --collect",
                                           number(result.gmin), number(run.spec.gmin)));
-  if (!job.fingerprint.empty() &&
-      std::find(words.begin(), words.end(), "fingerprint=" + job.fingerprint) == words.end())
-    fail_at(table.string(), 1, "the table was made from another configuration, netlist or deck template than the "
-                               "current ones (input fingerprint " + job.fingerprint + "); simulate again without --collect");
+  if (std::find(words.begin(), words.end(), "fingerprint=" + run.spec.fingerprint) == words.end())
+    fail_at(table.string(), 1, "the table was made from other models, gmin, plan, deck template, netlists or "
+                               "sampled range than the current ones of run " + run.name + " (fingerprint " +
+                               run.spec.fingerprint + "); simulate again without --collect");
 
   // Rebuild the point list from the table
   std::map<int, Point> points;
@@ -342,6 +389,17 @@ void collect_section(const Setup& job, SectionRun& run) {
   check_held_out(run.grid, run.served);
   classify_points(run);
   fit_section(job, run);
+  run.reused = true;
+}
+
+bool table_matches(const SectionRun& run) {
+  fs::path table = run.folder / "results.tsv";
+  if (!fs::is_regular_file(table)) return false;
+  std::ifstream in(table);
+  std::string first;
+  std::getline(in, first);
+  auto words = split_ws(first);
+  return std::find(words.begin(), words.end(), "fingerprint=" + run.spec.fingerprint) != words.end();
 }
 
 // Name the corners that widen a section's samples beyond the characterised range
@@ -359,33 +417,82 @@ void say_widened(const SamplePlan& plan, const Section& section, const std::vect
                   section.name, number(low), number(high), number(plan.temp_low), number(plan.temp_high), names));
 }
 
-// Plan every section's first pass
-std::vector<SectionRun> plan_runs(const Setup& job) {
+namespace {
+
+// Points of a section's first pass, apart from the part
+struct SectionPlan {
+  bool own = true;
+  std::vector<Corner> served;
+  SampleGrid grid;
+  std::vector<Point> identity;
+};
+
+SectionPlan plan_section(const Setup& job, const Section& section) {
   const Config& config = job.config;
+  SectionPlan plan;
+  plan.own = section.surrogate.empty();
+  if (plan.own) {
+    for (const auto& corner : job.corners)
+      if (config.surrogate_section(corner).name == section.name) plan.served.push_back(corner);
+    plan.grid = plan_samples(config.plan, plan.served);
+  }
+
+  // Add one direct point per corner of a section that borrows, here and in the borrower
+  for (const auto& corner : job.corners)
+    if ((plan.own && corner.section != section.name && config.surrogate_section(corner).name == section.name) ||
+        (!plan.own && corner.section == section.name))
+      plan.identity.push_back({corner.temp, corner.vdd, PointKind::identity, 0});
+  return plan;
+}
+
+SectionRun part_run(const Setup& job, const Section& section, const SectionPlan& plan,
+                    const std::vector<const Cell*>& cells, int part) {
+  SectionRun run;
+  run.section = &section;
+  run.part = part;
+  run.name = section.name + "-" + std::to_string(part);
+  run.cells = cells;
+  run.own = plan.own;
+  run.spec = make_spec(job, section, run.name, run.cells);
+  run.folder = job.options.out / "runs" / run.name;
+  if (run.own) {
+    run.served = plan.served;
+    run.grid = plan.grid;
+    add_points(run, grid_points(run.grid));
+    add_points(run, check_list(job, run.grid));
+  }
+  add_points(run, plan.identity);
+  run.spec.fingerprint = part_fingerprint(job, run);
+  return run;
+}
+
+}  // namespace
+
+SectionRun plan_part(const Setup& job, const Section& section, int part) {
+  const auto parts = split_parts(job.cells, job.config.plan.part_transistors);
+  if (part < 1 || part > static_cast<int>(parts.size()))
+    throw Error("section " + section.name + " has no part " + std::to_string(part));
+  return part_run(job, section, plan_section(job, section), parts[part - 1], part);
+}
+
+// Plan every part's first pass
+std::vector<SectionRun> plan_runs(const Setup& job) {
+  const auto parts = split_parts(job.cells, job.config.plan.part_transistors);
+  for (size_t k = 0; k < parts.size(); ++k) {
+    int transistors = 0;
+    std::string names;
+    for (const Cell* cell : parts[k]) {
+      transistors += deck_transistors(*cell);
+      names += " " + cell->spec.name;
+    }
+    say(fmt::format("part {}: {} transistors in {} cells:{}", k + 1, transistors, parts[k].size(), names));
+  }
   std::vector<SectionRun> runs;
   for (const Section* section : job.built) {
-    SectionRun run;
-    run.section = section;
-    run.own = section->surrogate.empty();
-    run.spec = make_spec(job, *section, section->name);
-    run.folder = job.options.out / "runs" / section->name;
-    if (run.own) {
-      for (const auto& corner : job.corners)
-        if (config.surrogate_section(corner).name == section->name) run.served.push_back(corner);
-      run.grid = plan_samples(config.plan, run.served);
-      say_widened(config.plan, *section, run.served);
-      add_points(run, grid_points(run.grid));
-      add_points(run, check_list(job, run.grid));
-    }
-
-    // Add one direct point per corner of a section that borrows, here and in the borrower
-    std::vector<Point> identity;
-    for (const auto& corner : job.corners)
-      if ((run.own && corner.section != section->name && config.surrogate_section(corner).name == section->name) ||
-          (!run.own && corner.section == section->name))
-        identity.push_back({corner.temp, corner.vdd, PointKind::identity, 0});
-    add_points(run, identity);
-    runs.push_back(std::move(run));
+    SectionPlan plan = plan_section(job, *section);
+    if (plan.own) say_widened(job.config.plan, *section, plan.served);
+    for (size_t k = 0; k < parts.size(); ++k)
+      runs.push_back(part_run(job, *section, plan, parts[k], static_cast<int>(k) + 1));
   }
   return runs;
 }

@@ -32,12 +32,14 @@ struct Setup {
   std::map<std::string, KitHeader> headers;
   FitSettings fit;
   fs::path deck_template;
-  std::string fingerprint;                     // of the configuration, netlists and deck template
 };
 
 // One model section's session and what it gave
 struct SectionRun {
   const Section* section = nullptr;
+  std::string name;                            // run folder name: SECTION-PART, such as tt-1
+  int part = 0;                                // from 1, in configuration order
+  std::vector<const Cell*> cells;              // whole cells of the part, in configuration order
   bool own = true;                             // fits a surrogate; else identity points only
   std::vector<Corner> served;                  // corners predicted from its surrogate
   RunSpec spec;                                // the point list grows with refinement
@@ -49,6 +51,9 @@ struct SectionRun {
   std::map<std::tuple<std::string, int, int>, size_t> result_of;
   int passes = 0, temps_added = 0, vdds_added = 0;
   bool capped = false;
+  bool reused = false;                         // refitted from an earlier result table
+  double wall_s = 0, cpu_s = 0;                // of its simulation, ngspice's CPU time apart
+  long peak_kb = 0;                            // ngspice's peak resident memory
   std::map<std::string, std::vector<std::unique_ptr<StateModel>>> models;  // by cell
   std::map<std::string, std::vector<MidpointMiss>> misses;                 // by cell, per state
 };
@@ -59,15 +64,24 @@ std::string join_numbers(const std::vector<double>& values);
 // Print a line on standard output while other sections run
 void say(const std::string& line);
 
-RunSpec make_spec(const Setup& job, const Section& section, const std::string& name);
+// Deck spec of the given cells, every cell of the job when none are given
+RunSpec make_spec(const Setup& job, const Section& section, const std::string& name,
+                  const std::vector<const Cell*>& cells = {});
+
+// Transistors that a cell adds to a deck: one instance per state
+int deck_transistors(const Cell& cell);
+
+// Split the cells, in order, into parts of at most `limit` deck transistors. A cell is never split,
+// and a cell larger than the limit gets a part of its own.
+std::vector<std::vector<const Cell*>> split_parts(const std::vector<Cell>& cells, int limit);
+
+// FNV-1a hash, as 16 hex digits, of what decides a part's samples: the models and model section,
+// gmin, the plan, the deck template, the part's cells with their netlists, and its planned points
+std::string part_fingerprint(const Setup& job, const SectionRun& run);
 KitHeader corner_header(const Config& config, const Corner& corner);
 
 // Header, corners and cells of the sections to build
 Setup load_job(const CharacteriseOptions& options);
-
-// FNV-1a hash, as 16 hex digits, of the texts that decide a result table: the configuration,
-// every cell's netlist and the deck template
-std::string input_fingerprint(const Config& config, const fs::path& deck_template);
 
 // Throw an Error naming the configuration when its ngspice is not on PATH
 void require_simulator(const Config& config);
@@ -87,6 +101,12 @@ void simulate_section(const Setup& job, SectionRun& run);
 
 // Read a section back from its result table and refit it
 void collect_section(const Setup& job, SectionRun& run);
+
+// True when the run's folder holds a result table made from the run's own inputs
+bool table_matches(const SectionRun& run);
+
+// Plan one part of a section afresh, as plan_runs does
+SectionRun plan_part(const Setup& job, const Section& section, int part);
 
 // Plan every built section's first pass
 std::vector<SectionRun> plan_runs(const Setup& job);

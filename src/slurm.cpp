@@ -60,20 +60,20 @@ SlurmScripts write_slurm(const Setup& job) {
   scripts.manifest = scripts.folder / "manifest.tsv";
   fs::path logs = scripts.folder / "logs";
   fs::create_directories(logs);
-  for (const Section* section : job.built) scripts.sections.push_back(section->name);
+  for (const auto& run : plan_runs(job)) scripts.runs.push_back(run.name);
 
-  // Array: one task per section
+  // Array: one task per part of a section
   std::string list;
-  for (const auto& section : scripts.sections) list += " " + section;
-  std::string array = "#!/bin/bash\n# omleak characterise as a Slurm job array, one task per model section\n";
-  array += sbatch_lines(job, "omleak-sections", logs / "section-%a.log", true, scripts.sections.size());
+  for (const auto& run : scripts.runs) list += " " + run;
+  std::string array = "#!/bin/bash\n# omleak characterise as a Slurm job array, one task per part of a model section\n";
+  array += sbatch_lines(job, "omleak-parts", logs / "run-%a.log", true, scripts.runs.size());
   array += "\nset -euo pipefail\n";
-  array += "sections=(" + list.substr(1) + ")\n";
-  array += "section=${sections[$SLURM_ARRAY_TASK_ID]}\n";
-  array += "echo \"omleak: array task $SLURM_ARRAY_TASK_ID runs section $section on $(hostname) with "
+  array += "runs=(" + list.substr(1) + ")\n";
+  array += "run=${runs[$SLURM_ARRAY_TASK_ID]}\n";
+  array += "echo \"omleak: array task $SLURM_ARRAY_TASK_ID runs $run on $(hostname) with "
            "${SLURM_CPUS_PER_TASK:-1} cores\"\n";
   array += "cd " + quoted(options.root.string()) + "\n";
-  array += "exec " + omleak_line(job) + " --run-section \"$section\"\n";
+  array += "exec " + omleak_line(job) + " --run-section \"$run\"\n";
 
   // Collect: refit, write, verify and publish once every task has ended well
   std::string collect = "#!/bin/bash\n# omleak characterise --collect after the job array\n";
@@ -88,10 +88,10 @@ SlurmScripts write_slurm(const Setup& job) {
   submit += "collect=$(sbatch --parsable --dependency=afterok:${array%%;*} " + quoted(scripts.collect.string()) + ")\n";
   submit += "echo \"omleak: array job ${array%%;*}, collect job ${collect%%;*}\"\n";
 
-  std::string manifest = "task\tsection\tlog\n";
-  for (size_t task = 0; task < scripts.sections.size(); ++task)
-    manifest += fmt::format("{}\t{}\t{}\n", task, scripts.sections[task],
-                            (logs / fmt::format("section-{}.log", task)).string());
+  std::string manifest = "task\trun\tlog\n";
+  for (size_t task = 0; task < scripts.runs.size(); ++task)
+    manifest += fmt::format("{}\t{}\t{}\n", task, scripts.runs[task],
+                            (logs / fmt::format("run-{}.log", task)).string());
 
   write_atomic(scripts.array, array);
   write_atomic(scripts.collect, collect);
@@ -101,7 +101,7 @@ SlurmScripts write_slurm(const Setup& job) {
     fs::permissions(script, fs::perms::owner_exec | fs::perms::group_exec | fs::perms::others_exec, fs::perm_options::add);
 
   // Remove the tables that the array will write again
-  for (const auto& section : scripts.sections) fs::remove(options.out / "runs" / section / "results.tsv");
+  for (const auto& run : scripts.runs) fs::remove(options.out / "runs" / run / "results.tsv");
   return scripts;
 }
 
@@ -138,7 +138,7 @@ std::pair<std::string, std::string> submit_slurm(const SlurmScripts& scripts) {
 
 std::vector<ManifestTask> read_manifest(const fs::path& file) {
   std::vector<std::string> lines = split_lines(read_text(file));
-  if (lines.empty() || lines[0] != "task\tsection\tlog") fail_at(file.string(), 1, "not an omleak task manifest");
+  if (lines.empty() || lines[0] != "task\trun\tlog") fail_at(file.string(), 1, "not an omleak task manifest");
   std::vector<ManifestTask> tasks;
   for (size_t i = 1; i < lines.size(); ++i) {
     if (lines[i].empty()) continue;
@@ -157,7 +157,7 @@ std::vector<ManifestTask> read_manifest(const fs::path& file) {
     } catch (const std::exception&) {
       fail_at(file.string(), line, "task number " + fields[0] + " out of order");
     }
-    task.section = fields[1];
+    task.run = fields[1];
     task.log = fields[2];
     tasks.push_back(task);
   }

@@ -12,10 +12,10 @@ namespace omleak {
 struct SlurmScripts {
   fs::path folder;                    // build/slurm
   fs::path array, collect, submit, manifest;
-  std::vector<std::string> sections;  // one array task each, in task order
+  std::vector<std::string> runs;      // one array task each (SECTION-PART), in task order
 };
 
-// Write the array script (one task per built section, each running --run-section), the
+// Write the array script (one task per part of a built section, each running --run-section), the
 // collect script, a submit script and the manifest of tasks and logs. The result tables of
 // the array's sections are removed, so that a table of an earlier run is never collected.
 SlurmScripts write_slurm(const Setup& job);
@@ -28,7 +28,7 @@ std::string parse_job_id(const std::string& output, const std::string& what);
 
 struct ManifestTask {
   int task = 0;
-  std::string section;
+  std::string run;                     // SECTION-PART
   fs::path log;
 };
 

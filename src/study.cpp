@@ -5,6 +5,7 @@
 #include <cmath>
 #include <cstdio>
 #include <deque>
+#include <limits>
 #include <map>
 #include <set>
 #include <sstream>
@@ -176,6 +177,9 @@ int run_study(const StudyOptions& options) {
   const std::string commit = source_commit(options.root);
   Setup setup = load_job(base);
   require_simulator(setup.config);
+
+  // Study each section in one part, because the trials compare forms and budgets, not parts
+  setup.config.plan.part_transistors = std::numeric_limits<int>::max();
 
   // Plan the reference sweeps on the default plan's span
   std::vector<SectionRun> plans = plan_runs(setup);

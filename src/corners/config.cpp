@@ -280,7 +280,7 @@ Config load_config(const fs::path& file, const fs::path& root) {
   {
     Fields plan(top.table("plan"), name, "[plan]",
                 {"temperatures", "temp_range_c", "voltages", "voltage_step", "vdd_margin", "form", "checks",
-                 "refine_limit"});
+                 "refine_limit", "part_transistors"});
     config.plan.temperatures = plan.integer("temperatures");
     config.plan.voltages = plan.integer("voltages");
     config.plan.vdd_margin = plan.number("vdd_margin");
@@ -288,6 +288,11 @@ Config load_config(const fs::path& file, const fs::path& root) {
     config.plan.form = plan.optional_text("form").value_or("split");
     config.plan.checks = plan.optional_text("checks").value_or("edges");
     if (plan.find("refine_limit")) config.plan.refine_limit = plan.integer("refine_limit");
+    if (plan.find("part_transistors")) {
+      config.plan.part_transistors = plan.integer("part_transistors");
+      if (config.plan.part_transistors < 1)
+        fail_at(name, line_of(plan.need("part_transistors")), "'part_transistors' must be at least 1");
+    }
     if (config.plan.voltage_step < 0)
       fail_at(name, line_of(plan.need("voltage_step")), "'voltage_step' must not be negative");
     if (config.plan.form != "spline" && config.plan.form != "split" && config.plan.form != "mechanism" &&

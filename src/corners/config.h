@@ -41,6 +41,9 @@ struct CellSpec {
   std::optional<double> area_um2;        // own cells: estimate until a layout exists
 };
 
+// Transistors in one part's deck when the plan sets none
+constexpr int default_part_transistors = 400;
+
 struct SamplePlan {
   int temperatures = 12;                 // spaced evenly in 1/T
   double temp_low = -40, temp_high = 125;
@@ -50,6 +53,7 @@ struct SamplePlan {
   std::string form = "split";            // surrogate form
   std::string checks = "edges";          // midpoint pattern: edges, lean or all
   int refine_limit = 0;                  // samples added to a state line at most
+  int part_transistors = default_part_transistors;  // transistors of one part's deck at most
 };
 
 struct Kit {

@@ -128,6 +128,7 @@ Subckt read_subckt(const fs::path& file, const std::string& name) {
     std::vector<std::string> body = words_of(statements[i].text);
     if (is_keyword(body, ".ends")) return subckt;
     std::string gate = gate_of(body);
+    if (!gate.empty()) ++subckt.transistors;
     if (!gate.empty() && !is_port(gate) &&
         std::find(subckt.gate_nets.begin(), subckt.gate_nets.end(), lower(gate)) == subckt.gate_nets.end())
       subckt.gate_nets.push_back(lower(gate));

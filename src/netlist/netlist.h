@@ -17,6 +17,7 @@ struct Subckt {
   std::filesystem::path file;
   int line = 0;                       // of the .subckt line
   std::vector<std::string> gate_nets; // internal nets that drive a transistor gate, lower case
+  int transistors = 0;                // transistor statements
 };
 
 // Find `.subckt NAME` (case-insensitive keyword, continuation lines joined).

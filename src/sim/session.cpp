@@ -9,6 +9,7 @@
 #include <iostream>
 #include <mutex>
 #include <regex>
+#include <sys/resource.h>
 #include <sys/wait.h>
 #include <thread>
 #include <unistd.h>
@@ -325,10 +326,7 @@ void Session::close() {
   ::close(from_child_);
   from_child_ = -1;
   int status = 0;
-  while (::waitpid(pid_, &status, 0) < 0 && errno == EINTR) {
-  }
-  child_reaped(pid_);
-  pid_ = -1;
+  reap(status);
   if (!send_error.empty()) throw Error(send_error);
   if (!WIFEXITED(status) || WEXITSTATUS(status) != 0)
     throw Error(log_.string() + ": ngspice did not end cleanly (status " + std::to_string(status) + ")");
@@ -341,10 +339,18 @@ void Session::stop() {
   to_child_ = from_child_ = -1;
   ::kill(pid_, SIGKILL);
   int status = 0;
-  while (::waitpid(pid_, &status, 0) < 0 && errno == EINTR) {
+  reap(status);
+}
+
+void Session::reap(int& status) {
+  struct rusage usage {};
+  while (::wait4(pid_, &status, 0, &usage) < 0 && errno == EINTR) {
   }
   child_reaped(pid_);
   pid_ = -1;
+  cpu_seconds_ = static_cast<double>(usage.ru_utime.tv_sec + usage.ru_stime.tv_sec) +
+                 1e-6 * static_cast<double>(usage.ru_utime.tv_usec + usage.ru_stime.tv_usec);
+  peak_kb_ = usage.ru_maxrss;
 }
 
 }  // namespace omleak

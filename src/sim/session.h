@@ -40,11 +40,17 @@ class Session {
 
   const std::filesystem::path& log() const { return log_; }
 
+  // CPU time and peak resident memory of the ngspice process, once it has ended
+  double cpu_seconds() const { return cpu_seconds_; }
+  pid_t pid() const { return pid_; }
+  long peak_kb() const { return peak_kb_; }
+
  private:
   void send(const std::string& text);
   bool read_line(std::string& line);
   void stop();
   void wait_for_parse();
+  void reap(int& status);
   [[noreturn]] void fail(std::vector<std::string> lines, size_t error_index, const std::string& during);
 
   const RunSpec& run_;
@@ -54,6 +60,8 @@ class Session {
   std::string pending_;
   int passes_ = 0;
   int log_lines_ = 0;
+  double cpu_seconds_ = 0;
+  long peak_kb_ = 0;
   // Lines that the parse, or one point of a pass, may print. The ff models print about 2000 lines
   // of parameter warnings a point for 92 states, so the limit only catches output without end.
   static constexpr size_t line_limit = 200000;

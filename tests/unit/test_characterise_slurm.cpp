@@ -50,7 +50,8 @@ std::string manifest_error(const std::string& text) {
 fs::path copy_minimal(const fs::path& root) {
   fs::create_directories(root / "cells");
   fs::copy_file(source / "tests/cases/config/minimal.toml", root / "minimal.toml");
-  for (const char* file : {"cells/omleak_nand4_1.spice", "cells/omleak_nand4_1.v"})
+  fs::create_directories(root / "decks");
+  for (const char* file : {"cells/omleak_nand4_1.spice", "cells/omleak_nand4_1.v", "decks/characterise.sp"})
     fs::copy_file(source / file, root / file);
   return root / "minimal.toml";
 }
@@ -67,24 +68,24 @@ TEST(Slurm, JobIdOfParsableOutput) {
 
 TEST(Slurm, ScriptsOfTheSmallLibrary) {
   fs::path out = fresh_folder("scripts");
-  fs::create_directories(out / "runs/tt");
-  write_atomic(out / "runs/tt/results.tsv", "an earlier table\n");
+  fs::create_directories(out / "runs/tt-1");
+  write_atomic(out / "runs/tt-1/results.tsv", "an earlier table\n");
   CharacteriseOptions options = options_for(source / "tests/cases/slurm/broken_section.toml", out);
   options.sbatch_options = {"--partition=short", "--time=30"};
   omleak::Setup job = load_job(options);
   SlurmScripts scripts = write_slurm(job);
 
-  // One task per section, each running its own section of the whole build
-  EXPECT_EQ(scripts.sections, (std::vector<std::string>{"tt", "broken"}));
+  // One task per part of a section, each running its own part of the whole build
+  EXPECT_EQ(scripts.runs, (std::vector<std::string>{"tt-1", "broken-1"}));
   std::string array = read_text(scripts.array);
   EXPECT_EQ(array.rfind("#!/bin/bash\n", 0), 0u);
   EXPECT_NE(array.find("#SBATCH --array=0-1\n"), std::string::npos);
   EXPECT_NE(array.find("#SBATCH --cpus-per-task=1\n"), std::string::npos);
   EXPECT_NE(array.find("#SBATCH --partition=short\n#SBATCH --time=30\n"), std::string::npos);
-  EXPECT_NE(array.find("sections=(tt broken)\n"), std::string::npos);
+  EXPECT_NE(array.find("runs=(tt-1 broken-1)\n"), std::string::npos);
   EXPECT_NE(array.find("'/opt/omleak/bin/omleak' --root"), std::string::npos);
   EXPECT_NE(array.find("-j \"${SLURM_CPUS_PER_TASK:-1}\" characterise --section tt --section broken --run-section "
-                       "\"$section\""),
+                       "\"$run\""),
             std::string::npos)
       << array;
 
@@ -95,11 +96,11 @@ TEST(Slurm, ScriptsOfTheSmallLibrary) {
   EXPECT_NE(read_text(scripts.submit).find("--dependency=afterok:${array%%;*}"), std::string::npos);
   std::vector<ManifestTask> tasks = read_manifest(scripts.manifest);
   ASSERT_EQ(tasks.size(), 2u);
-  EXPECT_EQ(tasks[1].section, "broken");
-  EXPECT_EQ(tasks[1].log, scripts.folder / "logs/section-1.log");
+  EXPECT_EQ(tasks[1].run, "broken-1");
+  EXPECT_EQ(tasks[1].log, scripts.folder / "logs/run-1.log");
 
   // The earlier table is gone, so that it is never collected for this array
-  EXPECT_FALSE(fs::exists(out / "runs/tt/results.tsv"));
+  EXPECT_FALSE(fs::exists(out / "runs/tt-1/results.tsv"));
 }
 
 TEST(Slurm, BadSbatchOptionFails) {
@@ -127,11 +128,11 @@ TEST(Slurm, SubmitWithoutSbatchFails) {
 }
 
 TEST(Slurm, GarbledManifestFails) {
-  EXPECT_EQ(manifest_error("task\tsection\tlog\n0\ttt\t/logs/section-0.log\n"), "");
+  EXPECT_EQ(manifest_error("task\trun\tlog\n0\ttt\t/logs/section-0.log\n"), "");
   EXPECT_NE(manifest_error("task section log\n0\ttt\t/l\n").find(":1:"), std::string::npos);
-  EXPECT_NE(manifest_error("task\tsection\tlog\n1\ttt\t/l\n").find(":2:"), std::string::npos);
-  EXPECT_NE(manifest_error("task\tsection\tlog\n0\ttt\n").find(":2:"), std::string::npos);
-  EXPECT_NE(manifest_error("task\tsection\tlog\n").find("lists no task"), std::string::npos);
+  EXPECT_NE(manifest_error("task\trun\tlog\n1\ttt\t/l\n").find(":2:"), std::string::npos);
+  EXPECT_NE(manifest_error("task\trun\tlog\n0\ttt\n").find(":2:"), std::string::npos);
+  EXPECT_NE(manifest_error("task\trun\tlog\n").find("lists no task"), std::string::npos);
 }
 
 TEST(Slurm, CollectNamesTheTaskThatLeftNoTable) {
@@ -147,11 +148,11 @@ TEST(Slurm, CollectNamesTheTaskThatLeftNoTable) {
     ADD_FAILURE() << "collect ran without the tables";
   } catch (const Error& error) {
     std::string text = error.what();
-    EXPECT_NE(text.find("array task 0 (section tt) left no result table; see its log " +
-                        (scripts.folder / "logs/section-0.log").string()),
+    EXPECT_NE(text.find("array task 0 (run tt-1) left no result table; see its log " +
+                        (scripts.folder / "logs/run-0.log").string()),
               std::string::npos)
         << text;
-    EXPECT_NE(text.find("array task 1 (section broken)"), std::string::npos) << text;
+    EXPECT_NE(text.find("array task 1 (run broken-1)"), std::string::npos) << text;
   }
   EXPECT_FALSE(fs::exists(out / "lib"));
 }
@@ -162,18 +163,67 @@ TEST(Slurm, RunSectionOutsideTheBuildFails) {
   EXPECT_THROW(run_characterise(options), Error);
 }
 
+// Fingerprint of each part of the minimal configuration, split into the inverter and the NAND4
+std::vector<std::string> part_prints(const fs::path& config) {
+  CharacteriseOptions options = options_for(config, config.parent_path() / "build");
+  options.root = config.parent_path();
+  omleak::Setup job = load_job(options);
+  std::vector<std::string> prints;
+  for (const auto& run : plan_runs(job)) prints.push_back(run.name + " " + run.spec.fingerprint);
+  return prints;
+}
+
+// Write the minimal configuration with two parts and any replacements
+void write_minimal(const fs::path& config, const std::vector<std::pair<std::string, std::string>>& changes) {
+  std::string text = read_text(source / "tests/cases/config/minimal.toml");
+  text.replace(text.find("part_transistors = 400"), 22, "part_transistors = 100");
+  for (const auto& [old_text, new_text] : changes) {
+    size_t at = text.find(old_text);
+    ASSERT_NE(at, std::string::npos) << old_text;
+    text.replace(at, old_text.size(), new_text);
+  }
+  write_atomic(config, text);
+}
+
 TEST(Slurm, FingerprintFollowsTheInputsNotTheirPlace) {
   fs::path first = copy_minimal(fresh_folder("print_first"));
   fs::path second = copy_minimal(fresh_folder("print_second"));
-  fs::path deck = source / "decks/characterise.sp";
-  std::string reference = input_fingerprint(load_config(first, first.parent_path()), deck);
-  EXPECT_EQ(reference.size(), 16u);
-  EXPECT_EQ(input_fingerprint(load_config(second, second.parent_path()), deck), reference);
+  write_minimal(first, {});
+  write_minimal(second, {});
+  const std::vector<std::string> reference = part_prints(first);
+  ASSERT_EQ(reference.size(), 2u) << "the inverter and the NAND4 are two parts";
+  EXPECT_EQ(reference[0].substr(0, 5), "tt-1 ");
+  EXPECT_EQ(reference[0].size(), 5u + 16u);
+  EXPECT_EQ(part_prints(second), reference) << "the same inputs in another folder";
 
-  // A changed netlist or configuration changes it
+  // A changed netlist changes its own part only
   fs::path netlist = second.parent_path() / "cells/omleak_nand4_1.spice";
   write_atomic(netlist, read_text(netlist) + "* changed\n");
-  EXPECT_NE(input_fingerprint(load_config(second, second.parent_path()), deck), reference);
-  write_atomic(first, read_text(first) + "# changed\n");
-  EXPECT_NE(input_fingerprint(load_config(first, first.parent_path()), deck), reference);
+  std::vector<std::string> changed = part_prints(second);
+  EXPECT_EQ(changed[0], reference[0]);
+  EXPECT_NE(changed[1], reference[1]);
+
+  // A comment, or a corner inside the sampled range, leaves every part alone
+  write_minimal(first, {{"[[corner]]", "# a comment\n[[corner]]"}});
+  EXPECT_EQ(part_prints(first), reference);
+  auto corner = [](const std::string& name, const std::string& vdd, const std::string& temp) {
+    return "\n[[corner]]\nname = \"" + name + "\"\nprocess = \"tt\"\nvdd = " + vdd + "\ntemp = " + temp +
+           "\nsection = \"tt\"\n";
+  };
+  const std::string last = "temp = 25\nsection = \"tt\"\n";
+  write_minimal(first, {{last, last + corner("tt_060C_1v80", "1.80", "60")}});
+  ASSERT_NE(read_text(first).find("tt_060C_1v80"), std::string::npos);
+  EXPECT_EQ(part_prints(first), reference) << "the corner lies inside -40 C to 125 C and 1.75 V to 1.85 V";
+
+  // A corner that widens the sampled range, gmin, the plan and the deck each change every part
+  for (const auto& change : std::vector<std::pair<std::string, std::string>>{
+           {last, last + corner("tt_130C_1v80", "1.80", "130")},
+           {last, last + corner("tt_025C_1v70", "1.70", "25")},
+           {"gmin = 1e-17", "gmin = 1e-18"},
+           {"refine_limit = 3", "refine_limit = 2"}}) {
+    write_minimal(first, {change});
+    std::vector<std::string> moved = part_prints(first);
+    EXPECT_NE(moved[0], reference[0]) << change.second;
+    EXPECT_NE(moved[1], reference[1]) << change.second;
+  }
 }

@@ -7,6 +7,7 @@
 #include <map>
 #include <regex>
 #include <sstream>
+#include <tuple>
 #include <fcntl.h>
 #include <sys/file.h>
 #include <unistd.h>
@@ -187,7 +188,7 @@ int SmallLibrary::status_ = -1;
 // Report each pass at its tenths and its end, in a handful of lines
 TEST_F(SmallLibrary, ReportsProgress) {
   ASSERT_EQ(status_, 0);
-  std::regex step(R"(^simulate tt pass 1: point ([0-9]+) of ([0-9]+)$)");
+  std::regex step(R"(^simulate tt-1 pass 1: point ([0-9]+) of ([0-9]+)$)");
   std::smatch match;
   int lines = 0, last = 0, total = 0;
   bool done = false;
@@ -199,7 +200,7 @@ TEST_F(SmallLibrary, ReportsProgress) {
       last = point;
       ++lines;
     }
-    done |= line.rfind("simulate tt pass 1: ", 0) == 0 && line.find(" points done") != std::string::npos;
+    done |= line.rfind("simulate tt-1 pass 1: ", 0) == 0 && line.find(" points done") != std::string::npos;
   }
   EXPECT_GT(total, 10);
   EXPECT_EQ(last, total);
@@ -237,13 +238,16 @@ TEST_F(SmallLibrary, CollectRepeatsTheLibraries) {
     EXPECT_EQ(read_text(out / "lib" / corner / ("omleak__" + corner + ".lib")), text) << corner;
 }
 
-// Refuse tables made from a configuration whose text has changed since, and publish nothing new
+// Refuse tables made with another plan, and publish nothing new
 TEST_F(SmallLibrary, CollectRefusesTablesOfOtherInputs) {
   ASSERT_EQ(status_, 0);
   const fs::path out = copy_of(*out_, "small_refuse");
   std::string before = read_text(out / "lib/tt_025C_1v80/omleak__tt_025C_1v80.lib");
   fs::path changed = fresh_folder("changed_config") / "small.toml";
-  write_atomic(changed, read_text(source / "tests/cases/characterise/small.toml") + "# changed since the tables\n");
+  std::string text = read_text(source / "tests/cases/characterise/small.toml");
+  size_t at = text.find("temperatures = 12");
+  ASSERT_NE(at, std::string::npos);
+  write_atomic(changed, text.replace(at, 17, "temperatures = 11"));
   CharacteriseOptions options = options_for("small.toml", out);
   options.config = changed;
   options.collect = true;
@@ -251,7 +255,8 @@ TEST_F(SmallLibrary, CollectRefusesTablesOfOtherInputs) {
     run_characterise(options);
     ADD_FAILURE() << "tables of other inputs were refitted";
   } catch (const Error& error) {
-    EXPECT_NE(std::string(error.what()).find("another configuration, netlist or deck template"), std::string::npos)
+    EXPECT_NE(std::string(error.what()).find("other models, gmin, plan, deck template, netlists or sampled range"),
+              std::string::npos)
         << error.what();
   }
   EXPECT_EQ(read_text(out / "lib/tt_025C_1v80/omleak__tt_025C_1v80.lib"), before);
@@ -284,7 +289,7 @@ TEST_F(SmallLibrary, WarnsOnceOfAnExtrapolatedCorner) {
 
   // Raise every reading of the inverter's state A by 20% in the copied table, so that the refit is
   // consistent with its own checks and only verify, against ngspice, finds the miss
-  const fs::path table = out / "runs/tt/results.tsv";
+  const fs::path table = out / "runs/tt-1/results.tsv";
   std::string rewritten;
   for (const auto& line : split_lines(read_text(table))) {
     auto fields = split_tab(line);
@@ -351,7 +356,8 @@ TEST_F(SmallLibrary, CollectSaysItSimulatedNothing) {
   std::smatch match;
   std::string first = read_text(*out_ / "report/characterise.md");
   ASSERT_TRUE(std::regex_search(first, match,
-                                std::regex(R"(This run simulated 1 model load and ([0-9]+) operating points,)")))
+                                std::regex(R"(This run simulated 1 model load and ([0-9]+) operating points for the fit, )"
+                                           R"(and reused result tables that hold 0 operating points\.)")))
       << first;
   const std::string points = match[1];
 
@@ -362,8 +368,8 @@ TEST_F(SmallLibrary, CollectSaysItSimulatedNothing) {
             std::string::npos)
       << summary;
   std::string report = read_text(out / "report/characterise.md");
-  EXPECT_NE(report.find("This run simulated 0 model loads and 0 operating points for the fit. It refitted from the "
-                        "result tables of the runs above, which hold " + points + " operating points,"),
+  EXPECT_NE(report.find("This run simulated 0 model loads and 0 operating points for the fit, and reused result "
+                        "tables that hold " + points + " operating points."),
             std::string::npos)
       << report;
   EXPECT_EQ(report.find("In all "), std::string::npos);
@@ -444,4 +450,39 @@ TEST(SmallLibraryWithoutBuffer, MissingConfigurationFails) {
   fs::path out = fresh_folder("missing_config");
   EXPECT_THROW(run_characterise(options_for("nokit.toml", out)), Error);
   EXPECT_FALSE(fs::exists(out / "lib"));
+}
+
+// A corner added inside the sampled range reuses every result table and costs only its verify,
+// and one that widens the range simulates its section again and says why
+TEST_F(SmallLibrary, AddedCornerReusesTheTables) {
+  ASSERT_EQ(status_, 0);
+  const std::string small = read_text(source / "tests/cases/characterise/small.toml");
+  auto with_corner = [&](const std::string& name, const std::string& vdd, const std::string& temp) {
+    fs::path config = fresh_folder("added_" + name) / "small.toml";
+    write_atomic(config, small + "\n[[corner]]\nname = \"" + name + "\"\nprocess = \"tt\"\nvdd = " + vdd +
+                             "\ntemp = " + temp + "\nsection = \"tt\"\n");
+    return config;
+  };
+
+  for (const auto& [name, vdd, temp, reused] : {std::make_tuple("tt_060C_1v80", "1.80", "60", true),
+                                                std::make_tuple("tt_060C_1v70", "1.70", "60", false)}) {
+    const fs::path out = copy_of(*out_, std::string("small_added_") + name);
+    CharacteriseOptions options = options_for("small.toml", out);
+    options.config = with_corner(name, vdd, temp);
+    testing::internal::CaptureStdout();
+    testing::internal::CaptureStderr();
+    int status = run_characterise(options);
+    std::string printed = testing::internal::GetCapturedStdout() + testing::internal::GetCapturedStderr();
+    std::cout << printed << std::flush;
+    ASSERT_EQ(status, 0);
+    EXPECT_TRUE(fs::is_regular_file(out / "lib" / name / (std::string("omleak__") + name + ".lib"))) << name;
+    if (reused) {
+      EXPECT_NE(printed.find("reuse tt-1: its result table was made from the same inputs"), std::string::npos);
+      EXPECT_NE(printed.find(", 0 model loads and 0 operating points simulated, "), std::string::npos);
+      EXPECT_EQ(printed.find("simulate tt-1 pass"), std::string::npos) << "nothing is simulated for the fit";
+    } else {
+      EXPECT_NE(printed.find("simulate tt-1 again: its result table was made from other inputs"), std::string::npos);
+      EXPECT_NE(printed.find("simulate tt-1 pass 1"), std::string::npos);
+    }
+  }
 }

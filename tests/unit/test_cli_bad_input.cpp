@@ -164,11 +164,11 @@ TEST_F(CliBadInput, OutputOnWrongRail) {
 
   // Find the log line in the message and look at it
   std::smatch match;
-  ASSERT_TRUE(std::regex_search(outcome.err, match, std::regex(R"((/\S*/runs/tt/ngspice\.log):([0-9]+):)")))
+  ASSERT_TRUE(std::regex_search(outcome.err, match, std::regex(R"((/\S*/runs/tt-1/ngspice\.log):([0-9]+):)")))
       << "the message names no line of the ngspice log";
   fs::path log = match[1].str();
   int line = std::stoi(match[2].str());
-  EXPECT_EQ(log.lexically_normal(), (out_ / "runs/tt/ngspice.log").lexically_normal());
+  EXPECT_EQ(log.lexically_normal(), (out_ / "runs/tt-1/ngspice.log").lexically_normal());
   ASSERT_TRUE(fs::is_regular_file(log));
   auto lines = split_lines(read_text(log));
   ASSERT_GE(line, 1) << "line 0 is no line of the log";

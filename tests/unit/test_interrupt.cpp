@@ -128,7 +128,7 @@ class Interrupt : public ::testing::Test {
 
 // An interrupt after the first pass leaves nothing running or half written, and the next run finishes
 TEST_F(Interrupt, AfterTheFirstPass) {
-  Ending ending = run(std::regex(R"(^simulate tt pass 1: [0-9]+ points done$)"), SIGINT);
+  Ending ending = run(std::regex(R"(^simulate tt-1 pass 1: [0-9]+ points done$)"), SIGINT);
   EXPECT_TRUE(ending.exited);
   EXPECT_EQ(ending.code, 130);
   EXPECT_NE(ending.err.find("omleak: interrupted by SIGINT"), std::string::npos);
@@ -147,7 +147,7 @@ TEST_F(Interrupt, AfterTheFirstPass) {
 
 // A termination inside the first pass ends its ngspice too
 TEST_F(Interrupt, TerminatedInThePass) {
-  Ending ending = run(std::regex(R"(^simulate tt pass 1: point [0-9]+ of [0-9]+$)"), SIGTERM);
+  Ending ending = run(std::regex(R"(^simulate tt-1 pass 1: point [0-9]+ of [0-9]+$)"), SIGTERM);
   EXPECT_TRUE(ending.exited);
   EXPECT_EQ(ending.code, 143);
   EXPECT_NE(ending.err.find("omleak: interrupted by SIGTERM"), std::string::npos);

@@ -237,3 +237,33 @@ TEST_F(SimSession, EndlessPointStopsAtTheLineLimit) {
     EXPECT_NE(text.find("more than 200000 lines after point 1 of 1 began"), std::string::npos);
   }
 }
+
+// The CPU time and peak memory taken at the end agree with /proc read just before it
+TEST_F(SimSession, UsageOfTheChild) {
+  ASSERT_FALSE(find_program("ngspice").empty()) << "ngspice is not on PATH";
+  Cell cell = inverter_cell();
+  RunSpec run = inverter_run(cell);
+  run.points = {{25, 1.8, PointKind::sample, 0}, {-40, 1.3, PointKind::sample, 0}};
+  Session session(run, folder, "ngspice");
+  session.solve(0, 2, "pass 1");
+
+  // Read the live process: utime and stime in clock ticks, and the high-water mark in kB
+  const pid_t pid = session.pid();
+  auto fields = split_ws(read_text("/proc/" + std::to_string(pid) + "/stat").substr(
+      read_text("/proc/" + std::to_string(pid) + "/stat").rfind(')') + 2));
+  const double ticks = static_cast<double>(::sysconf(_SC_CLK_TCK));
+  const double cpu_before = (std::stod(fields[11]) + std::stod(fields[12])) / ticks;
+  long hwm_kb = 0;
+  for (const auto& line : split_lines(read_text("/proc/" + std::to_string(pid) + "/status")))
+    if (line.rfind("VmHWM:", 0) == 0) hwm_kb = std::stol(split_ws(line)[1]);
+  session.close();
+
+  std::cout << "before the end: " << cpu_before << " s, " << hwm_kb << " kB; at the end: " << session.cpu_seconds()
+            << " s, " << session.peak_kb() << " kB" << std::endl;
+  ASSERT_GT(cpu_before, 1.0) << "the model load alone takes seconds";
+  EXPECT_GE(session.cpu_seconds(), cpu_before - 0.02);
+  EXPECT_LT(session.cpu_seconds(), cpu_before * 1.2 + 0.5);
+  ASSERT_GT(hwm_kb, 10000);
+  EXPECT_GE(session.peak_kb(), hwm_kb);
+  EXPECT_LT(session.peak_kb(), hwm_kb * 1.2);
+}

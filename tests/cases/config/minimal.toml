@@ -22,6 +22,7 @@ vdd_margin = 0.05
 form = "split"
 checks = "edges"
 refine_limit = 3
+part_transistors = 400
 
 [[section]]
 name = "tt"
