@@ -11,7 +11,7 @@ omleak characterises the state-dependent leakage of standard cells and writes it
 | Yosys | mapping a small design with every written library, and the designs of the design leakage check |
 | OpenSTA (`sta`) | reading every written library, and the design leakage check |
 | gnuplot | the plot of the single-multiplier study (Debian package `gnuplot-nox`) |
-| Slurm (`sbatch`, `squeue`, `scontrol`) | running the sections as a job array; `tests/run.sh` starts a one-node cluster from Debian's `slurm-wlm` |
+| Slurm (`sbatch`, `squeue`, `scontrol`) | running the parts of the sections as a job array; `tests/run.sh` starts a one-node cluster from Debian's `slurm-wlm` |
 | CMake, Ninja, g++ | the build |
 | ccache | the build of `tests/run.sh`, so that the fault build of a patched copy compiles only what its patch touches |
 | Eigen, toml++, CLI11, fmt, GoogleTest | Debian packages `libeigen3-dev libtomlplusplus-dev libcli11-dev libfmt-dev libgtest-dev` |
@@ -36,8 +36,8 @@ On two pinned cores (`taskset -c 2,3`) the whole `.ci/run` took 31.9 minutes at 
 
 | command | does |
 |---|---|
-| `omleak characterise` | simulates, fits and refines each section, writes `build/stage/`, verifies it, and publishes what passes to `build/lib/CORNER/omleak__CORNER.lib`, with reports in `build/report/` |
-| `omleak characterise --collect` | refits, verifies and publishes from the result tables already in `build/runs/` |
+| `omleak characterise` | simulates, fits and refines each part of each section, writes `build/stage/`, verifies it, and publishes what passes to `build/lib/CORNER/omleak__CORNER.lib`, with reports in `build/report/` |
+| `omleak characterise --collect` | refits, verifies and publishes from the result tables already in `build/runs/`, and refuses a table of other inputs |
 | `omleak characterise --section tt` | builds one section (and nothing that borrows from another) |
 | `omleak verify [LIB...]` | compares every written value with a direct run; writes `build/verify/` and exits 1 on any miss |
 | `omleak verify --published` | simulates nothing: holds `build/lib/` byte for byte against the files that the verify passes of the last `characterise` read and passed |
@@ -54,15 +54,21 @@ Every command takes `-j N` for the number of ngspice processes at once (default:
 
 A written library holds leakage only. Besides the header and the `leakage_power` groups that the method describes, each cell has its `area`, `cell_leakage_power`, the power and ground pins `VGND`, `VNB`, `VPB` and `VPWR`, and its signal pins. An input pin carries its `direction` and its related power and ground pins, and an output pin carries its `function` as well. There is no pin capacitance, no timing arc and no internal power, so the library is meant to be read beside the timing views of the same corner, such as the kit's Liberty of that corner for the kit cells. The team's own cells have no timing view in this repository.
 
+## Parts and result tables
+
+A section's cost is the parse of its deck, which grows faster than linearly with the transistors in it. omleak therefore splits each section into parts. A part holds whole cells, in the order of `config/library.toml`, up to `part_transistors` in `[plan]` transistors in its deck (each state of a cell is an instance of it), and a cell larger than that has a part of its own. `characterise` prints the parts as it starts. Each part is a run of its own, named `SECTION-PART` (`tt-1`, `tt-2` and so on), with its folder in `build/runs/`, its own ngspice session and its own simulate, fit and refine loop, and every part of every section shares the `-j` workers. The libraries do not depend on `-j` or on the order in which the parts end.
+
+Each part keeps its result table (`build/runs/SECTION-PART/results.tsv`), marked with a fingerprint of what decides its samples: the models and their section, gmin, the plan, the deck template, the part's cells with their netlists, and its planned points, which hold the sampled range. A later `characterise` refits a part from its table, without simulating it, when the fingerprint still holds, and says `reuse tt-1`. A corner that you add inside the sampled range therefore costs only its own verify. A corner that widens the range, a changed netlist or a changed plan makes the parts concerned simulate again, and omleak says so (`simulate tt-1 again`). The characterisation report gives each run's wall time, ngspice CPU time and peak memory (section "Runs").
+
 ## Running on a cluster
 
-On a Slurm cluster, omleak hands its sections to the scheduler:
+On a Slurm cluster, omleak hands the parts of its sections to the scheduler:
 
     build/cmake/omleak characterise --slurm --submit
 
-This writes `build/slurm/` and submits two jobs. `array.sh` is a job array with one task per built section, and each task runs `omleak characterise --run-section S`, so that the section's simulate, fit and refine loop runs with ngspice held open on the node exactly as on a workstation. Each task uses the cores that Slurm gives it (`SLURM_CPUS_PER_TASK`). `collect.sh` waits for the whole array (`afterok`) and runs `omleak characterise --collect`, which refits from the result tables, writes, verifies and publishes to `build/lib/`.
+This writes `build/slurm/` and submits two jobs. `array.sh` is a job array with one task per part of a built section, and each task runs `omleak characterise --run-section SECTION-PART`, so that the part's simulate, fit and refine loop runs with ngspice held open on the node exactly as on a workstation. Each task uses the cores that Slurm gives it (`SLURM_CPUS_PER_TASK`). `collect.sh` waits for the whole array (`afterok`) and runs `omleak characterise --collect`, which refits from the result tables, writes, verifies and publishes to `build/lib/`.
 
-Without `--submit` the scripts are only written, so that you can read them, add site options and run `build/slurm/submit.sh` yourself. Site options go into both scripts as `#SBATCH` lines, from `options` under `[slurm]` in `config/library.toml` or from `--sbatch-option=--partition=short` on the command line, and `cpus_per_task` sets the cores of each task. Writing the scripts removes the result tables of the array's sections, so that a table of an earlier run is never collected. A result table records a fingerprint of the configuration, the cell netlists and the deck template, and `--collect` refuses a table whose fingerprint differs from the current inputs. When a task fails, the collect job never starts (Slurm holds it with the reason `DependencyNeverSatisfied` until you cancel it), and running `collect.sh` by hand stops with the task number and its log (`build/slurm/logs/section-N.log`) and publishes nothing. `--section` limits the array to some sections, as for a local run.
+Without `--submit` the scripts are only written, so that you can read them, add site options and run `build/slurm/submit.sh` yourself. Site options go into both scripts as `#SBATCH` lines, from `options` under `[slurm]` in `config/library.toml` or from `--sbatch-option=--partition=short` on the command line, and `cpus_per_task` sets the cores of each task. Writing the scripts removes the result tables of the array's parts, so that a table of an earlier run is never collected. `--collect` refuses a table whose fingerprint differs from the current inputs of its part. When a task fails, the collect job never starts (Slurm holds it with the reason `DependencyNeverSatisfied` until you cancel it), and running `collect.sh` by hand stops with the task number and its log (`build/slurm/logs/run-N.log`) and publishes nothing. `--section` limits the array to some sections, as for a local run.
 
 ## Cells
 
