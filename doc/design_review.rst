@@ -45,8 +45,8 @@ Serious findings
    * - R6
      - One script per (cell, section) needs 56 model loads and more operating points than a direct run of every listed corner.
      - high
-     - One ngspice session per section holds every state of every cell as its own instance, so each section loads its models once and one operating point solves every state. An ngspice error while the deck is parsed (for example ``Formula() error.`` with its ``Run Spice anyway? y/n`` prompt) ends the run with the deck, the log line and the netlist file and line, where the session used to wait for an answer.
-     - The report "Benchmark" compares omleak with the direct in-session run and gives, per section, the corner count from which the surrogate runs fewer operating points (section "Grid size from which the surrogate wins"). It was made at fe2e062 on the first four cells, ``omleak bench`` is not a CI stage, and it has not been run since the other cells were added. In the characterise stage, the characterisation report gives the model loads and operating points of each run (section "Runs"). ``SimSession.FormulaErrorEndsTheParse`` parses a cell netlist with ``l=(150000u`` and requires the deck, ``Formula() error.`` and the netlist line in the message. ``SimSession.QuestionEndsTheParse``, ``SimSession.ErrorLineEndsThePass`` and ``SimSession.EndlessParseStopsAtTheLineLimit`` do the same with stand-ins for ngspice that ask, report an error in a pass, or print without end. ``NgspiceErrors.TellsErrorLines`` and ``NgspiceErrors.TracesTheNetlistLine`` cover the reading of the lines.
+     - One ngspice session per part of a section holds every state of the part's cells as its own instance, so each part loads its models once and one operating point solves every state of the part. A part holds whole cells up to ``part_transistors`` deck transistors, because the parse, not the operating points, sets a deck's cost (the method, section "Parts"). An ngspice error while the deck is parsed (for example ``Formula() error.`` with its ``Run Spice anyway? y/n`` prompt) ends the run with the deck, the log line and the netlist file and line, where the session used to wait for an answer.
+     - The report "Benchmark" compares omleak with the direct in-session run and gives, per section, the corner count from which the surrogate runs fewer operating points (section "Grid size from which the surrogate wins"). It was made at fe2e062 on the first four cells, ``omleak bench`` is not a CI stage, and it has not been run since the other cells were added. In the characterise stage, the characterisation report gives the operating points, wall time, ngspice CPU time and peak memory of each run (section "Runs"). ``SplitParts.WholeCellsInOrder``, ``SplitParts.JustBelowAndAboveABoundary``, ``SplitParts.CellLargerThanTheLimit`` and ``PartsRun.RefineApartAndAlike`` cover the parts, and ``SimSession.UsageOfTheChild`` holds the CPU time and peak memory against ``/proc`` read just before the end. ``SimSession.FormulaErrorEndsTheParse`` parses a cell netlist with ``l=(150000u`` and requires the deck, ``Formula() error.`` and the netlist line in the message. ``SimSession.QuestionEndsTheParse``, ``SimSession.ErrorLineEndsThePass`` and ``SimSession.EndlessParseStopsAtTheLineLimit`` do the same with stand-ins for ngspice that ask, report an error in a pass, or print without end. ``NgspiceErrors.TellsErrorLines`` and ``NgspiceErrors.TracesTheNetlistLine`` cover the reading of the lines.
    * - R7
      - The extrapolated corner ``tt_150C_1v80`` was predicted 9.5% to 10.2% low by a spline in the review.
      - medium
@@ -75,8 +75,8 @@ Serious findings
    * - R12
      - Refinement needs the fit while ngspice is open, but the cluster flow fitted only in ``--collect``, after the session had ended.
      - medium
-     - Refinement runs inside omleak's own session loop. Each task of the Slurm array runs ``omleak characterise --run-section S``, which simulates, fits and refines its section with ngspice held open on the node and keeps the refined result table. The collect job waits for the whole array (``afterok``) and runs ``--collect``, which refits from those tables, writes, verifies and publishes. It refuses a table whose fingerprint differs from the current inputs, and names the task and log of a table that is missing.
-     - The slurm stage (``tests/slurm.sh``) starts a one-node cluster, runs the array of the tt and ss sections of ``tests/cases/slurm/small.toml``, and requires every library to equal a local run of the same configuration byte for byte. In the run of ``.ci/run`` at 33b90d2, the ss task refined its section in a second pass on the node. The stage also requires a submission without a controller to fail naming ``sbatch``, and an array with a broken section to leave its collect job unstarted and publish nothing. ``Slurm.ScriptsOfTheSmallLibrary``, ``Slurm.CollectNamesTheTaskThatLeftNoTable``, ``Slurm.FingerprintFollowsTheInputsNotTheirPlace``, ``SmallLibrary.CollectRepeatsTheLibraries``, ``SmallLibrary.CollectRefusesTablesOfOtherInputs``.
+     - Refinement runs inside omleak's own session loop. Each task of the Slurm array runs ``omleak characterise --run-section SECTION-PART``, which simulates, fits and refines one part of a section with ngspice held open on the node and keeps the refined result table. The collect job waits for the whole array (``afterok``) and runs ``--collect``, which refits from those tables, writes, verifies and publishes. It refuses a table whose fingerprint differs from the current inputs of its part, and names the task and log of a table that is missing. A plain ``characterise`` refits a part from its table when the fingerprint holds, so a corner added inside the sampled range costs only its verify.
+     - The slurm stage (``tests/slurm.sh``) starts a one-node cluster, runs the array of the tt and ss sections of ``tests/cases/slurm/small.toml``, and requires every library to equal a local run of the same configuration byte for byte. In the run of ``.ci/run`` at 33b90d2, the ss task refined its section in a second pass on the node. The stage also requires a submission without a controller to fail naming ``sbatch``, and an array with a broken section to leave its collect job unstarted and publish nothing. ``Slurm.ScriptsOfTheSmallLibrary``, ``Slurm.CollectNamesTheTaskThatLeftNoTable``, ``Slurm.FingerprintFollowsTheInputsNotTheirPlace`` (a comment or a corner inside the range keeps every fingerprint, a changed netlist changes its own part's only, and a widening corner, gmin or the plan change every part's), ``SmallLibrary.CollectRepeatsTheLibraries``, ``SmallLibrary.CollectRefusesTablesOfOtherInputs``, ``SmallLibrary.AddedCornerReusesTheTables``.
    * - R17
      - Every part is its own ngspice process with a model load of about 7 s, and the hdll twins and extracted views double each section's transistors. Three parses per section (characterise, verify and the ``swapped_when`` verify) add about 9 minutes on two cores to a suite that took 54 to 58 minutes.
      - high
