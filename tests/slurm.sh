@@ -144,6 +144,7 @@ start=$SECONDS
   | tee build/cluster.out
 read -r array collect < <(job_ids build/cluster.out)
 [ -n "${collect:-}" ] || { echo "slurm: no job ids in build/cluster.out" >&2; exit 1; }
+grep -q "^slurm: [0-9]* array tasks (.*-2 .*)" build/cluster.out || fail "the array holds no second part of a section"
 wait_for "$array" "$collect" || fail "the jobs had not ended after $polls polls"
 wall=$((SECONDS - start))
 echo "slurm: array $array: $(job_states "$array"); collect $collect: $(job_states "$collect")"
@@ -192,7 +193,7 @@ if bash build/cluster-broken/slurm/collect.sh > build/cluster-broken-collect.out
   fail "the collect script published after a failed task"
 fi
 cat build/cluster-broken-collect.out
-grep -q "array task 1 (section broken) left no result table; see its log .*section-1.log" build/cluster-broken-collect.out \
+grep -q "array task 1 (run broken-1) left no result table; see its log .*run-1.log" build/cluster-broken-collect.out \
   || fail "the collect script does not name the failed task and its log"
 [ ! -d build/cluster-broken/lib ] || fail "the broken array published libraries"
 

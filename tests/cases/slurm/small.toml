@@ -1,5 +1,6 @@
 # Small library of the Slurm test: the kit's inverter, buffer and NAND2 in two sections, with the
-# default library's plan and gmin
+# default library's plan and gmin, and in two parts per section: the inverter and the buffer (12 deck
+# transistors), then the NAND2 (16)
 
 [kit]
 models = "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice"
@@ -23,6 +24,7 @@ vdd_margin = 0.05
 form = "split"
 checks = "lean"
 refine_limit = 3
+part_transistors = 12
 
 [[section]]
 name = "tt"
