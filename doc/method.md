@@ -1,6 +1,6 @@
 # Method
 
-omleak writes the DC leakage of every input state of a cell as one Liberty `leakage_power` group. It never runs one simulation per state and corner. Instead it loads a model section once, solves every state of every cell at a set of sample points in that one session, fits a surrogate per state, checks it at points between the samples and refines it in the same session, and predicts every listed corner from it. Before a library is published, every written value is checked against a direct ngspice run at the corner itself, which no sample ever equals.
+omleak writes the DC leakage of every input state of a cell as one Liberty `leakage_power` group. It never runs one simulation per state and corner. Instead it splits each model section into parts of whole cells, loads the models once per part, solves every state of the part's cells at a set of sample points in that one session, fits a surrogate per state, checks it at points between the samples and refines it in the same session, and predicts every listed corner from it. Before a library is published, every written value is checked against a direct ngspice run at the corner itself, which no sample ever equals.
 
 ## Leakage definition
 
@@ -31,7 +31,7 @@ omleak runs ngspice in pipe mode (`ngspice -p`), one process per model section, 
 
 Internal nets are found in the netlist of record as the gate nets of its transistors that are not ports. A net between the devices of a stack is no gate net and may sit anywhere. The unit test `SimNgspice.InternalNodeAtMidRailFailsThePoint` holds such a net at half VDD in a cell whose output still reaches its rail, and the run fails there.
 
-A failed run stops the characterisation with the log's name and line. No default is ever substituted and no neighbouring value is borrowed. ngspice runs with its standard output line-buffered (`stdbuf -oL`) and both streams in one pipe, because its error notes go to standard error and could otherwise land inside a printed vector. Each run folder under `build/runs/` holds the deck, the log of every pass and the result table, which records every terminal current of every state at every point.
+A failed run stops the characterisation with the log's name and line. No default is ever substituted and no neighbouring value is borrowed. ngspice runs with its standard output line-buffered (`stdbuf -oL`) and both streams in one pipe, because its error notes go to standard error and could otherwise land inside a printed vector. Each run folder under `build/runs/` (one per part, `SECTION-PART`) holds the deck, the log of the parse and of every pass, and the result table, which records every terminal current of every state at every point. Any line that ngspice prints as an error, in the parse or in a pass, ends the run with the deck, ngspice's lines and, when one included netlist holds the line that ngspice numbers, that file and line. A question that ngspice asks after a parse error (`Run Spice anyway? y/n`) counts as such a line, so omleak never waits for an answer.
 
 ## gmin
 
@@ -176,7 +176,7 @@ The design total must lie within 5% of the ngspice total (the relative bound of 
 | unit tests | every unit case, among them the small library characterised end to end once per `ctest` run, its `--collect`, the second decks and the hand checks | the small library, second decks, single cells |
 | listed misses | each listed miss of `signoff/pending` still fails | the second deck of `nand2_1` |
 | floor study | the configured gmin is the largest that holds over its next two decades | every state at the coldest, lowest-voltage sample of each section, gmin 1e-12 S to 1e-20 S |
-| characterise | every published value passed a direct run at its corner, and what missed is left out | one session per section, then one verify session per section and one per rewriting pass |
+| characterise | every published value passed a direct run at its corner, and what missed is left out | one session per part of a section, then one verify session per section and one per rewriting pass |
 | left out | every cell or corner left out stands on `signoff/pending` | nothing |
 | published | `build/lib` is byte for byte what the verify passes read and passed (`omleak verify --published`) | nothing |
 | verify committed samples | the committed sample in `liberty/` still agrees with direct runs of its netlists | the tt verify deck |
