@@ -141,15 +141,20 @@ TEST_F(PartsRun, RefineApartAndAlike) {
   for (const auto& corner : corners)
     EXPECT_EQ(read_text(library_of(four, corner)), read_text(library_of(one, corner))) << corner;
 
-  // Run the first part's cells alone: their states must not move
+  // Refit the first part's cells alone from its own table: their states must not move
   std::string text = read_text(parts_case);
   size_t from = text.find("[[cell]]\nname = \"omleak_aoi221_1\"");
   size_t to = text.find("[[corner]]", from);
   ASSERT_NE(from, std::string::npos);
   fs::path alone_config = folder("alone_config") / "parts_alone.toml";
   write_atomic(alone_config, text.erase(from, to - from));
+  fs::create_directories(alone / "runs/tt-1");
+  fs::copy_file(one / "runs/tt-1/results.tsv", alone / "runs/tt-1/results.tsv");
+  testing::internal::CaptureStdout();
   ASSERT_EQ(characterise(alone_config, alone, 2), 0);
-  EXPECT_EQ(read_text(alone / "runs/tt-1/results.tsv"), first_table);
+  std::string printed = testing::internal::GetCapturedStdout();
+  std::cout << printed;
+  EXPECT_NE(printed.find("reuse tt-1"), std::string::npos) << "the first part's table serves the cells alone";
   for (const auto& corner : corners) {
     auto with_second = cell_groups(library_of(one, corner));
     auto without = cell_groups(library_of(alone, corner));

@@ -350,7 +350,7 @@ std::string collect_summary(const fs::path& out) {
 
 }  // namespace
 
-// Say what the run simulated, and under --collect how many points the reused tables hold
+// Say what the run simulated, under --collect how many points the reused tables hold, and where the report is
 TEST_F(SmallLibrary, CollectSaysItSimulatedNothing) {
   ASSERT_EQ(status_, 0);
   std::smatch match;
@@ -373,20 +373,15 @@ TEST_F(SmallLibrary, CollectSaysItSimulatedNothing) {
             std::string::npos)
       << report;
   EXPECT_EQ(report.find("In all "), std::string::npos);
-}
 
-// Name the report at the end of the summary line
-TEST_F(SmallLibrary, SummaryNamesTheReport) {
-  ASSERT_EQ(status_, 0);
-  const fs::path out = copy_of(*out_, "small_summary");
-  std::string summary = collect_summary(out);
-  std::smatch match;
+  // Name the report at the end of the summary line
   ASSERT_TRUE(std::regex_search(summary, match, std::regex(R"(, report (\S+)$)"))) << summary;
   fs::path named = match[1].str();
   if (named.is_relative()) named = source / named;
   ASSERT_TRUE(fs::exists(named)) << named;
   EXPECT_TRUE(fs::equivalent(named, out / "report/characterise.md")) << named;
 }
+
 
 TEST_F(SmallLibrary, AgreesWithSecondDeck) {
   ASSERT_EQ(status_, 0);
