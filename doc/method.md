@@ -84,7 +84,7 @@ The default form (`split`) separates the mechanisms in linear power, using the c
 
 A bias pin read as round-off has no part. Each part gets a tensor-product cubic spline of its logarithm in x = 1/T (T in kelvin) and 1/VDD, with not-a-knot ends, and the parts are added. Each part on its own is a smooth exponential, so the knee of the total (for example a drain-leakage floor that a 0.9 eV term overtakes near 60 C) needs no samples of its own. Where a part is below 1e-4 of the state's total, or not positive, its logarithm is continued linearly in 1/T from the samples where it counts, because a part that sinks to ngspice's resolution would otherwise ring through the whole spline. A state whose part is negative beyond that share is fitted on its total.
 
-Three more forms can be chosen with `form`: `spline` (one spline of ln P of the total in 1/T and VDD, the first landing's form), `mechanism` (a sum of drain-leakage, subthreshold, junction and linear-floor terms in linear power, fitted by Levenberg-Marquardt on ln P) and `lowrank` (the states of a cell share the mean and 3 basis functions of ln P over the grid, each interpolated by a spline). `omleak study` compares all four on dense reference sweeps at several budgets and writes doc/reports/surrogate.md. The split form is the default because it met the bound with the fewest operating points there, and because it extrapolates to 150 C several times better than the others (same report).
+Three more forms can be chosen with `form`: `spline` (one spline of ln P of the total in 1/T and VDD, the first landing's form), `mechanism` (a sum of drain-leakage, subthreshold, junction and linear-floor terms in linear power, fitted by Levenberg-Marquardt on ln P) and `lowrank` (the states of a cell share the mean and 3 basis functions of ln P over the grid, each interpolated by a spline). `omleak study` compares the forms on dense reference sweeps at several budgets and writes doc/reports/surrogate.md. On the first three kit cells all four forms were tried, and the split form met the bound with the fewest operating points and extrapolated to 150 C several times better than the others. On the nine cells, with the pass-gate cell, the study at 91249e0 (`omleak -j 4 study --form split --form spline --budget "7 T, lean" --budget "9 T, lean" --budget "9 T, edges"`, 41 minutes on four cores) tried the split and spline forms only. The default plan, `split` at 9 T and `lean` checks, met the bound at every reference point of every section with 329 operating points, the fewest of the trials that met it, with a worst ratio of 0.77. At 7 T the split form missed (1.44, `omleak_nand4_1` at -35 C), and the spline form at 9 T, lean missed in fs (1.10). The default plan therefore stays. The mechanism and lowrank forms were not run on the nine cells.
 
 Beyond the sampled range a spline continues along the tangent at its end knot. A prediction outside the characterised range, or outside the sampled voltages, is flagged as extrapolated, also where the samples of its section reach it. The flag is written as a comment on the library and on every cell, in the characterisation report and on standard error. An extrapolated corner is held to the same bound as any other.
 
