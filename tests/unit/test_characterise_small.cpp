@@ -51,7 +51,7 @@ fs::path suite_folder(const std::string& name) {
   return folder;
 }
 
-// A private copy of the suite's folder, for a test that runs characterise in it again
+// Fields of a tab-separated line
 std::vector<std::string> split_tab(const std::string& line) {
   std::vector<std::string> fields;
   std::string field;
@@ -60,6 +60,7 @@ std::vector<std::string> split_tab(const std::string& line) {
   return fields;
 }
 
+// A number with every digit that a double holds
 std::string fmt_number(double value) {
   std::ostringstream out;
   out.precision(17);
@@ -67,6 +68,7 @@ std::string fmt_number(double value) {
   return out.str();
 }
 
+// A private copy of the suite's folder, for a test that runs characterise in it again
 fs::path copy_of(const fs::path& folder, const std::string& name) {
   fs::path copy = fresh_folder(name);
   fs::copy(folder, copy, fs::copy_options::recursive | fs::copy_options::overwrite_existing);
