@@ -8,6 +8,8 @@
 #include <map>
 #include <regex>
 #include <string>
+#include <fcntl.h>
+#include <sys/file.h>
 #include <unistd.h>
 
 #include <fmt/format.h>
@@ -186,16 +188,52 @@ std::string error_of(const VerifyOptions& options) {
 
 class VerifyRun : public ::testing::Test {
  protected:
-  // Simulate both corners once per process, on first use
+  // Simulate both corners once per ctest run, or once per process when run alone
   static const std::vector<InverterPowers>& simulated() {
+    if (!powers_.empty()) return powers_;
+    if (find_program("ngspice").empty()) throw Error("ngspice is not on PATH");
+    if (!std::getenv("PDK_ROOT")) throw Error("PDK_ROOT is not set");
+    fs::path cache = ctest_cache();
+    int lock = -1;
+    if (!cache.empty()) {
+      lock = ::open((cache.string() + ".lock").c_str(), O_CREAT | O_RDWR, 0644);
+      if (lock < 0 || ::flock(lock, LOCK_EX) != 0) throw Error(cache.string() + ".lock: cannot be locked");
+      if (fs::exists(cache)) {
+        std::printf("[ verify   ] reading the inverter's powers of this ctest run from %s\n", cache.c_str());
+        for (const auto& line : split_lines(read_text(cache))) {
+          auto words = split_ws(line);
+          if (words.size() != 2) throw Error(cache.string() + ": garbled line: " + line);
+          powers_.push_back({parse_double(words[0], cache.string()), parse_double(words[1], cache.string())});
+        }
+      }
+    }
     if (powers_.empty()) {
-      if (find_program("ngspice").empty()) throw Error("ngspice is not on PATH");
-      if (!std::getenv("PDK_ROOT")) throw Error("PDK_ROOT is not set");
       std::printf("[ verify   ] simulating inv_1 in separate decks at tt_025C_1v80 and tt_060C_1v60\n");
       std::fflush(stdout);
       powers_ = simulate_inverter({room, warm});
+      if (!cache.empty()) {
+        std::string text;
+        for (const auto& powers : powers_) text += fmt::format("{:.17g} {:.17g}\n", powers.input_low, powers.input_high);
+        write_atomic(cache, text);
+      }
     }
+    if (lock >= 0) ::close(lock);
     return powers_;
+  }
+
+  // Under ctest each test runs in its own process, so the powers are kept in a file named by ctest's
+  // process and start time, which the first test to take the lock writes
+  static fs::path ctest_cache() {
+    if (!std::getenv("OMLEAK_CTEST")) return {};
+    std::string parent = std::to_string(::getppid());
+    std::string stat = read_text("/proc/" + parent + "/stat");
+    size_t end = stat.rfind(')');
+    if (end == std::string::npos) throw Error("/proc/" + parent + "/stat: no command name");
+    auto fields = split_ws(stat.substr(end + 2));
+    if (fields.size() < 20) throw Error("/proc/" + parent + "/stat: no start time");
+    fs::path folder = fs::path(OMLEAK_BINARY_DIR) / "verify_work";
+    fs::create_directories(folder);
+    return folder / ("inverter-ctest-" + parent + "-" + fields[19] + ".txt");
   }
 
   static void SetUpTestSuite() { fs::remove_all(work); }
