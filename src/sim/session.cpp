@@ -173,6 +173,12 @@ void Session::wait_for_parse() {
 }
 
 void Session::fail(std::vector<std::string> lines, size_t error_index, const std::string& during) {
+  // Close ngspice's input first, so that a question it asks meets end of file instead of waiting
+  if (to_child_ >= 0) {
+    ::close(to_child_);
+    to_child_ = -1;
+  }
+
   // Read the rest of the error report, up to a question, a marker or a count of lines
   if (error_index < lines.size() && pid_ > 0) {
     std::string line;
