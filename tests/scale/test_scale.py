@@ -1,0 +1,171 @@
+# Scale generator and sweep tests
+
+import subprocess
+import sys
+import tempfile
+import tomllib
+import unittest
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import generate  # noqa: E402
+import sweep  # noqa: E402
+
+CASES = generate.ROOT / "tests/cases/scale"
+
+INVERTER = """* two cells
+.subckt inv_a A VGND VNB VPB VPWR Y
+X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
+X1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
+.ends inv_a
+.subckt inv_b A VGND VNB VPB VPWR Y
+X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
+.ends
+"""
+
+
+class Renaming(unittest.TestCase):
+    def test_renames_the_subckt_and_ends_lines_only(self):
+        block = generate.subckt_block(INVERTER, "inv_a", "inverter")
+        renamed = generate.rename_block(block, "inv_a", "inv_a_s3")
+        self.assertEqual(renamed[0], ".subckt inv_a_s3 A VGND VNB VPB VPWR Y")
+        self.assertEqual(renamed[1:3], block[1:3])
+        self.assertEqual(renamed[-1], ".ends inv_a_s3")
+
+    def test_keeps_a_bare_ends(self):
+        block = generate.subckt_block(INVERTER, "inv_b", "inverter")
+        self.assertEqual(generate.rename_block(block, "inv_b", "inv_b_s1")[-1], ".ends")
+
+    def test_missing_subckt_fails(self):
+        with self.assertRaisesRegex(generate.GenerateError, "no .subckt inv_c"):
+            generate.subckt_block(INVERTER, "inv_c", "inverter")
+
+    def test_second_definition_fails(self):
+        with self.assertRaisesRegex(generate.GenerateError, "defined again"):
+            generate.subckt_block(INVERTER + INVERTER, "inv_a", "inverter")
+
+    def test_unclosed_subckt_fails(self):
+        text = (CASES / "unclosed.spice").read_text()
+        with self.assertRaisesRegex(generate.GenerateError, "has no .ends"):
+            generate.subckt_block(text, "unclosed_inv", "unclosed.spice")
+
+    def test_ends_of_another_name_fails(self):
+        block = [".subckt inv_a A Y", "X0 Y A 0 0 n", ".ends inv_z"]
+        with self.assertRaisesRegex(generate.GenerateError, "ends with .ends inv_z"):
+            generate.rename_block(block, "inv_a", "inv_a_s1")
+
+
+class Functions(unittest.TestCase):
+    def test_writes_verilog_operators(self):
+        self.assertEqual(generate.verilog_expression("(A0&!S)|(A1&S)", ["A0", "A1", "S"]),
+                         "(A0 & ~S) | (A1 & S)")
+        self.assertEqual(generate.verilog_expression("!(A^B)", ["A", "B"]), "~(A ^ B)")
+
+    def test_unknown_operator_fails(self):
+        with self.assertRaisesRegex(generate.GenerateError, "'\\+' is no operator"):
+            generate.verilog_expression("A+B", ["A", "B"])
+
+    def test_unknown_input_fails(self):
+        with self.assertRaisesRegex(generate.GenerateError, "C is no input"):
+            generate.verilog_expression("A&C", ["A", "B"])
+
+    def test_unbalanced_parentheses_fail(self):
+        with self.assertRaisesRegex(generate.GenerateError, "'\\(' without '\\)'"):
+            generate.verilog_expression("!(A&B", ["A", "B"])
+        with self.assertRaisesRegex(generate.GenerateError, "'\\)' without '\\('"):
+            generate.verilog_expression("A)&(B", ["A", "B"])
+
+    def test_reads_a_lef_area(self):
+        lef = "MACRO cell_a\n  CLASS CORE ;\n  SIZE 1.380 BY 2.720 ;\nEND cell_a\n"
+        self.assertAlmostEqual(generate.lef_area(lef, "cell_a", "lef"), 3.7536)
+        with self.assertRaisesRegex(generate.GenerateError, "has no SIZE"):
+            generate.lef_area("MACRO cell_a\n  CLASS CORE ;\nEND cell_a\n", "cell_a", "lef")
+
+
+class Library(unittest.TestCase):
+    def test_writes_copies_with_classes_and_one_section(self):
+        with tempfile.TemporaryDirectory() as folder:
+            cells = generate.generate(CASES / "small.toml", CASES / "small_bounds.toml", folder, 2, [150, 600],
+                                      ["temperatures=4", "refine_limit=0"])
+            self.assertEqual([cell["name"] for cell in cells],
+                             ["omleak_nand4_1_s1", "omleak_mux2t_1_s1", "omleak_nand4_1_s2", "omleak_mux2t_1_s2"])
+            config = tomllib.loads((Path(folder) / "library-600.toml").read_text())
+            self.assertEqual(config["plan"]["part_transistors"], 600)
+            self.assertEqual(config["plan"]["temperatures"], 4)
+            self.assertEqual(config["plan"]["voltage_step"], 0.25)
+            self.assertEqual([section["name"] for section in config["section"]], ["tt"])
+            self.assertEqual([corner["name"] for corner in config["corner"]], ["tt_025C_1v80"])
+            bounds = tomllib.loads((Path(folder) / "bounds.toml").read_text())
+            self.assertEqual(bounds["class"][1]["cells"], ["omleak_mux2t_1_s1", "omleak_mux2t_1_s2"])
+            netlist = (Path(folder) / "cells/omleak_mux2t_1_s2.spice").read_text()
+            self.assertIn(".subckt omleak_mux2t_1_s2 ", netlist)
+            self.assertTrue(netlist.startswith("* Generated by "))
+            self.assertIn("module omleak_nand4_1_s1 (Y, A, B, C, D);",
+                          (Path(folder) / "cells/omleak_nand4_1_s1.v").read_text())
+
+    def test_cell_without_class_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            bounds = Path(folder) / "bounds.toml"
+            bounds.write_text((CASES / "small_bounds.toml").read_text().replace('"omleak_mux2t_1"', '"other"'))
+            with self.assertRaisesRegex(generate.GenerateError, "omleak_mux2t_1 belongs to no class"):
+                generate.generate(CASES / "small.toml", bounds, Path(folder) / "out", 1, [400], [])
+
+    def test_bad_plan_override_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            for override in ("part_transistors=5", "temperatures", "temperatures=[1,"):
+                with self.assertRaises(generate.GenerateError):
+                    generate.generate(CASES / "small.toml", CASES / "small_bounds.toml", folder, 1, [400], [override])
+
+    def test_command_reports_an_error(self):
+        with tempfile.TemporaryDirectory() as folder:
+            result = subprocess.run([sys.executable, str(generate.ROOT / "tests/scale/generate.py"), "--copies", "0",
+                                     "--out", folder, "--limit", "400"], capture_output=True, text=True)
+            self.assertEqual(result.returncode, 1)
+            self.assertIn("give at least one copy", result.stderr)
+
+
+PARTS = """part 1: 284 transistors in 2 cells: cell_a_s1 cell_b_s1
+part 2: 320 transistors in 1 cells: cell_c_s1
+plan tt: samples run from -40 C to 150 C
+"""
+RUN = ("characterise: run tt-2 simulated, 13 points in 14.2 s, ngspice 13.9 s CPU and 186 MB at peak, "
+       "table build/runs/tt-2/results.tsv")
+
+
+class Sweep(unittest.TestCase):
+    def test_reads_parts_and_runs(self):
+        parts = sweep.read_parts(PARTS)
+        self.assertEqual(parts, [{"transistors": 284, "cells": ["cell_a_s1", "cell_b_s1"]},
+                                 {"transistors": 320, "cells": ["cell_c_s1"]}])
+        self.assertEqual(sweep.read_run(RUN, "tt-2"),
+                         {"points": 13, "wall_s": 14.2, "cpu_s": 13.9, "peak_mb": 186.0})
+
+    def test_garbled_part_lines_fail(self):
+        with self.assertRaisesRegex(sweep.SweepError, "names 2 cells, not 3"):
+            sweep.read_parts(PARTS.replace("in 2 cells", "in 3 cells"))
+        with self.assertRaisesRegex(sweep.SweepError, "part 2 comes after part 0"):
+            sweep.read_parts(PARTS.splitlines()[1])
+        with self.assertRaisesRegex(sweep.SweepError, "no part"):
+            sweep.read_parts("characterise: nothing\n")
+
+    def test_garbled_run_line_fails(self):
+        with self.assertRaisesRegex(sweep.SweepError, "found 0"):
+            sweep.read_run(RUN.replace("13.9 s CPU", "n/a s CPU"), "tt-2")
+        with self.assertRaisesRegex(sweep.SweepError, "found 0"):
+            sweep.read_run(RUN, "tt-1")
+        with self.assertRaisesRegex(sweep.SweepError, "found 2"):
+            sweep.read_run(RUN + "\n" + RUN, "tt-2")
+
+    def test_sums_a_combination(self):
+        parts = sweep.read_parts(PARTS)
+        results = [{"points": 13, "wall_s": 10.0, "cpu_s": 9.5, "peak_mb": 150.0},
+                   {"points": 13, "wall_s": 14.2, "cpu_s": 13.9, "peak_mb": 186.0}]
+        row = sweep.summarise(parts, results, {"cell_a_s1": 2, "cell_b_s1": 4, "cell_c_s1": 32})
+        self.assertEqual(row, {"parts": 2, "largest_part": 320, "transistors": 604, "states": 38, "points": 26,
+                               "wall_s": 24.2, "cpu_s": 23.4, "peak_mb": 186.0, "cpu_s_per_1000": 38.74})
+        with self.assertRaisesRegex(sweep.SweepError, "1 runs for 2 parts"):
+            sweep.summarise(parts, results[:1], {})
+
+
+if __name__ == "__main__":
+    unittest.main()
