@@ -263,6 +263,7 @@ int run_command(int argc, char** argv) {
       bench.bounds = root_path / bounds;
       bench.out = root_path / out / "bench";
       bench.report = root_path / bench_report;
+      bench.scale_table = root_path / out / "scale" / "sweep.tsv";
       bench.workers = workers;
       return omleak::run_bench(bench);
     }
