@@ -42,7 +42,7 @@ struct CellSpec {
 };
 
 // Transistors in one part's deck when the plan sets none
-constexpr int default_part_transistors = 400;
+constexpr int default_part_transistors = 600;
 
 struct SamplePlan {
   int temperatures = 12;                 // spaced evenly in 1/T
