@@ -309,17 +309,22 @@ int run_bench(const BenchOptions& options) {
        << " pairs, the wall time on " << options.workers << " workers and the CPU time as a sum. The peak of that row "
           "is the sample's largest.\n\n"
        << "### What the surrogate saves\n\n"
-       << "The surrogate saves operating points and processes, not the parse of a deck or the load of the models. A "
-          "single process solves one state at one point, so its "
-       << fmt::format("{:.2f}", single_mean_cpu_s) << " s of CPU are nearly all model load and parse. omleak's "
-       << runs.size() << " sessions therefore spend about " << fmt::format("{:.0f}", load_share)
-       << "% of their CPU time on what that single process does, and the direct run loads the models only "
-       << direct.size() << " times. Against the direct in-session run, omleak thus "
-       << (omleak_usage.cpu_s > direct_usage.cpu_s ? "costs more CPU time, not less" : "saves little CPU time")
-       << ", although it writes the same corners. What it gives for that is a surrogate that has been checked between "
-          "its samples, and corners written without a run of their own. Against one process per (state, corner), "
-          "the method of most characterisers, it saves "
-       << pairs.size() - runs.size() << " of " << pairs.size() << " model loads.\n\n"
+       << "A single process solves one state at one point, so its " << fmt::format("{:.2f}", single_mean_cpu_s)
+       << " s of CPU are the model load and the parse of a deck of one instance. That fixed cost makes up about "
+       << fmt::format("{:.0f}", load_share) << "% of omleak's CPU time over its " << runs.size()
+       << " sessions, and the direct run pays it " << direct.size()
+       << " times. The rest goes to parsing the decks and to solving the operating points, of which omleak solved "
+       << omleak_points << " and the direct run " << setup.corners.size() << ". "
+       << (omleak_points > setup.corners.size()
+               ? "With this corner list the surrogate therefore saves neither model loads nor operating points "
+                 "against the direct in-session run, and omleak "
+               : "Against the direct in-session run omleak ")
+       << (omleak_usage.cpu_s > direct_usage.cpu_s ? "costs more CPU time, not less" : "costs less CPU time")
+       << ". What it gives for its cost is a surrogate that has been checked between its samples, and corners "
+          "written without a run of their own. Against one process per (state, corner), the method of most "
+          "characterisers, it saves "
+       << pairs.size() - runs.size() << " of " << pairs.size() << " model loads and "
+       << fmt::format("{:.0f}", 100.0 * (1.0 - omleak_usage.cpu_s / single_cpu_s)) << "% of the CPU time.\n\n"
        << "Note that `omleak characterise` also verifies every written value against a direct operating point "
           "before it publishes, so the full flow pays for the direct run as well. The surrogate pays off in operating "
           "points where a part's corner grid is larger than the points that the surrogate needs.\n\n"
