@@ -1,6 +1,6 @@
 # Method
 
-omleak writes the DC leakage of every input state of a cell as one Liberty `leakage_power` group. It never runs one simulation per state and corner. Instead it loads a model section once, solves every state of every cell at a set of sample points in that one session, fits a surrogate per state, checks it at points between the samples and refines it in the same session, and predicts every listed corner from it. Before a library is published, every written value is checked against a direct ngspice run at the corner itself, which no sample ever equals.
+omleak writes the DC leakage of every input state of a cell as one Liberty `leakage_power` group. It never runs one simulation per state and corner. Instead it splits the cells of a model section into parts of a few hundred transistors, loads the models once per part, solves every state of the part's cells at a set of sample points in that one session, fits a surrogate per state, checks it at points between the samples and refines it in the same session, and predicts every listed corner from it. Before a library is published, every written value is checked against a direct ngspice run at the corner itself, which no sample ever equals.
 
 ## Leakage definition
 
@@ -20,7 +20,7 @@ The device models are the kit's combined models (`$PDK_ROOT/sky130A/libs.tech/co
 
 ## Operating point checks
 
-omleak runs ngspice in pipe mode (`ngspice -p`), one process per model section, and keeps it open while it fits and refines, so that each section loads its models once. It sends the points of a pass, reads the log up to the pass's end marker, and prints the points done at every tenth of the pass on standard error. Each point sets the temperature and VDD, runs `destroy all` and `op`, and echoes its point number and `$curplot` before it prints the vectors. The deck saves only the vectors that omleak reads, and each point prints them with one `print all`, because printing the named vectors took about 1 s a point on the 92-state tt deck, in a one-off timing that is not part of the tests. A run fails when any point
+omleak runs ngspice in pipe mode (`ngspice -p`), one process per part of a model section (section "Parts"), and keeps it open while it fits and refines, so that each part loads its models once. It sends the points of a pass, reads the log up to the pass's end marker, and prints the points done at every tenth of the pass on standard error. Each point sets the temperature and VDD, runs `destroy all` and `op`, and echoes its point number and `$curplot` before it prints the vectors. The deck saves only the vectors that omleak reads, and each point prints them with one `print all`, because printing the named vectors took about 1 s a point on the 92-state tt deck, in a one-off timing that is not part of the tests. A run fails when any point
 
 - has no point marker, or markers out of order,
 - has a plot other than a fresh `op` plot, or ngspice reports an error, a failed DC solution or a fallback to a transient operating point,
@@ -32,6 +32,38 @@ omleak runs ngspice in pipe mode (`ngspice -p`), one process per model section, 
 Internal nets are found in the netlist of record as the gate nets of its transistors that are not ports. A net between the devices of a stack is no gate net and may sit anywhere. The unit test `SimNgspice.InternalNodeAtMidRailFailsThePoint` holds such a net at half VDD in a cell whose output still reaches its rail, and the run fails there.
 
 A failed run stops the characterisation with the log's name and line. No default is ever substituted and no neighbouring value is borrowed. ngspice runs with its standard output line-buffered (`stdbuf -oL`) and both streams in one pipe, because its error notes go to standard error and could otherwise land inside a printed vector. Each run folder under `build/runs/` holds the deck, the log of every pass and the result table, which records every terminal current of every state at every point.
+
+## Parts
+
+The cells of a model section are split into parts, and each part is a run of its own, with its folder under `build/runs/` (`tt-1`, `tt-2` and so on), its own ngspice process and its own simulate, fit and refine loop. A part takes whole cells in the order of `config/library.toml` for as long as its deck stays within `part_transistors` of `[plan]`. The deck holds one instance per state, so a cell counts as its transistors times its states. A cell larger than the limit gets a part of its own. `omleak characterise` prints the transistors and cells of each part before it simulates. With the nine cells and the limit of 600, every section has two parts, of 284 deck transistors (`sky130_fd_sc_hd__inv_1` to `omleak_nand4_4`) and 504 (`omleak_aoi221_1` to `omleak_mux2t_1`).
+
+Each ngspice process loads the models and parses its deck before the first point, and the parse takes time and memory that grow faster than the deck. Small parts pay the model load many times, and large parts pay for the growth of the parse. The limit of 600 gave the least ngspice CPU time per transistor in a sweep over library size and limit. The sweep characterised every part of tt of a scale library, 1, 2, 4 and 8 copies of the nine cells under new names written by `tests/scale/generate.py`, with `omleak -j 1 characterise --section tt --run-section tt-K`, two runs at once on two cores. To keep within its time it used a reduced plan of 4 temperatures, 2 voltages and no refinement, 13 operating points per part. The table gives the ngspice CPU time per 1000 deck transistors, summed over the parts, and the largest peak memory of one part in the row.
+
+| limit | 1 copy, 788 transistors (s) | 2 copies (s) | 4 copies (s) | 8 copies, 6304 transistors (s) | largest peak (MB) |
+|---|---|---|---|---|---|
+| 150 | 117.6 | 112.8 | 104.2 | 98.9 | 307 |
+| 300 | 72.2 | 75.4 | 75.9 | 77.5 | 307 |
+| 600 | 66.0 | 63.1 | 64.2 | 62.1 | 529 |
+| 1200 | 62.2 | 67.5 | 67.1 | 68.7 | 1011 |
+| 2400 | 62.2 | 73.0 | 87.3 | 90.7 | 2120 |
+| one part | 62.2 | 73.0 | 112.6 | not run | 2786 |
+
+One copy is a single part from the limit of 1200 up, and two copies from 2400 up, so those entries are the one-part run. The table was made by `tests/scale/sweep.py --sizes 1 2 4 8 --limits 150 300 600 1200 2400 --default-plan-sizes 1 --jobs 2 --max-part 4000 --reuse` at commit e43bdc6. The report "Benchmark" (section "Parts and library size") gives every row with its parts, operating points, wall time, CPU time and peak.
+
+At the limit of 600 the CPU time stays between 62.1 s and 66.0 s per 1000 transistors from one copy to eight, 52.0 s for 788 transistors and 391.6 s for 6304, so the cost grows with the transistor count and no faster. In one part it grows from 62.2 s per 1000 transistors at one copy to 112.6 s at four copies, with a peak of 2786 MB. Eight copies in one part were not run. That part holds twice the transistors of the four-copy part, which took 355 s and 2786 MB, so it would have needed more than 10 minutes and, with memory in proportion as from two copies to four, about 5.6 GB. A single part is cheaper for one copy alone, by 6%, and dearer at every larger size. The limit of 300 keeps the peak at 307 MB but costs 9% to 25% more CPU time than 600, and 529 MB is small against the memory of a node.
+
+The reduced plan shows mainly the parse. With the default plan the operating points take most of the time. One copy at the limit of 600 took 52.0 s of ngspice CPU time for 26 points with the reduced plan and 150.7 s for 168 points with the default plan, on the same decks, so each further point cost about 0.7 s. With the default plan one copy took the following, from the same sweep.
+
+| limit | parts | operating points | ngspice CPU (s) | peak (MB) |
+|---|---|---|---|---|
+| 150 | 6 | 401 | 194.5 | 307 |
+| 300 | 3 | 229 | 151.2 | 307 |
+| 600 | 2 | 168 | 150.7 | 466 |
+| one part | 1 | 107 | 233.7 | 713 |
+
+Each part refines on its own, so in one part every cell is solved at the lines that refinement adds for any of them. At 600 only the part of 504 transistors gained three temperatures and three voltages, and the other part one voltage.
+
+The scale library holds every cell as an own netlist, so its decks do not include the kit's SPICE library, as the first part of the nine-cell library does.
 
 ## gmin
 
@@ -64,6 +96,7 @@ Each model section that owns a surrogate is sampled on a grid of temperatures an
 | `vdd_margin` | 0.05 V | widening beyond the lowest and highest listed voltage |
 | `checks` | `lean` | where the check points lie |
 | `refine_limit` | 3 | samples that refinement may add to a state line |
+| `part_transistors` | 600 | deck transistors of one part at most (section "Parts") |
 | `form` | `split` | the surrogate form |
 
 tt thus starts with 4 voltages from 1.25 V to 2.00 V, ss with 4, and ff, sf and fs with 3. The temperatures of tt reach 150 C, those of `tt_150C_1v80`. The planner fails when any sample point equals a listed corner, so every listed corner is held out.
