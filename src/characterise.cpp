@@ -88,7 +88,7 @@ std::string compare_borrowed(const Setup& job, const std::vector<SectionRun>& ru
 }
 
 // Leave a cell out of the corners of a section where a check still misses
-void leave_out_misses(const Setup& job, const std::vector<SectionRun>& runs, std::vector<LeftOutRow>& left_out) {
+void leave_out_misses(const std::vector<SectionRun>& runs, std::vector<LeftOutRow>& left_out) {
   for (const auto& run : runs) {
     if (!run.own) continue;
     for (const Cell* part_cell : run.cells) {
@@ -595,7 +595,7 @@ int run_characterise(const CharacteriseOptions& options) {
   // Leave out what misses or differs
   std::vector<LeftOutRow> left_out;
   std::string identity = compare_borrowed(job, runs, left_out);
-  leave_out_misses(job, runs, left_out);
+  leave_out_misses(runs, left_out);
   for (const auto& entry : job.config.left_out)
     for (const auto& corner : job.corners)
       if (corner.name == entry.corner) left_out.push_back({entry.corner, entry.cell, entry.reason});
