@@ -103,7 +103,7 @@ tt thus starts with 4 voltages from 1.25 V to 2.00 V, ss with 4, and ff, sf and 
 
 The first pass solves the samples and the check points together. With `lean` the checks are the midpoints along T (the mean in 1/T) on the lowest sample voltage, and the midpoints along VDD at the coldest and the hottest sample temperature. `edges` adds the midpoints along T on the highest voltage and along VDD at the middle temperature, and `all` checks every midpoint and cell centre of the grid, as the first landing did. The plan is the cheapest in operating points, samples and checks together, that met the bound at every reference point of the surrogate study (doc/reports/surrogate.md). Run the study again when you add a cell class, because the checks then guard cells that the study has not seen. The study in doc/reports/surrogate.md was run on the first four cells. It has not been run again since the team's other cells, among them the first pass-gate cell, were added, so on them the plan rests on the check points and the verify alone.
 
-omleak then fits every state and compares it with every check point. Where a check misses by more than half its bound, its temperature (for a check along T) or its voltage (along VDD) becomes a sample line of the whole grid, worst first. A new line that would hit a listed corner moves by 0.5 C or 10 mV. The same session solves the new samples and the midpoints beside them, and omleak fits again. This stops when no check misses by more than half its bound or when a state line has gained `refine_limit` samples. A state whose worst check still misses its bound is reported by name with its miss, and its cell is left out of every corner that the surrogate serves. The characterisation report (`build/report/characterise.md`) gives each section's passes, samples and checks, the lines that refinement added, and each state's worst check. With the nine cells of the library, the characterise stage of `tests/run.sh` refined every section but fs: tt gained one temperature and three voltages and ended with 10 by 7 samples and 21 checks, and the seven runs took 316 operating points in all (`build/report/characterise.md` of that run). With the first four cells they took 231, against 253 for tt alone with the first landing's 12 by 6 grid and every midpoint (the per-section table of doc/reports/surrogate.md).
+omleak then fits every state and compares it with every check point. Where a check misses by more than half its bound, its temperature (for a check along T) or its voltage (along VDD) becomes a sample line of the whole grid, worst first. A new line that would hit a listed corner moves by 0.5 C or 10 mV. The same session solves the new samples and the midpoints beside them, and omleak fits again. This stops when no check misses by more than half its bound or when a state line has gained `refine_limit` samples. A state whose worst check still misses its bound is reported by name with its miss, and its cell is left out of every corner that the surrogate serves. The characterisation report (`build/report/characterise.md`) gives each section's passes, samples and checks, the lines that refinement added, and each state's worst check. With the nine cells in two parts per section, `omleak -j 6 characterise` at 3795526 refined every part but ff-1, sf-1 and both parts of fs. The part of `omleak_aoi221_1` to `omleak_mux2t_1` in tt gained three temperatures and three voltages and ended with 12 by 7 samples and 23 checks, while the part of the kit cells and the NAND4s gained one voltage and ended with 9 by 5. The fourteen runs took 573 operating points in all, 14 model loads (`build/report/characterise.md` of that run).
 
 ## Surrogate
 
@@ -167,15 +167,15 @@ At `ss_n40C_1v28` the relative bound governs every class, because 5% of each cla
 
 The single-stage class contradicts its absolute bound. ngspice's wander in the defined total of `omleak_aoi221_1` (0.68 fW, in a state that draws 1.72 pW through `VPB`) is larger than the class's 0.5 fW. The bound stays as specified. It does not govern any written value of the cell, because 5% of the cell's smallest state at any corner is larger than the wander, but a single-stage state small enough for the absolute bound to govern would be judged below ngspice's resolution. Earlier, ngspice's round-off of a zero-biased bias pin was measured at up to 0.71 fW in the defined total, 0.72 of the allowed error at one reference point of the fs section (`omleak study`, doc/reports/surrogate.md). Verify compares with the defined total, so such round-off takes part of the allowed error.
 
-Worst verify error per class, as a share of the allowed error, from the first verify pass of `omleak -j 4 characterise` at aad683d (`build/verify/points.tsv`, 2576 points at 28 corners, no miss). That run samples tt up to 150 C, so no written value is extrapolated from the samples in temperature.
+Worst verify error per class, as a share of the allowed error, from the first verify pass of `omleak -j 6 characterise` at 3795526, with two parts per section (`build/verify/points.tsv`, 2576 points at 28 corners, no miss). That run samples tt up to 150 C, so no written value is extrapolated from the samples in temperature.
 
 | class | worst ratio | where |
 |---|---|---|
 | single-stage | 0.36 (1.79%) | `omleak_aoi221_1` `A1&!A2&B1&B2&C1` at `tt_100C_1v80` |
-| multi-stage | 0.17 (0.84%) | `omleak_maj3_1` `!A&B&!C` at `ss_n40C_1v28` |
+| multi-stage | 0.18 (0.91%) | `omleak_maj3_1` `A&B&C` at `ss_n40C_1v28` |
 | pass-gate | 0.12 (0.62%) | `omleak_mux2t_1` `!A0&!A1&!S` at `ss_n40C_1v28` |
 
-Before the samples reached the hottest listed temperature, the characterise stage of the two-core run at 0cb686a found a worst ratio of 1.84 (9.18%) for `omleak_aoi221_1` `A1&A2&B1&B2&C1` at `tt_150C_1v80`, which left the cell out of that corner, and 0.99 for `omleak_maj3_1` `A&B&C` there. At aad683d the first reads 0.02%.
+Before the samples reached the hottest listed temperature, the characterise stage of the two-core run at 0cb686a found a worst ratio of 1.84 (9.18%) for `omleak_aoi221_1` `A1&A2&B1&B2&C1` at `tt_150C_1v80`, which left the cell out of that corner, and 0.99 for `omleak_maj3_1` `A&B&C` there. At 3795526 the first reads 0.02%.
 
 ## Drive strengths
 
