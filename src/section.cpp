@@ -237,9 +237,11 @@ std::string part_fingerprint(const Setup& job, const SectionRun& run) {
     }
   }
 
-  // Planned points, which hold the sampled range and the identity points
+  // Planned samples and checks, which hold the sampled range. The identity points are left out,
+  // because they follow the sections being built; a table that lacks one is refused when it is read.
   for (const auto& point : run.spec.points)
-    add(fmt::format("{} {} {}", number(point.temp), number(point.vdd), kind_name(point.kind)));
+    if (point.kind != PointKind::identity)
+      add(fmt::format("{} {} {}", number(point.temp), number(point.vdd), kind_name(point.kind)));
   return fmt::format("{:016x}", hash);
 }
 

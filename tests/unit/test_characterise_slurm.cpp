@@ -164,9 +164,10 @@ TEST(Slurm, RunSectionOutsideTheBuildFails) {
 }
 
 // Fingerprint of each part of the minimal configuration, split into the inverter and the NAND4
-std::vector<std::string> part_prints(const fs::path& config) {
+std::vector<std::string> part_prints(const fs::path& config, const std::vector<std::string>& sections = {}) {
   CharacteriseOptions options = options_for(config, config.parent_path() / "build");
   options.root = config.parent_path();
+  options.sections = sections;
   omleak::Setup job = load_job(options);
   std::vector<std::string> prints;
   for (const auto& run : plan_runs(job)) prints.push_back(run.name + " " + run.spec.fingerprint);
@@ -214,6 +215,16 @@ TEST(Slurm, FingerprintFollowsTheInputsNotTheirPlace) {
   write_minimal(first, {{last, last + corner("tt_060C_1v80", "1.80", "60")}});
   ASSERT_NE(read_text(first).find("tt_060C_1v80"), std::string::npos);
   EXPECT_EQ(part_prints(first), reference) << "the corner lies inside -40 C to 125 C and 1.75 V to 1.85 V";
+
+  // A section that borrows tt's surrogate adds identity points to tt's parts, but no fingerprint changes
+  const std::string hh = "\n[[section]]\nname = \"hh\"\nlib = \"hh\"\nsurrogate = \"tt\"\nbuild = true\n";
+  const std::string hh_corner = "\n[[corner]]\nname = \"hh_025C_1v80\"\nprocess = \"tt\"\nvdd = 1.80\ntemp = 25\n"
+                                "res = \"high\"\ncap = \"high\"\nsection = \"hh\"\n";
+  write_minimal(first, {{"build = true\n", "build = true\n" + hh}, {last, last + hh_corner}});
+  std::vector<std::string> with_hh = part_prints(first);
+  ASSERT_EQ(with_hh.size(), 4u);
+  EXPECT_EQ(std::vector<std::string>(with_hh.begin(), with_hh.begin() + 2), reference);
+  EXPECT_EQ(part_prints(first, {"tt"}), reference) << "tt built alone";
 
   // A corner that widens the sampled range, gmin, the plan and the deck each change every part
   for (const auto& change : std::vector<std::pair<std::string, std::string>>{
