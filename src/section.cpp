@@ -372,6 +372,7 @@ void collect_section(const Setup& job, SectionRun& run) {
       fail_in(table.string(), fmt::format("the plan's point at {} C, {} V is missing; simulate again without --collect",
                                           number(point.temp), number(point.vdd)));
   record(run, results);
+  run.reused = true;
   if (!run.own) return;
 
   // Take the grid from the sample points
@@ -391,7 +392,6 @@ void collect_section(const Setup& job, SectionRun& run) {
   check_held_out(run.grid, run.served);
   classify_points(run);
   fit_section(job, run);
-  run.reused = true;
 }
 
 bool table_matches(const SectionRun& run) {
