@@ -1,6 +1,7 @@
 // Slurm job array scripts, manifests and input fingerprints
 #include <gtest/gtest.h>
 
+#include <algorithm>
 #include <cstdlib>
 #include <filesystem>
 #include <unistd.h>
@@ -237,4 +238,43 @@ TEST(Slurm, FingerprintFollowsTheInputsNotTheirPlace) {
     EXPECT_NE(moved[0], reference[0]) << change.second;
     EXPECT_NE(moved[1], reference[1]) << change.second;
   }
+}
+
+// A borrowing part refitted from its table counts as reused, as an own part does
+TEST(Slurm, BorrowerTableCountsAsReused) {
+  fs::path config = copy_minimal(fresh_folder("borrower"));
+  const std::string last = "temp = 25\nsection = \"tt\"\n";
+  write_minimal(config, {{"build = true\n", "build = true\n\n[[section]]\nname = \"hh\"\nlib = \"hh\"\nsurrogate = \"tt\"\nbuild = true\n"},
+                         {last, last + "\n[[corner]]\nname = \"hh_025C_1v80\"\nprocess = \"tt\"\nvdd = 1.80\ntemp = 25\n"
+                                       "res = \"high\"\ncap = \"high\"\nsection = \"hh\"\n"}});
+  CharacteriseOptions options = options_for(config, config.parent_path() / "build");
+  options.root = config.parent_path();
+  omleak::Setup job = load_job(options);
+  std::vector<SectionRun> runs = plan_runs(job);
+  auto borrower = std::find_if(runs.begin(), runs.end(), [](const SectionRun& run) { return run.name == "hh-1"; });
+  ASSERT_NE(borrower, runs.end());
+  ASSERT_FALSE(borrower->own);
+
+  // Write a table of its identity points, one reading per state
+  std::vector<Result> results;
+  for (size_t k = 0; k < borrower->spec.points.size(); ++k)
+    for (const Cell* cell : borrower->cells)
+      for (const auto& state : cell->states) {
+        Result result;
+        result.cell = cell->spec.name;
+        result.state = state.index;
+        result.when = state.when;
+        result.point = static_cast<int>(k);
+        result.kind = borrower->spec.points[k].kind;
+        result.temp = borrower->spec.points[k].temp;
+        result.vdd = borrower->spec.points[k].vdd;
+        result.gmin = borrower->spec.gmin;
+        result.power_w = 1e-13;
+        result.currents.vpwr = 1e-13 / result.vdd;
+        results.push_back(result);
+      }
+  write_atomic(borrower->folder / "results.tsv", format_results(borrower->spec, results));
+  ASSERT_TRUE(table_matches(*borrower));
+  collect_section(job, *borrower);
+  EXPECT_TRUE(borrower->reused);
 }
