@@ -40,17 +40,6 @@ const std::vector<std::string> scale_headings = {
     "plan", "copies", "cells", "limit", "parts", "largest part", "deck transistors", "states", "operating points",
     "wall s", "ngspice CPU s", "peak MB", "CPU s per 1000 transistors"};
 
-std::vector<std::string> split_tabs(const std::string& line) {
-  std::vector<std::string> fields;
-  size_t start = 0;
-  while (true) {
-    size_t tab = line.find('\t', start);
-    fields.push_back(line.substr(start, tab == std::string::npos ? std::string::npos : tab - start));
-    if (tab == std::string::npos) return fields;
-    start = tab + 1;
-  }
-}
-
 }  // namespace
 
 MethodUsage method_usage(const std::vector<SectionRun>& runs) {

@@ -142,11 +142,7 @@ std::vector<ManifestTask> read_manifest(const fs::path& file) {
   std::vector<ManifestTask> tasks;
   for (size_t i = 1; i < lines.size(); ++i) {
     if (lines[i].empty()) continue;
-    std::vector<std::string> fields;
-    size_t start = 0;
-    for (size_t tab; (tab = lines[i].find('\t', start)) != std::string::npos; start = tab + 1)
-      fields.push_back(lines[i].substr(start, tab - start));
-    fields.push_back(lines[i].substr(start));
+    std::vector<std::string> fields = split_tabs(lines[i]);
     int line = static_cast<int>(i + 1);
     if (fields.size() != 3 || fields[1].empty() || fields[2].empty()) fail_at(file.string(), line, "garbled task row");
     ManifestTask task;

@@ -594,14 +594,7 @@ std::vector<Result> read_results(const std::filesystem::path& file) {
   std::set<std::tuple<std::string, int, int>> keys;
   for (size_t i = 2; i < lines.size(); ++i) {
     const int line = static_cast<int>(i + 1);
-    std::vector<std::string> columns;
-    size_t start = 0;
-    while (true) {
-      size_t tab = lines[i].find('\t', start);
-      columns.push_back(lines[i].substr(start, tab == std::string::npos ? std::string::npos : tab - start));
-      if (tab == std::string::npos) break;
-      start = tab + 1;
-    }
+    std::vector<std::string> columns = split_tabs(lines[i]);
     if (columns.size() != 15)
       fail_at(name, line, std::to_string(columns.size()) + " columns, expected 15");
 

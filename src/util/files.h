@@ -22,6 +22,9 @@ std::string trim(const std::string& text);
 std::vector<std::string> split_lines(const std::string& text);
 std::vector<std::string> split_ws(const std::string& text);
 
+// Fields between tabs, an empty field kept at either end
+std::vector<std::string> split_tabs(const std::string& line);
+
 // Parse a whole string as a finite double; throws an Error built from context
 double parse_double(const std::string& text, const std::string& context);
 

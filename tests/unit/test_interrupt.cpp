@@ -81,7 +81,9 @@ class Interrupt : public ::testing::Test {
     ::waitpid(pid, &status, 0);
     ending.exited = WIFEXITED(status);
     ending.code = ending.exited ? WEXITSTATUS(status) : -1;
-    if (signal != 0) EXPECT_TRUE(sent) << "the run ended before the trigger line:\n" << ending.err;
+    if (signal != 0) {
+      EXPECT_TRUE(sent) << "the run ended before the trigger line:\n" << ending.err;
+    }
     std::cout << "exit " << ending.code << ", last lines:\n"
               << ending.err.substr(ending.err.size() > 600 ? ending.err.size() - 600 : 0) << std::flush;
     return ending;

@@ -173,3 +173,11 @@ TEST_F(SimResults, FingerprintIsWrittenAndRead) {
 TEST_F(SimResults, UnknownHeaderFieldThrows) {
   expect_failure(edited("extra.tsv", "states=2", "states=2 seed=7"), 1, "unknown field seed=");
 }
+
+// Tab fields keep an empty field at either end and between two tabs
+TEST(SplitTabs, KeepsEmptyFields) {
+  EXPECT_EQ(omleak::split_tabs("a\tb"), (std::vector<std::string>{"a", "b"}));
+  EXPECT_EQ(omleak::split_tabs("\ta\t\tb\t"), (std::vector<std::string>{"", "a", "", "b", ""}));
+  EXPECT_EQ(omleak::split_tabs(""), (std::vector<std::string>{""}));
+  EXPECT_EQ(omleak::split_tabs("a b"), (std::vector<std::string>{"a b"}));
+}
