@@ -188,10 +188,12 @@ Prediction predict_corners(const Setup& job, const std::vector<SectionRun>& runs
       if (owner == run_of.end()) throw Error("corner " + corner.name + ": no run of " + section_name + " holds " + cell.spec.name);
       const auto& models = owner->second->models.at(cell.spec.name);
       for (const auto& state : cell.states) {
-        double power = models[state.index]->predict(corner.temp, corner.vdd);
+        // Write a prediction below zero as zero, which lies within the resolution of it
+        double power = std::max(0.0, models[state.index]->predict(corner.temp, corner.vdd));
         entry.states.push_back({state.when, power});
         table << corner.name << "\t" << cell.spec.name << "\t" << state.when << "\t" << number(power) << "\t"
-              << (flags.any() ? "extrapolated" : "interpolated") << "\n";
+              << (flags.any() ? "extrapolated" : "interpolated") << "\t"
+              << (power < floor_level(job.fit.floor_w) ? "floor" : "above") << "\n";
       }
       library.cells.push_back(std::move(entry));
     }
@@ -497,7 +499,7 @@ void write_report(const Setup& job, const std::vector<SectionRun>& runs, const s
   fs::path folder = options.out / "report";
   const fs::path report_file = folder / "characterise.md";
   write_atomic(report_file, report.str());
-  write_atomic(folder / "predictions.tsv", "corner\tcell\twhen\tpower_w\tposition\n" + prediction.table);
+  write_atomic(folder / "predictions.tsv", "corner\tcell\twhen\tpower_w\tposition\tlevel\n" + prediction.table);
   std::string rows = "corner\tcell\treason\n";
   for (const auto& row : left_out) rows += row.corner + "\t" + row.cell + "\t" + row.reason + "\n";
   write_atomic(folder / "left_out.tsv", rows);

@@ -123,6 +123,7 @@ RunSpec make_spec(const Setup& job, const Section& section, const std::string& n
     spec.cells = cells;
   spec.includes = cell_includes(job.config, spec.cells);
   spec.gmin = job.config.gmin;
+  spec.resolution_w = job.config.resolution_fw * femto;
   spec.deck_template = job.deck_template;
   return spec;
 }
@@ -154,6 +155,7 @@ Setup load_job(const CharacteriseOptions& options) {
   job.cells = load_cells(job.config);
   for (const auto& cell : job.cells) job.bounds.allowed(cell.spec.name, 1.0);
   job.fit.form = parse_form(job.config.plan.form);
+  job.fit.floor_w = job.config.resolution_fw * femto;
   job.deck_template = options.root / "decks" / "characterise.sp";
 
   // Sections to build

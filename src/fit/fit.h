@@ -55,6 +55,7 @@ class StateModel {
  public:
   virtual ~StateModel() = default;
   virtual double predict(double temp, double vdd) const = 0;
+  virtual bool at_floor() const { return false; }   // fitted on ln(P + P0)
 };
 
 // Temperature halfway between two in 1/T (K)

@@ -153,6 +153,43 @@ class SplitModel : public StateModel {
   std::vector<PartSpline> parts_;
 };
 
+// Spline of ln(P + P0) in 1/T and 1/VDD, for a state that reads near or below zero. ln P is
+// undefined there, and round-off of either sign would decide the split parts.
+class FloorModel : public StateModel {
+ public:
+  FloorModel(const SampleGrid& grid, const std::vector<double>& total_w, double floor_w, const std::string& label)
+      : floor_w_(floor_w) {
+    const size_t temps = grid.temps.size(), vdds = grid.vdds.size();
+    std::vector<double> inverse_t(temps), inverse_v(vdds);
+    for (size_t k = 0; k < temps; ++k) inverse_t[k] = 1.0 / (grid.temps[temps - 1 - k] + kelvin_offset);
+    for (size_t k = 0; k < vdds; ++k) inverse_v[k] = 1.0 / grid.vdds[vdds - 1 - k];
+    Eigen::MatrixXd table(temps, vdds);
+    for (size_t i = 0; i < temps; ++i) {
+      for (size_t j = 0; j < vdds; ++j) {
+        size_t k = (temps - 1 - i) * vdds + (vdds - 1 - j);
+        double shifted = total_w[k] + floor_w;
+        if (!std::isfinite(shifted) || shifted <= 0)
+          throw Error(label + ": total " + fit_number(total_w[k]) + " W at sample " + std::to_string(k) +
+                      " lies below minus the resolution " + fit_number(floor_w) + " W");
+        table(i, j) = std::log(shifted);
+      }
+    }
+    spline_ = TensorSpline(std::move(inverse_t), std::move(inverse_v), std::move(table));
+  }
+
+  double predict(double temp, double vdd) const override {
+    if (!std::isfinite(temp) || !std::isfinite(vdd) || temp <= -kelvin_offset || vdd <= 0)
+      throw Error("surrogate: cannot predict at " + fit_number(temp) + " C, " + fit_number(vdd) + " V");
+    return std::exp(spline_(1.0 / (temp + kelvin_offset), 1.0 / vdd)) - floor_w_;
+  }
+
+  bool at_floor() const override { return true; }
+
+ private:
+  double floor_w_;
+  TensorSpline spline_;
+};
+
 std::vector<double> clean_totals(const StateTable& table) {
   SideChoice side = choose_side(table.readings);
   std::vector<double> totals;
@@ -161,6 +198,8 @@ std::vector<double> clean_totals(const StateTable& table) {
 }
 
 }  // namespace
+
+double floor_level(double floor_w) { return 10 * floor_w; }
 
 const char* form_name(Form form) {
   switch (form) {
@@ -239,7 +278,15 @@ std::vector<std::unique_ptr<StateModel>> fit_cell(const FitSettings& settings, c
       }
       break;
     case Form::split:
-      for (const auto& state : states) models.push_back(std::make_unique<SplitModel>(grid, state, settings.negligible));
+      for (const auto& state : states) {
+        bool floor = false;
+        if (settings.floor_w > 0)
+          for (double total : clean_totals(state)) floor |= !(total >= floor_level(settings.floor_w));
+        if (floor)
+          models.push_back(std::make_unique<FloorModel>(grid, clean_totals(state), settings.floor_w, state.label));
+        else
+          models.push_back(std::make_unique<SplitModel>(grid, state, settings.negligible));
+      }
       break;
     case Form::mechanism:
       for (const auto& state : states) models.push_back(fit_mechanism(grid, clean_totals(state), state.label));

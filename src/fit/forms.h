@@ -49,13 +49,19 @@ struct StateTable {
 
 struct FitSettings {
   Form form = Form::split;
+  double floor_w = 0;        // ngspice's resolution P0; 0 fits no state at the floor
   double negligible = 1e-4;  // split: share of the total below which a part is continued
   int rank = 3;            // lowrank: basis functions shared by a cell's states
 };
 
+// Level below which a reading is at the floor: there ngspice's wander is a tenth of it or more
+double floor_level(double floor_w);
+
 // Fit every state of one cell on one grid. Every form fits the clean total of each state
-// (split fits its parts). Throws an Error naming the state when a reading cannot be taken,
-// such as a total that is not positive.
+// (split fits its parts). With floor_w set, the split form fits a state with any total below
+// floor_level on ln(P + P0) instead, and its predictions may lie below zero. Throws an Error
+// naming the state when a reading cannot be taken, such as a total that is not positive (or,
+// at the floor, one below -P0).
 std::vector<std::unique_ptr<StateModel>> fit_cell(const FitSettings& settings, const SampleGrid& grid,
                                                   const std::vector<StateTable>& states);
 

@@ -1,6 +1,7 @@
 // Characterisation decks and results
 #include "sim/sim.h"
 
+#include <algorithm>
 #include <cctype>
 #include <cerrno>
 #include <cmath>
@@ -11,12 +12,16 @@
 #include <set>
 #include <tuple>
 
+#include <fmt/format.h>
+
 #include "util/error.h"
 #include "util/files.h"
 
 namespace omleak {
 
 namespace {
+
+constexpr double femto_unit = 1e-15;
 
 enum class Terminal { vpwr, vpb, vgnd, vnb, in_high, in_low, output };
 
@@ -66,6 +71,8 @@ void check_run(const RunSpec& run) {
   std::string where = "run " + run.name;
   if (run.points.empty()) throw Error(where + ": no points");
   if (!std::isfinite(run.gmin) || run.gmin <= 0) throw Error(where + ": gmin " + number(run.gmin) + " is not positive");
+  if (!std::isfinite(run.resolution_w) || run.resolution_w <= 0)
+    throw Error(where + ": resolution " + number(run.resolution_w) + " W is not positive");
   for (size_t k = 0; k < run.points.size(); ++k) {
     const Point& point = run.points[k];
     std::string label = where + ": point " + std::to_string(k);
@@ -88,6 +95,7 @@ std::vector<Instance> lay_out(const RunSpec& run) {
       fail_at(file, line, name + ": " + std::to_string(cell->roles.size()) + " roles for " +
                               std::to_string(ports.size()) + " ports");
     if (cell->states.empty()) fail_at(file, line, name + ": no states");
+    if (cell->subckt.transistors < 1) fail_at(file, line, name + ": no transistors");
 
     std::set<std::string> seen;
     for (const auto& port : ports)
@@ -425,10 +433,13 @@ std::vector<Result> parse_points(const std::string& log_text, const std::string&
       }
 
       // Sum V*I over the sources fed from sup, and keep each kind of source's current
-      double current = 0;
+      double current = 0, balance = 0;
+      int balance_line = point_line;
       Currents currents;
       for (const auto& source : instance.sources) {
         const Reading& reading = readings[at++];
+        balance += reading.value;
+        balance_line = reading.line;
         if (source.high) current += reading.value;
         switch (source.terminal) {
           case Terminal::vpwr: currents.vpwr += reading.value; break;
@@ -440,6 +451,18 @@ std::vector<Result> parse_points(const std::string& log_text, const std::string&
           case Terminal::output: break;
         }
       }
+
+      // Check Kirchhoff's current law over the state's sources. A resistor of a few ohms left in
+      // a netlist puts round-off of about G*eps*VDD into its nodes, far above the model's own.
+      const int transistors = instance.cell->subckt.transistors;
+      const double limit_w = run.resolution_w * transistors;
+      if (!(std::abs(balance) * vdd <= limit_w))
+        fail_at(log_name, balance_line,
+                label + ": " + state_label +
+                    fmt::format(" breaks Kirchhoff's current law: its source currents sum to {:.3g} fA, {:.3g} fW at "
+                                "VDD, beyond {:.3g} fW (the resolution for each of its {} transistors)",
+                                balance / femto_unit, std::abs(balance) * vdd / femto_unit, limit_w / femto_unit,
+                                transistors));
 
       Result result;
       result.cell = instance.cell->spec.name;

@@ -29,6 +29,7 @@ struct RunSpec {
   std::vector<const Cell*> cells;           // every state of each is its own instance
   std::vector<Point> points;                // solved in this order
   double gmin = 0;                          // S
+  double resolution_w = 0;                  // W, ngspice's wander: the Kirchhoff limit per transistor
   std::filesystem::path deck_template;      // decks/characterise.sp, for sessions
   std::string fingerprint;                  // of the inputs, written into the result table
 };
@@ -64,7 +65,8 @@ struct Result {
 
 // Parse an ngspice log of a deck from write_deck. The run fails (Error naming the log and
 // line) on a missing point, a plot other than a fresh op plot, a missing or non-finite vector,
-// or an output outside 10% of the rail that its function gives.
+// an output outside 10% of the rail that its function gives, or a state whose source currents
+// do not balance: their sum times VDD may be at most resolution_w for each transistor of the cell.
 std::vector<Result> parse_log(const std::string& log_text, const std::string& log_name,
                               const RunSpec& run);
 

@@ -19,6 +19,7 @@ inline Cell inverter_cell(const std::string& name = "sky130_fd_sc_hd__inv_1") {
   cell.subckt.ports = {"A", "VGND", "VNB", "VPB", "VPWR", "Y"};
   cell.subckt.file = "inverter.spice";
   cell.subckt.line = 1;
+  cell.subckt.transistors = 2;
   cell.roles = {Role::input, Role::ground, Role::pwell, Role::nwell, Role::power, Role::output};
   cell.states = {{0, {false}, {true}, "!A"}, {1, {true}, {false}, "A"}};
   return cell;
@@ -34,6 +35,7 @@ inline Cell nand_cell() {
   cell.subckt.ports = {"A", "B", "VGND", "VNB", "VPB", "VPWR", "Y"};
   cell.subckt.file = "nand2.spice";
   cell.subckt.line = 1;
+  cell.subckt.transistors = 4;
   cell.roles = {Role::input, Role::input, Role::ground, Role::pwell, Role::nwell, Role::power, Role::output};
   cell.states = {{0, {false, false}, {true}, "!A&!B"},
                  {1, {false, true}, {true}, "!A&B"},

@@ -181,3 +181,87 @@ TEST(SplitForm, BadTablesThrow) {
   EXPECT_THROW(parse_form("splines"), Error);
   EXPECT_EQ(parse_form("lowrank"), Form::lowrank);
 }
+
+// The extracted NAND2's all-low state at ss and -40 C reads -0.02 fW to 0.09 fW
+TEST(FloorFit, NegativeReadingsAreFittedOnTheShiftedLogarithm) {
+  SampleGrid grid = grid_of({-40, -10, 25, 70, 125}, {1.2, 1.5, 1.8});
+  const double resolution = 0.2 * femto;
+  auto truth = [](double temp, double vdd) {
+    return 0.01 * femto * (vdd / 1.5) + 40 * femto * std::exp((temp - 125) / 20.0) * (vdd / 1.8);
+  };
+  StateTable table;
+  table.label = "nand2 !A&!B";
+  int k = 0;
+  for (double temp : grid.temps)
+    for (double vdd : grid.vdds) {
+      double wander = (k++ % 3 - 1) * 0.06 * femto;
+      table.readings.push_back(reading(vdd, 0, 0, truth(temp, vdd) + wander));
+    }
+  std::cout << "coldest readings: " << table.readings[0].power_w / femto << ", " << table.readings[1].power_w / femto
+            << ", " << table.readings[2].power_w / femto << " fW" << std::endl;
+  ASSERT_LT(table.readings[0].power_w, 0);
+
+  FitSettings settings;
+  settings.floor_w = resolution;
+  auto models = fit_cell(settings, grid, {table});
+  ASSERT_TRUE(models[0]->at_floor());
+
+  // Predict off the grid in both axes and in each last interval, within the 0.5 fW bound
+  double worst = 0;
+  for (double temp : {-25.0, 0.0, 50.0, 100.0, 120.0})
+    for (double vdd : {1.3, 1.65, 1.75}) worst = std::max(worst, std::abs(models[0]->predict(temp, vdd) - truth(temp, vdd)));
+  std::cout << "worst error at the floor " << worst / femto << " fW" << std::endl;
+  EXPECT_LT(worst, 0.5 * femto);
+
+  // Reproduce each sample, negative ones too
+  for (size_t n = 0; n < table.readings.size(); ++n) {
+    double temp = grid.temps[n / grid.vdds.size()], vdd = grid.vdds[n % grid.vdds.size()];
+    EXPECT_NEAR(models[0]->predict(temp, vdd), table.readings[n].power_w, 1e-6 * femto);
+  }
+
+  // Without the resolution the same line has no logarithm
+  EXPECT_THROW(fit_cell(FitSettings{}, grid, {table}), Error);
+}
+
+TEST(FloorFit, TenTimesTheResolutionSetsTheFloor) {
+  const double resolution = 0.2 * femto;
+  EXPECT_DOUBLE_EQ(floor_level(resolution), 2 * femto);
+  SampleGrid grid = grid_of({-40, 25, 125}, {1.8});
+  auto line = [&](double coldest) {
+    StateTable table;
+    table.label = "line";
+    table.readings = {reading(1.8, 0, 0, coldest), reading(1.8, 0, 0, 30 * femto), reading(1.8, 0, 0, 900 * femto)};
+    return table;
+  };
+  FitSettings settings;
+  settings.floor_w = resolution;
+
+  // Just below the level, at the coldest or the hottest sample, fits at the floor
+  EXPECT_TRUE(fit_cell(settings, grid, {line(1.99 * femto)})[0]->at_floor());
+  StateTable falling = line(900 * femto);
+  falling.readings[2] = reading(1.8, 0, 0, 1.99 * femto);
+  EXPECT_TRUE(fit_cell(settings, grid, {falling})[0]->at_floor());
+
+  // Just above it, the split form stands
+  EXPECT_FALSE(fit_cell(settings, grid, {line(2.01 * femto)})[0]->at_floor());
+}
+
+TEST(FloorFit, ReadingBelowMinusTheResolutionThrows) {
+  SampleGrid grid = grid_of({-40, 25, 125}, {1.8});
+  StateTable table;
+  table.label = "sunk state";
+  table.readings = {reading(1.8, 0, 0, -0.21 * femto), reading(1.8, 0, 0, 0.1 * femto), reading(1.8, 0, 0, 5 * femto)};
+  FitSettings settings;
+  settings.floor_w = 0.2 * femto;
+  try {
+    fit_cell(settings, grid, {table});
+    FAIL() << "a reading below -P0 was fitted";
+  } catch (const Error& error) {
+    EXPECT_NE(std::string(error.what()).find("sunk state: total"), std::string::npos) << error.what();
+    EXPECT_NE(std::string(error.what()).find("below minus the resolution"), std::string::npos) << error.what();
+  }
+
+  // A garbled reading fails too
+  table.readings[0] = reading(1.8, 0, 0, std::numeric_limits<double>::quiet_NaN());
+  EXPECT_THROW(fit_cell(settings, grid, {table}), Error);
+}

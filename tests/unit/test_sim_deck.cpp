@@ -27,6 +27,7 @@ RunSpec inverter_run(const Cell& cell) {
   run.cells.assign(1, &cell);
   run.points = {{25, 1.8, PointKind::sample, 0}, {-40, 1.3, PointKind::midpoint, 1e-15}};
   run.gmin = 1e-17;
+  run.resolution_w = 0.2e-15;
   return run;
 }
 

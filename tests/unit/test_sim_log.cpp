@@ -1,5 +1,6 @@
 // ngspice log parser tests
 #include <cmath>
+#include <cstdio>
 #include <string>
 #include <vector>
 
@@ -26,6 +27,7 @@ class SimLog : public ::testing::Test {
     run.cells.assign(1, &cell);
     run.points = {{25, 1.8, PointKind::sample, 0}, {-40, 1.3, PointKind::midpoint, 0}};
     run.gmin = 1e-17;
+    run.resolution_w = 0.2e-15;
   }
 
   std::vector<Result> parse(const std::string& name) {
@@ -95,11 +97,12 @@ TEST_F(SimLog, GoodLogGivesPower) {
 }
 
 TEST_F(SimLog, InputCurrentCountsOnlyWhenHigh) {
-  // Give A a current in both states, of which only state 1 (A high) counts
+  // Give A a current in both states, of which only state 1 (A high) counts. VGND takes it
+  // back, so that the state's currents still balance.
   std::string text = edit(good(), "vs0_a#branch = 0.000000000000e+00\nvs0_vgnd#branch = -1.13106302109e-13",
-                          "vs0_a#branch = 2.000000000000e-15\nvs0_vgnd#branch = -1.13106302109e-13");
+                          "vs0_a#branch = 2.000000000000e-15\nvs0_vgnd#branch = -1.15106302109e-13");
   text = edit(text, "vs1_a#branch = 0.000000000000e+00\nvs1_vgnd#branch = -1.51366714315e-12",
-              "vs1_a#branch = 3.000000000000e-15\nvs1_vgnd#branch = -1.51366714315e-12");
+              "vs1_a#branch = 3.000000000000e-15\nvs1_vgnd#branch = -1.51666714315e-12");
   auto results = parse_text(text);
   ASSERT_EQ(results.size(), 4u);
   for (const auto& result : results) {
@@ -231,4 +234,41 @@ TEST_F(SimLog, InternalNodeMustSitAtARail) {
   std::string text = with_levels("0.000000000000e+00", "1.300000000000e+00");
   text = edit(text, "xs1.mid = 1.300000000000e+00\n", "");
   expect_failure("edited.log", text, 29, "vector v(xs1.mid) missing");
+}
+
+TEST_F(SimLog, KirchhoffLimitPerTransistor) {
+  // State 1 at point 0 (1.8 V): set VPWR so that the state's currents sum to `balance`
+  auto with_balance = [&](double balance) {
+    const double others = 0.0 - 1.51366714315e-12 - 6.38518323202e-22 + 1.509105340691e-12;
+    char vpwr[40];
+    std::snprintf(vpwr, sizeof vpwr, "%.12e", balance - others);
+    return edit(good(), "vs1_vpwr#branch = 4.570996359199e-15", std::string("vs1_vpwr#branch = ") + vpwr);
+  };
+
+  // Two transistors at 0.2 fW each allow 0.4 fW, or 2.222e-16 A at 1.8 V, in either sense
+  std::printf("inverter of 2 transistors, limit 0.4 fW at 1.8 V\n");
+  cell.subckt.transistors = 2;
+  EXPECT_EQ(parse_text(with_balance(2.20e-16)).size(), 4u);
+  EXPECT_EQ(parse_text(with_balance(-2.20e-16)).size(), 4u);
+  expect_failure("edited.log", with_balance(2.25e-16), 26,
+                 "sky130_fd_sc_hd__inv_1 state 1 (A) breaks Kirchhoff's current law");
+  expect_failure("edited.log", with_balance(-2.25e-16), 26, "beyond 0.4 fW (the resolution for each of its 2 transistors)");
+
+  // The same imbalance passes a cell of three transistors
+  std::printf("the same imbalance in a cell of 3 transistors\n");
+  cell.subckt.transistors = 3;
+  EXPECT_EQ(parse_text(with_balance(2.25e-16)).size(), 4u);
+  expect_failure("edited.log", with_balance(3.40e-16), 26, "beyond 0.6 fW");
+}
+
+TEST_F(SimLog, CellWithoutTransistorsThrows) {
+  cell.subckt.transistors = 0;
+  try {
+    parse("good.log");
+    ADD_FAILURE() << "a cell of no transistors was accepted";
+  } catch (const Error& error) {
+    EXPECT_NE(std::string(error.what()).find("inverter.spice:1: sky130_fd_sc_hd__inv_1: no transistors"),
+              std::string::npos)
+        << error.what();
+  }
 }

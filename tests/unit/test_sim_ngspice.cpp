@@ -65,6 +65,7 @@ TEST_F(SimNgspice, KitInverter) {
   run.cells.assign(1, &cell);
   run.points = {{25, 1.8, PointKind::sample, 0}, {-40, 1.3, PointKind::sample, 0}};
   run.gmin = 1e-17;
+  run.resolution_w = 0.2e-15;
 
   std::cout << "running ngspice on the kit inverter (one model load)" << std::endl;
   std::string log = simulate(run);
@@ -100,6 +101,7 @@ TEST_F(SimNgspice, SourceLoopFailsTheRun) {
   run.cells.assign(1, &cell);
   run.points = {{25, 1.8, PointKind::sample, 0}};
   run.gmin = 1e-17;
+  run.resolution_w = 0.2e-15;
 
   std::string log = simulate(run);
   try {
@@ -123,6 +125,7 @@ TEST_F(SimNgspice, InternalNodeAtMidRailFailsThePoint) {
   run.cells.assign(1, &cell);
   run.points = {{25, 1.8, PointKind::sample, 0}};
   run.gmin = 1e-17;
+  run.resolution_w = 0.2e-15;
 
   std::cout << "running ngspice on an inverter with a net at mid-rail" << std::endl;
   std::string log = simulate(run);
@@ -155,6 +158,7 @@ TEST_F(SimNgspice, MuxMatchesASecondDeckOfSourcePowers) {
   run.cells.assign(1, mux);
   run.points = {{25, 1.8, PointKind::sample, 0}};
   run.gmin = 1e-18;
+  run.resolution_w = 0.2e-15;
   std::cout << "running the characterisation deck on omleak_mux2t_1" << std::endl;
   auto results = parse_log(simulate(run), "ngspice.log", run);
   ASSERT_EQ(results.size(), 8u);

@@ -25,6 +25,7 @@ RunSpec inverter_run(const Cell& cell) {
   run.cells.assign(1, &cell);
   run.points = {{25, 1.8, PointKind::sample, 0}, {-12.345678901234567, 1.3, PointKind::floor, 1e-19}};
   run.gmin = 1e-17;
+  run.resolution_w = 0.2e-15;
   return run;
 }
 

@@ -35,6 +35,7 @@ class SimSession : public ::testing::Test {
     run.includes = {expand_env("$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice", "test")};
     run.cells.assign(1, &cell);
     run.gmin = 1e-17;
+    run.resolution_w = 0.2e-15;
     run.deck_template = source_dir + "/decks/characterise.sp";
     return run;
   }
