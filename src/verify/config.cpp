@@ -151,6 +151,10 @@ VerifyConfig read_config(const fs::path& file, const fs::path& root) {
         fs::path netlist = string_at(table, "netlist", file);
         cell.netlist = netlist.is_absolute() ? netlist : root / netlist;
       }
+      if (table.get("extracted")) {
+        fs::path extracted = string_at(table, "extracted", file);
+        cell.extracted = extracted.is_absolute() ? extracted : root / extracted;
+      }
       if (config.cell(cell.name))
         fail_at(where, line_of(table), "cell " + cell.name + " is listed twice");
       config.cells.push_back(cell);

@@ -29,6 +29,7 @@ struct ConfigCell {
   std::string name;
   bool kit = false;
   fs::path netlist;           // own cells, absolute
+  fs::path extracted;         // the view its values were written from, absolute, when it has a layout
 };
 
 struct VerifyConfig {

@@ -133,10 +133,18 @@ std::string section_deck(SectionRun& run, const std::vector<Library>& libraries,
       } else {
         cells[cell.name] = {&cell, library.file.string()};
 
-        // Find the netlist of record
+        // Find the netlist the values were written from: the extracted view as extract wrote it, else
+        // the netlist of record
         const ConfigCell& entry = *config.cell(cell.name);
         Subckt subckt;
-        if (entry.kit) {
+        if (!entry.extracted.empty()) {
+          if (!fs::is_regular_file(entry.extracted))
+            fail_in(config.file.string(), "the extracted view of " + cell.name + " does not exist: " +
+                                              entry.extracted.string() + " (run omleak extract)");
+          subckt = find_subckt(read_text(entry.extracted), cell.name, entry.extracted.string());
+          fs::path netlist = fs::absolute(entry.extracted);
+          if (included.insert(netlist).second) netlists.push_back(".include \"" + netlist.string() + "\"");
+        } else if (entry.kit) {
           if (kit_text.empty()) kit_text = read_text(config.cells_spice);
           subckt = find_subckt(kit_text, cell.name, config.cells_spice.string());
           netlists.push_back("* " + config.cells_spice.string() + "\n" + subckt.text);

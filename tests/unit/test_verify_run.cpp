@@ -161,7 +161,7 @@ std::string library_text(const std::string& corner, double voltage, double temp,
 VerifyOptions options_for(const fs::path& library, const std::string& run) {
   VerifyOptions options;
   options.root = source_dir;
-  options.config = source_dir / "config" / "library.toml";
+  options.config = source_dir / "tests" / "cases" / "verify" / "record.toml";
   options.bounds = source_dir / "spec" / "leakage.toml";
   options.libraries = {library};
   options.out = work / run;
@@ -367,4 +367,35 @@ TEST_F(VerifyRun, ReportsEachRun) {
   EXPECT_EQ(starts, (std::map<std::string, int>{{"ff", 1}, {"tt", 1}}));
   EXPECT_EQ(ends, (std::map<std::string, int>{{"ff", 1}, {"tt", 1}}));
   EXPECT_EQ(ended_counts, (std::vector<int>{1, 2}));
+}
+
+// A cell with an extracted view is simulated from the file that the configuration names
+TEST_F(VerifyRun, ReadsTheExtractedViewOfTheConfiguration) {
+  const InverterPowers& powers = simulated()[0];
+  fs::path library = write_case("extracted.lib", library_text("tt_025C_1v80", 1.8, 25, "!A", "A", powers, true));
+  VerifyOptions options = options_for(library, "extracted");
+  options.config = source_dir / "tests" / "cases" / "verify" / "extracted.toml";
+
+  // The kit's inverter misses against the wider one in both states
+  std::printf("[ verify   ] the kit inverter's values against tests/cases/verify/inv_wide.spice\n");
+  EXPECT_EQ(run_verify(options), 1);
+  std::string deck = read_text(options.out / "runs" / "tt" / "verify.sp");
+  EXPECT_NE(deck.find(".include \"" + (source_dir / "tests/cases/verify/inv_wide.spice").string() + "\""),
+            std::string::npos)
+      << deck;
+  EXPECT_EQ(deck.find("sky130_fd_sc_hd.spice"), std::string::npos) << deck;
+  std::vector<std::string> rows = split_lines(read_text(options.out / "points.tsv"));
+  ASSERT_EQ(rows.size(), 3u);
+  for (size_t i = 1; i < rows.size(); ++i) EXPECT_NE(rows[i].find("\tmiss"), std::string::npos) << rows[i];
+
+  // A view that extract has not written stops verify
+  std::string text = read_text(options.config);
+  text.replace(text.find("inv_wide.spice"), 14, "inv_absent.spice");
+  fs::path config = work / "absent.toml";
+  write_atomic(config, text);
+  options.config = config;
+  options.out = work / "absent";
+  std::string error = error_of(options);
+  EXPECT_NE(error.find("the extracted view of sky130_fd_sc_hd__inv_1 does not exist"), std::string::npos) << error;
+  EXPECT_NE(error.find("run omleak extract"), std::string::npos) << error;
 }
