@@ -187,7 +187,7 @@ int run_bench(const BenchOptions& options) {
         double value = direct_value(corner, cell.spec.name, state.index);
         double predicted = owner->models.at(cell.spec.name)[state.index]->predict(corner.temp, corner.vdd);
         double error = std::abs(predicted - value);
-        double ratio = error / setup.bounds.allowed(cell.spec.name, value);
+        double ratio = error / setup.bounds.allowed(class_cell(cell.spec), value);
         omleak_pct = std::max(omleak_pct, 100.0 * error / value);
         if (ratio > omleak_ratio) {
           omleak_ratio = ratio;

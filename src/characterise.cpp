@@ -93,6 +93,7 @@ void leave_out_misses(const std::vector<SectionRun>& runs, std::vector<LeftOutRo
     if (!run.own) continue;
     for (const Cell* part_cell : run.cells) {
       const Cell& cell = *part_cell;
+      if (!cell.spec.twin_of.empty()) continue;
       const auto& misses = run.misses.at(cell.spec.name);
       double worst = 0;
       std::string state;
@@ -114,6 +115,7 @@ struct Prediction {
   std::vector<std::pair<fs::path, LibraryEntry>> libraries;
   std::string table;                  // predictions.tsv rows
   std::string extrapolated;           // report rows
+  std::string floor;                  // report rows of written states at the floor
   std::vector<std::string> warnings;  // one per extrapolated corner
 };
 
@@ -138,7 +140,7 @@ SampleGrid section_grid(const std::vector<SectionRun>& runs, const std::string& 
 Prediction predict_corners(const Setup& job, const std::vector<SectionRun>& runs, std::vector<LeftOutRow>& left_out) {
   const Config& config = job.config;
   Prediction prediction;
-  std::ostringstream table, extrapolated;
+  std::ostringstream table, extrapolated, floor;
   for (const auto& corner : job.corners) {
     if (is_left_out(left_out, corner.name, "*")) continue;
     const std::string& section_name = config.surrogate_section(corner).name;
@@ -177,9 +179,10 @@ Prediction predict_corners(const Setup& job, const std::vector<SectionRun>& runs
 
     for (const auto& cell : job.cells) {
       if (is_left_out(left_out, corner.name, cell.spec.name)) continue;
+      const bool twin = !cell.spec.twin_of.empty();
       CellEntry entry;
       entry.name = cell.spec.name;
-      entry.area_um2 = cell.spec.area_um2 ? *cell.spec.area_um2 : read_lef_area(config.kit.lef, cell.spec.name);
+      entry.area_um2 = cell.spec.area_um2 ? *cell.spec.area_um2 : read_lef_area(config.kit.lef, class_cell(cell.spec));
       entry.inputs = cell.spec.inputs;
       entry.outputs = cell.spec.outputs;
       if (cell.spec.area_um2) entry.comments.push_back("area is an estimate until the layout exists");
@@ -194,8 +197,12 @@ Prediction predict_corners(const Setup& job, const std::vector<SectionRun>& runs
         table << corner.name << "\t" << cell.spec.name << "\t" << state.when << "\t" << number(power) << "\t"
               << (flags.any() ? "extrapolated" : "interpolated") << "\t"
               << (power < floor_level(job.fit.floor_w) ? "floor" : "above") << "\n";
+        if (!twin && power < floor_level(job.fit.floor_w))
+          floor << "| " << corner.name << " | " << cell.spec.name << " | `" << state.when << "` | "
+                << fmt::format("{:.3f}", power / femto) << " |\n";
       }
-      library.cells.push_back(std::move(entry));
+      // Keep a record twin's values for the extraction report only
+      if (!twin) library.cells.push_back(std::move(entry));
     }
 
     // Keep a corner only when it can be mapped
@@ -214,6 +221,7 @@ Prediction predict_corners(const Setup& job, const std::vector<SectionRun>& runs
   }
   prediction.table = table.str();
   prediction.extrapolated = extrapolated.str();
+  prediction.floor = floor.str();
   return prediction;
 }
 
@@ -485,6 +493,13 @@ void write_report(const Setup& job, const std::vector<SectionRun>& runs, const s
   report << "\n## Extrapolated corners\n\n";
   if (prediction.extrapolated.empty()) report << "None.\n";
   else report << "| corner | flag |\n|---|---|\n" << prediction.extrapolated;
+  report << "\n## States at the floor\n\n"
+         << "A written value below " << number(floor_level(job.fit.floor_w) / femto)
+         << " fW, ten times ngspice's resolution, is at the floor. A state line with any sample below that level "
+            "is fitted on ln(P + P0), with P0 the resolution, and a prediction below zero is written as zero. The "
+            "absolute bound of the cell's class governs these values.\n\n";
+  if (prediction.floor.empty()) report << "None.\n";
+  else report << "| corner | cell | state | written fW |\n|---|---|---|---|\n" << prediction.floor;
   report << "\n## Verify before publishing\n\n"
          << "The staged libraries were verified in " << staging.passes << " passes over " << staging.verified_points
          << " points, and " << staging.published.size() << " libraries were published.\n";
@@ -623,11 +638,12 @@ int run_floor(const FloorOptions& options) {
   Setup job;
   job.options = base;
   job.config = load_config(options.config, options.root);
-  job.cells = load_cells(job.config);
+  // Study the netlists of record: an extracted view's smallest states lie within the resolution of zero
+  job.cells = load_cells(job.config, true);
   job.deck_template = options.root / "decks" / "characterise.sp";
   const Config& config = job.config;
   const Bounds bounds = load_bounds(options.bounds);
-  for (const auto& cell : job.cells) bounds.allowed(cell.spec.name, 1.0);
+  for (const auto& cell : job.cells) bounds.allowed(class_cell(cell.spec), 1.0);
   require_simulator(config);
 
   // Decades of gmin from the default down; a check needs them only to two decades below its gmin

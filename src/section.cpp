@@ -97,16 +97,17 @@ void say(const std::string& line) {
 }
 
 // Include every netlist that defines one of the cells
+// Netlist that defines a cell in a deck: its extracted view, the kit's SPICE or its own netlist
+fs::path cell_netlist(const Config& config, const Cell& cell) {
+  if (!cell.spec.extracted.empty()) return cell.spec.extracted;
+  return cell.spec.kit ? config.kit.cells_spice : cell.spec.netlist;
+}
+
 std::vector<fs::path> cell_includes(const Config& config, const std::vector<const Cell*>& cells) {
   std::vector<fs::path> includes;
-  bool kit = false;
   for (const Cell* cell : cells) {
-    if (cell->spec.kit) {
-      if (!kit) includes.push_back(config.kit.cells_spice);
-      kit = true;
-    } else {
-      includes.push_back(cell->spec.netlist);
-    }
+    fs::path file = cell_netlist(config, *cell);
+    if (std::find(includes.begin(), includes.end(), file) == includes.end()) includes.push_back(file);
   }
   return includes;
 }
@@ -153,7 +154,7 @@ Setup load_job(const CharacteriseOptions& options) {
   job.config = load_config(options.config, options.root);
   job.bounds = load_bounds(options.bounds);
   job.cells = load_cells(job.config);
-  for (const auto& cell : job.cells) job.bounds.allowed(cell.spec.name, 1.0);
+  for (const auto& cell : job.cells) job.bounds.allowed(class_cell(cell.spec), 1.0);
   job.fit.form = parse_form(job.config.plan.form);
   job.fit.floor_w = job.config.resolution_fw * femto;
   job.deck_template = options.root / "decks" / "characterise.sp";
@@ -225,18 +226,15 @@ std::string part_fingerprint(const Setup& job, const SectionRun& run) {
   add(read_text(job.deck_template));
 
   // Cells of the part
-  bool kit_added = false;
+  std::set<fs::path> added;
   for (const Cell* cell : run.cells) {
-    std::string pins = cell->spec.name + " " + (cell->spec.kit ? "kit" : "own");
+    std::string view = !cell->spec.extracted.empty() ? "extracted" : cell->spec.kit ? "kit" : "own";
+    std::string pins = cell->spec.name + " " + view;
     for (const auto& input : cell->spec.inputs) pins += " " + input;
     for (const auto& output : cell->spec.outputs) pins += " " + output.pin + "=" + output.function;
     add(pins);
-    if (!cell->spec.kit) {
-      add(read_text(cell->spec.netlist));
-    } else if (!kit_added) {
-      add(read_text(config.kit.cells_spice));
-      kit_added = true;
-    }
+    fs::path file = cell_netlist(config, *cell);
+    if (added.insert(file).second) add(read_text(file));
   }
 
   // Planned samples and checks, which hold the sampled range. The identity points are left out,
@@ -283,7 +281,7 @@ std::vector<CheckOutcome> fit_section(const Setup& job, SectionRun& run) {
         const Point& point = run.spec.points[run.checks[c]];
         double direct = clean_power(side, reading_of(result_at(run, cell.spec.name, cell.states[s].index,
                                                                run.checks[c])));
-        double allowed = job.bounds.allowed(cell.spec.name, direct);
+        double allowed = job.bounds.allowed(class_cell(cell.spec), direct);
         checks.push_back({point, direct, allowed});
         worst[c] = std::max(worst[c], std::abs(models[s]->predict(point.temp, point.vdd) - direct) / allowed);
       }

@@ -110,10 +110,10 @@ void score(const Setup& setup, Trial& trial, const SectionRun& reference, double
               cell_score.corner_pct[corner.name] = std::max(cell_score.corner_pct[corner.name], pct);
           continue;
         }
-        double ratio = error / setup.bounds.allowed(cell.spec.name, direct);
+        double ratio = error / setup.bounds.allowed(class_cell(cell.spec), direct);
         double clean = clean_power(sides[state.index], reading_of(result_at(reference, cell.spec.name, state.index, k)));
         cell_score.clean_ratio =
-            std::max(cell_score.clean_ratio, std::abs(predicted - clean) / setup.bounds.allowed(cell.spec.name, clean));
+            std::max(cell_score.clean_ratio, std::abs(predicted - clean) / setup.bounds.allowed(class_cell(cell.spec), clean));
         cell_score.errors_pct.push_back(pct);
         cell_score.worst_pct = std::max(cell_score.worst_pct, pct);
         if (ratio > cell_score.worst_ratio) {
@@ -331,7 +331,7 @@ int run_study(const StudyOptions& options) {
         SideChoice side = choose_side(line);
         for (size_t k = 0; k < line.size(); ++k) {
           double difference = std::abs(line[k].power_w - clean_power(side, line[k]));
-          share = std::max(share, difference / setup.bounds.allowed(cell.spec.name, line[k].power_w));
+          share = std::max(share, difference / setup.bounds.allowed(class_cell(cell.spec), line[k].power_w));
           if (difference > largest) {
             largest = difference;
             where = fmt::format("{} `{}` at {} C, {} V", cell.spec.name, state.when,

@@ -39,6 +39,10 @@ struct CellSpec {
   std::vector<std::string> inputs;       // pin order of the `when` strings
   std::vector<OutputPin> outputs;
   std::optional<double> area_um2;        // own cells: estimate until a layout exists
+  std::filesystem::path layout;          // Magic layout, when the cell has one
+  std::filesystem::path extracted;       // DC view that extract writes from the layout
+  std::string twin_of;                   // a record twin: the netlist of record of this cell, placed
+                                         // beside its extracted view and never written
 };
 
 // Transistors in one part's deck when the plan sets none

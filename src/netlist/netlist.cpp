@@ -402,11 +402,42 @@ Cell bind_cell(const CellSpec& spec, const Subckt& subckt) {
   return cell;
 }
 
-std::vector<Cell> load_cells(const Config& config) {
+fs::path record_copy(const Config& config, const CellSpec& spec) {
+  (void)config;
+  return spec.extracted.parent_path() / spec.name / "record.spice";
+}
+
+const std::string& class_cell(const CellSpec& spec) { return spec.twin_of.empty() ? spec.name : spec.twin_of; }
+
+std::vector<Cell> load_cells(const Config& config, bool record_only) {
   std::vector<Cell> cells;
   for (const CellSpec& spec : config.cells) {
-    const fs::path& file = spec.kit ? config.kit.cells_spice : spec.netlist;
-    cells.push_back(bind_cell(spec, read_subckt(file, spec.name)));
+    if (spec.extracted.empty() || record_only) {
+      CellSpec plain = spec;
+      plain.layout.clear();
+      plain.extracted.clear();
+      const fs::path& file = spec.kit ? config.kit.cells_spice : spec.netlist;
+      cells.push_back(bind_cell(plain, read_subckt(file, spec.name)));
+      continue;
+    }
+
+    // Read the extracted view, then place the netlist of record beside it
+    if (!fs::is_regular_file(spec.extracted))
+      fail_in(config.file.string(), "the extracted view of " + spec.name + " does not exist: " +
+                                        spec.extracted.string() + " (run omleak extract)");
+    cells.push_back(bind_cell(spec, read_subckt(spec.extracted, spec.name)));
+    CellSpec twin = spec;
+    twin.name = spec.name + "__record";
+    twin.twin_of = spec.name;
+    twin.kit = false;
+    twin.layout.clear();
+    twin.extracted.clear();
+    twin.verilog.clear();
+    twin.netlist = record_copy(config, spec);
+    if (!fs::is_regular_file(twin.netlist))
+      fail_in(config.file.string(), "the renamed netlist of record of " + spec.name + " does not exist: " +
+                                        twin.netlist.string() + " (run omleak extract)");
+    cells.push_back(bind_cell(twin, read_subckt(twin.netlist, twin.name)));
   }
   return cells;
 }

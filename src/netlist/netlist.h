@@ -65,7 +65,15 @@ std::vector<State> enumerate_states(const std::vector<std::string>& inputs,
                                     const std::vector<OutputPin>& outputs,
                                     const std::vector<BoolExpr>& functions);
 
-// Load every cell of the configuration (kit cells from the kit's SPICE)
-std::vector<Cell> load_cells(const Config& config);
+// Cell whose class bounds a cell: its own, or for a record twin the cell it is the twin of
+const std::string& class_cell(const CellSpec& spec);
+
+// Netlist of record of a cell with a layout, renamed CELL__record, as extract writes it
+std::filesystem::path record_copy(const Config& config, const CellSpec& spec);
+
+// Load every cell of the configuration (kit cells from the kit's SPICE). A cell with a layout is
+// read from its extracted view and followed by its record twin, or with record_only, read from its
+// netlist of record as if it had no layout. A missing extracted view throws.
+std::vector<Cell> load_cells(const Config& config, bool record_only = false);
 
 }  // namespace omleak
