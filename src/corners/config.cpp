@@ -223,7 +223,7 @@ Config load_config(const fs::path& file, const fs::path& root) {
   const std::string name = file.string();
   toml::table document = parse_toml(file);
   Fields top(document, name, "the configuration",
-             {"kit", "simulation", "plan", "section", "cell", "corner", "left_out", "slurm"});
+             {"kit", "simulation", "plan", "section", "cell", "corner", "left_out", "slurm", "extract"});
 
   Config config;
   config.file = file;
@@ -274,6 +274,27 @@ Config load_config(const fs::path& file, const fs::path& root) {
     for (const auto& option : config.slurm.options)
       if (option.find_first_of("\n\r") != std::string::npos || option.compare(0, 1, "-") != 0)
         fail_at(name, line_of(slurm.need("options")), "each of 'options' must be one sbatch option, such as --partition=short");
+  }
+
+  // Read the extraction settings
+  if (top.find("extract")) {
+    Fields extract(top.table("extract"), name, "[extract]",
+                   {"magic", "netgen", "magicrc", "netgen_setup", "script", "folder"});
+    ExtractSettings settings;
+    for (const char* key : {"magic", "netgen"}) {
+      std::string program = extract.text(key);
+      if (trim(program).empty()) fail_at(name, line_of(extract.need(key)), std::string("'") + key + "' is empty");
+      if (program.find('/') != std::string::npos) program = extract.path(key, root).string();
+      (std::string(key) == "magic" ? settings.magic : settings.netgen) = program;
+    }
+    settings.magicrc = extract.path("magicrc", root);
+    settings.netgen_setup = extract.path("netgen_setup", root);
+    settings.script = extract.path("script", root);
+    settings.folder = extract.path("folder", root);
+    settings.lines["extract"] = extract.line();
+    for (const char* key : {"magic", "netgen", "magicrc", "netgen_setup", "script", "folder"})
+      settings.lines[key] = line_of(extract.need(key));
+    config.extract = settings;
   }
 
   // Read the sample plan
@@ -355,7 +376,7 @@ Config load_config(const fs::path& file, const fs::path& root) {
   std::vector<int> cell_lines;
   for (const toml::table* table : top.tables("cell", true)) {
     Fields fields(*table, name, "[[cell]]",
-                  {"name", "kit", "netlist", "verilog", "inputs", "outputs", "area_um2"});
+                  {"name", "kit", "netlist", "verilog", "inputs", "outputs", "area_um2", "layout", "extracted"});
     CellSpec cell;
     cell.name = fields.text("name");
     cell.kit = fields.optional_flag("kit").value_or(false);
@@ -398,10 +419,47 @@ Config load_config(const fs::path& file, const fs::path& root) {
     if (cell.area_um2 && !(*cell.area_um2 > 0))
       fail_at(name, line_of(fields.need("area_um2")), "area_um2 of " + cell.name + " must be above 0");
 
+    // Check the layout and its extracted view
+    const toml::node* layout = fields.find("layout");
+    const toml::node* extracted = fields.find("extracted");
+    if (layout && !extracted)
+      fail_at(name, line_of(*layout), "cell " + cell.name + " has a layout but no 'extracted' view; the two go together");
+    if (extracted && !layout)
+      fail_at(name, line_of(*extracted), "cell " + cell.name + " has an 'extracted' view but no layout; the two go together");
+    if (layout) {
+      cell.layout = fields.path("layout", root);
+      cell.extracted = fields.path("extracted", root);
+      cell.layout_line = line_of(*layout);
+      if (!config.extract)
+        fail_at(name, cell.layout_line, "cell " + cell.name + " has a layout, so the configuration needs an [extract] table");
+      if (!fs::is_regular_file(cell.layout))
+        fail_at(name, cell.layout_line, "layout of " + cell.name + " does not exist: " + cell.layout.string());
+      if (cell.layout.extension() != ".mag")
+        fail_at(name, cell.layout_line, "layout of " + cell.name + " must be a Magic .mag file: " + cell.layout.string());
+      for (const CellSpec& other : config.cells)
+        if (!other.extracted.empty() && other.extracted.lexically_normal() == cell.extracted.lexically_normal())
+          fail_at(name, line_of(*extracted),
+                  "cells " + other.name + " and " + cell.name + " name the same extracted view: " + cell.extracted.string());
+    }
+    cell.line = fields.line();
+
     config.cells.push_back(cell);
     cell_lines.push_back(fields.line());
   }
   check_unique(config.cells, cell_lines, name, "cell");
+
+  // Give every kit cell a layout or none
+  // The kit's SPICE and an extracted view both define the cell's subckt, and ngspice keeps the
+  // first definition of a subckt with only a warning, so one deck must not mix the two.
+  auto kit_layout = std::find_if(config.cells.begin(), config.cells.end(),
+                                 [](const CellSpec& cell) { return cell.kit && !cell.layout.empty(); });
+  if (kit_layout != config.cells.end())
+    for (const CellSpec& cell : config.cells)
+      if (cell.kit && cell.layout.empty())
+        fail_at(name, cell.line,
+                "kit cell " + cell.name + " has no layout while kit cell " + kit_layout->name +
+                    " has one; give every kit cell a layout or none, because the kit's SPICE and an extracted "
+                    "view would both define a subckt of that name in one deck");
 
   // Read the corners
   std::vector<int> corner_lines;

@@ -39,6 +39,10 @@ struct CellSpec {
   std::vector<std::string> inputs;       // pin order of the `when` strings
   std::vector<OutputPin> outputs;
   std::optional<double> area_um2;        // own cells: estimate until a layout exists
+  std::filesystem::path layout;          // Magic layout, or empty
+  std::filesystem::path extracted;       // DC view that `omleak extract` writes from the layout
+  int line = 0;                          // of the [[cell]] table
+  int layout_line = 0;
 };
 
 // Transistors in one part's deck when the plan sets none
@@ -77,6 +81,17 @@ struct SlurmSettings {
   int cpus_per_task = 1;
 };
 
+// Magic and netgen for `omleak extract`
+struct ExtractSettings {
+  std::string magic = "magic";           // on PATH, or a path when it holds a '/'
+  std::string netgen = "netgen";
+  std::filesystem::path magicrc;
+  std::filesystem::path netgen_setup;
+  std::filesystem::path script;          // Magic Tcl template
+  std::filesystem::path folder;          // one subfolder per cell
+  std::map<std::string, int> lines;      // line of each key, for messages
+};
+
 struct Config {
   std::filesystem::path file;
   std::filesystem::path root;            // project root: relative paths start here
@@ -90,6 +105,7 @@ struct Config {
   std::vector<CellSpec> cells;
   std::vector<LeftOut> left_out;
   SlurmSettings slurm;
+  std::optional<ExtractSettings> extract;  // given when a cell has a layout
 
   const Section& section(const std::string& name) const;
   const CellSpec& cell(const std::string& name) const;
