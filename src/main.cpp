@@ -9,6 +9,7 @@
 #include "calibrate/calibrate.h"
 #include "design/design.h"
 #include "characterise.h"
+#include "extract/extract.h"
 #include "study.h"
 #include "util/error.h"
 #include "util/interrupt.h"
@@ -163,6 +164,10 @@ int run_command(int argc, char** argv) {
   design_command->add_option("--report", design_report, "Markdown report, relative to the root");
   add_jobs(*design_command, jobs);
 
+  auto* extract_command = app.add_subcommand("extract", "extract the cells that name a layout with Magic, match them "
+                                             "with netgen and write their DC views");
+  add_jobs(*extract_command, jobs);
+
   try {
     app.parse(argc, argv);
   } catch (const CLI::ParseError& error) {
@@ -256,6 +261,13 @@ int run_command(int argc, char** argv) {
       options.report = root_path / design_report;
       options.workers = workers;
       return omleak::run_design(options);
+    }
+    if (*extract_command) {
+      omleak::ExtractOptions options;
+      options.root = root_path;
+      options.config = root_path / config;
+      options.workers = workers;
+      return omleak::run_extract(options);
     }
     if (*bench_command) {
       bench.root = root_path;

@@ -1,0 +1,23 @@
+# Magic extraction of one cell for omleak extract
+drc off
+load {layout}
+select top cell
+
+# Write the devices-only view
+extract path .
+extract all
+ext2spice lvs
+ext2spice -p . -o lvs.spice
+
+# Write the view with resistance and capacitance
+# Without `subcircuit top on` the resistive view has no .subckt line.
+extract do resistance
+extract all
+extresist tolerance 10
+extresist all
+ext2spice lvs
+ext2spice cthresh 0
+ext2spice extresist on
+ext2spice subcircuit top on
+ext2spice -p . -o rc.spice
+quit -noprompt

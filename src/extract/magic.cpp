@@ -1,0 +1,309 @@
+// Magic netlists and their DC view
+#include "extract/extract.h"
+
+#include <algorithm>
+#include <cctype>
+#include <cmath>
+#include <cstdlib>
+#include <map>
+#include <set>
+
+#include <fmt/format.h>
+
+#include "util/error.h"
+#include "util/files.h"
+
+namespace omleak {
+
+namespace {
+
+std::string lower(std::string text) {
+  for (char& c : text) c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
+  return text;
+}
+
+struct Statement {
+  std::string text;
+  int line = 0;
+};
+
+// Join continuation lines and drop comments
+std::vector<Statement> read_statements(const fs::path& file, int& last_line) {
+  std::vector<std::string> lines = split_lines(read_text(file));
+  last_line = std::max(1, static_cast<int>(lines.size()));
+  std::vector<Statement> statements;
+  for (size_t i = 0; i < lines.size(); ++i) {
+    int number = static_cast<int>(i) + 1;
+    std::string text = trim(lines[i]);
+    if (text.empty() || text[0] == '*') continue;
+    if (text[0] == '+') {
+      if (statements.empty()) fail_at(file.string(), number, "continuation line '+' has no line to continue");
+      statements.back().text += " " + text.substr(1);
+      continue;
+    }
+    statements.push_back({text, number});
+  }
+  return statements;
+}
+
+// Words of a statement with `name = value` pulled together
+std::vector<std::string> words_of(const std::string& text) {
+  std::string joined;
+  for (size_t i = 0; i < text.size(); ++i) {
+    if (text[i] == '=') {
+      while (!joined.empty() && std::isspace(static_cast<unsigned char>(joined.back()))) joined.pop_back();
+      joined += '=';
+      while (i + 1 < text.size() && std::isspace(static_cast<unsigned char>(text[i + 1]))) ++i;
+      continue;
+    }
+    joined += text[i];
+  }
+  return split_ws(joined);
+}
+
+// SPICE number with an optional scale suffix and unit letters, such as 0.43944f or 10k
+bool spice_value(const std::string& text, double& value) {
+  if (text.empty()) return false;
+  const char* start = text.c_str();
+  char* end = nullptr;
+  double number = std::strtod(start, &end);
+  if (end == start) return false;
+  std::string suffix = lower(std::string(end));
+  for (char c : suffix)
+    if (!std::isalpha(static_cast<unsigned char>(c))) return false;
+
+  // Pick the scale as ngspice does, meg and mil ahead of m
+  double scale = 1;
+  if (suffix.rfind("meg", 0) == 0) scale = 1e6;
+  else if (suffix.rfind("mil", 0) == 0) scale = 25.4e-6;
+  else if (!suffix.empty()) {
+    static const std::map<char, double> scales = {{'t', 1e12}, {'g', 1e9}, {'k', 1e3}, {'m', 1e-3}, {'u', 1e-6},
+                                                  {'n', 1e-9}, {'p', 1e-12}, {'f', 1e-15}, {'a', 1e-18}};
+    auto found = scales.find(suffix[0]);
+    if (found != scales.end()) scale = found->second;
+  }
+  value = number * scale;
+  return std::isfinite(value);
+}
+
+bool is_parameter(const std::string& word) {
+  size_t at = word.find('=');
+  return at != std::string::npos && at > 0 && at + 1 < word.size() && word.find('=', at + 1) == std::string::npos;
+}
+
+// Split an element's words into positional words and name=value parameters
+void split_element(const std::vector<std::string>& words, const std::string& file, int line,
+                   std::vector<std::string>& positional, std::vector<std::string>& parameters) {
+  for (size_t i = 1; i < words.size(); ++i) {
+    const std::string& word = words[i];
+    if (word.find('=') != std::string::npos) {
+      if (!is_parameter(word))
+        fail_at(file, line, words[0] + ": parameter '" + word + "' is not name=value");
+      parameters.push_back(word);
+      continue;
+    }
+    if (!parameters.empty())
+      fail_at(file, line, words[0] + ": '" + word + "' follows the parameters and is not name=value");
+    positional.push_back(word);
+  }
+}
+
+std::string base_of(const std::string& node) { return node.substr(0, node.find('.')); }
+
+// Groups of nodes joined by resistors
+class Groups {
+ public:
+  int add(const std::string& node) {
+    auto [place, added] = index_.emplace(node, static_cast<int>(parent_.size()));
+    if (added) {
+      parent_.push_back(place->second);
+      names_.push_back(node);
+    }
+    return place->second;
+  }
+
+  int root(int node) {
+    while (parent_[node] != node) node = parent_[node] = parent_[parent_[node]];
+    return node;
+  }
+
+  void join(int a, int b) { parent_[root(a)] = root(b); }
+
+  int size() const { return static_cast<int>(parent_.size()); }
+  const std::string& name(int node) const { return names_[node]; }
+  int index(const std::string& node) const { return index_.at(node); }
+
+ private:
+  std::map<std::string, int> index_;
+  std::vector<int> parent_;
+  std::vector<std::string> names_;
+};
+
+}  // namespace
+
+int MagicNetlist::transistors() const {
+  int count = 0;
+  for (const Element& device : devices) {
+    std::string model = lower(device.model);
+    bool fet = model.find("nfet") != std::string::npos || model.find("pfet") != std::string::npos;
+    if (fet || std::tolower(static_cast<unsigned char>(device.name[0])) == 'm') ++count;
+  }
+  return count;
+}
+
+MagicNetlist read_magic_netlist(const fs::path& file, const std::string& cell) {
+  const std::string name = file.string();
+  int last_line = 1;
+  std::vector<Statement> statements = read_statements(file, last_line);
+
+  MagicNetlist netlist;
+  netlist.file = file;
+  netlist.cell = cell;
+
+  // Find the subckt
+  size_t at = 0;
+  for (; at < statements.size(); ++at) {
+    std::vector<std::string> words = words_of(statements[at].text);
+    if (words.size() >= 2 && lower(words[0]) == ".subckt" && words[1] == cell) break;
+  }
+  if (at == statements.size()) fail_at(name, last_line, "the file ends without .subckt " + cell);
+  netlist.line = statements[at].line;
+  std::vector<std::string> header = words_of(statements[at].text);
+  for (size_t i = 2; i < header.size(); ++i) {
+    if (header[i].find('=') != std::string::npos)
+      fail_at(name, netlist.line, ".subckt " + cell + " takes a parameter '" + header[i] + "'; Magic writes ports only");
+    netlist.ports.push_back(header[i]);
+  }
+
+  // Read the elements up to .ends
+  bool ended = false;
+  for (++at; at < statements.size(); ++at) {
+    const Statement& statement = statements[at];
+    std::vector<std::string> words = words_of(statement.text);
+    std::string first = lower(words[0]);
+    if (first == ".ends") {
+      ended = true;
+      break;
+    }
+    if (first[0] == '.') fail_at(name, statement.line, "control line " + words[0] + " inside .subckt " + cell);
+
+    Element element;
+    element.name = words[0];
+    element.line = statement.line;
+    std::vector<std::string> positional;
+    split_element(words, name, statement.line, positional, element.parameters);
+    char letter = first[0];
+    if (letter == 'x' || letter == 'm') {
+      if (positional.size() < 5)
+        fail_at(name, statement.line, "device " + element.name + " needs four nodes and a model");
+      element.model = positional.back();
+      element.nodes.assign(positional.begin(), positional.end() - 1);
+      netlist.devices.push_back(element);
+    } else if (letter == 'r' || letter == 'c') {
+      const char* kind = letter == 'r' ? "resistor " : "capacitor ";
+      if (positional.size() != 3 || !spice_value(positional[2], element.ohms_or_farads) ||
+          !(element.ohms_or_farads > 0))
+        fail_at(name, statement.line, kind + element.name + " needs two nodes and a finite value above 0");
+      element.nodes = {positional[0], positional[1]};
+      element.value = positional[2];
+      (letter == 'r' ? netlist.resistors : netlist.capacitors).push_back(element);
+    } else {
+      fail_at(name, statement.line, "unknown element letter '" + words[0].substr(0, 1) + "' in " + element.name);
+    }
+  }
+  if (!ended) fail_at(name, netlist.line, ".subckt " + cell + " has no .ends");
+  return netlist;
+}
+
+DcView short_resistors(const MagicNetlist& rc) {
+  const std::string file = rc.file.string();
+
+  // Gather every node, ports first
+  Groups groups;
+  for (const std::string& port : rc.ports) groups.add(port);
+  for (const auto* list : {&rc.devices, &rc.resistors, &rc.capacitors})
+    for (const Element& element : *list)
+      for (const std::string& node : element.nodes) groups.add(node);
+  std::map<int, std::string> port_of;
+  for (const std::string& port : rc.ports) port_of[groups.index(port)] = port;
+
+  // Join the two nodes of every resistor
+  for (const Element& resistor : rc.resistors) {
+    int a = groups.root(groups.index(resistor.nodes[0]));
+    int b = groups.root(groups.index(resistor.nodes[1]));
+    if (a == b) continue;
+    auto port_a = port_of.find(a);
+    auto port_b = port_of.find(b);
+    if (port_a != port_of.end() && port_b != port_of.end())
+      fail_at(file, resistor.line,
+              "resistor " + resistor.name + " joins ports " + port_a->second + " and " + port_b->second);
+    std::string port = port_a != port_of.end() ? port_a->second : port_b != port_of.end() ? port_b->second : "";
+    port_of.erase(a);
+    port_of.erase(b);
+    groups.join(a, b);
+    if (!port.empty()) port_of[groups.root(a)] = port;
+  }
+
+  // Collect the members of each group and the groups holding each base name
+  std::map<int, std::vector<std::string>> members;
+  std::map<std::string, std::set<int>> groups_of_base;
+  for (int node = 0; node < groups.size(); ++node) {
+    int root = groups.root(node);
+    members[root].push_back(groups.name(node));
+    groups_of_base[base_of(groups.name(node))].insert(root);
+  }
+
+  // Name each group
+  std::map<std::string, std::string> renamed;
+  for (auto& [root, names] : members) {
+    std::sort(names.begin(), names.end());
+    std::string chosen = names.front();
+    auto port = port_of.find(root);
+    std::string base = base_of(names.front());
+    bool one_base = std::all_of(names.begin(), names.end(), [&](const std::string& n) { return base_of(n) == base; });
+    if (port != port_of.end()) {
+      chosen = port->second;
+    } else if (one_base && !base.empty() && groups_of_base[base].size() == 1) {
+      chosen = base;
+    }
+    for (const std::string& node : names) renamed[node] = chosen;
+  }
+
+  // Write the view
+  DcView view;
+  std::string body;
+  auto line_of = [&](const Element& element, const std::vector<std::string>& tail) {
+    std::string text = element.name;
+    for (const std::string& node : element.nodes) text += " " + renamed.at(node);
+    for (const std::string& word : tail) text += " " + word;
+    return text + "\n";
+  };
+  for (const Element& device : rc.devices) {
+    std::vector<std::string> tail{device.model};
+    tail.insert(tail.end(), device.parameters.begin(), device.parameters.end());
+    body += line_of(device, tail);
+    ++view.devices;
+  }
+  for (const Element& capacitor : rc.capacitors) {
+    if (renamed.at(capacitor.nodes[0]) == renamed.at(capacitor.nodes[1])) {
+      ++view.dropped;
+      continue;
+    }
+    std::vector<std::string> tail{capacitor.value};
+    tail.insert(tail.end(), capacitor.parameters.begin(), capacitor.parameters.end());
+    body += line_of(capacitor, tail);
+    ++view.capacitors;
+  }
+  view.resistors = static_cast<int>(rc.resistors.size());
+
+  std::string ports;
+  for (const std::string& port : rc.ports) ports += " " + port;
+  view.text = fmt::format(
+      "* DC view of {} written by omleak extract from {}, with every resistor shorted for DC\n"
+      "* {} devices, {} resistors shorted, {} capacitors kept, {} dropped because their nodes merged\n"
+      ".subckt {}{}\n{}.ends\n",
+      rc.cell, file, view.devices, view.resistors, view.capacitors, view.dropped, rc.cell, ports, body);
+  return view;
+}
+
+}  // namespace omleak
