@@ -27,6 +27,15 @@ struct Statement {
   int line = 0;
 };
 
+// Cut a `$` or `;` comment that starts a word, as ngspice does
+std::string strip_inline_comment(const std::string& text) {
+  for (size_t i = 0; i < text.size(); ++i) {
+    if (text[i] != '$' && text[i] != ';') continue;
+    if (i == 0 || std::isspace(static_cast<unsigned char>(text[i - 1]))) return text.substr(0, i);
+  }
+  return text;
+}
+
 // Join continuation lines and drop comments
 std::vector<Statement> read_statements(const fs::path& file, int& last_line) {
   std::vector<std::string> lines = split_lines(read_text(file));
@@ -36,6 +45,8 @@ std::vector<Statement> read_statements(const fs::path& file, int& last_line) {
     int number = static_cast<int>(i) + 1;
     std::string text = trim(lines[i]);
     if (text.empty() || text[0] == '*') continue;
+    text = trim(strip_inline_comment(text));
+    if (text.empty()) continue;
     if (text[0] == '+') {
       if (statements.empty()) fail_at(file.string(), number, "continuation line '+' has no line to continue");
       statements.back().text += " " + text.substr(1);

@@ -67,14 +67,15 @@ NetgenReport read_netgen_report(const fs::path& file) {
   for (; next < lines.size() && !lines[next].empty() && lines[next] != "."; ++next)
     report.quoted.push_back(lines[next]);
 
-  // Quote every mismatch and property error
+  // Quote every mismatch and property error, each property error after the devices it compares
   bool errors = false;
   std::vector<std::string> found;
   for (size_t i = 0; i < lines.size(); ++i) {
     if (!is_error_line(lines[i])) continue;
     errors = true;
-    if (i == at || std::find(report.quoted.begin(), report.quoted.end(), lines[i]) != report.quoted.end()) continue;
-    if (std::find(found.begin(), found.end(), lines[i]) == found.end()) found.push_back(lines[i]);
+    if (i >= at) continue;
+    if (i > 0 && lines[i - 1].find(" vs. ") != std::string::npos) found.push_back(lines[i - 1]);
+    found.push_back(lines[i]);
   }
   report.quoted.insert(report.quoted.begin(), found.begin(), found.end());
   report.match = report.result == unique_match && !errors;
