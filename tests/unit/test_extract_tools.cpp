@@ -1,0 +1,96 @@
+// Extraction of the kit cells with Magic and netgen
+#include <gtest/gtest.h>
+
+#include <cstdlib>
+#include <iostream>
+#include <unistd.h>
+
+#include "corners/config.h"
+#include "extract/extract.h"
+#include "netlist/netlist.h"
+#include "util/files.h"
+#include "util/process.h"
+
+using namespace omleak;
+
+namespace {
+
+const fs::path tools_source = OMLEAK_SOURCE_DIR;
+const fs::path tools_scratch = fs::path(OMLEAK_BINARY_DIR) / "extract_tools";
+
+}  // namespace
+
+TEST(ExtractTools, KitCellsMatchTheKit) {
+  // Check the tools, because a missing one must fail this test
+  ASSERT_FALSE(find_program("magic").empty()) << "magic is not on PATH";
+  ASSERT_FALSE(find_program("netgen").empty()) << "netgen is not on PATH";
+  ASSERT_NE(std::getenv("PDK_ROOT"), nullptr) << "PDK_ROOT is not set";
+
+  // Point the library's extraction at a folder of this test
+  Config config = load_config(tools_source / "config/library.toml", tools_source);
+  ASSERT_TRUE(config.extract.has_value());
+  fs::path folder = tools_scratch / std::to_string(::getpid());
+  fs::remove_all(folder);
+  config.extract->folder = folder;
+  std::vector<std::string> expected;
+  for (CellSpec& cell : config.cells) {
+    if (cell.layout.empty()) continue;
+    cell.extracted = folder / (cell.name + ".spice");
+    expected.push_back(cell.name);
+  }
+  EXPECT_EQ(expected, (std::vector<std::string>{"sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__buf_1",
+                                                "sky130_fd_sc_hd__nand2_1"}));
+
+  std::cout << "extract the kit cells into " << folder << "\n" << std::flush;
+  std::vector<Extraction> results = extract_views(config, 3);
+  ASSERT_EQ(results.size(), expected.size());
+
+  for (size_t i = 0; i < results.size(); ++i) {
+    const Extraction& result = results[i];
+    SCOPED_TRACE(result.cell);
+    EXPECT_EQ(result.cell, expected[i]);
+    std::cout << "check " << result.extracted << "\n";
+    Subckt kit = read_subckt(config.kit.cells_spice, result.cell);
+
+    // Hold the DC view to the kit's subckt
+    MagicNetlist view = read_magic_netlist(result.extracted, result.cell);
+    EXPECT_EQ(view.ports, kit.ports) << "the port order differs from the kit's";
+    EXPECT_EQ(view.transistors(), kit.transistors);
+    EXPECT_TRUE(view.resistors.empty());
+    EXPECT_EQ(static_cast<int>(view.capacitors.size()), result.capacitors);
+    EXPECT_EQ(result.devices, kit.transistors);
+    EXPECT_GT(result.resistors, 0) << "Magic's resistive view had no resistor to short";
+
+    // Check the lines themselves
+    std::vector<std::string> lines = split_lines(read_text(result.extracted));
+    ASSERT_FALSE(lines.empty());
+    EXPECT_EQ(lines.front().rfind("* DC view of " + result.cell + " written by omleak extract", 0), 0u);
+    for (const std::string& line : lines) {
+      std::string text = trim(line);
+      if (text.empty()) continue;
+      char letter = static_cast<char>(std::tolower(static_cast<unsigned char>(text[0])));
+      EXPECT_NE(letter, 'r') << "a resistor is left: " << text;
+      if (letter == 'x') {
+        EXPECT_NE(text.find(" ad="), std::string::npos) << "a device lacks ad=: " << text;
+      }
+    }
+
+    // Check the renamed record
+    EXPECT_EQ(result.record, folder / result.cell / "record.spice");
+    std::vector<std::string> record = split_lines(read_text(result.record));
+    ASSERT_GE(record.size(), 3u);
+    EXPECT_EQ(record.front().rfind("* ", 0), 0u);
+    EXPECT_NE(record.front().find(result.cell + "__record"), std::string::npos);
+    Subckt renamed = read_subckt(result.record, result.cell + "__record");
+    EXPECT_EQ(renamed.ports, kit.ports);
+    EXPECT_EQ(renamed.transistors, kit.transistors);
+    EXPECT_EQ(record.size(), static_cast<size_t>(kit.transistors) + 3) << "comment, .subckt, devices and .ends";
+
+    // Check netgen's report
+    NetgenReport report = read_netgen_report(result.report);
+    EXPECT_TRUE(report.match);
+    std::cout << result.cell << ": " << result.devices << " devices, " << result.resistors << " resistors shorted, "
+              << result.capacitors << " capacitors kept, " << result.dropped << " dropped, " << result.seconds
+              << " s\n";
+  }
+}
