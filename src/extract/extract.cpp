@@ -296,7 +296,8 @@ int run_extract(const ExtractOptions& options) {
   double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
 
   // Print the summary
-  std::cout << fmt::format("\nExtracted {} cells in {:.2f} s\n", results.size(), seconds);
+  std::cout << fmt::format("\nExtracted {} {} in {:.2f} s\n", results.size(), results.size() == 1 ? "cell" : "cells",
+                           seconds);
   std::cout << fmt::format("{:<28} {:>7} {:>9} {:>10} {:>7}  {}\n", "cell", "devices", "resistors", "capacitors",
                            "dropped", "DC view");
   for (const Extraction& result : results) {

@@ -183,5 +183,5 @@ TEST_F(ExtractCli, KitNand2IsWritten) {
   EXPECT_TRUE(fs::is_regular_file(folder_ / "extract" / nand2_cell / "record.spice"));
   EXPECT_NE(run.out.find("extract " + nand2_cell + ": start"), std::string::npos);
   EXPECT_NE(run.out.find("extract " + nand2_cell + ": matched, 4 devices"), std::string::npos);
-  EXPECT_NE(run.out.find("Extracted 1 cells"), std::string::npos);
+  EXPECT_NE(run.out.find("Extracted 1 cell in "), std::string::npos);
 }
