@@ -17,6 +17,7 @@
 #include <fmt/ranges.h>
 
 #include "corners/config.h"
+#include "extract/extract.h"
 #include "fit/fit.h"
 #include "fit/forms.h"
 #include "liberty/liberty.h"
@@ -533,6 +534,13 @@ void write_report(const Setup& job, const std::vector<SectionRun>& runs, const s
 }  // namespace
 
 int run_characterise(const CharacteriseOptions& options) {
+  // Extract the cells that have layouts. A refit and an array task read the views already written.
+  if (!options.collect && options.run_section.empty()) {
+    Config config = load_config(options.config, options.root);
+    bool layouts = std::any_of(config.cells.begin(), config.cells.end(),
+                               [](const CellSpec& cell) { return !cell.layout.empty(); });
+    if (layouts) extract_views(config, options.workers);
+  }
   Setup job = load_job(options);
 
   // Write, and perhaps submit, the Slurm job array

@@ -403,8 +403,8 @@ Cell bind_cell(const CellSpec& spec, const Subckt& subckt) {
 }
 
 fs::path record_copy(const Config& config, const CellSpec& spec) {
-  (void)config;
-  return spec.extracted.parent_path() / spec.name / "record.spice";
+  if (!config.extract) fail_in(config.file.string(), "cell " + spec.name + " has a layout but there is no [extract]");
+  return config.extract->folder / spec.name / "record.spice";
 }
 
 const std::string& class_cell(const CellSpec& spec) { return spec.twin_of.empty() ? spec.name : spec.twin_of; }
