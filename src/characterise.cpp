@@ -448,10 +448,11 @@ void write_report(const Setup& job, const std::vector<SectionRun>& runs, const s
   // Share of the input drivers
   std::vector<Result> results;
   for (const auto& run : runs) results.insert(results.end(), run.results.begin(), run.results.end());
-  auto shares = input_shares(results, 1e-3);
+  auto shares = input_shares(results, 1e-3, floor_level(job.fit.floor_w));
   report << "\n## Input drivers\n\n"
          << "The defined total counts the power that the input drivers deliver. The table lists every state of "
-            "each cell whose inputs deliver more than 0.1% of a state's power at some point. The share is given at "
+            "each cell whose inputs deliver more than 0.1% of a state's power at some point where the state is "
+            "above the floor. The share is given at "
             "the first direct identity point and as the least and the most over every operating point of every "
             "section.\n\n";
   if (shares.empty()) {

@@ -36,12 +36,13 @@ const LeakageState* find_state(const CellEntry& cell, const std::string& when) {
 
 }  // namespace
 
-std::vector<InputShare> input_shares(const std::vector<Result>& results, double threshold) {
+std::vector<InputShare> input_shares(const std::vector<Result>& results, double threshold, double floor_w) {
   // Gather each state's shares in the order of the results
   std::vector<InputShare> shares;
   std::map<std::pair<std::string, std::string>, size_t> index;
   std::map<std::string, bool> counts;
   for (const auto& result : results) {
+    if (std::isfinite(result.power_w) && floor_w > 0 && result.power_w < floor_w) continue;
     if (!std::isfinite(result.power_w) || result.power_w <= 0)
       throw Error(result.cell + " " + result.when + ": total " + std::to_string(result.power_w) +
                   " W at point " + std::to_string(result.point) + " is not positive");

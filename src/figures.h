@@ -21,9 +21,10 @@ struct InputShare {
   size_t points = 0;
 };
 
-// Every state of each cell whose share exceeds `threshold` in magnitude at some point.
-// Throws on a total that is not positive.
-std::vector<InputShare> input_shares(const std::vector<Result>& results, double threshold);
+// Every state of each cell whose share exceeds `threshold` in magnitude at some point. A total
+// below floor_w is at the floor and carries no share. Throws on a total that is not finite, and on
+// one that is not positive when floor_w is 0.
+std::vector<InputShare> input_shares(const std::vector<Result>& results, double threshold, double floor_w = 0);
 
 // Written values of a cell over those of the cell of the same function at a weaker drive.
 // Cells pair when their names differ only in the drive suffix (_1, _4) and their inputs,

@@ -1,6 +1,8 @@
 // Input-driver shares and drive ratios of the characterisation report
 #include <gtest/gtest.h>
 
+#include <cmath>
+
 #include "figures.h"
 #include "util/error.h"
 
@@ -75,6 +77,24 @@ TEST(InputShares, ThresholdKeepsOnlyCellsAboveIt) {
 TEST(InputShares, TotalThatIsNotPositiveFails) {
   EXPECT_THROW(input_shares({reading("mux", "S", PointKind::sample, 0, 0)}, 1e-3), Error);
   EXPECT_THROW(input_shares({reading("mux", "S", PointKind::sample, -1e-15, 0)}, 1e-3), Error);
+}
+
+TEST(InputShares, StatesAtTheFloorCarryNoShare) {
+  // A floor of 2 fW: 1.99 fW and a negative reading are skipped, 2.01 fW counts
+  const double floor = 2e-15;
+  std::vector<Result> results = {reading("mux", "S", PointKind::sample, 1.99e-15, 0.5e-15),
+                                 reading("mux", "S", PointKind::sample, -0.02e-15, 0.5e-15),
+                                 reading("mux", "S", PointKind::sample, 2.01e-15, 0.5e-15)};
+  auto shares = input_shares(results, 1e-3, floor);
+  ASSERT_EQ(shares.size(), 1u);
+  EXPECT_EQ(shares[0].points, 1u);
+  EXPECT_DOUBLE_EQ(shares[0].least, 2.0 * 0.5e-15 / 2.01e-15);
+
+  // Only the floor itself
+  EXPECT_TRUE(input_shares({results[0], results[1]}, 1e-3, floor).empty());
+
+  // A garbled total still fails
+  EXPECT_THROW(input_shares({reading("mux", "S", PointKind::sample, std::nan(""), 0)}, 1e-3, floor), Error);
 }
 
 TEST(DriveRatios, PairsDrivesOfOneFunction) {
