@@ -8,6 +8,7 @@
 #include "bench.h"
 #include "calibrate/calibrate.h"
 #include "design/design.h"
+#include "extraction/extraction.h"
 #include "characterise.h"
 #include "study.h"
 #include "util/error.h"
@@ -163,6 +164,19 @@ int run_command(int argc, char** argv) {
   design_command->add_option("--report", design_report, "Markdown report, relative to the root");
   add_jobs(*design_command, jobs);
 
+  std::string extraction_report = "doc/reports/extraction.md";
+  std::string predictions = "build/report/predictions.tsv";
+  std::vector<std::string> extraction_views;
+  bool devices_only = false;
+  auto* extraction_command =
+      app.add_subcommand("extraction", "extracted views over their netlists of record, against single devices");
+  extraction_command->add_option("--report", extraction_report, "Markdown report, relative to the root");
+  extraction_command->add_option("--predictions", predictions, "predictions table, relative to the root");
+  extraction_command->add_option("--view", extraction_views,
+                                 "a cell and its DC view, as CELL=PATH (default: the configuration's extracted views)");
+  extraction_command->add_flag("--devices-only", devices_only, "read no predictions and simulate the devices alone");
+  add_jobs(*extraction_command, jobs);
+
   try {
     app.parse(argc, argv);
   } catch (const CLI::ParseError& error) {
@@ -256,6 +270,27 @@ int run_command(int argc, char** argv) {
       options.report = root_path / design_report;
       options.workers = workers;
       return omleak::run_design(options);
+    }
+    if (*extraction_command) {
+      omleak::ExtractionOptions options;
+      options.root = root_path;
+      options.config = root_path / config;
+      options.out = root_path / out;
+      options.predictions = root_path / predictions;
+      options.report = root_path / extraction_report;
+      options.devices_only = devices_only;
+      options.workers = workers;
+      for (const auto& view : extraction_views) {
+        size_t equals = view.find('=');
+        if (equals == std::string::npos || equals == 0 || equals + 1 == view.size())
+          throw omleak::Error("--view wants CELL=PATH, not \"" + view + "\"");
+        fs::path path = view.substr(equals + 1);
+        if (!options.views.emplace(view.substr(0, equals), fs::absolute(path)).second)
+          throw omleak::Error("--view names cell " + view.substr(0, equals) + " twice");
+      }
+      options.command = "omleak";
+      for (int i = 1; i < argc; ++i) options.command += std::string(" ") + argv[i];
+      return omleak::run_extraction(options);
     }
     if (*bench_command) {
       bench.root = root_path;
