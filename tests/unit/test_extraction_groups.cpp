@@ -2,6 +2,9 @@
 #include <gtest/gtest.h>
 
 #include <cstdlib>
+#include <filesystem>
+#include <sys/wait.h>
+#include <unistd.h>
 #include <iostream>
 #include <string>
 #include <vector>
@@ -131,4 +134,37 @@ TEST(ExtractionGroups, ViewsDropCapacitorsAndRefuseResistors) {
     EXPECT_EQ(std::string(error.what()), "rc.spice:6: resistor R0 in a DC view, where every resistor is shorted");
   }
   EXPECT_THROW(read_view(nand2_extracted, "nand2.spice", "nokit"), Error);
+}
+
+TEST(ExtractionGroups, CommandRefusesAMissingTableOrView) {
+  const char* bin = std::getenv("OMLEAK_BIN");
+  ASSERT_TRUE(bin && *bin) << "OMLEAK_BIN is not set; run through ctest or set it to the built omleak";
+  fs::path folder = fs::path(OMLEAK_BINARY_DIR) / ("extraction_cli-" + std::to_string(::getpid()));
+  fs::remove_all(folder);
+  fs::create_directories(folder);
+  write_atomic(folder / "nand2.spice", nand2_extracted);
+  auto run = [&](const std::string& arguments) {
+    std::string command = std::string(bin) + " --root " + OMLEAK_SOURCE_DIR + " --out " + folder.string() +
+                          " extraction --report " + (folder / "report.md").string() + " " + arguments + " 2> " +
+                          (folder / "err.txt").string();
+    int status = std::system(command.c_str());
+    return std::make_pair(WIFEXITED(status) ? WEXITSTATUS(status) : -1, read_text(folder / "err.txt"));
+  };
+
+  std::cout << "extraction: omleak extraction without its predictions table must fail and name it\n";
+  auto [code, err] = run("--view sky130_fd_sc_hd__nand2_1=" + (folder / "nand2.spice").string() +
+                         " --predictions " + (folder / "none.tsv").string());
+  EXPECT_EQ(code, 2);
+  EXPECT_NE(err.find((folder / "none.tsv").string()), std::string::npos) << err;
+  EXPECT_FALSE(fs::exists(folder / "report.md"));
+
+  std::cout << "extraction: a view of a cell the configuration lacks must fail\n";
+  auto [unknown_code, unknown_err] = run("--view nokit=" + (folder / "nand2.spice").string());
+  EXPECT_EQ(unknown_code, 2);
+  EXPECT_NE(unknown_err.find("nokit"), std::string::npos) << unknown_err;
+
+  std::cout << "extraction: a missing DC view must fail and name it\n";
+  auto [view_code, view_err] = run("--view sky130_fd_sc_hd__nand2_1=" + (folder / "absent.spice").string());
+  EXPECT_EQ(view_code, 2);
+  EXPECT_NE(view_err.find((folder / "absent.spice").string()), std::string::npos) << view_err;
 }
