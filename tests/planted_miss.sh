@@ -8,13 +8,15 @@ copy=$root/build/planted
 corner=tt_100C_1v80
 cell=omleak_nand4_1
 
-# Copy the sources, the compiler cache and the result tables of the main run
+# Copy the sources, the compiler cache, the extracted views and the result tables of the main run
 [ -d build/runs ] || { echo "planted miss: build/runs is missing; run omleak characterise first" >&2; exit 1; }
+[ -d build/extract ] || { echo "planted miss: build/extract is missing; run omleak characterise first" >&2; exit 1; }
 echo "planted miss: copying the project to $copy"
 rm -rf "$copy"
 mkdir -p "$copy/build"
 git ls-files -z | tar --null -T - -cf - | tar -xf - -C "$copy"
 cp -r build/runs "$copy/build/runs"
+cp -r build/extract "$copy/build/extract"
 cp -r build/ccache "$copy/build/ccache"
 
 # Apply the deliberate bug and build the copy as a fault build

@@ -32,7 +32,7 @@ trap finish EXIT
 
 # Check the tools
 stage "tools"
-for tool in cmake ninja ccache ngspice yosys sta signoff stdbuf patch git gnuplot; do
+for tool in cmake ninja ccache ngspice magic netgen yosys sta signoff stdbuf patch git gnuplot; do
   command -v "$tool" >/dev/null || { echo "missing tool: $tool" >&2; exit 1; }
 done
 : "${PDK_ROOT:?PDK_ROOT must point at the process kits}"
@@ -72,6 +72,10 @@ $omleak -j "$jobs" floor --check --report build/report/floor.md
 # Characterise, verify the staged libraries and publish those that pass
 stage "characterise"
 $omleak -j "$jobs" characterise
+
+# Extracted views over their netlists of record, against single devices
+stage "extraction report"
+$omleak -j "$jobs" extraction --report build/report/extraction.md
 
 # Every cell or corner left out must stand on the pending list
 stage "left out"

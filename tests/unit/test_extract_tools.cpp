@@ -8,6 +8,7 @@
 #include "corners/config.h"
 #include "extract/extract.h"
 #include "netlist/netlist.h"
+#include "util/error.h"
 #include "util/files.h"
 #include "util/process.h"
 
@@ -92,5 +93,44 @@ TEST(ExtractTools, KitCellsMatchTheKit) {
     std::cout << result.cell << ": " << result.devices << " devices, " << result.resistors << " resistors shorted, "
               << result.capacitors << " capacitors kept, " << result.dropped << " dropped, " << result.seconds
               << " s\n";
+  }
+
+  // Load each extracted cell from its view, with its record twin right behind it
+  std::cout << "load the library's cells from the views\n";
+  std::vector<Cell> cells = load_cells(config);
+  ASSERT_EQ(cells.size(), 12u);
+  for (size_t i = 0; i < expected.size(); ++i) {
+    const Cell& view = cells[2 * i];
+    const Cell& twin = cells[2 * i + 1];
+    EXPECT_EQ(view.spec.name, expected[i]);
+    EXPECT_EQ(view.subckt.file, folder / (expected[i] + ".spice"));
+    EXPECT_TRUE(view.spec.twin_of.empty());
+    EXPECT_EQ(twin.spec.name, expected[i] + "__record");
+    EXPECT_EQ(twin.spec.twin_of, expected[i]);
+    EXPECT_EQ(class_cell(twin.spec), expected[i]);
+    EXPECT_FALSE(twin.spec.kit);
+    EXPECT_TRUE(twin.spec.extracted.empty());
+    EXPECT_EQ(twin.subckt.file, folder / expected[i] / "record.spice");
+    EXPECT_EQ(twin.subckt.ports, view.subckt.ports);
+    EXPECT_EQ(twin.subckt.transistors, view.subckt.transistors);
+    EXPECT_EQ(twin.states.size(), view.states.size());
+  }
+  EXPECT_EQ(cells[6].spec.name, "omleak_nand4_1");
+
+  // Read the netlists of record alone, as the floor study does
+  std::vector<Cell> record = load_cells(config, true);
+  ASSERT_EQ(record.size(), 9u);
+  EXPECT_EQ(record[2].subckt.file, config.kit.cells_spice);
+
+  // Refuse a view that extract has not written
+  config.cells[0].extracted = folder / "absent.spice";
+  try {
+    load_cells(config);
+    ADD_FAILURE() << "a missing view was read";
+  } catch (const Error& error) {
+    EXPECT_NE(std::string(error.what()).find("the extracted view of sky130_fd_sc_hd__inv_1 does not exist"),
+              std::string::npos)
+        << error.what();
+    EXPECT_NE(std::string(error.what()).find("run omleak extract"), std::string::npos) << error.what();
   }
 }

@@ -192,7 +192,7 @@ TEST(NetlistCells, LoadsLibraryCells) {
   const char* root = std::getenv("PDK_ROOT");
   ASSERT_TRUE(root && *root) << "PDK_ROOT is not set";
   Config config = load_config(source_dir / "config/library.toml", source_dir);
-  std::vector<Cell> cells = load_cells(config);
+  std::vector<Cell> cells = load_cells(config, true);
   ASSERT_EQ(cells.size(), 9u);
 
   EXPECT_EQ(cells[0].spec.name, "sky130_fd_sc_hd__inv_1");

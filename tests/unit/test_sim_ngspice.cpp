@@ -143,7 +143,7 @@ TEST_F(SimNgspice, MuxMatchesASecondDeckOfSourcePowers) {
   ASSERT_FALSE(find_program("ngspice").empty()) << "ngspice is not on PATH";
   const fs::path root = OMLEAK_SOURCE_DIR;
   Config config = load_config(root / "config/library.toml", root);
-  std::vector<Cell> cells = load_cells(config);
+  std::vector<Cell> cells = load_cells(config, true);
   const Cell* mux = nullptr;
   for (const auto& cell : cells)
     if (cell.spec.name == "omleak_mux2t_1") mux = &cell;
