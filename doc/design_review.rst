@@ -3,7 +3,7 @@ Design review findings
 
 This page holds each finding of the design review of the omleak plan, with its failing case, its severity, the fix in omleak or the reason for none, and what covers it. Tests are GoogleTest cases run by ``ctest`` (``Suite.Case``). Stages are those of ``tests/run.sh``, which CI runs through ``.ci/run``. Reports are named by their title and section. Where nothing covers a fix, the row says so.
 
-Findings R13 to R16 concern the extracted views and the hdll twins of the next release (``brief:extracted-netlists`` and ``brief:hdll`` in ``signoff/pending``). None of them is built, and they are not listed here.
+Findings R13 to R16 concern the extracted views of the kit cells, which are built. The ``hdll_pfet_length`` fault of R14 belongs to the hdll twins, which are not built yet (``brief:hdll`` in ``signoff/pending``).
 
 Serious findings
 ----------------
@@ -40,8 +40,8 @@ Serious findings
    * - R5
      - Sub-ohm resistors in an extracted netlist turn 13.0 fW into 298 pW.
      - medium
-     - Not built in this release, because the netlists of record hold no resistor. The extracted views are listed as ``brief:extracted-netlists``.
-     - Nothing, because no extracted netlist is read.
+     - Replaced by R16: the DC view shorts every extracted resistor, whatever its value, so no threshold is applied.
+     - See R16.
    * - R6
      - One script per (cell, section) needs 56 model loads and more operating points than a direct run of every listed corner.
      - high
@@ -77,6 +77,26 @@ Serious findings
      - medium
      - Refinement runs inside omleak's own session loop. Each task of the Slurm array runs ``omleak characterise --run-section SECTION-PART``, which simulates, fits and refines one part of a section with ngspice held open on the node and keeps the refined result table. The collect job waits for the whole array (``afterok``) and runs ``--collect``, which refits from those tables, writes, verifies and publishes. It refuses a table whose fingerprint differs from the current inputs of its part, and names the task and log of a table that is missing. A plain ``characterise`` refits a part from its table when the fingerprint holds, so a corner added inside the sampled range costs only its verify.
      - The slurm stage (``tests/slurm.sh``) starts a one-node cluster, runs the array of the tt and ss sections of ``tests/cases/slurm/small.toml``, and requires every library to equal a local run of the same configuration byte for byte. In the run of ``.ci/run`` at 33b90d2, the ss task refined its section in a second pass on the node. The stage also requires a submission without a controller to fail naming ``sbatch``, and an array with a broken section to leave its collect job unstarted and publish nothing. ``Slurm.ScriptsOfTheSmallLibrary``, ``Slurm.CollectNamesTheTaskThatLeftNoTable``, ``Slurm.FingerprintFollowsTheInputsNotTheirPlace`` (a comment or a corner inside the range keeps every fingerprint, a changed netlist changes its own part's only, and a widening corner, gmin or the plan change every part's), ``SmallLibrary.CollectRepeatsTheLibraries``, ``SmallLibrary.CollectRefusesTablesOfOtherInputs``, ``SmallLibrary.AddedCornerReusesTheTables``.
+   * - R13
+     - Verify simulated the netlist of record while the library was written from the extracted view. Kit ``nand2_1`` ``!A&!B`` at tt, 25 C, 1.8 V is 17.6 fW extracted and 58.6 fW in the netlist of record, so the NAND2 would miss at every corner.
+     - high
+     - A cell with a layout names its DC view in ``config/library.toml`` (``extracted``). Characterise includes that file, verify's own reader includes the same file as ``omleak extract`` wrote it and never merges it again, and ``signoff/omleak.toml`` points each kit cell's ``netlist`` at it. Verify stops when the file is missing.
+     - ``VerifyRun.ReadsTheExtractedViewOfTheConfiguration`` (the deck includes the named file and not the kit's subckt, the kit inverter's values miss against it, and a missing view stops verify). The characterise stage verifies every written value of the extracted kit cells at all 28 corners, and the verify committed samples stage holds the committed sample, written from the extracted views, against the same files.
+   * - R14
+     - netgen printed "Circuits match uniquely. Property errors were found." and exited 0 for a pfet at L 0.18 µm against 0.15 µm, so a wrong length would pass the match.
+     - high
+     - ``omleak extract`` reads netgen's report and takes only "Circuits match uniquely." with no property error and no error line as a match. Anything else leaves the cell without an extracted view, deletes an old one, and stops the run with netgen's lines and the report's name. A missing, empty or cut-short report fails.
+     - ``ExtractReport.PropertyErrorsAreNoMatch`` and ``ExtractReport.MissingDeviceIsNoMatch`` on reports that the project's runs of netgen wrote, ``ExtractReport.EmptyOrCutShortIsRefused``, ``ExtractCli.PropertyErrorsAreRefused`` (a netlist of record with 0.18 µm devices against the kit's ``nand2_1`` layout), ``ExtractCli.LayoutDoesNotMatchTheRecord`` (one device removed). The ``hdll_pfet_length`` fault is not built, because the hdll twins are not.
+   * - R15
+     - The extracted ``nand2_1`` ``!A&!B`` at ss, -40 C reads -0.02 to 0.09 fW, so ln P is undefined for some samples and the NAND2, then every ss corner, would be dropped.
+     - high
+     - A state line with any sample below ten times the resolution (2 fW) is fitted on ln(P + P0), P0 the resolution of 0.2 fW. A prediction below zero is written as zero, and the characterisation report lists every written value below 2 fW. The method says that the bounds' justification holds for the netlists of record only, and gives the extracted views' smallest states at ``ss_n40C_1v28``. States below the floor carry no input share in the characterisation report.
+     - ``FloorFit.NegativeReadingsAreFittedOnTheShiftedLogarithm``, ``FloorFit.TenTimesTheResolutionSetsTheFloor``, ``FloorFit.ReadingBelowMinusTheResolutionThrows``, ``InputShares.StatesAtTheFloorCarryNoShare``. The characterise stage writes and verifies the extracted cells at ``ss_n40C_1v28`` (``build/report/characterise.md``, section "States at the floor"). signoff's own leakage comparison fails on 16 such values, because it holds leakage to a factor of 1.35 with no absolute floor. They stand on ``signoff/pending`` as ``tool:`` rows, and verify's absolute bound is the check that stands in.
+   * - R16
+     - A merge threshold chosen by scanning upward found nothing to merge below 0.49 Ω and kept every resistor, leaving a Kirchhoff residual of 0.86 fA on a 9.8 fA state.
+     - high
+     - The DC view shorts every extracted resistor, whatever its value, and keeps the capacitors. Every operating point checks Kirchhoff's current law on every state: the sum of its source currents times VDD must be at most the resolution for each transistor of the cell. The limit per transistor was chosen from the result tables, where the netlists of record reach at most 0.083 fW per transistor (the method, section "Operating point checks").
+     - ``ExtractMerge.LargeResistorsAreShortedToo`` (every resistor of 10 kΩ and above is shorted too), ``ExtractMerge.KitNand2View``, ``ExtractMerge.ResistorJoiningTwoPortsFails``, ``SimLog.KirchhoffLimitPerTransistor`` (just within and just past the limit in both senses, and a cell of more transistors), ``SimLog.CellWithoutTransistorsThrows``. The ``unmerged_resistors`` fault of ``signoff/omleak.toml`` keeps every resistor, and characterise stops with "breaks Kirchhoff's current law".
    * - R17
      - Every part is its own ngspice process with a model load of about 7 s, and the hdll twins and extracted views double each section's transistors. Three parses per section (characterise, verify and the ``swapped_when`` verify) add about 9 minutes on two cores to a suite that took 54 to 58 minutes.
      - high

@@ -254,9 +254,10 @@ int run_calibrate(const CalibrateOptions& options) {
   }
   if (rows.empty()) throw Error("calibrate: no written corner has a shipped table");
 
-  // Devices of the kit cells
+  // Devices of the kit cells, from the netlist that their values were written from
   std::string cells_text = read_text(config.cells_spice);
   std::map<std::string, std::vector<Device>> devices;
+  std::map<std::string, std::string> device_file;
   std::vector<Kind> kinds;
   std::map<std::string, size_t> kind_index;
   auto add_kind = [&](const std::string& name, const std::string& model, const std::string& parameters, bool pfet) {
@@ -265,8 +266,11 @@ int run_calibrate(const CalibrateOptions& options) {
     kinds.push_back({name, model, parameters, pfet});
   };
   for (const auto& name : kit_cells) {
-    verify::Subckt subckt = verify::find_subckt(cells_text, name, config.cells_spice.string());
-    devices[name] = parse_devices(subckt.text, config.cells_spice.string(), subckt.line);
+    const verify::ConfigCell* entry = config.cell(name);
+    device_file[name] = entry && !entry->extracted.empty() ? entry->extracted.string() : config.cells_spice.string();
+    std::string text = device_file[name] == config.cells_spice.string() ? cells_text : read_text(device_file[name]);
+    verify::Subckt subckt = verify::find_subckt(text, name, device_file[name]);
+    devices[name] = parse_devices(subckt.text, device_file[name], subckt.line);
     for (const auto& device : devices[name]) {
       add_kind(device_kind(device), device.model, device.parameters, device.pfet);
       std::string twin = twin_kind(device);
@@ -343,7 +347,7 @@ int run_calibrate(const CalibrateOptions& options) {
       std::map<std::string, int> known = minterm_levels(state, cell.inputs, holder->file.string());
       known["VPWR"] = known["VPB"] = 1;
       known["VGND"] = known["VNB"] = 0;
-      auto paths = leak_paths(devices[name], known, config.cells_spice.string());
+      auto paths = leak_paths(devices[name], known, device_file[name]);
       if (!paths || paths->channels.empty()) {
         stacked[name].push_back(state.when);
         continue;

@@ -39,7 +39,8 @@ std::vector<Device> parse_devices(const std::string& subckt_text, const std::str
   for (const auto& [card, number] : cards) {
     std::vector<std::string> words = split_ws(card);
     char kind = static_cast<char>(std::tolower(static_cast<unsigned char>(words[0][0])));
-    if (kind == '.') continue;
+    // Skip the capacitors of an extracted view, which carry no DC current
+    if (kind == '.' || kind == 'c') continue;
     if (kind != 'x' && kind != 'm') fail_at(file, number, "element " + words[0] + " is not a transistor");
     if (words.size() < 6) fail_at(file, number, "transistor " + words[0] + " needs four nodes and a model");
     Device device;

@@ -191,7 +191,7 @@ int run_design(const DesignOptions& options) {
     runs[i].sta = read_sta(read_text(stas[i].log), stas[i].log.string(), names, runs[i].netlist);
   }
 
-  // Netlists of record of the cells in use
+  // Netlists that the cells in use were written from: the extracted view, else the netlist of record
   std::map<std::string, SubcktPorts> subckts;
   std::map<std::string, std::string> subckt_text;
   std::string kit_text = read_text(config.cells_spice);
@@ -200,8 +200,13 @@ int run_design(const DesignOptions& options) {
       if (subckts.count(instance.cell)) continue;
       const verify::ConfigCell* cell = config.cell(instance.cell);
       if (!cell) fail_at(run.netlist_file.string(), instance.line, "cell " + instance.cell + " is not configured");
-      verify::Subckt subckt = cell->kit ? verify::find_subckt(kit_text, instance.cell, config.cells_spice.string())
-                                        : verify::find_subckt(read_text(cell->netlist), instance.cell, cell->netlist.string());
+      if (!cell->extracted.empty() && !fs::is_regular_file(cell->extracted))
+        fail_in(config.file.string(), "the extracted view of " + instance.cell + " does not exist: " +
+                                          cell->extracted.string() + " (run omleak extract)");
+      verify::Subckt subckt =
+          !cell->extracted.empty() ? verify::find_subckt(read_text(cell->extracted), instance.cell, cell->extracted.string())
+          : cell->kit              ? verify::find_subckt(kit_text, instance.cell, config.cells_spice.string())
+                                   : verify::find_subckt(read_text(cell->netlist), instance.cell, cell->netlist.string());
       subckts[instance.cell] = {subckt.name, subckt.ports};
       subckt_text[instance.cell] = subckt.text;
     }

@@ -63,6 +63,22 @@ TEST(CalibrateDevices, OtherElementsFail) {
   EXPECT_THROW(parse_devices(".subckt c A Y\n.ends\n", "cells.spice", 1), Error);
 }
 
+TEST(CalibrateDevices, CapacitorsOfAnExtractedViewAreSkipped) {
+  std::string view =
+      ".subckt c A VGND VNB Y\n"
+      "X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 ad=0.169 pd=1.82 as=0.169 ps=1.82 w=0.65 l=0.15\n"
+      "C0 A VGND 0.00949f\n"
+      "C1 Y VNB 0.1948f\n"
+      ".ends\n";
+  std::vector<Device> devices = parse_devices(view, "extract/c.spice", 3);
+  ASSERT_EQ(devices.size(), 1u);
+  EXPECT_EQ(devices[0].line, 4);
+  EXPECT_EQ(devices[0].parameters, "ad=0.169 pd=1.82 as=0.169 ps=1.82 w=0.65 l=0.15");
+
+  // A resistor left in the view still fails
+  EXPECT_THROW(parse_devices(view + "R0 Y Y.t0 10\n", "extract/c.spice", 3), Error);
+}
+
 TEST(CalibrateDevices, Nand2PathsPerState) {
   std::vector<Device> devices = parse_devices(nand2, "cells.spice", 1);
 

@@ -8,6 +8,8 @@ omleak characterises the state-dependent leakage of standard cells and writes it
 |---|---|
 | `signoff` | the project's sign-off; only `SIGNOFF PASS`, its last line, is signed off |
 | ngspice | characterisation and verification runs |
+| Magic 8.3 (`magic`) | extracting the kit cells from their layouts, in batch |
+| netgen (`netgen`) | matching each extraction against its netlist of record |
 | Yosys | mapping a small design with every written library, and the designs of the design leakage check |
 | OpenSTA (`sta`) | reading every written library, and the design leakage check |
 | gnuplot | the plot of the single-multiplier study (Debian package `gnuplot-nox`) |
@@ -24,7 +26,7 @@ Write the default library (every corner that passes verify, under `build/lib/`):
 
     cmake -S . -B build/cmake -G Ninja && cmake --build build/cmake && build/cmake/omleak characterise
 
-Pass the tests (unit tests, floor study check, characterisation with its verify, the pending check of what was left out, a byte comparison of the published libraries with the files that verify passed, verification of the committed samples, a planted miss on a patched copy, OpenSTA, Yosys mapping, the calibration and multiplier reports, the design leakage check, the Slurm job array of a small library and `signoff run`):
+Pass the tests (unit tests, floor study check, extraction and characterisation with its verify, the extraction report, the pending check of what was left out, a byte comparison of the published libraries with the files that verify passed, verification of the committed samples, a planted miss on a patched copy, OpenSTA, Yosys mapping, the calibration and multiplier reports, the design leakage check, the Slurm job array of a small library and `signoff run`):
 
     bash tests/run.sh
 
@@ -37,7 +39,9 @@ On two pinned cores (`taskset -c 0,1`) the whole `.ci/run` took 36.8 minutes at 
 | command | does |
 |---|---|
 | `omleak characterise` | simulates, fits and refines each part of each section, writes `build/stage/`, verifies it, and publishes what passes to `build/lib/CORNER/omleak__CORNER.lib`, with reports in `build/report/` |
-| `omleak characterise --collect` | refits, verifies and publishes from the result tables already in `build/runs/`, and refuses a table of other inputs |
+| `omleak characterise --collect` | refits, verifies and publishes from the result tables and extracted views already in `build/`, and refuses a table of other inputs |
+| `omleak extract` | extracts every cell that names a `layout` with Magic, matches it with netgen against its netlist of record, and writes its DC view; `characterise` runs it first |
+| `omleak extraction` | the extracted views against their netlists of record, per state and corner, and against runs of their leaking transistors alone; reads `build/report/predictions.tsv` and writes `doc/reports/extraction.md` |
 | `omleak characterise --section tt` | builds one section (and nothing that borrows from another) |
 | `omleak verify [LIB...]` | compares every written value with a direct run; writes `build/verify/` and exits 1 on any miss |
 | `omleak verify --published` | simulates nothing: holds `build/lib/` byte for byte against the files that the verify passes of the last `characterise` read and passed |
@@ -53,6 +57,12 @@ Every command takes `-j N` for the number of ngspice processes at once (default:
 ## What a library holds
 
 A written library holds leakage only. Besides the header and the `leakage_power` groups that the method describes, each cell has its `area`, `cell_leakage_power`, the power and ground pins `VGND`, `VNB`, `VPB` and `VPWR`, and its signal pins. An input pin carries its `direction` and its related power and ground pins, and an output pin carries its `function` as well. There is no pin capacitance, no timing arc and no internal power, so the library is meant to be read beside the timing views of the same corner, such as the kit's Liberty of that corner for the kit cells. The team's own cells have no timing view in this repository.
+
+## Extracted views
+
+The kit cells are written from their layouts. Each has a `layout` (the kit's Magic view) and an `extracted` path in `config/library.toml`, and `[extract]` there names Magic, netgen, their set-up files, the Tcl template `decks/extract.tcl` and the folder `build/extract/`. `omleak extract` runs Magic twice per cell and netgen once, and writes the DC view, in which every extracted resistor is shorted and every capacitor is kept, to the `extracted` path. A cell whose layout does not match its netlist of record uniquely, or matches it with property errors (a device of another size), gets no extracted view, and the run stops with netgen's lines and the name of its report (`build/extract/CELL/lvs.out`). So does a missing program, a missing layout or a garbled extraction, before anything is published.
+
+The library takes the extracted view's values, and verify and `signoff` simulate the same file. The netlist of record is characterised beside it as `CELL__record`, whose values appear only in `build/report/predictions.tsv` and the extraction report. If one kit cell names a layout, every kit cell must, because the kit's SPICE and an extracted view would both define the cell in one deck. An extracted state can read within ngspice's resolution of zero. Such a value is written as it is fitted, or as zero where the fit lies below zero, and the characterisation report lists it under "States at the floor".
 
 ## Parts and result tables
 
@@ -72,7 +82,7 @@ Without `--submit` the scripts are only written, so that you can read them, add 
 
 ## Cells
 
-Every library holds three kit cells, read from the kit's SPICE, and the team's own cells in `cells/`, each with its netlist of record (sky130_fd_pr devices in the kit's port order) and a Verilog model.
+Every library holds three kit cells, extracted from the kit's layouts (section "Extracted views"), and the team's own cells in `cells/`, each with its netlist of record (sky130_fd_pr devices in the kit's port order) and a Verilog model.
 
 | cell | function | states | class |
 |---|---|---|---|
@@ -102,8 +112,8 @@ The corner list of this project's `config/library.toml` must equal the specifica
 
 | path | contents |
 |---|---|
-| `src/` | the program: `liberty/`, `netlist/`, `corners/`, `sim/` (decks, sessions, results), `fit/` (plan, forms), `verify/`, `calibrate/` (calibration and the multiplier study), `design/` (the design leakage check), the commands in `characterise.cpp`, `section.cpp`, `study.cpp`, `bench.cpp`, and `main.cpp` |
-| `decks/` | SPICE deck templates for characterisation and verification |
+| `src/` | the program: `liberty/`, `netlist/`, `corners/`, `extract/` (Magic, netgen and the DC view), `extraction/` (the extraction report), `sim/` (decks, sessions, results), `fit/` (plan, forms), `verify/`, `calibrate/` (calibration and the multiplier study), `design/` (the design leakage check), the commands in `characterise.cpp`, `section.cpp`, `study.cpp`, `bench.cpp`, and `main.cpp` |
+| `decks/` | SPICE deck templates for characterisation, verification and the single-device runs, and the Magic Tcl template of the extraction |
 | `cells/` | netlists of record and Verilog models of the team's cells |
 | `config/library.toml` | cells, corners, kit paths, sample plan, gmin |
 | `spec/leakage.toml` | classes and bounds of the specification (locked) |

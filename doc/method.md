@@ -27,7 +27,10 @@ omleak runs ngspice in pipe mode (`ngspice -p`), one process per part of a model
 - misses a vector, repeats one, or prints one that is not a finite number,
 - has `v(sup)` away from the point's VDD or a temperature other than the point's,
 - has an output outside 10% of VDD of the rail that the Liberty function gives for the state,
-- has an internal net that drives a transistor gate (`xb` of `omleak_maj3_1`, `nb` of `omleak_xnor2_1`, `sb` of `omleak_mux2t_1`, the stage net of `buf_1`) outside 10% of VDD of either rail.
+- has an internal net that drives a transistor gate (`xb` of `omleak_maj3_1`, `nb` of `omleak_xnor2_1`, `sb` of `omleak_mux2t_1`, the stage net of `buf_1`) outside 10% of VDD of either rail,
+- has a state whose source currents do not balance: their sum times VDD must be at most the resolution in `config/library.toml` (0.2 fW) for each transistor of the cell.
+
+The last rule is Kirchhoff's current law over the state's sources, which the sky130 models obey only to a residual that grows with the number of transistors. Over the 29216 results of the 14 result tables of `omleak -j 7 characterise` at ab28c23, the largest residual was 0.083 fW per transistor (`omleak_nand4_4`) on the netlists of record and 0.056 fW per transistor on the extracted views, so every cell stays below half its limit. A netlist that keeps small resistors leaves far more (section "Extracted views").
 
 Internal nets are found in the netlist of record as the gate nets of its transistors that are not ports. A net between the devices of a stack is no gate net and may sit anywhere. The unit test `SimNgspice.InternalNodeAtMidRailFailsThePoint` holds such a net at half VDD in a cell whose output still reaches its rail, and the run fails there.
 
@@ -121,9 +124,25 @@ Three more forms can be chosen with `form`: `spline` (one spline of ln P of the 
 
 Beyond the sampled range a spline continues along the tangent at its end knot. A prediction outside the characterised range, or outside the sampled voltages, is flagged as extrapolated, also where the samples of its section reach it. The flag is written as a comment on the library and on every cell, in the characterisation report and on standard error. An extrapolated corner is held to the same bound as any other.
 
+## Extracted views
+
+A cell whose entry in `config/library.toml` names a `layout` is written from its layout-extracted netlist. `omleak extract`, which `omleak characterise` runs first, runs Magic in batch on the layout (`decks/extract.tcl`, with the kit's `sky130A.magicrc`) and extracts it twice. The devices-only extraction (`ext2spice lvs`) is matched by netgen against the netlist of record with the kit's `sky130A_setup.tcl`. netgen exits with 0 whatever it finds, so omleak reads its report, and anything but "Circuits match uniquely." with no "Property errors were found." leaves the cell without an extracted view and stops the run with the report's lines. The second extraction adds resistance and capacitance. Its devices carry the drain and source areas and perimeters (`ad`, `as`, `pd`, `ps`, in microns) that the kit's SPICE lacks.
+
+The DC view that omleak writes to the cell's `extracted` path shorts every extracted resistor, whatever its value, by merging its two nodes, and keeps every device and capacitor. A merged net takes the name of its port, or else the base of Magic's names (`a_113_47` for `a_113_47.t0` and `a_113_47.t1`). Capacitors are sorted and numbered afresh, because Magic writes some of them in an order that changes from run to run, and the view must be the same file for the same layout. The views of the kit cells hold 11 (`inv_1`), 28 (`buf_1`) and 22 (`nand2_1`) shorted resistors.
+
+Resistors are shorted because a small resistor corrupts the DC solution. ngspice's round-off at a node is about G·ε·VDD for the largest conductance G there, so the 0.49 Ω rail resistor of `nand2_1` leaves a residual current comparable with a cold state. The Kirchhoff check of every operating point (section "Operating point checks") guards the rule. In a scratch deck of the unmerged `nand2_1` at tt, from -40 C to 125 C and 1.28 V to 1.95 V, the residual reached 2.67 fW against the limit of 0.8 fW for its four transistors, while the merged view stayed at 0.16 fW. The fault `unmerged_resistors` of `signoff/omleak.toml` keeps every resistor, and characterise then stops at `sky130_fd_sc_hd__inv_1` `!A` with 0.509 fW against its limit of 0.4 fW.
+
+Each extracted cell is characterised with its netlist of record beside it in the same part, as a twin named `CELL__record` (the kit's subckt under that name, which extract writes to `build/extract/CELL/record.spice`). The twin is fitted, checked and predicted at every corner like any cell, and its values go to `build/report/predictions.tsv`, but never into a library. Verify and signoff simulate the very file that extract wrote (`netlist` under the cell's `[[cell]]` in `signoff/omleak.toml`). The floor study runs on the netlists of record.
+
+`omleak extraction` writes the report "Extraction report" (doc/reports/extraction.md), with the ratio of the two views per state and corner. It explains the ratios with a second simulation of only the transistors that carry each state's leakage, once with the record's parameters and once with the extracted geometry, one ngspice session per model section. The views differ most where a stack of off transistors carries the state, as in `nand2_1` `!A&!B`, because the junction geometry moves the node between them.
+
+### States at the floor
+
+Extracted states can lie far below ngspice's resolution. At `ss_n40C_1v28` the extracted `nand2_1` `!A&!B` reads 0.09 fW in verify's direct run, where its netlist of record gives 12.85 fW (section "Bounds"). A state line with any sample below ten times the resolution (2 fW), where ngspice's wander is a tenth of the reading or more, is fitted on ln(P + P0) in place of the split form, with P0 the resolution of 0.2 fW. A prediction below zero is written as zero. The characterisation report lists every written value below 2 fW (section "States at the floor"), and the extraction report gives such values as at the floor, without a ratio. The absolute bound of the cell's class governs them.
+
 ## Sections that take another section's surrogate
 
-In the combined models, hh and ll load the same transistor parameters as tt and differ only in resistors and capacitors, which the plain netlists do not hold. Their corners therefore take tt's surrogate. omleak still runs one direct operating point per state at each such corner in a session of its own section, and compares it with a direct point of tt at the same conditions. The largest difference must stay within the resolution in `config/library.toml` (0.2 fW), or the section's corners are left out. The run of `omleak characterise` in `tests/run.sh` reports 0.0000 fW for hh and for ll.
+In the combined models, hh and ll load the same transistor parameters as tt and differ only in resistors and capacitors, which the plain netlists do not hold. The extracted views hold Magic's own resistors and capacitors, not the kit's models, and their resistors are shorted. Their corners therefore take tt's surrogate. omleak still runs one direct operating point per state at each such corner in a session of its own section, and compares it with a direct point of tt at the same conditions. The largest difference must stay within the resolution in `config/library.toml` (0.2 fW), or the section's corners are left out. The run of `omleak characterise` in `tests/run.sh` reports 0.0000 fW for hh and for ll.
 
 ## Writing and publishing
 
@@ -163,7 +182,17 @@ The absolute bound of a class must sit above ngspice's resolution for the cells 
 
 The smallest states are direct values of the first verify pass in the characterise stage of `tests/run.sh` (`build/verify/points.tsv` of the two-core run at 0cb686a), and the wander is the floor study's figure per class (doc/reports/floor.md, "Classes at the chosen gmin"), the largest spread of a state's defined total from the chosen gmin down at the coldest, lowest-voltage sample point of each section.
 
-At `ss_n40C_1v28` the relative bound governs every class, because 5% of each class's smallest state is larger than its absolute bound. The multi-stage and pass-gate bounds of 1 fW sit above the wander of their cells and below 5% of their smallest states, as the plan intends.
+This justification holds for the netlists of record only. The extracted views of the kit cells have far smaller states at `ss_n40C_1v28`. The table gives verify's direct value of each view's smallest state there, and the same state of the netlist of record as its twin predicts it (`build/verify/points.tsv` and `build/report/predictions.tsv` of `omleak -j 7 characterise` at ab28c23).
+
+| cell | class | smallest extracted state at `ss_n40C_1v28` | netlist of record | absolute bound |
+|---|---|---|---|---|
+| `sky130_fd_sc_hd__inv_1` | single-stage | 0.078 fW (`!A`) | 12.85 fW | 0.5 fW |
+| `sky130_fd_sc_hd__nand2_1` | single-stage | 0.092 fW (`!A&!B`) | 12.85 fW | 0.5 fW |
+| `sky130_fd_sc_hd__buf_1` | multi-stage | 15.9 fW (`!A`) | 41.74 fW | 1 fW |
+
+For `inv_1` and `nand2_1` the absolute bound there is several times the state itself, so it says only that the written value lies within ngspice's resolution of zero. The bounds stay as specified.
+
+At `ss_n40C_1v28` the relative bound governs every class for the netlists of record, because 5% of each class's smallest state is larger than its absolute bound. The multi-stage and pass-gate bounds of 1 fW sit above the wander of their cells and below 5% of their smallest states, as the plan intends.
 
 The single-stage class contradicts its absolute bound. ngspice's wander in the defined total of `omleak_aoi221_1` (0.68 fW, in a state that draws 1.72 pW through `VPB`) is larger than the class's 0.5 fW. The bound stays as specified. It does not govern any written value of the cell, because 5% of the cell's smallest state at any corner is larger than the wander, but a single-stage state small enough for the absolute bound to govern would be judged below ngspice's resolution. Earlier, ngspice's round-off of a zero-biased bias pin was measured at up to 0.71 fW in the defined total, 0.72 of the allowed error at one reference point of the fs section (`omleak study`, doc/reports/surrogate.md). Verify compares with the defined total, so such round-off takes part of the allowed error.
 
@@ -193,7 +222,7 @@ The difference is tested with a second simulation of single transistors. Each tr
 
 ## Design leakage
 
-`omleak design` checks the written libraries the way a design uses them. Each design of `tests/cases/design/designs.toml` is mapped with `synth/map.tcl` onto the written library of each listed corner (the coldest, `ss_n40C_1v28`, the hottest within the characterised range, `tt_110C_1v90`, and `tt_025C_1v80`). OpenSTA reads the library and the mapped netlist, every input is held by `set_case_analysis`, and the leakage column of `report_power` gives the design total and each instance's share. The same netlist is written as a SPICE deck from the netlists of record, with the inputs on ideal sources and every instance on its own VPWR and VPB sources, and ngspice solves every vector of every corner of a section in one session. The ngspice total is the power of every supply and input source, as in the leakage definition.
+`omleak design` checks the written libraries the way a design uses them. Each design of `tests/cases/design/designs.toml` is mapped with `synth/map.tcl` onto the written library of each listed corner (the coldest, `ss_n40C_1v28`, the hottest within the characterised range, `tt_110C_1v90`, and `tt_025C_1v80`). OpenSTA reads the library and the mapped netlist, every input is held by `set_case_analysis`, and the leakage column of `report_power` gives the design total and each instance's share. The same netlist is written as a SPICE deck from the netlists that the values were written from (the extracted views of the kit cells, the netlists of record of the own cells), with the inputs on ideal sources and every instance on its own VPWR and VPB sources, and ngspice solves every vector of every corner of a section in one session. The ngspice total is the power of every supply and input source, as in the leakage definition.
 
 OpenSTA weights each `leakage_power` group by the probability that its `when` holds and gives `cell_leakage_power` the weight that remains (read in the leakage function of OpenSTA's power code). How the installed OpenSTA treats a pin held constant was taken from a run, not from the code. The design `one_mux`, a single `omleak_mux2t_1` driven through all eight states, gives an OpenSTA total equal to the written value of the state at every corner in the report, so exactly one `when` holds with weight 1 and `cell_leakage_power` drops out. omleak also evaluates every instance's state from the cells' functions and sums the written values, and the run fails when that sum and OpenSTA's total differ by more than 1e-5 of the sum.
 
