@@ -125,7 +125,7 @@ int run_bench(const BenchOptions& options) {
   base.out = options.out;
   base.workers = options.workers;
   const std::string commit = source_commit(options.root);
-  Setup setup = load_job(base);
+  Setup setup = load_job(base, true);
   const Config& config = setup.config;
   require_simulator(config);
   size_t states = 0;

@@ -17,7 +17,6 @@
 #include <fmt/ranges.h>
 
 #include "corners/config.h"
-#include "extract/extract.h"
 #include "fit/fit.h"
 #include "fit/forms.h"
 #include "liberty/liberty.h"
@@ -536,13 +535,7 @@ void write_report(const Setup& job, const std::vector<SectionRun>& runs, const s
 
 int run_characterise(const CharacteriseOptions& options) {
   // Extract the cells that have layouts. A refit and an array task read the views already written.
-  if (!options.collect && options.run_section.empty()) {
-    Config config = load_config(options.config, options.root);
-    bool layouts = std::any_of(config.cells.begin(), config.cells.end(),
-                               [](const CellSpec& cell) { return !cell.layout.empty(); });
-    if (layouts) extract_views(config, options.workers);
-  }
-  Setup job = load_job(options);
+  Setup job = load_job(options, !options.collect && options.run_section.empty());
 
   // Write, and perhaps submit, the Slurm job array
   if (options.slurm) {

@@ -13,6 +13,7 @@
 
 #include <fmt/format.h>
 
+#include "extract/extract.h"
 #include "sim/session.h"
 #include "util/error.h"
 #include "util/files.h"
@@ -148,13 +149,11 @@ KitHeader corner_header(const Config& config, const Corner& corner) {
 }
 
 // Header, corners and cells
-Setup load_job(const CharacteriseOptions& options) {
+Setup load_job(const CharacteriseOptions& options, bool extract) {
   Setup job;
   job.options = options;
   job.config = load_config(options.config, options.root);
   job.bounds = load_bounds(options.bounds);
-  job.cells = load_cells(job.config);
-  for (const auto& cell : job.cells) job.bounds.allowed(class_cell(cell.spec), 1.0);
   job.fit.form = parse_form(job.config.plan.form);
   job.fit.floor_w = job.config.resolution_fw * femto;
   job.deck_template = options.root / "decks" / "characterise.sp";
@@ -175,6 +174,13 @@ Setup load_job(const CharacteriseOptions& options) {
                     section->surrogate + ", which is not being built");
     }
 
+  // Extract the cells that have layouts, then read every cell
+  bool layouts = std::any_of(config.cells.begin(), config.cells.end(),
+                             [](const CellSpec& cell) { return !cell.layout.empty(); });
+  if (extract && layouts) extract_views(config, options.workers);
+  job.cells = load_cells(config);
+  for (const auto& cell : job.cells) job.bounds.allowed(class_cell(cell.spec), 1.0);
+
   // Headers of every corner to write
   for (const auto& corner : config.corners)
     for (const Section* section : job.built)
@@ -182,8 +188,6 @@ Setup load_job(const CharacteriseOptions& options) {
   for (const auto& corner : job.corners) job.headers[corner.name] = corner_header(config, corner);
   return job;
 }
-
-
 
 int deck_transistors(const Cell& cell) { return static_cast<int>(cell.states.size()) * cell.subckt.transistors; }
 

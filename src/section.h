@@ -81,8 +81,9 @@ std::vector<std::vector<const Cell*>> split_parts(const std::vector<Cell>& cells
 std::string part_fingerprint(const Setup& job, const SectionRun& run);
 KitHeader corner_header(const Config& config, const Corner& corner);
 
-// Header, corners and cells of the sections to build
-Setup load_job(const CharacteriseOptions& options);
+// Header, corners and cells of the sections to build. With extract, the cells that have layouts are
+// extracted first; otherwise their views must already exist.
+Setup load_job(const CharacteriseOptions& options, bool extract = false);
 
 // Throw an Error naming the configuration when its ngspice is not on PATH
 void require_simulator(const Config& config);

@@ -175,7 +175,31 @@ int run_study(const StudyOptions& options) {
   base.sections = options.sections;
   base.workers = options.workers;
   const std::string commit = source_commit(options.root);
-  Setup setup = load_job(base);
+
+  // Keep the forms and budgets asked for, before any extraction or simulation
+  std::vector<Budget> budget_list = budgets(load_config(options.config, options.root).plan);
+  std::vector<Form> forms = {Form::spline, Form::split, Form::mechanism, Form::lowrank};
+  if (!options.forms.empty()) {
+    std::vector<Form> chosen;
+    for (const auto& name : options.forms) chosen.push_back(parse_form(name));
+    forms = chosen;
+  }
+  if (!options.budgets.empty()) {
+    std::vector<Budget> chosen;
+    for (const auto& name : options.budgets) {
+      auto found = std::find_if(budget_list.begin(), budget_list.end(),
+                                [&](const Budget& budget) { return budget.name == name; });
+      if (found == budget_list.end()) {
+        std::string known;
+        for (const auto& budget : budget_list) known += (known.empty() ? "\"" : ", \"") + budget.name + "\"";
+        throw Error("study: no budget \"" + name + "\"; the budgets are " + known);
+      }
+      chosen.push_back(*found);
+    }
+    budget_list = chosen;
+  }
+
+  Setup setup = load_job(base, true);
   require_simulator(setup.config);
 
   // Study each section in one part, because the trials compare forms and budgets, not parts
@@ -198,29 +222,7 @@ int run_study(const StudyOptions& options) {
   if (references.empty()) throw Error(setup.config.file.string() + ": no section with its own surrogate to study");
 
   // Plan one trial per form, budget and section, each with its own setup
-  std::vector<Budget> budget_list = budgets(setup.config.plan);
-  std::vector<Form> forms = {Form::spline, Form::split, Form::mechanism, Form::lowrank};
 
-  // Keep the forms and budgets asked for
-  if (!options.forms.empty()) {
-    std::vector<Form> chosen;
-    for (const auto& name : options.forms) chosen.push_back(parse_form(name));
-    forms = chosen;
-  }
-  if (!options.budgets.empty()) {
-    std::vector<Budget> chosen;
-    for (const auto& name : options.budgets) {
-      auto found = std::find_if(budget_list.begin(), budget_list.end(),
-                                [&](const Budget& budget) { return budget.name == name; });
-      if (found == budget_list.end()) {
-        std::string known;
-        for (const auto& budget : budget_list) known += (known.empty() ? "\"" : ", \"") + budget.name + "\"";
-        throw Error("study: no budget \"" + name + "\"; the budgets are " + known);
-      }
-      chosen.push_back(*found);
-    }
-    budget_list = chosen;
-  }
   std::deque<Setup> setups;
   std::deque<Trial> trials;
   std::vector<std::string> not_run;

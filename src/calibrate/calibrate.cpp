@@ -520,13 +520,14 @@ int run_calibrate(const CalibrateOptions& options) {
   // Second simulation
   md += "## Single devices\n\n";
   md += fmt::format(
-      "To explain the ratios, every transistor of the kit cells was simulated alone in a second deck "
-      "(`decks/devices.sp`), off with VDD across its channel: gate, source and body at one rail and the drain at "
+      "To explain the ratios, every transistor of the kit cells, as the netlist that their values were written "
+      "from gives it (the extracted view of a cell with a layout, with its junction geometry), was simulated alone in "
+      "a second deck (`decks/devices.sp`), off with VDD across its channel: gate, source and body at one rail and the drain at "
       "the other. The decks ran at every written corner in each of the {} configured model sections at the "
       "configured gmin ({:g} S), and again in the shipped corners' own sections at ngspice's default gmin "
       "(1e-12 S). Each pfet_01v8_hvt was also simulated as pfet_01v8 of the same size.\n\n",
       config.sections.size(), config.gmin);
-  md += "A switch-level view of the kit's netlist gives, for each state, the transistors that are off with a rail "
+  md += "A switch-level view of that netlist gives, for each state, the transistors that are off with a rail "
         "on each side and those whose drain and source sit together at the rail away from their body. The "
         "state's estimate is the sum of the first ones' power off and the second ones' junction power, each taken "
         "from its own single transistor in the same deck. ";

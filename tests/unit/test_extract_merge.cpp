@@ -104,7 +104,7 @@ TEST(ExtractMerge, LargeResistorsAreShortedToo) {
   EXPECT_EQ(nodes_of(view), (std::set<std::string>{"A", "Y", "VGND", "VNB"}));
   EXPECT_NE(view.text.find("X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 ad=0.1 w=0.65 l=0.15\n"), std::string::npos)
       << view.text;
-  EXPECT_NE(view.text.find("C0 Y VNB 0.1f\n"), std::string::npos) << view.text;
+  EXPECT_NE(view.text.find("C0 VNB Y 0.1f\n"), std::string::npos) << view.text;
 }
 
 TEST(ExtractMerge, CollapsedCapacitorIsDropped) {
@@ -121,9 +121,23 @@ TEST(ExtractMerge, CollapsedCapacitorIsDropped) {
                         ".ends\n");
   EXPECT_EQ(view.capacitors, 1);
   EXPECT_EQ(view.dropped, 2);
-  EXPECT_NE(view.text.find("C2 n VNB 0.3f\n"), std::string::npos) << view.text;
-  EXPECT_EQ(view.text.find("C0 "), std::string::npos) << view.text;
+  EXPECT_NE(view.text.find("C0 VNB n 0.3f\n"), std::string::npos) << view.text;
   EXPECT_EQ(view.text.find("C1 "), std::string::npos) << view.text;
+  EXPECT_EQ(view.text.find("C2 "), std::string::npos) << view.text;
+}
+
+// Magic writes some capacitors in an order that changes from run to run
+TEST(ExtractMerge, CapacitorOrderDoesNotChangeTheView) {
+  std::cout << "write the same view from two orders of the same capacitors\n";
+  const std::string head =
+      ".subckt cell A Y VNB\n"
+      "X0 Y.t0 A VNB VNB sky130_fd_pr__nfet_01v8 ad=0.1\n"
+      "R0 Y Y.t0 25.5\n";
+  DcView first = shorted("order_a.spice", head + "C0 A Y.t0 0.2f\nC1 VNB A 0.1f\nC2 Y VNB 0.3f\n.ends\n");
+  DcView second = shorted("order_b.spice", head + "C0 Y VNB 0.3f\nC1 Y.t0 A 0.2f\nC2 A VNB 0.1f\n.ends\n");
+  auto body = [](const std::string& text) { return text.substr(text.find(".subckt")); };
+  EXPECT_EQ(body(first.text), body(second.text));
+  EXPECT_NE(first.text.find("C0 A VNB 0.1f\nC1 A Y 0.2f\nC2 VNB Y 0.3f\n"), std::string::npos) << first.text;
 }
 
 TEST(ExtractMerge, GroupNames) {

@@ -374,7 +374,7 @@ TEST_F(VerifyRun, ReadsTheExtractedViewOfTheConfiguration) {
   const InverterPowers& powers = simulated()[0];
   fs::path library = write_case("extracted.lib", library_text("tt_025C_1v80", 1.8, 25, "!A", "A", powers, true));
   VerifyOptions options = options_for(library, "extracted");
-  options.config = source_dir / "tests" / "cases" / "verify" / "extracted.toml";
+  options.config = source_dir / "tests" / "cases" / "verify" / "named_view.toml";
 
   // The kit's inverter misses against the wider one in both states
   std::printf("[ verify   ] the kit inverter's values against tests/cases/verify/inv_wide.spice\n");
