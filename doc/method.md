@@ -214,7 +214,7 @@ Before the samples reached the hottest listed temperature, the characterise stag
 
 `omleak calibrate` compares the written states of the kit cells with the kit's shipped `leakage_power` groups at every written corner that the kit ships. States are matched by the truth table of their `when`, so that `!A & B` and `B&!A` are one state, and a state on either side without its partner stops the run. The ratio of omleak's value to the shipped one is reported per state and corner, with the median and the worst per cell and section and the pairs of states that the two rank in the other order. No bound is set, and no shipped value is written to a library or used in a fit. A written corner without a shipped table is listed as such.
 
-The difference is tested with a second simulation of single transistors. Each transistor of the kit cells is solved alone, off with VDD across its channel, and once more on with drain and source at the rail away from its body, in every model section at the configured gmin, in the shipped corners' sections at ngspice's default gmin of 1e-12 S, and with each `pfet_01v8_hvt` replaced by `pfet_01v8` of the same size. A switch-level view of the kit's netlist gives each state's off channels and reverse-biased junctions, and their sum is the state's estimate. A state with a stack of off transistors has no estimate. The report states, per group of states, which explanation holds within a factor of 2 and which is ruled out.
+The difference is tested with a second simulation of single transistors. Each transistor of the kit cells, as the extracted view that their values were written from gives it, is solved alone, off with VDD across its channel, and once more on with drain and source at the rail away from its body, in every model section at the configured gmin, in the shipped corners' sections at ngspice's default gmin of 1e-12 S, and with each `pfet_01v8_hvt` replaced by `pfet_01v8` of the same size. A switch-level view of that netlist gives each state's off channels and reverse-biased junctions, and their sum is the state's estimate. A state with a stack of off transistors has no estimate. The report states, per group of states, which explanation holds within a factor of 2 and which is ruled out.
 
 ## The single multiplier
 
