@@ -133,7 +133,7 @@ Minor findings
    * - The calibration ratio of ``nand2_1`` at ``tt_025C_1v80`` is 0.69 to 0.95 on three states and 2.06 on the all-low state.
      - minor
      - ``omleak calibrate`` gives the ratio of every written state of the kit cells to the kit's shipped value, and tests explanations of the difference with runs of single transistors. No bound is set on the ratios. The characterisation reads the kit's Liberty only up to its first cell, and the calibrate code is not linked into it, so no shipped value reaches a written library or a fit.
-     - ``CalibrateHand.RatioOfTheOutputLowStateOfNand2`` works two ratios of ``nand2_1`` by hand, and ``LibertyHeader.StopsAtFirstCell`` covers the header reader. The calibrate stage makes the report from the published libraries and gates nothing on the ratios. The report "Calibration against the kit's shipped tables", made at 148234e, gives the ratios (section "Ratios per state and corner") and the single-transistor explanations (section "Single devices").
+     - ``CalibrateHand.RatioOfTheOutputLowStateOfNand2`` works two ratios of ``nand2_1`` by hand, and ``LibertyHeader.StopsAtFirstCell`` covers the header reader. The calibrate stage makes the report from the published libraries and gates nothing on the ratios. The report "Calibration against the kit's shipped tables", made at 5ca2999 from the extracted views of the kit cells, gives the ratios (section "Ratios per state and corner") and the single-transistor explanations (section "Single devices").
    * - signoff's own leakage runs use ngspice's default gmin unless the configuration sets it.
      - minor
      - ``signoff/omleak.toml`` sets ``gmin=1e-18`` in ``[spice] options``, the gmin of ``config/library.toml``.
