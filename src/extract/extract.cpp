@@ -14,6 +14,7 @@
 #include "util/error.h"
 #include "util/files.h"
 #include "util/process.h"
+#include "util/spice.h"
 
 namespace omleak {
 
@@ -35,32 +36,6 @@ std::string lower(std::string text) {
 }
 
 std::string where(const Config& config, int line) { return config.file.string() + ":" + std::to_string(line); }
-
-// Replace each {key} of a template; a key the template lacks throws
-std::string fill(const std::string& text, const std::map<std::string, std::string>& values, const fs::path& file) {
-  std::string out;
-  std::set<std::string> used;
-  size_t at = 0;
-  while (at < text.size()) {
-    size_t open = text.find('{', at);
-    if (open == std::string::npos) break;
-    size_t close = text.find('}', open);
-    std::string key = close == std::string::npos ? "" : text.substr(open + 1, close - open - 1);
-    auto value = values.find(key);
-    if (value == values.end()) {
-      out += text.substr(at, open + 1 - at);
-      at = open + 1;
-      continue;
-    }
-    out += text.substr(at, open - at) + value->second;
-    used.insert(key);
-    at = close + 1;
-  }
-  out += text.substr(at);
-  for (const auto& entry : values)
-    if (!used.count(entry.first)) fail_in(file.string(), "the Magic template has no {" + entry.first + "}");
-  return out;
-}
 
 // Magic and netgen read these paths as Tcl words, which must not need quoting
 void check_tcl_word(const fs::path& path, const std::string& context) {
@@ -272,7 +247,7 @@ std::vector<Extraction> extract_views(const Config& config, int workers) {
     const fs::path record = cell.kit ? config.kit.cells_spice : cell.netlist;
     plan.record = read_record(record, cell.name, where(config, cell.line));
     check_tcl_word(record, where(config, cell.line));
-    plan.script = fill(script, {{"layout", cell.layout.string()}}, settings.script);
+    plan.script = fill_template(script, {{"layout", cell.layout.string()}}, settings.script.string());
   }
 
   // Extract the cells

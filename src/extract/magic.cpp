@@ -12,6 +12,7 @@
 
 #include "util/error.h"
 #include "util/files.h"
+#include "util/spice.h"
 
 namespace omleak {
 
@@ -20,56 +21,6 @@ namespace {
 std::string lower(std::string text) {
   for (char& c : text) c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
   return text;
-}
-
-struct Statement {
-  std::string text;
-  int line = 0;
-};
-
-// Cut a `$` or `;` comment that starts a word, as ngspice does
-std::string strip_inline_comment(const std::string& text) {
-  for (size_t i = 0; i < text.size(); ++i) {
-    if (text[i] != '$' && text[i] != ';') continue;
-    if (i == 0 || std::isspace(static_cast<unsigned char>(text[i - 1]))) return text.substr(0, i);
-  }
-  return text;
-}
-
-// Join continuation lines and drop comments
-std::vector<Statement> read_statements(const fs::path& file, int& last_line) {
-  std::vector<std::string> lines = split_lines(read_text(file));
-  last_line = std::max(1, static_cast<int>(lines.size()));
-  std::vector<Statement> statements;
-  for (size_t i = 0; i < lines.size(); ++i) {
-    int number = static_cast<int>(i) + 1;
-    std::string text = trim(lines[i]);
-    if (text.empty() || text[0] == '*') continue;
-    text = trim(strip_inline_comment(text));
-    if (text.empty()) continue;
-    if (text[0] == '+') {
-      if (statements.empty()) fail_at(file.string(), number, "continuation line '+' has no line to continue");
-      statements.back().text += " " + text.substr(1);
-      continue;
-    }
-    statements.push_back({text, number});
-  }
-  return statements;
-}
-
-// Words of a statement with `name = value` pulled together
-std::vector<std::string> words_of(const std::string& text) {
-  std::string joined;
-  for (size_t i = 0; i < text.size(); ++i) {
-    if (text[i] == '=') {
-      while (!joined.empty() && std::isspace(static_cast<unsigned char>(joined.back()))) joined.pop_back();
-      joined += '=';
-      while (i + 1 < text.size() && std::isspace(static_cast<unsigned char>(text[i + 1]))) ++i;
-      continue;
-    }
-    joined += text[i];
-  }
-  return split_ws(joined);
 }
 
 // SPICE number with an optional scale suffix and unit letters, such as 0.43944f or 10k
@@ -165,7 +116,7 @@ int MagicNetlist::transistors() const {
 MagicNetlist read_magic_netlist(const fs::path& file, const std::string& cell) {
   const std::string name = file.string();
   int last_line = 1;
-  std::vector<Statement> statements = read_statements(file, last_line);
+  std::vector<Statement> statements = read_statements(file, &last_line);
 
   MagicNetlist netlist;
   netlist.file = file;
@@ -174,12 +125,12 @@ MagicNetlist read_magic_netlist(const fs::path& file, const std::string& cell) {
   // Find the subckt
   size_t at = 0;
   for (; at < statements.size(); ++at) {
-    std::vector<std::string> words = words_of(statements[at].text);
+    std::vector<std::string> words = statement_words(statements[at].text);
     if (words.size() >= 2 && lower(words[0]) == ".subckt" && words[1] == cell) break;
   }
   if (at == statements.size()) fail_at(name, last_line, "the file ends without .subckt " + cell);
   netlist.line = statements[at].line;
-  std::vector<std::string> header = words_of(statements[at].text);
+  std::vector<std::string> header = statement_words(statements[at].text);
   for (size_t i = 2; i < header.size(); ++i) {
     if (header[i].find('=') != std::string::npos)
       fail_at(name, netlist.line, ".subckt " + cell + " takes a parameter '" + header[i] + "'; Magic writes ports only");
@@ -190,7 +141,7 @@ MagicNetlist read_magic_netlist(const fs::path& file, const std::string& cell) {
   bool ended = false;
   for (++at; at < statements.size(); ++at) {
     const Statement& statement = statements[at];
-    std::vector<std::string> words = words_of(statement.text);
+    std::vector<std::string> words = statement_words(statement.text);
     std::string first = lower(words[0]);
     if (first == ".ends") {
       ended = true;

@@ -7,6 +7,7 @@
 
 #include "util/error.h"
 #include "util/files.h"
+#include "util/spice.h"
 
 namespace omleak {
 
@@ -15,55 +16,6 @@ namespace {
 std::string lower(std::string text) {
   for (char& c : text) c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
   return text;
-}
-
-// Cut a `$` or `;` comment that starts a word, as ngspice does
-std::string strip_inline_comment(const std::string& text) {
-  for (size_t i = 0; i < text.size(); ++i) {
-    if (text[i] != '$' && text[i] != ';') continue;
-    if (i == 0 || std::isspace(static_cast<unsigned char>(text[i - 1])) || text[i - 1] == ',') return text.substr(0, i);
-  }
-  return text;
-}
-
-struct Statement {
-  std::string text;
-  int line = 0;
-};
-
-// Join continuation lines and drop comments
-std::vector<Statement> read_statements(const fs::path& file) {
-  std::vector<std::string> lines = split_lines(read_text(file));
-  std::vector<Statement> statements;
-  for (size_t i = 0; i < lines.size(); ++i) {
-    int number = static_cast<int>(i) + 1;
-    std::string text = trim(lines[i]);
-    if (text.empty() || text[0] == '*') continue;
-    text = trim(strip_inline_comment(text));
-    if (text.empty()) continue;
-    if (text[0] == '+') {
-      if (statements.empty()) fail_at(file.string(), number, "continuation line '+' has no line to continue");
-      statements.back().text += " " + text.substr(1);
-      continue;
-    }
-    statements.push_back({text, number});
-  }
-  return statements;
-}
-
-// Words of a statement with `key = value` pulled together
-std::vector<std::string> words_of(const std::string& text) {
-  std::string joined;
-  for (size_t i = 0; i < text.size(); ++i) {
-    if (text[i] == '=') {
-      while (!joined.empty() && std::isspace(static_cast<unsigned char>(joined.back()))) joined.pop_back();
-      joined += '=';
-      while (i + 1 < text.size() && std::isspace(static_cast<unsigned char>(text[i + 1]))) ++i;
-      continue;
-    }
-    joined += text[i];
-  }
-  return split_ws(joined);
 }
 
 bool is_keyword(const std::vector<std::string>& words, const char* keyword) {
@@ -95,7 +47,7 @@ Subckt read_subckt(const fs::path& file, const std::string& name) {
   // Find the definition
   size_t start = statements.size();
   for (size_t i = 0; i < statements.size(); ++i) {
-    std::vector<std::string> words = words_of(statements[i].text);
+    std::vector<std::string> words = statement_words(statements[i].text);
     if (!is_keyword(words, ".subckt") || words.size() < 2 || lower(words[1]) != wanted) continue;
     if (start != statements.size())
       fail_at(file.string(), statements[i].line,
@@ -111,7 +63,7 @@ Subckt read_subckt(const fs::path& file, const std::string& name) {
   Subckt subckt;
   subckt.file = file;
   subckt.line = statements[start].line;
-  std::vector<std::string> words = words_of(statements[start].text);
+  std::vector<std::string> words = statement_words(statements[start].text);
   subckt.name = words[1];
   for (size_t i = 2; i < words.size(); ++i) {
     if (lower(words[i]) == "params:" || words[i].find('=') != std::string::npos) continue;
@@ -125,7 +77,7 @@ Subckt read_subckt(const fs::path& file, const std::string& name) {
     return false;
   };
   for (size_t i = start + 1; i < statements.size(); ++i) {
-    std::vector<std::string> body = words_of(statements[i].text);
+    std::vector<std::string> body = statement_words(statements[i].text);
     if (is_keyword(body, ".ends")) return subckt;
     std::string gate = gate_of(body);
     if (!gate.empty()) ++subckt.transistors;

@@ -16,6 +16,7 @@
 
 #include "util/error.h"
 #include "util/files.h"
+#include "util/spice.h"
 
 namespace omleak {
 
@@ -175,31 +176,6 @@ double point_gmin(const RunSpec& run, const Point& point) {
   return point.gmin > 0 ? point.gmin : run.gmin;
 }
 
-std::string fill(const std::string& text, const std::map<std::string, std::string>& values,
-                 const std::string& where) {
-  std::string out;
-  std::set<std::string> used;
-  size_t at = 0;
-  while (at < text.size()) {
-    size_t open = text.find('{', at);
-    if (open == std::string::npos) break;
-    size_t close = text.find('}', open);
-    std::string key = close == std::string::npos ? "" : text.substr(open + 1, close - open - 1);
-    auto value = values.find(key);
-    if (value == values.end()) {
-      out += text.substr(at, open + 1 - at);
-      at = open + 1;
-      continue;
-    }
-    out += text.substr(at, open - at) + value->second;
-    used.insert(key);
-    at = close + 1;
-  }
-  out += text.substr(at);
-  for (const auto& entry : values)
-    if (!used.count(entry.first)) throw Error(where + ": the deck template has no {" + entry.first + "}");
-  return out;
-}
 
 // ngspice writes these to stderr on a failed analysis or a missing vector. A transient-op
 // fallback is refused too, because it can leave a floating node at a value that is no DC
@@ -325,7 +301,7 @@ std::string write_deck(const RunSpec& run, const std::string& deck_template, boo
     while (!text.empty() && text.back() == '\n') text.pop_back();
     return text;
   };
-  return fill(deck_template,
+  return fill_template(deck_template,
               {{"title", run.name},
                {"models", run.models.string()},
                {"lib_entry", run.lib_entry},

@@ -1,0 +1,29 @@
+// SPICE statements and templates
+#pragma once
+
+#include <filesystem>
+#include <map>
+#include <string>
+#include <vector>
+
+namespace omleak {
+
+struct Statement {
+  std::string text;
+  int line = 0;                          // of its first line
+};
+
+// Statements of a SPICE file: continuation lines joined, comment lines and `$` or `;` comments
+// that start a word dropped. A continuation with nothing to continue throws with file and line.
+// last_line, when given, takes the number of the file's last line (at least 1).
+std::vector<Statement> read_statements(const std::filesystem::path& file, int* last_line = nullptr);
+
+// Words of a statement with `name = value` pulled together into `name=value`
+std::vector<std::string> statement_words(const std::string& text);
+
+// Replace each {key} of a template. A brace that names no key is kept, and a key that the
+// template lacks throws an Error naming `where`.
+std::string fill_template(const std::string& text, const std::map<std::string, std::string>& values,
+                          const std::string& where);
+
+}  // namespace omleak
