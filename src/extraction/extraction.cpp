@@ -2,6 +2,7 @@
 #include "extraction/extraction.h"
 
 #include <algorithm>
+#include <cstdlib>
 #include <cmath>
 #include <iostream>
 
@@ -19,9 +20,16 @@ namespace {
 
 using namespace extraction;
 
+// A path from the root where it lies there, else from $PDK_ROOT where it lies in the kit
 std::string shown_path(const fs::path& path, const fs::path& root) {
   fs::path near = fs::proximate(path, root);
-  return near.string().rfind("..", 0) == 0 ? path.string() : near.string();
+  if (near.string().rfind("..", 0) != 0) return near.string();
+  const char* kit = std::getenv("PDK_ROOT");
+  if (kit && *kit) {
+    fs::path in_kit = fs::proximate(path, kit);
+    if (in_kit.string().rfind("..", 0) != 0) return "$PDK_ROOT/" + in_kit.string();
+  }
+  return path.string();
 }
 
 std::string ratio_text(double value) { return fmt::format("{:.3g}", value); }
@@ -145,7 +153,7 @@ int run_extraction(const ExtractionOptions& options) {
   md += fmt::format("| Predictions | {} |\n", options.devices_only
                                                   ? std::string("not read (`--devices-only`)")
                                                   : "`" + shown_path(options.predictions, options.root) + "`");
-  md += fmt::format("| Models | `{}` |\n", config.kit.models.string());
+  md += fmt::format("| Models | `{}` |\n", shown_path(config.kit.models, options.root));
   md += fmt::format("| gmin | {:g} S |\n", config.gmin);
   md += fmt::format("| Floor level | {:g} fW, ten times ngspice's resolution of {:g} fW |\n", floor_w * 1e15,
                     config.resolution_fw);
