@@ -15,19 +15,19 @@ You can read the ratio of the extracted view over the record in the cell tables.
 | Item | Value |
 |---|---|
 | Command | `omleak -j 4 extraction` |
-| Source commit | 5ca2999 |
+| Source commit | 2e29acd |
 | Configuration | `config/library.toml` |
 | Predictions | `build/report/predictions.tsv` |
-| Models | `/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice` |
+| Models | `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice` |
 | gmin | 1e-18 S |
 | Floor level | 2 fW, ten times ngspice's resolution of 0.2 fW |
 | Corners | 28 |
 
 | Cell | Extracted view | Netlist of record |
 |---|---|---|
-| sky130_fd_sc_hd__inv_1 | `build/extract/sky130_fd_sc_hd__inv_1.spice` | `/opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice` |
-| sky130_fd_sc_hd__buf_1 | `build/extract/sky130_fd_sc_hd__buf_1.spice` | `/opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice` |
-| sky130_fd_sc_hd__nand2_1 | `build/extract/sky130_fd_sc_hd__nand2_1.spice` | `/opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice` |
+| sky130_fd_sc_hd__inv_1 | `build/extract/sky130_fd_sc_hd__inv_1.spice` | `$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice` |
+| sky130_fd_sc_hd__buf_1 | `build/extract/sky130_fd_sc_hd__buf_1.spice` | `$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice` |
+| sky130_fd_sc_hd__nand2_1 | `build/extract/sky130_fd_sc_hd__nand2_1.spice` | `$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice` |
 
 ## Cell ratios
 
