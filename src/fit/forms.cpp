@@ -28,6 +28,15 @@ double mean_magnitude(const std::vector<double>& values) {
   return values.empty() ? 0 : sum / static_cast<double>(values.size());
 }
 
+// Axes 1/T and 1/VDD of a grid, each rising, so that the hottest and highest samples come first
+std::pair<std::vector<double>, std::vector<double>> inverse_axes(const SampleGrid& grid) {
+  const size_t temps = grid.temps.size(), vdds = grid.vdds.size();
+  std::vector<double> inverse_t(temps), inverse_v(vdds);
+  for (size_t k = 0; k < temps; ++k) inverse_t[k] = 1.0 / (grid.temps[temps - 1 - k] + kelvin_offset);
+  for (size_t k = 0; k < vdds; ++k) inverse_v[k] = 1.0 / grid.vdds[vdds - 1 - k];
+  return {inverse_t, inverse_v};
+}
+
 // Tensor spline of ln(part) in 1/T and 1/VDD. Where a part is below `negligible` of the
 // state's total, or not positive, its logarithm is continued linearly in 1/T from the samples
 // where it counts. A part that sinks under ngspice's resolution would otherwise put a knee
@@ -37,11 +46,7 @@ class PartSpline {
   PartSpline(const SampleGrid& grid, const std::vector<double>& part_w, const std::vector<double>& total_w,
              double negligible) {
     const size_t temps = grid.temps.size(), vdds = grid.vdds.size();
-    std::vector<double> inverse_t(temps), inverse_v(vdds);
-
-    // Order both axes by rising inverse
-    for (size_t k = 0; k < temps; ++k) inverse_t[k] = 1.0 / (grid.temps[temps - 1 - k] + kelvin_offset);
-    for (size_t k = 0; k < vdds; ++k) inverse_v[k] = 1.0 / grid.vdds[vdds - 1 - k];
+    auto [inverse_t, inverse_v] = inverse_axes(grid);
     Eigen::MatrixXd table(temps, vdds);
     for (size_t j = 0; j < vdds; ++j) {
       std::vector<double> values(temps);
@@ -160,9 +165,7 @@ class FloorModel : public StateModel {
   FloorModel(const SampleGrid& grid, const std::vector<double>& total_w, double floor_w, const std::string& label)
       : floor_w_(floor_w) {
     const size_t temps = grid.temps.size(), vdds = grid.vdds.size();
-    std::vector<double> inverse_t(temps), inverse_v(vdds);
-    for (size_t k = 0; k < temps; ++k) inverse_t[k] = 1.0 / (grid.temps[temps - 1 - k] + kelvin_offset);
-    for (size_t k = 0; k < vdds; ++k) inverse_v[k] = 1.0 / grid.vdds[vdds - 1 - k];
+    auto [inverse_t, inverse_v] = inverse_axes(grid);
     Eigen::MatrixXd table(temps, vdds);
     for (size_t i = 0; i < temps; ++i) {
       for (size_t j = 0; j < vdds; ++j) {

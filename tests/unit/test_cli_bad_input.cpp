@@ -10,6 +10,7 @@
 #include <unistd.h>
 #include <vector>
 
+#include "cli_run.h"
 #include "util/files.h"
 #include "util/process.h"
 
@@ -20,26 +21,6 @@ namespace {
 
 const fs::path source = OMLEAK_SOURCE_DIR;
 const fs::path cases = source / "tests/cases/cli";
-
-struct Outcome {
-  bool exited = false;   // false when a signal ended omleak
-  int code = -1;
-  std::string out, err;
-};
-
-std::string quoted(const std::string& text) {
-  std::string result = "'";
-  for (char c : text) result += c == '\'' ? std::string("'\\''") : std::string(1, c);
-  return result + "'";
-}
-
-// Number of the first line that holds the text, or 0
-int line_holding(const fs::path& file, const std::string& text) {
-  auto lines = split_lines(read_text(file));
-  for (size_t i = 0; i < lines.size(); ++i)
-    if (lines[i].find(text) != std::string::npos) return static_cast<int>(i + 1);
-  return 0;
-}
 
 class CliBadInput : public ::testing::Test {
  protected:
@@ -58,15 +39,15 @@ class CliBadInput : public ::testing::Test {
     out_ = folder_ / "out";
   }
 
-  Outcome run(const std::vector<std::string>& arguments) {
-    std::string command = "cd " + quoted(source.string()) + " && exec " + quoted(binary_.string());
-    for (const auto& argument : arguments) command += " " + quoted(argument);
-    command += " </dev/null >" + quoted((folder_ / "stdout.txt").string()) + " 2>" +
-               quoted((folder_ / "stderr.txt").string());
+  CliOutcome run(const std::vector<std::string>& arguments) {
+    std::string command = "cd " + shell_quoted(source.string()) + " && exec " + shell_quoted(binary_.string());
+    for (const auto& argument : arguments) command += " " + shell_quoted(argument);
+    command += " </dev/null >" + shell_quoted((folder_ / "stdout.txt").string()) + " 2>" +
+               shell_quoted((folder_ / "stderr.txt").string());
     std::cout << "run: " << command << "\n" << std::flush;
     int status = std::system(command.c_str());
 
-    Outcome outcome;
+    CliOutcome outcome;
     EXPECT_NE(status, -1) << "the shell could not be started";
     if (status != -1 && WIFEXITED(status)) {
       outcome.exited = true;
@@ -78,17 +59,17 @@ class CliBadInput : public ::testing::Test {
     return outcome;
   }
 
-  Outcome characterise(const std::string& config) {
+  CliOutcome characterise(const std::string& config) {
     return run({"--root", source.string(), "--config", config, "--out", out_.string(), "-j", "2", "characterise"});
   }
 
-  Outcome verify(const fs::path& library) {
+  CliOutcome verify(const fs::path& library) {
     return run({"--root", source.string(), "--config", "tests/cases/characterise/small.toml", "--out",
                 out_.string(), "verify", library.string()});
   }
 
   // Require an error exit and no library written
-  void expect_failed(const Outcome& outcome) {
+  void expect_failed(const CliOutcome& outcome) {
     EXPECT_TRUE(outcome.exited) << "omleak was ended by a signal";
     EXPECT_NE(outcome.code, 0) << "omleak exited with 0 on bad input";
     EXPECT_NE(outcome.err.find("omleak: error: "), std::string::npos) << "no error message on stderr";
@@ -96,7 +77,7 @@ class CliBadInput : public ::testing::Test {
   }
 
   // Require "FILE:LINE:" in the message, FILE given from the root
-  void expect_names(const Outcome& outcome, const std::string& file, int line) {
+  void expect_names(const CliOutcome& outcome, const std::string& file, int line) {
     ASSERT_GT(line, 0) << "the case file " << file << " lost its damaged line";
     std::string place = file + ":" + std::to_string(line) + ":";
     EXPECT_NE(outcome.err.find(place), std::string::npos) << "the message does not name " << place;
@@ -108,25 +89,25 @@ class CliBadInput : public ::testing::Test {
 };
 
 TEST_F(CliBadInput, TomlSyntaxError) {
-  Outcome outcome = characterise("tests/cases/cli/bad_syntax.toml");
+  CliOutcome outcome = characterise("tests/cases/cli/bad_syntax.toml");
   expect_failed(outcome);
-  expect_names(outcome, "tests/cases/cli/bad_syntax.toml", line_holding(cases / "bad_syntax.toml", "voltages = 2 3"));
+  expect_names(outcome, "tests/cases/cli/bad_syntax.toml", first_line_holding(cases / "bad_syntax.toml", "voltages = 2 3"));
 }
 
 TEST_F(CliBadInput, OwnCellPortWithoutRole) {
-  Outcome outcome = characterise("tests/cases/cli/unknown_port.toml");
+  CliOutcome outcome = characterise("tests/cases/cli/unknown_port.toml");
   expect_failed(outcome);
-  expect_names(outcome, "tests/cases/cli/unknown_port.spice", line_holding(cases / "unknown_port.spice", ".subckt"));
+  expect_names(outcome, "tests/cases/cli/unknown_port.spice", first_line_holding(cases / "unknown_port.spice", ".subckt"));
   EXPECT_NE(outcome.err.find("EXTRA"), std::string::npos) << "the message does not name the port";
 }
 
 TEST_F(CliBadInput, MissingNetlist) {
   ASSERT_FALSE(fs::exists(cases / "no_such_cell.spice"));
-  Outcome outcome = characterise("tests/cases/cli/missing_netlist.toml");
+  CliOutcome outcome = characterise("tests/cases/cli/missing_netlist.toml");
   expect_failed(outcome);
 
   // Accept the configuration line or the netlist path
-  int line = line_holding(cases / "missing_netlist.toml", "no_such_cell.spice");
+  int line = first_line_holding(cases / "missing_netlist.toml", "no_such_cell.spice");
   ASSERT_GT(line, 0);
   bool names_config = outcome.err.find("tests/cases/cli/missing_netlist.toml:" + std::to_string(line) + ":") !=
                       std::string::npos;
@@ -137,16 +118,16 @@ TEST_F(CliBadInput, MissingNetlist) {
 
 TEST_F(CliBadInput, GarbledKitHeader) {
   const fs::path kit_file = cases / "kit_lib/sky130_fd_sc_hd__tt_025C_1v80.lib";
-  ASSERT_NE(line_holding(kit_file, "cell ("), 0) << "the damaged header must still reach a cell group";
-  Outcome outcome = characterise("tests/cases/cli/garbled_kit_header.toml");
+  ASSERT_NE(first_line_holding(kit_file, "cell ("), 0) << "the damaged header must still reach a cell group";
+  CliOutcome outcome = characterise("tests/cases/cli/garbled_kit_header.toml");
   expect_failed(outcome);
   expect_names(outcome, "tests/cases/cli/kit_lib/sky130_fd_sc_hd__tt_025C_1v80.lib",
-               line_holding(kit_file, "nom_voltage 1.8;"));
+               first_line_holding(kit_file, "nom_voltage 1.8;"));
 }
 
 TEST_F(CliBadInput, NgspiceNotFound) {
   ASSERT_TRUE(find_program("nokit-ngspice").empty()) << "nokit-ngspice is on PATH";
-  Outcome outcome = characterise("tests/cases/cli/no_ngspice.toml");
+  CliOutcome outcome = characterise("tests/cases/cli/no_ngspice.toml");
   expect_failed(outcome);
   EXPECT_NE(outcome.err.find("tests/cases/cli/no_ngspice.toml"), std::string::npos)
       << "the message does not name the configuration";
@@ -159,7 +140,7 @@ TEST_F(CliBadInput, OutputOnWrongRail) {
   ASSERT_FALSE(find_program("ngspice").empty()) << "ngspice is not on PATH";
   ASSERT_NE(std::getenv("PDK_ROOT"), nullptr) << "PDK_ROOT is not set";
 
-  Outcome outcome = characterise("tests/cases/cli/wrong_function.toml");
+  CliOutcome outcome = characterise("tests/cases/cli/wrong_function.toml");
   expect_failed(outcome);
 
   // Find the log line in the message and look at it
@@ -183,10 +164,10 @@ TEST_F(CliBadInput, EarlierLibrarySurvives) {
   const std::string text = "/* library of an earlier run */\nlibrary (\"omleak__tt_025C_1v80\") {\n}\n";
   write_atomic(earlier, text);
 
-  Outcome outcome = characterise("tests/cases/cli/bad_syntax.toml");
+  CliOutcome outcome = characterise("tests/cases/cli/bad_syntax.toml");
   EXPECT_TRUE(outcome.exited);
   EXPECT_NE(outcome.code, 0);
-  expect_names(outcome, "tests/cases/cli/bad_syntax.toml", line_holding(cases / "bad_syntax.toml", "voltages = 2 3"));
+  expect_names(outcome, "tests/cases/cli/bad_syntax.toml", first_line_holding(cases / "bad_syntax.toml", "voltages = 2 3"));
 
   // Require the library folder exactly as it was
   ASSERT_TRUE(fs::is_regular_file(earlier)) << earlier << " was removed";
@@ -200,7 +181,7 @@ TEST_F(CliBadInput, EarlierLibrarySurvives) {
 TEST_F(CliBadInput, VerifyMissingLibrary) {
   const fs::path library = cases / "no_such_library.lib";
   ASSERT_FALSE(fs::exists(library));
-  Outcome outcome = verify(library);
+  CliOutcome outcome = verify(library);
   expect_failed(outcome);
   EXPECT_NE(outcome.err.find("tests/cases/cli/no_such_library.lib"), std::string::npos)
       << "the message does not name the library";
@@ -208,9 +189,9 @@ TEST_F(CliBadInput, VerifyMissingLibrary) {
 }
 
 TEST_F(CliBadInput, VerifyGarbledLibrary) {
-  Outcome outcome = verify(cases / "garbled_cell.lib");
+  CliOutcome outcome = verify(cases / "garbled_cell.lib");
   expect_failed(outcome);
-  expect_names(outcome, "tests/cases/cli/garbled_cell.lib", line_holding(cases / "garbled_cell.lib", "value 1.0"));
+  expect_names(outcome, "tests/cases/cli/garbled_cell.lib", first_line_holding(cases / "garbled_cell.lib", "value 1.0"));
   EXPECT_FALSE(fs::exists(out_ / "verify/report.md")) << "a report was written for a failed check";
 }
 
@@ -223,7 +204,7 @@ TEST_F(CliBadInput, JobCountInEitherPosition) {
     std::vector<std::string> command{"--root", source.string(), "--config", "tests/cases/cli/bad_syntax.toml",
                                      "--out", out_.string()};
     command.insert(command.end(), arguments.begin(), arguments.end());
-    Outcome outcome = run(command);
+    CliOutcome outcome = run(command);
     EXPECT_EQ(outcome.err.find("-j"), std::string::npos) << "the job count was refused";
     EXPECT_NE(outcome.err.find("bad_syntax.toml"), std::string::npos) << "the run did not reach the configuration";
   }
@@ -232,7 +213,7 @@ TEST_F(CliBadInput, JobCountInEitherPosition) {
                                 std::vector<std::string>{"verify", "-j", "2x"}}) {
     std::vector<std::string> command{"--root", source.string(), "--out", out_.string()};
     command.insert(command.end(), arguments.begin(), arguments.end());
-    Outcome outcome = run(command);
+    CliOutcome outcome = run(command);
     expect_failed(outcome);
     EXPECT_NE(outcome.err.find("-j wants a whole number of ngspice processes"), std::string::npos);
   }
@@ -240,13 +221,13 @@ TEST_F(CliBadInput, JobCountInEitherPosition) {
 
 // Refuse an empty benchmark sample and a study of a section that is not configured
 TEST_F(CliBadInput, BenchAndStudyInputs) {
-  Outcome bench = run({"--root", source.string(), "--out", out_.string(), "bench", "--sample", "0",
+  CliOutcome bench = run({"--root", source.string(), "--out", out_.string(), "bench", "--sample", "0",
                        "--report", (out_ / "bench.md").string()});
   expect_failed(bench);
   EXPECT_NE(bench.err.find("at least one (state, corner) pair"), std::string::npos);
   EXPECT_FALSE(fs::exists(out_ / "bench.md"));
 
-  Outcome study = run({"--root", source.string(), "--out", out_.string(), "study", "--section", "nokit",
+  CliOutcome study = run({"--root", source.string(), "--out", out_.string(), "study", "--section", "nokit",
                        "--report", (out_ / "study.md").string()});
   expect_failed(study);
   EXPECT_NE(study.err.find("no section named 'nokit'"), std::string::npos);
@@ -254,7 +235,7 @@ TEST_F(CliBadInput, BenchAndStudyInputs) {
 }
 
 TEST_F(CliBadInput, CalibrateOnALibraryOmleakDidNotWrite) {
-  Outcome outcome = run({"--root", source.string(), "--out", out_.string(), "calibrate", "--report",
+  CliOutcome outcome = run({"--root", source.string(), "--out", out_.string(), "calibrate", "--report",
                          (folder_ / "calibration.md").string(), "tests/cases/calibrate/shipped_tt_025C_1v80.lib"});
   expect_failed(outcome);
   EXPECT_NE(outcome.err.find("is not named omleak__CORNER"), std::string::npos);
@@ -262,7 +243,7 @@ TEST_F(CliBadInput, CalibrateOnALibraryOmleakDidNotWrite) {
 }
 
 TEST_F(CliBadInput, MultiplierWithoutTheBaseCorner) {
-  Outcome outcome = run({"--root", source.string(), "--out", out_.string(), "multiplier", "--report",
+  CliOutcome outcome = run({"--root", source.string(), "--out", out_.string(), "multiplier", "--report",
                          (folder_ / "multiplier.md").string(), "tests/cases/calibrate/own_tt_100C_1v80.lib"});
   expect_failed(outcome);
   EXPECT_NE(outcome.err.find("no written library of the base corner tt_025C_1v80"), std::string::npos);
@@ -271,7 +252,7 @@ TEST_F(CliBadInput, MultiplierWithoutTheBaseCorner) {
 
 // Name a mistyped subcommand and list the valid ones
 TEST_F(CliBadInput, UnknownSubcommand) {
-  Outcome outcome = run({"--out", out_.string(), "-j", "2", "charactrise"});
+  CliOutcome outcome = run({"--out", out_.string(), "-j", "2", "charactrise"});
   EXPECT_TRUE(outcome.exited);
   EXPECT_NE(outcome.code, 0);
   EXPECT_EQ(outcome.err.find("A subcommand is required"), std::string::npos);
@@ -291,7 +272,7 @@ TEST_F(CliBadInput, VersionNamesTheCommit) {
       << "CMakeLists.txt gives no project version";
   const std::string version = match[1];
 
-  Outcome outcome = run({"--version"});
+  CliOutcome outcome = run({"--version"});
   EXPECT_TRUE(outcome.exited);
   EXPECT_EQ(outcome.code, 0);
   EXPECT_EQ(outcome.out, "omleak " + version + " (commit " + source_commit(source) + ")\n");
@@ -301,7 +282,7 @@ TEST_F(CliBadInput, VersionNamesTheCommit) {
 // Show the job count as a number in every help text that takes -j
 TEST_F(CliBadInput, HelpShowsJobsAsACount) {
   for (const auto& arguments : {std::vector<std::string>{"--help"}, std::vector<std::string>{"verify", "--help"}}) {
-    Outcome outcome = run(arguments);
+    CliOutcome outcome = run(arguments);
     EXPECT_EQ(outcome.code, 0);
     EXPECT_TRUE(std::regex_search(outcome.out, std::regex(R"(-j,--jobs N +ngspice processes)"))) << outcome.out;
     EXPECT_EQ(outcome.out.find("--jobs TEXT"), std::string::npos) << outcome.out;
@@ -310,7 +291,7 @@ TEST_F(CliBadInput, HelpShowsJobsAsACount) {
 
 // A study form or budget that does not exist stops the study before it simulates
 TEST_F(CliBadInput, StudyUnknownFormOrBudget) {
-  Outcome outcome = run({"--out", out_.string(), "study", "--form", "splined"});
+  CliOutcome outcome = run({"--out", out_.string(), "study", "--form", "splined"});
   EXPECT_TRUE(outcome.exited);
   EXPECT_NE(outcome.code, 0);
   EXPECT_NE(outcome.err.find("unknown surrogate form \"splined\""), std::string::npos);

@@ -8,6 +8,7 @@
 #include <unistd.h>
 #include <vector>
 
+#include "cli_run.h"
 #include "util/files.h"
 #include "util/process.h"
 
@@ -19,26 +20,6 @@ namespace {
 const fs::path cli_source = OMLEAK_SOURCE_DIR;
 const fs::path extract_cases = cli_source / "tests/cases/extract";
 const std::string nand2_cell = "sky130_fd_sc_hd__nand2_1";
-
-struct ExtractRun {
-  bool exited = false;   // false when a signal ended omleak
-  int code = -1;
-  std::string out, err;
-};
-
-std::string shell_quoted(const std::string& text) {
-  std::string result = "'";
-  for (char c : text) result += c == '\'' ? std::string("'\\''") : std::string(1, c);
-  return result + "'";
-}
-
-// Number of the first line that holds the text, or 0
-int first_line_holding(const fs::path& file, const std::string& text) {
-  auto lines = split_lines(read_text(file));
-  for (size_t i = 0; i < lines.size(); ++i)
-    if (lines[i].find(text) != std::string::npos) return static_cast<int>(i + 1);
-  return 0;
-}
 
 class ExtractCli : public ::testing::Test {
  protected:
@@ -56,7 +37,7 @@ class ExtractCli : public ::testing::Test {
     extracted_ = folder_ / "extract" / (nand2_cell + ".spice");
   }
 
-  ExtractRun extract(const std::string& config) {
+  CliOutcome extract(const std::string& config) {
     std::string command = "cd " + shell_quoted(cli_source.string()) +
                           " && OMLEAK_TEST_OUT=" + shell_quoted(folder_.string()) + " exec " +
                           shell_quoted(binary_.string()) + " --root " + shell_quoted(cli_source.string()) +
@@ -66,7 +47,7 @@ class ExtractCli : public ::testing::Test {
     std::cout << "run: " << command << "\n" << std::flush;
     int status = std::system(command.c_str());
 
-    ExtractRun run;
+    CliOutcome run;
     EXPECT_NE(status, -1) << "the shell could not be started";
     if (status != -1 && WIFEXITED(status)) {
       run.exited = true;
@@ -79,7 +60,7 @@ class ExtractCli : public ::testing::Test {
   }
 
   // Require an error exit and no extracted view
-  void expect_failed(const ExtractRun& run) {
+  void expect_failed(const CliOutcome& run) {
     EXPECT_TRUE(run.exited) << "omleak was ended by a signal";
     EXPECT_NE(run.code, 0) << "omleak exited with 0 on bad input";
     EXPECT_NE(run.err.find("omleak: error: "), std::string::npos) << "no error message on stderr";
@@ -87,7 +68,7 @@ class ExtractCli : public ::testing::Test {
   }
 
   // Require "FILE:LINE:" in the message
-  void expect_names(const ExtractRun& run, const std::string& file, int line) {
+  void expect_names(const CliOutcome& run, const std::string& file, int line) {
     ASSERT_GT(line, 0) << "the case file " << file << " lost its damaged line";
     std::string place = file + ":" + std::to_string(line) + ":";
     EXPECT_NE(run.err.find(place), std::string::npos) << "the message does not name " << place;
@@ -108,7 +89,7 @@ class ExtractCli : public ::testing::Test {
 
 TEST_F(ExtractCli, MagicNotOnPath) {
   ASSERT_TRUE(find_program("nokit-magic").empty()) << "nokit-magic is on PATH";
-  ExtractRun run = extract("tests/cases/extract/no_magic.toml");
+  CliOutcome run = extract("tests/cases/extract/no_magic.toml");
   expect_failed(run);
   expect_names(run, "tests/cases/extract/no_magic.toml",
                first_line_holding(extract_cases / "no_magic.toml", "nokit-magic"));
@@ -118,7 +99,7 @@ TEST_F(ExtractCli, MagicNotOnPath) {
 
 TEST_F(ExtractCli, NetgenNotOnPath) {
   ASSERT_TRUE(find_program("nokit-netgen").empty()) << "nokit-netgen is on PATH";
-  ExtractRun run = extract("tests/cases/extract/no_netgen.toml");
+  CliOutcome run = extract("tests/cases/extract/no_netgen.toml");
   expect_failed(run);
   expect_names(run, "tests/cases/extract/no_netgen.toml",
                first_line_holding(extract_cases / "no_netgen.toml", "nokit-netgen"));
@@ -128,7 +109,7 @@ TEST_F(ExtractCli, NetgenNotOnPath) {
 
 TEST_F(ExtractCli, MissingLayout) {
   ASSERT_FALSE(fs::exists(extract_cases / "nokit_nand2_1.mag"));
-  ExtractRun run = extract("tests/cases/extract/missing_layout.toml");
+  CliOutcome run = extract("tests/cases/extract/missing_layout.toml");
   expect_failed(run);
   expect_names(run, "tests/cases/extract/missing_layout.toml",
                first_line_holding(extract_cases / "missing_layout.toml", "nokit_nand2_1.mag"));
@@ -142,7 +123,7 @@ TEST_F(ExtractCli, LayoutDoesNotMatchTheRecord) {
   // Place a view from an earlier run, which the failed match must remove
   write_atomic(extracted_, "* DC view of an earlier run\n");
 
-  ExtractRun run = extract("tests/cases/extract/three_devices.toml");
+  CliOutcome run = extract("tests/cases/extract/three_devices.toml");
   expect_failed(run);
   fs::path report = folder_ / "extract" / nand2_cell / "lvs.out";
   EXPECT_NE(run.err.find(report.string()), std::string::npos) << "the message does not name netgen's report";
@@ -155,7 +136,7 @@ TEST_F(ExtractCli, LayoutDoesNotMatchTheRecord) {
 
 TEST_F(ExtractCli, PropertyErrorsAreRefused) {
   require_tools();
-  ExtractRun run = extract("tests/cases/extract/long_devices.toml");
+  CliOutcome run = extract("tests/cases/extract/long_devices.toml");
   expect_failed(run);
   EXPECT_NE(run.err.find((folder_ / "extract" / nand2_cell / "lvs.out").string()), std::string::npos);
   EXPECT_NE(run.err.find("Final result: Circuits match uniquely."), std::string::npos);
@@ -166,7 +147,7 @@ TEST_F(ExtractCli, PropertyErrorsAreRefused) {
 TEST_F(ExtractCli, GarbledExtractedNetlist) {
   ASSERT_FALSE(find_program("netgen").empty()) << "netgen is not on PATH";
   ASSERT_EQ(::access((extract_cases / "garbling_magic").c_str(), X_OK), 0) << "the stand-in Magic cannot be run";
-  ExtractRun run = extract("tests/cases/extract/garbled_rc.toml");
+  CliOutcome run = extract("tests/cases/extract/garbled_rc.toml");
   expect_failed(run);
   fs::path rc = folder_ / "extract" / nand2_cell / "rc.spice";
   expect_names(run, rc.string(), first_line_holding(extract_cases / "garbled_rc.spice", "R5 Y.n1 Y"));
@@ -175,7 +156,7 @@ TEST_F(ExtractCli, GarbledExtractedNetlist) {
 
 TEST_F(ExtractCli, KitNand2IsWritten) {
   require_tools();
-  ExtractRun run = extract("tests/cases/extract/kit_nand2.toml");
+  CliOutcome run = extract("tests/cases/extract/kit_nand2.toml");
   EXPECT_TRUE(run.exited);
   EXPECT_EQ(run.code, 0);
   EXPECT_EQ(run.err, "");
