@@ -30,7 +30,7 @@ Pass the tests (unit tests, floor study check, extraction and characterisation w
 
     bash tests/run.sh
 
-On two pinned cores (`taskset -c 0,1`) the whole `.ci/run` took 36.8 minutes at 4a8ee9f, with the packages already installed. The section "Test stages and their time" of the method gives each stage's time in that run and in earlier ones, what each stage proves, and the time budget per stage.
+On two pinned cores (`taskset -c 0,1`) the whole `.ci/run` took 37.8 minutes on a fresh clone of 7a802d9, with the packages already installed. The section "Test stages and their time" of the method gives each stage's time in that run and in earlier ones, what each stage proves, and the time budget per stage.
 
 `.ci/run` installs the Debian packages and runs the second command. The run ends with `signoff run signoff/omleak.toml`, whose last line is the verdict, and prints `signoff/pending`. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands on the pending list.
 

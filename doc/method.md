@@ -43,7 +43,7 @@ The cells of a model section are split into parts, and each part is a run of its
 Each ngspice process loads the models and parses its deck before the first point, and the parse takes time and memory that grow faster than the deck. Small parts pay the model load many times, and large parts pay for the growth of the parse. The limit of 600 gave the least ngspice CPU time per transistor in a sweep over library size and limit. The sweep characterised every part of tt of a scale library, 1, 2, 4 and 8 copies of the nine cells under new names written by `tests/scale/generate.py`, with `omleak -j 1 characterise --section tt --run-section tt-K`, two runs at once on two cores. To keep within its time it used a reduced plan of 4 temperatures, 2 voltages and no refinement, 13 operating points per part. The table gives the ngspice CPU time per 1000 deck transistors, summed over the parts, and the largest peak memory of one part in the row.
 
 | limit | 1 copy, 788 transistors (s) | 2 copies (s) | 4 copies (s) | 8 copies, 6304 transistors (s) | largest peak (MB) |
-|---|---|---|---|---|---|
+|---|---|---|---|---|---|---|
 | 150 | 117.6 | 112.8 | 104.2 | 98.9 | 307 |
 | 300 | 72.2 | 75.4 | 75.9 | 77.5 | 307 |
 | 600 | 66.0 | 63.1 | 64.2 | 62.1 | 529 |
@@ -251,25 +251,27 @@ The design total must lie within 5% of the ngspice total (the relative bound of 
 
 The table below gives each stage's time in two runs of `.ci/run` on two pinned cores (`taskset -c 0,1` and `taskset -c 2,3`), started together on one machine: the suite before these cuts at f32d9b6 and after them at 0cb686a. The runs share the machine's memory and caches, so a single stage can vary by about a fifth between runs. The budget is the time that each stage may take once the hdll twins and the extracted views are in, and it sums to 50 minutes. A change that adds a stage or grows one states its cost against this table.
 
-| stage | before (s) | after (s) | parts (s) | budget (s) | the budget allows for |
+| stage | before (s) | after (s) | parts (s) | extracted (s) | budget (s) | the budget allows for |
 |---|---|---|---|---|---|
-| install | 0 | 0 | 0 | 120 | the Debian packages on a fresh machine (both runs found them installed) |
-| build | 263 | 184 | 239 | 210 | the extraction, the CDL conversion and the Kirchhoff check |
-| unit tests | 193 | 120 | 251 | 160 | their tests, with one Magic and one netgen run |
-| listed misses | 21 | 9 | 11 | 10 | |
-| floor study | 135 | 112 | 139 | 200 | about twice the states per section, in parts on both workers |
-| extract | | | | 60 | Magic twice and netgen once for each of the six kit cells |
-| characterise | 554 | 552 | 483 | 950 | about twice the transistors per section, in parts on both workers |
-| left out, published | 0 | 0 | 0 | 5 | |
-| verify (replaced by published) | 181 | | | | |
-| verify committed samples | 28 | 30 | 34 | 35 | |
-| planted miss | 272 | 182 | 158 | 200 | the tt verify of both libraries, in sessions on both workers |
-| opensta, map | 10 | 16 | 15 | 30 | the hdll libraries |
-| calibrate, multiplier | 32 | 49 | 56 | 70 | the hdll kit cells at tt and ff |
-| design | 99 | 103 | 112 | 130 | one design at one hdll corner |
-| slurm | 355 | 87 | 117 | 90 | the same small library |
-| signoff `omleak` | 838 | 469 | 466 | 430 | the larger `swapped_when` verify and the `unmerged_resistors` fault, paid for by a `doubled_length` build that simulates only the part of `omleak_nand4_1` |
-| signoff `omleak_hdll` | | | | 300 | 12 corners of 9 cells, where the hd library's logic and arcs checks took 174 s and 213 s on 28 corners, and `hdll_pfet_length` |
-| all | 2981 | 1913 | 2081 | 3000 | |
+| install | 0 | 0 | 0 | 0 | 120 | the Debian packages on a fresh machine (both runs found them installed) |
+| build | 263 | 184 | 239 | 293 | 210 | the extraction, the CDL conversion and the Kirchhoff check |
+| unit tests | 193 | 120 | 251 | 256 | 160 | their tests, with one Magic and one netgen run |
+| listed misses | 21 | 9 | 11 | 9 | 10 | |
+| floor study | 135 | 112 | 139 | 127 | 200 | about twice the states per section, in parts on both workers |
+| extract, extraction report | | | | 39 | 60 | Magic twice and netgen once for each of the six kit cells |
+| characterise | 554 | 552 | 483 | 489 | 950 | about twice the transistors per section, in parts on both workers |
+| left out, published | 0 | 0 | 0 | 0 | 5 | |
+| verify (replaced by published) | 181 | | | | | |
+| verify committed samples | 28 | 30 | 34 | 32 | 35 | |
+| planted miss | 272 | 182 | 158 | 155 | 200 | the tt verify of both libraries, in sessions on both workers |
+| opensta, map | 10 | 16 | 15 | 14 | 30 | the hdll libraries |
+| calibrate, multiplier | 32 | 49 | 56 | 51 | 70 | the hdll kit cells at tt and ff |
+| design | 99 | 103 | 112 | 116 | 130 | one design at one hdll corner |
+| slurm | 355 | 87 | 117 | 116 | 90 | the same small library |
+| signoff `omleak` | 838 | 469 | 466 | 559 | 430 | the larger `swapped_when` verify and the `unmerged_resistors` fault, paid for by a `doubled_length` build that simulates only the part of `omleak_nand4_1` |
+| signoff `omleak_hdll` | | | | | 300 | 12 corners of 9 cells, where the hd library's logic and arcs checks took 174 s and 213 s on 28 corners, and `hdll_pfet_length` |
+| all | 2981 | 1913 | 2081 | 2256 | 3000 | |
+
+The column "extracted" is the run of `.ci/run` on a fresh clone of 7a802d9, alone on two pinned cores (`taskset -c 0,1`), with the kit cells written from their extracted views. It took 37.8 minutes. The extraction runs inside the characterise stage and took a few seconds there, so the row "extract, extraction report" holds the report's 39 s, within the 60 s that the budget gives the extraction. Characterise took 489 s against 483 s, with the three record twins adding 8 states to the first part of each section. The signoff stage grew by 93 s to 559 s. Its four faults took 277 s, where the three of the "parts" run took 198 s, so the `unmerged_resistors` fault added about 80 s. Its copy compiles `src/extract/magic.cpp` again and stops in the first pass of tt-1. The logic and arcs checks took 219 s and 274 s, more than the 174 s and 213 s of the earlier run that the hdll row quotes, with the kit cells now simulated from their views. Four stages are over their budget, as before: build (293 s against 210 s), unit tests (256 s against 160 s), slurm (116 s against 90 s) and signoff (559 s against 430 s). The stages add up to 2256 s, 744 s under the budget of 3000 s, which must still hold the hdll twins.
 
 The column "parts" is a later run alone on two pinned cores (`taskset -c 0,1`) at 4a8ee9f, with the samples widened to 150 C, the sections in parts of at most 600 deck transistors, and the repairs and tests of the review in it. It took 36.8 minutes. Its unit tests grew by the interrupt, parts and added-corner tests, while characterise fell by the parts, and in its signoff stage the three faults took 198 s, because the `doubled_length` build simulated only the part of `omleak_nand4_1` (61 operating points) and reused the other part's table. That build still verifies every cell of tt. Four stages of that run are over their budget: build (239 s against 210 s), unit tests (251 s against 160 s), slurm (117 s against 90 s) and signoff (466 s against 430 s). The unit tests grew by the interrupt tests, the two-part characterisation at `-j 1` and `-j 4`, and the added-corner test, about 190 s of CPU time, and the slurm stage by the second part of each section in the array. The stages add up to 2081 s, 919 s under the budget of 3000 s, which must still hold the extraction and the hdll twins. The whole `.ci/run` took 49.7 minutes before and 31.9 minutes after. A later run alone on two pinned cores at e58afc4, whose code differs from 0cb686a only in the order in which sections start, took 36.8 minutes, with characterise at 658 s. The machine's speed therefore varies by about a sixth between runs, and the budget keeps that margin. The verify deck's saved vectors (see Verification) came after these runs and are not in the table. In the signoff stage after the cuts, the three faults took 248 s, and `doubled_length` alone took 244 s of it, because its build simulates and verifies the whole tt section. The `swapped_when` fault compiled only `src/liberty/liberty.cpp` again, and on the clean copy nothing.
