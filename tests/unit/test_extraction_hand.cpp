@@ -10,6 +10,7 @@
 #include <fmt/format.h>
 
 #include "extraction/detail.h"
+#include "extraction_cells.h"
 #include "util/error.h"
 #include "util/files.h"
 #include "util/process.h"
@@ -18,22 +19,6 @@ using namespace omleak;
 using namespace omleak::extraction;
 
 namespace {
-
-const std::string nand2_record =
-    ".subckt sky130_fd_sc_hd__nand2_1 A B VGND VNB VPB VPWR Y\n"
-    "X0 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u\n"
-    "X1 VPWR B Y VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u\n"
-    "X2 VGND B a_113_47# VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u\n"
-    "X3 a_113_47# A Y VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u\n"
-    ".ends\n";
-
-const std::string nand2_extracted =
-    ".subckt sky130_fd_sc_hd__nand2_1 A B VGND VNB VPB VPWR Y\n"
-    "X0 VPWR A Y VPB sky130_fd_pr__pfet_01v8_hvt ad=0.26 pd=2.52 as=0.135 ps=1.27 w=1 l=0.15\n"
-    "X1 Y A a_113_47# VNB sky130_fd_pr__nfet_01v8 ad=0.169 pd=1.82 as=0.08775 ps=0.92 w=0.65 l=0.15\n"
-    "X2 a_113_47# B VGND VNB sky130_fd_pr__nfet_01v8 ad=0.08775 pd=0.92 as=0.169 ps=1.82 w=0.65 l=0.15\n"
-    "X3 Y B VPWR VPB sky130_fd_pr__pfet_01v8_hvt ad=0.135 pd=1.27 as=0.26 ps=2.52 w=1 l=0.15\n"
-    ".ends\n";
 
 std::string models() {
   const char* pdk = std::getenv("PDK_ROOT");
@@ -61,7 +46,7 @@ TEST(ExtractionHand, Nand2OffStackAgainstAPlainDeck) {
   // Device sums through the extraction decks at tt_025C_1v80
   std::cout << "extraction: simulating the leakage groups of both nand2 views at tt_025C_1v80\n";
   CellDevices cell = cell_devices("sky130_fd_sc_hd__nand2_1", {"A", "B"},
-                                  read_view(nand2_record, "record.spice", "sky130_fd_sc_hd__nand2_1"),
+                                  record_view("sky130_fd_sc_hd__nand2_1"),
                                   read_view(nand2_extracted, "extracted.spice", "sky130_fd_sc_hd__nand2_1"));
   DeviceSetup setup;
   setup.models = models();
