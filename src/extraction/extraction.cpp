@@ -10,6 +10,7 @@
 
 #include "corners/config.h"
 #include "extraction/detail.h"
+#include "fit/units.h"
 #include "util/error.h"
 #include "util/files.h"
 #include "util/process.h"
@@ -97,7 +98,7 @@ int run_extraction(const ExtractionOptions& options) {
   }
 
   // Read the predictions
-  const double floor_w = 10 * config.resolution_fw * 1e-15;
+  const double floor_w = floor_level(config.resolution_fw * 1e-15);
   std::vector<std::string> corner_names;
   for (const auto& corner : config.corners) corner_names.push_back(corner.name);
   std::vector<std::vector<StateRatios>> ratios;

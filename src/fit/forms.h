@@ -7,6 +7,7 @@
 #include <vector>
 
 #include "fit/fit.h"
+#include "fit/units.h"
 #include "sim/sim.h"
 
 namespace omleak {
@@ -53,9 +54,6 @@ struct FitSettings {
   double negligible = 1e-4;  // split: share of the total below which a part is continued
   int rank = 3;            // lowrank: basis functions shared by a cell's states
 };
-
-// Level below which a reading is at the floor: there ngspice's wander is a tenth of it or more
-double floor_level(double floor_w);
 
 // Fit every state of one cell on one grid. Every form fits the clean total of each state
 // (split fits its parts). With floor_w set, the split form fits a state with any total below
