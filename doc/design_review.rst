@@ -91,7 +91,7 @@ Serious findings
      - The extracted ``nand2_1`` ``!A&!B`` at ss, -40 C reads -0.02 to 0.09 fW, so ln P is undefined for some samples and the NAND2, then every ss corner, would be dropped.
      - high
      - A state line with any sample below ten times the resolution (2 fW) is fitted on ln(P + P0), P0 the resolution of 0.2 fW. A prediction below zero is written as zero, and the characterisation report lists every written value below 2 fW. The method says that the bounds' justification holds for the netlists of record only, and gives the extracted views' smallest states at ``ss_n40C_1v28``. States below the floor carry no input share in the characterisation report.
-     - ``FloorFit.NegativeReadingsAreFittedOnTheShiftedLogarithm``, ``FloorFit.TenTimesTheResolutionSetsTheFloor``, ``FloorFit.ReadingBelowMinusTheResolutionThrows``, ``InputShares.StatesAtTheFloorCarryNoShare``. The characterise stage writes and verifies the extracted cells at ``ss_n40C_1v28`` (``build/report/characterise.md``, section "States at the floor"). signoff's own leakage comparison fails on 16 such values, because it holds leakage to a factor of 1.35 with no absolute floor. They stand on ``signoff/pending`` as ``tool:`` rows, and verify's absolute bound is the check that stands in.
+     - ``FloorFit.NegativeReadingsAreFittedOnTheShiftedLogarithm``, ``FloorFit.TenTimesTheResolutionSetsTheFloor``, ``FloorFit.ReadingBelowMinusTheResolutionThrows``, ``InputShares.StatesAtTheFloorCarryNoShare``. The characterise stage writes and verifies the extracted cells at ``ss_n40C_1v28`` (``build/report/characterise.md``, section "States at the floor"). In the signoff stage of the two-core run at 7a802d9, signoff's own leakage comparison fails on 16 such values, because it holds leakage to a factor of 1.35 with no absolute floor. They stand on ``signoff/pending`` as ``tool:`` rows, and verify's absolute bound is the check that stands in.
    * - R16
      - A merge threshold chosen by scanning upward found nothing to merge below 0.49 Ω and kept every resistor, leaving a Kirchhoff residual of 0.86 fA on a 9.8 fA state.
      - high

@@ -128,9 +128,9 @@ Beyond the sampled range a spline continues along the tangent at its end knot. A
 
 A cell whose entry in `config/library.toml` names a `layout` is written from its layout-extracted netlist. `omleak extract`, which `omleak characterise` runs first, runs Magic in batch on the layout (`decks/extract.tcl`, with the kit's `sky130A.magicrc`) and extracts it twice. The devices-only extraction (`ext2spice lvs`) is matched by netgen against the netlist of record with the kit's `sky130A_setup.tcl`. netgen exits with 0 whatever it finds, so omleak reads its report, and anything but "Circuits match uniquely." with no "Property errors were found." leaves the cell without an extracted view and stops the run with the report's lines. The second extraction adds resistance and capacitance. Its devices carry the drain and source areas and perimeters (`ad`, `as`, `pd`, `ps`, in microns) that the kit's SPICE lacks.
 
-The DC view that omleak writes to the cell's `extracted` path shorts every extracted resistor, whatever its value, by merging its two nodes, and keeps every device and capacitor. A merged net takes the name of its port, or else the base of Magic's names (`a_113_47` for `a_113_47.t0` and `a_113_47.t1`). Capacitors are sorted and numbered afresh, because Magic writes some of them in an order that changes from run to run, and the view must be the same file for the same layout. The views of the kit cells hold 11 (`inv_1`), 28 (`buf_1`) and 22 (`nand2_1`) shorted resistors.
+The DC view that omleak writes to the cell's `extracted` path shorts every extracted resistor, whatever its value, by merging its two nodes, and keeps every device and capacitor. A merged net takes the name of its port, or else the base of Magic's names (`a_113_47` for `a_113_47.t0` and `a_113_47.t1`). Capacitors are sorted and numbered afresh, because Magic writes some of them in an order that changes from run to run, and the view must be the same file for the same layout. The views of the kit cells hold 11 (`inv_1`), 28 (`buf_1`) and 22 (`nand2_1`) shorted resistors (`omleak extract` in the characterise stage of the two-core run at 7a802d9).
 
-Resistors are shorted because a small resistor corrupts the DC solution. ngspice's round-off at a node is about G·ε·VDD for the largest conductance G there, so the 0.49 Ω rail resistor of `nand2_1` leaves a residual current comparable with a cold state. The Kirchhoff check of every operating point (section "Operating point checks") guards the rule. In a scratch deck of the unmerged `nand2_1` at tt, from -40 C to 125 C and 1.28 V to 1.95 V, the residual reached 2.67 fW against the limit of 0.8 fW for its four transistors, while the merged view stayed at 0.16 fW. The fault `unmerged_resistors` of `signoff/omleak.toml` keeps every resistor, and characterise then stops at `sky130_fd_sc_hd__inv_1` `!A` with 0.509 fW against its limit of 0.4 fW.
+Resistors are shorted because a small resistor corrupts the DC solution. ngspice's round-off at a node is about G·ε·VDD for the largest conductance G there, so the 0.49 Ω rail resistor of `nand2_1` leaves a residual current comparable with a cold state. The Kirchhoff check of every operating point (section "Operating point checks") guards the rule. In a scratch deck of the unmerged `nand2_1` at tt, from -40 C to 125 C and 1.28 V to 1.95 V, the residual reached 2.67 fW against the limit of 0.8 fW for its four transistors, while the merged view stayed at 0.16 fW. That deck was a one-off run and is not part of the project. The fault `unmerged_resistors` of `signoff/omleak.toml` keeps every resistor, and characterise then stops at `sky130_fd_sc_hd__inv_1` `!A` with 0.509 fW against its limit of 0.4 fW (the signoff stage of the two-core run at 7a802d9).
 
 Each extracted cell is characterised with its netlist of record beside it in the same part, as a twin named `CELL__record` (the kit's subckt under that name, which extract writes to `build/extract/CELL/record.spice`). The twin is fitted, checked and predicted at every corner like any cell, and its values go to `build/report/predictions.tsv`, but never into a library. Verify and signoff simulate the very file that extract wrote (`netlist` under the cell's `[[cell]]` in `signoff/omleak.toml`). The floor study runs on the netlists of record.
 
