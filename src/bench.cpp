@@ -123,6 +123,7 @@ int run_bench(const BenchOptions& options) {
   base.config = options.config;
   base.bounds = options.bounds;
   base.out = options.out;
+  base.models = options.models;
   base.workers = options.workers;
   const std::string commit = source_commit(options.root);
   Setup setup = load_job(base, true);

@@ -12,6 +12,7 @@ struct SectionRun;
 struct BenchOptions {
   std::filesystem::path root, config, bounds;
   std::filesystem::path out;                 // build/bench
+  std::filesystem::path models;              // model copies, build/models
   std::filesystem::path report;              // doc/reports/benchmark.md
   std::filesystem::path scale_table;         // build/scale/sweep.tsv of tests/scale/sweep.py, if present
   int sample = 6;                            // (state, corner) pairs run one ngspice process each

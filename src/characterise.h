@@ -12,6 +12,7 @@ struct CharacteriseOptions {
   std::filesystem::path config;
   std::filesystem::path bounds;
   std::filesystem::path out;                 // build
+  std::filesystem::path models;              // model copies; empty takes out/models
   std::vector<std::string> sections;         // empty: every section marked build
   int workers = 1;
   bool collect = false;                      // refit from build/runs without simulating

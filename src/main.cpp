@@ -213,6 +213,7 @@ int run_command(int argc, char** argv) {
       options.config = root_path / config;
       options.bounds = root_path / bounds;
       options.out = verify_out.empty() ? root_path / out / "verify" : fs::absolute(verify_out);
+      options.models = root_path / out / "models";
       options.workers = workers;
       if (published) {
         if (!libraries.empty()) throw omleak::Error("--published takes no library; it reads build/lib");
@@ -244,6 +245,7 @@ int run_command(int argc, char** argv) {
       study.config = root_path / config;
       study.bounds = root_path / bounds;
       study.out = root_path / out / "study";
+      study.models = root_path / out / "models";
       study.report = root_path / study_report;
       study.workers = workers;
       return omleak::run_study(study);
@@ -309,6 +311,7 @@ int run_command(int argc, char** argv) {
       bench.config = root_path / config;
       bench.bounds = root_path / bounds;
       bench.out = root_path / out / "bench";
+      bench.models = root_path / out / "models";
       bench.report = root_path / bench_report;
       bench.scale_table = root_path / out / "scale" / "sweep.tsv";
       bench.workers = workers;

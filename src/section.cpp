@@ -14,9 +14,11 @@
 #include <fmt/format.h>
 
 #include "extract/extract.h"
+#include "models/bins.h"
 #include "sim/session.h"
 #include "util/error.h"
 #include "util/files.h"
+#include "util/hash.h"
 #include "util/process.h"
 
 namespace omleak {
@@ -113,6 +115,10 @@ std::vector<fs::path> cell_includes(const Config& config, const std::vector<cons
   return includes;
 }
 
+fs::path model_copies(const CharacteriseOptions& options) {
+  return options.models.empty() ? options.out / "models" : options.models;
+}
+
 RunSpec make_spec(const Setup& job, const Section& section, const std::string& name,
                   const std::vector<const Cell*>& cells) {
   RunSpec spec;
@@ -127,6 +133,14 @@ RunSpec make_spec(const Setup& job, const Section& section, const std::string& n
   spec.gmin = job.config.gmin;
   spec.resolution_w = job.config.resolution_fw * femto;
   spec.deck_template = job.deck_template;
+
+  // Load only the model cards that the deck's sizes use
+  std::vector<std::string> subckts;
+  for (const Cell* cell : spec.cells) subckts.push_back(cell->subckt.name);
+  ModelCopy copy = models_for_netlists(spec.models, spec.includes, subckts, "deck of run " + name,
+                                       model_copies(job.options));
+  spec.models = copy.lib;
+  spec.models_fingerprint = copy.fingerprint;
   return spec;
 }
 
@@ -208,20 +222,13 @@ std::vector<std::vector<const Cell*>> split_parts(const std::vector<Cell>& cells
 }
 
 std::string part_fingerprint(const Setup& job, const SectionRun& run) {
-  std::uint64_t hash = 14695981039346656037ull;
-  auto add = [&](const std::string& text) {
-    // Prefix each text with its length, so that no two lists hash alike by their joins
-    std::string framed = std::to_string(text.size()) + ":" + text;
-    for (unsigned char c : framed) {
-      hash ^= c;
-      hash *= 1099511628211ull;
-    }
-  };
+  Fingerprint hash;
+  auto add = [&](const std::string& text) { hash.add(text); };
   const Config& config = job.config;
   const SamplePlan& plan = config.plan;
 
   // Models, gmin, plan and deck
-  add(read_text(config.kit.models));
+  add(run.spec.models_fingerprint);
   add(run.spec.lib_entry);
   add(number(config.gmin));
   add(fmt::format("{} {} {} {} {} {} {} {} {} {}", plan.temperatures, number(plan.temp_low), number(plan.temp_high),
@@ -246,7 +253,7 @@ std::string part_fingerprint(const Setup& job, const SectionRun& run) {
   for (const auto& point : run.spec.points)
     if (point.kind != PointKind::identity)
       add(fmt::format("{} {} {}", number(point.temp), number(point.vdd), kind_name(point.kind)));
-  return fmt::format("{:016x}", hash);
+  return hash.hex();
 }
 
 Reading reading_of(const Result& result) {

@@ -64,6 +64,9 @@ std::string join_numbers(const std::vector<double>& values);
 // Print a line on standard output while other sections run
 void say(const std::string& line);
 
+// Folder of the model copies: the options' own, else out/models
+fs::path model_copies(const CharacteriseOptions& options);
+
 // Deck spec of the given cells, every cell of the job when none are given
 RunSpec make_spec(const Setup& job, const Section& section, const std::string& name,
                   const std::vector<const Cell*>& cells = {});

@@ -172,6 +172,7 @@ int run_study(const StudyOptions& options) {
   base.config = options.config;
   base.bounds = options.bounds;
   base.out = options.out;
+  base.models = options.models;
   base.sections = options.sections;
   base.workers = options.workers;
   const std::string commit = source_commit(options.root);

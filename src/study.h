@@ -11,6 +11,7 @@ namespace omleak {
 struct StudyOptions {
   std::filesystem::path root, config, bounds;
   std::filesystem::path out;                 // build/study
+  std::filesystem::path models;              // model copies, build/models
   std::filesystem::path report;              // doc/reports/surrogate.md
   std::vector<std::string> sections;         // empty: every section with its own surrogate
   std::vector<std::string> forms;            // empty: every form

@@ -313,6 +313,7 @@ int run_calibrate(const CalibrateOptions& options) {
     fs::create_directories(run.folder);
     fs::remove(run.log);
     verify::DeckInput input{config.models, run.lib_entry, {}, run.probes, run.corners, run.gmin};
+    verify::use_model_copy(input, (run.folder / "devices.sp").string(), options.out / "models");
     write_atomic(run.folder / "devices.sp", verify::build_deck(deck_template, template_file.string(), input));
     jobs.push_back({"devices " + run.name, {"stdbuf", "-oL", config.ngspice, "-b", "devices.sp"}, run.folder, run.log});
   }

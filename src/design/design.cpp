@@ -9,6 +9,7 @@
 #include <toml++/toml.hpp>
 
 #include "calibrate/calibrate.h"
+#include "models/bins.h"
 #include "design/detail.h"
 #include "util/error.h"
 #include "util/files.h"
@@ -264,9 +265,11 @@ int run_design(const DesignOptions& options) {
       }
     }
 
+    ModelCopy copy = models_for_deck(config.models, netlists + instances, (deck.folder / "design.sp").string(),
+                                     fs::current_path(), options.out / "models");
     std::string text = deck_template;
     for (const auto& [key, value] : std::vector<std::pair<std::string, std::string>>{
-             {"@MODELS@", config.models.string()}, {"@SECTION@", section->lib}, {"@NETLISTS@", netlists},
+             {"@MODELS@", copy.lib.string()}, {"@SECTION@", section->lib}, {"@NETLISTS@", netlists},
              {"@INSTANCES@", instances}, {"@OPS@", control}}) {
       size_t at = text.find(key);
       if (at == std::string::npos) fail_in((options.root / "decks" / "design.sp").string(), "has no placeholder " + key);

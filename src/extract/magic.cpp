@@ -23,31 +23,6 @@ std::string lower(std::string text) {
   return text;
 }
 
-// SPICE number with an optional scale suffix and unit letters, such as 0.43944f or 10k
-bool spice_value(const std::string& text, double& value) {
-  if (text.empty()) return false;
-  const char* start = text.c_str();
-  char* end = nullptr;
-  double number = std::strtod(start, &end);
-  if (end == start) return false;
-  std::string suffix = lower(std::string(end));
-  for (char c : suffix)
-    if (!std::isalpha(static_cast<unsigned char>(c))) return false;
-
-  // Pick the scale as ngspice does, meg and mil ahead of m
-  double scale = 1;
-  if (suffix.rfind("meg", 0) == 0) scale = 1e6;
-  else if (suffix.rfind("mil", 0) == 0) scale = 25.4e-6;
-  else if (!suffix.empty()) {
-    static const std::map<char, double> scales = {{'t', 1e12}, {'g', 1e9}, {'k', 1e3}, {'m', 1e-3}, {'u', 1e-6},
-                                                  {'n', 1e-9}, {'p', 1e-12}, {'f', 1e-15}, {'a', 1e-18}};
-    auto found = scales.find(suffix[0]);
-    if (found != scales.end()) scale = found->second;
-  }
-  value = number * scale;
-  return std::isfinite(value);
-}
-
 bool is_parameter(const std::string& word) {
   size_t at = word.find('=');
   return at != std::string::npos && at > 0 && at + 1 < word.size() && word.find('=', at + 1) == std::string::npos;

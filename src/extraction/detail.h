@@ -108,6 +108,7 @@ struct DeviceSetup {
   double gmin = 0;
   fs::path deck_template;       // decks/extraction.sp
   fs::path folder;              // one subfolder per section
+  fs::path copies;              // model copies
   std::vector<SectionRun> sections;
   int workers = 1;
 };

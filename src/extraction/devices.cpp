@@ -193,6 +193,7 @@ std::map<std::string, std::vector<double>> simulate_probes(const std::vector<ver
     fs::path folder = setup.folder / section.name;
     fs::create_directories(folder);
     verify::DeckInput input{setup.models, section.lib_entry, {}, probes, section.corners, setup.gmin};
+    verify::use_model_copy(input, (folder / "extraction.sp").string(), setup.copies);
     write_atomic(folder / "extraction.sp", verify::build_deck(deck_template, setup.deck_template.string(), input));
     logs.push_back(folder / "ngspice.log");
     jobs.push_back({"extraction " + section.name, {"stdbuf", "-oL", setup.ngspice, "-b", "extraction.sp"}, folder,

@@ -117,6 +117,7 @@ int run_extraction(const ExtractionOptions& options) {
   setup.gmin = config.gmin;
   setup.deck_template = options.root / "decks" / "extraction.sp";
   setup.folder = options.out / "extraction";
+  setup.copies = options.out / "models";
   setup.workers = options.workers;
   for (const auto& section : config.sections) {
     SectionRun run{section.name, section.lib_entry, {}};

@@ -24,7 +24,8 @@ struct Point {
 struct RunSpec {
   std::string name;                         // run folder name, such as "tt"
   std::string lib_entry;                    // .lib entry of the models
-  std::filesystem::path models;
+  std::filesystem::path models;             // the model copy cut to the deck's sizes
+  std::string models_fingerprint;           // of the files that the deck loads
   std::vector<std::filesystem::path> includes;  // netlists that define the cells
   std::vector<const Cell*> cells;           // every state of each is its own instance
   std::vector<Point> points;                // solved in this order

@@ -3,6 +3,8 @@
 
 #include <algorithm>
 #include <cctype>
+#include <cmath>
+#include <cstdlib>
 #include <set>
 
 #include "util/error.h"
@@ -24,7 +26,11 @@ std::string strip_inline_comment(const std::string& text) {
 }  // namespace
 
 std::vector<Statement> read_statements(const fs::path& file, int* last_line) {
-  std::vector<std::string> lines = split_lines(read_text(file));
+  return text_statements(read_text(file), file.string(), last_line);
+}
+
+std::vector<Statement> text_statements(const std::string& spice, const std::string& name, int* last_line) {
+  std::vector<std::string> lines = split_lines(spice);
   if (last_line) *last_line = std::max(1, static_cast<int>(lines.size()));
   std::vector<Statement> statements;
   for (size_t i = 0; i < lines.size(); ++i) {
@@ -34,13 +40,39 @@ std::vector<Statement> read_statements(const fs::path& file, int* last_line) {
     text = trim(strip_inline_comment(text));
     if (text.empty()) continue;
     if (text[0] == '+') {
-      if (statements.empty()) fail_at(file.string(), number, "continuation line '+' has no line to continue");
+      if (statements.empty()) fail_at(name, number, "continuation line '+' has no line to continue");
       statements.back().text += " " + text.substr(1);
       continue;
     }
     statements.push_back({text, number});
   }
   return statements;
+}
+
+bool spice_value(const std::string& text, double& value) {
+  if (text.empty()) return false;
+  const char* start = text.c_str();
+  char* end = nullptr;
+  double number = std::strtod(start, &end);
+  if (end == start) return false;
+  std::string suffix(end);
+  for (char& c : suffix) {
+    if (!std::isalpha(static_cast<unsigned char>(c))) return false;
+    c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
+  }
+
+  // Pick the scale as ngspice does, meg and mil ahead of m
+  double scale = 1;
+  if (suffix.rfind("meg", 0) == 0) scale = 1e6;
+  else if (suffix.rfind("mil", 0) == 0) scale = 25.4e-6;
+  else if (!suffix.empty()) {
+    static const std::map<char, double> scales = {{'t', 1e12}, {'g', 1e9}, {'k', 1e3}, {'m', 1e-3}, {'u', 1e-6},
+                                                  {'n', 1e-9}, {'p', 1e-12}, {'f', 1e-15}, {'a', 1e-18}};
+    auto found = scales.find(suffix[0]);
+    if (found != scales.end()) scale = found->second;
+  }
+  value = number * scale;
+  return std::isfinite(value);
 }
 
 std::vector<std::string> statement_words(const std::string& text) {

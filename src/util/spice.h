@@ -18,6 +18,12 @@ struct Statement {
 // last_line, when given, takes the number of the file's last line (at least 1).
 std::vector<Statement> read_statements(const std::filesystem::path& file, int* last_line = nullptr);
 
+// The same for SPICE text, with `name` in messages
+std::vector<Statement> text_statements(const std::string& spice, const std::string& name, int* last_line = nullptr);
+
+// SPICE number with an optional scale suffix and unit letters, such as 0.43944f, 10k or 150000u
+bool spice_value(const std::string& text, double& value);
+
 // Words of a statement with `name = value` pulled together into `name=value`
 std::vector<std::string> statement_words(const std::string& text);
 

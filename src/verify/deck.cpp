@@ -159,6 +159,15 @@ Probe make_probe(int index, const LibCell& cell, const LibState& state, const Su
   return probe;
 }
 
+ModelCopy use_model_copy(DeckInput& input, const std::string& deck_name, const fs::path& copies) {
+  std::string text;
+  for (const auto& netlist : input.netlists) text += netlist + "\n";
+  for (const auto& probe : input.probes) text += probe.instance + "\n";
+  ModelCopy copy = models_for_deck(input.models, text, deck_name, fs::current_path(), copies);
+  input.models = copy.lib;
+  return copy;
+}
+
 std::string build_deck(const std::string& deck_template, const std::string& template_file,
                        const DeckInput& input) {
   std::vector<std::string> lines = split_lines(deck_template);

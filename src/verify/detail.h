@@ -8,6 +8,8 @@
 #include <string>
 #include <vector>
 
+#include "models/bins.h"
+
 namespace omleak::verify {
 
 namespace fs = std::filesystem;
@@ -191,6 +193,10 @@ struct DeckInput {
   std::vector<CornerRun> corners;
   double gmin = 0;
 };
+
+// Point the input at a copy of its models cut to the sizes of its netlists and probes, written
+// under `copies`
+ModelCopy use_model_copy(DeckInput& input, const std::string& deck_name, const fs::path& copies);
 
 // Fill the deck template's placeholders
 std::string build_deck(const std::string& deck_template, const std::string& template_file,

@@ -108,7 +108,7 @@ bool same_pins(const LibCell& first, const LibCell& second) {
 
 // Deck of one model section: every state of every cell once, every corner in turn
 std::string section_deck(SectionRun& run, const std::vector<Library>& libraries,
-                         const VerifyConfig& config, const fs::path& template_file) {
+                         const VerifyConfig& config, const fs::path& template_file, const fs::path& copies) {
   std::vector<std::string> netlists;
   std::set<fs::path> included;
   std::map<std::string, std::pair<const LibCell*, std::string>> cells;
@@ -170,6 +170,7 @@ std::string section_deck(SectionRun& run, const std::vector<Library>& libraries,
   input.probes = run.probes;
   input.corners = run.corners;
   input.gmin = config.gmin;
+  use_model_copy(input, (run.folder / "verify.sp").string(), copies);
   return build_deck(read_text(template_file), template_file.string(), input);
 }
 
@@ -254,7 +255,8 @@ VerifyResult verify_libraries(const VerifyOptions& options) {
     run.log = run.folder / "ngspice.log";
     fs::create_directories(run.folder);
     fs::remove(run.log);
-    write_atomic(run.folder / "verify.sp", section_deck(run, libraries, config, template_file));
+    write_atomic(run.folder / "verify.sp", section_deck(run, libraries, config, template_file,
+                                                        options.models.empty() ? options.out / "models" : options.models));
     // Line-buffer stdout so that stderr notes never split a printed line
     jobs.push_back({"verify " + run.section->name, {"stdbuf", "-oL", config.ngspice, "-b", "verify.sp"},
                     run.folder, run.log});

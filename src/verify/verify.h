@@ -13,6 +13,7 @@ struct VerifyOptions {
   std::filesystem::path bounds;          // spec/leakage.toml
   std::vector<std::filesystem::path> libraries;  // written Liberty files
   std::filesystem::path out;             // build/verify
+  std::filesystem::path models;          // model copies, build/models
   int workers = 1;
 };
 
