@@ -6,6 +6,7 @@
 #include <CLI/CLI.hpp>
 
 #include "bench.h"
+#include "bins.h"
 #include "calibrate/calibrate.h"
 #include "design/design.h"
 #include "extraction/extraction.h"
@@ -165,6 +166,12 @@ int run_command(int argc, char** argv) {
   design_command->add_option("--report", design_report, "Markdown report, relative to the root");
   add_jobs(*design_command, jobs);
 
+  std::string bins_report = "build/report/bins.md";
+  auto* bins_command = app.add_subcommand("bins", "one transistor of each size with the shipped models and with the "
+                                          "copy cut to the library's sizes, which must print the same values");
+  bins_command->add_option("--report", bins_report, "Markdown report, relative to the root");
+  add_jobs(*bins_command, jobs);
+
   auto* extract_command = app.add_subcommand("extract", "extract the cells that name a layout with Magic, match them "
                                              "with netgen and write their DC views");
   add_jobs(*extract_command, jobs);
@@ -277,6 +284,17 @@ int run_command(int argc, char** argv) {
       options.report = root_path / design_report;
       options.workers = workers;
       return omleak::run_design(options);
+    }
+    if (*bins_command) {
+      omleak::BinsOptions options;
+      options.root = root_path;
+      options.config = root_path / config;
+      options.bounds = root_path / bounds;
+      options.out = root_path / out;
+      options.models = root_path / out / "models";
+      options.report = root_path / bins_report;
+      options.workers = workers;
+      return omleak::run_bins(options);
     }
     if (*extract_command) {
       omleak::ExtractOptions options;

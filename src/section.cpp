@@ -139,7 +139,7 @@ RunSpec make_spec(const Setup& job, const Section& section, const std::string& n
   for (const Cell* cell : spec.cells) subckts.push_back(cell->subckt.name);
   ModelCopy copy = models_for_netlists(spec.models, spec.includes, subckts, "deck of run " + name,
                                        model_copies(job.options));
-  spec.models = copy.lib;
+  spec.models = copy.lib(section.lib_entry);
   spec.models_fingerprint = copy.fingerprint;
   return spec;
 }

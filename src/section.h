@@ -64,6 +64,9 @@ std::string join_numbers(const std::vector<double>& values);
 // Print a line on standard output while other sections run
 void say(const std::string& line);
 
+// Netlists that define the given cells in a deck, each once
+std::vector<fs::path> cell_includes(const Config& config, const std::vector<const Cell*>& cells);
+
 // Folder of the model copies: the options' own, else out/models
 fs::path model_copies(const CharacteriseOptions& options);
 

@@ -269,7 +269,7 @@ int run_design(const DesignOptions& options) {
                                      fs::current_path(), options.out / "models");
     std::string text = deck_template;
     for (const auto& [key, value] : std::vector<std::pair<std::string, std::string>>{
-             {"@MODELS@", copy.lib.string()}, {"@SECTION@", section->lib}, {"@NETLISTS@", netlists},
+             {"@MODELS@", copy.lib(section->lib).string()}, {"@SECTION@", section->lib}, {"@NETLISTS@", netlists},
              {"@INSTANCES@", instances}, {"@OPS@", control}}) {
       size_t at = text.find(key);
       if (at == std::string::npos) fail_in((options.root / "decks" / "design.sp").string(), "has no placeholder " + key);

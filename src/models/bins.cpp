@@ -309,6 +309,13 @@ void walk_body(const ModelLibrary& models, const DeckText& deck, const std::stri
 
 }  // namespace
 
+fs::path ModelCopy::lib(const std::string& section) const {
+  if (!cut) return shipped;
+  auto found = sections.find(lower(section));
+  if (found == sections.end()) throw Error(shipped.string() + ": the models have no section " + section);
+  return found->second;
+}
+
 const DeviceModel* ModelLibrary::device(const std::string& name) const {
   for (const auto& file : files) {
     auto found = file.devices.find(lower(name));
@@ -425,7 +432,7 @@ ModelCopy cut_models(const ModelLibrary& models, const std::vector<DeviceSize>& 
   ModelCopy copy;
   Fingerprint shipped;
   shipped.add(join_lines(models.lines));
-  copy.lib = models.lib;
+  copy.shipped = models.lib;
   copy.fingerprint = shipped.hex();
   if (!models.problem.empty()) {
     copy.note = models.problem;
@@ -492,17 +499,28 @@ ModelCopy cut_models(const ModelLibrary& models, const std::vector<DeviceSize>& 
     texts.push_back({place / relative, text});
   }
 
-  // The .lib as shipped, naming every other file by its absolute path
+  // The .lib as shipped, naming the copies and every other file by absolute path
   std::vector<std::string> lines = models.lines;
   for (const auto& include : lib_includes(models.lines, models.lib)) {
     fs::path file = include.file.lexically_normal();
     auto device = copied.find(file);
-    std::string path = device != copied.end() ? device->second.string() : file.string();
-    if (device != copied.end() && path == unquote(include.written)) continue;
-    lines[include.line] = include.keyword + " \"" + path + "\"" + (include.entry.empty() ? "" : " " + include.entry);
+    fs::path path = device != copied.end() ? fs::absolute(place / device->second) : file;
+    lines[include.line] = include.keyword + " \"" + path.string() + "\"" + (include.entry.empty() ? "" : " " + include.entry);
   }
-  copy.lib = place / models.lib.filename();
-  texts.push_back({copy.lib, join_lines(lines)});
+
+  // Give each section a file of its own, because ngspice reads the includes of every section of a
+  // library file whichever section a deck asks for
+  for (size_t i = 0; i < lines.size(); ++i) {
+    std::vector<std::string> words = split_ws(lines[i]);
+    if (words.size() != 2 || lower(words[0]) != ".lib") continue;
+    size_t end = i + 1;
+    while (end < lines.size() && first_word(lines[end]) != ".endl") ++end;
+    if (end == lines.size()) throw Error(fmt::format("{}:{}: section {} has no .endl", models.lib.string(), i + 1, words[1]));
+    fs::path file = fs::absolute(place / lower(words[1]) / models.lib.filename());
+    copy.sections[lower(words[1])] = file;
+    texts.push_back({file, join_lines(std::vector<std::string>(lines.begin() + i, lines.begin() + end + 1))});
+    i = end;
+  }
 
   if (!copy.problems.empty() && check == CardCheck::stop) {
     std::string list;

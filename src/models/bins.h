@@ -71,12 +71,16 @@ std::vector<DeviceSize> netlist_sizes(const ModelLibrary& models, const std::vec
 bool card_holds(const ModelCard& card, const DeviceSize& size, double scale);
 
 struct ModelCopy {
-  std::filesystem::path lib;                       // the .lib to load: the copy, or the shipped file
+  std::filesystem::path shipped;                   // the shipped .lib
+  std::map<std::string, std::filesystem::path> sections;   // the copy's .lib of each section, by lower-case name
   bool cut = false;                                // false when the models are loaded as shipped
   std::string fingerprint;                         // of the files loaded
   std::string note;                                // why the models are loaded as shipped
   std::map<std::string, std::pair<size_t, size_t>> kept;   // device: cards kept, cards shipped
   std::vector<std::string> problems;               // card check: lines that differ from the shipped files
+
+  // The .lib that a deck of the section loads: the copy's, or the shipped file
+  std::filesystem::path lib(const std::string& section) const;
 };
 
 // Lines of a device file's copy that differ from the shipped file, other than whole cards left out
@@ -84,7 +88,9 @@ std::vector<std::string> check_cards(const DeviceFile& shipped, const std::strin
 
 enum class CardCheck { stop, report };
 
-// Write the copy for a deck's sizes under folder/KEY/, or leave an equal one in place. A size that
+// Write the copy for a deck's sizes under folder/KEY/, or leave an equal one in place: the device
+// files cut to the sizes, and one .lib per section of the shipped .lib that repeats its entry as
+// shipped with every include named by absolute path. A size that
 // no card holds throws with its cell, device and size. The card check runs on every copy; with
 // CardCheck::stop a difference throws, with CardCheck::report it is returned in `problems`.
 ModelCopy cut_models(const ModelLibrary& models, const std::vector<DeviceSize>& sizes,

@@ -164,7 +164,7 @@ ModelCopy use_model_copy(DeckInput& input, const std::string& deck_name, const f
   for (const auto& netlist : input.netlists) text += netlist + "\n";
   for (const auto& probe : input.probes) text += probe.instance + "\n";
   ModelCopy copy = models_for_deck(input.models, text, deck_name, fs::current_path(), copies);
-  input.models = copy.lib;
+  input.models = copy.lib(input.lib_entry);
   return copy;
 }
 

@@ -1,0 +1,16 @@
+* omleak bins: one transistor of each size of the library, off and on, every temperature in turn
+* The same deck is solved with the shipped models and with the copy cut to these sizes.
+
+.lib "{models}" {lib_entry}
+
+* Transistors, each terminal on its own source
+{instances}
+
+.control
+set numdgt=12
+option gmin={gmin}
+{points}
+quit
+.endc
+
+.end
