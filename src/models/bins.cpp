@@ -312,8 +312,7 @@ void walk_body(const ModelLibrary& models, const DeckText& deck, const std::stri
 fs::path ModelCopy::lib(const std::string& section) const {
   if (!cut) return shipped;
   auto found = sections.find(lower(section));
-  if (found == sections.end()) throw Error(shipped.string() + ": the models have no section " + section);
-  return found->second;
+  return found == sections.end() ? shipped : found->second;
 }
 
 const DeviceModel* ModelLibrary::device(const std::string& name) const {
@@ -462,6 +461,8 @@ ModelCopy cut_models(const ModelLibrary& models, const std::vector<DeviceSize>& 
     distinct.insert({size.device, size.l, size.w, size.nf});
   }
 
+  if (folder.empty()) throw Error("model bins: no folder is given for the copy of " + models.lib.string());
+
   // Key the copy by the shipped files and the sizes
   Fingerprint key;
   key.add(models.lib.string());
@@ -530,14 +531,18 @@ ModelCopy cut_models(const ModelLibrary& models, const std::vector<DeviceSize>& 
   }
 
   // Write what differs from the files in place
-  Fingerprint written;
   std::lock_guard<std::mutex> lock(write_mutex);
   for (const auto& [file, text] : texts) {
-    written.add(text);
     if (fs::is_regular_file(file) && read_text(file) == text) continue;
     write_atomic(file, text);
   }
-  copy.fingerprint = written.hex();
+
+  // Fingerprint the shipped .lib and the cut device files, which name no folder of this checkout
+  Fingerprint content;
+  content.add(join_lines(models.lines));
+  for (const auto& [file, text] : texts)
+    if (file.filename() != models.lib.filename()) content.add(text);
+  copy.fingerprint = content.hex();
   copy.cut = true;
   return copy;
 }

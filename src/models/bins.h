@@ -74,12 +74,13 @@ struct ModelCopy {
   std::filesystem::path shipped;                   // the shipped .lib
   std::map<std::string, std::filesystem::path> sections;   // the copy's .lib of each section, by lower-case name
   bool cut = false;                                // false when the models are loaded as shipped
-  std::string fingerprint;                         // of the files loaded
+  std::string fingerprint;                         // of the shipped .lib and the device files loaded
   std::string note;                                // why the models are loaded as shipped
   std::map<std::string, std::pair<size_t, size_t>> kept;   // device: cards kept, cards shipped
   std::vector<std::string> problems;               // card check: lines that differ from the shipped files
 
-  // The .lib that a deck of the section loads: the copy's, or the shipped file
+  // The .lib that a deck of the section loads: the copy's, or the shipped file. A section that the
+  // shipped .lib does not hold is left to ngspice, which stops the run naming it.
   std::filesystem::path lib(const std::string& section) const;
 };
 

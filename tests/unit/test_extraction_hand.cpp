@@ -53,6 +53,7 @@ TEST(ExtractionHand, Nand2OffStackAgainstAPlainDeck) {
   setup.gmin = 1e-18;
   setup.deck_template = fs::path(OMLEAK_SOURCE_DIR) / "decks" / "extraction.sp";
   setup.folder = folder;
+  setup.copies = folder / "models";
   setup.sections = {{"tt", "tt", {{"tt_025C_1v80", 1.8, 25}}}};
   auto sums = device_sums({cell}, setup);
   const DeviceSum& sum = sums.at(0).at(0).at("tt_025C_1v80");
