@@ -65,6 +65,10 @@ if [ -n "$misses" ]; then
   awk '$1 ~ /^miss:/' signoff/pending
 fi
 
+# One transistor of each size with the shipped models and with the copy that every deck loads
+stage "model bins"
+$omleak -j "$jobs" bins
+
 # gmin floor study
 stage "floor study"
 $omleak -j "$jobs" floor --check --report build/report/floor.md
