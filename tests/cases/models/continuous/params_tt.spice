@@ -1,0 +1,2 @@
+* Test case: made-up process parameters of the tt section
+.param toy_vth_shift = 0
