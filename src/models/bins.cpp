@@ -164,7 +164,7 @@ std::string size_text(const DeviceSize& size) {
 }
 
 // Scale of the models' .option scale, from the files the .lib includes
-void read_scale(ModelLibrary& models, const std::string& text, const std::string& name) {
+void read_scale(ModelLibrary& models, bool& scale_set, const std::string& text, const std::string& name) {
   for (const auto& statement : text_statements(text, name)) {
     std::vector<std::string> words = statement_words(statement.text);
     if (words.empty() || (lower(words[0]) != ".option" && lower(words[0]) != ".options")) continue;
@@ -175,10 +175,11 @@ void read_scale(ModelLibrary& models, const std::string& text, const std::string
         models.problem = fmt::format("{}:{}: scale \"{}\" is no positive number", name, statement.line, word);
         continue;
       }
-      if (models.scale != 1 && std::abs(value - models.scale) > 1e-12 * models.scale)
+      if (scale_set && std::abs(value - models.scale) > 1e-12 * models.scale)
         models.problem = fmt::format("{}:{}: a second scale {:g} differs from {:g}", name, statement.line, value,
                                      models.scale);
       models.scale = value;
+      scale_set = true;
     }
   }
 }
@@ -257,7 +258,9 @@ void walk(const ModelLibrary& models, const DeckText& deck, const std::string& f
           const std::string& cell, std::vector<std::string>& path, std::vector<DeviceSize>& sizes) {
   std::vector<std::string> words = statement_words(statement.text);
   size_t positional = 0;
-  while (positional < words.size() && words[positional].find('=') == std::string::npos) ++positional;
+  while (positional < words.size() && words[positional].find('=') == std::string::npos &&
+         lower(words[positional]) != "params:")
+    ++positional;
   if (positional < 2) return;
   std::string target = lower(words[positional - 1]);
 
@@ -331,13 +334,15 @@ ModelLibrary read_models(const fs::path& lib) {
 
   // Read every file the .lib names once, and sort the device files out
   std::set<fs::path> seen;
+  bool scale_set = false;
   for (const auto& include : lib_includes(models.lines, models.lib)) {
     fs::path file = include.file.lexically_normal();
     if (!seen.insert(file).second) continue;
     if (!fs::is_regular_file(file))
       fail_at(models.lib.string(), static_cast<int>(include.line) + 1, "included file not found: " + file.string());
     std::string text = read_text(file);
-    if (lower(text).find(".model") != std::string::npos && text.find(".subckt") != std::string::npos) {
+    std::string folded = lower(text);
+    if (folded.find(".model") != std::string::npos && folded.find(".subckt") != std::string::npos) {
       DeviceFile device_file;
       device_file.file = file;
       device_file.written = unquote(include.written);
@@ -348,7 +353,7 @@ ModelLibrary read_models(const fs::path& lib) {
         continue;
       }
     }
-    read_scale(models, text, file.string());
+    read_scale(models, scale_set, text, file.string());
   }
   if (models.files.empty() && models.problem.empty())
     models.problem = "no file that " + models.lib.string() + " includes holds device subcircuits with binned cards";

@@ -155,47 +155,54 @@ TEST(ModelCut, KeepsExactlyTheCardsThatHoldTheSizes) {
   ModelCopy copy = cut_models(models, sizes, work);
   ASSERT_TRUE(copy.cut) << copy.note;
   EXPECT_TRUE(copy.problems.empty());
-  EXPECT_EQ(copy.lib.parent_path().parent_path(), work);
+  EXPECT_EQ(copy.lib("tt").parent_path().parent_path().parent_path(), work);
   using Kept = std::map<std::string, std::pair<size_t, size_t>>;
   EXPECT_EQ(copy.kept, (Kept{{"toy_nfet", {3, 4}}, {"toy_pfet", {1, 2}}}));
 
   // Read the copy back
-  ModelLibrary cut = read_models(copy.lib);
+  ModelLibrary cut = read_models(copy.lib("tt"));
   ASSERT_EQ(cut.files.size(), 1u);
-  EXPECT_EQ(cut.files[0].file, copy.lib.parent_path() / "continuous" / "fets.spice");
+  EXPECT_EQ(cut.files[0].file, copy.lib("tt").parent_path().parent_path() / "continuous" / "fets.spice");
   EXPECT_EQ(card_names(*cut.device("toy_nfet")), (std::set<std::string>{"nch_model.1", "nch_model.3", "nch_model.4"}));
   EXPECT_EQ(card_names(*cut.device("toy_pfet")), (std::set<std::string>{"pch_model.1"}));
   EXPECT_EQ(cut.scale, models.scale);
 }
 
-TEST(ModelCut, LibCopyNamesShippedFilesAbsolutelyAndTheDeviceCopyRelatively) {
+TEST(ModelCut, SectionLibsRepeatTheShippedEntriesWithAbsoluteIncludes) {
   fs::path work = models_work();
   ModelLibrary models = read_models(toy_lib);
   ModelCopy copy = cut_models(models, {size_of("toy_nfet", 0.15, 0.65)}, work);
   ASSERT_TRUE(copy.cut) << copy.note;
+  fs::path place = copy.lib("tt").parent_path().parent_path();
+  EXPECT_EQ(copy.lib("ss").parent_path().parent_path(), place);
+  EXPECT_EQ(copy.sections.size(), 2u);
 
+  // Each section's file holds its entry alone, line for line but for the include paths
   std::vector<std::string> shipped = split_lines(read_text(toy_lib));
-  std::vector<std::string> lines = split_lines(read_text(copy.lib));
-  ASSERT_EQ(lines.size(), shipped.size());
   size_t includes = 0;
-  for (size_t i = 0; i < lines.size(); ++i) {
-    std::vector<std::string> words = split_ws(shipped[i]);
-    if (words.empty() || words[0] != ".include") {
-      EXPECT_EQ(lines[i], shipped[i]) << "line " << i + 1;
-      continue;
+  for (const std::string section : {"tt", "ss"}) {
+    auto first = std::find(shipped.begin(), shipped.end(), ".lib " + section);
+    auto last = std::find(first, shipped.end(), ".endl " + section);
+    ASSERT_NE(last, shipped.end());
+    std::vector<std::string> entry(first, last + 1);
+    std::vector<std::string> lines = split_lines(read_text(copy.lib(section)));
+    ASSERT_EQ(lines.size(), entry.size()) << section;
+    for (size_t i = 0; i < lines.size(); ++i) {
+      std::vector<std::string> words = split_ws(entry[i]);
+      if (words.empty() || words[0] != ".include") {
+        EXPECT_EQ(lines[i], entry[i]) << section << " line " << i + 1;
+        continue;
+      }
+      ++includes;
+      fs::path file = words[1] == "continuous/fets.spice" ? fs::absolute(place / words[1])
+                                                         : (model_cases / words[1]).lexically_normal();
+      EXPECT_EQ(lines[i], ".include \"" + file.string() + "\"") << section << " line " << i + 1;
+      EXPECT_TRUE(fs::is_regular_file(file)) << file;
     }
-    ++includes;
-    if (words[1] == "continuous/fets.spice") {
-      EXPECT_EQ(lines[i], shipped[i]) << "line " << i + 1;
-      continue;
-    }
-    fs::path file = (model_cases / words[1]).lexically_normal();
-    EXPECT_EQ(lines[i], ".include \"" + file.string() + "\"") << "line " << i + 1;
-    EXPECT_TRUE(fs::is_regular_file(file)) << file;
   }
   EXPECT_EQ(includes, 6u);
-  EXPECT_TRUE(fs::is_regular_file(copy.lib.parent_path() / "continuous" / "fets.spice"));
-  EXPECT_FALSE(fs::exists(copy.lib.parent_path() / "continuous" / "global.spice"));
+  EXPECT_TRUE(fs::is_regular_file(place / "continuous" / "fets.spice"));
+  EXPECT_FALSE(fs::exists(place / "continuous" / "global.spice"));
 }
 
 TEST(ModelCut, SameSizesInAnotherOrderShareOneFolder) {
@@ -207,7 +214,7 @@ TEST(ModelCut, SameSizesInAnotherOrderShareOneFolder) {
   std::reverse(sizes.begin(), sizes.end());
   sizes.push_back(sizes.front());
   ModelCopy second = cut_models(models, sizes, work);
-  EXPECT_EQ(first.lib, second.lib);
+  EXPECT_EQ(first.lib("tt"), second.lib("tt"));
   EXPECT_EQ(first.fingerprint, second.fingerprint);
   EXPECT_EQ(std::distance(fs::directory_iterator(work), fs::directory_iterator()), 1);
 }
@@ -219,15 +226,15 @@ TEST(ModelCut, OtherSizesWriteAnotherCopy) {
   ModelCopy first = cut_models(models, {size_of("toy_nfet", 0.15, 0.65)}, work);
   ModelCopy near = cut_models(models, {size_of("toy_nfet", 0.16, 0.65)}, work);
   ModelCopy longer = cut_models(models, {size_of("toy_nfet", 1.0, 0.65)}, work);
-  EXPECT_NE(first.lib.parent_path(), near.lib.parent_path());
-  EXPECT_NE(first.lib.parent_path(), longer.lib.parent_path());
-  EXPECT_NE(near.lib.parent_path(), longer.lib.parent_path());
+  EXPECT_NE(first.lib("tt").parent_path(), near.lib("tt").parent_path());
+  EXPECT_NE(first.lib("tt").parent_path(), longer.lib("tt").parent_path());
+  EXPECT_NE(near.lib("tt").parent_path(), longer.lib("tt").parent_path());
   EXPECT_EQ(std::distance(fs::directory_iterator(work), fs::directory_iterator()), 3);
 
   // Check that each copy still holds its own cards
-  EXPECT_EQ(card_names(*read_models(first.lib).device("toy_nfet")), (std::set<std::string>{"nch_model.1"}));
-  EXPECT_EQ(card_names(*read_models(near.lib).device("toy_nfet")), (std::set<std::string>{"nch_model.1"}));
-  EXPECT_EQ(card_names(*read_models(longer.lib).device("toy_nfet")),
+  EXPECT_EQ(card_names(*read_models(first.lib("tt")).device("toy_nfet")), (std::set<std::string>{"nch_model.1"}));
+  EXPECT_EQ(card_names(*read_models(near.lib("tt")).device("toy_nfet")), (std::set<std::string>{"nch_model.1"}));
+  EXPECT_EQ(card_names(*read_models(longer.lib("tt")).device("toy_nfet")),
             (std::set<std::string>{"nch_model.2"}));
 }
 
@@ -253,7 +260,7 @@ TEST(ModelShipped, CardWithoutLminLoadsAsShipped) {
   EXPECT_FALSE(copy.cut);
   EXPECT_NE(copy.note.find("nch_model.2"), std::string::npos) << copy.note;
   EXPECT_NE(copy.note.find("lmin"), std::string::npos) << copy.note;
-  EXPECT_EQ(copy.lib, fs::absolute(model_cases / "no_lmin.lib.spice"));
+  EXPECT_EQ(copy.lib("tt"), fs::absolute(model_cases / "no_lmin.lib.spice"));
   EXPECT_TRUE(fs::is_empty(work));
 }
 
@@ -263,7 +270,7 @@ TEST(ModelShipped, CardContinuedAcrossACommentLoadsAsShipped) {
   ModelCopy copy = cut_models(models, {size_of("toy_nfet", 0.15, 0.65)}, work);
   EXPECT_FALSE(copy.cut);
   EXPECT_NE(copy.note.find("line 10 continues a card across a comment"), std::string::npos) << copy.note;
-  EXPECT_EQ(copy.lib, fs::absolute(model_cases / "comment.lib.spice"));
+  EXPECT_EQ(copy.lib("tt"), fs::absolute(model_cases / "comment.lib.spice"));
   EXPECT_TRUE(fs::is_empty(work));
 }
 
@@ -274,7 +281,7 @@ TEST(ModelShipped, LibWithoutDeviceFileLoadsAsShipped) {
   ModelCopy copy = cut_models(models, {}, work);
   EXPECT_FALSE(copy.cut);
   EXPECT_NE(copy.note.find("holds device subcircuits"), std::string::npos) << copy.note;
-  EXPECT_EQ(copy.lib, fs::absolute(model_cases / "no_devices.lib.spice"));
+  EXPECT_EQ(copy.lib("tt"), fs::absolute(model_cases / "no_devices.lib.spice"));
   EXPECT_TRUE(fs::is_empty(work));
 }
 
@@ -434,7 +441,34 @@ TEST(ModelRead, TwoScalesLoadAsShipped) {
   ModelCopy copy = cut_models(models, {size_of("toy_nfet", 0.15, 0.65)}, work);
   EXPECT_FALSE(copy.cut);
   EXPECT_NE(copy.note.find("a second scale 2e-06 differs from 1e-06"), std::string::npos) << copy.note;
-  EXPECT_EQ(copy.lib, fs::absolute(model_cases / "two_scales.lib.spice"));
+  EXPECT_EQ(copy.lib("tt"), fs::absolute(model_cases / "two_scales.lib.spice"));
+}
+
+TEST(ModelRead, ScaleOfOneThenMicronsLoadsAsShipped) {
+  fs::path work = models_work();
+  ModelLibrary models = read_models(model_cases / "scale_one.lib.spice");
+  ModelCopy copy = cut_models(models, {size_of("toy_nfet", 0.15, 0.65)}, work);
+  EXPECT_FALSE(copy.cut);
+  EXPECT_NE(copy.note.find("a second scale 1e-06 differs from 1"), std::string::npos) << copy.note;
+}
+
+TEST(ModelRead, UpperCaseKeywordsAreCut) {
+  fs::path work = models_work();
+  ModelLibrary models = read_models(model_cases / "upper.lib.spice");
+  ASSERT_TRUE(models.problem.empty()) << models.problem;
+  ASSERT_NE(models.device("toy_nfet"), nullptr);
+  ModelCopy copy = cut_models(models, {size_of("toy_nfet", 0.15, 0.65)}, work);
+  ASSERT_TRUE(copy.cut) << copy.note;
+  EXPECT_EQ(copy.kept.at("toy_nfet").first, 1u);
+}
+
+TEST(ModelSizes, ParamsKeywordIsNoSubcircuitName) {
+  ModelLibrary models = read_models(toy_lib);
+  std::vector<DeviceSize> sizes =
+      deck_sizes(models, "* toy deck\nxone d g s b toy_nfet params: w=0.65 l=0.15\n.end\n", "deck.sp", model_cases);
+  ASSERT_EQ(sizes.size(), 1u);
+  EXPECT_EQ(sizes[0].device, "toy_nfet");
+  EXPECT_NEAR(sizes[0].w, 0.65, 1e-12);
 }
 
 // The sky130 kit
@@ -462,7 +496,7 @@ TEST(ModelKit, Nand2CopyKeepsOnlyCardsThatHoldItsSizes) {
   ASSERT_FALSE(sizes.empty());
   ModelCopy copy = cut_models(models, sizes, work);
   ASSERT_TRUE(copy.cut) << copy.note;
-  ModelLibrary cut = read_models(copy.lib);
+  ModelLibrary cut = read_models(copy.lib("tt"));
 
   // Compare each device's cards in the copy with the shipped cards that hold its sizes
   std::set<std::string> devices;
@@ -506,7 +540,7 @@ TEST(ModelKit, CopyPrintsTheSameCurrentsAsTheShippedModels) {
   // Run both decks
   std::vector<Job> jobs;
   for (const auto& [name, models_lib] : {std::pair<std::string, std::string>{"shipped", lib},
-                                         std::pair<std::string, std::string>{"copy", copy.lib.string()}}) {
+                                         std::pair<std::string, std::string>{"copy", copy.lib("tt").string()}}) {
     fs::path folder = work / name;
     fs::create_directories(folder);
     write_atomic(folder / "compare.sp", deck(models_lib));
