@@ -26,7 +26,7 @@ Write the default library (every corner that passes verify, under `build/lib/`):
 
     cmake -S . -B build/cmake -G Ninja && cmake --build build/cmake && build/cmake/omleak characterise
 
-Pass the tests (unit tests, floor study check, extraction and characterisation with its verify, the extraction report, the pending check of what was left out, a byte comparison of the published libraries with the files that verify passed, verification of the committed samples, a planted miss on a patched copy, OpenSTA, Yosys mapping, the calibration and multiplier reports, the design leakage check, the Slurm job array of a small library and `signoff run`):
+Pass the tests (unit tests, the model bin check, floor study check, extraction and characterisation with its verify, the extraction report, the pending check of what was left out, a byte comparison of the published libraries with the files that verify passed, verification of the committed samples, a planted miss on a patched copy, OpenSTA, Yosys mapping, the calibration and multiplier reports, the design leakage check, the Slurm job array of a small library and `signoff run`):
 
     bash tests/run.sh
 
@@ -46,6 +46,7 @@ On two pinned cores (`taskset -c 0,1`) the whole `.ci/run` took 37.8 minutes on 
 | `omleak verify [LIB...]` | compares every written value with a direct run; writes `build/verify/` and exits 1 on any miss |
 | `omleak verify --published` | simulates nothing: holds `build/lib/` byte for byte against the files that the verify passes of the last `characterise` read and passed |
 | `omleak floor` | the gmin floor study; `--check` fails when its choice differs from `config/library.toml` |
+| `omleak bins` | one transistor of each size of the library, off and on, with the kit's models as shipped and with the copy that every deck loads; exits 1 when a printed value differs, and writes `build/report/bins.md` |
 | `omleak study` | the surrogate study: every form at several sample budgets against dense reference sweeps; writes `doc/reports/surrogate.md` |
 | `omleak bench` | omleak against a direct run of every listed corner and one process per (state, corner); writes `doc/reports/benchmark.md` |
 | `omleak calibrate` | the kit cells' written states against the kit's shipped tables, with single-transistor runs that test explanations of the difference; writes `doc/reports/calibration.md` |
@@ -57,6 +58,10 @@ Every command takes `-j N` for the number of ngspice processes at once (default:
 ## What a library holds
 
 A written library holds leakage only. Besides the header and the `leakage_power` groups that the method describes, each cell has its `area`, `cell_leakage_power`, the power and ground pins `VGND`, `VNB`, `VPB` and `VPWR`, and its signal pins. An input pin carries its `direction` and its related power and ground pins, and an output pin carries its `function` as well. There is no pin capacitance, no timing arc and no internal power, so the library is meant to be read beside the timing views of the same corner, such as the kit's Liberty of that corner for the kit cells. The team's own cells have no timing view in this repository.
+
+## Model bins
+
+Every deck of omleak loads a copy of the kit's device models that keeps only the binned model cards whose L and W ranges hold a transistor size of that deck. ngspice builds every card of a device for every transistor, so a copy that keeps a few of the 48 cards of each device loads a deck in a fraction of the time. The copy is written at run time under `build/models/`, one folder per set of sizes, with one `.lib` file per model section, and is never committed. You can delete `build/models/` at any time. A transistor size that no card holds stops the run with the cell, device and size before anything is simulated, and models that omleak cannot cut are loaded as shipped with a note on standard error. The method (section "Model bins") gives the rules, and `omleak bins` shows that the copy prints the same currents as the shipped files.
 
 ## Extracted views
 
@@ -112,8 +117,8 @@ The corner list of this project's `config/library.toml` must equal the specifica
 
 | path | contents |
 |---|---|
-| `src/` | the program: `liberty/`, `netlist/`, `corners/`, `extract/` (Magic, netgen and the DC view), `extraction/` (the extraction report), `sim/` (decks, sessions, results), `fit/` (plan, forms), `verify/`, `calibrate/` (calibration and the multiplier study), `design/` (the design leakage check), the commands in `characterise.cpp`, `section.cpp`, `study.cpp`, `bench.cpp`, and `main.cpp` |
-| `decks/` | SPICE deck templates for characterisation, verification and the single-device runs, and the Magic Tcl template of the extraction |
+| `src/` | the program: `liberty/`, `netlist/`, `corners/`, `models/` (the model copy cut to a deck's sizes), `extract/` (Magic, netgen and the DC view), `extraction/` (the extraction report), `sim/` (decks, sessions, results), `fit/` (plan, forms), `verify/`, `calibrate/` (calibration and the multiplier study), `design/` (the design leakage check), the commands in `characterise.cpp`, `section.cpp`, `study.cpp`, `bench.cpp`, `bins.cpp`, and `main.cpp` |
+| `decks/` | SPICE deck templates for characterisation, verification, the single-device runs and the model bin check, and the Magic Tcl template of the extraction |
 | `cells/` | netlists of record and Verilog models of the team's cells |
 | `config/library.toml` | cells, corners, kit paths, sample plan, gmin |
 | `spec/leakage.toml` | classes and bounds of the specification (locked) |

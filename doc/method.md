@@ -16,7 +16,7 @@ In `omleak_mux2t_1` the input drivers carry a large share. With both data inputs
 
 ngspice resolves the current of a bias pin whose junctions all sit at zero bias (`VPB` of a state whose output is high, `VNB` of one whose output is low) only to its floating-point round-off. The readings come in multiples of about 1.4e-17 A and change sign from point to point. The surrogate study measured up to 0.71 fW of it in the defined total, at 1.9 V (`omleak study`, doc/reports/surrogate.md, first table). The same power can be read on either side of the cell, because by Kirchhoff's current law what `VPWR`, `VPB` and the high inputs deliver leaves through `VGND`, `VNB` and the low inputs. The fit therefore takes each state's total on the side whose bias pin carries a real current. A bias pin counts as round-off when its current changes sign over the state's samples. The check points are read the same way, so that refinement judges the surrogate and not the round-off.
 
-The device models are the kit's combined models (`$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice`) as shipped, one `.lib` entry per model section. Kit cells are read from the kit's SPICE netlists at run time. Own cells are plain sky130_fd_pr netlists in `cells/`, in the kit's port order.
+The device models are the kit's combined models (`$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice`), one `.lib` entry per model section. Every deck loads them through a copy that holds only the model cards its transistor sizes use (section "Model bins"), and every card it holds is the kit's card as shipped. Kit cells are read from the kit's SPICE netlists at run time. Own cells are plain sky130_fd_pr netlists in `cells/`, in the kit's port order.
 
 ## Operating point checks
 
@@ -35,6 +35,23 @@ The last rule is Kirchhoff's current law over the state's sources, which the sky
 Internal nets are found in the netlist of record as the gate nets of its transistors that are not ports. A net between the devices of a stack is no gate net and may sit anywhere. The unit test `SimNgspice.InternalNodeAtMidRailFailsThePoint` holds such a net at half VDD in a cell whose output still reaches its rail, and the run fails there.
 
 A failed run stops the characterisation with the log's name and line. No default is ever substituted and no neighbouring value is borrowed. ngspice runs with its standard output line-buffered (`stdbuf -oL`) and both streams in one pipe, because its error notes go to standard error and could otherwise land inside a printed vector. Each run folder under `build/runs/` (one per part, `SECTION-PART`) holds the deck, the log of the parse and of every pass, and the result table, which records every terminal current of every state at every point. Any line that ngspice prints as an error, in the parse or in a pass, ends the run with the deck, ngspice's lines and, when one included netlist holds the line that ngspice numbers, that file and line. A question that ngspice asks after a parse error (`Run Spice anyway? y/n`) counts as such a line, so omleak never waits for an answer.
+
+## Model bins
+
+The kit defines each transistor (`sky130_fd_pr__nfet_01v8`, `sky130_fd_pr__pfet_01v8_hvt` and the others in `continuous/models_fet.spice`) as a subcircuit that holds all of its binned `.model` cards, 48 for each of these two, with expressions of the instance's W, L and nf. ngspice builds every card of the subcircuit for every transistor, and ngspice picks the one card whose size range holds the instance. A deck of omleak therefore loads a copy of the models in which each device subcircuit keeps only the cards that a size of the deck can pick. Every other line of the files stays as shipped, so ngspice picks the same card from the copy as from the whole set.
+
+A card is kept when its closed ranges `[lmin, lmax]` and `[wmin, wmax]` hold the L and W of a transistor of the deck, or its W/nf for a transistor with fingers, so both neighbours at a bin edge stay. Sizes are read as the netlists write them, in the unit of the models' `.option scale` (1 µm for the kit), from every subcircuit that the deck instantiates, down through the subcircuits that those instantiate, after `extract` has written the extracted views. Each command that writes a deck works the sizes out again for that deck, so a resized cell, a fault build's patch or an extracted size always gets a copy of its own.
+
+| rule | what omleak does |
+|---|---|
+| a size that no card holds | stops before anything is simulated, naming the cell, the device and its L, W and nf |
+| a size given as an expression, or no `l` or `w` | stops, naming the file and line |
+| a device file whose cards give no numeric `lmin`, `lmax`, `wmin` and `wmax`, or that continues a card across a comment, or no device file at all, or two `.option scale` values | loads the shipped `.lib` and says so on standard error |
+| a section that the shipped `.lib` does not hold | loads the shipped `.lib`, and ngspice stops the run naming the section |
+
+The copy lies in `build/models/KEY/`, with `KEY` a hash of the shipped files and the deck's sizes. It holds the cut device file (`continuous/models_fet.spice`) and one `.lib` per section of the shipped `.lib` (`tt/sky130.lib.spice` and so on). Each repeats its section's entry as shipped, with every included file named by its absolute path and the device file by its copy. A file per section is needed because ngspice reads the included files of every section of a library file, whichever section a deck asks for. A deck of one resistor took 8.08 s to load with the shipped `.lib` and 0.33 s with the tt entry alone (a one-off run of ngspice 45 on this machine at e67b765, not part of the tests). The copy is written at run time and never committed. Its content enters the fingerprint of every part that loads it, so a result table is refitted only from the same cards. A copy whose files already hold the same text is left in place.
+
+Every copy is checked as it is written. The cut device file must equal the shipped file line for line, apart from whole cards left out, so that a kept card with a changed, missing or added line stops the command with the card and the shipped line. `omleak bins` then holds the copy against the shipped models by simulation. It solves one transistor of each (device, L, W, nf) of the library, off with the highest listed VDD of the section across it and on, at the coldest and the hottest listed temperature of each section that has a surrogate of its own, once with the shipped `.lib` and once with the copy cut to all of those sizes. Every printed current (`numdgt=12`) must be the same string, and the card check must find nothing. The report goes to `build/report/bins.md`. Because every state of every cell is built from these transistors, this covers every deck at a small fraction of a shipped parse of the library. The `pruned_card_line` fault of `signoff/omleak.toml` leaves the line that sets `vth0` out of every kept card, and `omleak bins` must find values that differ. The last continuation line of every card holds only BSIM4 defaults that act through stress the instances turn off, so leaving that line out would change no value. signoff simulates with the shipped files.
 
 ## Parts
 
