@@ -3,7 +3,7 @@ Design review findings
 
 This page holds each finding of the design review of the omleak plan, with its failing case, its severity, the fix in omleak or the reason for none, and what covers it. Tests are GoogleTest cases run by ``ctest`` (``Suite.Case``). Stages are those of ``tests/run.sh``, which CI runs through ``.ci/run``. Reports are named by their title and section. Where nothing covers a fix, the row says so.
 
-Findings R13 to R16 concern the extracted views of the kit cells, which are built. The ``hdll_pfet_length`` fault of R14 belongs to the hdll twins, which are not built yet (``brief:hdll`` in ``signoff/pending``).
+Findings R13 to R16 concern the extracted views of the kit cells, which are built. The ``hdll_pfet_length`` fault of R14 belongs to the hdll twins, which are not built yet (``brief:hdll`` in ``signoff/pending``). Findings R18, R19 and R21 concern the model copy that every deck loads, which is built. R20 and R22 concern the own layouts, which are not built yet (``brief:own-layouts``), and have no row here until they are.
 
 Serious findings
 ----------------
@@ -102,6 +102,21 @@ Serious findings
      - high
      - The method keeps a time budget per stage, taken from a two-core run, that sums to 50 minutes with the twins and the extracted views. No stage repeats another's simulation to prove the same thing. The verify deck saves only the vectors that it prints (the method's section "Verification" gives the timing and the run that made it). The second verify of the published libraries became a byte comparison with the files that characterise's verify passes read (``omleak verify --published``), and the ``swapped_when`` fault ends with characterise's own verify. Fault builds and the planted miss compile only what their patch touches, through the ccache of the main build (``tests/fault_build.sh``). The planted miss refits copied result tables. The Slurm stage runs a small library of its own, compared byte for byte with a local run of it. The floor check solves only the gmin steps that its rule needs. The unit tests are one runner at -O0 with a precompiled header, and the small library of the unit tests is characterised once per ``ctest`` run.
      - The stage table of the two-core run in the method (section "Test stages and their time"). The planted-miss stage fails unless its fault build compiled exactly the patched source again and the patched value then left the cell out. Nothing checks what the fault builds of ``signoff`` compile again. ``Published.OneByteChangedAfterVerifyFails``, ``Published.LastPassDecidesInEitherOrder``, ``Published.CornerThatPassedMustBePublished``, ``Published.MissingOrGarbledRecordFails``, ``FloorCheck.SolvesDownToTwoDecadesBelowTheConfiguredGmin``, ``FloorCheck.ConfiguredGminThatDoesNotHoldIsFoundNowhere``, ``VerifyDeck.FillsTemplate`` (every printed vector is saved, and nothing else).
+   * - R18
+     - A planted fault that dropped the last continuation line of each kept card could never fail. On all 144 cards of the three 1.8 V devices that line sets only ``lodk2``, ``steta0`` and ``lodeta0`` to BSIM4 defaults, which act only through stress that the instances turn off.
+     - high
+     - The ``pruned_card_line`` fault leaves out the line of every kept card that sets ``vth0``. Every copy is also held line for line against the shipped device file as it is written, and a kept card with any changed, missing or added line stops the command, naming the card and the shipped line.
+     - The ``pruned_card_line`` fault of ``signoff/omleak.toml``, caught by ``omleak bins`` ("values differ from the shipped models"). In a run of ``omleak bins`` with the patch applied at e67b765, 144 of the 192 values of tt differed, the first naming ``sky130_fd_pr__nfet_01v8 L 0.15 W 0.42 nf 1``. ``ModelCardCheck.EqualCopyPasses``, ``ModelCardCheck.DroppedVth0LineNamesCardAndLine``, ``ModelCardCheck.ChangedPlainLineIsNamed``, ``ModelCardCheck.ExtraLineAtTheEndIsReported``, ``ModelCardCheck.LeavingOutWholeCardsPasses``.
+   * - R19
+     - A copy written once per section and configuration held no card for the 0.30 µm nfet of the ``doubled_length`` patch, so ``omleak verify`` alone stopped with "could not find a valid modelname" and the fault entry failed on a crash.
+     - high
+     - The copy is keyed by the set of (device, L, W, nf) of the deck, read from the subcircuits that the deck instantiates after ``extract``. Every command that writes a deck works the set out again for that deck, ``verify`` alone included. A size that no card holds stops the run with the cell, device and size.
+     - ``ModelCli.VerifyOfAResizedCellWritesASecondCopy`` (``omleak verify`` alone on a resized cell writes a second copy and reaches its comparison), ``ModelCut.OtherSizesWriteAnotherCopy``, ``ModelCut.SameSizesInAnotherOrderShareOneFolder``, ``ModelCut.SizeOutsideEveryCardThrowsNamingCellDeviceAndSize``, ``ModelCardHolds.SizesJustInsideEveryEdgeHold``, ``ModelCardHolds.SizesJustOutsideEveryEdgeMiss``, ``ModelSizes.WalksIncludedSubcircuitsTwoDeep``. The ``doubled_length`` and ``doubled_length_sample`` faults of ``signoff/omleak.toml`` run with the copy.
+   * - R21
+     - An identity stage that solved every state with the shipped files in all seven sections would parse about 3150 deck transistors seven times, about 760 s of CPU, though every section includes the same device file and the bins depend on size alone.
+     - medium
+     - One cut device file serves every section. ``omleak bins`` solves one transistor of each (device, L, W, nf) of the library, off and on, at the coldest and the hottest listed temperature of each section with a surrogate of its own, with the shipped ``.lib`` and with the copy, and requires the same printed values. Each section of the copy has a ``.lib`` file of its own, because ngspice reads the included files of every section of a library file.
+     - The model bins stage of ``tests/run.sh`` (``omleak bins``), whose time the method gives (section "Test stages and their time"). ``ModelKit.CopyPrintsTheSameCurrentsAsTheShippedModels`` compares one nfet and one pfet at two temperatures in a unit test. ``ModelCut.SectionLibsRepeatTheShippedEntriesWithAbsoluteIncludes``.
 
 Minor findings
 --------------
