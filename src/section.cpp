@@ -3,7 +3,6 @@
 
 #include <algorithm>
 #include <chrono>
-#include <cstdint>
 #include <cstdio>
 #include <fstream>
 #include <cmath>
@@ -17,6 +16,7 @@
 #include "sim/session.h"
 #include "util/error.h"
 #include "util/files.h"
+#include "util/hash.h"
 #include "util/process.h"
 
 namespace omleak {
@@ -208,26 +208,19 @@ std::vector<std::vector<const Cell*>> split_parts(const std::vector<Cell>& cells
 }
 
 std::string part_fingerprint(const Setup& job, const SectionRun& run) {
-  std::uint64_t hash = 14695981039346656037ull;
-  auto add = [&](const std::string& text) {
-    // Prefix each text with its length, so that no two lists hash alike by their joins
-    std::string framed = std::to_string(text.size()) + ":" + text;
-    for (unsigned char c : framed) {
-      hash ^= c;
-      hash *= 1099511628211ull;
-    }
-  };
+  Fingerprint fingerprint;
   const Config& config = job.config;
   const SamplePlan& plan = config.plan;
 
   // Models, gmin, plan and deck
-  add(read_text(config.kit.models));
-  add(run.spec.lib_entry);
-  add(number(config.gmin));
-  add(fmt::format("{} {} {} {} {} {} {} {} {} {}", plan.temperatures, number(plan.temp_low), number(plan.temp_high),
-                  plan.voltages, number(plan.voltage_step), number(plan.vdd_margin), plan.form, plan.checks,
-                  plan.refine_limit, plan.part_transistors));
-  add(read_text(job.deck_template));
+  fingerprint.add(read_text(config.kit.models));
+  fingerprint.add(run.spec.lib_entry);
+  fingerprint.add(number(config.gmin));
+  fingerprint.add(fmt::format("{} {} {} {} {} {} {} {} {} {}", plan.temperatures, number(plan.temp_low),
+                              number(plan.temp_high), plan.voltages, number(plan.voltage_step),
+                              number(plan.vdd_margin), plan.form, plan.checks, plan.refine_limit,
+                              plan.part_transistors));
+  fingerprint.add(read_text(job.deck_template));
 
   // Cells of the part
   std::set<fs::path> added;
@@ -236,17 +229,17 @@ std::string part_fingerprint(const Setup& job, const SectionRun& run) {
     std::string pins = cell->spec.name + " " + view;
     for (const auto& input : cell->spec.inputs) pins += " " + input;
     for (const auto& output : cell->spec.outputs) pins += " " + output.pin + "=" + output.function;
-    add(pins);
+    fingerprint.add(pins);
     fs::path file = cell_netlist(config, *cell);
-    if (added.insert(file).second) add(read_text(file));
+    if (added.insert(file).second) fingerprint.add(read_text(file));
   }
 
   // Planned samples and checks, which hold the sampled range. The identity points are left out,
   // because they follow the sections being built; a table that lacks one is refused when it is read.
   for (const auto& point : run.spec.points)
     if (point.kind != PointKind::identity)
-      add(fmt::format("{} {} {}", number(point.temp), number(point.vdd), kind_name(point.kind)));
-  return fmt::format("{:016x}", hash);
+      fingerprint.add(fmt::format("{} {} {}", number(point.temp), number(point.vdd), kind_name(point.kind)));
+  return fingerprint.hex();
 }
 
 Reading reading_of(const Result& result) {
