@@ -300,6 +300,7 @@ Staging stage_and_verify(const Setup& job, const std::vector<SectionRun>& runs, 
     // Keep the first pass's report in build/verify and each later pass's beside it
     options.out = job.options.out / "verify";
     if (staging.passes > 0) options.out /= "pass-" + std::to_string(staging.passes + 1);
+    options.direct = job.options.out / "direct";
     options.workers = job.options.workers;
     for (const auto& entry : current) options.libraries.push_back(entry.first);
     say(fmt::format("verify: {} staged libraries", options.libraries.size()));

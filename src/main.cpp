@@ -213,6 +213,7 @@ int run_command(int argc, char** argv) {
       options.config = root_path / config;
       options.bounds = root_path / bounds;
       options.out = verify_out.empty() ? root_path / out / "verify" : fs::absolute(verify_out);
+      options.direct = root_path / out / "direct";
       options.workers = workers;
       if (published) {
         if (!libraries.empty()) throw omleak::Error("--published takes no library; it reads build/lib");

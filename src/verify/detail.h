@@ -8,6 +8,8 @@
 #include <string>
 #include <vector>
 
+#include "util/hash.h"
+
 namespace omleak::verify {
 
 namespace fs = std::filesystem;
@@ -200,5 +202,33 @@ std::string build_deck(const std::string& deck_template, const std::string& temp
 std::vector<std::vector<double>> read_log(const std::string& text, const std::string& log_file,
                                           const std::vector<CornerRun>& corners,
                                           const std::vector<Probe>& probes);
+
+// Direct-value store
+struct StoredValue {
+  std::string key;            // of the cell at the corner
+  std::string corner;
+  std::string when;
+  double power_w = 0;         // W
+  int line = 0;               // in its store file
+};
+
+// Text of the models that a verify deck of the section loads
+std::string models_key(const VerifyConfig& config, const ConfigSection& section);
+
+// What every cell of a section's verify deck shares: models, gmin, ngspice and the deck template
+Fingerprint deck_inputs(const VerifyConfig& config, const ConfigSection& section, const std::string& deck_template);
+
+// Key of one cell at each corner, over the deck inputs, the netlist text that the deck includes for
+// the cell and its probes. The states are numbered from 1 in the order of their levels, so that a
+// key holds wherever the cell sits in the deck and in whatever order its library lists its states.
+std::vector<std::string> direct_keys(const Fingerprint& inputs, const std::string& netlist, const LibCell& cell,
+                                     const Subckt& subckt, const std::vector<CornerRun>& corners,
+                                     const std::string& file);
+
+// Rows of one cell's store file. A missing file holds none, and a garbled, truncated or unparsable
+// one throws with file and line.
+std::vector<StoredValue> read_store(const fs::path& file);
+
+std::string format_store(const std::vector<StoredValue>& rows);
 
 }  // namespace omleak::verify

@@ -1,6 +1,7 @@
 // Held-out verification run
 #include "verify/verify.h"
 
+#include <algorithm>
 #include <chrono>
 #include <cmath>
 #include <cstdio>
@@ -8,6 +9,7 @@
 #include <map>
 #include <mutex>
 #include <set>
+#include <tuple>
 
 #include <fmt/format.h>
 
@@ -32,21 +34,47 @@ struct Library {
   GridPosition position;
 };
 
+// One cell of a section's deck, with the netlist it was written from
+struct DeckCell {
+  const LibCell* cell = nullptr;
+  std::string library;              // the file that lists it first
+  Subckt subckt;
+  std::string netlist;              // the deck's line for it: an .include or the kit's subckt
+  fs::path include;                 // the included file, empty for a kit cell
+  std::vector<std::string> keys;    // per corner of the run
+  std::set<size_t> corners;         // of the libraries that list it
+  bool stored = false;
+};
+
+struct Direct {
+  double power_w = 0;
+  bool stored = false;
+};
+
 struct SectionRun {
   const ConfigSection* section = nullptr;
   std::vector<size_t> libraries;
   std::vector<CornerRun> corners;
   std::map<std::string, size_t> corner_index;
-  std::vector<Probe> probes;
-  std::map<std::pair<std::string, std::vector<int>>, size_t> probe_index;
+  std::vector<DeckCell> cells;
+  std::map<std::string, size_t> cell_index;
+  std::vector<Probe> probes;        // of the simulated cells
   fs::path folder;
   fs::path log;
-  std::vector<std::vector<double>> powers;
+  std::map<std::tuple<std::string, std::string, std::vector<int>>, Direct> direct;  // by cell, corner and levels
+};
+
+// Stored rows of one cell
+struct CellStore {
+  std::vector<StoredValue> rows;
+  std::map<std::tuple<std::string, std::string, std::string>, double> values;  // by key, corner and when
+  bool changed = false;
 };
 
 struct PointRow {
   std::string library, corner, cell, when;
   Comparison comparison;
+  bool stored = false;
   std::string position;
   bool pass = false;
 };
@@ -106,61 +134,97 @@ bool same_pins(const LibCell& first, const LibCell& second) {
   return true;
 }
 
-// Deck of one model section: every state of every cell once, every corner in turn
-std::string section_deck(SectionRun& run, const std::vector<Library>& libraries,
-                         const VerifyConfig& config, const fs::path& template_file) {
-  std::vector<std::string> netlists;
-  std::set<fs::path> included;
-  std::map<std::string, std::pair<const LibCell*, std::string>> cells;
-  std::string kit_text;
-
+// Cells of one model section, each with the netlist its values were written from and its keys
+void collect_cells(SectionRun& run, const std::vector<Library>& libraries, const VerifyConfig& config,
+                   const Fingerprint& inputs) {
+  // Collect corners in order of first use
   for (size_t index : run.libraries) {
-    const Library& library = libraries[index];
-
-    // Collect corners in order of first use
-    const ConfigCorner& corner = *library.corner;
+    const ConfigCorner& corner = *libraries[index].corner;
     if (!run.corner_index.count(corner.name)) {
       run.corner_index[corner.name] = run.corners.size();
       run.corners.push_back({corner.name, corner.vdd, corner.temp});
     }
+  }
 
+  std::string kit_text;
+  for (size_t index : run.libraries) {
+    const Library& library = libraries[index];
+    size_t corner = run.corner_index.at(library.corner->name);
     for (const auto& cell : library.text.cells) {
-      auto known = cells.find(cell.name);
-      if (known != cells.end()) {
-        if (!same_pins(*known->second.first, cell))
+      auto known = run.cell_index.find(cell.name);
+      if (known != run.cell_index.end()) {
+        DeckCell& first = run.cells[known->second];
+        if (!same_pins(*first.cell, cell))
           fail_at(library.file.string(), cell.line,
-                  "cell " + cell.name + " has other pins or functions than in " + known->second.second);
-      } else {
-        cells[cell.name] = {&cell, library.file.string()};
-
-        // Find the netlist the values were written from: the extracted view as extract wrote it, else
-        // the netlist of record
-        const ConfigCell& entry = *config.cell(cell.name);
-        Subckt subckt;
-        if (!entry.extracted.empty()) {
-          if (!fs::is_regular_file(entry.extracted))
-            fail_in(config.file.string(), "the extracted view of " + cell.name + " does not exist: " +
-                                              entry.extracted.string() + " (run omleak extract)");
-          subckt = find_subckt(read_text(entry.extracted), cell.name, entry.extracted.string());
-          fs::path netlist = fs::absolute(entry.extracted);
-          if (included.insert(netlist).second) netlists.push_back(".include \"" + netlist.string() + "\"");
-        } else if (entry.kit) {
-          if (kit_text.empty()) kit_text = read_text(config.cells_spice);
-          subckt = find_subckt(kit_text, cell.name, config.cells_spice.string());
-          netlists.push_back("* " + config.cells_spice.string() + "\n" + subckt.text);
-        } else {
-          subckt = find_subckt(read_text(entry.netlist), cell.name, entry.netlist.string());
-          fs::path netlist = fs::absolute(entry.netlist);
-          if (included.insert(netlist).second) netlists.push_back(".include \"" + netlist.string() + "\"");
-        }
-
-        for (const auto& state : cell.states) {
-          run.probe_index[{cell.name, state.levels}] = run.probes.size();
-          run.probes.push_back(make_probe(static_cast<int>(run.probes.size() + 1), cell, state, subckt,
-                                          library.file.string()));
-        }
+                  "cell " + cell.name + " has other pins or functions than in " + first.library);
+        for (const auto& state : cell.states)
+          if (std::none_of(first.cell->states.begin(), first.cell->states.end(),
+                           [&](const LibState& other) { return other.levels == state.levels; }))
+            fail_at(library.file.string(), state.line,
+                    "state " + state.when + " of cell " + cell.name + " is not in " + first.library);
+        first.corners.insert(corner);
+        continue;
       }
+
+      // Find the netlist the values were written from: the extracted view as extract wrote it, else
+      // the netlist of record
+      DeckCell entry;
+      entry.cell = &cell;
+      entry.library = library.file.string();
+      entry.corners.insert(corner);
+      const ConfigCell& config_cell = *config.cell(cell.name);
+      std::string text;
+      if (!config_cell.extracted.empty()) {
+        if (!fs::is_regular_file(config_cell.extracted))
+          fail_in(config.file.string(), "the extracted view of " + cell.name + " does not exist: " +
+                                            config_cell.extracted.string() + " (run omleak extract)");
+        text = read_text(config_cell.extracted);
+        entry.subckt = find_subckt(text, cell.name, config_cell.extracted.string());
+        entry.include = fs::absolute(config_cell.extracted);
+      } else if (config_cell.kit) {
+        if (kit_text.empty()) kit_text = read_text(config.cells_spice);
+        entry.subckt = find_subckt(kit_text, cell.name, config.cells_spice.string());
+        text = entry.subckt.text;
+        entry.netlist = "* " + config.cells_spice.string() + "\n" + entry.subckt.text;
+      } else {
+        text = read_text(config_cell.netlist);
+        entry.subckt = find_subckt(text, cell.name, config_cell.netlist.string());
+        entry.include = fs::absolute(config_cell.netlist);
+      }
+      if (!entry.include.empty()) entry.netlist = ".include \"" + entry.include.string() + "\"";
+      entry.keys = direct_keys(inputs, text, cell, entry.subckt, run.corners, entry.library);
+      run.cell_index[cell.name] = run.cells.size();
+      run.cells.push_back(std::move(entry));
     }
+  }
+}
+
+// Take the stored values of a cell when every one that the run compares is stored under its keys
+bool take_stored(SectionRun& run, DeckCell& entry, const CellStore& store) {
+  std::map<std::tuple<std::string, std::string, std::vector<int>>, Direct> found;
+  for (size_t corner : entry.corners) {
+    const std::string& name = run.corners[corner].name;
+    for (const auto& state : entry.cell->states) {
+      auto value = store.values.find({entry.keys[corner], name, state.when});
+      if (value == store.values.end()) return false;
+      found[{entry.cell->name, name, state.levels}] = {value->second, true};
+    }
+  }
+  run.direct.insert(found.begin(), found.end());
+  entry.stored = true;
+  return true;
+}
+
+// Deck of one model section: every state of every simulated cell once, every corner in turn
+std::string section_deck(SectionRun& run, const VerifyConfig& config, const fs::path& template_file) {
+  std::vector<std::string> netlists;
+  std::set<fs::path> included;
+  for (const auto& entry : run.cells) {
+    if (entry.stored) continue;
+    if (entry.include.empty() || included.insert(entry.include).second) netlists.push_back(entry.netlist);
+    for (const auto& state : entry.cell->states)
+      run.probes.push_back(
+          make_probe(static_cast<int>(run.probes.size() + 1), *entry.cell, state, entry.subckt, entry.library));
   }
 
   DeckInput input;
@@ -186,7 +250,11 @@ std::string report_text(const std::vector<CellRow>& cells, const std::vector<Poi
       "its sample grid comments has the position \"unknown\" and misses, because the held-out check "
       "cannot be made. The characterised range is {:g} C to {:g} C.\n\n",
       config.gmin, spec.relative_pct, spec.characterised_low, spec.characterised_high);
-  text += fmt::format("The run compared {} points and found {} misses.\n\n", points.size(), misses);
+  size_t stored = 0;
+  for (const auto& row : points) stored += row.stored ? 1 : 0;
+  text += fmt::format("The run compared {} points and found {} misses. Of the direct values, {} were simulated in this "
+                      "run and {} were stored.\n\n",
+                      points.size(), misses, points.size() - stored, stored);
 
   text += "## Cells\n\n";
   text += "The worst point of a cell is the one with the largest error relative to its allowed error. "
@@ -200,24 +268,28 @@ std::string report_text(const std::vector<CellRow>& cells, const std::vector<Poi
                         row.mean_ok ? "ok" : "miss", row.position, row.pass ? "pass" : "miss");
 
   text += "\n## Points\n\n";
-  text += "| library | corner | cell | when | Liberty (fW) | direct (fW) | error (fW) | error (%) | allowed (fW) | position | verdict |\n";
-  text += "|---|---|---|---|---|---|---|---|---|---|---|\n";
+  text += "The column `direct` is `run` for a direct value simulated in this run and `stored` for one taken from the "
+          "direct-value store, where an earlier run left it under a key of the inputs that decide it in the cell's "
+          "verify deck at that corner. The written value is compared afresh either way.\n\n";
+  text += "| library | corner | cell | when | Liberty (fW) | direct (fW) | direct | error (fW) | error (%) | allowed (fW) | position | verdict |\n";
+  text += "|---|---|---|---|---|---|---|---|---|---|---|---|\n";
   for (const auto& row : points)
-    text += fmt::format("| {} | {} | {} | `{}` | {} | {} | {} | {:.3f} | {} | {} | {} |\n", row.library,
+    text += fmt::format("| {} | {} | {} | `{}` | {} | {} | {} | {} | {:.3f} | {} | {} | {} |\n", row.library,
                         row.corner, row.cell, row.when, fw(row.comparison.liberty_w),
-                        fw(row.comparison.direct_w), fw(row.comparison.error_w), row.comparison.error_pct,
-                        fw(row.comparison.allowed_w), row.position, row.pass ? "pass" : "miss");
+                        fw(row.comparison.direct_w), row.stored ? "stored" : "run", fw(row.comparison.error_w),
+                        row.comparison.error_pct, fw(row.comparison.allowed_w), row.position,
+                        row.pass ? "pass" : "miss");
   return text;
 }
 
 std::string points_tsv(const std::vector<PointRow>& points) {
   std::string text =
-      "library\tcorner\tcell\twhen\tliberty_w\tdirect_w\terror_w\terror_pct\tallowed_w\tposition\tverdict\n";
+      "library\tcorner\tcell\twhen\tliberty_w\tdirect_w\tdirect\terror_w\terror_pct\tallowed_w\tposition\tverdict\n";
   for (const auto& row : points)
-    text += fmt::format("{}\t{}\t{}\t{}\t{:.9e}\t{:.9e}\t{:.9e}\t{:.6f}\t{:.9e}\t{}\t{}\n", row.library,
+    text += fmt::format("{}\t{}\t{}\t{}\t{:.9e}\t{:.9e}\t{}\t{:.9e}\t{:.6f}\t{:.9e}\t{}\t{}\n", row.library,
                         row.corner, row.cell, row.when, row.comparison.liberty_w, row.comparison.direct_w,
-                        row.comparison.error_w, row.comparison.error_pct, row.comparison.allowed_w,
-                        row.position, row.pass ? "pass" : "miss");
+                        row.stored ? "stored" : "run", row.comparison.error_w, row.comparison.error_pct,
+                        row.comparison.allowed_w, row.position, row.pass ? "pass" : "miss");
   return text;
 }
 
@@ -246,29 +318,59 @@ VerifyResult verify_libraries(const VerifyOptions& options) {
     runs[run_of[section]].libraries.push_back(i);
   }
 
-  // Write decks
+  // Read each cell's store when it is first asked for
   fs::path template_file = options.root / "decks" / "verify.sp";
-  std::vector<Job> jobs;
-  for (auto& run : runs) {
-    run.folder = fs::absolute(options.out / "runs" / run.section->name);
-    run.log = run.folder / "ngspice.log";
-    fs::create_directories(run.folder);
-    fs::remove(run.log);
-    write_atomic(run.folder / "verify.sp", section_deck(run, libraries, config, template_file));
-    // Line-buffer stdout so that stderr notes never split a printed line
-    jobs.push_back({"verify " + run.section->name, {"stdbuf", "-oL", config.ngspice, "-b", "verify.sp"},
-                    run.folder, run.log});
-  }
+  std::string deck_template = read_text(template_file);
+  if (!options.direct.empty() && fs::exists(options.direct) && !fs::is_directory(options.direct))
+    fail_in(options.direct.string(), "the direct-value store is not a folder");
+  std::map<std::string, CellStore> stores;
+  auto store_of = [&](const std::string& cell) -> CellStore& {
+    auto known = stores.find(cell);
+    if (known != stores.end()) return known->second;
+    CellStore& store = stores[cell];
+    store.rows = read_store(options.direct / (cell + ".tsv"));
+    for (const auto& row : store.rows) store.values[{row.key, row.corner, row.when}] = row.power_w;
+    return store;
+  };
 
-  // Run ngspice, one run per section, and report each run as it starts and ends
-  std::vector<JobResult> results(jobs.size());
-  std::mutex progress;
-  size_t started = 0, ended = 0;
+  // Take stored values where a cell's keys allow, and write a deck of the other cells
   auto plural = [](size_t count, const std::string& noun) {
     return std::to_string(count) + " " + noun + (count == 1 ? "" : "s");
   };
+  std::vector<Job> jobs;
+  std::vector<size_t> job_runs;
+  for (size_t i = 0; i < runs.size(); ++i) {
+    SectionRun& run = runs[i];
+    collect_cells(run, libraries, config, deck_inputs(config, *run.section, deck_template));
+    std::vector<std::string> simulated;
+    for (auto& entry : run.cells)
+      if (options.direct.empty() || !take_stored(run, entry, store_of(entry.cell->name)))
+        simulated.push_back(entry.cell->name);
+    std::string names;
+    for (const auto& name : simulated) names += (names.empty() ? " (" : ", ") + name;
+    if (!names.empty()) names += ")";
+    std::cerr << fmt::format("verify {}: {} simulated{}, {} took stored values\n", run.section->name,
+                             plural(simulated.size(), "cell"), names, run.cells.size() - simulated.size());
+
+    run.folder = fs::absolute(options.out / "runs" / run.section->name);
+    run.log = run.folder / "ngspice.log";
+    fs::remove(run.log);
+    fs::remove(run.folder / "verify.sp");
+    if (simulated.empty()) continue;
+    fs::create_directories(run.folder);
+    write_atomic(run.folder / "verify.sp", section_deck(run, config, template_file));
+    // Line-buffer stdout so that stderr notes never split a printed line
+    jobs.push_back({"verify " + run.section->name, {"stdbuf", "-oL", config.ngspice, "-b", "verify.sp"},
+                    run.folder, run.log});
+    job_runs.push_back(i);
+  }
+
+  // Run ngspice, one run per section with a cell to simulate, and report each run as it starts and ends
+  std::vector<JobResult> results(jobs.size());
+  std::mutex progress;
+  size_t started = 0, ended = 0;
   run_parallel(jobs.size(), options.workers, [&](size_t i) {
-    const SectionRun& run = runs[i];
+    const SectionRun& run = runs[job_runs[i]];
     {
       std::lock_guard<std::mutex> lock(progress);
       std::cerr << fmt::format("verify {}: ngspice run {} of {} started, {} at {}\n", run.section->name, ++started,
@@ -281,12 +383,44 @@ VerifyResult verify_libraries(const VerifyOptions& options) {
     std::cerr << fmt::format("verify {}: ngspice run {} after {:.0f} s, {} of {} runs ended\n", run.section->name,
                              results[i].error.empty() ? "done" : "failed", seconds.count(), ++ended, jobs.size());
   });
-  for (size_t i = 0; i < runs.size(); ++i)
+  for (size_t i = 0; i < jobs.size(); ++i) {
+    const SectionRun& run = runs[job_runs[i]];
     if (!results[i].error.empty())
-      fail_in(runs[i].log.string(), "ngspice run of section " + runs[i].section->name + ": " + results[i].error);
+      fail_in(run.log.string(), "ngspice run of section " + run.section->name + ": " + results[i].error);
+  }
 
   // Read direct powers
-  for (auto& run : runs) run.powers = read_log(read_text(run.log), run.log.string(), run.corners, run.probes);
+  for (size_t i : job_runs) {
+    SectionRun& run = runs[i];
+    std::vector<std::vector<double>> powers = read_log(read_text(run.log), run.log.string(), run.corners, run.probes);
+    for (size_t corner = 0; corner < run.corners.size(); ++corner)
+      for (size_t probe = 0; probe < run.probes.size(); ++probe)
+        run.direct[{run.probes[probe].cell, run.corners[corner].name, run.probes[probe].levels}] = {
+            powers[corner][probe], false};
+  }
+
+  // Store every simulated value in place of the rows of its cell at the run's corners
+  if (!options.direct.empty()) {
+    for (const auto& run : runs) {
+      for (const auto& entry : run.cells) {
+        if (entry.stored) continue;
+        CellStore& store = store_of(entry.cell->name);
+        std::vector<StoredValue> rows;
+        for (const auto& row : store.rows)
+          if (!run.corner_index.count(row.corner)) rows.push_back(row);
+        for (size_t corner = 0; corner < run.corners.size(); ++corner) {
+          const std::string& name = run.corners[corner].name;
+          for (const auto& state : entry.cell->states)
+            rows.push_back({entry.keys[corner], name, state.when,
+                            run.direct.at({entry.cell->name, name, state.levels}).power_w, 0});
+        }
+        store.rows = rows;
+        store.changed = true;
+      }
+    }
+    for (const auto& [cell, store] : stores)
+      if (store.changed) write_atomic(options.direct / (cell + ".tsv"), format_store(store.rows));
+  }
 
   // Compare every written value
   std::vector<PointRow> points;
@@ -296,7 +430,6 @@ VerifyResult verify_libraries(const VerifyOptions& options) {
   for (size_t i = 0; i < libraries.size(); ++i) {
     const Library& library = libraries[i];
     const SectionRun& run = runs[run_of[library.corner->section]];
-    size_t corner = run.corner_index.at(library.corner->name);
     const std::string name = fs::proximate(library.file, options.root).string();
 
     std::vector<Comparison> library_points;
@@ -308,11 +441,12 @@ VerifyResult verify_libraries(const VerifyOptions& options) {
       std::vector<double> written;
       bool cell_pass = true;
       for (const auto& state : cell.states) {
-        double direct = run.powers[corner][run.probe_index.at({cell.name, state.levels})];
+        const Direct& direct_value = run.direct.at({cell.name, library.corner->name, state.levels});
+        double direct = direct_value.power_w;
         double liberty = state.value * library.unit_w;
         Comparison comparison = compare_point(liberty, direct, spec.relative_pct, absolute_fw);
         bool pass = comparison.within && library.position.held_out;
-        points.push_back({name, library.corner->name, cell.name, state.when, comparison,
+        points.push_back({name, library.corner->name, cell.name, state.when, comparison, direct_value.stored,
                           library.position.text, pass});
         cell_points.push_back(comparison);
         library_points.push_back(comparison);

@@ -13,6 +13,7 @@ struct VerifyOptions {
   std::filesystem::path bounds;          // spec/leakage.toml
   std::vector<std::filesystem::path> libraries;  // written Liberty files
   std::filesystem::path out;             // build/verify
+  std::filesystem::path direct;          // direct-value store, build/direct; empty for none
   int workers = 1;
 };
 
@@ -29,7 +30,9 @@ struct VerifyResult {
 };
 
 // Simulate every state of every cell of each library directly at its corner and compare
-// it with the written value. Throws an Error when a check cannot run.
+// it with the written value. A cell whose every value of a section is stored in `direct` under
+// the key of its current deck inputs takes the stored values instead of a run, and every
+// simulated value is stored. Throws an Error when a check cannot run.
 VerifyResult verify_libraries(const VerifyOptions& options);
 
 // verify_libraries as a command: 0 when every value passes, 1 on any miss
