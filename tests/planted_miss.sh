@@ -8,15 +8,17 @@ copy=$root/build/planted
 corner=tt_100C_1v80
 cell=omleak_nand4_1
 
-# Copy the sources, the compiler cache, the extracted views and the result tables of the main run
+# Copy the sources, the compiler cache, the extracted views, the result tables and the direct values of the main run
 [ -d build/runs ] || { echo "planted miss: build/runs is missing; run omleak characterise first" >&2; exit 1; }
 [ -d build/extract ] || { echo "planted miss: build/extract is missing; run omleak characterise first" >&2; exit 1; }
+[ -d build/direct ] || { echo "planted miss: build/direct is missing; run omleak characterise first" >&2; exit 1; }
 echo "planted miss: copying the project to $copy"
 rm -rf "$copy"
 mkdir -p "$copy/build"
 git ls-files -z | tar --null -T - -cf - | tar -xf - -C "$copy"
 cp -r build/runs "$copy/build/runs"
 cp -r build/extract "$copy/build/extract"
+cp -r build/direct "$copy/build/direct"
 cp -r build/ccache "$copy/build/ccache"
 
 # Apply the deliberate bug and build the copy as a fault build
@@ -27,6 +29,9 @@ patch -s -d "$copy" -p1 < tests/faults/planted_miss.patch
 # Refit, stage, verify and publish the tt section from the copied tables
 echo "planted miss: characterise --collect --section tt in the copy"
 (cd "$copy" && build/fault/omleak -j "$jobs" characterise --collect --section tt) > "$copy/build/characterise.out"
+awk -F'\t' 'NR > 1 { total++; if ($7 == "stored") stored++ } END {
+  printf "planted miss: the first verify pass took %d of %d direct values from the store\n", stored, total }' \
+  "$copy/build/verify/points.tsv"
 
 status=0
 fail() {
