@@ -43,7 +43,7 @@ On two pinned cores (`taskset -c 0,1`) the whole `.ci/run` took 37.8 minutes on 
 | `omleak extract` | extracts every cell that names a `layout` with Magic, matches it with netgen against its netlist of record, and writes its DC view; `characterise` runs it first |
 | `omleak extraction` | the extracted views against their netlists of record, per state and corner, and against runs of their leaking transistors alone; reads `build/report/predictions.tsv` and writes `doc/reports/extraction.md` |
 | `omleak characterise --section tt` | builds one section (and nothing that borrows from another) |
-| `omleak verify [LIB...]` | compares every written value with a direct run; writes `build/verify/` and exits 1 on any miss |
+| `omleak verify [LIB...]` | compares every written value with a direct run, or with the stored direct value of a cell whose deck inputs are unchanged; writes `build/verify/` and `build/direct/` and exits 1 on any miss |
 | `omleak verify --published` | simulates nothing: holds `build/lib/` byte for byte against the files that the verify passes of the last `characterise` read and passed |
 | `omleak floor` | the gmin floor study; `--check` fails when its choice differs from `config/library.toml` |
 | `omleak study` | the surrogate study: every form at several sample budgets against dense reference sweeps; writes `doc/reports/surrogate.md` |
@@ -53,6 +53,8 @@ On two pinned cores (`taskset -c 0,1`) the whole `.ci/run` took 37.8 minutes on 
 | `omleak multiplier` | every written corner predicted from `tt_025C_1v80` by one factor per corner, against the written values; writes `doc/reports/multiplier.md` and a plot |
 
 Every command takes `-j N` for the number of ngspice processes at once (default: the number of cores), before or after the command's name. `--config` and `--bounds`, given before the command's name, take another library configuration and specification in place of `config/library.toml` and `spec/leakage.toml`. Each ngspice process runs one thread in its own folder under `build/`, and prints its progress on standard error. A cell that misses at a corner is left out of that corner and listed in `build/verify/excluded.tsv`, which later runs start from. `omleak --version` prints the version and the commit that the program was built from. After each `characterise`, `build/lib/` holds exactly the corners of that run that passed verify, so a run with `--section` leaves only that section's corners there. An interrupt (Ctrl-C, SIGTERM or SIGHUP) kills and reaps every ngspice process of the run and removes the files it was writing, and omleak exits with 128 plus the signal number (130 for Ctrl-C). An ngspice error in the parse or in a pass ends the run with the deck, ngspice's lines and, where one included netlist holds it, the netlist file and line.
+
+Verify stores each direct value that it simulates in `build/direct/` (one file per cell), under a key of the inputs that decide them in the cell's verify deck at that corner: its netlist, the models, gmin, the ngspice program, the deck template, its instances and the corner's VDD and temperature. A later verify, or a verify pass of `characterise`, simulates only the cells whose inputs changed and takes the stored values of the others, and it prints per section what it did (`verify tt: 1 cell simulated (omleak_nand4_1), 8 took stored values`). The column `direct` of `build/verify/points.tsv` and of the report says per point whether the value was simulated in this run (`run`) or `stored`. Every written value is compared afresh either way. Delete `build/direct/` to simulate every cell again, for example after an update of ngspice or of the kit's model files, which the key does not cover in full (section "Stored direct values" of the method).
 
 ## What a library holds
 
