@@ -199,13 +199,21 @@ void collect_cells(SectionRun& run, const std::vector<Library>& libraries, const
   }
 }
 
+// A state as the store names it, whatever spacing its library used (!A&B)
+std::string minterm(const LibCell& cell, const std::vector<int>& levels) {
+  std::vector<std::string> inputs = cell.inputs();
+  std::string text;
+  for (size_t i = 0; i < inputs.size(); ++i) text += (i == 0 ? "" : "&") + std::string(levels[i] ? "" : "!") + inputs[i];
+  return text;
+}
+
 // Take the stored values of a cell when every one that the run compares is stored under its keys
 bool take_stored(SectionRun& run, DeckCell& entry, const CellStore& store) {
   std::map<std::tuple<std::string, std::string, std::vector<int>>, Direct> found;
   for (size_t corner : entry.corners) {
     const std::string& name = run.corners[corner].name;
     for (const auto& state : entry.cell->states) {
-      auto value = store.values.find({entry.keys[corner], name, state.when});
+      auto value = store.values.find({entry.keys[corner], name, minterm(*entry.cell, state.levels)});
       if (value == store.values.end()) return false;
       found[{entry.cell->name, name, state.levels}] = {value->second, true};
     }
@@ -411,7 +419,7 @@ VerifyResult verify_libraries(const VerifyOptions& options) {
         for (size_t corner = 0; corner < run.corners.size(); ++corner) {
           const std::string& name = run.corners[corner].name;
           for (const auto& state : entry.cell->states)
-            rows.push_back({entry.keys[corner], name, state.when,
+            rows.push_back({entry.keys[corner], name, minterm(*entry.cell, state.levels),
                             run.direct.at({entry.cell->name, name, state.levels}).power_w, 0});
         }
         store.rows = rows;

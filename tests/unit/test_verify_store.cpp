@@ -298,6 +298,25 @@ TEST_F(VerifyStore, SecondRunTakesEveryValueFromTheStore) {
   EXPECT_EQ(fmt::format("{:.9e}", powers.at("A tt_025C_1v80")), simulated.at("sky130_fd_sc_hd__inv_1 A tt_025C_1v80")[5]);
 }
 
+// A state is stored as its minterm, so a library that spaces its when strings still finds it
+TEST_F(VerifyStore, SpacedWhenIsStoredAsItsMinterm) {
+  require_tools();
+  Case test = make_case("spaced");
+  std::string text = library_text(room, {{inverter_cell}, {buffer_cell}});
+  for (size_t at = text.find("when : \"!A\""); at != std::string::npos; at = text.find("when : \"!A\"", at))
+    text.replace(at, 11, "when : \"! A\"");
+  fs::path library = write_library(test, "spaced.lib", text);
+  run_case(test, "first", {library});
+  std::map<std::string, double> powers = stored_of(test, inverter_cell);
+  EXPECT_EQ(powers.count("!A tt_025C_1v80"), 1u);
+
+  NgspiceStandIn stand_in(test.folder);
+  Outcome second = run_case(test, "second", {library});
+  EXPECT_FALSE(stand_in.called());
+  EXPECT_NE(second.progress.find("verify tt: 0 cells simulated, 2 took stored values\n"), std::string::npos)
+      << second.progress;
+}
+
 TEST_F(VerifyStore, ChangedNetlistSimulatesThatCellOnly) {
   require_tools();
   Case test = make_case("changed");
