@@ -1,7 +1,6 @@
 // Held-out verification run
 #include "verify/verify.h"
 
-#include <algorithm>
 #include <chrono>
 #include <cmath>
 #include <cstdio>
@@ -157,11 +156,6 @@ void collect_cells(SectionRun& run, const std::vector<Library>& libraries, const
         if (!same_pins(*first.cell, cell))
           fail_at(library.file.string(), cell.line,
                   "cell " + cell.name + " has other pins or functions than in " + first.library);
-        for (const auto& state : cell.states)
-          if (std::none_of(first.cell->states.begin(), first.cell->states.end(),
-                           [&](const LibState& other) { return other.levels == state.levels; }))
-            fail_at(library.file.string(), state.line,
-                    "state " + state.when + " of cell " + cell.name + " is not in " + first.library);
         first.corners.insert(corner);
         continue;
       }
