@@ -335,12 +335,16 @@ ModelLibrary read_models(const fs::path& lib) {
   // Read every file the .lib names once, and sort the device files out
   std::set<fs::path> seen;
   bool scale_set = false;
+  Fingerprint content;
+  content.add(join_lines(models.lines));
   for (const auto& include : lib_includes(models.lines, models.lib)) {
     fs::path file = include.file.lexically_normal();
     if (!seen.insert(file).second) continue;
     if (!fs::is_regular_file(file))
       fail_at(models.lib.string(), static_cast<int>(include.line) + 1, "included file not found: " + file.string());
     std::string text = read_text(file);
+    content.add(file.string());
+    content.add(text);
     std::string folded = lower(text);
     if (folded.find(".model") != std::string::npos && folded.find(".subckt") != std::string::npos) {
       DeviceFile device_file;
@@ -355,6 +359,7 @@ ModelLibrary read_models(const fs::path& lib) {
     }
     read_scale(models, scale_set, text, file.string());
   }
+  models.fingerprint = content.hex();
   if (models.files.empty() && models.problem.empty())
     models.problem = "no file that " + models.lib.string() + " includes holds device subcircuits with binned cards";
   return models;
@@ -434,10 +439,8 @@ std::vector<std::string> check_cards(const DeviceFile& shipped, const std::strin
 ModelCopy cut_models(const ModelLibrary& models, const std::vector<DeviceSize>& sizes, const fs::path& folder,
                      CardCheck check) {
   ModelCopy copy;
-  Fingerprint shipped;
-  shipped.add(join_lines(models.lines));
   copy.shipped = models.lib;
-  copy.fingerprint = shipped.hex();
+  copy.fingerprint = models.fingerprint;
   if (!models.problem.empty()) {
     copy.note = models.problem;
     return copy;
@@ -542,9 +545,9 @@ ModelCopy cut_models(const ModelLibrary& models, const std::vector<DeviceSize>& 
     write_atomic(file, text);
   }
 
-  // Fingerprint the shipped .lib and the cut device files, which name no folder of this checkout
+  // Fingerprint the shipped files and the cut device files, which name no folder of this checkout
   Fingerprint content;
-  content.add(join_lines(models.lines));
+  content.add(models.fingerprint);
   for (const auto& [file, text] : texts)
     if (file.filename() != models.lib.filename()) content.add(text);
   copy.fingerprint = content.hex();

@@ -47,6 +47,7 @@ struct ModelLibrary {
   std::vector<DeviceFile> files;
   double scale = 1;          // .option scale of the models
   std::string problem;       // why no copy can be cut, or empty
+  std::string fingerprint;   // of the .lib and every file that it names
 
   const DeviceModel* device(const std::string& name) const;
 };
@@ -74,7 +75,7 @@ struct ModelCopy {
   std::filesystem::path shipped;                   // the shipped .lib
   std::map<std::string, std::filesystem::path> sections;   // the copy's .lib of each section, by lower-case name
   bool cut = false;                                // false when the models are loaded as shipped
-  std::string fingerprint;                         // of the shipped .lib and the device files loaded
+  std::string fingerprint;                         // of the shipped files and the device files loaded
   std::string note;                                // why the models are loaded as shipped
   std::map<std::string, std::pair<size_t, size_t>> kept;   // device: cards kept, cards shipped
   std::vector<std::string> problems;               // card check: lines that differ from the shipped files
