@@ -18,6 +18,7 @@
 #include "util/files.h"
 #include "util/process.h"
 #include "verify/verify.h"
+#include "verify_library.h"
 
 using namespace omleak;
 
@@ -105,46 +106,19 @@ std::string library_text(const std::string& corner, double voltage, double temp,
   std::string low = fmt::format("{:.6e}", powers.input_low * 1e9);
   std::string high = fmt::format("{:.6e}", powers.input_high * 1e9);
   double mean = (std::stod(low) + std::stod(high)) / 2;
-  std::string comments = grid ? "  /* omleak section: tt */\n"
-                                "  /* omleak sample temps_c: -40 -28.1 -14.7 0.6 18.3 38.9 63.2 92.4 125 */\n"
-                                "  /* omleak sample vdds: 1.25 1.4 1.55 1.7 1.85 2 */\n"
-                              : "";
-  return fmt::format(
-      "library (\"omleak__{0}\") {{\n"
-      "{1}"
-      "  technology (\"cmos\");\n"
-      "  delay_model : \"table_lookup\";\n"
-      "  time_unit : \"1ns\";\n"
-      "  voltage_unit : \"1V\";\n"
-      "  leakage_power_unit : \"1nW\";\n"
-      "  current_unit : \"1mA\";\n"
-      "  pulling_resistance_unit : \"1kohm\";\n"
-      "  capacitive_load_unit (1.0, \"pf\");\n"
-      "  nom_process : 1.0;\n"
-      "  nom_temperature : {9};\n"
-      "  nom_voltage : {2};\n"
-      "  default_operating_conditions : \"{0}\";\n"
-      "  operating_conditions (\"{0}\") {{\n"
-      "    process : 1.0;\n"
-      "    temperature : {9};\n"
-      "    voltage : {2};\n"
-      "  }}\n"
-      "  voltage_map (\"VGND\", 0.0);\n"
-      "  voltage_map (\"VNB\", 0.0);\n"
-      "  voltage_map (\"VPB\", {2});\n"
-      "  voltage_map (\"VPWR\", {2});\n"
-      "  cell (\"{3}\") {{\n"
+  return library_head(corner, voltage, temp, grid) + fmt::format(
+      "  cell (\"{0}\") {{\n"
       "    area : 3.7536;\n"
-      "    cell_leakage_power : {4:.6e};\n"
+      "    cell_leakage_power : {1:.6e};\n"
       "    leakage_power () {{\n"
-      "      when : \"{5}\";\n"
+      "      when : \"{2}\";\n"
       "      related_pg_pin : \"VPWR\";\n"
-      "      value : {6};\n"
+      "      value : {3};\n"
       "    }}\n"
       "    leakage_power () {{\n"
-      "      when : \"{7}\";\n"
+      "      when : \"{4}\";\n"
       "      related_pg_pin : \"VPWR\";\n"
-      "      value : {8};\n"
+      "      value : {5};\n"
       "    }}\n"
       "    pin (\"A\") {{\n"
       "      direction : \"input\";\n"
@@ -155,7 +129,7 @@ std::string library_text(const std::string& corner, double voltage, double temp,
       "    }}\n"
       "  }}\n"
       "}}\n",
-      corner, comments, voltage, "sky130_fd_sc_hd__inv_1", mean, when_low, low, when_high, high, temp);
+      "sky130_fd_sc_hd__inv_1", mean, when_low, low, when_high, high);
 }
 
 VerifyOptions options_for(const fs::path& library, const std::string& run) {

@@ -16,6 +16,7 @@
 #include "util/process.h"
 #include "verify/detail.h"
 #include "verify/verify.h"
+#include "verify_library.h"
 
 using namespace omleak;
 
@@ -83,35 +84,7 @@ std::string library_text(const Condition& condition, const std::vector<CellValue
                          bool states_reversed = false) {
   std::string text;
   for (const auto& cell : cells) text += cell_text(cell, states_reversed);
-  return fmt::format(
-      "library (\"omleak__{0}\") {{\n"
-      "  /* omleak section: tt */\n"
-      "  /* omleak sample temps_c: -40 -28.1 -14.7 0.6 18.3 38.9 63.2 92.4 125 */\n"
-      "  /* omleak sample vdds: 1.25 1.4 1.55 1.7 1.85 2 */\n"
-      "  technology (\"cmos\");\n"
-      "  delay_model : \"table_lookup\";\n"
-      "  time_unit : \"1ns\";\n"
-      "  voltage_unit : \"1V\";\n"
-      "  leakage_power_unit : \"1nW\";\n"
-      "  current_unit : \"1mA\";\n"
-      "  pulling_resistance_unit : \"1kohm\";\n"
-      "  capacitive_load_unit (1.0, \"pf\");\n"
-      "  nom_process : 1.0;\n"
-      "  nom_temperature : {2};\n"
-      "  nom_voltage : {1};\n"
-      "  default_operating_conditions : \"{0}\";\n"
-      "  operating_conditions (\"{0}\") {{\n"
-      "    process : 1.0;\n"
-      "    temperature : {2};\n"
-      "    voltage : {1};\n"
-      "  }}\n"
-      "  voltage_map (\"VGND\", 0.0);\n"
-      "  voltage_map (\"VNB\", 0.0);\n"
-      "  voltage_map (\"VPB\", {1});\n"
-      "  voltage_map (\"VPWR\", {1});\n"
-      "{3}"
-      "}}\n",
-      condition.corner, condition.vdd, condition.temp, text);
+  return library_head(condition.corner, condition.vdd, condition.temp, true) + text + "}\n";
 }
 
 // A library configuration with the inverter read from `netlist` and the kit's buffer
