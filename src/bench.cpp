@@ -118,13 +118,8 @@ std::string scale_section(const fs::path& table, const std::string& shown) {
 
 int run_bench(const BenchOptions& options) {
   if (options.sample < 1) throw Error("bench: the sample must hold at least one (state, corner) pair");
-  CharacteriseOptions base;
-  base.root = options.root;
-  base.config = options.config;
-  base.bounds = options.bounds;
-  base.out = options.out;
-  base.models = options.models;
-  base.workers = options.workers;
+  CharacteriseOptions base =
+      setup_options(options.root, options.config, options.bounds, options.out, options.models, options.workers);
   const std::string commit = source_commit(options.root);
   Setup setup = load_job(base, true);
   const Config& config = setup.config;

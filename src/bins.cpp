@@ -119,13 +119,8 @@ std::string size_text(const DeviceSize& size) {
 }  // namespace
 
 int run_bins(const BinsOptions& options) {
-  CharacteriseOptions base;
-  base.root = options.root;
-  base.config = options.config;
-  base.bounds = options.bounds;
-  base.out = options.out;
-  base.models = options.models;
-  base.workers = options.workers;
+  CharacteriseOptions base =
+      setup_options(options.root, options.config, options.bounds, options.out, options.models, options.workers);
   Setup job = load_job(base, true);
   const Config& config = job.config;
   require_simulator(config);

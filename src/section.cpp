@@ -114,6 +114,18 @@ std::vector<fs::path> cell_includes(const Config& config, const std::vector<cons
   return includes;
 }
 
+CharacteriseOptions setup_options(const fs::path& root, const fs::path& config, const fs::path& bounds,
+                                  const fs::path& out, const fs::path& models, int workers) {
+  CharacteriseOptions options;
+  options.root = root;
+  options.config = config;
+  options.bounds = bounds;
+  options.out = out;
+  options.models = models;
+  options.workers = workers;
+  return options;
+}
+
 fs::path model_copies(const CharacteriseOptions& options) {
   return options.models.empty() ? options.out / "models" : options.models;
 }

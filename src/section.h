@@ -67,6 +67,10 @@ void say(const std::string& line);
 // Netlists that define the given cells in a deck, each once
 std::vector<fs::path> cell_includes(const Config& config, const std::vector<const Cell*>& cells);
 
+// Characterisation options of a command that builds on the setup (study, bench, bins)
+CharacteriseOptions setup_options(const fs::path& root, const fs::path& config, const fs::path& bounds,
+                                  const fs::path& out, const fs::path& models, int workers);
+
 // Folder of the model copies: the options' own, else out/models
 fs::path model_copies(const CharacteriseOptions& options);
 

@@ -167,14 +167,9 @@ int cheapest_plan(const std::vector<PlanCost>& plans) {
 }
 
 int run_study(const StudyOptions& options) {
-  CharacteriseOptions base;
-  base.root = options.root;
-  base.config = options.config;
-  base.bounds = options.bounds;
-  base.out = options.out;
-  base.models = options.models;
+  CharacteriseOptions base =
+      setup_options(options.root, options.config, options.bounds, options.out, options.models, options.workers);
   base.sections = options.sections;
-  base.workers = options.workers;
   const std::string commit = source_commit(options.root);
 
   // Keep the forms and budgets asked for, before any extraction or simulation
