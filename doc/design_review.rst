@@ -106,7 +106,7 @@ Serious findings
      - A planted fault that dropped the last continuation line of each kept card could never fail. On all 144 cards of the three 1.8 V devices that line sets only ``lodk2``, ``steta0`` and ``lodeta0`` to BSIM4 defaults, which act only through stress that the instances turn off.
      - high
      - The ``pruned_card_line`` fault leaves out the line of every kept card that sets ``vth0``. Every copy is also held line for line against the shipped device file as it is written, and a kept card with any changed, missing or added line stops the command, naming the card and the shipped line.
-     - The ``pruned_card_line`` fault of ``signoff/omleak.toml``, caught by ``omleak bins`` ("values differ from the shipped models"). In a run of ``omleak bins`` with the patch applied at e67b765, 144 of the 192 values of tt differed, the first naming ``sky130_fd_pr__nfet_01v8 L 0.15 W 0.42 nf 1``. ``ModelCardCheck.EqualCopyPasses``, ``ModelCardCheck.DroppedVth0LineNamesCardAndLine``, ``ModelCardCheck.ChangedPlainLineIsNamed``, ``ModelCardCheck.ExtraLineAtTheEndIsReported``, ``ModelCardCheck.LeavingOutWholeCardsPasses``.
+     - The ``pruned_card_line`` fault of ``signoff/omleak.toml``, caught by ``omleak bins`` ("values differ from the shipped models"). In the signoff stage of the two-core run of ``.ci/run`` at 055558f, the patched copy made 144 of the 192 values of tt differ, the first naming ``sky130_fd_pr__nfet_01v8 L 0.15 W 0.42 nf 1``. ``ModelCardCheck.EqualCopyPasses``, ``ModelCardCheck.DroppedVth0LineNamesCardAndLine``, ``ModelCardCheck.ChangedPlainLineIsNamed``, ``ModelCardCheck.ExtraLineAtTheEndIsReported``, ``ModelCardCheck.LeavingOutWholeCardsPasses``.
    * - R19
      - A copy written once per section and configuration held no card for the 0.30 µm nfet of the ``doubled_length`` patch, so ``omleak verify`` alone stopped with "could not find a valid modelname" and the fault entry failed on a crash.
      - high

@@ -51,7 +51,7 @@ A card is kept when its closed ranges `[lmin, lmax]` and `[wmin, wmax]` hold the
 
 The copy lies in `build/models/KEY/`, with `KEY` a hash of the shipped files and the deck's sizes. It holds the cut device file (`continuous/models_fet.spice`) and one `.lib` per section of the shipped `.lib` (`tt/sky130.lib.spice` and so on). Each repeats its section's entry as shipped, with every included file named by its absolute path and the device file by its copy. A file per section is needed because ngspice reads the included files of every section of a library file, whichever section a deck asks for. A deck of one resistor took 8.08 s to load with the shipped `.lib` and 0.33 s with the tt entry alone (a one-off run of ngspice 45 on this machine at e67b765, not part of the tests). The copy is written at run time and never committed. Its content enters the fingerprint of every part that loads it, so a result table is refitted only from the same cards. A copy whose files already hold the same text is left in place.
 
-Every copy is checked as it is written. The cut device file must equal the shipped file line for line, apart from whole cards left out, so that a kept card with a changed, missing or added line stops the command with the card and the shipped line. `omleak bins` then holds the copy against the shipped models by simulation. It solves one transistor of each (device, L, W, nf) of the library, off with the highest listed VDD of the section across it and on, at the coldest and the hottest listed temperature of each section that has a surrogate of its own, once with the shipped `.lib` and once with the copy cut to all of those sizes. Every printed current (`numdgt=12`) must be the same string, and the card check must find nothing. The report goes to `build/report/bins.md`. Because every state of every cell is built from these transistors, this covers every deck at a small fraction of a shipped parse of the library. The `pruned_card_line` fault of `signoff/omleak.toml` leaves the line that sets `vth0` out of every kept card, and `omleak bins` must find values that differ. The last continuation line of every card holds only BSIM4 defaults that act through stress the instances turn off, so leaving that line out would change no value. signoff simulates with the shipped files.
+Every copy is checked as it is written. The cut device file must equal the shipped file line for line, apart from whole cards left out, so that a kept card with a changed, missing or added line stops the command with the card and the shipped line. `omleak bins` then holds the copy against the shipped models by simulation. It solves one transistor of each (device, L, W, nf) of the library, off with the highest listed VDD of the section across it and on, at the coldest and the hottest listed temperature of each section that has a surrogate of its own, once with the shipped `.lib` and once with the copy cut to all of those sizes. Every printed current (`numdgt=12`) must be the same string, and the card check must find nothing. The report goes to `build/report/bins.md`. In the model bins stage of the two-core run of `.ci/run` at 055558f, the 12 sizes of the library gave 960 equal values, and each section's deck of 24 transistors took 10.4 s to 11.8 s with the shipped `.lib` and 0.5 s to 0.6 s with the copy. Because every state of every cell is built from these transistors, this covers every deck at a small fraction of a shipped parse of the library. The `pruned_card_line` fault of `signoff/omleak.toml` leaves the line that sets `vth0` out of every kept card, and `omleak bins` must find values that differ. The last continuation line of every card holds only BSIM4 defaults that act through stress the instances turn off, so leaving that line out would change no value. signoff simulates with the shipped files.
 
 ## Parts
 
