@@ -48,7 +48,7 @@ struct CellSpec {
 };
 
 // Transistors in one part's deck when the plan sets none
-constexpr int default_part_transistors = 600;
+constexpr int default_part_transistors = 300;
 
 struct SamplePlan {
   int temperatures = 12;                 // spaced evenly in 1/T
