@@ -45,8 +45,8 @@ Serious findings
    * - R6
      - One script per (cell, section) needs 56 model loads and more operating points than a direct run of every listed corner.
      - high
-     - One ngspice session per part of a section holds every state of the part's cells as its own instance, so each part loads its models once and one operating point solves every state of the part. A part holds at most 600 deck transistors, the limit of least CPU time per transistor in the part-limit sweep (the method, section "Parts"). An ngspice error while the deck is parsed (for example ``Formula() error.`` with its ``Run Spice anyway? y/n`` prompt) ends the run with the deck, the log line and the netlist file and line, where the session used to wait for an answer.
-     - The report "Benchmark" compares omleak with the direct in-session run and gives, per section, the corner count from which the surrogate runs fewer operating points (section "Grid size from which the surrogate wins"). It was made at 54927cc on the nine cells, and ``omleak bench`` is not a CI stage. In the characterise stage, the characterisation report gives the operating points, wall time, ngspice CPU time and peak memory of each run (section "Runs"). ``SplitParts.WholeCellsInOrder``, ``SplitParts.JustBelowAndAboveABoundary``, ``SplitParts.CellLargerThanTheLimit`` and ``PartsRun.RefineApartAndAlike`` cover the parts, and ``SimSession.UsageOfTheChild`` holds the CPU time and peak memory against ``/proc`` read just before the end. ``SimSession.FormulaErrorEndsTheParse`` parses a cell netlist with ``l=(150000u`` and requires the deck, ``Formula() error.`` and the netlist line in the message. ``SimSession.QuestionEndsTheParse``, ``SimSession.ErrorLineEndsThePass`` and ``SimSession.EndlessParseStopsAtTheLineLimit`` do the same with stand-ins for ngspice that ask, report an error in a pass, or print without end. ``NgspiceErrors.TellsErrorLines`` and ``NgspiceErrors.TracesTheNetlistLine`` cover the reading of the lines.
+     - One ngspice session per part of a section holds every state of the part's cells as its own instance, so each part loads its models once and one operating point solves every state of the part. A part holds at most 300 deck transistors, the cheapest limit of the part-limit sweep at which the nine cells characterise (the method, section "Parts"). An ngspice error while the deck is parsed (for example ``Formula() error.`` with its ``Run Spice anyway? y/n`` prompt) ends the run with the deck, the log line and the netlist file and line, where the session used to wait for an answer.
+     - The report "Benchmark" compares omleak with the direct in-session run and gives, per section, the corner count from which the surrogate runs fewer operating points (section "Grid size from which the surrogate wins"). It was made at 247c0d9 on the nine cells and the netlists of record of the three kit cells, and ``omleak bench`` is not a CI stage. In the characterise stage, the characterisation report gives the operating points, wall time, ngspice CPU time and peak memory of each run (section "Runs"). ``SplitParts.WholeCellsInOrder``, ``SplitParts.JustBelowAndAboveABoundary``, ``SplitParts.CellLargerThanTheLimit`` and ``PartsRun.RefineApartAndAlike`` cover the parts, and ``SimSession.UsageOfTheChild`` holds the CPU time and peak memory against ``/proc`` read just before the end. ``SimSession.FormulaErrorEndsTheParse`` parses a cell netlist with ``l=(150000u`` and requires the deck, ``Formula() error.`` and the netlist line in the message. ``SimSession.QuestionEndsTheParse``, ``SimSession.ErrorLineEndsThePass`` and ``SimSession.EndlessParseStopsAtTheLineLimit`` do the same with stand-ins for ngspice that ask, report an error in a pass, or print without end. ``NgspiceErrors.TellsErrorLines`` and ``NgspiceErrors.TracesTheNetlistLine`` cover the reading of the lines.
    * - R7
      - The extrapolated corner ``tt_150C_1v80`` was predicted 9.5% to 10.2% low by a spline in the review.
      - medium
@@ -129,7 +129,7 @@ Minor findings
    * - One ngspice process per (state, corner) would take about 4.9 CPU-hours.
      - minor
      - ``omleak bench`` times one ngspice process each for a fixed sample of (state, corner) pairs and scales the mean to every pair.
-     - The report "Benchmark", made at 54927cc on the nine cells with 6 of 2576 pairs timed, scales them to 27719 s of ngspice CPU time. ``omleak bench`` is not a CI stage.
+     - The report "Benchmark", made at 247c0d9 on the nine cells and the netlists of record of the three kit cells with 6 of 2800 pairs timed, scales them to 1510 s of ngspice CPU time, because each process loads the model copy cut to its deck. With the shipped models it scaled 6 of 2576 pairs to 27719 s at 54927cc. ``omleak bench`` is not a CI stage.
    * - The calibration ratio of ``nand2_1`` at ``tt_025C_1v80`` is 0.69 to 0.95 on three states and 2.06 on the all-low state.
      - minor
      - ``omleak calibrate`` gives the ratio of every written state of the kit cells to the kit's shipped value, and tests explanations of the difference with runs of single transistors. No bound is set on the ratios. The characterisation reads the kit's Liberty only up to its first cell, and the calibrate code is not linked into it, so no shipped value reaches a written library or a fit.

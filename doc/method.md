@@ -38,35 +38,57 @@ A failed run stops the characterisation with the log's name and line. No default
 
 ## Parts
 
-The cells of a model section are split into parts, and each part is a run of its own, with its folder under `build/runs/` (`tt-1`, `tt-2` and so on), its own ngspice process and its own simulate, fit and refine loop. A part takes whole cells in the order of `config/library.toml` for as long as its deck stays within `part_transistors` of `[plan]`. The deck holds one instance per state, so a cell counts as its transistors times its states. A cell larger than the limit gets a part of its own. `omleak characterise` prints the transistors and cells of each part before it simulates. With the nine cells and the limit of 600, every section has two parts, of 284 deck transistors (`sky130_fd_sc_hd__inv_1` to `omleak_nand4_4`) and 504 (`omleak_aoi221_1` to `omleak_mux2t_1`).
+The cells of a model section are split into parts, and each part is a run of its own, with its folder under `build/runs/` (`tt-1`, `tt-2` and so on), its own ngspice process and its own simulate, fit and refine loop. A part takes whole cells in the order of `config/library.toml` for as long as its deck stays within `part_transistors` of `[plan]`. The deck holds one instance per state, so a cell counts as its transistors times its states, and the netlist of record of an extracted kit cell follows the cell (section "Extracted views"). A cell larger than the limit gets a part of its own. `omleak characterise` prints the transistors and cells of each part before it simulates. With the nine cells and the limit of 300, every section has four parts.
 
-Each ngspice process loads the models and parses its deck before the first point, and the parse takes time and memory that grow faster than the deck. Small parts pay the model load many times, and large parts pay for the growth of the parse. The limit of 600 gave the least ngspice CPU time per transistor in a sweep over library size and limit. The sweep characterised every part of tt of a scale library, 1, 2, 4 and 8 copies of the nine cells under new names written by `tests/scale/generate.py`, with `omleak -j 1 characterise --section tt --run-section tt-K`, two runs at once on two cores. To keep within its time it used a reduced plan of 4 temperatures, 2 voltages and no refinement, 13 operating points per part. The table gives the ngspice CPU time per 1000 deck transistors, summed over the parts, and the largest peak memory of one part in the row.
+| part | cells | deck transistors |
+|---|---|---|
+| 1 | `sky130_fd_sc_hd__inv_1` to `omleak_nand4_1`, with the netlists of record of the three kit cells | 184 |
+| 2 | `omleak_nand4_4` | 128 |
+| 3 | `omleak_aoi221_1`, larger than the limit | 320 |
+| 4 | `omleak_maj3_1`, `omleak_xnor2_1` and `omleak_mux2t_1` | 184 |
+
+`omleak characterise` therefore runs 28 sessions, four for each of the seven sections, where the limit of 600 gave two parts and 14 sessions.
+
+Each ngspice process loads its models and parses its deck before the first point. Every deck loads a copy of the kit's models cut to the transistor sizes of the deck, so the load takes a fraction of a second and most of the time goes to the operating points. An operating point costs more per transistor in a larger deck, so small parts are cheap as long as the load stays small against their points. The limit was chosen from a sweep over library size and limit. The sweep characterised every part of tt of a scale library, 1, 2, 4 and 8 copies of the nine cells under new names written by `tests/scale/generate.py`, with `omleak -j 1 characterise --section tt --run-section tt-K`, two runs at once. The scale library holds every cell as an own netlist of record, without extracted views, so at 300 one copy takes three parts where the nine-cell library takes four. To keep within its time the sweep used a reduced plan of 4 temperatures, 2 voltages and no refinement, 13 operating points per part. The table gives the ngspice CPU time per 1000 deck transistors, summed over the parts, and the largest peak memory of one part in the row.
 
 | limit | 1 copy, 788 transistors (s) | 2 copies (s) | 4 copies (s) | 8 copies, 6304 transistors (s) | largest peak (MB) |
-|---|---|---|---|---|---|---|
-| 150 | 117.6 | 112.8 | 104.2 | 98.9 | 307 |
-| 300 | 72.2 | 75.4 | 75.9 | 77.5 | 307 |
-| 600 | 66.0 | 63.1 | 64.2 | 62.1 | 529 |
-| 1200 | 62.2 | 67.5 | 67.1 | 68.7 | 1011 |
-| 2400 | 62.2 | 73.0 | 87.3 | 90.7 | 2120 |
-| one part | 62.2 | 73.0 | 112.6 | not run | 2786 |
+|---|---|---|---|---|---|
+| 150 | 11.2 | 10.9 | 10.4 | 10.6 | 33 |
+| 300 | 12.4 | 11.3 | 11.4 | 11.2 | 43 |
+| 600 | 12.8 | 16.6 | 17.2 | 17.7 | 61 |
+| 1200 | 24.8 | 27.3 | 32.6 | 31.9 | 114 |
+| 2400 | 24.8 | 24.3 | 34.5 | 36.6 | 220 |
+| 4800 | 24.8 | 24.3 | 44.1 | 54.6 | 419 |
+| one part | 24.8 | 24.3 | 44.1 | 96.2 | 549 |
 
-One copy is a single part from the limit of 1200 up, and two copies from 2400 up, so those entries are the one-part run. The table was made by `tests/scale/sweep.py --sizes 1 2 4 8 --limits 150 300 600 1200 2400 --default-plan-sizes 1 --jobs 2 --max-part 4000 --reuse` at commit e43bdc6. The report "Benchmark" (section "Parts and library size") gives every row with its parts, operating points, wall time, CPU time and peak.
+One copy is a single part from the limit of 1200 up, two copies from 2400 up and four copies from 4800 up, so those entries are the one-part run. The table was made by `taskset -c 6,7 tests/scale/sweep.py --sizes 1 2 4 8 --limits 150 300 600 1200 2400 4800 --default-plan-sizes 1 --jobs 2 --max-part 7000 --reuse` at commit e67b765, on two cores of a machine that other work shared, and no earlier run was there to reuse. The report "Benchmark" (section "Parts and library size") gives every row with its parts, operating points, wall time, CPU time and peak.
 
-At the limit of 600 the CPU time stays between 62.1 s and 66.0 s per 1000 transistors from one copy to eight, 52.0 s for 788 transistors and 391.6 s for 6304, so the cost grows with the transistor count and no faster. In one part it grows from 62.2 s per 1000 transistors at one copy to 112.6 s at four copies, with a peak of 2786 MB. Eight copies in one part were not run. That part holds twice the transistors of the four-copy part, which took 355 s and 2786 MB, so it would have needed more than 10 minutes and, with memory in proportion as from two copies to four, about 5.6 GB. A single part is cheaper for one copy alone, by 6%, and dearer at every larger size. The limit of 300 keeps the peak at 307 MB but costs 9% to 25% more CPU time than 600, and 529 MB is small against the memory of a node.
+At the limit of 150 the CPU time stays between 10.4 s and 11.2 s per 1000 transistors from one copy to eight, 8.8 s for 788 transistors and 66.9 s for 6304, so the cost grows with the transistor count and no faster. The limit of 300 costs 4% to 11% more than 150, and 600 costs 15% to 67% more. One part grows from 24.8 s per 1000 transistors at one copy to 96.2 s at eight copies, where the part of 6304 transistors took 607 s of CPU time and 549 MB. Every peak at 150 and 300 is below 50 MB, which is small against the memory of a node. With the shipped models the sweep at e43bdc6 had given 62.1 s to 66.0 s per 1000 transistors at 600 and 98.9 s to 117.6 s at 150. The copy cut the cost at 600 to between 19% and 28% of that and at 150 to about a tenth, and it moved the cheapest limit from 600 to 150.
 
-The reduced plan shows mainly the parse. With the default plan the operating points take most of the time. One copy at the limit of 600 took 52.0 s of ngspice CPU time for 26 points with the reduced plan and 150.7 s for 168 points with the default plan, on the same decks, so each further point cost about 0.7 s. With the default plan one copy took the following, from the same sweep.
+The limit of 150 is nonetheless not used, because the nine cells do not characterise with it. It gives each section six parts, and the first holds only the three kit cells and their netlists of record (56 deck transistors). In fs that part fails its DC solution at -40 C and 1.9375 V, a point of its first pass. ngspice gives up gmin and source stepping and falls back to a transient operating point, which ends the run (section "Operating point checks"). In the part of 184 transistors at 300 the same point converges by dynamic gmin stepping, and in the part of 312 at 600 by true gmin stepping. The runs were `taskset -c 6,7 omleak -j 2 --config build/probe-library-L.toml characterise --section fs` at c4ac773, with the copy of `config/library.toml` changed only in `part_transistors`, for 150 and 600, and the whole `taskset -c 6,7 omleak -j 2 characterise` at 5287b3f for 300. That run published all 28 corners with no cell left out, from 1060 operating points in 28 sessions, in 5 minutes 15 s on two cores. Whether a marginal point converges depends on the other instances in its deck, so a new cell or a new limit must pass `characterise` before the library relies on it.
+
+The reduced plan solves few points. With the default plan every part refines on its own, and smaller parts gain more, because each of their points is cheaper. One copy took the following, from the same sweep.
 
 | limit | parts | operating points | ngspice CPU (s) | peak (MB) |
 |---|---|---|---|---|
-| 150 | 6 | 401 | 194.5 | 307 |
-| 300 | 3 | 229 | 151.2 | 307 |
-| 600 | 2 | 168 | 150.7 | 466 |
-| one part | 1 | 107 | 233.7 | 713 |
+| 150 | 6 | 401 | 36.3 | 34 |
+| 300 | 3 | 229 | 39.6 | 43 |
+| 600 | 2 | 168 | 59.7 | 51 |
+| one part | 1 | 107 | 167.2 | 86 |
 
-Each part refines on its own, so in one part every cell is solved at the lines that refinement adds for any of them. At 600 only the part of 504 transistors gained three temperatures and three voltages, and the other part one voltage.
+From the difference between the two plans, each further point cost about 0.65 s per 1000 deck transistors at the limit of 150, 0.89 s at 600 and 2.0 s in the single part of 788 transistors. In one part every cell is solved at the lines that refinement adds for any of them. At 150 the part of `omleak_aoi221_1` alone took 107 points, as many as the single part, and the other parts 50 to 61.
 
-The scale library holds every cell as an own netlist, so its decks do not include the kit's SPICE library, as the first part of the nine-cell library does.
+ngspice evaluates BSIM4 devices on two OpenMP threads unless its variable `num_threads` says otherwise, and the `OMP_NUM_THREADS=1` that omleak sets for each session does not change that. The CPU times above therefore include a second thread, and in one row of the sweep CPU time exceeds wall time by 64% (the default plan in one part, 167.2 s against 102.2 s). A check with one thread gave the same order. It was run as `HOME=/tmp/sweep_home taskset -c 6,7 tests/scale/sweep.py --out build/scale-one-thread --sizes 1 8 --limits 75 150 300 600 --default-plan-sizes 1 --jobs 2 --max-part 7000` at e67b765, with `set num_threads=1` in `/tmp/sweep_home/.spiceinit`. Its table notes uncommitted changes, which were edits to `src/bench.cpp` that the omleak binary did not hold. The table gives the ngspice CPU time per 1000 deck transistors.
+
+| limit | 1 copy, reduced plan (s) | 8 copies, reduced plan (s) | 1 copy, default plan (s) |
+|---|---|---|---|
+| 75 | 8.4 | 9.5 | 30.3 |
+| 150 | 8.1 | 9.0 | 33.4 |
+| 300 | 9.9 | 9.3 | 42.6 |
+| 600 | 10.5 | 13.4 | 55.5 |
+| one part | 20.2 | 110.7 | 148.6 |
+
+With one thread 300 costs 3% to 28% more than 150, and 600 costs 30% to 66% more. The limit of 75 costs 3% to 6% more than 150 with the reduced plan and 9% less with the default plan, but it would leave the nine-cell library the same first part of 56 transistors as 150. Its only figures come from this check. A run of it with two threads, made after the sweep, found the same decks two to four times slower than the sweep had (the part of `omleak_aoi221_1` alone took 6.0 s of wall time against 2.5 s), so it is left out of the sweep's table.
 
 ## gmin
 
@@ -99,7 +121,7 @@ Each model section that owns a surrogate is sampled on a grid of temperatures an
 | `vdd_margin` | 0.05 V | widening beyond the lowest and highest listed voltage |
 | `checks` | `lean` | where the check points lie |
 | `refine_limit` | 3 | samples that refinement may add to a state line |
-| `part_transistors` | 600 | deck transistors of one part at most (section "Parts") |
+| `part_transistors` | 300 | deck transistors of one part at most (section "Parts") |
 | `form` | `split` | the surrogate form |
 
 tt thus starts with 4 voltages from 1.25 V to 2.00 V, ss with 4, and ff, sf and fs with 3. The temperatures of tt reach 150 C, those of `tt_150C_1v80`. The planner fails when any sample point equals a listed corner, so every listed corner is held out.
