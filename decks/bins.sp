@@ -7,6 +7,8 @@
 {instances}
 
 .control
+* One thread: the BSIM4 models otherwise solve in two OpenMP threads, whatever OMP_NUM_THREADS says
+set num_threads=1
 set numdgt=12
 option gmin={gmin}
 {points}

@@ -13,6 +13,8 @@
 @INSTANCES@
 
 .control
+* One thread: the BSIM4 models otherwise solve in two OpenMP threads, whatever OMP_NUM_THREADS says
+set num_threads=1
 set numdgt=12
 @SAVE@
 @CORNERS@
