@@ -203,11 +203,11 @@ A written value passes when its error against the defined total is within the la
 
 ### Stored direct values
 
-Verify keeps every direct value that it simulates in `build/direct/`, one file per cell (`CELL.tsv`, with the key, the corner, the state as a minterm such as `!A&B`, and the power in W). The key of a cell at a corner is an FNV-1a hash of what decides its values in the verify deck: the text of the netlist that the deck includes for the cell (the subckt text for a kit cell), the model file's text and the section's `.lib` entry, gmin, the name of the ngspice program, the text of `decks/verify.sp`, the cell's instances and sources with its states numbered from 1 in the order of their input levels, and the corner's VDD and temperature. A cell whose every value in a section is stored under its current key is left out of that section's deck and takes the stored values. Every other cell is simulated at every corner of the section, and a section with nothing to simulate starts no ngspice. A fault build that changes one netlist therefore simulates that cell alone. With `doubled_length` applied to `cells/omleak_nand4_1.spice`, `omleak -j 3 characterise --section tt` verified 16 states of that cell at the 8 tt corners in an 11 s session and took the other 608 of the 736 values from the store, where the run before it had simulated 92 states in 53 s (one-off runs at fa0f43e, not part of the tests).
+Verify keeps every direct value that it simulates in `build/direct/`, one file per cell (`CELL.tsv`, with the key, the corner, the state as a minterm such as `!A&B`, and the power in W). The key of a cell at a corner is an FNV-1a hash of what decides its values in the verify deck: the text of the netlist that the deck includes for the cell (the subckt text for a kit cell), a fingerprint of the shipped models (the `.lib` file and every file that it names) and the section's `.lib` entry, gmin, the name of the ngspice program, the text of `decks/verify.sp`, the cell's instances and sources with its states numbered from 1 in the order of their input levels, and the corner's VDD and temperature. A cell whose every value in a section is stored under its current key is left out of that section's deck and takes the stored values. Every other cell is simulated at every corner of the section, and a section with nothing to simulate starts no ngspice. A fault build that changes one netlist therefore simulates that cell alone. With `doubled_length` applied to `cells/omleak_nand4_1.spice`, `omleak -j 3 characterise --section tt` verified 16 states of that cell at the 8 tt corners in an 11 s session and took the other 608 of the 736 values from the store, where the run before it had simulated 92 states in 53 s (one-off runs at fa0f43e, not part of the tests).
 
 A cell's direct value depends slightly on the other cells in its deck. After the patch was taken back, `omleak -j 3 verify` simulated `omleak_nand4_1` alone, and its 128 values at the tt corners differed from those of the first run, in the deck of all nine cells, by a median of 0.005% and at most 0.51 fW (0.81%, `!A&!B&C&!D` at `tt_025C_1v80`). That is below the single-stage wander of 0.68 fW (section "Bounds") and a sixth of that point's allowed error of 3.19 fW (the same one-off runs). A stored value can therefore differ by as much from a run of the cell in another deck.
 
-The written values are not part of the key, and every written value is compared afresh. A stored value is trusted as it stands, because verify never simulates it again while its key holds. The key covers the combined model file but not the files that it includes, and the program's name but not its version, so you must delete `build/direct/` after an update of the kit's model files or of ngspice. A garbled or truncated store file stops verify with its file and line.
+The written values are not part of the key, and every written value is compared afresh. A stored value is trusted as it stands, because verify never simulates it again while its key holds. The key covers the combined `.lib` file and the files that it names, but not the files that those include in turn, and it covers the program's name but not its version, so you must delete `build/direct/` after an update of the kit's model files or of ngspice. The verify deck loads the model copy cut to its cells' sizes, which holds the shipped cards that those sizes use, so a value stored from one deck stands for the shipped models (section "Model bins"). A garbled or truncated store file stops verify with its file and line.
 
 ## Bounds
 
@@ -277,48 +277,51 @@ The design total must lie within 5% of the ngspice total (the relative bound of 
 
 ## Test stages and their time
 
-`bash tests/run.sh` runs the stages below in order, stops at the first that fails, and prints the time of each at its end. Each stage proves one thing, and no stage repeats another's simulation to prove the same thing again. A stage that needs a fact that an earlier stage simulated compares files instead.
+`bash tests/run.sh` runs the stages below in order, stops at the first that fails, and prints the time of each at its end. Each stage proves one thing, and no stage repeats another's simulation to prove the same thing again. A stage that needs a fact that an earlier stage simulated compares files, or takes the direct values that verify stored (section "Stored direct values").
 
 | stage | what it proves | what it simulates |
 |---|---|---|
 | build | omleak and the unit test runner compile, and `build/ccache` holds every object of omleak for the fault builds | nothing |
 | unit tests | every unit case, among them the small library characterised end to end once per `ctest` run, its `--collect`, the second decks and the hand checks | the small library, second decks, single cells |
 | listed misses | each listed miss of `signoff/pending` still fails | the second deck of `nand2_1` |
+| model bins | the model copy prints the same currents as the shipped models for every transistor size of the library (`omleak bins`) | one transistor of each size, off and on, at two temperatures of each of five sections, with both model files |
 | floor study | the configured gmin is the largest that holds over its next two decades | every state at the coldest, lowest-voltage sample of each section, gmin 1e-12 S to 1e-20 S |
-| characterise | every published value passed a direct run at its corner, and what missed is left out | one session per part of a section, then one verify session per section and one per rewriting pass |
+| characterise | every published value passed a direct run at its corner, and what missed is left out | the extraction, one session per part of a section, then one verify session per section and one per rewriting pass |
+| extraction report | the extracted views against their netlists of record and their leaking devices | the leaking devices of each state |
 | left out | every cell or corner left out stands on `signoff/pending` | nothing |
 | published | `build/lib` is byte for byte what the verify passes read and passed (`omleak verify --published`) | nothing |
-| verify committed samples | the committed sample in `liberty/` still agrees with direct runs of its netlists | the tt verify deck |
-| planted miss | a miss leaves one cell out of one corner and publishes the rest, also on a second run, and a fault build compiles only what its patch touches | the tt verify deck three times, from copied result tables |
+| verify committed samples | the committed sample in `liberty/` still agrees with direct runs of its netlists | nothing while the netlists, models and deck are those that characterise verified, else the tt verify deck |
+| planted miss | a miss leaves one cell out of one corner and publishes the rest, also on a second run, and a fault build compiles only what its patch touches | nothing, from copied result tables and stored direct values |
 | opensta, map | OpenSTA reads every published library without a warning, and Yosys maps a small design onto each | nothing |
 | calibrate, multiplier | the calibration and single-multiplier reports can be made from the published libraries | single devices |
 | design | OpenSTA's design leakage lies within 5% of ngspice of the same mapped netlists | the mapped designs |
 | slurm | the job array of the small library in `tests/cases/slurm/small.toml` publishes the files of a local run of it byte for byte, and a failed task stops the collect job | the small library twice |
-| signoff | `signoff run signoff/omleak.toml` whole, with its own checks and the three faults | its own decks, and the fault builds |
+| signoff | `signoff run signoff/omleak.toml` whole, with its own checks and the five faults | its own decks with the shipped models, and the fault builds |
 
-The table below gives each stage's time in two runs of `.ci/run` on two pinned cores (`taskset -c 0,1` and `taskset -c 2,3`), started together on one machine: the suite before these cuts at f32d9b6 and after them at 0cb686a. The runs share the machine's memory and caches, so a single stage can vary by about a fifth between runs. The budget is the time that each stage may take once the hdll twins and the extracted views are in, and it sums to 50 minutes. A change that adds a stage or grows one states its cost against this table.
+The table below gives each stage's time in two runs of `.ci/run`, each alone on two pinned cores (`taskset -c 0,1`) of this machine, on a fresh clone with the Debian packages already installed. The run "before" is that of 7a802d9, with the kit cells written from their extracted views, which took 37.8 minutes. The run "after" is that of fea6899, with the model copy in every deck, four parts of at most 300 deck transistors per section, one thread per ngspice process and the stored direct values of verify, which took 21.8 minutes (1310 s). Work on the other six cores of the machine went on during the "after" run, so a stage can vary by about a fifth between runs. The budget is the time that each stage may take once the hdll twins and the own layouts are in, and it sums to 50 minutes. A change that adds a stage or grows one states its cost against this table.
 
-| stage | before (s) | after (s) | parts (s) | extracted (s) | budget (s) | the budget allows for |
-|---|---|---|---|---|---|
-| install | 0 | 0 | 0 | 0 | 120 | the Debian packages on a fresh machine (both runs found them installed) |
-| build | 263 | 184 | 239 | 293 | 210 | the extraction, the CDL conversion and the Kirchhoff check |
-| unit tests | 193 | 120 | 251 | 256 | 160 | their tests, with one Magic and one netgen run |
-| listed misses | 21 | 9 | 11 | 9 | 10 | |
-| floor study | 135 | 112 | 139 | 127 | 200 | about twice the states per section, in parts on both workers |
-| extract, extraction report | | | | 39 | 60 | Magic twice and netgen once for each of the six kit cells |
-| characterise | 554 | 552 | 483 | 489 | 950 | about twice the transistors per section, in parts on both workers |
-| left out, published | 0 | 0 | 0 | 0 | 5 | |
-| verify (replaced by published) | 181 | | | | | |
-| verify committed samples | 28 | 30 | 34 | 32 | 35 | |
-| planted miss | 272 | 182 | 158 | 155 | 200 | the tt verify of both libraries, in sessions on both workers |
-| opensta, map | 10 | 16 | 15 | 14 | 30 | the hdll libraries |
-| calibrate, multiplier | 32 | 49 | 56 | 51 | 70 | the hdll kit cells at tt and ff |
-| design | 99 | 103 | 112 | 116 | 130 | one design at one hdll corner |
-| slurm | 355 | 87 | 117 | 116 | 90 | the same small library |
-| signoff `omleak` | 838 | 469 | 466 | 559 | 430 | the larger `swapped_when` verify and the `unmerged_resistors` fault, paid for by a `doubled_length` build that simulates only the part of `omleak_nand4_1` |
-| signoff `omleak_hdll` | | | | | 300 | 12 corners of 9 cells, where the hd library's logic and arcs checks took 174 s and 213 s on 28 corners, and `hdll_pfet_length` |
-| all | 2981 | 1913 | 2081 | 2256 | 3000 | |
+| stage | before (s) | after (s) | budget (s) | the budget allows for |
+|---|---|---|---|---|
+| install | 0 | 6 | 120 | the Debian packages on a fresh machine (both runs found them installed) |
+| build | 293 | 349 | 400 | the CDL conversion and the layout scripts |
+| unit tests | 256 | 136 | 200 | their tests, with Magic runs of the layout scripts |
+| listed misses | 9 | 12 | 15 | |
+| model bins | | 39 | 60 | about twice the sizes, with the hdll pfets at L 0.18 µm |
+| floor study | 127 | 42 | 120 | about three times the states per section |
+| extraction report | 39 | 4 | 90 | Magic and netgen on 15 more layouts, and their report |
+| characterise | 489 | 143 | 650 | about four times the deck transistors per section (the hdll twins, and the own cells' extracted views with their netlists of record as twins) |
+| left out, published | 0 | 0 | 5 | |
+| verify committed samples | 32 | 0 | 35 | a sample whose netlists changed since characterise |
+| planted miss | 155 | 37 | 80 | the copy's fault build and both libraries |
+| opensta, map | 14 | 19 | 40 | the hdll libraries |
+| calibrate, multiplier | 51 | 11 | 40 | the hdll kit cells at tt and ff |
+| design | 116 | 60 | 130 | one design at one hdll corner |
+| slurm | 116 | 52 | 90 | the same small library |
+| signoff `omleak` | 559 | 400 | 450 | the `own_layout_short` fault |
+| signoff `omleak_hdll` | | | 300 | 12 corners of 9 cells, where the hd library's logic and arcs checks took 226 s and 270 s on 28 corners, and `hdll_pfet_length` |
+| kit cells | | | 120 | the kit cells that a user adds (the plan, section "Cells a user adds"), at two tt corners |
+| all | 2256 | 1310 | 2945 | |
 
-The column "extracted" is the run of `.ci/run` on a fresh clone of 7a802d9, alone on two pinned cores (`taskset -c 0,1`), with the kit cells written from their extracted views. It took 37.8 minutes. The extraction runs inside the characterise stage and took a few seconds there, so the row "extract, extraction report" holds the report's 39 s, within the 60 s that the budget gives the extraction. Characterise took 489 s against 483 s, with the three record twins adding 8 states to the first part of each section. The signoff stage grew by 93 s to 559 s. Its four faults took 277 s, where the three of the "parts" run took 198 s, so the `unmerged_resistors` fault added about 80 s. Its copy compiles `src/extract/magic.cpp` again and stops in the first pass of tt-1. The logic and arcs checks took 219 s and 274 s, more than the 174 s and 213 s of the earlier run that the hdll row quotes, with the kit cells now simulated from their views. Four stages are over their budget, as before: build (293 s against 210 s), unit tests (256 s against 160 s), slurm (116 s against 90 s) and signoff (559 s against 430 s). The stages add up to 2256 s, 744 s under the budget of 3000 s, which must still hold the hdll twins.
+Characterise fell from 489 s to 143 s. With the shipped models each of its 14 sessions spent about 8 s reading the includes of every section of the kit's `.lib` before it built every card for every transistor, and each of its 28 sessions now loads the section's own `.lib` of the copy in well under a second (section "Model bins"). The same cut shows in the floor study, the unit tests, the calibration and the design check, whose decks are small and were dominated by the load. The planted miss and the committed samples simulate nothing now, because their verify takes the direct values that characterise stored. The planted miss's copy still compiles `src/characterise.cpp` again and refits the tt section. The signoff stage fell from 559 s to 400 s, of which its logic and arcs checks, which simulate with the shipped models, took 226 s and 270 s, and its five faults 124 s. The `doubled_length` build simulated only the part of `omleak_nand4_1` again, and its verify simulated that cell alone and took the other eight cells' values from the store (`verify tt: 1 cell simulated (omleak_nand4_1), 8 took stored values`). The `pruned_card_line` fault compiles `src/models/bins.cpp` again and runs `omleak bins`. The model bins stage costs 39 s, almost all of it in the five decks that load the shipped `.lib`.
 
-The column "parts" is a later run alone on two pinned cores (`taskset -c 0,1`) at 4a8ee9f, with the samples widened to 150 C, the sections in parts of at most 600 deck transistors, and the repairs and tests of the review in it. It took 36.8 minutes. Its unit tests grew by the interrupt, parts and added-corner tests, while characterise fell by the parts, and in its signoff stage the three faults took 198 s, because the `doubled_length` build simulated only the part of `omleak_nand4_1` (61 operating points) and reused the other part's table. That build still verifies every cell of tt. Four stages of that run are over their budget: build (239 s against 210 s), unit tests (251 s against 160 s), slurm (117 s against 90 s) and signoff (466 s against 430 s). The unit tests grew by the interrupt tests, the two-part characterisation at `-j 1` and `-j 4`, and the added-corner test, about 190 s of CPU time, and the slurm stage by the second part of each section in the array. The stages add up to 2081 s, 919 s under the budget of 3000 s, which must still hold the extraction and the hdll twins. The whole `.ci/run` took 49.7 minutes before and 31.9 minutes after. A later run alone on two pinned cores at e58afc4, whose code differs from 0cb686a only in the order in which sections start, took 36.8 minutes, with characterise at 658 s. The machine's speed therefore varies by about a sixth between runs, and the budget keeps that margin. The verify deck's saved vectors (see Verification) came after these runs and are not in the table. In the signoff stage after the cuts, the three faults took 248 s, and `doubled_length` alone took 244 s of it, because its build simulates and verifies the whole tt section. The `swapped_when` fault compiled only `src/liberty/liberty.cpp` again, and on the clean copy nothing.
+The build grew from 293 s to 349 s, with the model copy, the identity stage, the direct-value store and their tests, and it is the largest stage outside signoff. No stage of the run is over its budget. The stages add up to 1310 s, 1635 s under the budget of 2945 s, which must still hold the hdll twins, the own layouts and the kit cells that a user adds.
