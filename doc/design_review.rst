@@ -55,7 +55,7 @@ Serious findings
    * - R8
      - CI on two cores came to 53 to 60 minutes with one script per (cell, section) and fault builds that re-simulate everything.
      - medium
-     - One session per section with refinement inside it. The ``swapped_when`` fault refits the tt section with ``--collect`` and simulates only its verify. The ``doubled_length`` fault characterises the tt section alone, and since the parts it simulates only the part of ``omleak_nand4_1`` and reuses the other part's table (61 operating points in the signoff stage of the two-core run at 4a8ee9f), while it still verifies every cell of tt. R17 holds the cuts that followed.
+     - One session per section with refinement inside it. The ``swapped_when`` fault refits the tt section with ``--collect`` and simulates only its verify. The ``doubled_length`` fault characterises the tt section alone. It simulates only the part of ``omleak_nand4_1`` and reuses the other parts' tables, and its verify simulates that cell alone and takes the other cells' direct values from the store (``verify tt: 1 cell simulated (omleak_nand4_1), 8 took stored values`` in the signoff stage of the two-core run at fea6899). R17 holds the cuts that followed.
      - ``tests/run.sh`` prints the time of each stage at its end, and the method gives the stage table of a two-core run (section "Test stages and their time"). No stage fails on its time, so a stage over its budget shows only in that printout.
    * - R9
      - ABC maps nothing with a library that has no buffer, and a library of an inverter and a NAND2 has only two cell classes.
