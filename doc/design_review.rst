@@ -100,8 +100,8 @@ Serious findings
    * - R17
      - Every part is its own ngspice process with a model load of about 7 s, and the hdll twins and extracted views double each section's transistors. Three parses per section (characterise, verify and the ``swapped_when`` verify) add about 9 minutes on two cores to a suite that took 54 to 58 minutes.
      - high
-     - The method keeps a time budget per stage, taken from a two-core run, that sums to 50 minutes with the twins and the extracted views. No stage repeats another's simulation to prove the same thing. The verify deck saves only the vectors that it prints (the method's section "Verification" gives the timing and the run that made it). The second verify of the published libraries became a byte comparison with the files that characterise's verify passes read (``omleak verify --published``), and the ``swapped_when`` fault ends with characterise's own verify. Fault builds and the planted miss compile only what their patch touches, through the ccache of the main build (``tests/fault_build.sh``). The planted miss refits copied result tables. The Slurm stage runs a small library of its own, compared byte for byte with a local run of it. The floor check solves only the gmin steps that its rule needs. The unit tests are one runner at -O0 with a precompiled header, and the small library of the unit tests is characterised once per ``ctest`` run.
-     - The stage table of the two-core run in the method (section "Test stages and their time"). The planted-miss stage fails unless its fault build compiled exactly the patched source again and the patched value then left the cell out. Nothing checks what the fault builds of ``signoff`` compile again. ``Published.OneByteChangedAfterVerifyFails``, ``Published.LastPassDecidesInEitherOrder``, ``Published.CornerThatPassedMustBePublished``, ``Published.MissingOrGarbledRecordFails``, ``FloorCheck.SolvesDownToTwoDecadesBelowTheConfiguredGmin``, ``FloorCheck.ConfiguredGminThatDoesNotHoldIsFoundNowhere``, ``VerifyDeck.FillsTemplate`` (every printed vector is saved, and nothing else).
+     - The method keeps a time budget per stage, taken from a two-core run, that sums to 50 minutes with the twins and the extracted views. No stage repeats another's simulation to prove the same thing. The verify deck saves only the vectors that it prints (the method's section "Verification" gives the timing and the run that made it). The second verify of the published libraries became a byte comparison with the files that characterise's verify passes read (``omleak verify --published``), and the ``swapped_when`` fault ends with characterise's own verify. Fault builds and the planted miss compile only what their patch touches, through the ccache of the main build (``tests/fault_build.sh``). The planted miss refits copied result tables. The Slurm stage runs a small library of its own, compared byte for byte with a local run of it. The floor check solves only the gmin steps that its rule needs. The unit tests are one runner at -O0 with a precompiled header, and the small library of the unit tests is characterised once per ``ctest`` run. Every deck loads the model copy cut to its sizes (R21), and verify takes the stored direct values of the cells whose deck inputs are unchanged, so a fault build or the planted miss simulates in its verify only the cells that its patch touches.
+     - The stage table of the two-core run in the method (section "Test stages and their time"). The planted-miss stage fails unless its fault build compiled exactly the patched source again and the patched value then left the cell out. Nothing checks what the fault builds of ``signoff`` compile again. ``Published.OneByteChangedAfterVerifyFails``, ``Published.LastPassDecidesInEitherOrder``, ``Published.CornerThatPassedMustBePublished``, ``Published.MissingOrGarbledRecordFails``, ``FloorCheck.SolvesDownToTwoDecadesBelowTheConfiguredGmin``, ``FloorCheck.ConfiguredGminThatDoesNotHoldIsFoundNowhere``, ``VerifyDeck.FillsTemplate`` (every printed vector is saved, and nothing else), ``VerifyStore.SecondRunTakesEveryValueFromTheStore``, ``VerifyStore.ChangedNetlistSimulatesThatCellOnly``, ``VerifyStore.OtherCornerIsSimulated``, ``VerifyStore.WrongStoredValueIsCompared``, ``VerifyStore.GarbledStoreLineFails``, ``VerifyStore.StoredPowerNotFiniteFails``.
    * - R18
      - A planted fault that dropped the last continuation line of each kept card could never fail. On all 144 cards of the three 1.8 V devices that line sets only ``lodk2``, ``steta0`` and ``lodeta0`` to BSIM4 defaults, which act only through stress that the instances turn off.
      - high
