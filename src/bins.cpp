@@ -12,6 +12,7 @@
 
 #include "models/bins.h"
 #include "section.h"
+#include "sim/sim.h"
 #include "util/error.h"
 #include "util/files.h"
 #include "util/process.h"
@@ -80,14 +81,37 @@ std::string point_lines(const std::vector<double>& temps, size_t count) {
   return text;
 }
 
-// Printed values by (temperature, vector), as ngspice wrote them
-std::map<std::pair<std::string, std::string>, std::string> read_values(const fs::path& log,
-                                                                       const std::vector<double>& temps,
-                                                                       size_t count) {
-  std::map<std::pair<std::string, std::string>, std::string> values;
+}  // namespace
+
+BinsConditions bins_conditions(const std::vector<Corner>& corners) {
+  if (corners.empty()) throw Error("model bins: a section without corners has no conditions to check");
+  BinsConditions conditions{corners.front().temp, corners.front().temp, corners.front().vdd};
+  for (const auto& corner : corners) {
+    conditions.cold = std::min(conditions.cold, corner.temp);
+    conditions.hot = std::max(conditions.hot, corner.temp);
+    conditions.vdd = std::max(conditions.vdd, corner.vdd);
+  }
+  return conditions;
+}
+
+std::vector<std::pair<std::string, std::string>> differing_values(const BinsValues& shipped, const BinsValues& copy) {
+  std::vector<std::pair<std::string, std::string>> keys;
+  for (const auto& [key, value] : shipped) {
+    auto other = copy.find(key);
+    if (other == copy.end() || other->second != value) keys.push_back(key);
+  }
+  for (const auto& [key, value] : copy)
+    if (!shipped.count(key)) keys.push_back(key);
+  return keys;
+}
+
+BinsValues read_bins_log(const fs::path& log, const std::vector<double>& temps, size_t count) {
+  BinsValues values;
   std::string point;
   std::vector<std::string> lines = split_lines(read_text(log));
   for (size_t i = 0; i < lines.size(); ++i) {
+    if (reports_failure(lines[i]))
+      fail_at(log.string(), static_cast<int>(i) + 1, "ngspice reports a failure: " + trim(lines[i]));
     std::vector<std::string> words = split_ws(lines[i]);
     if (words.size() >= 3 && words[0] == "@point") {
       if (words[2].rfind("op", 0) != 0)
@@ -111,6 +135,8 @@ std::map<std::pair<std::string, std::string>, std::string> read_values(const fs:
         fail_in(log.string(), fmt::format("no {} at {:.12g} C", name, temp));
   return values;
 }
+
+namespace {
 
 std::string size_text(const DeviceSize& size) {
   return fmt::format("{} L {:g} W {:g} nf {}", size.device, size.l, size.w, size.nf);
@@ -156,15 +182,13 @@ int run_bins(const BinsOptions& options) {
     if (!section->surrogate.empty()) continue;
     SectionCheck check;
     check.section = section;
-    double low = 1e9, high = -1e9;
+    std::vector<Corner> served;
     for (const auto& corner : job.corners)
-      if (config.surrogate_section(corner).name == section->name) {
-        low = std::min(low, corner.temp);
-        high = std::max(high, corner.temp);
-        check.vdd = std::max(check.vdd, corner.vdd);
-      }
-    if (check.vdd == 0) continue;
-    check.temps = {low, high};
+      if (config.surrogate_section(corner).name == section->name) served.push_back(corner);
+    if (served.empty()) continue;
+    BinsConditions conditions = bins_conditions(served);
+    check.vdd = conditions.vdd;
+    check.temps = {conditions.cold, conditions.hot};
     check.folder = options.out / "bins" / section->name;
     checks.push_back(check);
   }
@@ -212,12 +236,12 @@ int run_bins(const BinsOptions& options) {
     SectionCheck& check = checks[c];
     check.shipped_s = seconds[2 * c];
     check.copy_s = seconds[2 * c + 1];
-    auto shipped = read_values(jobs[2 * c].log, check.temps, transistors.size());
-    auto cut = read_values(jobs[2 * c + 1].log, check.temps, transistors.size());
-    for (const auto& [key, value] : shipped) {
-      ++check.values;
-      const std::string& other = cut.at(key);
-      if (other == value) continue;
+    BinsValues shipped = read_bins_log(jobs[2 * c].log, check.temps, transistors.size());
+    BinsValues cut = read_bins_log(jobs[2 * c + 1].log, check.temps, transistors.size());
+    check.values = shipped.size();
+    for (const auto& key : differing_values(shipped, cut)) {
+      std::string value = shipped.count(key) ? shipped.at(key) : "nothing";
+      std::string other = cut.count(key) ? cut.at(key) : "nothing";
       std::string name = key.second;
       size_t index = std::stoul(name.substr(name.find_first_of("0123456789")));
       bool on = name.find("on") != std::string::npos;

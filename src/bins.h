@@ -2,6 +2,12 @@
 #pragma once
 
 #include <filesystem>
+#include <map>
+#include <string>
+#include <utility>
+#include <vector>
+
+#include "corners/config.h"
 
 namespace omleak {
 
@@ -14,6 +20,23 @@ struct BinsOptions {
   std::filesystem::path report;              // Markdown report to write
   int workers = 1;
 };
+
+// Conditions of a section's check: the coldest and the hottest temperature of its corners, and their
+// highest VDD. No corner throws.
+struct BinsConditions {
+  double cold = 0, hot = 0;   // C
+  double vdd = 0;             // V
+};
+BinsConditions bins_conditions(const std::vector<Corner>& corners);
+
+// Printed currents of a check's log by (temperature, vector), as ngspice wrote them. Every vector of
+// the `count` transistors must be there at every temperature, each after a fresh op plot, and each a
+// number, or the log throws with its file and line.
+using BinsValues = std::map<std::pair<std::string, std::string>, std::string>;
+BinsValues read_bins_log(const std::filesystem::path& log, const std::vector<double>& temps, size_t count);
+
+// Keys whose values differ between the shipped models' log and the copy's, or stand in one alone
+std::vector<std::pair<std::string, std::string>> differing_values(const BinsValues& shipped, const BinsValues& copy);
 
 // Solve one transistor of each (device, L, W, nf) of the library, off and on, at the coldest and the
 // hottest listed temperature of each section with a surrogate of its own, with the shipped models

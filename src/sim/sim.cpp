@@ -176,18 +176,6 @@ double point_gmin(const RunSpec& run, const Point& point) {
   return point.gmin > 0 ? point.gmin : run.gmin;
 }
 
-
-// ngspice writes these to stderr on a failed analysis or a missing vector. A transient-op
-// fallback is refused too, because it can leave a floating node at a value that is no DC
-// solution. The lines can land in the middle of a stdout line, so they are searched for anywhere.
-bool reports_failure(const std::string& text) {
-  return text.find("Error") != std::string::npos || text.find("doAnalyses:") != std::string::npos ||
-         text.find("DC solution failed") != std::string::npos ||
-         text.find("simulation(s) aborted") != std::string::npos ||
-         text.find("Warning from checkvalid") != std::string::npos ||
-         text.find("Transient op started") != std::string::npos;
-}
-
 bool parse_int(const std::string& text, int& value) {
   if (text.empty()) return false;
   errno = 0;
@@ -223,6 +211,17 @@ const char* const result_columns =
     "cell\tstate\twhen\tpoint\tkind\ttemp_c\tvdd\tgmin\tpower_w\ti_vpwr\ti_vpb\ti_in_high\ti_vgnd\ti_vnb\ti_in_low";
 
 }  // namespace
+
+// ngspice writes these to stderr on a failed analysis or a missing vector. A transient-op
+// fallback is refused too, because it can leave a floating node at a value that is no DC
+// solution. The lines can land in the middle of a stdout line, so they are searched for anywhere.
+bool reports_failure(const std::string& text) {
+  return text.find("Error") != std::string::npos || text.find("doAnalyses:") != std::string::npos ||
+         text.find("DC solution failed") != std::string::npos ||
+         text.find("simulation(s) aborted") != std::string::npos ||
+         text.find("Warning from checkvalid") != std::string::npos ||
+         text.find("Transient op started") != std::string::npos;
+}
 
 const char* kind_name(PointKind kind) {
   switch (kind) {

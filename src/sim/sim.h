@@ -76,6 +76,10 @@ std::vector<Result> parse_log(const std::string& log_text, const std::string& lo
 std::vector<Result> parse_points(const std::string& log_text, const std::string& log_name,
                                  const RunSpec& run, size_t first, size_t count, int line_offset = 0);
 
+// True for a line in which ngspice reports a failed analysis, an error, or a fallback to a transient
+// operating point
+bool reports_failure(const std::string& text);
+
 // Result table of one run folder (results.tsv), and its strict reader
 std::string format_results(const RunSpec& run, const std::vector<Result>& results);
 std::vector<Result> read_results(const std::filesystem::path& file);
