@@ -95,7 +95,7 @@ The reduced plan solves few points. With the default plan every part refines on 
 
 From the difference between the two plans, each further point cost about 0.65 s per 1000 deck transistors at the limit of 150, 0.89 s at 600 and 2.0 s in the single part of 788 transistors. In one part every cell is solved at the lines that refinement adds for any of them. At 150 the part of `omleak_aoi221_1` alone took 107 points, as many as the single part, and the other parts 50 to 61.
 
-ngspice evaluates BSIM4 devices on two OpenMP threads unless its variable `num_threads` says otherwise, and the `OMP_NUM_THREADS=1` that omleak sets for each session does not change that. Every deck template of omleak has therefore set `num_threads=1` in its control block since this sweep, and the tt verify deck printed the same values on one thread as on two (a one-off run on this machine, not part of the tests). The CPU times of the sweep include the second thread, and in one row of the sweep CPU time exceeds wall time by 64% (the default plan in one part, 167.2 s against 102.2 s). A check with one thread gave the same order. It was run as `HOME=/tmp/sweep_home taskset -c 6,7 tests/scale/sweep.py --out build/scale-one-thread --sizes 1 8 --limits 75 150 300 600 --default-plan-sizes 1 --jobs 2 --max-part 7000` at e67b765, with `set num_threads=1` in `/tmp/sweep_home/.spiceinit`. Its table notes uncommitted changes, which were edits to `src/bench.cpp` that the omleak binary did not hold. The table gives the ngspice CPU time per 1000 deck transistors.
+ngspice evaluates BSIM4 devices on two OpenMP threads unless its variable `num_threads` says otherwise, and the `OMP_NUM_THREADS=1` that omleak sets for each session does not change that. Every deck template of omleak has therefore set `num_threads=1` in its control block since this sweep, and the tt verify deck printed the same values on one thread as on two (a one-off run on this machine, not part of the tests). The CPU times of the sweep include the second thread, and in one row of the sweep CPU time exceeds wall time by 64% (the default plan in one part, 167.2 s against 102.2 s). A check with one thread gave the same order. It was run as `taskset -c 6,7 tests/scale/sweep.py --out build/scale-one-thread --sizes 1 8 --limits 75 150 300 600 --default-plan-sizes 1 --jobs 2 --max-part 7000` at e67b765, with `HOME` set to a scratch folder whose `.spiceinit` held `set num_threads=1`. Its table notes uncommitted changes, which were edits to `src/bench.cpp` that the omleak binary did not hold. The table gives the ngspice CPU time per 1000 deck transistors.
 
 | limit | 1 copy, reduced plan (s) | 8 copies, reduced plan (s) | 1 copy, default plan (s) |
 |---|---|---|---|
@@ -290,7 +290,7 @@ The design total must lie within 5% of the ngspice total (the relative bound of 
 | extraction report | the extracted views against their netlists of record and their leaking devices | the leaking devices of each state |
 | left out | every cell or corner left out stands on `signoff/pending` | nothing |
 | published | `build/lib` is byte for byte what the verify passes read and passed (`omleak verify --published`) | nothing |
-| verify committed samples | the committed sample in `liberty/` still agrees with direct runs of its netlists | nothing while the netlists, models and deck are those that characterise verified, else the tt verify deck |
+| verify committed samples | the committed sample in `liberty/` still agrees with direct runs of its netlists | nothing while the netlists, models and deck are those of characterise's verify, else the tt verify deck |
 | planted miss | a miss leaves one cell out of one corner and publishes the rest, also on a second run, and a fault build compiles only what its patch touches | nothing, from copied result tables and stored direct values |
 | opensta, map | OpenSTA reads every published library without a warning, and Yosys maps a small design onto each | nothing |
 | calibrate, multiplier | the calibration and single-multiplier reports can be made from the published libraries | single devices |
