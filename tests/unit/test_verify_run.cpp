@@ -34,15 +34,6 @@ struct InverterPowers {
   double input_high = 0;   // W, A at VDD
 };
 
-struct Condition {
-  std::string corner;
-  double vdd = 0;
-  double temp = 0;
-};
-
-const Condition room{"tt_025C_1v80", 1.8, 25};
-const Condition warm{"tt_060C_1v60", 1.6, 60};
-
 // Two inverters with plain sources and one operating point, read back with a plain scan
 std::string inverter_deck(const Condition& condition) {
   std::string pdk = expand_env("$PDK_ROOT", "test");

@@ -38,15 +38,6 @@ const char* const inverter_netlist =
     "X1 VPWR A Y VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u\n"
     ".ends\n";
 
-struct Condition {
-  std::string corner;
-  double vdd = 0;
-  double temp = 0;
-};
-
-const Condition room{"tt_025C_1v80", 1.8, 25};
-const Condition warm{"tt_060C_1v60", 1.6, 60};
-
 // Written values of a one-input cell in nW, A low and A high
 struct CellValues {
   std::string name;

@@ -5,6 +5,16 @@
 
 #include <fmt/format.h>
 
+// Corner of a test library
+struct Condition {
+  std::string corner;
+  double vdd = 0;   // V
+  double temp = 0;  // C
+};
+
+inline const Condition room{"tt_025C_1v80", 1.8, 25};
+inline const Condition warm{"tt_060C_1v60", 1.6, 60};
+
 // Library head at one corner in the kit's units, with omleak's section and sample comments when
 // `grid` is set. The caller adds the cells and the closing brace.
 inline std::string library_head(const std::string& corner, double voltage, double temp, bool grid) {
