@@ -95,7 +95,7 @@ The reduced plan solves few points. With the default plan every part refines on 
 
 From the difference between the two plans, each further point cost about 0.65 s per 1000 deck transistors at the limit of 150, 0.89 s at 600 and 2.0 s in the single part of 788 transistors. In one part every cell is solved at the lines that refinement adds for any of them. At 150 the part of `omleak_aoi221_1` alone took 107 points, as many as the single part, and the other parts 50 to 61.
 
-ngspice evaluates BSIM4 devices on two OpenMP threads unless its variable `num_threads` says otherwise, and the `OMP_NUM_THREADS=1` that omleak sets for each session does not change that. Every deck template of omleak has therefore set `num_threads=1` in its control block since this sweep, and the tt verify deck printed the same values on one thread as on two (a one-off run on this machine, not part of the tests). The CPU times of the sweep include the second thread, and in one row of the sweep CPU time exceeds wall time by 64% (the default plan in one part, 167.2 s against 102.2 s). A check with one thread gave the same order. It was run as `taskset -c 6,7 tests/scale/sweep.py --out build/scale-one-thread --sizes 1 8 --limits 75 150 300 600 --default-plan-sizes 1 --jobs 2 --max-part 7000` at e67b765, with `HOME` set to a scratch folder whose `.spiceinit` held `set num_threads=1`. Its table notes uncommitted changes, which were edits to `src/bench.cpp` that the omleak binary did not hold. The table gives the ngspice CPU time per 1000 deck transistors.
+ngspice evaluates BSIM4 devices on two OpenMP threads unless its variable `num_threads` says otherwise, and the `OMP_NUM_THREADS=1` that omleak sets for each session does not change that. Every deck template of omleak has therefore set `num_threads=1` in its control block since this sweep, and the tt verify deck of the run of `.ci/run` at 4f0b9e1 printed the same 12324 values on one thread as with that line taken out, on two (a one-off comparison, not part of the tests). The CPU times of the sweep include the second thread, and in one row of the sweep CPU time exceeds wall time by 64% (the default plan in one part, 167.2 s against 102.2 s). A check with one thread gave the same order. It was run as `taskset -c 6,7 tests/scale/sweep.py --out build/scale-one-thread --sizes 1 8 --limits 75 150 300 600 --default-plan-sizes 1 --jobs 2 --max-part 7000` at e67b765, with `HOME` set to a scratch folder whose `.spiceinit` held `set num_threads=1`. Its table notes uncommitted changes, which were edits to `src/bench.cpp` that the omleak binary did not hold. The table gives the ngspice CPU time per 1000 deck transistors.
 
 | limit | 1 copy, reduced plan (s) | 8 copies, reduced plan (s) | 1 copy, default plan (s) |
 |---|---|---|---|
