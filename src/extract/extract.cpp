@@ -197,9 +197,12 @@ Extraction extract_one(const Config& config, const Plan& plan) {
   result.resistors = view.resistors;
   result.capacitors = view.capacitors;
   result.dropped = view.dropped;
+  result.zero = view.zero;
   result.seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
-  say(fmt::format("extract {}: matched, {} devices, {} resistors shorted, {} capacitors kept, {} dropped, {:.2f} s",
-                  cell.name, result.devices, result.resistors, result.capacitors, result.dropped, result.seconds));
+  say(fmt::format("extract {}: matched, {} devices, {} resistors shorted, {} capacitors kept, {} dropped as merged, "
+                  "{} of value 0 dropped, {:.2f} s",
+                  cell.name, result.devices, result.resistors, result.capacitors, result.dropped, result.zero,
+                  result.seconds));
   return result;
 }
 
@@ -273,13 +276,13 @@ int run_extract(const ExtractOptions& options) {
   // Print the summary
   std::cout << fmt::format("\nExtracted {} {} in {:.2f} s\n", results.size(), results.size() == 1 ? "cell" : "cells",
                            seconds);
-  std::cout << fmt::format("{:<28} {:>7} {:>9} {:>10} {:>7}  {}\n", "cell", "devices", "resistors", "capacitors",
-                           "dropped", "DC view");
+  std::cout << fmt::format("{:<28} {:>7} {:>9} {:>10} {:>7} {:>7}  {}\n", "cell", "devices", "resistors",
+                           "capacitors", "merged", "zero", "DC view");
   for (const Extraction& result : results) {
     fs::path shown = result.extracted.lexically_relative(options.root);
     if (shown.empty() || shown.string().rfind("..", 0) == 0) shown = result.extracted;
-    std::cout << fmt::format("{:<28} {:>7} {:>9} {:>10} {:>7}  {}\n", result.cell, result.devices, result.resistors,
-                             result.capacitors, result.dropped, shown.string());
+    std::cout << fmt::format("{:<28} {:>7} {:>9} {:>10} {:>7} {:>7}  {}\n", result.cell, result.devices,
+                             result.resistors, result.capacitors, result.dropped, result.zero, shown.string());
   }
   return 0;
 }

@@ -33,8 +33,8 @@ struct MagicNetlist {
 };
 
 // Read `.subckt CELL` of a Magic netlist. Anything garbled throws an Error with file and line: no
-// `.subckt CELL`, no `.ends`, a device without four nodes and a model, a resistor or capacitor without
-// two nodes and a finite value above 0, an element letter other than X, M, R and C, a parameter that is
+// `.subckt CELL`, no `.ends`, a device without four nodes and a model, a resistor without two nodes and a
+// finite value above 0, a capacitor without two nodes and a finite value of 0 or more, an element letter other than X, M, R and C, a parameter that is
 // not name=value, or a control line inside the subckt.
 MagicNetlist read_magic_netlist(const std::filesystem::path& file, const std::string& cell);
 
@@ -44,12 +44,14 @@ struct DcView {
   int resistors = 0;                     // shorted
   int capacitors = 0;                    // kept
   int dropped = 0;                       // capacitors whose two nodes became one
+  int zero = 0;                          // capacitors of value 0, dropped
 };
 
 // Short every resistor of an RC view, whatever its value, and rename the nodes of the devices and
 // capacitors to one name per merged group: the port in the group, else the name before the first '.'
 // when every node of the group shares it and no other group holds a node of that base, else the
-// smallest name. A resistor that joins two ports throws an Error with the file and line of the resistor.
+// smallest name. A capacitor of value 0 is dropped and counted. A resistor that joins two ports throws an
+// Error with the file and line of the resistor.
 DcView short_resistors(const MagicNetlist& rc);
 
 struct NetgenReport {
@@ -73,6 +75,7 @@ struct Extraction {
   int resistors = 0;                     // shorted
   int capacitors = 0;                    // kept
   int dropped = 0;
+  int zero = 0;                          // capacitors of value 0, dropped
   double seconds = 0;
 };
 

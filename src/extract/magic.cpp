@@ -136,14 +136,21 @@ MagicNetlist read_magic_netlist(const fs::path& file, const std::string& cell) {
       element.model = positional.back();
       element.nodes.assign(positional.begin(), positional.end() - 1);
       netlist.devices.push_back(element);
-    } else if (letter == 'r' || letter == 'c') {
-      const char* kind = letter == 'r' ? "resistor " : "capacitor ";
+    } else if (letter == 'r') {
       if (positional.size() != 3 || !spice_value(positional[2], element.ohms_or_farads) ||
           !(element.ohms_or_farads > 0))
-        fail_at(name, statement.line, kind + element.name + " needs two nodes and a finite value above 0");
+        fail_at(name, statement.line, "resistor " + element.name + " needs two nodes and a finite value above 0");
       element.nodes = {positional[0], positional[1]};
       element.value = positional[2];
-      (letter == 'r' ? netlist.resistors : netlist.capacitors).push_back(element);
+      netlist.resistors.push_back(element);
+    } else if (letter == 'c') {
+      // Magic writes a coupling capacitor of value 0 below its threshold (cthresh 0)
+      if (positional.size() != 3 || !spice_value(positional[2], element.ohms_or_farads) ||
+          !std::isfinite(element.ohms_or_farads) || element.ohms_or_farads < 0)
+        fail_at(name, statement.line, "capacitor " + element.name + " needs two nodes and a finite value of 0 or more");
+      element.nodes = {positional[0], positional[1]};
+      element.value = positional[2];
+      netlist.capacitors.push_back(element);
     } else {
       fail_at(name, statement.line, "unknown element letter '" + words[0].substr(0, 1) + "' in " + element.name);
     }
@@ -225,6 +232,10 @@ DcView short_resistors(const MagicNetlist& rc) {
   // changes from run to run, and the view must be the same file for the same layout
   std::vector<std::vector<std::string>> kept;
   for (const Element& capacitor : rc.capacitors) {
+    if (capacitor.ohms_or_farads == 0) {
+      ++view.zero;
+      continue;
+    }
     std::string a = renamed.at(capacitor.nodes[0]), b = renamed.at(capacitor.nodes[1]);
     if (a == b) {
       ++view.dropped;
@@ -248,9 +259,11 @@ DcView short_resistors(const MagicNetlist& rc) {
   for (const std::string& port : rc.ports) ports += " " + port;
   view.text = fmt::format(
       "* DC view of {} written by omleak extract from {}, with every resistor shorted for DC\n"
-      "* {} devices, {} resistors shorted, {} capacitors kept, {} dropped because their nodes merged\n"
+      "* {} devices, {} resistors shorted, {} capacitors kept, {} dropped because their nodes merged, {} of value 0 "
+      "dropped\n"
       ".subckt {}{}\n{}.ends\n",
-      rc.cell, (rc.file.parent_path().filename() / rc.file.filename()).string(), view.devices, view.resistors, view.capacitors, view.dropped, rc.cell, ports, body);
+      rc.cell, (rc.file.parent_path().filename() / rc.file.filename()).string(), view.devices, view.resistors,
+      view.capacitors, view.dropped, view.zero, rc.cell, ports, body);
   return view;
 }
 

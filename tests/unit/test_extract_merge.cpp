@@ -126,6 +126,31 @@ TEST(ExtractMerge, CollapsedCapacitorIsDropped) {
   EXPECT_EQ(view.text.find("C2 "), std::string::npos) << view.text;
 }
 
+// Magic writes a coupling capacitor of value 0 below its threshold, as in the kit's a21oi_2 view
+TEST(ExtractMerge, ZeroCapacitorIsDroppedAndCounted) {
+  std::cout << "drop the capacitors of value 0 of a view and count them apart from the merged ones\n";
+  DcView view = shorted("zero.spice",
+                        ".subckt cell A1 B1 Y VNB\n"
+                        "X0 Y.t0 A1 n VNB sky130_fd_pr__nfet_01v8 ad=0.1\n"
+                        "X1 n B1 Y VNB sky130_fd_pr__nfet_01v8 ad=0.1\n"
+                        "R0 Y Y.t0 25.5\n"
+                        "C0 Y.t0 Y 0.2f\n"
+                        "C1 n VNB 0.3f\n"
+                        "C2 B1 A1 0\n"
+                        "C3 Y VNB 0.0f\n"
+                        "C4 A1 VNB 1e-30\n"
+                        ".ends\n");
+  EXPECT_EQ(view.zero, 2);
+  EXPECT_EQ(view.dropped, 1);
+  EXPECT_EQ(view.capacitors, 2);
+  EXPECT_NE(view.text.find("C0 A1 VNB 1e-30\n"), std::string::npos) << view.text;
+  EXPECT_NE(view.text.find("C1 VNB n 0.3f\n"), std::string::npos) << view.text;
+  EXPECT_EQ(view.text.find("B1 A1 0"), std::string::npos) << view.text;
+  EXPECT_EQ(view.text.find("A1 B1 0"), std::string::npos) << view.text;
+  EXPECT_NE(view.text.find("1 dropped because their nodes merged, 2 of value 0 dropped"), std::string::npos)
+      << view.text;
+}
+
 // Magic writes some capacitors in an order that changes from run to run
 TEST(ExtractMerge, CapacitorOrderDoesNotChangeTheView) {
   std::cout << "write the same view from two orders of the same capacitors\n";
@@ -232,7 +257,10 @@ INSTANTIATE_TEST_SUITE_P(
         GarbledNetlist{"capacitor_negative", ".subckt cell A Y\nC0 A Y -0.1f $ marked\n.ends\n",
                        "capacitor C0 needs two nodes"},
         GarbledNetlist{"capacitor_infinite", ".subckt cell A Y\nC0 A Y 1e999 $ marked\n.ends\n",
-                       "finite value above 0"},
+                       "finite value of 0 or more"},
+        GarbledNetlist{"capacitor_just_below_zero", ".subckt cell A Y\nC0 A Y -1e-30 $ marked\n.ends\n",
+                       "finite value of 0 or more"},
+        GarbledNetlist{"capacitor_no_value", ".subckt cell A Y\nC0 A Y $ marked\n.ends\n", "capacitor C0 needs two nodes"},
         GarbledNetlist{"capacitor_three_nodes", ".subckt cell A Y\nC0 A Y VNB 0.1f $ marked\n.ends\n",
                        "capacitor C0 needs two nodes"},
         GarbledNetlist{"unknown_letter", ".subckt cell A Y\nQ0 A Y VNB npn $ marked\n.ends\n",
