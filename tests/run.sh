@@ -81,24 +81,27 @@ $omleak -j "$jobs" characterise
 stage "extraction report"
 $omleak -j "$jobs" extraction --report build/report/extraction.md
 
-# Every cell or corner left out must stand on the pending list
+# Every cell or corner left out must stand on the pending list, as NAME:liberty:CELL/CORNER/present
+check_left_out() {
+  local name=$1 table=$2 status=0 corner cell reason key listed pattern
+  while IFS=$'\t' read -r corner cell reason; do
+    if [ "$cell" = "*" ]; then key="$name:liberty:$corner/present"; else key="$name:liberty:$cell/$corner/present"; fi
+    listed=0
+    while read -r pattern _; do
+      # shellcheck disable=SC2254
+      case "$key" in $pattern) listed=1 ;; esac
+    done < <(awk -v prefix="$name:liberty:" 'index($1, prefix) == 1 {print $1}' signoff/pending)
+    if [ $listed -eq 0 ]; then
+      echo "left out but not on signoff/pending: $key ($reason)" >&2
+      status=1
+    else
+      echo "left out and listed: $key ($reason)"
+    fi
+  done < <(tail -n +2 "$table")
+  return $status
+}
 stage "left out"
-status=0
-while IFS=$'\t' read -r corner cell reason; do
-  if [ "$cell" = "*" ]; then key="omleak:liberty:$corner/present"; else key="omleak:liberty:$cell/$corner/present"; fi
-  listed=0
-  while read -r pattern _; do
-    # shellcheck disable=SC2254
-    case "$key" in $pattern) listed=1 ;; esac
-  done < <(awk '$1 ~ /^omleak:liberty:/ {print $1}' signoff/pending)
-  if [ $listed -eq 0 ]; then
-    echo "left out but not on signoff/pending: $key ($reason)" >&2
-    status=1
-  else
-    echo "left out and listed: $key ($reason)"
-  fi
-done < <(tail -n +2 build/report/left_out.tsv)
-[ $status -eq 0 ]
+check_left_out omleak build/report/left_out.tsv
 
 # The published libraries are the files that characterise's verify passes read and passed
 stage "published"
@@ -111,6 +114,14 @@ $omleak -j "$jobs" verify --report build/verify-committed liberty/*.lib
 # A planted miss in a patched copy leaves one cell out of one corner and publishes the rest
 stage "planted miss"
 JOBS=$jobs bash tests/planted_miss.sh
+
+# Kit cells that a user adds, from their Magic views in one shared deck, at two tt corners
+stage "kit cells"
+kitcells=(--config tests/cases/kitcells/library.toml --bounds tests/cases/kitcells/bounds.toml --out build/kitcells)
+$omleak -j "$jobs" "${kitcells[@]}" characterise
+check_left_out kitcells build/kitcells/report/left_out.tsv
+$omleak -j "$jobs" "${kitcells[@]}" extraction --predictions build/kitcells/report/predictions.tsv \
+  --report build/report/extraction_kitcells.md
 
 # Read into OpenSTA and map with Yosys
 stage "opensta"

@@ -26,7 +26,7 @@ Write the default library (every corner that passes verify, under `build/lib/`):
 
     cmake -S . -B build/cmake -G Ninja && cmake --build build/cmake && build/cmake/omleak characterise
 
-Pass the tests (unit tests, the model bin check, floor study check, extraction and characterisation with its verify, the extraction report, the pending check of what was left out, a byte comparison of the published libraries with the files that verify passed, verification of the committed samples, a planted miss on a patched copy, OpenSTA, Yosys mapping, the calibration and multiplier reports, the design leakage check, the Slurm job array of a small library and `signoff run`):
+Pass the tests (unit tests, the model bin check, floor study check, extraction and characterisation with its verify, the extraction report, the pending check of what was left out, a byte comparison of the published libraries with the files that verify passed, verification of the committed samples, a planted miss on a patched copy, OpenSTA, Yosys mapping, the kit-cell test library with its extraction report, the calibration and multiplier reports, the design leakage check, the Slurm job array of a small library and `signoff run`):
 
     bash tests/run.sh
 
@@ -106,6 +106,8 @@ Every library holds three kit cells, extracted from the kit's layouts (section "
 To add a cell, give it a `[[cell]]` entry in `config/library.toml` with its `name`, `inputs` and `outputs` (each output a `pin` and its `function`). A kit cell sets `kit = true`, and its netlist and area are read from the kit. An own cell names its `netlist` and `verilog` model in `cells/` and states its `area_um2` until its layout exists. The cell must also stand in one class of `spec/leakage.toml`. Otherwise `characterise`, `floor`, `study` and `bench` stop before they simulate anything, with
 
     omleak: error: leakage bounds: cell NAME belongs to no class
+
+A kit cell with a Magic view also names its `layout` and `extracted` path, as the three kit cells of the library do, and is written from its extracted view. The test library `tests/cases/kitcells/library.toml` shows fifteen such cells, which the stage "kit cells" of `tests/run.sh` characterises at two tt corners. Note that it samples from 0 C. ngspice does not solve the extracted views of cells with a node between off pfets, such as `nor3_1`, `o21ai_1` or `xor2_1`, below about -10 C, and the run stops at the first such point (the method, section "Kit cells that a user adds"). A kit cell that you add to a library with a corner at -40 C can therefore stop the characterisation.
 
 For the sign-off, add the cell to `[library] cells` in `signoff/omleak.toml`, and an own cell also as a `[[cell]]` there with its netlist and Verilog model. Run the floor study and the surrogate study again when its class is new to the library.
 

@@ -179,6 +179,34 @@ Each extracted cell is characterised with its netlist of record beside it in the
 
 Extracted states can lie far below ngspice's resolution. At `ss_n40C_1v28` the extracted `nand2_1` `!A&!B` reads 0.09 fW in verify's direct run, where its netlist of record gives 12.85 fW (section "Bounds"). A state line with any sample below ten times the resolution (2 fW), where ngspice's wander is a tenth of the reading or more, is fitted on ln(P + P0) in place of the split form, with P0 the resolution of 0.2 fW. A prediction below zero is written as zero. The characterisation report lists every written value below 2 fW (section "States at the floor"), and the extraction report gives such values as at the floor, without a ratio. The absolute bound of the cell's class governs them.
 
+## Kit cells that a user adds
+
+A library team first adds more of the kit's own cells, each with its Magic view, and they go through the same extraction and the same shared deck as the library's three kit cells. The test library `tests/cases/kitcells/library.toml` holds the library's `inv_1`, `buf_1` and `nand2_1` and twelve cells of other families (`nor2_1`, `nor3_1`, `a21oi_2`, `o21ai_1`, `a22oi_1`, `o22ai_1`, `xor2_1`, `xnor2_1`, `mux2_1`, `mux2i_1`, `maj3_1` and the two-output `ha_1`), each from its extracted view with the kit's netlist as its twin, at `tt_025C_1v80` and `tt_100C_1v80`. Its classes take the bounds of the specification's classes (`tests/cases/kitcells/bounds.toml`). The stage "kit cells" of `tests/run.sh` characterises, verifies and publishes it under `build/kitcells/`, checks that every cell or corner left out stands on `signoff/pending` as `kitcells:liberty:CELL/CORNER/present`, and writes the extraction report of its cells to `build/report/extraction_kitcells.md`.
+
+Magic writes a coupling capacitor of value 0 where it falls below its threshold, such as `C2 B1 A1 0` in `a21oi_2`. Such a capacitor carries nothing at DC or in a transient, so the DC view drops it and counts it apart from the capacitors whose nodes merged. Seven of the twelve added cells hold one or two (`omleak extract` on the test library at d8d0967). A capacitor of negative or unreadable value still stops the extraction with its file and line.
+
+### Cold points of the extracted kit cells
+
+The test library samples from 0 C, not from the specification's -40 C, because ngspice cannot solve the extracted views of most of these cells at the coldest temperatures. In a shared deck at -40 C and 1.75 V, seven of the eight parts of the fifteen cells and their twins failed their first point: dynamic gmin stepping, true gmin stepping and source stepping all failed and ngspice fell back to a transient operating point, which omleak refuses. That is the failure of the plan's section "Cells a user adds", and the listed miss `KitCellsCold.SharedDeckSolvesAtMinus40C` keeps that trial (the extracted `inv_1`, `buf_1`, `nand2_1`, `nor2_1` and `xor2_1` with their twins in one deck at that point). The figures below come from scratch decks of those parts, which were one-off runs and are not part of the project.
+
+Each state alone, in a deck of its own at the same point, solves except for 12 states of the extracted `nor3_1`, `o21ai_1`, `a22oi_1`, `o22ai_1`, `xor2_1` and `maj3_1`. Each of these holds a node between off pfets, such as `a_109_297` of `a22oi_1` in `A1&A2&B1&B2`, which only ngspice's gmin holds. Given 10000 iterations, that state solved with the node at 1.784 V, 34 mV above VDD, and with a shunt of 1e-18 S from every node to ground (`option gshunt`) the node moved to 0.998 V. The number of such states fell with temperature: 8 at -35 C, 4 at -30 C and -25 C, 2 at -20 C, none at -10 C and 0 C. Every record twin solved, and so did the extracted view once its perimeters (`pd`, `ps`) were removed, so the junction sidewalls of the extracted geometry take part. Which parts fail depends on the mix of cells in the deck, because gmin stepping runs on the whole deck and one state that does not settle at a step fails it for all.
+
+None of the following made every part solve at -40 C, 1.75 V while keeping the values.
+
+| tried | outcome |
+|---|---|
+| `.nodeset` on every output at its logic level | the same failures |
+| `.nodeset` on every node, internal and device nodes too, at the rail of its level in a solved deck | the same failures |
+| `.nodeset` of `a_109_297` at 1.75 V or 1.80 V, alone | fails; at 1.7844 V, its own solution, it solves |
+| `itl1` 1000 or 10000, `itl2` 500, `gminsteps` 100, `gminfactor` 2, `noopiter`, `pivtol` 1e-30, `klu` or `vntol` 1e-9 | failures remain in the shared parts |
+| `abstol` 1e-15 | the state of `a22oi_1` alone still fails |
+| the body resistance network off (`rbodymod = 0` in a copy of the model file) | 10 of the 12 single states still fail |
+| a DC sweep of temperature from -10 C in steps of 0.5 K, each point starting from the last | gmin stepping from -23 C, a transient operating point at -28 C |
+| `gshunt` 3e-17 S | every part tried solves, but the small states move far beyond their class bounds |
+| `gmin` 1e-15 S | the 12 single states solve, at three decades above the gmin that the floor study holds (section "gmin") |
+
+The shunt moves the states that rest on a stack of off transistors, because it pulls the node inside the stack away from its own level. At -40 C and 1.85 V the extracted `nand2_1` `!A&!B` reads 0.096 fW without a shunt, 0.345 fW with 1e-17 S and 1.03 fW with 3e-17 S, each after the shunts' own power is subtracted, against the class's absolute bound of 0.5 fW. A point that fails still stops the run, and no value is substituted, so a library that holds these cells and a corner below about -10 C cannot be characterised yet. The own cells' layouts will put the same kind of node into their extracted views.
+
 ## Sections that take another section's surrogate
 
 In the combined models, hh and ll load the same transistor parameters as tt and differ only in resistors and capacitors, which the plain netlists do not hold. The extracted views hold Magic's own resistors and capacitors, not the kit's models, and their resistors are shorted. Their corners therefore take tt's surrogate. omleak still runs one direct operating point per state at each such corner in a session of its own section, and compares it with a direct point of tt at the same conditions. The largest difference must stay within the resolution in `config/library.toml` (0.2 fW), or the section's corners are left out. The run of `omleak characterise` in `tests/run.sh` reports 0.0000 fW for hh and for ll.
@@ -288,6 +316,7 @@ The design total must lie within 5% of the ngspice total (the relative bound of 
 | floor study | the configured gmin is the largest that holds over its next two decades | every state at the coldest, lowest-voltage sample of each section, gmin 1e-12 S to 1e-20 S |
 | characterise | every published value passed a direct run at its corner, and what missed is left out | the extraction, one session per part of a section, then one verify session per section and one per rewriting pass |
 | extraction report | the extracted views against their netlists of record and their leaking devices | the leaking devices of each state |
+| kit cells | fifteen kit cells from their Magic views characterise in shared decks at two tt corners, pass verify, and every cell left out is listed, with the extraction report of their views | their extraction, one session per part, one verify session, and their leaking devices |
 | left out | every cell or corner left out stands on `signoff/pending` | nothing |
 | published | `build/lib` is byte for byte what the verify passes read and passed (`omleak verify --published`) | nothing |
 | verify committed samples | the committed sample in `liberty/` still agrees with direct runs of its netlists | nothing while the netlists, models and deck are those of characterise's verify, else the tt verify deck |
