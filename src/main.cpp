@@ -9,7 +9,6 @@
 #include "bins.h"
 #include "calibrate/calibrate.h"
 #include "design/design.h"
-#include "extraction/extraction.h"
 #include "characterise.h"
 #include "extract/extract.h"
 #include "study.h"
@@ -17,6 +16,7 @@
 #include "util/interrupt.h"
 #include "util/process.h"
 #include "verify/verify.h"
+#include "viewratios/viewratios.h"
 
 namespace fs = std::filesystem;
 
@@ -305,7 +305,7 @@ int run_command(int argc, char** argv) {
       return omleak::run_extract(options);
     }
     if (*extraction_command) {
-      omleak::ExtractionOptions options;
+      omleak::ViewRatioOptions options;
       options.root = root_path;
       options.config = root_path / config;
       options.out = root_path / out;
@@ -323,7 +323,7 @@ int run_command(int argc, char** argv) {
       }
       options.command = "omleak";
       for (int i = 1; i < argc; ++i) options.command += std::string(" ") + argv[i];
-      return omleak::run_extraction(options);
+      return omleak::run_view_ratios(options);
     }
     if (*bench_command) {
       bench.root = root_path;

@@ -11,7 +11,7 @@
 #include "calibrate/detail.h"
 #include "verify/detail.h"
 
-namespace omleak::extraction {
+namespace omleak::viewratios {
 
 namespace fs = std::filesystem;
 
@@ -153,4 +153,4 @@ struct Agreement {
 
 Agreement agreement(const StateRatios& ratios, const std::map<std::string, DeviceSum>& sums, double floor_w);
 
-}  // namespace omleak::extraction
+}  // namespace omleak::viewratios

@@ -9,14 +9,14 @@
 
 #include <fmt/format.h>
 
-#include "extraction/detail.h"
-#include "extraction_cells.h"
 #include "util/error.h"
 #include "util/files.h"
 #include "util/process.h"
+#include "viewratios/detail.h"
+#include "viewratios_cells.h"
 
 using namespace omleak;
-using namespace omleak::extraction;
+using namespace omleak::viewratios;
 
 namespace {
 
@@ -37,9 +37,9 @@ double printed(const std::string& log, const std::string& name) {
 
 }  // namespace
 
-TEST(ExtractionHand, Nand2OffStackAgainstAPlainDeck) {
+TEST(ViewRatioHand, Nand2OffStackAgainstAPlainDeck) {
   ASSERT_FALSE(find_program("ngspice").empty()) << "ngspice is not on PATH";
-  fs::path folder = fs::path(OMLEAK_BINARY_DIR) / "extraction_hand";
+  fs::path folder = fs::path(OMLEAK_BINARY_DIR) / "viewratios_hand";
   fs::remove_all(folder);
   fs::create_directories(folder);
 

@@ -9,13 +9,13 @@
 #include <string>
 #include <vector>
 
-#include "extraction/detail.h"
-#include "extraction_cells.h"
 #include "util/error.h"
 #include "util/files.h"
+#include "viewratios/detail.h"
+#include "viewratios_cells.h"
 
 using namespace omleak;
-using namespace omleak::extraction;
+using namespace omleak::viewratios;
 
 namespace {
 
@@ -38,7 +38,7 @@ using Groups = std::vector<std::vector<std::string>>;
 
 }  // namespace
 
-TEST(ExtractionGroups, Inverter) {
+TEST(ViewRatioGroups, Inverter) {
   std::cout << "extraction: grouping the leakage devices of inv_1, record then extracted\n";
   View record = record_view("sky130_fd_sc_hd__inv_1");
   EXPECT_EQ(groups_of(record, {"A"}), (Groups{{"X0 channel"}, {"X1 channel"}}));
@@ -46,7 +46,7 @@ TEST(ExtractionGroups, Inverter) {
   EXPECT_EQ(groups_of(extracted, {"A"}), (Groups{{"X0 channel"}, {"X1 channel"}}));
 }
 
-TEST(ExtractionGroups, Buffer) {
+TEST(ViewRatioGroups, Buffer) {
   std::cout << "extraction: grouping the leakage devices of buf_1, one off device in each stage\n";
   View record = record_view("sky130_fd_sc_hd__buf_1");
   EXPECT_EQ(groups_of(record, {"A"}), (Groups{{"X2 channel", "X3 channel"}, {"X0 channel", "X1 channel"}}));
@@ -59,7 +59,7 @@ TEST(ExtractionGroups, Buffer) {
   EXPECT_FALSE(extracted.devices[3].pfet);
 }
 
-TEST(ExtractionGroups, Nand2StackAndJunction) {
+TEST(ViewRatioGroups, Nand2StackAndJunction) {
   std::cout << "extraction: grouping the leakage devices of nand2_1, with the stack of !A&!B\n";
   View record = record_view("sky130_fd_sc_hd__nand2_1");
   EXPECT_EQ(groups_of(record, {"A", "B"}),
@@ -69,7 +69,7 @@ TEST(ExtractionGroups, Nand2StackAndJunction) {
             (Groups{{"X1 X2 stack"}, {"X1 channel"}, {"X1 junction", "X2 channel"}, {"X0 channel", "X3 channel"}}));
 }
 
-TEST(ExtractionGroups, ProbeKeepsDrainAndSourceWithTheirGeometry) {
+TEST(ViewRatioGroups, ProbeKeepsDrainAndSourceWithTheirGeometry) {
   std::cout << "extraction: writing the extracted stack of nand2 !A&!B with Magic's drain and source\n";
   View extracted = read_view(nand2_extracted, "nand2.spice", "sky130_fd_sc_hd__nand2_1");
   StateDevices state = leak_groups(extracted.devices, known_levels({"A", "B"}, {0, 0}), extracted.file);
@@ -87,7 +87,7 @@ TEST(ExtractionGroups, ProbeKeepsDrainAndSourceWithTheirGeometry) {
   EXPECT_FALSE(probe.sources[1].high);
 }
 
-TEST(ExtractionGroups, ViewsDropCapacitorsAndRefuseResistors) {
+TEST(ViewRatioGroups, ViewsDropCapacitorsAndRefuseResistors) {
   std::cout << "extraction: a DC view keeps its transistors, drops capacitors and refuses a resistor\n";
   View view = read_view(nand2_extracted, "nand2.spice", "sky130_fd_sc_hd__nand2_1");
   EXPECT_EQ(view.devices.size(), 4u);
@@ -104,10 +104,10 @@ TEST(ExtractionGroups, ViewsDropCapacitorsAndRefuseResistors) {
   EXPECT_THROW(read_view(nand2_extracted, "nand2.spice", "nokit"), Error);
 }
 
-TEST(ExtractionGroups, CommandRefusesAMissingTableOrView) {
+TEST(ViewRatioGroups, CommandRefusesAMissingTableOrView) {
   const char* bin = std::getenv("OMLEAK_BIN");
   ASSERT_TRUE(bin && *bin) << "OMLEAK_BIN is not set; run through ctest or set it to the built omleak";
-  fs::path folder = fs::path(OMLEAK_BINARY_DIR) / ("extraction_cli-" + std::to_string(::getpid()));
+  fs::path folder = fs::path(OMLEAK_BINARY_DIR) / ("viewratios_cli-" + std::to_string(::getpid()));
   fs::remove_all(folder);
   fs::create_directories(folder);
   write_atomic(folder / "nand2.spice", nand2_extracted);

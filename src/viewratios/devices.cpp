@@ -7,12 +7,12 @@
 
 #include <fmt/format.h>
 
-#include "extraction/detail.h"
 #include "util/error.h"
 #include "util/files.h"
 #include "util/process.h"
+#include "viewratios/detail.h"
 
-namespace omleak::extraction {
+namespace omleak::viewratios {
 
 namespace {
 
@@ -279,4 +279,4 @@ std::vector<std::vector<std::map<std::string, DeviceSum>>> device_sums(const std
   return sums;
 }
 
-}  // namespace omleak::extraction
+}  // namespace omleak::viewratios

@@ -1,14 +1,14 @@
-// Views of the kit cells for the extraction tests
+// Views of the kit cells for the view ratio tests
 #pragma once
 
 #include <cstdlib>
 #include <string>
 
-#include "extraction/detail.h"
+#include "viewratios/detail.h"
 #include "util/error.h"
 #include "util/files.h"
 
-namespace omleak::extraction {
+namespace omleak::viewratios {
 
 // Device lines as Magic's ext2spice writes them for the kit layouts, with geometry in microns
 inline const std::string inv_extracted =
@@ -43,4 +43,4 @@ inline View record_view(const std::string& cell) {
   return read_view(read_text(file), file, cell);
 }
 
-}  // namespace omleak::extraction
+}  // namespace omleak::viewratios

@@ -1,5 +1,5 @@
 // omleak extraction
-#include "extraction/extraction.h"
+#include "viewratios/viewratios.h"
 
 #include <algorithm>
 #include <cstdlib>
@@ -9,17 +9,17 @@
 #include <fmt/format.h>
 
 #include "corners/config.h"
-#include "extraction/detail.h"
 #include "fit/units.h"
 #include "util/error.h"
 #include "util/files.h"
 #include "util/process.h"
+#include "viewratios/detail.h"
 
 namespace omleak {
 
 namespace {
 
-using namespace extraction;
+using namespace viewratios;
 
 // A path from the root where it lies there, else from $PDK_ROOT where it lies in the kit
 std::string shown_path(const fs::path& path, const fs::path& root) {
@@ -61,7 +61,7 @@ std::string header_row(const std::string& first, const std::vector<State>& state
 
 }  // namespace
 
-int run_extraction(const ExtractionOptions& options) {
+int run_view_ratios(const ViewRatioOptions& options) {
   Config config = load_config(options.config, options.root);
   verify::VerifyConfig listed = verify::read_config(options.config, options.root);
   if (find_program(config.ngspice).empty())

@@ -7,7 +7,7 @@
 
 namespace omleak {
 
-struct ExtractionOptions {
+struct ViewRatioOptions {
   std::filesystem::path root;
   std::filesystem::path config;                          // config/library.toml
   std::filesystem::path out;                             // build
@@ -19,6 +19,6 @@ struct ExtractionOptions {
   int workers = 1;
 };
 
-int run_extraction(const ExtractionOptions& options);
+int run_view_ratios(const ViewRatioOptions& options);
 
 }  // namespace omleak

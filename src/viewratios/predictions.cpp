@@ -5,11 +5,11 @@
 #include <fmt/format.h>
 #include <fmt/ranges.h>
 
-#include "extraction/detail.h"
 #include "util/error.h"
 #include "util/files.h"
+#include "viewratios/detail.h"
 
-namespace omleak::extraction {
+namespace omleak::viewratios {
 
 std::vector<State> cell_states(const std::vector<std::string>& inputs) {
   std::vector<State> states;
@@ -162,4 +162,4 @@ Agreement agreement(const StateRatios& ratios, const std::map<std::string, Devic
   return result;
 }
 
-}  // namespace omleak::extraction
+}  // namespace omleak::viewratios

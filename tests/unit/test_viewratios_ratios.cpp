@@ -5,16 +5,16 @@
 #include <string>
 #include <vector>
 
-#include "extraction/detail.h"
 #include "util/error.h"
 #include "util/files.h"
+#include "viewratios/detail.h"
 
 using namespace omleak;
-using namespace omleak::extraction;
+using namespace omleak::viewratios;
 
 namespace {
 
-const std::string cases = std::string(OMLEAK_SOURCE_DIR) + "/tests/cases/extraction/";
+const std::string cases = std::string(OMLEAK_SOURCE_DIR) + "/tests/cases/viewratios/";
 const std::string nand2 = "sky130_fd_sc_hd__nand2_1";
 const std::vector<std::string> corners = {"tt_025C_1v80", "ss_n40C_1v28", "ff_100C_1v95"};
 const double floor_w = 2e-15;
@@ -36,7 +36,7 @@ std::string error_of(const std::string& name) {
 
 }  // namespace
 
-TEST(ExtractionRatios, StatesInOrder) {
+TEST(ViewRatios, StatesInOrder) {
   std::cout << "extraction: listing the states of a two-input cell\n";
   std::vector<State> states = cell_states({"A", "B"});
   ASSERT_EQ(states.size(), 4u);
@@ -47,7 +47,7 @@ TEST(ExtractionRatios, StatesInOrder) {
   EXPECT_EQ(states[1].levels, (std::vector<int>{0, 1}));
 }
 
-TEST(ExtractionRatios, RatioTableOfNand2) {
+TEST(ViewRatios, RatioTableOfNand2) {
   std::cout << "extraction: reading predictions.tsv and forming nand2's ratios at three corners\n";
   std::vector<StateRatios> states = ratios_of("predictions.tsv");
   ASSERT_EQ(states.size(), 4u);
@@ -87,7 +87,7 @@ TEST(ExtractionRatios, RatioTableOfNand2) {
   EXPECT_FALSE(states[3].points[1].extrapolated);
 }
 
-TEST(ExtractionRatios, EveryCornerAtTheFloorPicksNothing) {
+TEST(ViewRatios, EveryCornerAtTheFloorPicksNothing) {
   std::cout << "extraction: a state at the floor everywhere has no least or greatest\n";
   std::vector<Prediction> rows;
   for (const auto& corner : corners)
@@ -99,7 +99,7 @@ TEST(ExtractionRatios, EveryCornerAtTheFloorPicksNothing) {
   EXPECT_FALSE(states[0].greatest);
 }
 
-TEST(ExtractionRatios, BadTablesFailWithFileAndLine) {
+TEST(ViewRatios, BadTablesFailWithFileAndLine) {
   std::cout << "extraction: a missing row names the file and the row\n";
   EXPECT_EQ(error_of("missing_row.tsv"),
             cases + "missing_row.tsv: no row for ff_100C_1v95 sky130_fd_sc_hd__nand2_1__record A&B");
@@ -121,7 +121,7 @@ TEST(ExtractionRatios, BadTablesFailWithFileAndLine) {
   EXPECT_NE(repeated.find("repeats line 2"), std::string::npos) << repeated;
 }
 
-TEST(ExtractionRatios, AgreementWithTheEstimate) {
+TEST(ViewRatios, AgreementWithTheEstimate) {
   std::cout << "extraction: holding cell ratios against device estimates at the 0.5 and 2 limits\n";
   StateRatios state;
   state.points = {{"a", 1, 1, false, false, 1.0}, {"b", 1, 1, false, false, 1.0}, {"c", 1, 1, true, false, 0}};

@@ -119,7 +119,7 @@ The corner list of this project's `config/library.toml` must equal the specifica
 
 | path | contents |
 |---|---|
-| `src/` | the program: `liberty/`, `netlist/`, `corners/`, `models/` (the model copy cut to a deck's sizes), `extract/` (Magic, netgen and the DC view), `extraction/` (the extraction report), `sim/` (decks, sessions, results), `fit/` (plan, forms), `verify/`, `calibrate/` (calibration and the multiplier study), `design/` (the design leakage check), the commands in `characterise.cpp`, `section.cpp`, `study.cpp`, `bench.cpp`, `bins.cpp`, and `main.cpp` |
+| `src/` | the program: `liberty/`, `netlist/`, `corners/`, `models/` (the model copy cut to a deck's sizes), `extract/` (Magic, netgen and the DC view), `viewratios/` (the extracted views against their netlists of record, for the extraction report), `sim/` (decks, sessions, results), `fit/` (plan, forms), `verify/`, `calibrate/` (calibration and the multiplier study), `design/` (the design leakage check), the commands in `characterise.cpp`, `section.cpp`, `study.cpp`, `bench.cpp`, `bins.cpp`, and `main.cpp` |
 | `decks/` | SPICE deck templates for characterisation, verification, the single-device runs and the model bin check, and the Magic Tcl template of the extraction |
 | `cells/` | netlists of record and Verilog models of the team's cells |
 | `config/library.toml` | cells, corners, kit paths, sample plan, gmin |
