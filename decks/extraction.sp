@@ -1,4 +1,4 @@
-* omleak extraction: leakage devices of each state, alone, from the netlist of record and the extracted view
+* omleak view-ratios: leakage devices of each state, alone, from the netlist of record and the extracted view
 * Every group has its own sources, and every corner is solved in turn over one model load.
 
 .lib "@MODELS@" @SECTION@

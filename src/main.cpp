@@ -176,18 +176,18 @@ int run_command(int argc, char** argv) {
                                              "with netgen and write their DC views");
   add_jobs(*extract_command, jobs);
 
-  std::string extraction_report = "doc/reports/extraction.md";
+  std::string view_ratios_report = "doc/reports/extraction.md";
   std::string predictions = "build/report/predictions.tsv";
-  std::vector<std::string> extraction_views;
+  std::vector<std::string> dc_views;
   bool devices_only = false;
-  auto* extraction_command =
-      app.add_subcommand("extraction", "extracted views over their netlists of record, against single devices");
-  extraction_command->add_option("--report", extraction_report, "Markdown report, relative to the root");
-  extraction_command->add_option("--predictions", predictions, "predictions table, relative to the root");
-  extraction_command->add_option("--view", extraction_views,
-                                 "a cell and its DC view, as CELL=PATH (default: the configuration's extracted views)");
-  extraction_command->add_flag("--devices-only", devices_only, "read no predictions and simulate the devices alone");
-  add_jobs(*extraction_command, jobs);
+  auto* view_ratios_command =
+      app.add_subcommand("view-ratios", "extracted views over their netlists of record, against single devices");
+  view_ratios_command->add_option("--report", view_ratios_report, "Markdown report, relative to the root");
+  view_ratios_command->add_option("--predictions", predictions, "predictions table, relative to the root");
+  view_ratios_command->add_option("--view", dc_views,
+                                  "a cell and its DC view, as CELL=PATH (default: the configuration's extracted views)");
+  view_ratios_command->add_flag("--devices-only", devices_only, "read no predictions and simulate the devices alone");
+  add_jobs(*view_ratios_command, jobs);
 
   try {
     app.parse(argc, argv);
@@ -304,16 +304,16 @@ int run_command(int argc, char** argv) {
       options.workers = workers;
       return omleak::run_extract(options);
     }
-    if (*extraction_command) {
+    if (*view_ratios_command) {
       omleak::ViewRatioOptions options;
       options.root = root_path;
       options.config = root_path / config;
       options.out = root_path / out;
       options.predictions = root_path / predictions;
-      options.report = root_path / extraction_report;
+      options.report = root_path / view_ratios_report;
       options.devices_only = devices_only;
       options.workers = workers;
-      for (const auto& view : extraction_views) {
+      for (const auto& view : dc_views) {
         size_t equals = view.find('=');
         if (equals == std::string::npos || equals == 0 || equals + 1 == view.size())
           throw omleak::Error("--view wants CELL=PATH, not \"" + view + "\"");

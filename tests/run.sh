@@ -78,8 +78,8 @@ stage "characterise"
 $omleak -j "$jobs" characterise
 
 # Extracted views over their netlists of record, against single devices
-stage "extraction report"
-$omleak -j "$jobs" extraction --report build/report/extraction.md
+stage "view ratios report"
+$omleak -j "$jobs" view-ratios --report build/report/extraction.md
 
 # Every cell or corner left out must stand on the pending list
 stage "left out"

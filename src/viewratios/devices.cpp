@@ -201,7 +201,7 @@ std::map<std::string, std::vector<double>> simulate_probes(const std::vector<ver
   }
 
   // Run and read every section
-  std::cerr << "extraction: simulating " << probes.size() << " device groups in " << jobs.size()
+  std::cerr << "view-ratios: simulating " << probes.size() << " device groups in " << jobs.size()
             << " ngspice runs\n";
   std::vector<JobResult> results = run_jobs(jobs, setup.workers);
   std::map<std::string, std::vector<double>> powers;
@@ -254,7 +254,7 @@ std::vector<std::vector<std::map<std::string, DeviceSum>>> device_sums(const std
           slots.push_back({c, s, g, extracted});
         }
       }
-  if (probes.empty()) throw Error("extraction: no state of any cell has a leaking device");
+  if (probes.empty()) throw Error("view-ratios: no state of any cell has a leaking device");
 
   std::map<std::string, std::vector<double>> powers = simulate_probes(probes, setup);
 

@@ -26,7 +26,7 @@ std::vector<std::vector<std::string>> groups_of(const View& view, const std::vec
     StateDevices devices = leak_groups(view.devices, known_levels(inputs, state.levels), view.file);
     std::vector<std::string> texts;
     for (const auto& group : devices.groups) texts.push_back(group_text(view, group));
-    std::cout << "extraction:   " << view.subckt << " " << state.when << ":";
+    std::cout << "view ratios:   " << view.subckt << " " << state.when << ":";
     for (const auto& text : texts) std::cout << " [" << text << "]";
     std::cout << "\n";
     result.push_back(texts);
@@ -39,7 +39,7 @@ using Groups = std::vector<std::vector<std::string>>;
 }  // namespace
 
 TEST(ViewRatioGroups, Inverter) {
-  std::cout << "extraction: grouping the leakage devices of inv_1, record then extracted\n";
+  std::cout << "view ratios: grouping the leakage devices of inv_1, record then extracted\n";
   View record = record_view("sky130_fd_sc_hd__inv_1");
   EXPECT_EQ(groups_of(record, {"A"}), (Groups{{"X0 channel"}, {"X1 channel"}}));
   View extracted = read_view(inv_extracted, "inv.spice", "sky130_fd_sc_hd__inv_1");
@@ -47,7 +47,7 @@ TEST(ViewRatioGroups, Inverter) {
 }
 
 TEST(ViewRatioGroups, Buffer) {
-  std::cout << "extraction: grouping the leakage devices of buf_1, one off device in each stage\n";
+  std::cout << "view ratios: grouping the leakage devices of buf_1, one off device in each stage\n";
   View record = record_view("sky130_fd_sc_hd__buf_1");
   EXPECT_EQ(groups_of(record, {"A"}), (Groups{{"X2 channel", "X3 channel"}, {"X0 channel", "X1 channel"}}));
   View extracted = read_view(buf_extracted, "buf.spice", "sky130_fd_sc_hd__buf_1");
@@ -60,7 +60,7 @@ TEST(ViewRatioGroups, Buffer) {
 }
 
 TEST(ViewRatioGroups, Nand2StackAndJunction) {
-  std::cout << "extraction: grouping the leakage devices of nand2_1, with the stack of !A&!B\n";
+  std::cout << "view ratios: grouping the leakage devices of nand2_1, with the stack of !A&!B\n";
   View record = record_view("sky130_fd_sc_hd__nand2_1");
   EXPECT_EQ(groups_of(record, {"A", "B"}),
             (Groups{{"X2 X3 stack"}, {"X3 channel"}, {"X2 channel", "X3 junction"}, {"X0 channel", "X1 channel"}}));
@@ -70,7 +70,7 @@ TEST(ViewRatioGroups, Nand2StackAndJunction) {
 }
 
 TEST(ViewRatioGroups, ProbeKeepsDrainAndSourceWithTheirGeometry) {
-  std::cout << "extraction: writing the extracted stack of nand2 !A&!B with Magic's drain and source\n";
+  std::cout << "view ratios: writing the extracted stack of nand2 !A&!B with Magic's drain and source\n";
   View extracted = read_view(nand2_extracted, "nand2.spice", "sky130_fd_sc_hd__nand2_1");
   StateDevices state = leak_groups(extracted.devices, known_levels({"A", "B"}, {0, 0}), extracted.file);
   ASSERT_EQ(state.groups.size(), 1u);
@@ -88,7 +88,7 @@ TEST(ViewRatioGroups, ProbeKeepsDrainAndSourceWithTheirGeometry) {
 }
 
 TEST(ViewRatioGroups, ViewsDropCapacitorsAndRefuseResistors) {
-  std::cout << "extraction: a DC view keeps its transistors, drops capacitors and refuses a resistor\n";
+  std::cout << "view ratios: a DC view keeps its transistors, drops capacitors and refuses a resistor\n";
   View view = read_view(nand2_extracted, "nand2.spice", "sky130_fd_sc_hd__nand2_1");
   EXPECT_EQ(view.devices.size(), 4u);
   EXPECT_EQ(view.devices[1].line, 3);
@@ -113,25 +113,25 @@ TEST(ViewRatioGroups, CommandRefusesAMissingTableOrView) {
   write_atomic(folder / "nand2.spice", nand2_extracted);
   auto run = [&](const std::string& arguments) {
     std::string command = std::string(bin) + " --root " + OMLEAK_SOURCE_DIR + " --out " + folder.string() +
-                          " extraction --report " + (folder / "report.md").string() + " " + arguments + " 2> " +
+                          " view-ratios --report " + (folder / "report.md").string() + " " + arguments + " 2> " +
                           (folder / "err.txt").string();
     int status = std::system(command.c_str());
     return std::make_pair(WIFEXITED(status) ? WEXITSTATUS(status) : -1, read_text(folder / "err.txt"));
   };
 
-  std::cout << "extraction: omleak extraction without its predictions table must fail and name it\n";
+  std::cout << "view ratios: omleak view-ratios without its predictions table must fail and name it\n";
   auto [code, err] = run("--view sky130_fd_sc_hd__nand2_1=" + (folder / "nand2.spice").string() +
                          " --predictions " + (folder / "none.tsv").string());
   EXPECT_EQ(code, 2);
   EXPECT_NE(err.find((folder / "none.tsv").string()), std::string::npos) << err;
   EXPECT_FALSE(fs::exists(folder / "report.md"));
 
-  std::cout << "extraction: a view of a cell the configuration lacks must fail\n";
+  std::cout << "view ratios: a view of a cell the configuration lacks must fail\n";
   auto [unknown_code, unknown_err] = run("--view nokit=" + (folder / "nand2.spice").string());
   EXPECT_EQ(unknown_code, 2);
   EXPECT_NE(unknown_err.find("nokit"), std::string::npos) << unknown_err;
 
-  std::cout << "extraction: a missing DC view must fail and name it\n";
+  std::cout << "view ratios: a missing DC view must fail and name it\n";
   auto [view_code, view_err] = run("--view sky130_fd_sc_hd__nand2_1=" + (folder / "absent.spice").string());
   EXPECT_EQ(view_code, 2);
   EXPECT_NE(view_err.find((folder / "absent.spice").string()), std::string::npos) << view_err;

@@ -44,7 +44,7 @@ TEST(ViewRatioHand, Nand2OffStackAgainstAPlainDeck) {
   fs::create_directories(folder);
 
   // Device sums through the extraction decks at tt_025C_1v80
-  std::cout << "extraction: simulating the leakage groups of both nand2 views at tt_025C_1v80\n";
+  std::cout << "view ratios: simulating the leakage groups of both nand2 views at tt_025C_1v80\n";
   CellDevices cell = cell_devices("sky130_fd_sc_hd__nand2_1", {"A", "B"},
                                   record_view("sky130_fd_sc_hd__nand2_1"),
                                   read_view(nand2_extracted, "extracted.spice", "sky130_fd_sc_hd__nand2_1"));
@@ -57,11 +57,11 @@ TEST(ViewRatioHand, Nand2OffStackAgainstAPlainDeck) {
   setup.sections = {{"tt", "tt", {{"tt_025C_1v80", 1.8, 25}}}};
   auto sums = device_sums({cell}, setup);
   const DeviceSum& sum = sums.at(0).at(0).at("tt_025C_1v80");
-  std::cout << fmt::format("extraction: !A&!B through the decks: record {:.4g} fW, extracted {:.4g} fW\n",
+  std::cout << fmt::format("view ratios: !A&!B through the decks: record {:.4g} fW, extracted {:.4g} fW\n",
                            sum.record_w * 1e15, sum.extracted_w * 1e15);
 
   // The same two stacks written by hand, each with its drain at 1.8 V and everything else at 0 V
-  std::cout << "extraction: simulating both stacks in a plain deck written here\n";
+  std::cout << "view ratios: simulating both stacks in a plain deck written here\n";
   std::string deck = "* nand2 !A&!B off stacks, by hand\n.lib \"" + models() + "\" tt\n" +
                      "xr2 0 0 mr 0 sky130_fd_pr__nfet_01v8 w=650000u l=150000u\n"
                      "xr3 mr 0 yr 0 sky130_fd_pr__nfet_01v8 w=650000u l=150000u\n"
@@ -78,7 +78,7 @@ TEST(ViewRatioHand, Nand2OffStackAgainstAPlainDeck) {
   std::string log = read_text(folder / "hand.log");
   double record_w = -1.8 * printed(log, "i(vrecord)");
   double extracted_w = -1.8 * printed(log, "i(vextracted)");
-  std::cout << fmt::format("extraction: !A&!B by hand: record {:.4g} fW, extracted {:.4g} fW\n", record_w * 1e15,
+  std::cout << fmt::format("view ratios: !A&!B by hand: record {:.4g} fW, extracted {:.4g} fW\n", record_w * 1e15,
                            extracted_w * 1e15);
 
   // Agree within 1% on each view and on their ratio

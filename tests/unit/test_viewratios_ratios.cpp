@@ -37,7 +37,7 @@ std::string error_of(const std::string& name) {
 }  // namespace
 
 TEST(ViewRatios, StatesInOrder) {
-  std::cout << "extraction: listing the states of a two-input cell\n";
+  std::cout << "view ratios: listing the states of a two-input cell\n";
   std::vector<State> states = cell_states({"A", "B"});
   ASSERT_EQ(states.size(), 4u);
   EXPECT_EQ(states[0].when, "!A&!B");
@@ -48,7 +48,7 @@ TEST(ViewRatios, StatesInOrder) {
 }
 
 TEST(ViewRatios, RatioTableOfNand2) {
-  std::cout << "extraction: reading predictions.tsv and forming nand2's ratios at three corners\n";
+  std::cout << "view ratios: reading predictions.tsv and forming nand2's ratios at three corners\n";
   std::vector<StateRatios> states = ratios_of("predictions.tsv");
   ASSERT_EQ(states.size(), 4u);
   for (const auto& state : states) ASSERT_EQ(state.points.size(), 3u);
@@ -63,7 +63,7 @@ TEST(ViewRatios, RatioTableOfNand2) {
   EXPECT_EQ(*off.greatest, 2u);
 
   // !A&B: the record just under the floor at tt, each view exactly at 2 fW elsewhere
-  std::cout << "extraction: checking values either side of the 2 fW floor level on either view\n";
+  std::cout << "view ratios: checking values either side of the 2 fW floor level on either view\n";
   const StateRatios& edge = states[1];
   EXPECT_TRUE(edge.points[0].floor);
   EXPECT_FALSE(edge.points[1].floor);
@@ -74,7 +74,7 @@ TEST(ViewRatios, RatioTableOfNand2) {
   EXPECT_EQ(*edge.greatest, 2u);
 
   // A&!B rises across the corners and A&B falls, so each pick is tried at both ends
-  std::cout << "extraction: picking the least and greatest ratio in rising and falling order\n";
+  std::cout << "view ratios: picking the least and greatest ratio in rising and falling order\n";
   EXPECT_EQ(*states[2].least, 0u);
   EXPECT_EQ(*states[2].greatest, 2u);
   EXPECT_NEAR(states[2].points[0].ratio, 0.5, 1e-9);
@@ -88,7 +88,7 @@ TEST(ViewRatios, RatioTableOfNand2) {
 }
 
 TEST(ViewRatios, EveryCornerAtTheFloorPicksNothing) {
-  std::cout << "extraction: a state at the floor everywhere has no least or greatest\n";
+  std::cout << "view ratios: a state at the floor everywhere has no least or greatest\n";
   std::vector<Prediction> rows;
   for (const auto& corner : corners)
     for (const std::string& cell : {nand2, nand2 + record_suffix})
@@ -100,29 +100,29 @@ TEST(ViewRatios, EveryCornerAtTheFloorPicksNothing) {
 }
 
 TEST(ViewRatios, BadTablesFailWithFileAndLine) {
-  std::cout << "extraction: a missing row names the file and the row\n";
+  std::cout << "view ratios: a missing row names the file and the row\n";
   EXPECT_EQ(error_of("missing_row.tsv"),
             cases + "missing_row.tsv: no row for ff_100C_1v95 sky130_fd_sc_hd__nand2_1__record A&B");
 
-  std::cout << "extraction: a garbled number names its line\n";
+  std::cout << "view ratios: a garbled number names its line\n";
   std::string garbled = error_of("garbled_number.tsv");
   EXPECT_EQ(garbled.rfind(cases + "garbled_number.tsv:6: ", 0), 0u) << garbled;
 
-  std::cout << "extraction: a missing column header names line 1\n";
+  std::cout << "view ratios: a missing column header names line 1\n";
   EXPECT_EQ(error_of("missing_column.tsv"), cases + "missing_column.tsv:1: no column position in the header");
 
-  std::cout << "extraction: a level that disagrees with its value names its line\n";
+  std::cout << "view ratios: a level that disagrees with its value names its line\n";
   std::string level = error_of("wrong_level.tsv");
   EXPECT_EQ(level.rfind(cases + "wrong_level.tsv:5: level above disagrees", 0), 0u) << level;
 
-  std::cout << "extraction: a repeated row names both lines\n";
+  std::cout << "view ratios: a repeated row names both lines\n";
   std::string repeated = error_of("repeated_row.tsv");
   EXPECT_EQ(repeated.rfind(cases + "repeated_row.tsv:27: ", 0), 0u) << repeated;
   EXPECT_NE(repeated.find("repeats line 2"), std::string::npos) << repeated;
 }
 
 TEST(ViewRatios, AgreementWithTheEstimate) {
-  std::cout << "extraction: holding cell ratios against device estimates at the 0.5 and 2 limits\n";
+  std::cout << "view ratios: holding cell ratios against device estimates at the 0.5 and 2 limits\n";
   StateRatios state;
   state.points = {{"a", 1, 1, false, false, 1.0}, {"b", 1, 1, false, false, 1.0}, {"c", 1, 1, true, false, 0}};
   std::map<std::string, DeviceSum> sums;
@@ -144,7 +144,7 @@ TEST(ViewRatios, AgreementWithTheEstimate) {
   EXPECT_FALSE(outside.holds());
   EXPECT_EQ(outside.outside, (std::vector<std::string>{"a"}));
 
-  std::cout << "extraction: a device sum under the floor level leaves its corner uncompared and the state open\n";
+  std::cout << "view ratios: a device sum under the floor level leaves its corner uncompared and the state open\n";
   Agreement under = agreement(state, sums, 1.5);
   EXPECT_FALSE(under.holds());
   EXPECT_EQ(under.device_floor, (std::vector<std::string>{"a"}));

@@ -173,7 +173,7 @@ Resistors are shorted because a small resistor corrupts the DC solution. ngspice
 
 Each extracted cell is characterised with its netlist of record beside it in the same part, as a twin named `CELL__record` (the kit's subckt under that name, which extract writes to `build/extract/CELL/record.spice`). The twin is fitted, checked and predicted at every corner like any cell, and its values go to `build/report/predictions.tsv`, but never into a library. Verify and signoff simulate the very file that extract wrote (`netlist` under the cell's `[[cell]]` in `signoff/omleak.toml`). The floor study runs on the netlists of record.
 
-`omleak extraction` writes the report "Extraction report" (doc/reports/extraction.md), with the ratio of the two views per state and corner. It explains the ratios with a second simulation of only the transistors that carry each state's leakage, once with the record's parameters and once with the extracted geometry, one ngspice session per model section. The views differ most where a stack of off transistors carries the state, as in `nand2_1` `!A&!B`, because the junction geometry moves the node between them.
+`omleak view-ratios` writes the report "Extraction report" (doc/reports/extraction.md), with the ratio of the two views per state and corner. It explains the ratios with a second simulation of only the transistors that carry each state's leakage, once with the record's parameters and once with the extracted geometry, one ngspice session per model section. The views differ most where a stack of off transistors carries the state, as in `nand2_1` `!A&!B`, because the junction geometry moves the node between them.
 
 ### States at the floor
 
@@ -287,7 +287,7 @@ The design total must lie within 5% of the ngspice total (the relative bound of 
 | model bins | the model copy prints the same currents as the shipped models for every transistor size of the library (`omleak bins`) | one transistor of each size, off and on, at two temperatures of each of five sections, with both model files |
 | floor study | the configured gmin is the largest that holds over its next two decades | every state at the coldest, lowest-voltage sample of each section, gmin 1e-12 S to 1e-20 S |
 | characterise | every published value passed a direct run at its corner, and what missed is left out | the extraction, one session per part of a section, then one verify session per section and one per rewriting pass |
-| extraction report | the extracted views against their netlists of record and their leaking devices | the leaking devices of each state |
+| view ratios report | the extracted views against their netlists of record and their leaking devices | the leaking devices of each state |
 | left out | every cell or corner left out stands on `signoff/pending` | nothing |
 | published | `build/lib` is byte for byte what the verify passes read and passed (`omleak verify --published`) | nothing |
 | verify committed samples | the committed sample in `liberty/` still agrees with direct runs of its netlists | nothing while the netlists, models and deck are those of characterise's verify, else the tt verify deck |
@@ -308,7 +308,7 @@ The table below gives each stage's time in two runs of `.ci/run`, each alone on 
 | listed misses | 9 | 12 | 15 | |
 | model bins | | 39 | 60 | about twice the sizes, with the hdll pfets at L 0.18 µm |
 | floor study | 127 | 42 | 120 | about three times the states per section |
-| extraction report | 39 | 4 | 90 | Magic and netgen on 15 more layouts, and their report |
+| view ratios report | 39 | 4 | 90 | Magic and netgen on 15 more layouts, and their report |
 | characterise | 489 | 143 | 650 | about four times the deck transistors per section (the hdll twins, and the own cells' extracted views with their netlists of record as twins) |
 | left out, published | 0 | 0 | 5 | |
 | verify committed samples | 32 | 0 | 35 | a sample whose netlists changed since characterise |
