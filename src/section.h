@@ -8,12 +8,12 @@
 #include <tuple>
 #include <vector>
 
-#include "characterise.h"
 #include "corners/config.h"
 #include "fit/fit.h"
 #include "fit/forms.h"
 #include "liberty/liberty.h"
 #include "netlist/netlist.h"
+#include "options.h"
 #include "sim/sim.h"
 #include "util/files.h"
 
