@@ -78,8 +78,8 @@ stage "characterise"
 $omleak -j "$jobs" characterise
 
 # Extracted views over their netlists of record, against single devices
-stage "extraction report"
-$omleak -j "$jobs" extraction --report build/report/extraction.md
+stage "view ratios report"
+$omleak -j "$jobs" view-ratios --report build/report/extraction.md
 
 # Every cell or corner left out must stand on the pending list, as NAME:liberty:CELL/CORNER/present
 check_left_out() {
@@ -120,7 +120,7 @@ stage "kit cells"
 kitcells=(--config tests/cases/kitcells/library.toml --bounds tests/cases/kitcells/bounds.toml --out build/kitcells)
 $omleak -j "$jobs" "${kitcells[@]}" characterise
 check_left_out kitcells build/kitcells/report/left_out.tsv
-$omleak -j "$jobs" "${kitcells[@]}" extraction --predictions build/kitcells/report/predictions.tsv \
+$omleak -j "$jobs" "${kitcells[@]}" view-ratios --predictions build/kitcells/report/predictions.tsv \
   --report build/report/extraction_kitcells.md
 
 # Read into OpenSTA and map with Yosys
