@@ -50,7 +50,8 @@ struct DcView {
 // Short every resistor of an RC view, whatever its value, and rename the nodes of the devices and
 // capacitors to one name per merged group: the port in the group, else the name before the first '.'
 // when every node of the group shares it and no other group holds a node of that base, else the
-// smallest name. A capacitor of value 0 is dropped and counted. A resistor that joins two ports throws an
+// smallest name. Every transistor gets nrd=0 and nrs=0 in place of its own, so that its diffusion
+// resistance is shorted as well. A capacitor of value 0 is dropped and counted. A resistor that joins two ports throws an
 // Error with the file and line of the resistor.
 DcView short_resistors(const MagicNetlist& rc);
 

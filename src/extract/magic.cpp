@@ -78,13 +78,21 @@ class Groups {
 
 }  // namespace
 
+namespace {
+
+// An M line, or an X line whose model names an nfet or a pfet
+bool is_transistor(const Element& device) {
+  std::string model = lower(device.model);
+  bool fet = model.find("nfet") != std::string::npos || model.find("pfet") != std::string::npos;
+  return fet || std::tolower(static_cast<unsigned char>(device.name[0])) == 'm';
+}
+
+}  // namespace
+
 int MagicNetlist::transistors() const {
   int count = 0;
-  for (const Element& device : devices) {
-    std::string model = lower(device.model);
-    bool fet = model.find("nfet") != std::string::npos || model.find("pfet") != std::string::npos;
-    if (fet || std::tolower(static_cast<unsigned char>(device.name[0])) == 'm') ++count;
-  }
+  for (const Element& device : devices)
+    if (is_transistor(device)) ++count;
   return count;
 }
 
@@ -222,9 +230,21 @@ DcView short_resistors(const MagicNetlist& rc) {
     for (const std::string& word : tail) text += " " + word;
     return text + "\n";
   };
+  // Short each transistor's diffusion resistance too. The kit's wrapper puts nrd*rsh, some 260 ohms,
+  // between a terminal and an internal node, and the round-off of that conductance, about 1e-18 A, is
+  // larger than the currents that hold a node between off transistors at -40 C.
   for (const Element& device : rc.devices) {
     std::vector<std::string> tail{device.model};
-    tail.insert(tail.end(), device.parameters.begin(), device.parameters.end());
+    bool transistor = is_transistor(device);
+    for (const std::string& parameter : device.parameters) {
+      std::string name = lower(parameter.substr(0, parameter.find('=')));
+      if (transistor && (name == "nrd" || name == "nrs")) continue;
+      tail.push_back(parameter);
+    }
+    if (transistor) {
+      tail.push_back("nrd=0");
+      tail.push_back("nrs=0");
+    }
     body += line_of(device, tail);
     ++view.devices;
   }
@@ -258,7 +278,8 @@ DcView short_resistors(const MagicNetlist& rc) {
   std::string ports;
   for (const std::string& port : rc.ports) ports += " " + port;
   view.text = fmt::format(
-      "* DC view of {} written by omleak extract from {}, with every resistor shorted for DC\n"
+      "* DC view of {} written by omleak extract from {}, with every resistor and diffusion resistance shorted for "
+      "DC\n"
       "* {} devices, {} resistors shorted, {} capacitors kept, {} dropped because their nodes merged, {} of value 0 "
       "dropped\n"
       ".subckt {}{}\n{}.ends\n",

@@ -133,7 +133,8 @@ int run_view_ratios(const ViewRatioOptions& options) {
   md += "## Design\n\n";
   md +=
       "The cells below are characterised from two views. The extracted view is the cell's Magic layout extracted to "
-      "SPICE, with every extracted resistor shorted for DC and Magic's capacitors kept. The netlist of record is the "
+      "SPICE, with every extracted resistor and every transistor's diffusion resistance (`nrd`, `nrs`) shorted for DC "
+      "and Magic's capacitors kept. The netlist of record is the "
       "cell's SPICE in the kit, placed beside the extracted cell as `CELL__record` and characterised over the same "
       "corners. `omleak characterise` writes the value of every state of both to `build/report/predictions.tsv`.\n\n";
   md +=
@@ -141,7 +142,8 @@ int run_view_ratios(const ViewRatioOptions& options) {
       "kit's SPICE gives no `ad`, `as`, `pd` or `ps`, so the model wrapper takes them as 0, while Magic writes the "
       "drain and source area and perimeter of every transistor in microns. The geometry changes the current of an "
       "off transistor, and in a stack of off transistors it also moves the node between them, so a state that "
-      "relies on a stack can change by more than one that relies on a single transistor.\n\n";
+      "relies on a stack can change by more than one that relies on a single transistor. The diffusion resistance, "
+      "which the record keeps, drops well under a microvolt at these currents.\n\n";
   md +=
       "You can read the ratio of the extracted view over the record in the cell tables. The single-device section "
       "then checks each ratio against a second simulation of only the transistors that carry the state's leakage.\n\n";

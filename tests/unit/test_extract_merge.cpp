@@ -81,7 +81,8 @@ TEST(ExtractMerge, KitNand2View) {
     if (words[0] == "X1") {
       ++devices;
       EXPECT_EQ(words, (std::vector<std::string>{"X1", "Y", "A", "a_113_47", "VNB", "sky130_fd_pr__nfet_01v8", "ad=0.169",
-                                          "pd=1.82", "as=0.08775", "ps=0.92", "w=0.65", "l=0.15"}));
+                                          "pd=1.82", "as=0.08775", "ps=0.92", "w=0.65", "l=0.15", "nrd=0",
+                                          "nrs=0"}));
     }
   }
   EXPECT_EQ(devices, 1);
@@ -102,9 +103,30 @@ TEST(ExtractMerge, LargeResistorsAreShortedToo) {
                         ".ends\n");
   EXPECT_EQ(view.resistors, 3);
   EXPECT_EQ(nodes_of(view), (std::set<std::string>{"A", "Y", "VGND", "VNB"}));
-  EXPECT_NE(view.text.find("X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 ad=0.1 w=0.65 l=0.15\n"), std::string::npos)
+  EXPECT_NE(view.text.find("X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 ad=0.1 w=0.65 l=0.15 nrd=0 nrs=0\n"),
+            std::string::npos)
       << view.text;
   EXPECT_NE(view.text.find("C0 VNB Y 0.1f\n"), std::string::npos) << view.text;
+}
+
+// The kit's wrapper adds nrd*rsh in series with each terminal, whose round-off upsets a cold stack node
+TEST(ExtractMerge, DiffusionResistanceIsShorted) {
+  std::cout << "set nrd and nrs of every transistor to 0, and leave other devices as written\n";
+  DcView view = shorted("diffusion.spice",
+                        ".subckt cell A Y VPB VNB\n"
+                        "X0 Y A VNB VNB sky130_fd_pr__nfet_01v8 ad=0.1 w=0.65 l=0.15\n"
+                        "X1 Y A VPB VPB sky130_fd_pr__pfet_01v8_hvt NRD=2.5 w=1 nrs=0.3 l=0.15\n"
+                        "M2 Y A VNB VNB nmos w=0.65 l=0.15\n"
+                        "X3 A Y VNB VNB sky130_fd_pr__res_xhigh_po w=0.35 l=1\n"
+                        ".ends\n");
+  EXPECT_EQ(view.devices, 4);
+  EXPECT_NE(view.text.find("X0 Y A VNB VNB sky130_fd_pr__nfet_01v8 ad=0.1 w=0.65 l=0.15 nrd=0 nrs=0\n"),
+            std::string::npos)
+      << view.text;
+  EXPECT_NE(view.text.find("X1 Y A VPB VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 nrd=0 nrs=0\n"), std::string::npos)
+      << view.text;
+  EXPECT_NE(view.text.find("M2 Y A VNB VNB nmos w=0.65 l=0.15 nrd=0 nrs=0\n"), std::string::npos) << view.text;
+  EXPECT_NE(view.text.find("X3 A Y VNB VNB sky130_fd_pr__res_xhigh_po w=0.35 l=1\n"), std::string::npos) << view.text;
 }
 
 TEST(ExtractMerge, CollapsedCapacitorIsDropped) {

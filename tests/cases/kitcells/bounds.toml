@@ -1,7 +1,7 @@
 # Classes of the kit-cell test library, with the specification's bounds for each class
 
 relative_pct = 5.0
-characterised_c = [0.0, 125.0]
+characterised_c = [-40.0, 125.0]
 
 [[class]]
 name = "single-stage"

@@ -1,5 +1,5 @@
 # Kit cells that a library team adds first, from their Magic views with the kit's netlists as
-# twins, at two tt corners. The test stage "kit cells" characterises them in one shared deck.
+# twins, at two tt corners. The test stage "kit cells" characterises them in shared decks.
 
 [kit]
 models = "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice"
@@ -16,7 +16,7 @@ resolution_fw = 0.2
 
 [plan]
 temperatures = 9
-temp_range_c = [0.0, 125.0]
+temp_range_c = [-40.0, 125.0]
 voltages = 3
 voltage_step = 0.25
 vdd_margin = 0.05

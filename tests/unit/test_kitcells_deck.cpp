@@ -19,21 +19,20 @@ using namespace omleak;
 
 namespace {
 
-const fs::path cold_source = OMLEAK_SOURCE_DIR;
-const fs::path cold_scratch = fs::path(OMLEAK_BINARY_DIR) / "kitcells_cold";
+const fs::path deck_source = OMLEAK_SOURCE_DIR;
+const fs::path deck_scratch = fs::path(OMLEAK_BINARY_DIR) / "kitcells_deck";
 
 }  // namespace
 
-// The kit-cell library of tests/cases/kitcells samples from 0 C, because ngspice fails this point.
-// The case stays as a listed miss until the shared deck solves there.
-TEST(KitCellsCold, SharedDeckSolvesAtMinus40C) {
+// The trial that first failed: five kit cells and their twins at the first point of tt
+TEST(KitCellsDeck, TrialSolvesAtMinus40C) {
   ASSERT_FALSE(find_program("magic").empty()) << "magic is not on PATH";
   ASSERT_FALSE(find_program("netgen").empty()) << "netgen is not on PATH";
   ASSERT_FALSE(find_program("ngspice").empty()) << "ngspice is not on PATH";
   ASSERT_NE(std::getenv("PDK_ROOT"), nullptr) << "PDK_ROOT is not set";
 
   // Keep the five cells of the failed trial and extract them into a folder of this test
-  Config config = load_config(cold_source / "tests/cases/kitcells/library.toml", cold_source);
+  Config config = load_config(deck_source / "tests/cases/kitcells/library.toml", deck_source);
   ASSERT_TRUE(config.extract.has_value());
   const std::vector<std::string> trial{"inv_1", "buf_1", "nand2_1", "nor2_1", "xor2_1"};
   std::vector<CellSpec> kept;
@@ -42,7 +41,7 @@ TEST(KitCellsCold, SharedDeckSolvesAtMinus40C) {
       if (cell.name == "sky130_fd_sc_hd__" + name) kept.push_back(cell);
   ASSERT_EQ(kept.size(), trial.size());
   config.cells = kept;
-  fs::path folder = cold_scratch / std::to_string(::getpid());
+  fs::path folder = deck_scratch / std::to_string(::getpid());
   fs::remove_all(folder);
   config.extract->folder = folder / "extract";
   for (CellSpec& cell : config.cells) cell.extracted = folder / "extract" / (cell.name + ".spice");
@@ -55,7 +54,7 @@ TEST(KitCellsCold, SharedDeckSolvesAtMinus40C) {
   std::vector<const Cell*> placed;
   for (const Cell& cell : cells) placed.push_back(&cell);
   RunSpec run;
-  run.name = "cold";
+  run.name = "trial";
   run.lib_entry = "tt";
   run.models = config.kit.models;
   run.includes = cell_includes(config, placed);
@@ -65,7 +64,7 @@ TEST(KitCellsCold, SharedDeckSolvesAtMinus40C) {
   run.resolution_w = config.resolution_fw * 1e-15;
 
   // Load the copy cut to the deck's sizes
-  const std::string deck_template = read_text(cold_source / "decks/characterise.sp");
+  const std::string deck_template = read_text(deck_source / "decks/characterise.sp");
   ModelCopy copy = models_for_deck(config.kit.models, write_deck(run, deck_template), run.name, folder,
                                    folder / "models");
   run.models = copy.lib("tt");

@@ -107,7 +107,7 @@ To add a cell, give it a `[[cell]]` entry in `config/library.toml` with its `nam
 
     omleak: error: leakage bounds: cell NAME belongs to no class
 
-A kit cell with a Magic view also names its `layout` and `extracted` path, as the three kit cells of the library do, and is written from its extracted view. The test library `tests/cases/kitcells/library.toml` shows fifteen such cells, which the stage "kit cells" of `tests/run.sh` characterises at two tt corners. Note that it samples from 0 C. ngspice does not solve the extracted views of cells with a node between off pfets, such as `nor3_1`, `o21ai_1` or `xor2_1`, below about -10 C, and the run stops at the first such point (the method, section "Kit cells that a user adds"). A kit cell that you add to a library with a corner at -40 C can therefore stop the characterisation.
+A kit cell with a Magic view also names its `layout` and `extracted` path, as the three kit cells of the library do, and is written from its extracted view. The test library `tests/cases/kitcells/library.toml` shows fifteen such cells, which the stage "kit cells" of `tests/run.sh` characterises at two tt corners. Their DC views drop Magic's capacitors of value 0 and short each transistor's diffusion resistance, without which ngspice cannot solve a node between off transistors at -40 C (the method, section "Kit cells that a user adds").
 
 For the sign-off, add the cell to `[library] cells` in `signoff/omleak.toml`, and an own cell also as a `[[cell]]` there with its netlist and Verilog model. Run the floor study and the surrogate study again when its class is new to the library.
 

@@ -82,7 +82,7 @@ One copy is a single part from the limit of 1200 up, two copies from 2400 up and
 
 At the limit of 150 the CPU time stays between 10.4 s and 11.2 s per 1000 transistors from one copy to eight, 8.8 s for 788 transistors and 66.9 s for 6304, so the cost grows with the transistor count and no faster. The limit of 300 costs 4% to 11% more than 150, and 600 costs 15% to 67% more. One part grows from 24.8 s per 1000 transistors at one copy to 96.2 s at eight copies, where the part of 6304 transistors took 607 s of CPU time and 549 MB. Every peak at 150 and 300 is below 50 MB, which is small against the memory of a node. With the shipped models the sweep at e43bdc6 had given 62.1 s to 66.0 s per 1000 transistors at 600 and 98.9 s to 117.6 s at 150. The copy cut the cost at 600 to between 19% and 28% of that and at 150 to about a tenth, and it moved the cheapest limit from 600 to 150.
 
-The limit of 150 is nonetheless not used, because the nine cells do not characterise with it. It gives each section six parts, and the first holds only the three kit cells and their netlists of record (56 deck transistors). In fs that part fails its DC solution at -40 C and 1.9375 V, a point of its first pass. ngspice gives up gmin and source stepping and falls back to a transient operating point, which ends the run (section "Operating point checks"). In the part of 184 transistors at 300 the same point converges by dynamic gmin stepping, and in the part of 312 at 600 by true gmin stepping. The runs were `taskset -c 6,7 omleak -j 2 --config build/probe-library-L.toml characterise --section fs` at c4ac773, with the copy of `config/library.toml` changed only in `part_transistors`, for 150 and 600, and the whole `taskset -c 6,7 omleak -j 2 characterise` at 5287b3f for 300. That run published all 28 corners with no cell left out, from 1060 operating points in 28 sessions, in 5 minutes 15 s on two cores. Whether a marginal point converges depends on the other instances in its deck, so a new cell or a new limit must pass `characterise` before the library relies on it.
+The limit of 150 is nonetheless not used, because the nine cells do not characterise with it. It gives each section six parts, and the first holds only the three kit cells and their netlists of record (56 deck transistors). In fs that part fails its DC solution at -40 C and 1.9375 V, a point of its first pass. ngspice gives up gmin and source stepping and falls back to a transient operating point, which ends the run (section "Operating point checks"). In the part of 184 transistors at 300 the same point converges by dynamic gmin stepping, and in the part of 312 at 600 by true gmin stepping. The runs were `taskset -c 6,7 omleak -j 2 --config build/probe-library-L.toml characterise --section fs` at c4ac773, with the copy of `config/library.toml` changed only in `part_transistors`, for 150 and 600, and the whole `taskset -c 6,7 omleak -j 2 characterise` at 5287b3f for 300. That run published all 28 corners with no cell left out, from 1060 operating points in 28 sessions, in 5 minutes 15 s on two cores. Whether a marginal point converges depends on the other instances in its deck, so a new cell or a new limit must pass `characterise` before the library relies on it. That failing point was the round-off of the kit wrapper's diffusion resistance, which the DC views now short (section "Kit cells that a user adds"), and with them the whole library characterises at the limit of 150 too, with all 28 corners published and nothing left out (`omleak -j 4 characterise` on a copy of `config/library.toml` changed only in `part_transistors`, at COMMIT150). The limit stays at 300 until the sweep is run again with these views.
 
 The reduced plan solves few points. With the default plan every part refines on its own, and smaller parts gain more, because each of their points is cheaper. One copy took the following, from the same sweep.
 
@@ -181,31 +181,36 @@ Extracted states can lie far below ngspice's resolution. At `ss_n40C_1v28` the e
 
 ## Kit cells that a user adds
 
-A library team first adds more of the kit's own cells, each with its Magic view, and they go through the same extraction and the same shared deck as the library's three kit cells. The test library `tests/cases/kitcells/library.toml` holds the library's `inv_1`, `buf_1` and `nand2_1` and twelve cells of other families (`nor2_1`, `nor3_1`, `a21oi_2`, `o21ai_1`, `a22oi_1`, `o22ai_1`, `xor2_1`, `xnor2_1`, `mux2_1`, `mux2i_1`, `maj3_1` and the two-output `ha_1`), each from its extracted view with the kit's netlist as its twin, at `tt_025C_1v80` and `tt_100C_1v80`. Its classes take the bounds of the specification's classes (`tests/cases/kitcells/bounds.toml`). The stage "kit cells" of `tests/run.sh` characterises, verifies and publishes it under `build/kitcells/`, checks that every cell or corner left out stands on `signoff/pending` as `kitcells:liberty:CELL/CORNER/present`, and writes the extraction report of its cells to `build/report/extraction_kitcells.md`.
+A library team first adds more of the kit's own cells, each with its Magic view, and they go through the same extraction and the same shared deck as the library's three kit cells. The test library `tests/cases/kitcells/library.toml` holds the library's `inv_1`, `buf_1` and `nand2_1` and twelve cells of other families (`nor2_1`, `nor3_1`, `a21oi_2`, `o21ai_1`, `a22oi_1`, `o22ai_1`, `xor2_1`, `xnor2_1`, `mux2_1`, `mux2i_1`, `maj3_1` and the two-output `ha_1`), each from its extracted view with the kit's netlist as its twin, at `tt_025C_1v80` and `tt_100C_1v80`, sampled from -40 C to 125 C as the library is. Its classes take the bounds of the specification's classes (`tests/cases/kitcells/bounds.toml`). The stage "kit cells" of `tests/run.sh` characterises, verifies and publishes it under `build/kitcells/`, checks that every cell or corner left out stands on `signoff/pending` as `kitcells:liberty:CELL/CORNER/present`, and writes the extraction report of its cells to `build/report/extraction_kitcells.md`.
 
-Magic writes a coupling capacitor of value 0 where it falls below its threshold, such as `C2 B1 A1 0` in `a21oi_2`. Such a capacitor carries nothing at DC or in a transient, so the DC view drops it and counts it apart from the capacitors whose nodes merged. Seven of the twelve added cells hold one or two (`omleak extract` on the test library at d8d0967). A capacitor of negative or unreadable value still stops the extraction with its file and line.
+Magic writes a coupling capacitor of value 0 where it falls below its threshold, such as `C2 B1 A1 0` in `a21oi_2`. Such a capacitor carries nothing at DC or in a transient, so the DC view drops it and counts it apart from the capacitors whose nodes merged. Seven of the twelve added cells hold one or two (the kit cells stage of the two-core run at 342e5a9). A capacitor of negative or unreadable value still stops the extraction with its file and line.
 
-### Cold points of the extracted kit cells
+### Diffusion resistance in the DC view
 
-The test library samples from 0 C, not from the specification's -40 C, because ngspice cannot solve the extracted views of most of these cells at the coldest temperatures. In a shared deck at -40 C and 1.75 V, seven of the eight parts of the fifteen cells and their twins failed their first point: dynamic gmin stepping, true gmin stepping and source stepping all failed and ngspice fell back to a transient operating point, which omleak refuses. That is the failure of the plan's section "Cells a user adds", and the listed miss `KitCellsCold.SharedDeckSolvesAtMinus40C` keeps that trial (the extracted `inv_1`, `buf_1`, `nand2_1`, `nor2_1` and `xor2_1` with their twins in one deck at that point). The figures below come from scratch decks of those parts, which were one-off runs and are not part of the project.
+The DC view sets `nrd=0` and `nrs=0` on every transistor, in place of any value that the netlist gives, so that the diffusion resistance of the kit's device wrapper is shorted like the extracted resistors. The wrapper defaults to `nrd = nrs = 0.14/w` squares of `rsh`, about 1850 Ω, which puts some 260 Ω between each drain or source and an internal node of a 1 µm device. At leakage currents, below a nanoampere, that resistance drops well under a microvolt, but its conductance of about 4 mS brings round-off of about G·ε·VDD, some 1e-18 A, into every drain and source node (section "Extracted views").
 
-Each state alone, in a deck of its own at the same point, solves except for 12 states of the extracted `nor3_1`, `o21ai_1`, `a22oi_1`, `o22ai_1`, `xor2_1` and `maj3_1`. Each of these holds a node between off pfets, such as `a_109_297` of `a22oi_1` in `A1&A2&B1&B2`, which only ngspice's gmin holds. Given 10000 iterations, that state solved with the node at 1.784 V, 34 mV above VDD, and with a shunt of 1e-18 S from every node to ground (`option gshunt`) the node moved to 0.998 V. The number of such states fell with temperature: 8 at -35 C, 4 at -30 C and -25 C, 2 at -20 C, none at -10 C and 0 C. Every record twin solved, and so did the extracted view once its perimeters (`pd`, `ps`) were removed, so the junction sidewalls of the extracted geometry take part. Which parts fail depends on the mix of cells in the deck, because gmin stepping runs on the whole deck and one state that does not settle at a step fails it for all.
+That round-off is what failed the trial of the plan's section "Cells a user adds". Without the rule, the fifteen kit cells and their twins failed the first point of seven of their eight parts, -40 C and 1.75 V. Dynamic gmin stepping, true gmin stepping and source stepping all failed, and ngspice fell back to a transient operating point, which omleak refuses. Each failing state holds a node between off pfets, such as `a_109_297` of `a22oi_1` in `A1&A2&B1&B2`. Its junction sidewalls to the n-well and the off channels hold it with about 1e-17 S at -40 C, so round-off of 1e-18 A moves it by tens of millivolts from one Newton step to the next, beyond the convergence tolerance of 1.8 mV. In a deck of the four pfets around that node, with the node held at a source and swept from 1.70 V to 1.80 V, the current into it came out as multiples of 8.7e-19 A (2⁻⁶⁰) with no trend. With `nrd=0` and `nrs=0` it fell steadily from 2e-19 A to -5.7e-18 A, apart from two points near 1.71 V. Warmer states are held by larger currents, and the record twins carry no junction geometry, so both solve with the wrapper's resistance.
 
-None of the following made every part solve at -40 C, 1.75 V while keeping the values.
+| deck at -40 C, 1.75 V | with the wrapper's diffusion resistance | with `nrd=0`, `nrs=0` |
+|---|---|---|
+| each state of the fifteen extracted cells alone | 12 states of `nor3_1`, `o21ai_1`, `a22oi_1`, `o22ai_1`, `xor2_1` and `maj3_1` fail | all solve, without gmin stepping |
+| the eight parts of the test library, every point of their first pass from -40 C to 125 C | seven parts fail, at 6 to 13 of their 39 points, in 19 s to 68 s per part | all solve, in 1.9 s to 4.3 s per part |
+
+The figures of this table and the next come from scratch decks of those parts, which were one-off runs and are not part of the project. Before the cause was found, these were tried on the same parts and did not make them solve while keeping the values.
 
 | tried | outcome |
 |---|---|
 | `.nodeset` on every output at its logic level | the same failures |
 | `.nodeset` on every node, internal and device nodes too, at the rail of its level in a solved deck | the same failures |
-| `.nodeset` of `a_109_297` at 1.75 V or 1.80 V, alone | fails; at 1.7844 V, its own solution, it solves |
-| `itl1` 1000 or 10000, `itl2` 500, `gminsteps` 100, `gminfactor` 2, `noopiter`, `pivtol` 1e-30, `klu` or `vntol` 1e-9 | failures remain in the shared parts |
-| `abstol` 1e-15 | the state of `a22oi_1` alone still fails |
-| the body resistance network off (`rbodymod = 0` in a copy of the model file) | 10 of the 12 single states still fail |
+| `itl1` 1000 or 10000, `itl2` 500, `gminsteps` 100, `gminfactor` 2, `noopiter`, `pivtol` 1e-30, `klu` or `vntol` 1e-9 | failures remain |
 | a DC sweep of temperature from -10 C in steps of 0.5 K, each point starting from the last | gmin stepping from -23 C, a transient operating point at -28 C |
-| `gshunt` 3e-17 S | every part tried solves, but the small states move far beyond their class bounds |
-| `gmin` 1e-15 S | the 12 single states solve, at three decades above the gmin that the floor study holds (section "gmin") |
+| `gshunt` 3e-17 S from every node to ground | every part tried solves, but `nand2_1` `!A&!B` at -40 C and 1.85 V moves from 0.096 fW to 1.03 fW, after the shunts' own power is subtracted |
 
-The shunt moves the states that rest on a stack of off transistors, because it pulls the node inside the stack away from its own level. At -40 C and 1.85 V the extracted `nand2_1` `!A&!B` reads 0.096 fW without a shunt, 0.345 fW with 1e-17 S and 1.03 fW with 3e-17 S, each after the shunts' own power is subtracted, against the class's absolute bound of 0.5 fW. A point that fails still stops the run, and no value is substituted, so a library that holds these cells and a corner below about -10 C cannot be characterised yet. The own cells' layouts will put the same kind of node into their extracted views.
+The plan's section "Cells a user adds" asks for a `.nodeset` on every output and internal gate net of each state. The deck sets none, because nodesets changed no failure in these runs and the shorted diffusion resistance cures every one of them. A point that fails still stops the run, and no value is ever substituted.
+
+The rule also changes the values of the library's three kit cells, which are written from their DC views, by no more than ngspice's own wander. Against the characterise stage of the two-core run at 342e5a9, `omleak -j 6 characterise` with the rule moved their predicted values by at most 2.47 fW (`nand2_1` `A&!B` at `sf_100C_1v60`, 54137 fW) and by at most 0.14% among values above 2 fW (`buf_1` `A` at `ss_n40C_1v28`, 15.91 fW to 15.89 fW). In the same comparison, the record twins, whose netlists did not change, moved by up to 0.56 fW, because a different deck orders ngspice's matrix differently.
+
+The test library holds together in decks of any composition. With the rule it characterised from -40 C to 125 C, with every one of its 208 verify points passed and nothing left out, at part limits of 100, 150, 300, 600 and 2000 transistors, the last in a single deck of all 30 cells (`omleak characterise` on copies of `tests/cases/kitcells/library.toml` changed only in `part_transistors`). The unit test `KitCellsDeck.TrialSolvesAtMinus40C` solves the trial itself, the extracted `inv_1`, `buf_1`, `nand2_1`, `nor2_1` and `xor2_1` with their twins in one deck at -40 C and 1.75 V.
 
 ## Sections that take another section's surrogate
 
