@@ -82,7 +82,7 @@ One copy is a single part from the limit of 1200 up, two copies from 2400 up and
 
 At the limit of 150 the CPU time stays between 10.4 s and 11.2 s per 1000 transistors from one copy to eight, 8.8 s for 788 transistors and 66.9 s for 6304, so the cost grows with the transistor count and no faster. The limit of 300 costs 4% to 11% more than 150, and 600 costs 15% to 67% more. One part grows from 24.8 s per 1000 transistors at one copy to 96.2 s at eight copies, where the part of 6304 transistors took 607 s of CPU time and 549 MB. Every peak at 150 and 300 is below 50 MB, which is small against the memory of a node. With the shipped models the sweep at e43bdc6 had given 62.1 s to 66.0 s per 1000 transistors at 600 and 98.9 s to 117.6 s at 150. The copy cut the cost at 600 to between 19% and 28% of that and at 150 to about a tenth, and it moved the cheapest limit from 600 to 150.
 
-The limit of 150 is nonetheless not used, because the nine cells do not characterise with it. It gives each section six parts, and the first holds only the three kit cells and their netlists of record (56 deck transistors). In fs that part fails its DC solution at -40 C and 1.9375 V, a point of its first pass. ngspice gives up gmin and source stepping and falls back to a transient operating point, which ends the run (section "Operating point checks"). In the part of 184 transistors at 300 the same point converges by dynamic gmin stepping, and in the part of 312 at 600 by true gmin stepping. The runs were `taskset -c 6,7 omleak -j 2 --config build/probe-library-L.toml characterise --section fs` at c4ac773, with the copy of `config/library.toml` changed only in `part_transistors`, for 150 and 600, and the whole `taskset -c 6,7 omleak -j 2 characterise` at 5287b3f for 300. That run published all 28 corners with no cell left out, from 1060 operating points in 28 sessions, in 5 minutes 15 s on two cores. Whether a marginal point converges depends on the other instances in its deck, so a new cell or a new limit must pass `characterise` before the library relies on it. That failing point was the round-off of the kit wrapper's diffusion resistance, which the DC views now short (section "Kit cells that a user adds"), and with them the whole library characterises at the limit of 150 too, with all 28 corners published and nothing left out (`omleak -j 4 characterise` on a copy of `config/library.toml` changed only in `part_transistors`, at COMMIT150). The limit stays at 300 until the sweep is run again with these views.
+The limit of 150 is nonetheless not used, because the nine cells do not characterise with it. It gives each section six parts, and the first holds only the three kit cells and their netlists of record (56 deck transistors). In fs that part fails its DC solution at -40 C and 1.9375 V, a point of its first pass. ngspice gives up gmin and source stepping and falls back to a transient operating point, which ends the run (section "Operating point checks"). In the part of 184 transistors at 300 the same point converges by dynamic gmin stepping, and in the part of 312 at 600 by true gmin stepping. The runs were `taskset -c 6,7 omleak -j 2 --config build/probe-library-L.toml characterise --section fs` at c4ac773, with the copy of `config/library.toml` changed only in `part_transistors`, for 150 and 600, and the whole `taskset -c 6,7 omleak -j 2 characterise` at 5287b3f for 300. That run published all 28 corners with no cell left out, from 1060 operating points in 28 sessions, in 5 minutes 15 s on two cores. Whether a marginal point converges depends on the other instances in its deck, so a new cell or a new limit must pass `characterise` before the library relies on it. That failing point was the round-off of the kit wrapper's diffusion resistance, which the DC views now short (section "Kit cells that a user adds"), and with them the whole library characterises at the limit of 150 too, with all 28 corners published and nothing left out (`omleak -j 4 characterise` on a copy of `config/library.toml` changed only in `part_transistors`, at be9928a). The limit stays at 300 until the sweep is run again with these views.
 
 The reduced plan solves few points. With the default plan every part refines on its own, and smaller parts gain more, because each of their points is cheaper. One copy took the following, from the same sweep.
 
@@ -167,7 +167,7 @@ Beyond the sampled range a spline continues along the tangent at its end knot. A
 
 A cell whose entry in `config/library.toml` names a `layout` is written from its layout-extracted netlist. `omleak extract`, which `omleak characterise` runs first, runs Magic in batch on the layout (`decks/extract.tcl`, with the kit's `sky130A.magicrc`) and extracts it twice. The devices-only extraction (`ext2spice lvs`) is matched by netgen against the netlist of record with the kit's `sky130A_setup.tcl`. netgen exits with 0 whatever it finds, so omleak reads its report, and anything but "Circuits match uniquely." with no "Property errors were found." leaves the cell without an extracted view and stops the run with the report's lines. The second extraction adds resistance and capacitance. Its devices carry the drain and source areas and perimeters (`ad`, `as`, `pd`, `ps`, in microns) that the kit's SPICE lacks.
 
-The DC view that omleak writes to the cell's `extracted` path shorts every extracted resistor, whatever its value, by merging its two nodes, and keeps every device and capacitor. A merged net takes the name of its port, or else the base of Magic's names (`a_113_47` for `a_113_47.t0` and `a_113_47.t1`). Capacitors are sorted and numbered afresh, because Magic writes some of them in an order that changes from run to run, and the view must be the same file for the same layout. The views of the kit cells hold 11 (`inv_1`), 28 (`buf_1`) and 22 (`nand2_1`) shorted resistors (`omleak extract` in the characterise stage of the two-core run at 7a802d9).
+The DC view that omleak writes to the cell's `extracted` path shorts every extracted resistor, whatever its value, by merging its two nodes, and keeps every device and every capacitor of a value above 0. It also shorts the diffusion resistance of every transistor (section "Kit cells that a user adds"). A merged net takes the name of its port, or else the base of Magic's names (`a_113_47` for `a_113_47.t0` and `a_113_47.t1`). Capacitors are sorted and numbered afresh, because Magic writes some of them in an order that changes from run to run, and the view must be the same file for the same layout. The views of the kit cells hold 11 (`inv_1`), 28 (`buf_1`) and 22 (`nand2_1`) shorted resistors (`omleak extract` in the characterise stage of the two-core run at 7a802d9).
 
 Resistors are shorted because a small resistor corrupts the DC solution. ngspice's round-off at a node is about G·ε·VDD for the largest conductance G there, so the 0.49 Ω rail resistor of `nand2_1` leaves a residual current comparable with a cold state. The Kirchhoff check of every operating point (section "Operating point checks") guards the rule. In a scratch deck of the unmerged `nand2_1` at tt, from -40 C to 125 C and 1.28 V to 1.95 V, the residual reached 2.67 fW against the limit of 0.8 fW for its four transistors, while the merged view stayed at 0.16 fW. That deck was a one-off run and is not part of the project. The fault `unmerged_resistors` of `signoff/omleak.toml` keeps every resistor, and characterise then stops at `sky130_fd_sc_hd__inv_1` `!A` with 0.509 fW against its limit of 0.4 fW (the signoff stage of the two-core run at 7a802d9).
 
@@ -210,7 +210,7 @@ The plan's section "Cells a user adds" asks for a `.nodeset` on every output and
 
 The rule also changes the values of the library's three kit cells, which are written from their DC views, by no more than ngspice's own wander. Against the characterise stage of the two-core run at 342e5a9, `omleak -j 6 characterise` with the rule moved their predicted values by at most 2.47 fW (`nand2_1` `A&!B` at `sf_100C_1v60`, 54137 fW) and by at most 0.14% among values above 2 fW (`buf_1` `A` at `ss_n40C_1v28`, 15.91 fW to 15.89 fW). In the same comparison, the record twins, whose netlists did not change, moved by up to 0.56 fW, because a different deck orders ngspice's matrix differently.
 
-The test library holds together in decks of any composition. With the rule it characterised from -40 C to 125 C, with every one of its 208 verify points passed and nothing left out, at part limits of 100, 150, 300, 600 and 2000 transistors, the last in a single deck of all 30 cells (`omleak characterise` on copies of `tests/cases/kitcells/library.toml` changed only in `part_transistors`). The unit test `KitCellsDeck.TrialSolvesAtMinus40C` solves the trial itself, the extracted `inv_1`, `buf_1`, `nand2_1`, `nor2_1` and `xor2_1` with their twins in one deck at -40 C and 1.75 V.
+The test library holds together in decks of any composition. With the rule it characterised from -40 C to 125 C, with every one of its 208 verify points passed and nothing left out, at part limits of 100, 150, 300, 600 and 2000 transistors, the last in a single deck of all 30 cells (`omleak characterise` at be9928a on copies of `tests/cases/kitcells/library.toml` changed only in `part_transistors`). The unit test `KitCellsDeck.TrialSolvesAtMinus40C` solves the trial itself, the extracted `inv_1`, `buf_1`, `nand2_1`, `nor2_1` and `xor2_1` with their twins in one deck at -40 C and 1.75 V.
 
 ## Sections that take another section's surrogate
 
