@@ -84,6 +84,7 @@ $omleak -j "$jobs" view-ratios --report build/report/extraction.md
 # Every cell or corner left out must stand on the pending list, as NAME:liberty:CELL/CORNER/present
 check_left_out() {
   local name=$1 table=$2 status=0 corner cell reason key listed pattern
+  [ -f "$table" ] || { echo "left out: $table is missing" >&2; return 1; }
   while IFS=$'\t' read -r corner cell reason; do
     if [ "$cell" = "*" ]; then key="$name:liberty:$corner/present"; else key="$name:liberty:$cell/$corner/present"; fi
     listed=0
@@ -115,7 +116,7 @@ $omleak -j "$jobs" verify --report build/verify-committed liberty/*.lib
 stage "planted miss"
 JOBS=$jobs bash tests/planted_miss.sh
 
-# Kit cells that a user adds, from their Magic views in one shared deck, at two tt corners
+# Kit cells that a user adds, from their Magic views in shared decks, at two tt corners
 stage "kit cells"
 kitcells=(--config tests/cases/kitcells/library.toml --bounds tests/cases/kitcells/bounds.toml --out build/kitcells)
 $omleak -j "$jobs" "${kitcells[@]}" characterise

@@ -34,8 +34,8 @@ struct MagicNetlist {
 
 // Read `.subckt CELL` of a Magic netlist. Anything garbled throws an Error with file and line: no
 // `.subckt CELL`, no `.ends`, a device without four nodes and a model, a resistor without two nodes and a
-// finite value above 0, a capacitor without two nodes and a finite value of 0 or more, an element letter other than X, M, R and C, a parameter that is
-// not name=value, or a control line inside the subckt.
+// finite value above 0, a capacitor without two nodes and a finite value of 0 or more, an element letter
+// other than X, M, R and C, a parameter that is not name=value, or a control line inside the subckt.
 MagicNetlist read_magic_netlist(const std::filesystem::path& file, const std::string& cell);
 
 struct DcView {
@@ -51,8 +51,8 @@ struct DcView {
 // capacitors to one name per merged group: the port in the group, else the name before the first '.'
 // when every node of the group shares it and no other group holds a node of that base, else the
 // smallest name. Every transistor gets nrd=0 and nrs=0 in place of its own, so that its diffusion
-// resistance is shorted as well. A capacitor of value 0 is dropped and counted. A resistor that joins two ports throws an
-// Error with the file and line of the resistor.
+// resistance is shorted as well. A capacitor of value 0 is dropped and counted. A resistor that joins two
+// ports throws an Error with the file and line of the resistor.
 DcView short_resistors(const MagicNetlist& rc);
 
 struct NetgenReport {

@@ -76,10 +76,6 @@ class Groups {
   std::vector<std::string> names_;
 };
 
-}  // namespace
-
-namespace {
-
 // An M line, or an X line whose model names an nfet or a pfet
 bool is_transistor(const Element& device) {
   std::string model = lower(device.model);
