@@ -177,13 +177,14 @@ int run_command(int argc, char** argv) {
   add_jobs(*extract_command, jobs);
 
   std::string view_ratios_report = "doc/reports/extraction.md";
-  std::string predictions = "build/report/predictions.tsv";
+  std::string predictions;
   std::vector<std::string> dc_views;
   bool devices_only = false;
   auto* view_ratios_command =
       app.add_subcommand("view-ratios", "extracted views over their netlists of record, against single devices");
   view_ratios_command->add_option("--report", view_ratios_report, "Markdown report, relative to the root");
-  view_ratios_command->add_option("--predictions", predictions, "predictions table, relative to the root");
+  view_ratios_command->add_option("--predictions", predictions,
+                                  "predictions table, relative to the root (default: report/predictions.tsv of --out)");
   view_ratios_command->add_option("--view", dc_views,
                                   "a cell and its DC view, as CELL=PATH (default: the configuration's extracted views)");
   view_ratios_command->add_flag("--devices-only", devices_only, "read no predictions and simulate the devices alone");
@@ -309,7 +310,7 @@ int run_command(int argc, char** argv) {
       options.root = root_path;
       options.config = root_path / config;
       options.out = root_path / out;
-      options.predictions = root_path / predictions;
+      options.predictions = predictions.empty() ? root_path / out / "report/predictions.tsv" : root_path / predictions;
       options.report = root_path / view_ratios_report;
       options.devices_only = devices_only;
       options.workers = workers;

@@ -121,8 +121,7 @@ stage "kit cells"
 kitcells=(--config tests/cases/kitcells/library.toml --bounds tests/cases/kitcells/bounds.toml --out build/kitcells)
 $omleak -j "$jobs" "${kitcells[@]}" characterise
 check_left_out kitcells build/kitcells/report/left_out.tsv
-$omleak -j "$jobs" "${kitcells[@]}" view-ratios --predictions build/kitcells/report/predictions.tsv \
-  --report build/report/extraction_kitcells.md
+$omleak -j "$jobs" "${kitcells[@]}" view-ratios --report build/report/extraction_kitcells.md
 
 # Read into OpenSTA and map with Yosys
 stage "opensta"

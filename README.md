@@ -41,7 +41,7 @@ On two pinned cores (`taskset -c 0,1`) the whole `.ci/run` took 21.8 minutes on 
 | `omleak characterise` | simulates, fits and refines each part of each section, writes `build/stage/`, verifies it, and publishes what passes to `build/lib/CORNER/omleak__CORNER.lib`, with reports in `build/report/` |
 | `omleak characterise --collect` | refits, verifies and publishes from the result tables and extracted views already in `build/`, and refuses a table of other inputs |
 | `omleak extract` | extracts every cell that names a `layout` with Magic, matches it with netgen against its netlist of record, and writes its DC view; `characterise` runs it first |
-| `omleak view-ratios` | the extracted views against their netlists of record, per state and corner, and against runs of their leaking transistors alone; reads `build/report/predictions.tsv` and writes `doc/reports/extraction.md` |
+| `omleak view-ratios` | the extracted views against their netlists of record, per state and corner, and against runs of their leaking transistors alone; reads `report/predictions.tsv` under the build folder (`--out`) and writes `doc/reports/extraction.md` |
 | `omleak characterise --section tt` | builds one section (and nothing that borrows from another) |
 | `omleak verify [LIB...]` | compares every written value with a direct run, or with the stored direct value of a cell whose deck inputs are unchanged; writes `build/verify/` and `build/direct/` and exits 1 on any miss |
 | `omleak verify --published` | simulates nothing: holds `build/lib/` byte for byte against the files that the verify passes of the last `characterise` read and passed |
