@@ -208,9 +208,9 @@ The figures of this table and the next come from scratch decks of those parts, w
 
 The plan's section "Cells a user adds" asks for a `.nodeset` on every output and internal gate net of each state. The deck sets none, because nodesets changed no failure in these runs and the shorted diffusion resistance cures every one of them. A point that fails still stops the run, and no value is ever substituted.
 
-The rule also changes the values of the library's three kit cells, which are written from their DC views, by no more than ngspice's own wander. Against the characterise stage of the two-core run at 342e5a9, `omleak -j 6 characterise` with the rule moved their predicted values by at most 2.47 fW (`nand2_1` `A&!B` at `sf_100C_1v60`, 54137 fW) and by at most 0.14% among values above 2 fW (`buf_1` `A` at `ss_n40C_1v28`, 15.91 fW to 15.89 fW). In the same comparison, the record twins, whose netlists did not change, moved by up to 0.56 fW, because a different deck orders ngspice's matrix differently.
+The rule also changes the values of the library's three kit cells, which are written from their DC views, though little. Against the characterise stage of the two-core run at 342e5a9, `omleak -j 6 characterise` at be9928a moved their predicted values by at most 2.47 fW (`nand2_1` `A&!B` at `sf_100C_1v60`, 54137 fW) and by at most 0.14% among values above 2 fW (`buf_1` `A` at `ss_n40C_1v28`, 15.91 fW to 15.89 fW). In the same comparison, the record twins, whose netlists did not change, moved by up to 0.56 fW, because a different deck orders ngspice's matrix differently.
 
-The test library holds together in decks of any composition. With the rule it characterised from -40 C to 125 C, with every one of its 208 verify points passed and nothing left out, at part limits of 100, 150, 300, 600 and 2000 transistors, the last in a single deck of all 30 cells (`omleak characterise` at be9928a on copies of `tests/cases/kitcells/library.toml` changed only in `part_transistors`). The unit test `KitCellsDeck.TrialSolvesAtMinus40C` solves the trial itself, the extracted `inv_1`, `buf_1`, `nand2_1`, `nor2_1` and `xor2_1` with their twins in one deck at -40 C and 1.75 V.
+The test library solves in every mix of cells tried. With the rule it characterised from -40 C to 125 C, with every one of its 208 verify points passed and nothing left out, at part limits of 100, 150, 300, 600 and 2000 transistors, the last in a single deck of all 30 cells (`omleak characterise` at be9928a on copies of `tests/cases/kitcells/library.toml` changed only in `part_transistors`). The unit test `KitCellsDeck.TrialSolvesAtMinus40C` solves the trial itself, the extracted `inv_1`, `buf_1`, `nand2_1`, `nor2_1` and `xor2_1` with their twins in one deck at -40 C and 1.75 V.
 
 ## Sections that take another section's surrogate
 
