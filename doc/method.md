@@ -334,28 +334,30 @@ The design total must lie within 5% of the ngspice total (the relative bound of 
 
 The table below gives each stage's time in two runs of `.ci/run`, each alone on two pinned cores (`taskset -c 0,1`) of this machine, on a fresh clone with the Debian packages already installed. The run "before" is that of 7a802d9, with the kit cells written from their extracted views, which took 37.8 minutes. The run "after" is that of fea6899, with the model copy in every deck, four parts of at most 300 deck transistors per section, one thread per ngspice process and the stored direct values of verify, which took 21.8 minutes (1310 s). Work on the other six cores of the machine went on during the "after" run, so a stage can vary by about a fifth between runs. The budget is the time that each stage may take once the hdll twins and the own layouts are in, and it sums to 50 minutes. A change that adds a stage or grows one states its cost against this table.
 
-| stage | before (s) | after (s) | budget (s) | the budget allows for |
-|---|---|---|---|---|
-| install | 0 | 6 | 120 | the Debian packages on a fresh machine (both runs found them installed) |
-| build | 293 | 349 | 400 | the CDL conversion and the layout scripts |
-| unit tests | 256 | 136 | 200 | their tests, with Magic runs of the layout scripts |
-| listed misses | 9 | 12 | 15 | |
-| model bins | | 39 | 60 | about twice the sizes, with the hdll pfets at L 0.18 µm |
-| floor study | 127 | 42 | 120 | about three times the states per section |
-| view ratios report | 39 | 4 | 90 | Magic and netgen on 15 more layouts, and their report |
-| characterise | 489 | 143 | 650 | about four times the deck transistors per section (the hdll twins, and the own cells' extracted views with their netlists of record as twins) |
-| left out, published | 0 | 0 | 5 | |
-| verify committed samples | 32 | 0 | 35 | a sample whose netlists changed since characterise |
-| planted miss | 155 | 37 | 80 | the copy's fault build and both libraries |
-| opensta, map | 14 | 19 | 40 | the hdll libraries |
-| calibrate, multiplier | 51 | 11 | 40 | the hdll kit cells at tt and ff |
-| design | 116 | 60 | 130 | one design at one hdll corner |
-| slurm | 116 | 52 | 90 | the same small library |
-| signoff `omleak` | 559 | 400 | 450 | the `own_layout_short` fault |
-| signoff `omleak_hdll` | | | 300 | 12 corners of 9 cells, where the hd library's logic and arcs checks took 226 s and 270 s on 28 corners, and `hdll_pfet_length` |
-| kit cells | | | 120 | the kit cells that a user adds (the plan, section "Cells a user adds"), at two tt corners |
-| all | 2256 | 1310 | 2945 | |
+| stage | before (s) | after (s) | 43e6930 (s) | budget (s) | the budget allows for |
+|---|---|---|---|---|---|
+| install | 0 | 6 | 3 | 120 | the Debian packages on a fresh machine (both runs found them installed) |
+| build | 293 | 349 | 177 | 400 | the CDL conversion and the layout scripts |
+| unit tests | 256 | 136 | 71 | 200 | their tests, with Magic runs of the layout scripts |
+| listed misses | 9 | 12 | 7 | 15 | |
+| model bins | | 39 | 21 | 60 | about twice the sizes, with the hdll pfets at L 0.18 µm |
+| floor study | 127 | 42 | 19 | 120 | about three times the states per section |
+| view ratios report | 39 | 4 | 2 | 90 | Magic and netgen on 15 more layouts, and their report |
+| characterise | 489 | 143 | 72 | 650 | about four times the deck transistors per section (the hdll twins, and the own cells' extracted views with their netlists of record as twins) |
+| left out, published | 0 | 0 | 0 | 5 | |
+| verify committed samples | 32 | 0 | 0 | 35 | a sample whose netlists changed since characterise |
+| planted miss | 155 | 37 | 17 | 80 | the copy's fault build and both libraries |
+| kit cells | | | 32 | 120 | the kit cells that a user adds (the plan, section "Cells a user adds"), at two tt corners |
+| opensta, map | 14 | 19 | 10 | 40 | the hdll libraries |
+| calibrate, multiplier | 51 | 11 | 6 | 40 | the hdll kit cells at tt and ff |
+| design | 116 | 60 | 29 | 130 | one design at one hdll corner |
+| slurm | 116 | 52 | 44 | 90 | the same small library |
+| signoff `omleak` | 559 | 400 | 254 | 450 | the `own_layout_short` fault |
+| signoff `omleak_hdll` | | |  | 300 | 12 corners of 9 cells, where the hd library's logic and arcs checks took 226 s and 270 s on 28 corners, and `hdll_pfet_length` |
+| all | 2256 | 1310 | 764 | 2945 | |
 
 Characterise fell from 489 s to 143 s. With the shipped models each of its 14 sessions spent about 8 s reading the includes of every section of the kit's `.lib` before it built every card for every transistor, and each of its 28 sessions now loads the section's own `.lib` of the copy in well under a second (section "Model bins"). The same cut shows in the floor study, the unit tests, the calibration and the design check, whose decks are small and were dominated by the load. The planted miss and the committed samples simulate nothing now, because their verify takes the direct values that characterise stored. The planted miss's copy still compiles `src/characterise.cpp` again and refits the tt section. The signoff stage fell from 559 s to 400 s, of which its logic and arcs checks, which simulate with the shipped models, took 226 s and 270 s, and its five faults 124 s. The `doubled_length` build simulated only the part of `omleak_nand4_1` again, and its verify simulated that cell alone and took the other eight cells' values from the store (`verify tt: 1 cell simulated (omleak_nand4_1), 8 took stored values`). The `pruned_card_line` fault compiles `src/models/bins.cpp` again and runs `omleak bins`. The model bins stage costs 39 s, almost all of it in the five decks that load the shipped `.lib`.
+
+The column 43e6930 is a third run of `.ci/run`, on a fresh clone of that commit and on the same two pinned cores, which took 12.7 minutes (764 s). It adds the stage "kit cells", 32 s against its budget of 120 s, and the unit test of the kit-cell trial. Most other stages took about half their time in the run at fea6899 although their work hardly changed, so the load of the machine's other six cores differed between the runs, and the column is no measure of a speed-up.
 
 The build grew from 293 s to 349 s, with the model copy, the identity stage, the direct-value store and their tests, and it is the largest stage outside signoff. No stage of the run is over its budget. The stages add up to 1310 s, 1635 s under the budget of 2945 s, which must still hold the hdll twins, the own layouts and the kit cells that a user adds.
