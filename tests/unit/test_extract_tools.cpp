@@ -73,6 +73,7 @@ TEST(ExtractTools, KitCellsMatchTheKit) {
       EXPECT_NE(letter, 'r') << "a resistor is left: " << text;
       if (letter == 'x') {
         EXPECT_NE(text.find(" ad="), std::string::npos) << "a device lacks ad=: " << text;
+        EXPECT_NE(text.find(" nrd=0 nrs=0"), std::string::npos) << "a diffusion resistance is left: " << text;
       }
     }
 

@@ -76,9 +76,12 @@ TEST(KitCellsDeck, TrialSolvesAtMinus40C) {
   auto outcome = run_jobs({job}, 1);
   ASSERT_EQ(outcome.size(), 1u);
   ASSERT_EQ(outcome[0].error, "") << "see " << (folder / "ngspice.log");
+  size_t states = 0;
+  for (const Cell& cell : cells) states += cell.states.size();
   try {
     auto results = parse_log(read_text(folder / "ngspice.log"), (folder / "ngspice.log").string(), run);
     std::cout << "  " << results.size() << " states solved" << std::endl;
+    EXPECT_EQ(results.size(), states);
   } catch (const Error& error) {
     ADD_FAILURE() << error.what();
   }
