@@ -1,6 +1,17 @@
 # Magic extraction of one cell for omleak extract
 drc off
-load {layout}
+
+# Load the cell from its Magic view, or from a GDS library
+# Read straight from the kit's GDS, nand2_1 loses its port A and the other ports come in another
+# order, so readspice of the netlist of record sets the ports and their order before the cell is loaded.
+if {[file extension {layout}] eq ".gds"} {
+    gds readonly true
+    gds read {layout}
+    readspice {record}
+    load {cell}
+} else {
+    load {layout}
+}
 select top cell
 
 # Write the devices-only view

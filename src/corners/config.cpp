@@ -434,8 +434,9 @@ Config load_config(const fs::path& file, const fs::path& root) {
         fail_at(name, cell.layout_line, "cell " + cell.name + " has a layout, so the configuration needs an [extract] table");
       if (!fs::is_regular_file(cell.layout))
         fail_at(name, cell.layout_line, "layout of " + cell.name + " does not exist: " + cell.layout.string());
-      if (cell.layout.extension() != ".mag")
-        fail_at(name, cell.layout_line, "layout of " + cell.name + " must be a Magic .mag file: " + cell.layout.string());
+      if (cell.layout.extension() != ".mag" && cell.layout.extension() != ".gds")
+        fail_at(name, cell.layout_line,
+                "layout of " + cell.name + " must be a Magic .mag file or a GDS library .gds: " + cell.layout.string());
       for (const CellSpec& other : config.cells)
         if (!other.extracted.empty() && other.extracted.lexically_normal() == cell.extracted.lexically_normal())
           fail_at(name, line_of(*extracted),

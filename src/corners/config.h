@@ -39,7 +39,7 @@ struct CellSpec {
   std::vector<std::string> inputs;       // pin order of the `when` strings
   std::vector<OutputPin> outputs;
   std::optional<double> area_um2;        // own cells: estimate until a layout exists
-  std::filesystem::path layout;          // Magic layout, or empty
+  std::filesystem::path layout;          // Magic view or GDS library holding the cell, or empty
   std::filesystem::path extracted;       // DC view that `omleak extract` writes from the layout
   int line = 0;                          // of the [[cell]] table
   int layout_line = 0;

@@ -183,6 +183,10 @@ Extraction extract_one(const Config& config, const Plan& plan) {
     for (size_t i = 0; i < report.quoted.size() && i < quoted_lines; ++i) quoted += "\n    " + report.quoted[i];
     if (report.quoted.size() > quoted_lines)
       quoted += fmt::format("\n    ({} more lines)", report.quoted.size() - quoted_lines);
+    if (report.property_errors)
+      throw Error(fmt::format("{}: netgen finds property errors in the layout's devices against {} (a device of "
+                              "another size), so no extracted view is written. {} says:{}",
+                              cell.name, plan.record.file.string(), result.report.string(), quoted));
     throw Error(fmt::format("{}: netgen does not match the layout's devices uniquely to {}, so no extracted view "
                             "is written. {} says:{}",
                             cell.name, plan.record.file.string(), result.report.string(), quoted));
@@ -242,15 +246,24 @@ std::vector<Extraction> extract_views(const Config& config, int workers) {
   const std::string script = read_text(settings.script);
 
   // Check each cell's layout and netlist of record
+  std::map<fs::path, std::set<std::string>> gds_cells;
   for (Plan& plan : plans) {
     const CellSpec& cell = *plan.cell;
     if (!fs::is_regular_file(cell.layout))
       fail_at(file, cell.layout_line, "layout of " + cell.name + " does not exist: " + cell.layout.string());
     check_tcl_word(cell.layout, where(config, cell.layout_line));
+    if (cell.layout.extension() == ".gds") {
+      auto found = gds_cells.find(cell.layout);
+      if (found == gds_cells.end()) found = gds_cells.emplace(cell.layout, read_gds_cells(cell.layout)).first;
+      if (!found->second.count(cell.name))
+        fail_at(file, cell.layout_line,
+                "layout of " + cell.name + " is the GDS " + cell.layout.string() + ", which holds no cell " + cell.name);
+    }
     const fs::path record = cell.kit ? config.kit.cells_spice : cell.netlist;
     plan.record = read_record(record, cell.name, where(config, cell.line));
     check_tcl_word(record, where(config, cell.line));
-    plan.script = fill_template(script, {{"layout", cell.layout.string()}}, settings.script.string());
+    plan.script = fill_template(script, {{"layout", cell.layout.string()}, {"cell", cell.name}, {"record", record.string()}},
+                                settings.script.string());
   }
 
   // Extract the cells

@@ -2,6 +2,7 @@
 #pragma once
 
 #include <filesystem>
+#include <set>
 #include <string>
 #include <vector>
 
@@ -58,6 +59,7 @@ DcView short_resistors(const MagicNetlist& rc);
 struct NetgenReport {
   std::filesystem::path file;
   bool match = false;                    // "Circuits match uniquely." and no error line
+  bool property_errors = false;          // a unique match with "Property errors were found."
   std::string result;                    // the final result, such as "Circuits match uniquely."
   std::vector<std::string> quoted;       // final result, mismatch and property-error lines
 };
@@ -79,6 +81,11 @@ struct Extraction {
   int zero = 0;                          // capacitors of value 0, dropped
   double seconds = 0;
 };
+
+// Names of the cells that a GDS library holds. A file that is no GDS library, a record of a length
+// that GDS does not allow, or a file cut short before ENDLIB throws an Error naming the file and the
+// byte.
+std::set<std::string> read_gds_cells(const std::filesystem::path& file);
 
 // Extract every cell of the configuration that names a layout, up to `workers` cells at once, and
 // return one Extraction per cell in configuration order. Missing programs, layouts, setup files and

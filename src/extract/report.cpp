@@ -13,6 +13,7 @@ namespace {
 
 const std::string final_marker = "Final result:";
 const std::string unique_match = "Circuits match uniquely.";
+const std::string property_marker = "Property errors were found.";
 
 std::string lower(std::string text) {
   for (char& c : text) c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
@@ -79,6 +80,8 @@ NetgenReport read_netgen_report(const fs::path& file) {
   }
   report.quoted.insert(report.quoted.begin(), found.begin(), found.end());
   report.match = report.result == unique_match && !errors;
+  report.property_errors = report.result == unique_match &&
+                           std::find(lines.begin() + at, lines.end(), property_marker) != lines.end();
   return report;
 }
 
