@@ -9,6 +9,7 @@
 #include <fmt/format.h>
 #include <toml++/toml.hpp>
 
+#include "kit/cdl.h"
 #include "util/error.h"
 #include "util/files.h"
 
@@ -232,9 +233,25 @@ Config load_config(const fs::path& file, const fs::path& root) {
   // Read the kit paths
   {
     Fields kit(top.table("kit"), name, "[kit]",
-               {"models", "cells_spice", "liberty", "lef", "header_template", "vdd_range_v"});
+               {"models", "cells_spice", "cdl", "converted", "liberty", "lef", "header_template", "vdd_range_v"});
     config.kit.models = kit.path("models", root);
-    config.kit.cells_spice = kit.path("cells_spice", root);
+
+    // Take the kit's cells as SPICE, or as CDL that is converted at run time
+    const toml::node* spice = kit.find("cells_spice");
+    const toml::node* cdl = kit.find("cdl");
+    const toml::node* converted = kit.find("converted");
+    if (spice && (cdl || converted))
+      fail_at(name, line_of(*spice), "[kit] takes either 'cells_spice' or 'cdl' with 'converted', not both");
+    if (spice) {
+      config.kit.cells_spice = kit.path("cells_spice", root);
+    } else {
+      if (!cdl) fail_at(name, kit.line(), "[kit] needs 'cells_spice', or 'cdl' with 'converted'");
+      if (!converted) fail_at(name, line_of(*cdl), "[kit] 'cdl' needs 'converted', the SPICE file it is written to");
+      config.kit.cdl = kit.path("cdl", root);
+      config.kit.cells_spice = kit.path("converted", root);
+      if (!fs::is_regular_file(config.kit.cdl))
+        fail_at(name, line_of(*cdl), "kit CDL does not exist: " + config.kit.cdl.string());
+    }
     config.kit.liberty_pattern = kit.path("liberty", root).string();
     config.kit.lef = kit.path("lef", root);
     config.kit.header_template = kit.text("header_template");
@@ -460,6 +477,14 @@ Config load_config(const fs::path& file, const fs::path& root) {
                 "kit cell " + cell.name + " has no layout while kit cell " + kit_layout->name +
                     " has one; give every kit cell a layout or none, because the kit's SPICE and an extracted "
                     "view would both define a subckt of that name in one deck");
+
+  // Convert the kit cells of a CDL kit
+  if (!config.kit.cdl.empty()) {
+    std::vector<std::string> kit_cells;
+    for (const CellSpec& cell : config.cells)
+      if (cell.kit) kit_cells.push_back(cell.name);
+    write_converted_cdl(config.kit.cdl, kit_cells, config.kit.cells_spice);
+  }
 
   // Read the corners
   std::vector<int> corner_lines;

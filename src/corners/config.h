@@ -64,7 +64,8 @@ struct SamplePlan {
 
 struct Kit {
   std::filesystem::path models;          // combined sky130.lib.spice
-  std::filesystem::path cells_spice;     // kit cell netlists
+  std::filesystem::path cells_spice;     // kit cell netlists, or the file that the CDL is converted to
+  std::filesystem::path cdl;             // kit cells as CDL, or empty
   std::string liberty_pattern;           // path with {corner}
   std::filesystem::path lef;
   std::string header_template;           // kit corner whose units serve unshipped corners

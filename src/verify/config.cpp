@@ -3,6 +3,7 @@
 
 #include <toml++/toml.hpp>
 
+#include "kit/cdl.h"
 #include "util/error.h"
 #include "util/files.h"
 #include "verify/detail.h"
@@ -98,8 +99,14 @@ VerifyConfig read_config(const fs::path& file, const fs::path& root) {
   // Read the kit paths
   const toml::table& kit = table_at(document, "kit", file);
   config.models = expand_env(string_at(kit, "models", file), where + ": [kit] models");
-  config.cells_spice =
-      expand_env(string_at(kit, "cells_spice", file), where + ": [kit] cells_spice");
+  fs::path cdl;
+  if (kit.get("cdl")) {
+    cdl = expand_env(string_at(kit, "cdl", file), where + ": [kit] cdl");
+    fs::path converted = expand_env(string_at(kit, "converted", file), where + ": [kit] converted");
+    config.cells_spice = converted.is_absolute() ? converted : root / converted;
+  } else {
+    config.cells_spice = expand_env(string_at(kit, "cells_spice", file), where + ": [kit] cells_spice");
+  }
   config.kit_liberty = expand_env(string_at(kit, "liberty", file), where + ": [kit] liberty");
 
   // Read the simulator settings
@@ -159,6 +166,14 @@ VerifyConfig read_config(const fs::path& file, const fs::path& root) {
         fail_at(where, line_of(table), "cell " + cell.name + " is listed twice");
       config.cells.push_back(cell);
     }
+  }
+
+  // Convert the kit cells of a CDL kit
+  if (!cdl.empty()) {
+    std::vector<std::string> kit_cells;
+    for (const auto& cell : config.cells)
+      if (cell.kit) kit_cells.push_back(cell.name);
+    write_converted_cdl(cdl.is_absolute() ? cdl : root / cdl, kit_cells, config.cells_spice);
   }
   return config;
 }
