@@ -2,8 +2,8 @@
 drc off
 
 # Load the cell from its Magic view, or from a GDS library
-# Read straight from the kit's GDS, nand2_1 loses its port A and the other ports come in another
-# order, so readspice of the netlist of record sets the ports and their order before the cell is loaded.
+# Read straight from the kit's GDS, buf_1 loses its port X, nand2_1 its port A, and the ports come in
+# another order, so readspice of the netlist of record sets them before the cell is loaded.
 if {[file extension {layout}] eq ".gds"} {
     gds readonly true
     gds read {layout}

@@ -9,6 +9,7 @@
 #include <vector>
 
 #include "cli_run.h"
+#include "kit/cdl.h"
 #include "util/files.h"
 #include "util/process.h"
 
@@ -129,6 +130,8 @@ TEST_F(ExtractCli, LayoutDoesNotMatchTheRecord) {
   EXPECT_NE(run.err.find(report.string()), std::string::npos) << "the message does not name netgen's report";
   EXPECT_NE(run.err.find("tests/cases/extract/nand2_three_devices.spice"), std::string::npos)
       << "the message does not name the netlist of record";
+  EXPECT_NE(run.err.find(nand2_cell + ": netgen does not match the layout's devices uniquely to "), std::string::npos);
+  EXPECT_EQ(run.err.find("property errors"), std::string::npos) << "a mismatch is called a property error";
   EXPECT_NE(run.err.find("Final result: Top level cell failed pin matching."), std::string::npos);
   EXPECT_NE(run.err.find("Netlists do not match."), std::string::npos);
   EXPECT_NE(run.out.find("extract " + nand2_cell + ": failed"), std::string::npos);
@@ -139,6 +142,8 @@ TEST_F(ExtractCli, PropertyErrorsAreRefused) {
   CliOutcome run = extract("tests/cases/extract/long_devices.toml");
   expect_failed(run);
   EXPECT_NE(run.err.find((folder_ / "extract" / nand2_cell / "lvs.out").string()), std::string::npos);
+  EXPECT_NE(run.err.find(nand2_cell + ": netgen finds property errors in the layout's devices against "),
+            std::string::npos);
   EXPECT_NE(run.err.find("Final result: Circuits match uniquely."), std::string::npos);
   EXPECT_NE(run.err.find("Property errors were found."), std::string::npos);
   EXPECT_NE(run.err.find("l circuit1: 0.15   circuit2: 0.18"), std::string::npos);
@@ -165,4 +170,51 @@ TEST_F(ExtractCli, KitNand2IsWritten) {
   EXPECT_NE(run.out.find("extract " + nand2_cell + ": start"), std::string::npos);
   EXPECT_NE(run.out.find("extract " + nand2_cell + ": matched, 4 devices"), std::string::npos);
   EXPECT_NE(run.out.find("Extracted 1 cell in "), std::string::npos);
+}
+
+TEST_F(ExtractCli, GdsWithoutTheCell) {
+  require_tools();
+  CliOutcome run = extract("tests/cases/extract/gds_without_the_cell.toml");
+  expect_failed(run);
+  expect_names(run, "tests/cases/extract/gds_without_the_cell.toml",
+               first_line_holding(extract_cases / "gds_without_the_cell.toml", "layout ="));
+  const std::string gds = std::string(std::getenv("PDK_ROOT")) + "/sky130_fd_sc_hdll/gds/sky130_fd_sc_hdll.gds";
+  EXPECT_NE(run.err.find("layout of sky130_fd_sc_hdll__nokit_1 is the GDS " + gds +
+                         ", which holds no cell sky130_fd_sc_hdll__nokit_1"),
+            std::string::npos);
+  EXPECT_FALSE(fs::exists(folder_ / "extract")) << "the run wrote before it checked the GDS";
+}
+
+TEST_F(ExtractCli, HdllPfetOfAnotherLengthIsRefused) {
+  require_tools();
+
+  // Write a netlist of record from the converted CDL, with the pfet at 0.15 um
+  const std::string cell = "sky130_fd_sc_hdll__inv_1";
+  fs::path converted = folder_ / "kit/hdll_cells.spice";
+  write_converted_cdl(fs::path(std::getenv("PDK_ROOT")) / "sky130_fd_sc_hdll/cdl/sky130_fd_sc_hdll.cdl", {cell},
+                      converted);
+  std::string text;
+  int shortened = 0;
+  for (std::string line : split_lines(read_text(converted))) {
+    size_t at = line.find(" l=0.18");
+    if (line.find("sky130_fd_pr__pfet_01v8_hvt") != std::string::npos && at != std::string::npos) {
+      line.replace(at, 7, " l=0.15");
+      ++shortened;
+    }
+    text += line + "\n";
+  }
+  ASSERT_EQ(shortened, 1) << "the converted inv_1 holds no single pfet of 0.18 um:\n" << read_text(converted);
+  fs::path record = folder_ / "kit/hdll_short_pfet.spice";
+  write_atomic(record, text);
+
+  CliOutcome run = extract("tests/cases/extract/hdll_short_pfet.toml");
+  expect_failed(run);
+  EXPECT_NE(run.err.find("omleak: error: " + cell + ": netgen finds property errors in the layout's devices against " +
+                         record.string() + " (a device of another size), so no extracted view is written."),
+            std::string::npos);
+  EXPECT_NE(run.err.find((folder_ / "extract" / cell / "lvs.out").string()), std::string::npos);
+  EXPECT_NE(run.err.find("l circuit1: 0.18   circuit2: 0.15"), std::string::npos);
+  EXPECT_NE(run.err.find("Property errors were found."), std::string::npos);
+  EXPECT_NE(run.out.find("extract " + cell + ": failed"), std::string::npos);
+  EXPECT_FALSE(fs::exists(folder_ / "extract" / (cell + ".spice"))) << "a view was written";
 }

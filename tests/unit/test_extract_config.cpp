@@ -150,7 +150,7 @@ const ConfigEdit config_edits[] = {
         ConfigEdit{"missing_layout", "mag/sky130_fd_sc_hd__nand2_1.mag", "mag/nokit_nand2_1.mag", "layout =",
                    "mag/nokit_nand2_1.mag"},
         ConfigEdit{"layout_not_mag", nand2_layout, "layout = \"tests/cases/extract/nand2.v\"\n", "layout =",
-                   "must be a Magic .mag file"},
+                   "must be a Magic .mag file or a GDS library .gds: "},
         ConfigEdit{"unknown_key", "magic = \"magic\"\n", "magic = \"magic\"\nmagik = \"magic\"\n", "magik",
                    "unknown key 'magik' in [extract]"},
         ConfigEdit{"missing_key", "netgen_setup = \"$PDK_ROOT/sky130A/libs.tech/netgen/sky130A_setup.tcl\"\n", "",

@@ -50,6 +50,7 @@ TEST(ExtractReport, UniqueMatch) {
   std::cout << "read the report of the kit's nand2_1 layout against the kit's SPICE\n";
   NetgenReport report = read_netgen_report(report_cases / "good.out");
   EXPECT_TRUE(report.match);
+  EXPECT_FALSE(report.property_errors);
   EXPECT_EQ(report.result, "Circuits match uniquely.");
   EXPECT_EQ(report.quoted, std::vector<std::string>{"Final result: Circuits match uniquely."});
 }
@@ -58,6 +59,7 @@ TEST(ExtractReport, PropertyErrorsAreNoMatch) {
   std::cout << "read the report of devices 0.15 um long against a record of 0.18 um\n";
   NetgenReport report = read_netgen_report(report_cases / "property.out");
   EXPECT_FALSE(report.match);
+  EXPECT_TRUE(report.property_errors);
   EXPECT_EQ(report.result, "Circuits match uniquely.");
   EXPECT_TRUE(quotes(report, "Property errors were found.")) << "the property-error line is not quoted";
   EXPECT_TRUE(quotes(report, "Netlists match uniquely with property errors."));
@@ -69,6 +71,7 @@ TEST(ExtractReport, MissingDeviceIsNoMatch) {
   std::cout << "read the report of the nand2_1 layout against a record that lacks one device\n";
   NetgenReport report = read_netgen_report(report_cases / "mismatch.out");
   EXPECT_FALSE(report.match);
+  EXPECT_FALSE(report.property_errors);
   EXPECT_EQ(report.result, "Top level cell failed pin matching.");
   EXPECT_TRUE(quotes(report, "Final result: Top level cell failed pin matching."));
   EXPECT_TRUE(quotes(report, "Netlists do not match."));
@@ -84,6 +87,7 @@ TEST(ExtractReport, ErrorLineBeforeAUniqueMatchIsNoMatch) {
   write_atomic(file, text);
   NetgenReport report = read_netgen_report(file);
   EXPECT_FALSE(report.match);
+  EXPECT_FALSE(report.property_errors);
   EXPECT_TRUE(quotes(report, "Netlists do not match."));
 }
 
