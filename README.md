@@ -69,6 +69,8 @@ Every deck of omleak loads a copy of the kit's device models that keeps only the
 
 The kit cells are written from their layouts. Each has a `layout` (the kit's Magic view) and an `extracted` path in `config/library.toml`, and `[extract]` there names Magic, netgen, their set-up files, the Tcl template `decks/extract.tcl` and the folder `build/extract/`. `omleak extract` runs Magic twice per cell and netgen once, and writes the DC view, in which every extracted resistor and every transistor's diffusion resistance is shorted and every capacitor of a value above 0 is kept, to the `extracted` path. A cell whose layout does not match its netlist of record uniquely, or matches it with property errors (a device of another size), gets no extracted view, and the run stops with netgen's lines and the name of its report (`build/extract/CELL/lvs.out`). So does a missing program, a missing layout or a garbled extraction, before anything is published.
 
+A `layout` can also name a GDS library (`.gds`), in which the cell is found by its name. The kit ships its hdll cells with no Magic view, so an hdll kit cell names the kit's whole library, `$PDK_ROOT/sky130_fd_sc_hdll/gds/sky130_fd_sc_hdll.gds`, and is matched against the converted CDL (`cdl` and `converted` in `[kit]`). Magic reads the library read-only and takes the cell's ports from `readspice` of the netlist of record before it loads the cell, because ports read straight from the GDS come out incomplete and in another order (the method, section "Layouts from a GDS library"). The extractions, the match and the DC view are then the same as for a Magic view. A layout that is neither `.mag` nor `.gds` is refused when the configuration is loaded, and a GDS that does not hold the cell, or is garbled, stops `omleak extract` before Magic runs. A cell from the GDS takes about twice as long to extract, because Magic reads every cell of the library each time.
+
 The library takes the extracted view's values, and verify and `signoff` simulate the same file. The netlist of record is characterised beside it as `CELL__record`, whose values appear only in `build/report/predictions.tsv` and the extraction report. If one kit cell names a layout, every kit cell must, because the kit's SPICE and an extracted view would both define the cell in one deck. An extracted state can read within ngspice's resolution of zero. Such a value is written as it is fitted, or as zero where the fit lies below zero, and the characterisation report lists it under "States at the floor".
 
 ## Parts and result tables

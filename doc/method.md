@@ -175,6 +175,26 @@ Each extracted cell is characterised with its netlist of record beside it in the
 
 `omleak view-ratios` writes the report "Extraction report" (doc/reports/extraction.md), with the ratio of the two views per state and corner. It explains the ratios with a second simulation of only the transistors that carry each state's leakage, once with the record's parameters and once with the extracted geometry, one ngspice session per model section. The views differ most where a stack of off transistors carries the state, as in `nand2_1` `!A&!B`, because the junction geometry moves the node between them.
 
+### Layouts from a GDS library
+
+The kit ships its hdll cells without Magic views, as GDS (`$PDK_ROOT/sky130_fd_sc_hdll/gds/sky130_fd_sc_hdll.gds`) and CDL. An hdll kit cell therefore names the whole GDS library as its `layout`, and omleak finds the cell in it by name. Its netlist of record is the converted CDL, which omleak writes from `cdl` to `converted` in `[kit]` when it loads the configuration and which then serves as the kit's `cells_spice`. A `layout` must end in `.mag` or `.gds`, or the configuration is refused at that line. Before Magic runs, `omleak extract` reads the structure names of the GDS and stops with the configuration's line, the cell and the GDS when the library holds no cell of that name. A file that is not a GDS library, or that ends before its ENDLIB record, stops the run with the file and the byte.
+
+The template reads the library with `gds readonly true`, runs `readspice` on the netlist of record and then loads the cell. The ports cannot come from the GDS alone. A devices-only extraction of each cell loaded straight after `gds read` (Magic 8.3.629, a scratch script) lost an output or an input and put the ports in another order.
+
+| cell | ports straight from the GDS | ports after `readspice` |
+|---|---|---|
+| `sky130_fd_sc_hdll__inv_1` | `VPB VNB VGND VPWR A Y` | `A VGND VNB VPB VPWR Y` |
+| `sky130_fd_sc_hdll__buf_1` | `VGND VPWR A VPB VNB` | `A VGND VNB VPB VPWR X` |
+| `sky130_fd_sc_hdll__nand2_1` | `VPB VNB VGND VPWR Y B` | `A B VGND VNB VPB VPWR Y` |
+
+From there on the cell goes through the same two extractions, the same match and the same DC view as a Magic view. netgen matches each of the three cells uniquely against the converted CDL, with no property error, and every device keeps its CDL size in microns (nfets at L 0.15 µm, hdll pfets at L 0.18 µm) and gains `ad`, `as`, `pd` and `ps`. The DC views hold 11, 28 and 28 shorted resistors and 24, 38 and 43 kept capacitors (`inv_1`, `buf_1`, `nand2_1`, `omleak extract` on `tests/cases/extract/hdll_kit.toml` at 2174149). A netlist of record whose hdll pfets are 0.15 µm long matches uniquely with property errors, and the run stops with
+
+    omleak: error: sky130_fd_sc_hdll__inv_1: netgen finds property errors in the layout's devices against RECORD (a device of another size), so no extracted view is written.
+
+followed by netgen's lines, one such message per cell.
+
+Magic reads all 334 cells of the library for every extracted cell, so a cell from the GDS costs about twice as much as one from a Magic view. `omleak extract` on `tests/cases/extract/hdll_kit.toml` at 2174149 took 7.0 to 7.3 s for the three cells on one core (`taskset -c 5`, `-j 1`, three runs) and 2.8 to 2.9 s with `-j 3` on three cores. The three hd kit cells from their Magic views took 3.2 to 3.6 s and 1.2 to 1.25 s in the same way. Magic alone took 2.6 to 2.8 s to start and read the hdll GDS, against 0.5 s to start, in a scratch script on one core.
+
 ### States at the floor
 
 Extracted states can lie far below ngspice's resolution. At `ss_n40C_1v28` the extracted `nand2_1` `!A&!B` reads 0.09 fW in verify's direct run, where its netlist of record gives 12.85 fW (section "Bounds"). A state line with any sample below ten times the resolution (2 fW), where ngspice's wander is a tenth of the reading or more, is fitted on ln(P + P0) in place of the split form, with P0 the resolution of 0.2 fW. A prediction below zero is written as zero. The characterisation report lists every written value below 2 fW (section "States at the floor"), and the extraction report gives such values as at the floor, without a ratio. The absolute bound of the cell's class governs them.
