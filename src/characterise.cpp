@@ -36,9 +36,25 @@ namespace omleak {
 
 namespace {
 
-// A library must keep these to be mapped
-const std::vector<std::string> needed_cells = {"sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__buf_1",
-                                               "sky130_fd_sc_hd__nand2_1"};
+// A library must keep a cell of each of these functions to be mapped
+struct MappingRole {
+  const char* name;
+  int inputs;
+  std::vector<bool> outputs;             // by minterm, the first input most significant
+};
+const std::vector<MappingRole> mapping_roles = {
+    {"an inverter", 1, {true, false}},
+    {"a buffer", 1, {false, true}},
+    {"a NAND2", 2, {true, true, true, false}},
+};
+
+// Whether a cell's single output has the role's truth table
+bool plays_role(const Cell& cell, const MappingRole& role) {
+  if (cell.functions.size() != 1 || static_cast<int>(cell.spec.inputs.size()) != role.inputs) return false;
+  for (const auto& state : cell.states)
+    if (state.outputs.size() != 1 || state.outputs[0] != role.outputs[state.index]) return false;
+  return cell.states.size() == role.outputs.size();
+}
 
 struct LeftOutRow {
   std::string corner;
@@ -207,10 +223,15 @@ Prediction predict_corners(const Setup& job, const std::vector<SectionRun>& runs
 
     // Keep a corner only when it can be mapped
     std::string missing;
-    for (const auto& needed : needed_cells) {
+    for (const auto& role : mapping_roles) {
       bool found = false;
-      for (const auto& entry : library.cells) found |= entry.name == needed;
-      if (!found) missing += std::string(missing.empty() ? "" : ", ") + needed;
+      std::string candidates;
+      for (const auto& cell : job.cells) {
+        if (!cell.spec.twin_of.empty() || !plays_role(cell, role)) continue;
+        candidates += std::string(candidates.empty() ? "" : ", ") + cell.spec.name;
+        for (const auto& entry : library.cells) found |= entry.name == cell.spec.name;
+      }
+      if (!found) missing += std::string(missing.empty() ? "" : ", ") + (candidates.empty() ? role.name : candidates);
     }
     if (!missing.empty()) {
       left_out.push_back({corner.name, "*", "left out whole: the library would lack " + missing});

@@ -438,7 +438,7 @@ TEST(SmallLibraryWithoutBuffer, WritesNoCorner) {
   EXPECT_FALSE(fs::exists(out / "lib/tt_025C_1v80"));
   EXPECT_FALSE(fs::exists(out / "lib/tt_150C_1v80"));
   std::string left_out = read_text(out / "report/left_out.tsv");
-  EXPECT_NE(left_out.find("tt_025C_1v80\t*\tleft out whole: the library would lack sky130_fd_sc_hd__buf_1"),
+  EXPECT_NE(left_out.find("tt_025C_1v80\t*\tleft out whole: the library would lack a buffer"),
             std::string::npos)
       << left_out;
 }
