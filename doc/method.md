@@ -179,7 +179,7 @@ Each extracted cell is characterised with its netlist of record beside it in the
 
 The kit ships its hdll cells without Magic views, as GDS (`$PDK_ROOT/sky130_fd_sc_hdll/gds/sky130_fd_sc_hdll.gds`) and CDL. An hdll kit cell therefore names the whole GDS library as its `layout`, and omleak finds the cell in it by name. Its netlist of record is the converted CDL, which omleak writes from `cdl` to `converted` in `[kit]` when it loads the configuration and which then serves as the kit's `cells_spice`. A `layout` must end in `.mag` or `.gds`, or the configuration is refused at that line. Before Magic runs, `omleak extract` reads the structure names of the GDS and stops with the configuration's line, the cell and the GDS when the library holds no cell of that name. A file that is not a GDS library, or that ends before its ENDLIB record, stops the run with the file and the byte.
 
-The template reads the library with `gds readonly true`, runs `readspice` on the netlist of record and then loads the cell. The ports cannot come from the GDS alone. A devices-only extraction of each cell loaded straight after `gds read` (Magic 8.3.629, a scratch script) lost an output or an input and put the ports in another order.
+The template reads the library with `gds readonly true`, runs `readspice` on the netlist of record and then loads the cell. The ports cannot come from the GDS alone. A devices-only extraction of each cell loaded straight after `gds read` (Magic 8.3.629, a scratch script) lost the output of `buf_1` and an input of `nand2_1`, and gave every cell its ports in another order.
 
 | cell | ports straight from the GDS | ports after `readspice` |
 |---|---|---|
