@@ -156,7 +156,7 @@ RunSpec make_spec(const Setup& job, const Section& section, const std::string& n
 }
 
 // Take a kit-shipped corner's header as it stands, else the template's units
-KitHeader corner_header(const Config& config, const Corner& corner) {
+KitHeader corner_header(const Config& config, const Corner& corner, std::optional<KitHeader>& base) {
   fs::path kit_file = config.kit_liberty(corner.name);
   if (fs::exists(kit_file)) {
     KitHeader header = read_kit_header(kit_file);
@@ -170,7 +170,8 @@ KitHeader corner_header(const Config& config, const Corner& corner) {
                   config.file.string());
     return header;
   }
-  return header_for_corner(read_kit_header(config.kit_liberty(config.kit.header_template)), corner);
+  if (!base) base = read_kit_header(config.kit_liberty(config.kit.header_template));
+  return header_for_corner(*base, corner);
 }
 
 // Header, corners and cells
@@ -210,7 +211,8 @@ Setup load_job(const CharacteriseOptions& options, bool extract) {
   for (const auto& corner : config.corners)
     for (const Section* section : job.built)
       if (corner.section == section->name) job.corners.push_back(corner);
-  for (const auto& corner : job.corners) job.headers[corner.name] = corner_header(config, corner);
+  std::optional<KitHeader> base;
+  for (const auto& corner : job.corners) job.headers[corner.name] = corner_header(config, corner, base);
   return job;
 }
 

@@ -4,6 +4,7 @@
 #include <filesystem>
 #include <map>
 #include <memory>
+#include <optional>
 #include <string>
 #include <tuple>
 #include <vector>
@@ -89,7 +90,10 @@ std::vector<std::vector<const Cell*>> split_parts(const std::vector<Cell>& cells
 // gmin, the plan, the deck template, the part's cells with their netlists, and its planned samples
 // and checks
 std::string part_fingerprint(const Setup& job, const SectionRun& run);
-KitHeader corner_header(const Config& config, const Corner& corner);
+
+// The template corner's header is read into `base` the first time that a corner needs it, because a
+// gzipped kit file is inflated whole on every read.
+KitHeader corner_header(const Config& config, const Corner& corner, std::optional<KitHeader>& base);
 
 // Header, corners and cells of the sections to build. With extract, the cells that have layouts are
 // extracted first; otherwise their views must already exist.

@@ -25,9 +25,7 @@ struct Token {
 // Liberty tokens read line by line, so the cell library after the header is never read
 class Lexer {
  public:
-  explicit Lexer(const fs::path& file) : name_(file.string()), in_(file) {
-    if (!in_) fail_in(name_, "cannot be read");
-  }
+  Lexer(std::istream& in, const fs::path& file) : name_(file.string()), in_(in) {}
 
   const std::string& name() const { return name_; }
   int line() const { return line_; }
@@ -119,7 +117,7 @@ class Lexer {
   }
 
   std::string name_;
-  std::ifstream in_;
+  std::istream& in_;
   std::string text_;
   size_t position_ = 0;
   int line_ = 0;
@@ -285,10 +283,8 @@ std::string comment(const std::string& text) {
   return "/* " + text + " */";
 }
 
-}  // namespace
-
-KitHeader read_kit_header(const fs::path& file) {
-  Lexer lexer(file);
+KitHeader read_header(std::istream& in, const fs::path& file) {
+  Lexer lexer(in, file);
   KitHeader header;
   header.file = file;
 
@@ -375,6 +371,20 @@ KitHeader read_kit_header(const fs::path& file) {
             "no operating_conditions named \"" + header.default_operating_conditions +
                 "\" (default_operating_conditions) before the first cell");
   return header;
+}
+
+}  // namespace
+
+KitHeader read_kit_header(const fs::path& file) {
+  if (is_gzip_name(file)) return parse_kit_header(read_liberty_text(file), file);
+  std::ifstream in(file);
+  if (!in) fail_in(file.string(), "cannot be read");
+  return read_header(in, file);
+}
+
+KitHeader parse_kit_header(const std::string& text, const fs::path& file) {
+  std::istringstream in(text);
+  return read_header(in, file);
 }
 
 double leakage_unit_watts(const KitHeader& header) {

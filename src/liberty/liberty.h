@@ -33,7 +33,18 @@ struct KitHeader {
 
 // Read the library attributes ahead of the first `cell` group. A missing file, a missing
 // unit or operating condition, or an unparsed statement throws an Error with file and line.
+// A file whose name ends in .gz is inflated whole first.
 KitHeader read_kit_header(const std::filesystem::path& file);
+
+// The same from text already read, with `file` named in errors
+KitHeader parse_kit_header(const std::string& text, const std::filesystem::path& file);
+
+// Whether a Liberty file is read through zlib: its name ends in .gz
+bool is_gzip_name(const std::filesystem::path& file);
+
+// Text of a Liberty file, inflated whole when its name ends in .gz. A missing file, or gzip data
+// that is truncated, garbled or followed by other bytes, throws an Error naming the file.
+std::string read_liberty_text(const std::filesystem::path& file);
 
 // The header's leakage_power_unit in watts ("1nW" -> 1e-9)
 double leakage_unit_watts(const KitHeader& header);
