@@ -15,6 +15,7 @@
 #include "util/error.h"
 #include "util/interrupt.h"
 #include "util/process.h"
+#include "verify/detail.h"
 #include "verify/verify.h"
 #include "viewratios/viewratios.h"
 
@@ -271,6 +272,7 @@ int run_command(int argc, char** argv) {
     }
     if (*multiplier_command) {
       multiplier.root = root_path;
+      multiplier.library_name = omleak::verify::read_config(root_path / config, root_path).library_name;
       multiplier.out = root_path / out;
       multiplier.report = root_path / multiplier_report;
       multiplier.libraries = written_libraries(multiplier_libraries, root_path / out / "lib");

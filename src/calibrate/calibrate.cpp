@@ -18,16 +18,26 @@ namespace omleak {
 
 namespace calibrate {
 
-WrittenLibrary read_written(const fs::path& file, const std::set<std::string>& cells) {
+WrittenLibrary read_written(const fs::path& file, const std::set<std::string>& cells,
+                            const std::string& library_name) {
   WrittenLibrary library;
   library.file = file;
   KitHeader header = read_kit_header(file);
   library.unit_w = leakage_unit_watts(header);
-  const std::string prefix = "omleak__";
+  const std::string prefix = library_name + "__";
   if (header.library.compare(0, prefix.size(), prefix) != 0 || header.library.size() == prefix.size())
-    fail_in(file.string(), "library " + header.library + " is not named omleak__CORNER");
+    fail_in(file.string(), "library " + header.library + " is not named " + library_name + "__CORNER");
   library.corner = header.library.substr(prefix.size());
   library.cells = read_cells(read_text(file), file.string(), cells);
+  return library;
+}
+
+ShippedLibrary read_shipped(const fs::path& file, const std::set<std::string>& cells) {
+  ShippedLibrary library;
+  library.file = file;
+  std::string text = read_liberty_text(file);
+  library.unit_w = leakage_unit_watts(parse_kit_header(text, file));
+  library.cells = read_cells(text, file.string(), cells);
   return library;
 }
 
@@ -49,11 +59,50 @@ std::vector<StateRatio> state_ratios(const CellLeakage& own, double own_unit_w, 
   return ratios;
 }
 
+CornerComparison compare_corner(const WrittenLibrary& written, const ShippedLibrary& shipped,
+                                const std::set<std::string>& kit_cells) {
+  CornerComparison comparison;
+  const std::string shipped_file = shipped.file.string();
+  for (const auto& name : kit_cells) {
+    auto own = written.cells.find(name);
+    if (own == written.cells.end()) {
+      comparison.absent.push_back(name);
+      continue;
+    }
+    auto kit = shipped.cells.find(name);
+    if (kit == shipped.cells.end()) fail_in(shipped_file, "has no cell " + name);
+
+    // Tell a cell without any shipped leakage from one that lacks only the states
+    const CellLeakage& cell = kit->second;
+    if (cell.states.empty()) {
+      if (!cell.other_groups.empty())
+        fail_at(shipped_file, cell.other_groups.front(),
+                "cell " + name + " has a leakage_power group without a when, and none with one");
+      if (cell.cell_leakage && *cell.cell_leakage != 0)
+        fail_at(shipped_file, cell.cell_leakage_line,
+                "cell " + name + " has a cell_leakage_power above 0 but no leakage_power group");
+      comparison.without_leakage.push_back(name);
+      continue;
+    }
+    comparison.cells.push_back({name, state_ratios(own->second, written.unit_w, cell, shipped.unit_w,
+                                                   written.file.string(), shipped_file)});
+  }
+  return comparison;
+}
+
 }  // namespace calibrate
 
 namespace {
 
 using namespace calibrate;
+
+// Items separated by commas, or none
+std::string joined(const std::vector<std::string>& items) {
+  if (items.empty()) return "none";
+  std::string text;
+  for (const auto& item : items) text += (text.empty() ? "" : ", ") + item;
+  return text;
+}
 
 // Input levels of a minterm, by the inputs' order
 std::map<std::string, int> minterm_levels(const LeakageGroup& state, const std::vector<std::string>& inputs,
@@ -186,7 +235,7 @@ int run_calibrate(const CalibrateOptions& options) {
   // Read the written libraries
   std::cerr << "calibrate: reading " << options.libraries.size() << " written libraries\n";
   std::vector<WrittenLibrary> written;
-  for (const auto& file : options.libraries) written.push_back(read_written(file, kit_cells));
+  for (const auto& file : options.libraries) written.push_back(read_written(file, kit_cells, config.library_name));
   std::sort(written.begin(), written.end(),
             [](const WrittenLibrary& a, const WrittenLibrary& b) { return a.corner < b.corner; });
   for (size_t i = 1; i < written.size(); ++i)
@@ -200,8 +249,7 @@ int run_calibrate(const CalibrateOptions& options) {
   struct Shipped {
     fs::path file;
     bool present = false;
-    double unit_w = 0;
-    std::map<std::string, CellLeakage> cells;
+    ShippedLibrary library;
   };
   std::vector<Shipped> shipped(written.size());
   for (size_t i = 0; i < written.size(); ++i) {
@@ -213,9 +261,7 @@ int run_calibrate(const CalibrateOptions& options) {
   }
   std::cerr << "calibrate: reading the shipped tables\n";
   run_parallel(written.size(), options.workers, [&](size_t i) {
-    if (!shipped[i].present) return;
-    shipped[i].unit_w = leakage_unit_watts(read_kit_header(shipped[i].file));
-    shipped[i].cells = read_cells(read_text(shipped[i].file), shipped[i].file.string(), kit_cells);
+    if (shipped[i].present) shipped[i].library = read_shipped(shipped[i].file, kit_cells);
   });
 
   // Ratio of every state at every shipped corner
@@ -225,24 +271,22 @@ int run_calibrate(const CalibrateOptions& options) {
     PairCount pairs;
   };
   std::vector<Row> rows;
-  std::vector<std::string> unshipped, absent;
+  std::vector<std::string> unshipped, absent, no_leakage_corners, no_leakage_cells;
   for (size_t i = 0; i < written.size(); ++i) {
     const WrittenLibrary& library = written[i];
     if (!shipped[i].present) {
       unshipped.push_back(library.corner);
       continue;
     }
-    for (const auto& name : kit_cells) {
-      auto own = library.cells.find(name);
-      if (own == library.cells.end()) {
-        absent.push_back(name + " at " + library.corner);
-        continue;
-      }
-      auto kit = shipped[i].cells.find(name);
-      if (kit == shipped[i].cells.end()) fail_in(shipped[i].file.string(), "has no cell " + name);
-      Row row{name, library.corner, config.corner(library.corner)->section, {}, {}};
-      row.states = state_ratios(own->second, library.unit_w, kit->second, shipped[i].unit_w,
-                                library.file.string(), shipped[i].file.string());
+    CornerComparison comparison = compare_corner(library, shipped[i].library, kit_cells);
+    for (const auto& name : comparison.absent) absent.push_back(name + " at " + library.corner);
+    if (comparison.cells.empty() && !comparison.without_leakage.empty()) {
+      no_leakage_corners.push_back(library.corner);
+    } else {
+      for (const auto& name : comparison.without_leakage) no_leakage_cells.push_back(name + " at " + library.corner);
+    }
+    for (auto& cell : comparison.cells) {
+      Row row{cell.cell, library.corner, config.corner(library.corner)->section, std::move(cell.states), {}};
       std::vector<double> own_w, shipped_w;
       for (const auto& state : row.states) {
         own_w.push_back(state.own_w);
@@ -252,7 +296,11 @@ int run_calibrate(const CalibrateOptions& options) {
       rows.push_back(row);
     }
   }
-  if (rows.empty()) throw Error("calibrate: no written corner has a shipped table");
+  if (rows.empty())
+    throw Error("calibrate: no written corner has shipped leakage of a kit cell (without a shipped table: " +
+                joined(unshipped) + "; shipped without leakage: " + joined(no_leakage_corners) + ")");
+  for (const auto& corner : no_leakage_corners)
+    std::cerr << "calibrate: the shipped table of " << corner << " holds no leakage of the kit cells\n";
 
   // Devices of the kit cells, from the netlist that their values were written from
   std::string cells_text = read_text(config.cells_spice);
@@ -485,18 +533,13 @@ int run_calibrate(const CalibrateOptions& options) {
                       ratios[worst], where[worst], misranked, counted);
   }
   md += "\n";
-  md += "Written corners without a shipped table, so without a ratio: " +
-        (unshipped.empty() ? std::string("none") : [&] {
-          std::string list;
-          for (const auto& corner : unshipped) list += (list.empty() ? "" : ", ") + corner;
-          return list;
-        }()) + ".\n\n";
-  md += "Kit cells that a written corner with a shipped table leaves out: " +
-        (absent.empty() ? std::string("none") : [&] {
-          std::string list;
-          for (const auto& entry : absent) list += (list.empty() ? "" : ", ") + entry;
-          return list;
-        }()) + ".\n\n";
+  md += "Written corners without a shipped table, so without a ratio: " + joined(unshipped) + ".\n\n";
+  md += "Written corners whose shipped table holds no leakage for any kit cell, neither a `leakage_power` group nor "
+        "a `cell_leakage_power` above 0, so without a ratio: " + joined(no_leakage_corners) + ".\n\n";
+  if (!no_leakage_cells.empty())
+    md += "Kit cells without shipped leakage at a corner where other kit cells have it: " + joined(no_leakage_cells) +
+          ".\n\n";
+  md += "Kit cells that a written corner with a shipped table leaves out: " + joined(absent) + ".\n\n";
 
   // Per cell and corner
   md += "## Ratios per state and corner\n\n";
@@ -590,8 +633,10 @@ int run_calibrate(const CalibrateOptions& options) {
   md += "\n|---|";
   for (size_t k = 0; k < kinds.size(); ++k) md += "---|";
   md += "\n";
+  std::set<std::string> compared;
+  for (const auto& row : rows) compared.insert(row.corner);
   for (size_t c = 0; c < written.size(); ++c) {
-    if (!shipped[c].present) continue;
+    if (!compared.count(written[c].corner)) continue;
     const DeviceRun& run = run_of(config.corner(written[c].corner)->section, false);
     md += "| " + written[c].corner + " |";
     for (size_t k = 0; k < kinds.size(); ++k) md += fmt::format(" {:.4g} |", run.powers[c][2 * k] * 1e12);
@@ -602,7 +647,8 @@ int run_calibrate(const CalibrateOptions& options) {
   fs::create_directories(options.report.parent_path());
   write_atomic(options.report, md);
   std::cerr << "calibrate: " << rows.size() << " cell corners compared, " << unshipped.size()
-            << " written corners without a shipped table; report " << options.report.string() << "\n";
+            << " written corners without a shipped table, " << no_leakage_corners.size()
+            << " with a shipped table that holds no leakage; report " << options.report.string() << "\n";
   return 0;
 }
 

@@ -36,7 +36,9 @@ struct CellLeakage {
   std::vector<std::string> inputs;      // pins with direction input, in file order
   std::vector<std::pair<std::string, std::string>> outputs;   // output pins and their functions
   std::vector<LeakageGroup> states;     // groups with a when
+  std::vector<int> other_groups;        // lines of leakage_power groups without a when
   std::optional<double> cell_leakage;   // leakage_power_unit
+  int cell_leakage_line = 0;
 };
 
 // Cells named in `wanted` that the file holds, or every cell when `wanted` is empty

@@ -202,7 +202,10 @@ CellLeakage read_cell(const Node& group, const std::string& file) {
       const Node* when = attribute(child, "when", file);
       const Node* value = attribute(child, "value", file);
       if (!value) fail_at(file, child.line, "leakage_power group without a value");
-      if (!when) continue;
+      if (!when) {
+        cell.other_groups.push_back(child.line);
+        continue;
+      }
       double number = 0;
       try {
         number = parse_double(value->value, "value");
@@ -213,6 +216,7 @@ CellLeakage read_cell(const Node& group, const std::string& file) {
     } else if (!child.group && child.name == "cell_leakage_power") {
       try {
         cell.cell_leakage = parse_double(child.value, "cell_leakage_power");
+        cell.cell_leakage_line = child.line;
       } catch (const Error& error) {
         fail_at(file, child.line, error.what());
       }

@@ -68,7 +68,7 @@ int run_multiplier(const MultiplierOptions& options) {
   std::cerr << "multiplier: reading " << options.libraries.size() << " written libraries\n";
   std::map<std::string, WrittenLibrary> libraries;
   for (const auto& file : options.libraries) {
-    WrittenLibrary library = read_written(file, {});
+    WrittenLibrary library = read_written(file, {}, options.library_name);
     std::string corner = library.corner;
     if (libraries.count(corner)) fail_in(file.string(), "writes corner " + corner + " a second time");
     libraries.emplace(corner, std::move(library));

@@ -11,6 +11,7 @@
 
 #include "util/error.h"
 #include "util/files.h"
+#include "util/library_name.h"
 
 namespace omleak {
 
@@ -18,6 +19,10 @@ namespace {
 
 int line_of(const toml::node& node) {
   return std::max(1, static_cast<int>(node.source().begin.line));
+}
+
+bool ends_with(const std::string& text, const std::string& end) {
+  return text.size() >= end.size() && text.compare(text.size() - end.size(), end.size(), end) == 0;
 }
 
 toml::table parse_toml(const fs::path& file) {
@@ -223,11 +228,19 @@ Config load_config(const fs::path& file, const fs::path& root) {
   const std::string name = file.string();
   toml::table document = parse_toml(file);
   Fields top(document, name, "the configuration",
-             {"kit", "simulation", "plan", "section", "cell", "corner", "left_out", "slurm", "extract"});
+             {"kit", "simulation", "plan", "section", "cell", "corner", "left_out", "slurm", "extract", "library"});
 
   Config config;
   config.file = file;
   config.root = root;
+
+  // Read the library name
+  if (top.find("library")) {
+    Fields library(top.table("library"), name, "[library]", {"name"});
+    config.library_name = library.text("name");
+    std::string problem = library_name_problem(config.library_name);
+    if (!problem.empty()) fail_at(name, line_of(library.need("name")), problem);
+  }
 
   // Read the kit paths
   {
@@ -240,6 +253,8 @@ Config load_config(const fs::path& file, const fs::path& root) {
     config.kit.header_template = kit.text("header_template");
     if (config.kit.liberty_pattern.find("{corner}") == std::string::npos)
       fail_at(name, line_of(kit.need("liberty")), "'liberty' must hold the {corner} placeholder");
+    if (!ends_with(config.kit.liberty_pattern, ".lib") && !ends_with(config.kit.liberty_pattern, ".lib.gz"))
+      fail_at(name, line_of(kit.need("liberty")), "'liberty' must end in .lib, or in .lib.gz for gzipped files");
     if (config.kit.header_template.empty())
       fail_at(name, line_of(kit.need("header_template")), "'header_template' is empty");
 

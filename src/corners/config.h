@@ -97,6 +97,7 @@ struct ExtractSettings {
 struct Config {
   std::filesystem::path file;
   std::filesystem::path root;            // project root: relative paths start here
+  std::string library_name = "omleak";   // [library] name: files and libraries are NAME__CORNER
   Kit kit;
   double gmin = 0;                       // S, from the floor study
   double resolution_fw = 0.2;            // ngspice's wander at gmin

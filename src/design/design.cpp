@@ -13,6 +13,7 @@
 #include "design/detail.h"
 #include "util/error.h"
 #include "util/files.h"
+#include "util/library_name.h"
 #include "util/process.h"
 #include "verify/detail.h"
 
@@ -121,8 +122,8 @@ int run_design(const DesignOptions& options) {
   std::map<std::string, std::map<std::string, CellModel>> models;
   for (const auto& name : cases.corners) {
     if (!config.corner(name)) fail_in(options.cases.string(), "corner " + name + " is not in " + config.file.string());
-    fs::path library = options.out / "lib" / name / ("omleak__" + name + ".lib");
-    calibrate::WrittenLibrary written = calibrate::read_written(library, {});
+    fs::path library = options.out / "lib" / name / (corner_library(config.library_name, name) + ".lib");
+    calibrate::WrittenLibrary written = calibrate::read_written(library, {}, config.library_name);
     if (written.corner != name) fail_in(library.string(), "is not the library of corner " + name);
     models[name] = cell_models(written.cells, written.unit_w, library.string());
   }
@@ -137,7 +138,7 @@ int run_design(const DesignOptions& options) {
       run.design = &design;
       run.corner = config.corner(name);
       run.folder = fs::absolute(options.out / "design" / design.name / name);
-      run.library = fs::absolute(options.out / "lib" / name / ("omleak__" + name + ".lib"));
+      run.library = fs::absolute(options.out / "lib" / name / (corner_library(config.library_name, name) + ".lib"));
       fs::create_directories(run.folder);
       if (!design.verilog.empty()) {
         run.netlist_file = run.folder / "mapped.v";

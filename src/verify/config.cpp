@@ -5,6 +5,7 @@
 
 #include "util/error.h"
 #include "util/files.h"
+#include "util/library_name.h"
 #include "verify/detail.h"
 
 namespace omleak::verify {
@@ -13,6 +14,10 @@ namespace {
 
 int line_of(const toml::node& node) {
   return static_cast<int>(node.source().begin.line);
+}
+
+bool ends_with(const std::string& text, const std::string& end) {
+  return text.size() >= end.size() && text.compare(text.size() - end.size(), end.size(), end) == 0;
 }
 
 toml::table parse_toml(const fs::path& file) {
@@ -95,12 +100,26 @@ VerifyConfig read_config(const fs::path& file, const fs::path& root) {
   config.file = file;
   const std::string where = file.string();
 
+  // Read the library name
+  if (const toml::node* node = document.get("library")) {
+    const toml::table* library = node->as_table();
+    if (!library) fail_at(where, line_of(*node), "[library] is not a table");
+    for (auto&& [key, value] : *library)
+      if (key.str() != "name")
+        fail_at(where, static_cast<int>(key.source().begin.line), "unknown key " + std::string(key.str()) + " in [library]");
+    config.library_name = string_at(*library, "name", file);
+    std::string problem = library_name_problem(config.library_name);
+    if (!problem.empty()) fail_at(where, line_of(*library->get("name")), problem);
+  }
+
   // Read the kit paths
   const toml::table& kit = table_at(document, "kit", file);
   config.models = expand_env(string_at(kit, "models", file), where + ": [kit] models");
   config.cells_spice =
       expand_env(string_at(kit, "cells_spice", file), where + ": [kit] cells_spice");
   config.kit_liberty = expand_env(string_at(kit, "liberty", file), where + ": [kit] liberty");
+  if (!ends_with(config.kit_liberty, ".lib") && !ends_with(config.kit_liberty, ".lib.gz"))
+    fail_at(where, line_of(*kit.get("liberty")), "[kit] liberty must end in .lib, or in .lib.gz for gzipped files");
 
   // Read the simulator settings
   const toml::table& simulation = table_at(document, "simulation", file);

@@ -37,6 +37,7 @@ struct ConfigCell {
 
 struct VerifyConfig {
   fs::path file;
+  std::string library_name = "omleak";   // libraries are NAME__CORNER
   fs::path models;
   fs::path cells_spice;
   std::string kit_liberty;    // shipped Liberty, {corner} standing for the corner's name

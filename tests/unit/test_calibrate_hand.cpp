@@ -21,7 +21,7 @@ std::map<std::string, CellLeakage> shipped(const std::string& name) {
 
 std::string error_of(const std::string& name) {
   try {
-    WrittenLibrary own = read_written(cases + "own_tt_025C_1v80.lib", {"sky130_fd_sc_hd__nand2_1"});
+    WrittenLibrary own = read_written(cases + "own_tt_025C_1v80.lib", {"sky130_fd_sc_hd__nand2_1"}, "omleak");
     auto cells = shipped(name);
     state_ratios(own.cells.at("sky130_fd_sc_hd__nand2_1"), own.unit_w, cells.at("sky130_fd_sc_hd__nand2_1"), 1e-12,
                  "own.lib", name);
@@ -34,7 +34,7 @@ std::string error_of(const std::string& name) {
 }  // namespace
 
 TEST(CalibrateHand, RatioOfTheOutputLowStateOfNand2) {
-  WrittenLibrary own = read_written(cases + "own_tt_025C_1v80.lib", {"sky130_fd_sc_hd__nand2_1"});
+  WrittenLibrary own = read_written(cases + "own_tt_025C_1v80.lib", {"sky130_fd_sc_hd__nand2_1"}, "omleak");
   EXPECT_EQ(own.corner, "tt_025C_1v80");
   EXPECT_DOUBLE_EQ(own.unit_w, 1e-9);
   auto cells = shipped("shipped_tt_025C_1v80.lib");
@@ -66,8 +66,8 @@ TEST(CalibrateHand, MissingGarbledOrCutShippedStateFails) {
 }
 
 TEST(CalibrateHand, MultiplierErrorOfNand2AtTheHotCorner) {
-  WrittenLibrary base = read_written(cases + "own_tt_025C_1v80.lib", {});
-  WrittenLibrary hot = read_written(cases + "own_tt_100C_1v80.lib", {});
+  WrittenLibrary base = read_written(cases + "own_tt_025C_1v80.lib", {}, "omleak");
+  WrittenLibrary hot = read_written(cases + "own_tt_100C_1v80.lib", {}, "omleak");
 
   // The inverter's cell_leakage_power goes from 2.0e-3 to 1.5e-2 nW, a factor of 7.5
   double factor = corner_factor(base, hot, "sky130_fd_sc_hd__inv_1");
@@ -92,8 +92,8 @@ TEST(CalibrateHand, MultiplierErrorOfNand2AtTheHotCorner) {
 }
 
 TEST(CalibrateHand, FactorNeedsTheReferenceCell) {
-  WrittenLibrary base = read_written(cases + "own_tt_025C_1v80.lib", {});
-  WrittenLibrary hot = read_written(cases + "own_tt_100C_1v80.lib", {"sky130_fd_sc_hd__nand2_1"});
+  WrittenLibrary base = read_written(cases + "own_tt_025C_1v80.lib", {}, "omleak");
+  WrittenLibrary hot = read_written(cases + "own_tt_100C_1v80.lib", {"sky130_fd_sc_hd__nand2_1"}, "omleak");
   EXPECT_THROW(corner_factor(base, hot, "sky130_fd_sc_hd__inv_1"), Error);
   EXPECT_THROW(corner_factor(base, base, "nokit_inv_1"), Error);
 }

@@ -240,6 +240,45 @@ TEST_F(SmallLibrary, CollectRepeatsTheLibraries) {
     EXPECT_EQ(read_text(out / "lib" / corner / ("omleak__" + corner + ".lib")), text) << corner;
 }
 
+// Write, verify and publish under the name of the configuration's [library] table, from the same tables
+TEST_F(SmallLibrary, CollectUnderAnotherLibraryName) {
+  ASSERT_EQ(status_, 0);
+  const fs::path out = copy_of(*out_, "small_named");
+  const std::string small = read_text(source / "tests/cases/characterise/small.toml");
+  fs::path named = fresh_folder("named_config") / "small.toml";
+  write_atomic(named, "[library]\nname = \"omleak_small\"\n\n" + small);
+  CharacteriseOptions options = options_for("small.toml", out);
+  options.config = named;
+  options.collect = true;
+  ASSERT_EQ(run_characterise(options), 0);
+
+  // The same text under the new name, and no file of the old name left
+  for (const std::string corner : {"tt_025C_1v80", "tt_150C_1v80"}) {
+    fs::path file = out / "lib" / corner / ("omleak_small__" + corner + ".lib");
+    ASSERT_TRUE(fs::is_regular_file(file)) << file;
+    std::string text = read_text(file);
+    std::string before = read_text(*out_ / "lib" / corner / ("omleak__" + corner + ".lib"));
+    const std::string old_line = "library (\"omleak__" + corner + "\")";
+    size_t at = before.find(old_line);
+    ASSERT_NE(at, std::string::npos);
+    EXPECT_EQ(text, before.replace(at, old_line.size(), "library (\"omleak_small__" + corner + "\")")) << corner;
+    EXPECT_FALSE(fs::exists(out / "lib" / corner / ("omleak__" + corner + ".lib"))) << corner;
+  }
+
+  // A malformed name stops the run at its line and leaves the published files alone
+  fs::path malformed = fresh_folder("malformed_name") / "small.toml";
+  write_atomic(malformed, "[library]\nname = \"omleak small\"\n\n" + small);
+  options.config = malformed;
+  try {
+    run_characterise(options);
+    ADD_FAILURE() << "a malformed library name was used";
+  } catch (const Error& error) {
+    EXPECT_EQ(std::string(error.what()).rfind(malformed.string() + ":2: library name 'omleak small'", 0), 0u)
+        << error.what();
+  }
+  EXPECT_TRUE(fs::is_regular_file(out / "lib/tt_025C_1v80/omleak_small__tt_025C_1v80.lib"));
+}
+
 // Refuse tables made with another plan, and publish nothing new
 TEST_F(SmallLibrary, CollectRefusesTablesOfOtherInputs) {
   ASSERT_EQ(status_, 0);

@@ -250,6 +250,29 @@ TEST_F(CliBadInput, MultiplierWithoutTheBaseCorner) {
   EXPECT_FALSE(fs::exists(folder_ / "multiplier.md")) << "a failed run wrote its report";
 }
 
+// Read libraries of the configuration's [library] name, and refuse them under the default name
+TEST_F(CliBadInput, MultiplierTakesTheConfiguredLibraryName) {
+  const std::vector<std::string> tail = {"multiplier", "--reference", "caltest_inv_1", "--plot-cell", "caltest_inv_1",
+                                         "--report", (folder_ / "multiplier.md").string(),
+                                         "tests/cases/calibrate/caltest__tt_025C_1v80.lib",
+                                         "tests/cases/calibrate/caltest__ss_n40C_1v44.lib"};
+  std::vector<std::string> unnamed = {"--root", source.string(), "--out", out_.string()};
+  unnamed.insert(unnamed.end(), tail.begin(), tail.end());
+  CliOutcome refused = run(unnamed);
+  expect_failed(refused);
+  EXPECT_NE(refused.err.find("library caltest__tt_025C_1v80 is not named omleak__CORNER"), std::string::npos)
+      << refused.err;
+  EXPECT_FALSE(fs::exists(folder_ / "multiplier.md"));
+
+  std::vector<std::string> named = {"--root", source.string(), "--config", "tests/cases/calibrate/caltest.toml",
+                                    "--out", out_.string()};
+  named.insert(named.end(), tail.begin(), tail.end());
+  CliOutcome outcome = run(named);
+  EXPECT_TRUE(outcome.exited);
+  EXPECT_EQ(outcome.code, 0) << outcome.err;
+  EXPECT_TRUE(fs::exists(folder_ / "multiplier.md"));
+}
+
 // Name a mistyped subcommand and list the valid ones
 TEST_F(CliBadInput, UnknownSubcommand) {
   CliOutcome outcome = run({"--out", out_.string(), "-j", "2", "charactrise"});

@@ -188,7 +188,8 @@ INSTANTIATE_TEST_SUITE_P(
                     GarbledCase{"missing_netlist.toml", "does not exist"},
                     GarbledCase{"missing_verilog.toml", "does not exist"},
                     GarbledCase{"missing_verilog_key.toml", "has no 'verilog'"},
-                    GarbledCase{"unknown_table.toml", "unknown key 'library'"},
+                    GarbledCase{"unknown_table.toml", "unknown key 'libraries'"},
+                    GarbledCase{"library_unknown_key.toml", "unknown key 'cells' in [library]"},
                     GarbledCase{"missing_table.toml", "has no 'plan'"},
                     GarbledCase{"duplicate_pin.toml", "pin A twice"},
                     GarbledCase{"left_out_unknown.toml", "corner 'nokit_025C_1v80'"}),
@@ -200,10 +201,17 @@ INSTANTIATE_TEST_SUITE_P(
 // Values just past each limit, written over a copy of the minimal case
 struct Limit {
   const char* name;
-  const char* old_text;
-  const char* new_text;
+  std::string old_text;
+  std::string new_text;
   const char* fragment;
 };
+
+// A [library] table after the kit's last line, so that its name is the changed text's last line
+const char* const range_line = "vdd_range_v = [1.28, 1.95]";
+
+std::string library_table(const std::string& name) {
+  return std::string(range_line) + "\n\n[library]\nname = " + name;
+}
 
 std::ostream& operator<<(std::ostream& out, const Limit& limit) { return out << limit.name; }
 
@@ -214,7 +222,7 @@ TEST_P(CornersLimit, ThrowsAtChangedLine) {
   std::string text = read_text(case_dir / "minimal.toml");
   size_t at = text.find(limit.old_text);
   ASSERT_NE(at, std::string::npos) << limit.old_text;
-  text.replace(at, std::string(limit.old_text).size(), limit.new_text);
+  text.replace(at, limit.old_text.size(), limit.new_text);
   std::string changed = limit.new_text;
   int line = 1 + static_cast<int>(std::count(text.begin(), text.begin() + static_cast<long>(at), '\n') +
                                   std::count(changed.begin(), changed.end(), '\n'));
@@ -247,6 +255,21 @@ INSTANTIATE_TEST_SUITE_P(
         Limit{"short_range", "temp_range_c = [-40.0, 125.0]", "temp_range_c = [-40.0]", "two temperatures"},
         Limit{"no_placeholder", "sky130_fd_sc_hd__{corner}.lib", "sky130_fd_sc_hd__tt_025C_1v80.lib",
               "{corner}"},
+        Limit{"bz2_liberty", "sky130_fd_sc_hd__{corner}.lib\"", "sky130_fd_sc_hd__{corner}.lib.bz2\"",
+              "must end in .lib, or in .lib.gz"},
+        Limit{"gz_without_lib", "sky130_fd_sc_hd__{corner}.lib\"", "sky130_fd_sc_hd__{corner}.gz\"",
+              "must end in .lib, or in .lib.gz"},
+        Limit{"empty_library_name", range_line, library_table("\"\""), "library name is empty"},
+        Limit{"spaced_library_name", range_line, library_table("\"omleak hdll\""), "only letters, digits"},
+        Limit{"slashed_library_name", range_line, library_table("\"omleak/hdll\""), "only letters, digits"},
+        Limit{"quoted_library_name", range_line, library_table("\"omleak\\\"hdll\""), "only letters, digits"},
+        Limit{"digit_library_name", range_line, library_table("\"1omleak\""), "must start with a letter"},
+        Limit{"doubled_underscore_name", range_line, library_table("\"omleak__hdll\""), "two underscores in a row"},
+        Limit{"trailing_underscore_name", range_line, library_table("\"omleak_\""), "must not end with an underscore"},
+        Limit{"long_library_name", range_line, library_table("\"" + std::string(65, 'a') + "\""),
+              "longer than 64 characters"},
+        Limit{"number_library_name", range_line, library_table("3"), "'name' must be a string"},
+        Limit{"nameless_library", range_line, std::string(range_line) + "\n\n[library]", "[library] has no 'name'"},
         Limit{"zero_vdd", "vdd = 1.80", "vdd = 0.0", "vdd must be above 0"},
         Limit{"vdd_above_range", "vdd = 1.80", "vdd = 1.951", "vdd 1.951 V lies outside the devices' range"},
         Limit{"vdd_below_range", "vdd = 1.80", "vdd = 1.279", "vdd 1.279 V lies outside the devices' range"},
@@ -289,4 +312,32 @@ TEST(CornersConfig, LeftOutEntriesAreRead) {
   EXPECT_EQ(config.left_out[0].corner, "tt_025C_1v80");
   EXPECT_EQ(config.left_out[0].cell, "omleak_nand4_1");
   EXPECT_EQ(config.left_out[0].reason, "misses by 7%");
+}
+
+// A configuration without [library] names its libraries omleak, and one with it takes its name
+TEST(CornersConfig, LibraryNameDefaultsAndLoads) {
+  EXPECT_EQ(load_config(case_dir / "minimal.toml", source_dir).library_name, "omleak");
+  for (const std::string& name : {std::string("omleak_hdll"), std::string("L2"), std::string(64, 'a')}) {
+    std::string text = read_text(case_dir / "minimal.toml");
+    size_t at = text.find(range_line);
+    ASSERT_NE(at, std::string::npos);
+    text.replace(at, std::string(range_line).size(), library_table("\"" + name + "\""));
+    fs::path file = fs::path(OMLEAK_BINARY_DIR) / "corners_config_cases" / "library_name.toml";
+    write_atomic(file, text);
+    EXPECT_EQ(load_config(file, source_dir).library_name, name);
+  }
+}
+
+// A gzipped kit Liberty pattern loads and names its files as written
+TEST(CornersConfig, GzippedLibertyPatternLoads) {
+  std::string text = read_text(case_dir / "minimal.toml");
+  const std::string plain = "sky130_fd_sc_hd__{corner}.lib\"";
+  size_t at = text.find(plain);
+  ASSERT_NE(at, std::string::npos);
+  text.replace(at, plain.size(), "sky130_fd_sc_hd__{corner}.lib.gz\"");
+  fs::path file = fs::path(OMLEAK_BINARY_DIR) / "corners_config_cases" / "gzipped_liberty.toml";
+  write_atomic(file, text);
+  Config config = load_config(file, source_dir);
+  EXPECT_EQ(config.kit_liberty("tt_025C_1v80"),
+            pdk_root() + "/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib.gz");
 }

@@ -23,7 +23,7 @@ const std::string library = source + "/tests/cases/calibrate/own_tt_025C_1v80.li
 Netlist two_cells() { return parse_netlist(read_text(cases + "two_cells.v"), cases + "two_cells.v"); }
 
 std::map<std::string, CellModel> models() {
-  calibrate::WrittenLibrary written = calibrate::read_written(library, {});
+  calibrate::WrittenLibrary written = calibrate::read_written(library, {}, "omleak");
   return cell_models(written.cells, written.unit_w, library);
 }
 

@@ -8,7 +8,7 @@ lef = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef"
 header_template = "tt_025C_1v80"
 vdd_range_v = [1.28, 1.95]
 
-[library]  # the error names this line
+[libraries]  # the error names this line
 cells = []
 
 [simulation]
