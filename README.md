@@ -16,9 +16,9 @@ omleak characterises the state-dependent leakage of standard cells and writes it
 | Slurm (`sbatch`, `squeue`, `scontrol`) | running the parts of the sections as a job array; `tests/run.sh` starts a one-node cluster from Debian's `slurm-wlm` |
 | CMake, Ninja, g++ | the build |
 | ccache | the build of `tests/run.sh`, so that the fault build of a patched copy compiles only what its patch touches |
-| Eigen, toml++, CLI11, fmt, GoogleTest | Debian packages `libeigen3-dev libtomlplusplus-dev libcli11-dev libfmt-dev libgtest-dev` |
+| Eigen, toml++, CLI11, fmt, GoogleTest, zlib | Debian packages `libeigen3-dev libtomlplusplus-dev libcli11-dev libfmt-dev libgtest-dev zlib1g-dev` |
 
-`$PDK_ROOT` must hold `sky130A`. The kit's cells, models, headers and LEF are read from it at run time and are never copied into the repository.
+`$PDK_ROOT` must hold `sky130A`. The kit's cells, models, headers and LEF are read from it at run time and are never copied into the repository. The kit's Liberty may be gzipped, as the hdll files are, when `liberty` under `[kit]` ends in `.lib.gz`. omleak then inflates each file whole with zlib, and a truncated or garbled file stops the command with its path.
 
 ## Set up
 
@@ -38,7 +38,7 @@ On two pinned cores (`taskset -c 0,1`) the whole `.ci/run` took 21.8 minutes on 
 
 | command | does |
 |---|---|
-| `omleak characterise` | simulates, fits and refines each part of each section, writes `build/stage/`, verifies it, and publishes what passes to `build/lib/CORNER/omleak__CORNER.lib`, with reports in `build/report/` |
+| `omleak characterise` | simulates, fits and refines each part of each section, writes `build/stage/`, verifies it, and publishes what passes to `build/lib/CORNER/NAME__CORNER.lib` (section "Library name"), with reports in `build/report/` |
 | `omleak characterise --collect` | refits, verifies and publishes from the result tables and extracted views already in `build/`, and refuses a table of other inputs |
 | `omleak extract` | extracts every cell that names a `layout` with Magic, matches it with netgen against its netlist of record, and writes its DC view; `characterise` runs it first |
 | `omleak view-ratios` | the extracted views against their netlists of record, per state and corner, and against runs of their leaking transistors alone; reads `report/predictions.tsv` under the build folder (`--out`) and writes `doc/reports/extraction.md` |
@@ -49,7 +49,7 @@ On two pinned cores (`taskset -c 0,1`) the whole `.ci/run` took 21.8 minutes on 
 | `omleak bins` | one transistor of each size of the library, off and on, with the kit's models as shipped and with the copy that every deck loads; exits 1 when a printed value differs, and writes `build/report/bins.md` |
 | `omleak study` | the surrogate study: every form at several sample budgets against dense reference sweeps; writes `doc/reports/surrogate.md` |
 | `omleak bench` | omleak against a direct run of every listed corner and one process per (state, corner); writes `doc/reports/benchmark.md` |
-| `omleak calibrate` | the kit cells' written states against the kit's shipped tables, with single-transistor runs that test explanations of the difference; writes `doc/reports/calibration.md` |
+| `omleak calibrate` | the kit cells' written states against the kit's shipped tables, with single-transistor runs that test explanations of the difference, and lists the written corners whose shipped table holds no leakage; writes `doc/reports/calibration.md` |
 | `omleak design` | maps the designs of `tests/cases/design/designs.toml` onto the written libraries, and holds OpenSTA's total leakage under each input vector against ngspice of the same netlist; writes `doc/reports/design.md` and exits 1 on a miss |
 | `omleak multiplier` | every written corner predicted from `tt_025C_1v80` by one factor per corner, against the written values; writes `doc/reports/multiplier.md` and a plot |
 
@@ -60,6 +60,15 @@ Verify stores each direct value that it simulates in `build/direct/` (one file p
 ## What a library holds
 
 A written library holds leakage only. Besides the header and the `leakage_power` groups that the method describes, each cell has its `area`, `cell_leakage_power`, the power and ground pins `VGND`, `VNB`, `VPB` and `VPWR`, and its signal pins. An input pin carries its `direction` and its related power and ground pins, and an output pin carries its `function` as well. There is no pin capacitance, no timing arc and no internal power, so the library is meant to be read beside the timing views of the same corner, such as the kit's Liberty of that corner for the kit cells. The team's own cells have no timing view in this repository.
+
+## Library name
+
+Each corner's library is named `NAME__CORNER`, both in its file (`build/lib/CORNER/NAME__CORNER.lib`) and in its `library` group. NAME is `omleak` unless the configuration names the library in a table of its own:
+
+    [library]
+    name = "omleak_hdll"
+
+A name must start with a letter, hold at most 64 letters, digits and underscores, and neither hold two underscores in a row nor end with one, because it stands in file names and Liberty library names and the double underscore separates it from the corner. An empty or malformed name, or another key in the table, stops the command with the file and line. `characterise`, `calibrate`, `multiplier` and `design` take the name from the configuration that `--config` gives. `verify`, `calibrate` and `multiplier` read every library under `lib/` of the build folder when you name none, so give each configuration a build folder of its own with `--out`. `synth/map_all.sh` maps the libraries named by `MAP_LIBRARY` (default `omleak`) under `MAP_BUILD/lib` (default `build/lib`).
 
 ## Model bins
 

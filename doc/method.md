@@ -218,7 +218,7 @@ In the combined models, hh and ll load the same transistor parameters as tt and 
 
 ## Writing and publishing
 
-Each corner is first written to `build/stage/CORNER/omleak__CORNER.lib`. The units, operating conditions and voltage map are the kit's Liberty header of that corner where the kit ships one (read up to the first `cell` group, from the exact file name). For other corners the units come from the kit's `tt_025C_1v80` header, and the conditions from the corner. Each state gets one `leakage_power` group with the full minterm as `when` (`!A&B`), `related_pg_pin : "VPWR"` and its value in the header's `leakage_power_unit`. `cell_leakage_power` is the mean over all states, the leakage at equal state probability. The area of a kit cell is read from the kit's LEF. The area of an own cell comes from `config/library.toml`, where it is stated as an estimate until its layout exists.
+Each corner is first written to `build/stage/CORNER/NAME__CORNER.lib`, where NAME is `name` under `[library]` in the configuration, or `omleak` without that table, and the library group takes the same name. The units, operating conditions and voltage map are the kit's Liberty header of that corner where the kit ships one (read up to the first `cell` group, from the exact file name). For other corners the units come from the header of the configuration's `header_template` corner (`tt_025C_1v80`), read once per run, and the conditions from the corner. A kit Liberty whose name ends in `.lib.gz`, as the hdll files do, is inflated whole with zlib before its header is read, so that a file that is truncated or garbled past its header still stops the run with its path. Each state gets one `leakage_power` group with the full minterm as `when` (`!A&B`), `related_pg_pin : "VPWR"` and its value in the header's `leakage_power_unit`. `cell_leakage_power` is the mean over all states, the leakage at equal state probability. The area of a kit cell is read from the kit's LEF. The area of an own cell comes from `config/library.toml`, where it is stated as an estimate until its layout exists.
 
 `omleak characterise` then verifies every staged library as `omleak verify` does. A cell with any missed value is added to `build/verify/excluded.tsv` (cell, corner, state and error) and to the report's left-out table, its corner is written again without it and verified again, and only libraries that pass are moved into `build/lib/CORNER/`. A corner is published only when it keeps `sky130_fd_sc_hd__inv_1`, `sky130_fd_sc_hd__buf_1` and `sky130_fd_sc_hd__nand2_1`, because ABC cannot map with less, so a corner that loses one of them is left out whole. A later run starts from the same exclusion list, so a miss never comes back as a published value. Delete the list to try the cell again. `characterise` exits with 1 when it publishes no library.
 
@@ -292,9 +292,11 @@ Before the samples reached the hottest listed temperature, the characterise stag
 
 ## Calibration against the shipped tables
 
-`omleak calibrate` compares the written states of the kit cells with the kit's shipped `leakage_power` groups at every written corner that the kit ships. States are matched by the truth table of their `when`, so that `!A & B` and `B&!A` are one state, and a state on either side without its partner stops the run. The ratio of omleak's value to the shipped one is reported per state and corner, with the median and the worst per cell and section and the pairs of states that the two rank in the other order. No bound is set, and no shipped value is written to a library or used in a fit. A written corner without a shipped table is listed as such.
+`omleak calibrate` compares the written states of the kit cells with the kit's shipped `leakage_power` groups at every written corner that the kit ships. States are matched by the truth table of their `when`, so that `!A & B` and `B&!A` are one state, and a state on either side without its partner stops the run. The shipped groups need no `related_pg_pin`, which the hdll tables do not give, and a gzipped shipped file is inflated as the header is. The ratio of omleak's value to the shipped one is reported per state and corner, with the median and the worst per cell and section and the pairs of states that the two rank in the other order. No bound is set, and no shipped value is written to a library or used in a fit. A written corner without a shipped table is listed as such.
 
-The difference is tested with a second simulation of single transistors. Each transistor of the kit cells, as the extracted view that their values were written from gives it, is solved alone, off with VDD across its channel, and once more on with drain and source at the rail away from its body, in every model section at the configured gmin, in the shipped corners' sections at ngspice's default gmin of 1e-12 S, and with each `pfet_01v8_hvt` replaced by `pfet_01v8` of the same size. A switch-level view of that netlist gives each state's off channels and reverse-biased junctions, and their sum is the state's estimate. A state with a stack of off transistors has no estimate. The report states, per group of states, which explanation holds within a factor of 2 and which is ruled out.
+A shipped cell with no leakage at all, neither a `leakage_power` group nor a `cell_leakage_power` above 0, gets no ratio. A written corner at which every kit cell is such a cell is listed in the report as having no shipped leakage, and such a cell at a corner where other kit cells have shipped leakage is listed by name. The kit's hdll table of `ss_n40C_1v44` is such a corner. Its hdll `inv_1`, `buf_1` and `nand2_1` hold no `leakage_power` group, and 276 of its 324 cells have a `cell_leakage_power` of 0 (counted with `zcat` and `grep -E '^\s*cell_leakage_power : 0(\.0+)?;'` on the kit's file), while its tt and ff tables hold every state of the three cells. A shipped cell that holds some of its states but not all, or leakage without any group that has a `when`, stops the run with the file and line. So does a shipped file that cannot be read or inflated, a kit cell that a shipped file lacks, and a run in which no written corner has shipped leakage.
+
+The difference is tested with a second simulation of single transistors. Each transistor of the kit cells, as the extracted view that their values were written from gives it, is solved alone, off with VDD across its channel, and once more on with drain and source at the rail away from its body, in every model section at the configured gmin, in the shipped corners' sections at ngspice's default gmin of 1e-12 S, and with each `pfet_01v8_hvt` replaced by `pfet_01v8` of the same size. A switch-level view of that netlist gives each state's off channels and reverse-biased junctions, and their sum is the state's estimate. A state with a stack of off transistors has no estimate. The report states, per group of states, which explanation holds within a factor of 2 and which is ruled out. The same runs serve the hdll kit cells, whose pfets are `pfet_01v8_hvt` at L 0.18 µm and nfets `nfet_01v8` at L 0.15 µm. The unit test `CalibrateRun.ShippedCornerWithoutLeakageIsListed` runs them on a test inverter with those lengths, against a gzipped shipped table at tt and one without leakage at ss.
 
 ## The single multiplier
 
