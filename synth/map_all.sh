@@ -5,16 +5,14 @@ root=$(cd "$(dirname "$0")/.." && pwd)
 cd "$root"
 design=${MAP_DESIGN:-tests/cases/map_small.v}
 top=${MAP_TOP:-map_small}
-library=${MAP_LIBRARY:-omleak}
-build=${MAP_BUILD:-build}
-out=$build/map
+out=build/map
 mkdir -p "$out"
 
 # Map each library
 shopt -s nullglob
-libs=("$build"/lib/*/"$library"__*.lib)
+libs=(build/lib/*/omleak__*.lib)
 if [ ${#libs[@]} -eq 0 ]; then
-  echo "map: no library ${library}__CORNER.lib under $build/lib" >&2
+  echo "map: no library under build/lib" >&2
   exit 1
 fi
 status=0
@@ -29,8 +27,8 @@ for lib in "${libs[@]}"; do
     status=1
     continue
   fi
-  used=$(awk '/sky130_fd_sc_hd(ll)?__|omleak_/ && NF >= 2 && $1 ~ /^[0-9]+$/ {print $NF "=" $1}' "$out/$name.v.stat" | sort | paste -sd ' ')
-  count=$(awk '/sky130_fd_sc_hd(ll)?__|omleak_/ && NF >= 2 && $1 ~ /^[0-9]+$/ {n += $1} END {print n + 0}' "$out/$name.v.stat")
+  used=$(awk '/sky130_fd_sc_hd__|omleak_/ && NF >= 2 && $1 ~ /^[0-9]+$/ {print $NF "=" $1}' "$out/$name.v.stat" | sort | paste -sd ' ')
+  count=$(awk '/sky130_fd_sc_hd__|omleak_/ && NF >= 2 && $1 ~ /^[0-9]+$/ {n += $1} END {print n + 0}' "$out/$name.v.stat")
   if [ "$count" -eq 0 ]; then
     echo "map: $name mapped onto no library cell" >&2
     status=1

@@ -68,7 +68,7 @@ Each corner's library is named `NAME__CORNER`, both in its file (`build/lib/CORN
     [library]
     name = "omleak_hdll"
 
-A name must start with a letter, hold at most 64 letters, digits and underscores, and neither hold two underscores in a row nor end with one, because it stands in file names and Liberty library names and the double underscore separates it from the corner. An empty or malformed name, or another key in the table, stops the command with the file and line. `characterise`, `calibrate`, `multiplier` and `design` take the name from the configuration that `--config` gives. `verify`, `calibrate` and `multiplier` read every library under `lib/` of the build folder when you name none, so give each configuration a build folder of its own with `--out`. `synth/map_all.sh` maps the libraries named by `MAP_LIBRARY` (default `omleak`) under `MAP_BUILD/lib` (default `build/lib`).
+A name must start with a letter, hold at most 64 letters, digits and underscores, and neither hold two underscores in a row nor end with one, because it stands in file names and Liberty library names and the double underscore separates it from the corner. An empty or malformed name, or another key in the table, stops the command with the file and line. `characterise`, `calibrate`, `multiplier` and `design` take the name from the configuration that `--config` gives. `verify`, `calibrate` and `multiplier` read every library under `lib/` of the build folder when you name none, so give each configuration a build folder of its own with `--out`.
 
 ## Model bins
 
