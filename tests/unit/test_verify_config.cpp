@@ -90,3 +90,7 @@ TEST(VerifyReadConfig, LibertyPatternEndsInLibOrLibGz) {
   expect_error_at(changed_case("bz2", plain, "sky130_fd_sc_hd__{corner}.lib.bz2\""), 6, "must end in .lib, or in .lib.gz");
   expect_error_at(changed_case("bare_gz", plain, "sky130_fd_sc_hd__{corner}.gz\""), 6, "must end in .lib, or in .lib.gz");
 }
+
+TEST(VerifyReadConfig, HdllConfigurationNamesItsLibrary) {
+  EXPECT_EQ(verify::read_config(source_dir / "config/library_hdll.toml", source_dir).library_name, "omleak_hdll");
+}
