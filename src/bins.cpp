@@ -211,7 +211,7 @@ int run_bins(const BinsOptions& options) {
                                        template_file.string());
       write_atomic(check.folder / (name + ".sp"), deck);
       jobs.push_back({"bins " + check.section->name + " " + name,
-                      {"stdbuf", "-oL", config.ngspice, "-b", name + ".sp"},
+                      ngspice_batch(config.ngspice, name + ".sp"),
                       fs::absolute(check.folder),
                       fs::absolute(check.folder / (name + ".log"))});
     }

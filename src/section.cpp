@@ -17,6 +17,7 @@
 #include "sim/session.h"
 #include "util/error.h"
 #include "util/files.h"
+#include "util/spice.h"
 #include "util/hash.h"
 #include "util/process.h"
 
@@ -243,6 +244,7 @@ std::string part_fingerprint(const Setup& job, const SectionRun& run) {
   fingerprint.add(run.spec.models_fingerprint);
   fingerprint.add(run.spec.lib_entry);
   fingerprint.add(number(config.gmin));
+  for (const auto& setting : ngspice_settings()) fingerprint.add(setting);
   fingerprint.add(fmt::format("{} {} {} {} {} {} {} {} {} {}", plan.temperatures, number(plan.temp_low),
                               number(plan.temp_high), plan.voltages, number(plan.voltage_step),
                               number(plan.vdd_margin), plan.form, plan.checks, plan.refine_limit,

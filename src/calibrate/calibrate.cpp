@@ -1,5 +1,6 @@
 // omleak calibrate
 #include "calibrate/calibrate.h"
+#include "util/spice.h"
 
 #include <algorithm>
 #include <cmath>
@@ -363,7 +364,7 @@ int run_calibrate(const CalibrateOptions& options) {
     verify::DeckInput input{config.models, run.lib_entry, {}, run.probes, run.corners, run.gmin};
     verify::use_model_copy(input, (run.folder / "devices.sp").string(), options.out / "models");
     write_atomic(run.folder / "devices.sp", verify::build_deck(deck_template, template_file.string(), input));
-    jobs.push_back({"devices " + run.name, {"stdbuf", "-oL", config.ngspice, "-b", "devices.sp"}, run.folder, run.log});
+    jobs.push_back({"devices " + run.name, ngspice_batch(config.ngspice, "devices.sp"), run.folder, run.log});
   }
   std::cerr << "calibrate: simulating single devices in " << jobs.size() << " ngspice runs\n";
   std::vector<JobResult> results = run_jobs(jobs, options.workers);

@@ -1,5 +1,6 @@
 // omleak design
 #include "design/design.h"
+#include "util/spice.h"
 
 #include <algorithm>
 #include <cmath>
@@ -277,7 +278,7 @@ int run_design(const DesignOptions& options) {
       text.replace(at, key.size(), value);
     }
     write_atomic(deck.folder / "design.sp", text);
-    spice.push_back({"design " + section_name, {"stdbuf", "-oL", config.ngspice, "-b", "design.sp"}, deck.folder, deck.log});
+    spice.push_back({"design " + section_name, ngspice_batch(config.ngspice, "design.sp"), deck.folder, deck.log});
     decks.push_back(deck);
   }
   std::cerr << "design: solving " << spice.size() << " sections in ngspice\n";

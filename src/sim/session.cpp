@@ -15,6 +15,7 @@
 #include <unistd.h>
 
 #include "util/error.h"
+#include "util/spice.h"
 #include "util/files.h"
 #include "util/interrupt.h"
 #include "util/process.h"
@@ -117,6 +118,18 @@ Session::Session(const RunSpec& run, const fs::path& folder, const std::string& 
   // A write to an ngspice that has died must fail, not end omleak
   std::signal(SIGPIPE, SIG_IGN);
 
+  // Build the command line before the fork, which must not allocate in the child
+  std::vector<std::string> words = {stdbuf, "-oL", program};
+  for (const auto& setting : ngspice_settings()) {
+    words.push_back("-D");
+    words.push_back(setting);
+  }
+  words.push_back("-p");
+  words.push_back("deck.sp");
+  std::vector<char*> args;
+  for (auto& word : words) args.push_back(word.data());
+  args.push_back(nullptr);
+
   // Create the pipes close-on-exec, so that a session started at the same moment in another
   // thread cannot inherit them and keep this ngspice from ever seeing end of file
   int input[2], output[2];
@@ -140,8 +153,7 @@ Session::Session(const RunSpec& run, const fs::path& folder, const std::string& 
     ::dup2(output[1], 2);
     ::setenv("OMP_NUM_THREADS", "1", 1);
     // Line-buffer stdout so that stderr notes never land inside a printed vector
-    const char* args[] = {stdbuf.c_str(), "-oL", program.c_str(), "-p", "deck.sp", nullptr};
-    ::execv(stdbuf.c_str(), const_cast<char* const*>(args));
+    ::execv(stdbuf.c_str(), args.data());
     _exit(127);
   }
   ::close(input[0]);

@@ -115,4 +115,20 @@ std::string fill_template(const std::string& text, const std::map<std::string, s
   return out;
 }
 
+const std::vector<std::string>& ngspice_settings() {
+  static const std::vector<std::string> settings = {"ngbehavior=hsa", "ng_nomodcheck"};
+  return settings;
+}
+
+std::vector<std::string> ngspice_batch(const std::string& program, const std::string& deck) {
+  std::vector<std::string> command = {"stdbuf", "-oL", program};
+  for (const auto& setting : ngspice_settings()) {
+    command.push_back("-D");
+    command.push_back(setting);
+  }
+  command.push_back("-b");
+  command.push_back(deck);
+  return command;
+}
+
 }  // namespace omleak

@@ -32,4 +32,11 @@ std::vector<std::string> statement_words(const std::string& text);
 std::string fill_template(const std::string& text, const std::map<std::string, std::string>& values,
                           const std::string& where);
 
+// ngspice's settings from the kit's own init (sky130A/libs.tech/ngspice/spinit), each for -D. HSPICE
+// compatibility in every file decides which binned card a device on a bin edge takes, as the kit means.
+const std::vector<std::string>& ngspice_settings();
+
+// Command line of a batch run of a deck in its folder, line-buffered through stdbuf
+std::vector<std::string> ngspice_batch(const std::string& program, const std::string& deck);
+
 }  // namespace omleak

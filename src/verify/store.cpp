@@ -8,6 +8,7 @@
 
 #include "util/error.h"
 #include "util/files.h"
+#include "util/spice.h"
 #include "verify/detail.h"
 
 namespace omleak::verify {
@@ -37,6 +38,7 @@ Fingerprint deck_inputs(const VerifyConfig& config, const ConfigSection& section
   fingerprint.add(models_key(config, section));
   fingerprint.add(fmt::format("{:.17g}", config.gmin));
   fingerprint.add(config.ngspice);
+  for (const auto& setting : ngspice_settings()) fingerprint.add(setting);
   fingerprint.add(deck_template);
   return fingerprint;
 }

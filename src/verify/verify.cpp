@@ -1,5 +1,6 @@
 // Held-out verification run
 #include "verify/verify.h"
+#include "util/spice.h"
 
 #include <chrono>
 #include <cmath>
@@ -365,7 +366,7 @@ VerifyResult verify_libraries(const VerifyOptions& options) {
     write_atomic(run.folder / "verify.sp", section_deck(run, config, template_file,
                                                         options.models.empty() ? options.out / "models" : options.models));
     // Line-buffer stdout so that stderr notes never split a printed line
-    jobs.push_back({"verify " + run.section->name, {"stdbuf", "-oL", config.ngspice, "-b", "verify.sp"},
+    jobs.push_back({"verify " + run.section->name, ngspice_batch(config.ngspice, "verify.sp"),
                     run.folder, run.log});
     job_runs.push_back(i);
   }

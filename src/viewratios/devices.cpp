@@ -8,6 +8,7 @@
 #include <fmt/format.h>
 
 #include "util/error.h"
+#include "util/spice.h"
 #include "util/files.h"
 #include "util/process.h"
 #include "viewratios/detail.h"
@@ -196,7 +197,7 @@ std::map<std::string, std::vector<double>> simulate_probes(const std::vector<ver
     verify::use_model_copy(input, (folder / "extraction.sp").string(), setup.copies);
     write_atomic(folder / "extraction.sp", verify::build_deck(deck_template, setup.deck_template.string(), input));
     logs.push_back(folder / "ngspice.log");
-    jobs.push_back({"extraction " + section.name, {"stdbuf", "-oL", setup.ngspice, "-b", "extraction.sp"}, folder,
+    jobs.push_back({"extraction " + section.name, ngspice_batch(setup.ngspice, "extraction.sp"), folder,
                     logs.back()});
   }
 

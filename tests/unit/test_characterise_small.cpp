@@ -13,6 +13,7 @@
 #include <unistd.h>
 
 #include "characterise.h"
+#include "util/spice.h"
 #include "util/error.h"
 #include "util/files.h"
 #include "util/process.h"
@@ -113,7 +114,7 @@ std::map<std::string, double> hand_powers(const fs::path& folder) {
   deck = std::regex_replace(deck, std::regex(R"(\{cells\})"),
                             std::string(pdk) + "/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice");
   write_atomic(folder / "hand.sp", deck);
-  auto results = run_jobs({{"hand", {"stdbuf", "-oL", "ngspice", "-b", "hand.sp"}, folder, folder / "hand.out"}}, 1);
+  auto results = run_jobs({{"hand", ngspice_batch("ngspice", "hand.sp"), folder, folder / "hand.out"}}, 1);
   if (!results[0].error.empty()) throw Error("second deck: ngspice " + results[0].error);
 
   std::map<std::string, double> current;

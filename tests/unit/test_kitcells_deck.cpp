@@ -6,6 +6,7 @@
 #include <unistd.h>
 
 #include "corners/config.h"
+#include "util/spice.h"
 #include "extract/extract.h"
 #include "models/bins.h"
 #include "netlist/netlist.h"
@@ -72,7 +73,7 @@ TEST(KitCellsDeck, TrialSolvesAtMinus40C) {
 
   // Solve the point and read every state
   std::cout << "solve " << placed.size() << " cells at -40 C and 1.75 V in one deck" << std::endl;
-  Job job{run.name, {"ngspice", "-b", "deck.sp"}, folder, folder / "ngspice.log"};
+  Job job{run.name, ngspice_batch("ngspice", "deck.sp"), folder, folder / "ngspice.log"};
   auto outcome = run_jobs({job}, 1);
   ASSERT_EQ(outcome.size(), 1u);
   ASSERT_EQ(outcome[0].error, "") << "see " << (folder / "ngspice.log");

@@ -14,6 +14,7 @@
 #include <fmt/format.h>
 
 #include "cli_run.h"
+#include "util/spice.h"
 #include "models/bins.h"
 #include "util/error.h"
 #include "util/files.h"
@@ -544,7 +545,7 @@ TEST(ModelKit, CopyPrintsTheSameCurrentsAsTheShippedModels) {
     fs::path folder = work / name;
     fs::create_directories(folder);
     write_atomic(folder / "compare.sp", deck(models_lib));
-    jobs.push_back({name, {"ngspice", "-b", "compare.sp"}, folder, folder / "compare.log"});
+    jobs.push_back({name, ngspice_batch("ngspice", "compare.sp"), folder, folder / "compare.log"});
   }
   std::printf("[ models   ] running ngspice on the shipped models and on the copy\n");
   std::fflush(stdout);

@@ -7,8 +7,10 @@
 #include <unistd.h>
 
 #include <gtest/gtest.h>
+#include <fmt/format.h>
 
 #include "corners/config.h"
+#include "util/spice.h"
 #include "netlist/netlist.h"
 #include "sim/sim.h"
 #include "sim_cells.h"
@@ -35,7 +37,7 @@ class SimNgspice : public ::testing::Test {
   // Write the deck, run ngspice on it and return the log text
   std::string simulate(const RunSpec& run) {
     write_atomic(folder / "deck.sp", write_deck(run, read_text(std::string(OMLEAK_SOURCE_DIR) + "/decks/characterise.sp")));
-    Job job{run.name, {"ngspice", "-b", "deck.sp"}, folder, folder / "ngspice.log"};
+    Job job{run.name, ngspice_batch("ngspice", "deck.sp"), folder, folder / "ngspice.log"};
     auto outcome = run_jobs({job}, 1);
     EXPECT_EQ(outcome.size(), 1u);
     if (!outcome.empty()) {
@@ -169,7 +171,7 @@ TEST_F(SimNgspice, MuxMatchesASecondDeckOfSourcePowers) {
            {"@MODELS@", run.models.string()}, {"@CELL@", (root / "cells/omleak_mux2t_1.spice").string()}})
     deck.replace(deck.find(key), key.size(), value);
   write_atomic(folder / "second.sp", deck);
-  Job job{"second", {"ngspice", "-b", "second.sp"}, folder, folder / "second.log"};
+  Job job{"second", ngspice_batch("ngspice", "second.sp"), folder, folder / "second.log"};
   auto outcome = run_jobs({job}, 1);
   ASSERT_EQ(outcome.size(), 1u);
   ASSERT_EQ(outcome[0].error, "") << "see " << (folder / "second.log");
@@ -202,4 +204,35 @@ TEST_F(SimNgspice, MuxMatchesASecondDeckOfSourcePowers) {
     EXPECT_NEAR(result.power_w, total[s], tolerance * total[s]) << result.when;
   }
   EXPECT_GT(largest_share, 4 * tolerance) << "no state would show a dropped or doubled input share";
+}
+
+// The kit's models jump by about 60% across the nfet's 0.55 um width edge at ff and 100 C. In the kit's
+// compatibility mode a device at exactly 0.55 um takes the card above the edge, as the cards' limits say;
+// ngspice's own mode keeps it on the card below, and 0.551 um with it.
+TEST_F(SimNgspice, BinEdgeTakesTheCardItsLimitsGive) {
+  ASSERT_FALSE(find_program("ngspice").empty()) << "ngspice is not on PATH";
+  fs::path models = expand_env("$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice", "test");
+  std::string deck = "* nfet widths about a bin edge\n.lib " + models.string() + " ff\n.option gmin=1e-18\n.temp 100\n";
+  const std::vector<std::string> widths = {"0.549", "0.55", "0.56"};
+  for (size_t i = 0; i < widths.size(); ++i)
+    deck += fmt::format("x{0} d{0} 0 0 0 sky130_fd_pr__nfet_01v8 w={1} l=0.15\nvd{0} d{0} 0 1.95\n", i, widths[i]);
+  deck += ".control\nop\nprint i(vd0) i(vd1) i(vd2)\n.endc\n.end\n";
+  write_atomic(folder / "edge.sp", deck);
+
+  std::cout << "solve nfets of 0.549, 0.55 and 0.56 um at ff, 100 C, 1.95 V\n";
+  auto outcome = run_jobs({{"edge", ngspice_batch("ngspice", "edge.sp"), folder, folder / "edge.log"}}, 1);
+  ASSERT_EQ(outcome.size(), 1u);
+  ASSERT_EQ(outcome[0].error, "") << read_text(folder / "edge.log");
+  std::string log = read_text(folder / "edge.log");
+  EXPECT_NE(log.find("Compatibility modes selected: hs a"), std::string::npos) << log;
+  std::vector<double> current(3, 0);
+  for (const auto& line : split_lines(log))
+    for (size_t i = 0; i < 3; ++i) {
+      std::string key = "i(vd" + std::to_string(i) + ") = ";
+      if (line.rfind(key, 0) == 0) current[i] = -parse_double(line.substr(key.size()), "edge.log");
+    }
+  std::cout << fmt::format("0.549 um {:.4g} A, 0.55 um {:.4g} A, 0.56 um {:.4g} A\n", current[0], current[1], current[2]);
+  for (double value : current) ASSERT_GT(value, 0);
+  EXPECT_LT(std::abs(current[1] / current[2] - 1), 0.1);
+  EXPECT_GT(current[1] / current[0], 1.3);
 }

@@ -15,6 +15,7 @@
 #include <fmt/format.h>
 
 #include "util/error.h"
+#include "util/spice.h"
 #include "util/files.h"
 #include "util/process.h"
 #include "verify/verify.h"
@@ -80,7 +81,7 @@ std::vector<InverterPowers> simulate_inverter(const std::vector<Condition>& cond
     fs::path folder = work / "second" / condition.corner;
     fs::create_directories(folder);
     write_atomic(folder / "inv.sp", inverter_deck(condition));
-    jobs.push_back({condition.corner, {"ngspice", "-b", "inv.sp"}, folder, folder / "inv.log"});
+    jobs.push_back({condition.corner, ngspice_batch("ngspice", "inv.sp"), folder, folder / "inv.log"});
   }
   std::vector<JobResult> results = run_jobs(jobs, 2);
   std::vector<InverterPowers> powers;

@@ -10,6 +10,7 @@
 #include <fmt/format.h>
 
 #include "util/error.h"
+#include "util/spice.h"
 #include "util/files.h"
 #include "util/process.h"
 #include "viewratios/detail.h"
@@ -72,7 +73,7 @@ TEST(ViewRatioHand, Nand2OffStackAgainstAPlainDeck) {
                      ".control\nset numdgt=12\noption temp=25\noption gmin=1e-18\nop\n"
                      "print i(vrecord)\nprint i(vextracted)\nquit\n.endc\n.end\n";
   write_atomic(folder / "hand.sp", deck);
-  std::vector<JobResult> results = run_jobs({{"hand", {"ngspice", "-b", "hand.sp"}, folder, folder / "hand.log"}}, 1);
+  std::vector<JobResult> results = run_jobs({{"hand", ngspice_batch("ngspice", "hand.sp"), folder, folder / "hand.log"}}, 1);
   ASSERT_TRUE(results[0].error.empty()) << results[0].error;
   ASSERT_EQ(results[0].exit_code, 0);
   std::string log = read_text(folder / "hand.log");
