@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# Map the small design with every written library
+# Map the small design with every written library, hd and hdll
 set -euo pipefail
 root=$(cd "$(dirname "$0")/.." && pwd)
 cd "$root"
@@ -15,6 +15,12 @@ if [ ${#libs[@]} -eq 0 ]; then
   echo "map: no library under build/lib" >&2
   exit 1
 fi
+hdll_libs=(build/hdll/lib/*/omleak_hdll__*.lib)
+if [ ${#hdll_libs[@]} -eq 0 ]; then
+  echo "map: no library under build/hdll/lib" >&2
+  exit 1
+fi
+libs+=("${hdll_libs[@]}")
 status=0
 printf '| library | cells used | cell count |\n|---|---|---|\n' > "$out/report.md"
 for lib in "${libs[@]}"; do
@@ -27,8 +33,8 @@ for lib in "${libs[@]}"; do
     status=1
     continue
   fi
-  used=$(awk '/sky130_fd_sc_hd__|omleak_/ && NF >= 2 && $1 ~ /^[0-9]+$/ {print $NF "=" $1}' "$out/$name.v.stat" | sort | paste -sd ' ')
-  count=$(awk '/sky130_fd_sc_hd__|omleak_/ && NF >= 2 && $1 ~ /^[0-9]+$/ {n += $1} END {print n + 0}' "$out/$name.v.stat")
+  used=$(awk '/sky130_fd_sc_hd(ll)?__|omleak_/ && NF >= 2 && $1 ~ /^[0-9]+$/ {print $NF "=" $1}' "$out/$name.v.stat" | sort | paste -sd ' ')
+  count=$(awk '/sky130_fd_sc_hd(ll)?__|omleak_/ && NF >= 2 && $1 ~ /^[0-9]+$/ {n += $1} END {print n + 0}' "$out/$name.v.stat")
   if [ "$count" -eq 0 ]; then
     echo "map: $name mapped onto no library cell" >&2
     status=1

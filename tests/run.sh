@@ -5,6 +5,7 @@ root=$(cd "$(dirname "$0")/.." && pwd)
 cd "$root"
 jobs=${JOBS:-$(nproc)}
 omleak=build/cmake/omleak
+hdll=(--config config/library_hdll.toml --bounds spec/leakage_hdll.toml --out build/hdll)
 stage_start=$SECONDS
 times=()
 
@@ -68,18 +69,22 @@ fi
 # One transistor of each size with the shipped models and with the copy that every deck loads
 stage "model bins"
 $omleak -j "$jobs" bins
+$omleak -j "$jobs" "${hdll[@]}" bins
 
 # gmin floor study
 stage "floor study"
 $omleak -j "$jobs" floor --check --report build/report/floor.md
+$omleak -j "$jobs" "${hdll[@]}" floor --check --report build/report/floor_hdll.md
 
-# Characterise, verify the staged libraries and publish those that pass
+# Characterise, verify the staged libraries and publish those that pass, hd and hdll
 stage "characterise"
 $omleak -j "$jobs" characterise
+$omleak -j "$jobs" "${hdll[@]}" characterise
 
 # Extracted views over their netlists of record, against single devices
 stage "view ratios report"
 $omleak -j "$jobs" view-ratios --report build/report/extraction.md
+$omleak -j "$jobs" "${hdll[@]}" view-ratios --report build/report/extraction_hdll.md
 
 # Every cell or corner left out must stand on the pending list, as NAME:liberty:CELL/CORNER/present
 check_left_out() {
@@ -103,14 +108,17 @@ check_left_out() {
 }
 stage "left out"
 check_left_out omleak build/report/left_out.tsv
+check_left_out omleak_hdll build/hdll/report/left_out.tsv
 
 # The published libraries are the files that characterise's verify passes read and passed
 stage "published"
 $omleak verify --published
+$omleak "${hdll[@]}" verify --published
 
 # The committed samples against direct runs
 stage "verify committed samples"
-$omleak -j "$jobs" verify --report build/verify-committed liberty/*.lib
+$omleak -j "$jobs" verify --report build/verify-committed liberty/omleak__*.lib
+$omleak -j "$jobs" "${hdll[@]}" verify --report build/hdll/verify-committed liberty/omleak_hdll__*.lib
 
 # A planted miss in a patched copy leaves one cell out of one corner and publishes the rest
 stage "planted miss"
@@ -125,7 +133,7 @@ $omleak -j "$jobs" "${kitcells[@]}" view-ratios --report build/report/extraction
 
 # Read into OpenSTA and map with Yosys
 stage "opensta"
-STA_LIBS="$(ls build/lib/*/omleak__*.lib | tr '\n' ' ')" sta -no_init -no_splash -exit sta/read_libs.tcl \
+STA_LIBS="$(ls build/lib/*/omleak__*.lib build/hdll/lib/*/omleak_hdll__*.lib | tr '\n' ' ')" sta -no_init -no_splash -exit sta/read_libs.tcl \
   | tee build/sta.out
 if grep -Eq 'Warning|Error' build/sta.out; then
   echo "OpenSTA complained" >&2
@@ -137,25 +145,29 @@ synth/map_all.sh
 # Kit cells against the shipped tables, and one multiplier per corner against the written values
 stage "calibrate"
 $omleak -j "$jobs" calibrate --report build/report/calibration.md
+$omleak -j "$jobs" "${hdll[@]}" calibrate --report build/report/calibration_hdll.md
 stage "multiplier"
 $omleak multiplier --report build/report/multiplier.md
 
 # Mapped designs: OpenSTA's total leakage against ngspice of the same netlist
 stage "design"
 $omleak -j "$jobs" design --report build/report/design.md
+$omleak -j "$jobs" "${hdll[@]}" design --cases tests/cases/design/designs_hdll.toml --report build/report/design_hdll.md
 
 # The job array of a small library on a one-node Slurm cluster, against a local run of it
 stage "slurm"
 JOBS=$jobs bash tests/slurm.sh
 
-# Sign-off
-stage "signoff"
-signoff run signoff/omleak.toml | tee build/signoff.out
-verdict=$(tail -n 1 build/signoff.out)
-case "$verdict" in
-  "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;;
-  *) echo "signoff did not pass: $verdict" >&2; exit 1 ;;
-esac
+# Sign-off of both libraries, each whole
+for name in omleak omleak_hdll; do
+  stage "signoff $name"
+  signoff run "signoff/$name.toml" | tee "build/signoff_$name.out"
+  verdict=$(tail -n 1 "build/signoff_$name.out")
+  case "$verdict" in
+    "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;;
+    *) echo "signoff $name did not pass: $verdict" >&2; exit 1 ;;
+  esac
+done
 
 # Open items
 stage "pending"

@@ -67,6 +67,14 @@ TEST(CornersSpecList, LibraryMatchesSpecification) {
   EXPECT_TRUE(differences.empty()) << "corner lists differ:\n" << joined(differences);
 }
 
+TEST(CornersSpecList, HdllLibraryMatchesSpecification) {
+  Config config = load_config(source_dir / "config/library_hdll.toml", source_dir);
+  std::vector<Corner> spec = load_limit_corners(source_dir / "signoff/omleak_hdll.limits.toml");
+  ASSERT_EQ(spec.size(), 12u);
+  std::vector<std::string> differences = compare_corners(config.corners, spec);
+  EXPECT_TRUE(differences.empty()) << "corner lists differ:\n" << joined(differences);
+}
+
 TEST(CornersSpecList, LimitCornersAreRead) {
   std::vector<Corner> spec = load_limit_corners(source_dir / "signoff/omleak.limits.toml");
   ASSERT_EQ(spec.size(), 28u);
