@@ -3,7 +3,7 @@ Design review findings
 
 This page holds each finding of the design review of the omleak plan, with its failing case, its severity, the fix in omleak or the reason for none, and what covers it. Tests are GoogleTest cases run by ``ctest`` (``Suite.Case``). Stages are those of ``tests/run.sh``, which CI runs through ``.ci/run``. Reports are named by their title and section. Where nothing covers a fix, the row says so.
 
-Findings R13 to R16 concern the extracted views of the kit cells, which are built. The ``hdll_pfet_length`` fault of R14 belongs to the hdll twins, which are not built yet (``brief:hdll`` in ``signoff/pending``). Findings R18, R19 and R21 concern the model copy that every deck loads, which is built. R20 and R22 concern the own layouts, which are not built yet (``brief:own-layouts``), and have no row here until they are.
+Findings R13 to R16 concern the extracted views of the kit cells, which are built, for the hd kit cells from their Magic views and for the hdll kit cells from the kit's GDS. The ``hdll_pfet_length`` fault of R14 belongs to the hdll twins, which are built. Findings R18, R19 and R21 concern the model copy that every deck loads, which is built. R20 and R22 concern the own layouts, which are not built yet (``brief:own-layouts``), and have no row here until they are.
 
 Serious findings
 ----------------
@@ -86,7 +86,7 @@ Serious findings
      - netgen printed "Circuits match uniquely. Property errors were found." and exited 0 for a pfet at L 0.18 µm against 0.15 µm, so a wrong length would pass the match.
      - high
      - ``omleak extract`` reads netgen's report and takes only "Circuits match uniquely." with no property error and no error line as a match. Anything else leaves the cell without an extracted view, deletes an old one, and stops the run with netgen's lines and the report's name. A missing, empty or cut-short report fails.
-     - ``ExtractReport.PropertyErrorsAreNoMatch`` and ``ExtractReport.MissingDeviceIsNoMatch`` on reports that the project's runs of netgen wrote, ``ExtractReport.EmptyOrCutShortIsRefused``, ``ExtractCli.PropertyErrorsAreRefused`` (a netlist of record with 0.18 µm devices against the kit's ``nand2_1`` layout), ``ExtractCli.LayoutDoesNotMatchTheRecord`` (one device removed). The ``hdll_pfet_length`` fault is not built, because the hdll twins are not.
+     - ``ExtractReport.PropertyErrorsAreNoMatch`` and ``ExtractReport.MissingDeviceIsNoMatch`` on reports that the project's runs of netgen wrote, ``ExtractReport.EmptyOrCutShortIsRefused``, ``ExtractCli.PropertyErrorsAreRefused`` (a netlist of record with 0.18 µm devices against the kit's ``nand2_1`` layout), ``ExtractCli.LayoutDoesNotMatchTheRecord`` (one device removed), ``ExtractCli.HdllPfetOfAnotherLengthIsRefused`` (the hdll kit cells from the GDS against a netlist of record with the pfets at L 0.15 µm). The ``hdll_pfet_length`` fault of ``signoff/omleak_hdll.toml`` makes the CDL conversion write the hdll pfets at L 0.15 µm, and ``omleak extract`` stops naming ``sky130_fd_sc_hdll__inv_1`` ("netgen finds property errors in the layout's devices against").
    * - R15
      - The extracted ``nand2_1`` ``!A&!B`` at ss, -40 C reads -0.02 to 0.09 fW, so ln P is undefined for some samples and the NAND2, then every ss corner, would be dropped.
      - high

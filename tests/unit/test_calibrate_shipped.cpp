@@ -3,11 +3,10 @@
 
 #include <string>
 
-#include <zlib.h>
-
 #include "calibrate/calibrate.h"
 #include "util/error.h"
 #include "util/files.h"
+#include "gzip_case.h"
 
 using namespace omleak;
 using namespace omleak::calibrate;
@@ -22,15 +21,6 @@ fs::path scratch(const std::string& name) {
   fs::remove_all(folder);
   fs::create_directories(folder);
   return folder;
-}
-
-// Write a text case as one gzip member
-fs::path write_gzip(const std::string& text, const fs::path& file) {
-  gzFile out = gzopen(file.string().c_str(), "wb");
-  if (!out) throw Error(file.string() + ": cannot be written");
-  int written = gzwrite(out, text.data(), static_cast<unsigned>(text.size()));
-  if (gzclose(out) != Z_OK || written != static_cast<int>(text.size())) throw Error(file.string() + ": gzip write failed");
-  return file;
 }
 
 const std::set<std::string> kit_cells = {"sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__nand2_1"};

@@ -4,25 +4,16 @@
 #include <optional>
 #include <string>
 
-#include <zlib.h>
-
 #include "corners/config.h"
 #include "liberty/liberty.h"
 #include "section.h"
 #include "util/error.h"
 #include "util/files.h"
+#include "gzip_case.h"
 
 using namespace omleak;
 
 namespace {
-
-fs::path write_gzip(const std::string& text, const fs::path& file) {
-  gzFile out = gzopen(file.string().c_str(), "wb");
-  if (!out) throw Error(file.string() + ": cannot be written");
-  int written = gzwrite(out, text.data(), static_cast<unsigned>(text.size()));
-  if (gzclose(out) != Z_OK || written != static_cast<int>(text.size())) throw Error(file.string() + ": gzip write failed");
-  return file;
-}
 
 Corner corner(const std::string& name, double vdd, double temp) {
   Corner entry;

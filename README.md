@@ -18,7 +18,7 @@ omleak characterises the state-dependent leakage of standard cells and writes it
 | ccache | the build of `tests/run.sh`, so that the fault build of a patched copy compiles only what its patch touches |
 | Eigen, toml++, CLI11, fmt, GoogleTest, zlib | Debian packages `libeigen3-dev libtomlplusplus-dev libcli11-dev libfmt-dev libgtest-dev zlib1g-dev` |
 
-`$PDK_ROOT` must hold `sky130A`. The kit's cells, models, headers and LEF are read from it at run time and are never copied into the repository. The kit's Liberty may be gzipped, as the hdll files are, when `liberty` under `[kit]` ends in `.lib.gz`. omleak then inflates each file whole with zlib, and a truncated or garbled file stops the command with its path.
+`$PDK_ROOT` must hold `sky130A` and, for the hdll library, `sky130_fd_sc_hdll`. The kit's cells, models, headers and LEF are read from it at run time and are never copied into the repository. The kit's Liberty may be gzipped, as the hdll files are, when `liberty` under `[kit]` ends in `.lib.gz`. omleak then inflates each file whole with zlib, and a truncated or garbled file stops the command with its path.
 
 ## Set up
 
@@ -26,13 +26,13 @@ Write the default library (every corner that passes verify, under `build/lib/`):
 
     cmake -S . -B build/cmake -G Ninja && cmake --build build/cmake && build/cmake/omleak characterise
 
-Pass the tests (unit tests, the model bin check, floor study check, extraction and characterisation with its verify, the extraction report, the pending check of what was left out, a byte comparison of the published libraries with the files that verify passed, verification of the committed samples, a planted miss on a patched copy, OpenSTA, Yosys mapping, the kit-cell test library with its extraction report, the calibration and multiplier reports, the design leakage check, the Slurm job array of a small library and `signoff run`):
+Pass the tests (unit tests, the model bin check, floor study check, extraction and characterisation with its verify, the extraction report, the pending check of what was left out, a byte comparison of the published libraries with the files that verify passed, verification of the committed samples, a planted miss on a patched copy, OpenSTA, Yosys mapping, the kit-cell test library with its extraction report, the calibration and multiplier reports, the design leakage check, the Slurm job array of a small library and `signoff run`, each for the hd library and, where it applies, for the hdll library):
 
     bash tests/run.sh
 
 On two pinned cores (`taskset -c 0,1`) the whole `.ci/run` took 21.8 minutes on a fresh clone of fea6899, with the packages already installed, where it had taken 37.8 minutes at 7a802d9 before every deck loaded the model copy. A later run on the same cores at 43e6930, with the kit-cell stage, took 12.7 minutes, though most of its stages did the same work as at fea6899 in about half the time, so the load of the machine differed. The section "Test stages and their time" of the method gives each stage's time in these runs, what each stage proves, and the time budget per stage.
 
-`.ci/run` installs the Debian packages and runs the second command. The run ends with `signoff run signoff/omleak.toml`, whose last line is the verdict, and prints `signoff/pending`. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands on the pending list.
+`.ci/run` installs the Debian packages and runs the second command. The run ends with `signoff run signoff/omleak.toml` and `signoff run signoff/omleak_hdll.toml`, each whole, whose last lines are their verdicts, and prints `signoff/pending`. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands on the pending list.
 
 ## Commands
 
@@ -70,9 +70,19 @@ Each corner's library is named `NAME__CORNER`, both in its file (`build/lib/CORN
 
 A name must start with a letter, hold at most 64 letters, digits and underscores, and neither hold two underscores in a row nor end with one, because it stands in file names and Liberty library names and the double underscore separates it from the corner. An empty or malformed name, or another key in the table, stops the command with the file and line. `characterise`, `calibrate`, `multiplier` and `design` take the name from the configuration that `--config` gives. `verify`, `calibrate` and `multiplier` read every library under `lib/` of the build folder when you name none, so give each configuration a build folder of its own with `--out`.
 
+## The hdll twins
+
+The hdll library, `omleak_hdll__CORNER.lib`, holds the kit's hdll `inv_1`, `buf_1` and `nand2_1` and twins of the team's six cells sized for the hdll row (`cells/omleak_hdll_*.spice` and `.v`). It has a configuration, specification and sign-off file of its own, and you build it in a folder of its own:
+
+    build/cmake/omleak --config config/library_hdll.toml --bounds spec/leakage_hdll.toml --out build/hdll characterise
+
+Every other command takes the same three options, for example `calibrate --report build/report/calibration_hdll.md` or `design --cases tests/cases/design/designs_hdll.toml`. The published files go to `build/hdll/lib/CORNER/`, and `signoff run signoff/omleak_hdll.toml` signs them off. The kit ships the hdll cells as CDL, GDS and gzipped Liberty only. omleak converts each kit cell's CDL subckt into SPICE at run time (`cdl` and `converted` under `[kit]`), extracts the cell from the kit's GDS and matches it against that conversion (section "Extracted views"), and reads the units of the three shipped corners from the gzipped files. The twelve hdll corners are the specification's list in `signoff/omleak_hdll.limits.toml`, at 1.44 V to 1.95 V. The method, section "The hdll twins", gives the conversion's rules and the results.
+
 ## Model bins
 
 Every deck of omleak loads a copy of the kit's device models that keeps only the binned model cards whose L and W ranges hold a transistor size of that deck. ngspice builds every card of a device for every transistor, so a copy that keeps a few of the 48 cards of each device loads a deck in a fraction of the time. The copy is written at run time under `build/models/`, one folder per set of sizes, with one `.lib` file per model section, and is never committed. You can delete `build/models/` at any time. A transistor size that no card holds stops the run with the cell, device and size before anything is simulated, and models that omleak cannot cut are loaded as shipped with a note on standard error. The method (section "Model bins") gives the rules, and `omleak bins` shows that the copy prints the same currents as the shipped files.
+
+Every ngspice process runs with the settings of the kit's own ngspice init, `-D ngbehavior=hsa -D ng_nomodcheck`, as signoff's decks do. The HSPICE compatibility decides which card a transistor exactly on a bin edge takes (W 0.55 µm or 1.0 µm, or the hdll pfets' L 0.18 µm), and the kit's cards differ there by up to about 60% in leakage (the method, section "The kit's compatibility mode").
 
 ## Extracted views
 
@@ -114,6 +124,8 @@ Every library holds three kit cells, extracted from the kit's layouts (section "
 | `omleak_xnor2_1` | `Y = !(A^B)`, a NAND2 and an OAI21 | 4 | multi-stage |
 | `omleak_mux2t_1` | `X = (A0&!S)\|(A1&S)`, two transmission gates and a select inverter | 8 | pass-gate |
 
+The hdll library holds the same functions in the hdll row: the kit's `sky130_fd_sc_hdll__inv_1`, `buf_1` and `nand2_1`, and `omleak_hdll_nand4_1`, `omleak_hdll_nand4_4`, `omleak_hdll_aoi221_1`, `omleak_hdll_maj3_1`, `omleak_hdll_xnor2_1` and `omleak_hdll_mux2t_1`, in the classes of `spec/leakage_hdll.toml` (section "The hdll twins").
+
 To add a cell, give it a `[[cell]]` entry in `config/library.toml` with its `name`, `inputs` and `outputs` (each output a `pin` and its `function`). A kit cell sets `kit = true`, and its netlist and area are read from the kit. An own cell names its `netlist` and `verilog` model in `cells/` and states its `area_um2` until its layout exists. The cell must also stand in one class of `spec/leakage.toml`. Otherwise `characterise`, `floor`, `study` and `bench` stop before they simulate anything, with
 
     omleak: error: leakage bounds: cell NAME belongs to no class
@@ -132,12 +144,12 @@ The corner list of this project's `config/library.toml` must equal the specifica
 
 | path | contents |
 |---|---|
-| `src/` | the program: `liberty/`, `netlist/`, `corners/`, `models/` (the model copy cut to a deck's sizes), `extract/` (Magic, netgen and the DC view), `viewratios/` (the extracted views against their netlists of record, for the extraction report), `sim/` (decks, sessions, results), `fit/` (plan, forms), `verify/`, `calibrate/` (calibration and the multiplier study), `design/` (the design leakage check), the commands in `characterise.cpp`, `section.cpp`, `study.cpp`, `bench.cpp`, `bins.cpp`, and `main.cpp` |
+| `src/` | the program: `liberty/`, `netlist/`, `kit/` (the CDL conversion), `corners/`, `models/` (the model copy cut to a deck's sizes), `extract/` (Magic, netgen and the DC view), `viewratios/` (the extracted views against their netlists of record, for the extraction report), `sim/` (decks, sessions, results), `fit/` (plan, forms), `verify/`, `calibrate/` (calibration and the multiplier study), `design/` (the design leakage check), the commands in `characterise.cpp`, `section.cpp`, `study.cpp`, `bench.cpp`, `bins.cpp`, and `main.cpp` |
 | `decks/` | SPICE deck templates for characterisation, verification, the single-device runs and the model bin check, and the Magic Tcl template of the extraction |
-| `cells/` | netlists of record and Verilog models of the team's cells |
-| `config/library.toml` | cells, corners, kit paths, sample plan, gmin |
-| `spec/leakage.toml` | classes and bounds of the specification (locked) |
-| `signoff/` | `omleak.toml`, the locked `omleak.limits.toml`, and `pending` |
+| `cells/` | netlists of record and Verilog models of the team's cells and of their hdll twins |
+| `config/library.toml`, `config/library_hdll.toml` | cells, corners, kit paths, sample plan, gmin, of the hd and the hdll library |
+| `spec/leakage.toml`, `spec/leakage_hdll.toml` | classes and bounds of the specification (locked) |
+| `signoff/` | `omleak.toml` and `omleak_hdll.toml`, the locked `omleak.limits.toml` and `omleak_hdll.limits.toml`, and `pending` |
 | `synth/`, `sta/` | Yosys mapping and OpenSTA scripts (`sta/design_power.tcl` reports a design's leakage per vector) |
 | `liberty/` | committed Liberty samples |
 | `doc/` | method, design review table and reports |

@@ -53,6 +53,19 @@ The copy lies in `build/models/KEY/`, with `KEY` a hash of the shipped files and
 
 Every copy is checked as it is written. The cut device file must equal the shipped file line for line, apart from whole cards left out, so that a kept card with a changed, missing or added line stops the command with the card and the shipped line. `omleak bins` then holds the copy against the shipped models by simulation. It solves one transistor of each (device, L, W, nf) of the library, off with the highest listed VDD of the section across it and on, at the coldest and the hottest listed temperature of each section that has a surrogate of its own, once with the shipped `.lib` and once with the copy cut to all of those sizes. Every printed current (`numdgt=12`) must be the same string, and the card check must find nothing. The report goes to `build/report/bins.md`. In the model bins stage of the two-core run of `.ci/run` at 055558f, the 12 sizes of the library gave 960 equal values, and each section's deck of 24 transistors took 10.4 s to 11.8 s with the shipped `.lib` and 0.5 s to 0.6 s with the copy. Because every state of every cell is built from these transistors, this covers every deck at a small fraction of a shipped parse of the library. The `pruned_card_line` fault of `signoff/omleak.toml` leaves the line that sets `vth0` out of every kept card, and `omleak bins` must find values that differ. The last continuation line of every card holds only BSIM4 defaults that act through stress the instances turn off, so leaving that line out would change no value. signoff simulates with the shipped files.
 
+### The kit's compatibility mode
+
+Every ngspice process of omleak runs with `-D ngbehavior=hsa -D ng_nomodcheck`, the two settings of the kit's own ngspice init (`$PDK_ROOT/sky130A/libs.tech/ngspice/spinit`). The fingerprints of the result tables and of the stored direct values include them. In HSPICE compatibility a device whose W or L lies exactly on a bin edge takes the card that the cards' limits give, while ngspice's own mode keeps it on the card below the edge, and 0.551 µm with it. The kit's cards do not join at every edge. A single `nfet_01v8` at L 0.15 µm, off with 1.95 V across it at ff and 100 C, drew the currents below (one-off runs of ngspice 45 on this machine, not part of the tests).
+
+| W µm | ngspice's own mode A | kit's mode A |
+|---|---|---|
+| 0.549 | 1.592e-11 | 1.592e-11 |
+| 0.55 | 1.586e-11 | 2.498e-11 |
+| 0.551 | 1.580e-11 | 2.512e-11 |
+| 0.56 | 2.636e-11 | 2.636e-11 |
+
+The sizes that the kit's cells use sit on such edges: W 0.55 µm and 1.0 µm, and the hdll pfets' L 0.18 µm. signoff runs its decks in the kit's mode. Before omleak did, signoff's leakage check of the hdll library failed 12 of its 384 items by up to a factor of 1.75 (`omleak_hdll_maj3_1` `!A&B&!C` at `ss_100C_1v60`, 5.52 pW written against 9.67 pW), while omleak's own verify passed every point in its own mode. The unit test `SimNgspice.BinEdgeTakesTheCardItsLimitsGive` solves the nfet at 0.549, 0.55 and 0.56 µm through the command line that omleak uses and needs 0.55 µm within 10% of 0.56 µm. The change moved the hd library as well. Of the 2576 values that `omleak -j 6 characterise` wrote at a89f51c, 216 differ by more than 1% and 32 by more than 5% from the libraries that an earlier `characterise` in ngspice's own mode had left in the same checkout (its `tt_025C_1v80` equals the sample committed from the run at 43e6930, line for line), the largest by 22.2% (`sky130_fd_sc_hd__nand2_1` `A&B` at `ff_100C_1v95`, 0.954 nW before and 0.742 nW after). Every value that moved by more than 5% is at ff and 100 C, where a pfet of W 1.0 µm carries the state. At `tt_025C_1v80` no value moved by more than 0.23%.
+
 ## Parts
 
 The cells of a model section are split into parts, and each part is a run of its own, with its folder under `build/runs/` (`tt-1`, `tt-2` and so on), its own ngspice process and its own simulate, fit and refine loop. A part takes whole cells in the order of `config/library.toml` for as long as its deck stays within `part_transistors` of `[plan]`. The deck holds one instance per state, so a cell counts as its transistors times its states, and the netlist of record of an extracted kit cell follows the cell (section "Extracted views"). A cell larger than the limit gets a part of its own. `omleak characterise` prints the transistors and cells of each part before it simulates. With the nine cells and the limit of 300, every section has four parts.
@@ -231,6 +244,54 @@ The plan's section "Cells a user adds" asks for a `.nodeset` on every output and
 The rule also changes the values of the library's three kit cells, which are written from their DC views, though little. Against the characterise stage of the two-core run at 342e5a9, `omleak -j 6 characterise` at be9928a moved their predicted values by at most 2.47 fW (`nand2_1` `A&!B` at `sf_100C_1v60`, 54137 fW) and by at most 0.14% among values above 2 fW (`buf_1` `A` at `ss_n40C_1v28`, 15.91 fW to 15.89 fW). In the same comparison, the record twins, whose netlists did not change, moved by up to 0.56 fW, because a different deck orders ngspice's matrix differently.
 
 The test library solves in every mix of cells tried. With the rule it characterised from -40 C to 125 C, with every one of its 208 verify points passed and nothing left out, at part limits of 100, 150, 300, 600 and 2000 transistors, the last in a single deck of all 30 cells (`omleak characterise` at be9928a on copies of `tests/cases/kitcells/library.toml` changed only in `part_transistors`). The unit test `KitCellsDeck.TrialSolvesAtMinus40C` solves the trial itself, the extracted `inv_1`, `buf_1`, `nand2_1`, `nor2_1` and `xor2_1` with their twins in one deck at -40 C and 1.75 V.
+
+## The hdll twins
+
+The hdll library (`omleak_hdll__CORNER.lib`) is a second configuration, `config/library_hdll.toml`, with the specification's classes and bounds of `spec/leakage_hdll.toml`. It is characterised, verified and published in a build folder of its own:
+
+    build/cmake/omleak --config config/library_hdll.toml --bounds spec/leakage_hdll.toml --out build/hdll characterise
+
+It runs in the same seven model sections as the hd library, in parts of its own, so each part loads its own copy of the models (cut to the hdll sizes) and a section's parse costs a second load. Its twelve corners repeat the list of `signoff/omleak_hdll.limits.toml`, which the unit test `CornersSpecList.HdllLibraryMatchesSpecification` holds.
+
+| cell | netlist | sizes (W/L µm) | class |
+|---|---|---|---|
+| `sky130_fd_sc_hdll__inv_1`, `buf_1`, `nand2_1` | the kit's CDL, converted, and the view extracted from the kit's GDS | the kit's | single-stage, multi-stage, single-stage |
+| `omleak_hdll_nand4_1` | `cells/omleak_hdll_nand4_1.spice` | nfet 0.74/0.15, pfet 0.75/0.18 | single-stage |
+| `omleak_hdll_nand4_4` | `cells/omleak_hdll_nand4_4.spice` | nfet 2.96/0.15, pfet 3.0/0.18 | single-stage |
+| `omleak_hdll_aoi221_1` | `cells/omleak_hdll_aoi221_1.spice` | nfet 0.55/0.15, pfet 1.26/0.18 | single-stage |
+| `omleak_hdll_maj3_1` | `cells/omleak_hdll_maj3_1.spice` | nfet 0.55/0.15, pfet 0.84/0.18, output 0.52 and 0.79 | multi-stage |
+| `omleak_hdll_xnor2_1` | `cells/omleak_hdll_xnor2_1.spice` | nfet 0.55/0.15, pfet 0.84/0.18 | multi-stage |
+| `omleak_hdll_mux2t_1` | `cells/omleak_hdll_mux2t_1.spice` | select 0.42 and 0.55, gates 0.55 and 0.84 | pass-gate |
+
+The own twins have the circuits of the hd cells with sizes of their own, and every pfet is a `pfet_01v8_hvt` at L 0.18 µm as in the kit's hdll cells. Their areas are estimates (one 0.46 µm track wider than the hd twin, by the 2.72 µm row, as the kit's hdll cells are against their hd ones) until their layouts exist.
+
+### The kit's CDL
+
+The kit ships the hdll cells as CDL only, which ngspice cannot read: its devices are `M` lines of `pfet_01v8_hvt` and `nfet_01v8`, without the `sky130_fd_pr__` prefix, with parameters that only layout-versus-schematic tools read. When the configuration is loaded, omleak converts the subckt of every kit cell of the configuration from `cdl` under `[kit]` into the SPICE file that `converted` names (`build/hdll/kit/sky130_fd_sc_hdll.spice`), and that file serves as the kit's netlists from there on, for extraction, the model copy, characterisation and verify alike. Verify's own reader of the configuration converts the same cells again, so verify run alone needs no earlier command. The file is written at run time, never committed, and rewritten only when its text changes.
+
+| CDL | converted |
+|---|---|
+| `MMP0 Y A VPWR VPB pfet_01v8_hvt m=1 w=1.0 l=0.18 mult=1 sa=0.265 ...` | `XMP0 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.18 m=1` |
+| `w`, `l`, `m`, `nf` | kept as written |
+| `sa`, `sb`, `sd`, `topography`, `area`, `perim` | dropped |
+| `mult=1` | dropped; any other value stops the run |
+| continuation lines (`+`) | joined |
+
+A device class other than the kit's 1.8 V transistors (`nfet_01v8`, `nfet_01v8_lvt`, `pfet_01v8`, `pfet_01v8_hvt`, `pfet_01v8_lvt`), an element other than a transistor, a size that is no number above 0, a parameter neither kept nor known, a subckt that the CDL lacks or that has no `.ENDS`, and a subckt defined twice each stop the command with the CDL's file and line (`KitCdl.*` in the unit tests). The fault `hdll_pfet_length` of `signoff/omleak_hdll.toml` makes the conversion write every hdll pfet at L 0.15 µm. netgen then finds property errors on the extracted hdll layouts, and omleak extract stops at `sky130_fd_sc_hdll__inv_1` (section "Layouts from a GDS library").
+
+### Headers, samples and the mapping cells
+
+The kit ships hdll Liberty, gzipped, for `tt_025C_1v80`, `ss_n40C_1v44` and `ff_100C_1v95`. Their headers give the units and conditions of those corners, and the other nine corners take their units from the `tt_025C_1v80` header. Only units and conditions are taken from them.
+
+The hdll ff corners both lie at 1.95 V. With three sample voltages the middle one would fall on 1.95 V at the ff section's coldest sample temperature, which is `ff_n40C_1v95` itself, and the planner refuses a sample on a listed corner. The hdll plan therefore asks for two voltages, and the voltage step of 0.25 V still gives tt and ss three each (tt 1.45, 1.65 and 1.85 V, from the sample lines written into the libraries).
+
+A corner is written only when it keeps a cell of each function that mapping needs: an inverter, a buffer and a NAND2. The cells are found by their truth tables, so the hdll library's `sky130_fd_sc_hdll__inv_1`, `buf_1` and `nand2_1` play the parts that the hd kit cells play in the hd library. A corner that loses the only cell of one of these functions is left out whole and names that cell.
+
+### Floor, verify and sign-off
+
+`omleak floor --check` on the hdll configuration keeps the hd library's gmin of 1e-18 S (`build/report/floor_hdll.md`). Its wander below that gmin reaches 0.73 fW, in `omleak_hdll_aoi221_1` `A1&A2&B1&B2&!C1` at -40 C and 1.75 V in fs, above the single-stage class's absolute bound of 0.5 fW, as the hd `omleak_aoi221_1` does (section "States at the floor"). The smallest single-stage state there is 13.96 fW (`sky130_fd_sc_hdll__inv_1` `!A` at -40 C and 1.39 V in ss), so 5% of it lies near the wander. The bounds stay as specified.
+
+In the run of `omleak -j 6` on this configuration at 158f86e, characterise published all twelve corners, and its verify compared 1104 points with no miss. The worst point was 3.00% (3.49 fW) on `omleak_hdll_aoi221_1` `!A1&!A2&B1&B2&!C1` at `tt_025C_1v80`, and hh and ll, which take tt's surrogate, gave the same. The extracted hdll kit cells differ most from their converted netlists of record in the state that a stack of off transistors carries. `sky130_fd_sc_hdll__nand2_1` `!A&!B` is 0.30 of its record at `tt_025C_1v80` and 5.85 times it at `ss_100C_1v60` (`build/report/extraction_hdll.md`). `signoff run signoff/omleak_hdll.toml` simulates the extracted views of the kit cells and the netlists of record of the own twins. Its leakage check fails only on `sky130_fd_sc_hdll__nand2_1` `!A&!B` at `ss_n40C_1v44` and `tt_n40C_1v60`, where both values lie below ngspice's resolution, as on the hd `nand2_1`. These stand on `signoff/pending` as `tool:` rows. `omleak calibrate` compares the three hdll kit cells with the shipped tt and ff tables (doc/reports/calibration_hdll.md) and lists `ss_n40C_1v44` as holding no shipped leakage. `omleak design` maps the datapath onto the hdll library at `tt_025C_1v80` and holds OpenSTA's total against ngspice (`tests/cases/design/designs_hdll.toml`, doc/reports/design_hdll.md).
 
 ## Sections that take another section's surrogate
 
