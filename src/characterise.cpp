@@ -51,11 +51,31 @@ const std::vector<MappingRole> mapping_roles = {
 
 // Whether a cell's single output has the role's truth table
 bool plays_role(const Cell& cell, const MappingRole& role) {
-  if (cell.functions.size() != 1 || static_cast<int>(cell.spec.inputs.size()) != role.inputs) return false;
+  if (cell.spec.outputs.size() != 1 || static_cast<int>(cell.spec.inputs.size()) != role.inputs) return false;
+  if (cell.states.size() != role.outputs.size()) return false;
   for (const auto& state : cell.states)
     if (state.outputs.size() != 1 || state.outputs[0] != role.outputs[state.index]) return false;
-  return cell.states.size() == role.outputs.size();
+  return true;
 }
+
+}  // namespace
+
+std::string mapping_gaps(const std::vector<Cell>& cells, const std::set<std::string>& kept) {
+  std::string missing;
+  for (const auto& role : mapping_roles) {
+    bool found = false;
+    std::string candidates;
+    for (const auto& cell : cells) {
+      if (!cell.spec.twin_of.empty() || !plays_role(cell, role)) continue;
+      candidates += std::string(candidates.empty() ? "" : ", ") + cell.spec.name;
+      found |= kept.count(cell.spec.name) > 0;
+    }
+    if (!found) missing += std::string(missing.empty() ? "" : ", ") + (candidates.empty() ? role.name : candidates);
+  }
+  return missing;
+}
+
+namespace {
 
 struct LeftOutRow {
   std::string corner;
@@ -223,17 +243,9 @@ Prediction predict_corners(const Setup& job, const std::vector<SectionRun>& runs
     }
 
     // Keep a corner only when it can be mapped
-    std::string missing;
-    for (const auto& role : mapping_roles) {
-      bool found = false;
-      std::string candidates;
-      for (const auto& cell : job.cells) {
-        if (!cell.spec.twin_of.empty() || !plays_role(cell, role)) continue;
-        candidates += std::string(candidates.empty() ? "" : ", ") + cell.spec.name;
-        for (const auto& entry : library.cells) found |= entry.name == cell.spec.name;
-      }
-      if (!found) missing += std::string(missing.empty() ? "" : ", ") + (candidates.empty() ? role.name : candidates);
-    }
+    std::set<std::string> kept;
+    for (const auto& entry : library.cells) kept.insert(entry.name);
+    std::string missing = mapping_gaps(job.cells, kept);
     if (!missing.empty()) {
       left_out.push_back({corner.name, "*", "left out whole: the library would lack " + missing});
       continue;
