@@ -82,7 +82,7 @@ The cells of a model section are split into parts, and each part is a run of its
 Each ngspice process loads its models and parses its deck before the first point. Every deck loads a copy of the kit's models cut to the transistor sizes of the deck, so the load takes a fraction of a second and most of the time goes to the operating points. An operating point costs more per transistor in a larger deck, so small parts are cheap as long as the load stays small against their points. The limit was chosen from a sweep over library size and limit. The sweep characterised every part of tt of a scale library, 1, 2, 4 and 8 copies of the nine cells under new names written by `tests/scale/generate.py`, with `omleak -j 1 characterise --section tt --run-section tt-K`, two runs at once. The scale library holds every cell as an own netlist of record, without extracted views, so at 300 one copy takes three parts where the nine-cell library takes four. To keep within its time the sweep used a reduced plan of 4 temperatures, 2 voltages and no refinement, 13 operating points per part. The table gives the ngspice CPU time per 1000 deck transistors, summed over the parts, and the largest peak memory of one part in the row.
 
 | limit | 1 copy, 788 transistors (s) | 2 copies (s) | 4 copies (s) | 8 copies, 6304 transistors (s) | largest peak (MB) |
-|---|---|---|---|---|---|
+|---|---|---|---|---|---|---|
 | 150 | 11.2 | 10.9 | 10.4 | 10.6 | 33 |
 | 300 | 12.4 | 11.3 | 11.4 | 11.2 | 43 |
 | 600 | 12.8 | 16.6 | 17.2 | 17.7 | 61 |
@@ -289,9 +289,9 @@ A corner is written only when it keeps a cell of each function that mapping need
 
 ### Floor, verify and sign-off
 
-`omleak floor --check` on the hdll configuration keeps the hd library's gmin of 1e-18 S (`build/report/floor_hdll.md`). Its wander below that gmin reaches 0.73 fW, in `omleak_hdll_aoi221_1` `A1&A2&B1&B2&!C1` at -40 C and 1.75 V in fs, above the single-stage class's absolute bound of 0.5 fW, as the hd `omleak_aoi221_1` does (section "States at the floor"). The smallest single-stage state there is 13.96 fW (`sky130_fd_sc_hdll__inv_1` `!A` at -40 C and 1.39 V in ss), so 5% of it lies near the wander. The bounds stay as specified.
+`omleak floor --check` on the hdll configuration keeps the hd library's gmin of 1e-18 S (doc/reports/floor_hdll.md, from the floor study stage of the two-core run of `.ci/run` at 158f86e). Its wander below that gmin reaches 0.73 fW, in `omleak_hdll_aoi221_1` `A1&A2&B1&B2&!C1` at -40 C and 1.75 V in fs, above the single-stage class's absolute bound of 0.5 fW, as the hd `omleak_aoi221_1` does (section "States at the floor"). The smallest single-stage state there is 13.96 fW (`sky130_fd_sc_hdll__inv_1` `!A` at -40 C and 1.39 V in ss), so 5% of it lies near the wander. The bounds stay as specified.
 
-In the run of `omleak -j 6` on this configuration at 158f86e, characterise published all twelve corners, and its verify compared 1104 points with no miss. The worst point was 3.00% (3.49 fW) on `omleak_hdll_aoi221_1` `!A1&!A2&B1&B2&!C1` at `tt_025C_1v80`, and hh and ll, which take tt's surrogate, gave the same. The extracted hdll kit cells differ most from their converted netlists of record in the state that a stack of off transistors carries. `sky130_fd_sc_hdll__nand2_1` `!A&!B` is 0.30 of its record at `tt_025C_1v80` and 5.85 times it at `ss_100C_1v60` (`build/report/extraction_hdll.md`). `signoff run signoff/omleak_hdll.toml` simulates the extracted views of the kit cells and the netlists of record of the own twins. Its leakage check fails only on `sky130_fd_sc_hdll__nand2_1` `!A&!B` at `ss_n40C_1v44` and `tt_n40C_1v60`, where both values lie below ngspice's resolution, as on the hd `nand2_1`. These stand on `signoff/pending` as `tool:` rows. `omleak calibrate` compares the three hdll kit cells with the shipped tt and ff tables (doc/reports/calibration_hdll.md) and lists `ss_n40C_1v44` as holding no shipped leakage. `omleak design` maps the datapath onto the hdll library at `tt_025C_1v80` and holds OpenSTA's total against ngspice (`tests/cases/design/designs_hdll.toml`, doc/reports/design_hdll.md).
+In the characterise stage of the two-core run of `.ci/run` at 158f86e, the hdll characterise published all twelve corners, and its verify compared 1104 points with no miss. The worst point was 3.00% (3.49 fW) on `omleak_hdll_aoi221_1` `!A1&!A2&B1&B2&!C1` at `tt_025C_1v80`, and hh and ll, which take tt's surrogate, gave the same. The extracted hdll kit cells differ most from their converted netlists of record in the state that a stack of off transistors carries. `sky130_fd_sc_hdll__nand2_1` `!A&!B` is 0.30 of its record at `tt_025C_1v80` and 5.85 times it at `ss_100C_1v60` (doc/reports/extraction_hdll.md, from the same run). `signoff run signoff/omleak_hdll.toml` simulates the extracted views of the kit cells and the netlists of record of the own twins. Its leakage check fails only on `sky130_fd_sc_hdll__nand2_1` `!A&!B` at `ss_n40C_1v44` and `tt_n40C_1v60`, where both values lie below ngspice's resolution, as on the hd `nand2_1`. These stand on `signoff/pending` as `tool:` rows. `omleak calibrate` compares the three hdll kit cells with the shipped tt and ff tables (doc/reports/calibration_hdll.md) and lists `ss_n40C_1v44` as holding no shipped leakage. `omleak design` maps the datapath onto the hdll library at `tt_025C_1v80` and holds OpenSTA's total against ngspice (`tests/cases/design/designs_hdll.toml`, doc/reports/design_hdll.md).
 
 ## Sections that take another section's surrogate
 
@@ -417,30 +417,32 @@ The design total must lie within 5% of the ngspice total (the relative bound of 
 
 The table below gives each stage's time in two runs of `.ci/run`, each alone on two pinned cores (`taskset -c 0,1`) of this machine, on a fresh clone with the Debian packages already installed. The run "before" is that of 7a802d9, with the kit cells written from their extracted views, which took 37.8 minutes. The run "after" is that of fea6899, with the model copy in every deck, four parts of at most 300 deck transistors per section, one thread per ngspice process and the stored direct values of verify, which took 21.8 minutes (1310 s). Work on the other six cores of the machine went on during the "after" run, so a stage can vary by about a fifth between runs. The budget is the time that each stage may take once the hdll twins and the own layouts are in, and it sums to 50 minutes. A change that adds a stage or grows one states its cost against this table.
 
-| stage | before (s) | after (s) | 43e6930 (s) | budget (s) | the budget allows for |
-|---|---|---|---|---|---|
-| install | 0 | 6 | 3 | 120 | the Debian packages on a fresh machine (both runs found them installed) |
-| build | 293 | 349 | 177 | 400 | the CDL conversion and the layout scripts |
-| unit tests | 256 | 136 | 71 | 200 | their tests, with Magic runs of the layout scripts |
-| listed misses | 9 | 12 | 7 | 15 | |
-| model bins | | 39 | 21 | 60 | about twice the sizes, with the hdll pfets at L 0.18 µm |
-| floor study | 127 | 42 | 19 | 120 | about three times the states per section |
-| view ratios report | 39 | 4 | 2 | 90 | Magic and netgen on 15 more layouts, and their report |
-| characterise | 489 | 143 | 72 | 650 | about four times the deck transistors per section (the hdll twins, and the own cells' extracted views with their netlists of record as twins) |
-| left out, published | 0 | 0 | 0 | 5 | |
-| verify committed samples | 32 | 0 | 0 | 35 | a sample whose netlists changed since characterise |
-| planted miss | 155 | 37 | 17 | 80 | the copy's fault build and both libraries |
-| kit cells | | | 32 | 120 | the kit cells that a user adds (the plan, section "Cells a user adds"), at two tt corners |
-| opensta, map | 14 | 19 | 10 | 40 | the hdll libraries |
-| calibrate, multiplier | 51 | 11 | 6 | 40 | the hdll kit cells at tt and ff |
-| design | 116 | 60 | 29 | 130 | one design at one hdll corner |
-| slurm | 116 | 52 | 44 | 90 | the same small library |
-| signoff `omleak` | 559 | 400 | 254 | 450 | the `own_layout_short` fault |
-| signoff `omleak_hdll` | | |  | 300 | 12 corners of 9 cells, where the hd library's logic and arcs checks took 226 s and 270 s on 28 corners, and `hdll_pfet_length` |
-| all | 2256 | 1310 | 764 | 2945 | |
+| stage | before (s) | after (s) | 43e6930 (s) | 158f86e (s) | budget (s) | the budget allows for |
+|---|---|---|---|---|---|---|
+| install | 0 | 6 | 3 | 3 | 120 | the Debian packages on a fresh machine (every run found them installed) |
+| build | 293 | 349 | 177 | 210 | 400 | the CDL conversion and the layout scripts |
+| unit tests | 256 | 136 | 71 | 90 | 200 | their tests, with Magic runs of the layout scripts |
+| listed misses | 9 | 12 | 7 | 8 | 15 |  |
+| model bins |  | 39 | 21 | 46 | 60 | about twice the sizes, with the hdll pfets at L 0.18 µm |
+| floor study | 127 | 42 | 19 | 31 | 120 | about three times the states per section |
+| view ratios report | 39 | 4 | 2 | 4 | 90 | Magic and netgen on 15 more layouts, and their report |
+| characterise | 489 | 143 | 72 | 99 | 650 | about four times the deck transistors per section (the hdll twins, and the own cells' extracted views with their netlists of record as twins) |
+| left out, published | 0 | 0 | 0 | 0 | 5 |  |
+| verify committed samples | 32 | 0 | 0 | 0 | 35 | a sample whose netlists changed since characterise |
+| planted miss | 155 | 37 | 17 | 18 | 80 | the copy's fault build and both libraries |
+| kit cells |  |  | 32 | 28 | 120 | the kit cells that a user adds (the plan, section "Cells a user adds"), at two tt corners |
+| opensta, map | 14 | 19 | 10 | 13 | 40 | the hdll libraries |
+| calibrate, multiplier | 51 | 11 | 6 | 8 | 40 | the hdll kit cells at tt and ff |
+| design | 116 | 60 | 29 | 34 | 130 | one design at one hdll corner |
+| slurm | 116 | 52 | 44 | 45 | 90 | the same small library |
+| signoff `omleak` | 559 | 400 | 254 | 279 | 450 | the `own_layout_short` fault |
+| signoff `omleak_hdll` |  |  |  | 97 | 300 | 12 corners of 9 cells, where the hd library's logic and arcs checks took 226 s and 270 s on 28 corners, and `hdll_pfet_length` |
+| all | 2256 | 1310 | 764 | 1013 | 2945 |  |
 
 Characterise fell from 489 s to 143 s. With the shipped models each of its 14 sessions spent about 8 s reading the includes of every section of the kit's `.lib` before it built every card for every transistor, and each of its 28 sessions now loads the section's own `.lib` of the copy in well under a second (section "Model bins"). The same cut shows in the floor study, the unit tests, the calibration and the design check, whose decks are small and were dominated by the load. The planted miss and the committed samples simulate nothing now, because their verify takes the direct values that characterise stored. The planted miss's copy still compiles `src/characterise.cpp` again and refits the tt section. The signoff stage fell from 559 s to 400 s, of which its logic and arcs checks, which simulate with the shipped models, took 226 s and 270 s, and its five faults 124 s. The `doubled_length` build simulated only the part of `omleak_nand4_1` again, and its verify simulated that cell alone and took the other eight cells' values from the store (`verify tt: 1 cell simulated (omleak_nand4_1), 8 took stored values`). The `pruned_card_line` fault compiles `src/models/bins.cpp` again and runs `omleak bins`. The model bins stage costs 39 s, almost all of it in the five decks that load the shipped `.lib`.
 
 The column 43e6930 is a third run of `.ci/run`, on a fresh clone of that commit and on the same two pinned cores, which took 12.7 minutes (764 s). It adds the stage "kit cells", 32 s against its budget of 120 s, and the unit test of the kit-cell trial. Most other stages took about half their time in the run at fea6899 although their work hardly changed, so the load of the machine's other six cores differed between the runs, and the column is no measure of a speed-up.
+
+The column 158f86e is a fourth run on a fresh clone and the same two pinned cores, which took 16.9 minutes (1013 s). It adds the hdll library to the stages model bins, floor study, characterise, view ratios report, left out, published, verify committed samples, opensta, map, calibrate and design, and the stage "signoff `omleak_hdll`" with its fault `hdll_pfet_length`, and every ngspice process runs in the kit's compatibility mode (section "The kit's compatibility mode"), so the hd library simulated afresh as well. Against the run at 43e6930 the whole run grew by 249 s, of which the new signoff stage takes 97 s, characterise 27 s, the model bins 25 s, the unit tests 19 s and the floor study 12 s, on a machine whose load differs from run to run. No stage is over its budget, and the run is 1932 s under the budget of 2945 s, which must still hold the own layouts and their extracted views.
 
 The build grew from 293 s to 349 s, with the model copy, the identity stage, the direct-value store and their tests, and it is the largest stage outside signoff. No stage of the run is over its budget. The stages add up to 1310 s, 1635 s under the budget of 2945 s, which must still hold the hdll twins, the own layouts and the kit cells that a user adds.

@@ -15,7 +15,7 @@ You can read the ratio of the extracted view over the record in the cell tables.
 | Item | Value |
 |---|---|
 | Command | `omleak -j 2 view-ratios --report build/report/extraction.md` |
-| Source commit | 43e6930 |
+| Source commit | 158f86e |
 | Configuration | `config/library.toml` |
 | Predictions | `build/report/predictions.tsv` |
 | Models | `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice` |
@@ -39,19 +39,19 @@ Each table gives the extracted value over the record's value. Where either value
 |---|---:|---:|
 | tt_025C_1v80 | 0.924 | 0.991 |
 | tt_100C_1v80 | 1.15 | 1.26 |
-| ss_100C_1v40 | 1.54 | 4.88 |
-| ss_100C_1v60 | 1.45 | 3.26 |
-| ss_n40C_1v28 | at the floor | 0.511 |
-| ss_n40C_1v35 | at the floor | 0.7 |
-| ss_n40C_1v40 | at the floor | 0.801 |
-| ss_n40C_1v44 | at the floor | 0.861 |
-| ss_n40C_1v60 | at the floor | 0.964 |
-| ss_n40C_1v76 | at the floor | 0.984 |
+| ss_100C_1v40 | 1.54 | 4.96 |
+| ss_100C_1v60 | 1.45 | 3.32 |
+| ss_n40C_1v28 | at the floor | 0.502 |
+| ss_n40C_1v35 | at the floor | 0.692 |
+| ss_n40C_1v40 | at the floor | 0.795 |
+| ss_n40C_1v44 | at the floor | 0.856 |
+| ss_n40C_1v60 | at the floor | 0.962 |
+| ss_n40C_1v76 | at the floor | 0.983 |
 | ff_100C_1v65 | 1.04 | 1.01 |
 | ff_100C_1v95 | 1.03 | 1.01 |
-| ff_n40C_1v56 | 0.17 | 0.967 |
+| ff_n40C_1v56 | 0.17 | 0.966 |
 | ff_n40C_1v65 | 0.185 | 0.982 |
-| ff_n40C_1v76 | 0.204 | 0.994 |
+| ff_n40C_1v76 | 0.204 | 0.993 |
 | ff_n40C_1v95 | 0.239 | 0.999 |
 | sf_025C_1v80 | 0.99 | 0.995 |
 | sf_100C_1v60 | 1.03 | 2.98 |
@@ -105,19 +105,19 @@ Each table gives the extracted value over the record's value. Where either value
 |---|---:|---:|---:|---:|
 | tt_025C_1v80 | 0.3 | 0.924 | 0.754 | 0.992 |
 | tt_100C_1v80 | 2.93 | 1.15 | 1.32 | 1.04 |
-| ss_100C_1v40 | 5.46 | 1.54 | 2.16 | 1.62 |
-| ss_100C_1v60 | 5.44 | 1.45 | 1.97 | 1.4 |
-| ss_n40C_1v28 | at the floor | at the floor | at the floor | 0.511 |
-| ss_n40C_1v35 | at the floor | at the floor | at the floor | 0.7 |
-| ss_n40C_1v40 | at the floor | at the floor | at the floor | 0.801 |
-| ss_n40C_1v44 | at the floor | at the floor | at the floor | 0.861 |
-| ss_n40C_1v60 | at the floor | at the floor | at the floor | 0.964 |
-| ss_n40C_1v76 | at the floor | at the floor | at the floor | 0.984 |
+| ss_100C_1v40 | 5.46 | 1.54 | 2.16 | 1.64 |
+| ss_100C_1v60 | 5.44 | 1.45 | 1.97 | 1.41 |
+| ss_n40C_1v28 | at the floor | at the floor | at the floor | 0.502 |
+| ss_n40C_1v35 | at the floor | at the floor | at the floor | 0.692 |
+| ss_n40C_1v40 | at the floor | at the floor | at the floor | 0.795 |
+| ss_n40C_1v44 | at the floor | at the floor | at the floor | 0.856 |
+| ss_n40C_1v60 | at the floor | at the floor | at the floor | 0.962 |
+| ss_n40C_1v76 | at the floor | at the floor | at the floor | 0.983 |
 | ff_100C_1v65 | 1.64 | 1.04 | 1.09 | 1 |
 | ff_100C_1v95 | 1.63 | 1.03 | 1.07 | 1 |
-| ff_n40C_1v56 | at the floor | 0.17 | 0.0478 | 0.967 |
+| ff_n40C_1v56 | at the floor | 0.17 | 0.0478 | 0.966 |
 | ff_n40C_1v65 | at the floor | 0.185 | 0.0527 | 0.982 |
-| ff_n40C_1v76 | at the floor | 0.204 | 0.0593 | 0.994 |
+| ff_n40C_1v76 | at the floor | 0.204 | 0.0593 | 0.993 |
 | ff_n40C_1v95 | at the floor | 0.239 | 0.0717 | 0.999 |
 | sf_025C_1v80 | 0.767 | 0.99 | 0.963 | 0.994 |
 | sf_100C_1v60 | 1.35 | 1.03 | 1.07 | 1.36 |
@@ -137,13 +137,13 @@ Each table gives the extracted value over the record's value. Where either value
 | Cell | State | Least | At | Greatest | At | Corners at the floor |
 |---|---|---:|---|---:|---|---:|
 | sky130_fd_sc_hd__inv_1 | `!A` | 0.147 | tt_n20C_1v45 | 1.76 | tt_150C_1v80 | 7 |
-| sky130_fd_sc_hd__inv_1 | `A` | 0.511 | ss_n40C_1v28 | 4.88 | ss_100C_1v40 | 0 |
+| sky130_fd_sc_hd__inv_1 | `A` | 0.502 | ss_n40C_1v28 | 4.96 | ss_100C_1v40 | 0 |
 | sky130_fd_sc_hd__buf_1 | `!A` | 0.381 | ss_n40C_1v28 | 3.01 | ss_100C_1v40 | 0 |
 | sky130_fd_sc_hd__buf_1 | `A` | 0.381 | ss_n40C_1v28 | 3.01 | ss_100C_1v40 | 0 |
 | sky130_fd_sc_hd__nand2_1 | `!A&!B` | 0.108 | fs_025C_1v80 | 8.68 | tt_150C_1v80 | 12 |
 | sky130_fd_sc_hd__nand2_1 | `!A&B` | 0.147 | tt_n20C_1v45 | 1.76 | tt_150C_1v80 | 7 |
 | sky130_fd_sc_hd__nand2_1 | `A&!B` | 0.0478 | ff_n40C_1v56 | 2.6 | tt_150C_1v80 | 8 |
-| sky130_fd_sc_hd__nand2_1 | `A&B` | 0.511 | ss_n40C_1v28 | 1.62 | ss_100C_1v40 | 0 |
+| sky130_fd_sc_hd__nand2_1 | `A&B` | 0.502 | ss_n40C_1v28 | 1.64 | ss_100C_1v40 | 0 |
 
 ## Single devices
 
@@ -174,19 +174,19 @@ The estimate of a state's ratio is the extracted groups' power over the record g
 |---|---:|---:|
 | tt_025C_1v80 | 0.924 | 0.994 |
 | tt_100C_1v80 | 1.15 | 1.23 |
-| ss_100C_1v40 | 1.54 | 4.76 |
-| ss_100C_1v60 | 1.45 | 3.37 |
-| ss_n40C_1v28 | at the floor | 0.512 |
-| ss_n40C_1v35 | at the floor | 0.705 |
-| ss_n40C_1v40 | at the floor | 0.803 |
-| ss_n40C_1v44 | at the floor | 0.86 |
-| ss_n40C_1v60 | at the floor | 0.962 |
+| ss_100C_1v40 | 1.54 | 4.83 |
+| ss_100C_1v60 | 1.45 | 3.43 |
+| ss_n40C_1v28 | at the floor | 0.502 |
+| ss_n40C_1v35 | at the floor | 0.696 |
+| ss_n40C_1v40 | at the floor | 0.797 |
+| ss_n40C_1v44 | at the floor | 0.854 |
+| ss_n40C_1v60 | at the floor | 0.961 |
 | ss_n40C_1v76 | at the floor | 0.988 |
 | ff_100C_1v65 | 1.04 | 1.01 |
 | ff_100C_1v95 | 1.03 | 1.01 |
-| ff_n40C_1v56 | 0.17 | 0.971 |
-| ff_n40C_1v65 | 0.185 | 0.986 |
-| ff_n40C_1v76 | 0.204 | 0.994 |
+| ff_n40C_1v56 | 0.17 | 0.969 |
+| ff_n40C_1v65 | 0.185 | 0.985 |
+| ff_n40C_1v76 | 0.204 | 0.993 |
 | ff_n40C_1v95 | 0.239 | 0.998 |
 | sf_025C_1v80 | 0.99 | 0.994 |
 | sf_100C_1v60 | 1.03 | 3.01 |
@@ -240,19 +240,19 @@ The estimate of a state's ratio is the extracted groups' power over the record g
 |---|---:|---:|---:|---:|
 | tt_025C_1v80 | 0.299 | 0.924 | 0.798 | 0.993 |
 | tt_100C_1v80 | 2.93 | 1.15 | 1.25 | 1.04 |
-| ss_100C_1v40 | 5.46 | 1.54 | 1.9 | 1.66 |
-| ss_100C_1v60 | 5.43 | 1.45 | 1.75 | 1.41 |
-| ss_n40C_1v28 | at the floor | at the floor | at the floor | 0.512 |
-| ss_n40C_1v35 | at the floor | at the floor | at the floor | 0.704 |
-| ss_n40C_1v40 | at the floor | at the floor | at the floor | 0.803 |
-| ss_n40C_1v44 | at the floor | at the floor | at the floor | 0.859 |
-| ss_n40C_1v60 | at the floor | at the floor | at the floor | 0.962 |
+| ss_100C_1v40 | 5.46 | 1.54 | 1.9 | 1.67 |
+| ss_100C_1v60 | 5.43 | 1.45 | 1.75 | 1.42 |
+| ss_n40C_1v28 | at the floor | at the floor | at the floor | 0.502 |
+| ss_n40C_1v35 | at the floor | at the floor | at the floor | 0.696 |
+| ss_n40C_1v40 | at the floor | at the floor | at the floor | 0.797 |
+| ss_n40C_1v44 | at the floor | at the floor | at the floor | 0.854 |
+| ss_n40C_1v60 | at the floor | at the floor | at the floor | 0.961 |
 | ss_n40C_1v76 | at the floor | at the floor | at the floor | 0.988 |
 | ff_100C_1v65 | 1.65 | 1.04 | 1.07 | 1 |
 | ff_100C_1v95 | 1.63 | 1.03 | 1.06 | 1 |
-| ff_n40C_1v56 | at the floor | 0.17 | 0.064 | 0.971 |
-| ff_n40C_1v65 | at the floor | 0.185 | 0.0704 | 0.986 |
-| ff_n40C_1v76 | at the floor | 0.204 | 0.0789 | 0.994 |
+| ff_n40C_1v56 | at the floor | 0.17 | 0.064 | 0.969 |
+| ff_n40C_1v65 | at the floor | 0.185 | 0.0704 | 0.985 |
+| ff_n40C_1v76 | at the floor | 0.204 | 0.0789 | 0.993 |
 | ff_n40C_1v95 | at the floor | 0.239 | 0.0948 | 0.998 |
 | sf_025C_1v80 | 0.767 | 0.99 | 0.97 | 0.993 |
 | sf_100C_1v60 | 1.35 | 1.03 | 1.05 | 1.35 |
@@ -276,12 +276,12 @@ A state holds when the cell ratio over the estimate lies between 0.5 and 2 at ev
 | Cell | State | Estimate | Cell ratio over estimate | Corners compared | Verdict |
 |---|---|---|---|---:|---|
 | sky130_fd_sc_hd__inv_1 | `!A` | 0.147 to 1.76 | 0.997 to 1 | 21 | holds |
-| sky130_fd_sc_hd__inv_1 | `A` | 0.512 to 4.76 | 0.968 to 1.03 | 28 | holds |
+| sky130_fd_sc_hd__inv_1 | `A` | 0.502 to 4.83 | 0.969 to 1.03 | 28 | holds |
 | sky130_fd_sc_hd__buf_1 | `!A` | 0.383 to 2.98 | 0.981 to 1.01 | 28 | holds |
 | sky130_fd_sc_hd__buf_1 | `A` | 0.383 to 2.98 | 0.981 to 1.01 | 28 | holds |
 | sky130_fd_sc_hd__nand2_1 | `!A&!B` | 0.108 to 8.68 | 0.999 to 1 | 16 | holds |
 | sky130_fd_sc_hd__nand2_1 | `!A&B` | 0.147 to 1.76 | 0.997 to 1 | 21 | holds |
 | sky130_fd_sc_hd__nand2_1 | `A&!B` | 0.0544 to 2.29 | 0.747 to 1.13 | 20 | holds |
-| sky130_fd_sc_hd__nand2_1 | `A&B` | 0.512 to 1.66 | 0.98 to 1 | 28 | holds |
+| sky130_fd_sc_hd__nand2_1 | `A&B` | 0.502 to 1.67 | 0.981 to 1 | 28 | holds |
 
 The estimate holds for every state at every corner above the floor.

@@ -15,7 +15,7 @@ You can read the ratio of the extracted view over the record in the cell tables.
 | Item | Value |
 |---|---|
 | Command | `omleak -j 2 --config tests/cases/kitcells/library.toml --bounds tests/cases/kitcells/bounds.toml --out build/kitcells view-ratios --report build/report/extraction_kitcells.md` |
-| Source commit | 43e6930 |
+| Source commit | 158f86e |
 | Configuration | `tests/cases/kitcells/library.toml` |
 | Predictions | `build/kitcells/report/predictions.tsv` |
 | Models | `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice` |
@@ -84,7 +84,7 @@ Each table gives the extracted value over the record's value. Where either value
 
 | Corner | `!A1&!A2&!B1` | `!A1&!A2&B1` | `!A1&A2&!B1` | `!A1&A2&B1` | `A1&!A2&!B1` | `A1&!A2&B1` | `A1&A2&!B1` | `A1&A2&B1` |
 |---|---:|---:|---:|---:|---:|---:|---:|---:|
-| tt_025C_1v80 | 0.788 | 0.994 | 0.921 | 0.994 | 0.838 | 0.994 | 0.783 | 0.992 |
+| tt_025C_1v80 | 0.788 | 0.993 | 0.921 | 0.994 | 0.838 | 0.994 | 0.783 | 0.992 |
 | tt_100C_1v80 | 1.15 | 1.04 | 1.05 | 1.04 | 1.11 | 1.04 | 1.29 | 1.43 |
 
 ### sky130_fd_sc_hd__o21ai_1
@@ -175,7 +175,7 @@ Each table gives the extracted value over the record's value. Where either value
 | sky130_fd_sc_hd__nor3_1 | `A&B&!C` | 0.713 | tt_025C_1v80 | 3.51 | tt_100C_1v80 | 0 |
 | sky130_fd_sc_hd__nor3_1 | `A&B&C` | 0.992 | tt_025C_1v80 | 2.11 | tt_100C_1v80 | 0 |
 | sky130_fd_sc_hd__a21oi_2 | `!A1&!A2&!B1` | 0.788 | tt_025C_1v80 | 1.15 | tt_100C_1v80 | 0 |
-| sky130_fd_sc_hd__a21oi_2 | `!A1&!A2&B1` | 0.994 | tt_025C_1v80 | 1.04 | tt_100C_1v80 | 0 |
+| sky130_fd_sc_hd__a21oi_2 | `!A1&!A2&B1` | 0.993 | tt_025C_1v80 | 1.04 | tt_100C_1v80 | 0 |
 | sky130_fd_sc_hd__a21oi_2 | `!A1&A2&!B1` | 0.921 | tt_025C_1v80 | 1.05 | tt_100C_1v80 | 0 |
 | sky130_fd_sc_hd__a21oi_2 | `!A1&A2&B1` | 0.994 | tt_025C_1v80 | 1.04 | tt_100C_1v80 | 0 |
 | sky130_fd_sc_hd__a21oi_2 | `A1&!A2&!B1` | 0.838 | tt_025C_1v80 | 1.11 | tt_100C_1v80 | 0 |
@@ -586,7 +586,7 @@ A state holds when the cell ratio over the estimate lies between 0.5 and 2 at ev
 | sky130_fd_sc_hd__maj3_1 | `!A&!B&!C` | 0.957 to 1.55 | 0.993 to 1 | 2 | holds |
 | sky130_fd_sc_hd__maj3_1 | `!A&!B&C` | 0.959 to 1.32 | 1 to 1.01 | 2 | holds |
 | sky130_fd_sc_hd__maj3_1 | `!A&B&!C` | 0.947 to 1.36 | 1 to 1.02 | 2 | holds |
-| sky130_fd_sc_hd__maj3_1 | `!A&B&C` | 0.994 to 1.18 | 1 to 1.01 | 2 | holds |
+| sky130_fd_sc_hd__maj3_1 | `!A&B&C` | 0.994 to 1.18 | 0.999 to 1.01 | 2 | holds |
 | sky130_fd_sc_hd__maj3_1 | `A&!B&!C` | 0.97 to 1.28 | 0.995 to 1 | 2 | holds |
 | sky130_fd_sc_hd__maj3_1 | `A&!B&C` | 0.989 to 1.23 | 0.984 to 1.05 | 2 | holds |
 | sky130_fd_sc_hd__maj3_1 | `A&B&!C` | 0.991 to 1.2 | 0.996 to 1.02 | 2 | holds |
