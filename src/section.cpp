@@ -17,9 +17,9 @@
 #include "sim/session.h"
 #include "util/error.h"
 #include "util/files.h"
-#include "util/spice.h"
 #include "util/hash.h"
 #include "util/process.h"
+#include "util/spice.h"
 
 namespace omleak {
 

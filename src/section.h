@@ -87,8 +87,8 @@ int deck_transistors(const Cell& cell);
 std::vector<std::vector<const Cell*>> split_parts(const std::vector<Cell>& cells, int limit);
 
 // FNV-1a hash, as 16 hex digits, of what decides a part's samples: the models and model section,
-// gmin, the plan, the deck template, the part's cells with their netlists, and its planned samples
-// and checks
+// gmin, ngspice's settings, the plan, the deck template, the part's cells with their netlists, and its
+// planned samples and checks
 std::string part_fingerprint(const Setup& job, const SectionRun& run);
 
 // The template corner's header is read into `base` the first time that a corner needs it, because a

@@ -1,6 +1,5 @@
 // omleak calibrate
 #include "calibrate/calibrate.h"
-#include "util/spice.h"
 
 #include <algorithm>
 #include <cmath>
@@ -13,6 +12,7 @@
 #include "util/error.h"
 #include "util/files.h"
 #include "util/process.h"
+#include "util/spice.h"
 #include "verify/detail.h"
 
 namespace omleak {

@@ -1,6 +1,5 @@
 // omleak design
 #include "design/design.h"
-#include "util/spice.h"
 
 #include <algorithm>
 #include <cmath>
@@ -16,6 +15,7 @@
 #include "util/files.h"
 #include "util/library_name.h"
 #include "util/process.h"
+#include "util/spice.h"
 #include "verify/detail.h"
 
 namespace omleak {

@@ -15,10 +15,10 @@
 #include <unistd.h>
 
 #include "util/error.h"
-#include "util/spice.h"
 #include "util/files.h"
 #include "util/interrupt.h"
 #include "util/process.h"
+#include "util/spice.h"
 
 namespace omleak {
 

@@ -1,6 +1,5 @@
 // Held-out verification run
 #include "verify/verify.h"
-#include "util/spice.h"
 
 #include <chrono>
 #include <cmath>
@@ -17,6 +16,7 @@
 #include "util/error.h"
 #include "util/files.h"
 #include "util/process.h"
+#include "util/spice.h"
 #include "verify/detail.h"
 
 namespace omleak {

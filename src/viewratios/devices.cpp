@@ -8,9 +8,9 @@
 #include <fmt/format.h>
 
 #include "util/error.h"
-#include "util/spice.h"
 #include "util/files.h"
 #include "util/process.h"
+#include "util/spice.h"
 #include "viewratios/detail.h"
 
 namespace omleak::viewratios {

@@ -13,10 +13,10 @@
 #include <unistd.h>
 
 #include "characterise.h"
-#include "util/spice.h"
 #include "util/error.h"
 #include "util/files.h"
 #include "util/process.h"
+#include "util/spice.h"
 
 namespace fs = std::filesystem;
 using namespace omleak;

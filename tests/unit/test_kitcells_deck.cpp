@@ -6,7 +6,6 @@
 #include <unistd.h>
 
 #include "corners/config.h"
-#include "util/spice.h"
 #include "extract/extract.h"
 #include "models/bins.h"
 #include "netlist/netlist.h"
@@ -15,6 +14,7 @@
 #include "util/error.h"
 #include "util/files.h"
 #include "util/process.h"
+#include "util/spice.h"
 
 using namespace omleak;
 

@@ -14,11 +14,11 @@
 #include <fmt/format.h>
 
 #include "cli_run.h"
-#include "util/spice.h"
 #include "models/bins.h"
 #include "util/error.h"
 #include "util/files.h"
 #include "util/process.h"
+#include "util/spice.h"
 
 using namespace omleak;
 

@@ -10,13 +10,13 @@
 #include <fmt/format.h>
 
 #include "corners/config.h"
-#include "util/spice.h"
 #include "netlist/netlist.h"
 #include "sim/sim.h"
 #include "sim_cells.h"
 #include "util/error.h"
 #include "util/files.h"
 #include "util/process.h"
+#include "util/spice.h"
 
 using namespace omleak;
 namespace fs = std::filesystem;

@@ -15,9 +15,9 @@
 #include <fmt/format.h>
 
 #include "util/error.h"
-#include "util/spice.h"
 #include "util/files.h"
 #include "util/process.h"
+#include "util/spice.h"
 #include "verify/verify.h"
 #include "verify_library.h"
 

@@ -55,7 +55,7 @@ On two pinned cores (`taskset -c 0,1`) the whole `.ci/run` took 21.8 minutes on 
 
 Every command takes `-j N` for the number of ngspice processes at once (default: the number of cores), before or after the command's name. `--config` and `--bounds`, given before the command's name, take another library configuration and specification in place of `config/library.toml` and `spec/leakage.toml`. Each ngspice process runs one thread in its own folder under `build/`, and prints its progress on standard error. A cell that misses at a corner is left out of that corner and listed in `build/verify/excluded.tsv`, which later runs start from. `omleak --version` prints the version and the commit that the program was built from. After each `characterise`, `build/lib/` holds exactly the corners of that run that passed verify, so a run with `--section` leaves only that section's corners there. An interrupt (Ctrl-C, SIGTERM or SIGHUP) kills and reaps every ngspice process of the run and removes the files it was writing, and omleak exits with 128 plus the signal number (130 for Ctrl-C). An ngspice error in the parse or in a pass ends the run with the deck, ngspice's lines and, where one included netlist holds it, the netlist file and line.
 
-Verify stores each direct value that it simulates in `build/direct/` (one file per cell), under a key of the inputs that decide them in the cell's verify deck at that corner: its netlist, the models, gmin, the ngspice program, the deck template, its instances and the corner's VDD and temperature. A later verify, or a verify pass of `characterise`, simulates only the cells whose inputs changed and takes the stored values of the others, and it prints per section what it did (`verify tt: 1 cell simulated (omleak_nand4_1), 8 took stored values`). The column `direct` of `build/verify/points.tsv` and of the report says per point whether the value was simulated in this run (`run`) or `stored`. Every written value is compared afresh either way. Delete `build/direct/` to simulate every cell again, for example after an update of ngspice or of the kit's model files, which the key does not cover in full (section "Stored direct values" of the method).
+Verify stores each direct value that it simulates in `build/direct/` (one file per cell), under a key of the inputs that decide them in the cell's verify deck at that corner: its netlist, the models, gmin, the ngspice program and its settings, the deck template, its instances and the corner's VDD and temperature. A later verify, or a verify pass of `characterise`, simulates only the cells whose inputs changed and takes the stored values of the others, and it prints per section what it did (`verify tt: 1 cell simulated (omleak_nand4_1), 8 took stored values`). The column `direct` of `build/verify/points.tsv` and of the report says per point whether the value was simulated in this run (`run`) or `stored`. Every written value is compared afresh either way. Delete `build/direct/` to simulate every cell again, for example after an update of ngspice or of the kit's model files, which the key does not cover in full (section "Stored direct values" of the method).
 
 ## What a library holds
 
@@ -96,7 +96,7 @@ The library takes the extracted view's values, and verify and `signoff` simulate
 
 The cost of an operating point grows faster than linearly with the transistors in its deck, so omleak splits each section into parts. A part holds whole cells, in the order of `config/library.toml`, up to `part_transistors` in `[plan]` transistors in its deck (each state of a cell is an instance of it), and a cell larger than that has a part of its own. `characterise` prints the parts as it starts. Each part is a run of its own, named `SECTION-PART` (`tt-1`, `tt-2` and so on), with its folder in `build/runs/`, its own ngspice session and its own simulate, fit and refine loop, and every part of every section shares the `-j` workers. The libraries do not depend on `-j` or on the order in which the parts end.
 
-Each part keeps its result table (`build/runs/SECTION-PART/results.tsv`), marked with a fingerprint of what decides its samples: the models and their section, gmin, the plan, the deck template, the part's cells with their netlists, and its planned points, which hold the sampled range. A later `characterise` refits a part from its table, without simulating it, when the fingerprint still holds, and says `reuse tt-1`. A corner that you add inside the sampled range therefore costs only its own verify. A corner that widens the range, a changed netlist or a changed plan makes the parts concerned simulate again, and omleak says so (`simulate tt-1 again`). The characterisation report gives each run's wall time, ngspice CPU time and peak memory (section "Runs").
+Each part keeps its result table (`build/runs/SECTION-PART/results.tsv`), marked with a fingerprint of what decides its samples: the models and their section, gmin, ngspice's settings, the plan, the deck template, the part's cells with their netlists, and its planned points, which hold the sampled range. A later `characterise` refits a part from its table, without simulating it, when the fingerprint still holds, and says `reuse tt-1`. A corner that you add inside the sampled range therefore costs only its own verify. A corner that widens the range, a changed netlist or a changed plan makes the parts concerned simulate again, and omleak says so (`simulate tt-1 again`). The characterisation report gives each run's wall time, ngspice CPU time and peak memory (section "Runs").
 
 ## Running on a cluster
 

@@ -317,7 +317,7 @@ A written value passes when its error against the defined total is within the la
 
 ### Stored direct values
 
-Verify keeps every direct value that it simulates in `build/direct/`, one file per cell (`CELL.tsv`, with the key, the corner, the state as a minterm such as `!A&B`, and the power in W). The key of a cell at a corner is an FNV-1a hash of what decides its values in the verify deck: the text of the netlist that the deck includes for the cell (the subckt text for a kit cell), a fingerprint of the shipped models (the `.lib` file and every file that it names) and the section's `.lib` entry, gmin, the name of the ngspice program, the text of `decks/verify.sp`, the cell's instances and sources with its states numbered from 1 in the order of their input levels, and the corner's VDD and temperature. A cell whose every value in a section is stored under its current key is left out of that section's deck and takes the stored values. Every other cell is simulated at every corner of the section, and a section with nothing to simulate starts no ngspice. A fault build that changes one netlist therefore simulates that cell alone. With `doubled_length` applied to `cells/omleak_nand4_1.spice`, `omleak -j 3 characterise --section tt` verified 16 states of that cell at the 8 tt corners in an 11 s session and took the other 608 of the 736 values from the store, where the run before it had simulated 92 states in 53 s (one-off runs at fa0f43e, not part of the tests).
+Verify keeps every direct value that it simulates in `build/direct/`, one file per cell (`CELL.tsv`, with the key, the corner, the state as a minterm such as `!A&B`, and the power in W). The key of a cell at a corner is an FNV-1a hash of what decides its values in the verify deck: the text of the netlist that the deck includes for the cell (the subckt text for a kit cell), a fingerprint of the shipped models (the `.lib` file and every file that it names) and the section's `.lib` entry, gmin, the name of the ngspice program and its settings (section "The kit's compatibility mode"), the text of `decks/verify.sp`, the cell's instances and sources with its states numbered from 1 in the order of their input levels, and the corner's VDD and temperature. A cell whose every value in a section is stored under its current key is left out of that section's deck and takes the stored values. Every other cell is simulated at every corner of the section, and a section with nothing to simulate starts no ngspice. A fault build that changes one netlist therefore simulates that cell alone. With `doubled_length` applied to `cells/omleak_nand4_1.spice`, `omleak -j 3 characterise --section tt` verified 16 states of that cell at the 8 tt corners in an 11 s session and took the other 608 of the 736 values from the store, where the run before it had simulated 92 states in 53 s (one-off runs at fa0f43e, not part of the tests).
 
 A cell's direct value depends slightly on the other cells in its deck. After the patch was taken back, `omleak -j 3 verify` simulated `omleak_nand4_1` alone, and its 128 values at the tt corners differed from those of the first run, in the deck of all nine cells, by a median of 0.005% and at most 0.51 fW (0.81%, `!A&!B&C&!D` at `tt_025C_1v80`). That is below the single-stage wander of 0.68 fW (section "Bounds") and a sixth of that point's allowed error of 3.19 fW (the same one-off runs). A stored value can therefore differ by as much from a run of the cell in another deck.
 
