@@ -64,7 +64,7 @@ Every ngspice process of omleak runs with `-D ngbehavior=hsa -D ng_nomodcheck`, 
 | 0.551 | 1.580e-11 | 2.512e-11 |
 | 0.56 | 2.636e-11 | 2.636e-11 |
 
-The sizes that the kit's cells use sit on such edges: W 0.55 µm and 1.0 µm, and the hdll pfets' L 0.18 µm. signoff runs its decks in the kit's mode. Before omleak did, signoff's leakage check of the hdll library failed 12 of its 384 items by up to a factor of 1.75 (`omleak_hdll_maj3_1` `!A&B&!C` at `ss_100C_1v60`, 5.52 pW written against 9.67 pW), while omleak's own verify passed every point in its own mode. The unit test `SimNgspice.BinEdgeTakesTheCardItsLimitsGive` solves the nfet at 0.549, 0.55 and 0.56 µm through the command line that omleak uses and needs 0.55 µm within 10% of 0.56 µm. The change moved the hd library as well. Of the 2576 values that `omleak -j 6 characterise` wrote at a89f51c, 216 differ by more than 1% and 32 by more than 5% from the libraries that an earlier `characterise` in ngspice's own mode had left in the same checkout (its `tt_025C_1v80` equals the sample committed from the run at 43e6930, line for line), the largest by 22.2% (`sky130_fd_sc_hd__nand2_1` `A&B` at `ff_100C_1v95`, 0.954 nW before and 0.742 nW after). Every value that moved by more than 5% is at ff and 100 C, where a pfet of W 1.0 µm carries the state. At `tt_025C_1v80` no value moved by more than 0.23%. The surrogate study and the benchmark (doc/reports/surrogate.md, doc/reports/benchmark.md) and the one-off measurements quoted in other sections before this one were run in ngspice's own mode, and have not been run again.
+The sizes that the kit's cells use sit on such edges: W 0.55 µm and 1.0 µm, and the hdll pfets' L 0.18 µm. signoff runs its decks in the kit's mode. Before omleak did, signoff's leakage check of the hdll library failed 12 of its 384 items by up to a factor of 1.75 (a one-off `signoff run signoff/omleak_hdll.toml` on the libraries that `omleak characterise` wrote at a3bfb95, in ngspice's own mode) (`omleak_hdll_maj3_1` `!A&B&!C` at `ss_100C_1v60`, 5.52 pW written against 9.67 pW), while omleak's own verify passed every point in its own mode. The unit test `SimNgspice.BinEdgeTakesTheCardItsLimitsGive` solves the nfet at 0.549, 0.55 and 0.56 µm through the command line that omleak uses and needs 0.55 µm within 10% of 0.56 µm. The change moved the hd library as well. Of the 2576 values that `omleak -j 6 characterise` wrote at a89f51c, 216 differ by more than 1% and 32 by more than 5% from the libraries that an earlier `characterise` in ngspice's own mode had left in the same checkout (its `tt_025C_1v80` equals the sample committed from the run at 43e6930, line for line), the largest by 22.2% (`sky130_fd_sc_hd__nand2_1` `A&B` at `ff_100C_1v95`, 0.954 nW before and 0.742 nW after). Every value that moved by more than 5% is at ff and 100 C, where a pfet of W 1.0 µm carries the state. At `tt_025C_1v80` no value moved by more than 0.23%. The surrogate study and the benchmark (doc/reports/surrogate.md, doc/reports/benchmark.md) and the one-off measurements quoted in other sections before this one were run in ngspice's own mode, and have not been run again.
 
 ## Parts
 
