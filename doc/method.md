@@ -239,7 +239,7 @@ The figures of this table and the next come from scratch decks of those parts, w
 | a DC sweep of temperature from -10 C in steps of 0.5 K, each point starting from the last | gmin stepping from -23 C, a transient operating point at -28 C |
 | `gshunt` 3e-17 S from every node to ground | every part tried solves, but `nand2_1` `!A&!B` at -40 C and 1.85 V moves from 0.096 fW to 1.03 fW, after the shunts' own power is subtracted |
 
-The plan's section "Cells a user adds" asks for a `.nodeset` on every output and internal gate net of each state. The deck sets none, because nodesets changed no failure in these runs and the shorted diffusion resistance cures every one of them, and `signoff/pending` keeps the item open as `brief:user-kit-nodesets`. A point that fails still stops the run, and no value is ever substituted.
+The deck sets no `.nodeset`, because nodesets changed no failure in these runs and the shorted diffusion resistance cures every one of them. A point that fails still stops the run, and no value is ever substituted.
 
 The rule also changes the values of the library's three kit cells, which are written from their DC views, though little. Against the characterise stage of the two-core run at 342e5a9, `omleak -j 6 characterise` at be9928a moved their predicted values by at most 2.47 fW (`nand2_1` `A&!B` at `sf_100C_1v60`, 54137 fW) and by at most 0.14% among values above 2 fW (`buf_1` `A` at `ss_n40C_1v28`, 15.91 fW to 15.89 fW). In the same comparison, the record twins, whose netlists did not change, moved by up to 0.56 fW, because a different deck orders ngspice's matrix differently.
 
