@@ -44,9 +44,10 @@ export CCACHE_DIR=$root/build/ccache CCACHE_BASEDIR=$root CCACHE_NOHASHDIR=1
 cmake -S . -B build/cmake -G Ninja -DCMAKE_BUILD_TYPE=Release -DCMAKE_CXX_COMPILER_LAUNCHER=ccache >/dev/null
 cmake --build build/cmake -j "$jobs"
 
-# Unit tests, less the listed misses of signoff/pending (rows "miss:NAME  TEST: figure")
+# Unit tests, less the listed misses of signoff/pending (rows "miss:NAME  Suite.Test: figure")
 stage "unit tests"
-misses=$(awk '$1 ~ /^miss:/ { sub(/:$/, "", $2); print $2 }' signoff/pending | paste -sd '|')
+misses=$(awk '$1 ~ /^miss:/ && $2 ~ /^[A-Za-z0-9_]+\.[A-Za-z0-9_]+:$/ { sub(/:$/, "", $2); print $2 }' signoff/pending |
+  paste -sd '|')
 if [ -n "$misses" ]; then
   ctest --test-dir build/cmake --output-on-failure -j "$jobs" -E "^($misses)\$"
 else
@@ -123,6 +124,25 @@ $omleak -j "$jobs" "${hdll[@]}" verify --report build/hdll/verify-committed libe
 # A planted miss in a patched copy leaves one cell out of one corner and publishes the rest
 stage "planted miss"
 JOBS=$jobs bash tests/planted_miss.sh
+
+# A listed miss of a stage (row "miss:NAME  SCRIPT: figure") must still fail, and does not fail this run
+run_stage_case() {
+  local name=$1 script=$2
+  if ! grep -q "^miss:$name[[:space:]]" signoff/pending; then
+    JOBS=$jobs bash "$script"
+    return
+  fi
+  if JOBS=$jobs bash "$script"; then
+    echo "the listed miss miss:$name now passes: remove its row from signoff/pending" >&2
+    return 1
+  fi
+  echo "listed miss, which does not fail this run:"
+  grep "^miss:$name[[:space:]]" signoff/pending
+}
+
+# A corner added between two ss sample temperatures is published whole
+stage "added corner"
+run_stage_case added-corner tests/added_corner.sh
 
 # Kit cells that a user adds, from their Magic views in shared decks, at two tt corners
 stage "kit cells"

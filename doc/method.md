@@ -408,6 +408,7 @@ The design total must lie within 5% of the ngspice total (the relative bound of 
 | published | `build/lib` is byte for byte what the verify passes read and passed (`omleak verify --published`) | nothing |
 | verify committed samples | the committed sample in `liberty/` still agrees with direct runs of its netlists | nothing while the netlists, models and deck are those of characterise's verify, else the tt verify deck |
 | planted miss | a miss leaves one cell out of one corner and publishes the rest, also on a second run, and a fault build compiles only what its patch touches | nothing, from copied result tables and stored direct values |
+| added corner | `ss_110C_1v70`, a corner between two ss sample temperatures that the default list lacks, is published with every cell (`tests/added_corner.sh`, with the corner of `tests/cases/added_corner/corner.toml`) | the ss verify session, from copied result tables |
 | kit cells | fifteen kit cells from their Magic views characterise in shared decks at two tt corners, pass verify, and every cell left out is listed, with the extraction report of their views | their extraction, one session per part, one verify session, and their leaking devices |
 | opensta, map | OpenSTA reads every published library without a warning, and Yosys maps a small design onto each | nothing |
 | calibrate, multiplier | the calibration and single-multiplier reports can be made from the published libraries | single devices |
