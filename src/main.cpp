@@ -113,6 +113,8 @@ int run_command(int argc, char** argv) {
   auto* verify_command = app.add_subcommand("verify", "hold every written value against a direct ngspice run");
   verify_command->add_option("libraries", libraries, "Liberty files (default: build/lib/*/*.lib)");
   verify_command->add_option("--report", verify_out, "report folder (default: build/verify)");
+  std::vector<std::string> ranges;
+  verify_command->add_option("--range", ranges, "range points of a section, as characterise writes them to build/range");
   bool published = false;
   verify_command->add_flag("--published", published,
                            "simulate nothing: hold build/lib against the files that characterise's verify passes "
@@ -226,7 +228,8 @@ int run_command(int argc, char** argv) {
       options.direct = root_path / out / "direct";
       options.workers = workers;
       if (published) {
-        if (!libraries.empty()) throw omleak::Error("--published takes no library; it reads build/lib");
+        if (!libraries.empty() || !ranges.empty())
+          throw omleak::Error("--published takes no library or range file; it reads build/lib");
         return omleak::run_check_published(options.out, root_path / out / "lib");
       }
       if (libraries.empty()) {
@@ -239,6 +242,7 @@ int run_command(int argc, char** argv) {
       } else {
         for (const auto& library : libraries) options.libraries.push_back(fs::absolute(library));
       }
+      for (const auto& range : ranges) options.ranges.push_back(fs::absolute(range));
       return omleak::run_verify(options);
     }
     if (*floor_command) {

@@ -485,6 +485,7 @@ SectionRun part_run(const Setup& job, const Section& section, const SectionPlan&
   run.folder = job.options.out / "runs" / run.name;
   if (run.own) {
     run.served = plan.served;
+    run.first_grid = plan.grid;
     run.grid = plan.grid;
     add_points(run, grid_points(run.grid));
     add_points(run, check_list(job, run.grid));

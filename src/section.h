@@ -45,6 +45,7 @@ struct SectionRun {
   std::vector<Corner> served;                  // corners predicted from its surrogate
   RunSpec spec;                                // the point list grows with refinement
   fs::path folder;
+  SampleGrid first_grid;                       // the plan's, before refinement
   SampleGrid grid;
   std::vector<size_t> checks;                  // indices of check points off the grid
   std::map<std::pair<double, double>, size_t> point_of;

@@ -39,6 +39,7 @@ std::vector<Budget> budgets(const SamplePlan& plan) {
       {"7 T, lean", 7, plan.voltages, plan.voltage_step, "lean", plan.refine_limit},
       {"9 T, edges", 9, plan.voltages, plan.voltage_step, "edges", plan.refine_limit},
       {"9 T, lean", 9, plan.voltages, plan.voltage_step, "lean", plan.refine_limit},
+      {"9 T, lines", 9, plan.voltages, plan.voltage_step, "lines", plan.refine_limit},
       {"12 x 6, every midpoint", 12, 6, 0.0, "all", 0},
   };
 }

@@ -1,5 +1,6 @@
 #!/usr/bin/env bash
-# Planted miss: publish everything but the cell that misses at its corner
+# Planted misses: publish everything but the cell that misses at its corner, and the cell that misses at a
+# range point of the tt section
 set -euo pipefail
 root=$(cd "$(dirname "$0")/.." && pwd)
 cd "$root"
@@ -7,6 +8,7 @@ jobs=${JOBS:-$(nproc)}
 copy=$root/build/planted
 corner=tt_100C_1v80
 cell=omleak_nand4_1
+range_cell=omleak_maj3_1
 
 # Copy the sources, the compiler cache, the extracted views, the result tables and the direct values of the main run
 [ -d build/runs ] || { echo "planted miss: build/runs is missing; run omleak characterise first" >&2; exit 1; }
@@ -21,9 +23,11 @@ cp -r build/extract "$copy/build/extract"
 cp -r build/direct "$copy/build/direct"
 cp -r build/ccache "$copy/build/ccache"
 
-# Apply the deliberate bug and build the copy as a fault build
-echo "planted miss: applying tests/faults/planted_miss.patch"
-patch -s -d "$copy" -p1 < tests/faults/planted_miss.patch
+# Apply the deliberate bugs and build the copy as a fault build
+for fault in planted_miss planted_range_miss; do
+  echo "planted miss: applying tests/faults/$fault.patch"
+  patch -s -d "$copy" -p1 < "tests/faults/$fault.patch"
+done
 (cd "$copy" && bash tests/fault_build.sh) | tee "$copy/build/fault-build.txt"
 
 # Refit, stage, verify and publish the tt section from the copied tables
@@ -54,6 +58,7 @@ if [ -f "$lib" ]; then
 fi
 published=0
 for other in "$copy"/build/lib/*/omleak__*.lib; do
+  grep -q "cell (\"$range_cell\")" "$other" && fail "$range_cell, which misses at a range point, is in $(basename "$other")"
   [ "$other" = "$lib" ] && continue
   published=$((published + 1))
   grep -q "cell (\"$cell\")" "$other" || fail "$cell is missing from $(basename "$other")"
@@ -71,9 +76,24 @@ esac
 awk -F'\t' -v c="$corner" -v n="$cell" '$1 == n && $2 == c' "$copy/build/verify/excluded.tsv" | grep -q . ||
   fail "build/verify/excluded.tsv does not list $cell at $corner"
 
+# List the range cell at every tt corner, with the range point and its measured error
+for file in "$copy"/build/lib/tt_*/omleak__tt_*.lib; do
+  tt=$(basename "$(dirname "$file")")
+  row=$(awk -F'\t' -v c="$tt" -v n="$range_cell" '$1 == c && $2 == n' "$copy/build/report/left_out.tsv")
+  case "$row" in
+    *"verify miss of "*%*" at range point tt_range_"*) ;;
+    *) fail "left_out.tsv gives no range point miss for $range_cell at $tt: $row" ;;
+  esac
+  awk -F'\t' -v c="$tt" -v n="$range_cell" '$1 == n && $2 == c && $6 ~ /^tt_range_/' "$copy/build/verify/excluded.tsv" |
+    grep -q . || fail "build/verify/excluded.tsv does not list $range_cell at $tt with its range point"
+done
+echo "planted miss: range point miss: $(awk -F'\t' -v n="$range_cell" '$2 == n' "$copy/build/report/left_out.tsv" | head -n 1)"
+
 # Start again from the same exclusion list
 (cd "$copy" && build/fault/omleak -j "$jobs" characterise --collect --section tt) > "$copy/build/characterise2.out"
 grep -q "cell (\"$cell\")" "$lib" && fail "a second run published $cell at $corner again"
+grep -l "cell (\"$range_cell\")" "$copy"/build/lib/*/omleak__*.lib && fail "a second run published $range_cell again"
 
-[ $status -eq 0 ] && echo "planted miss: $cell left out of $corner with its figure; $published other libraries published"
+[ $status -eq 0 ] && echo "planted miss: $cell left out of $corner and $range_cell out of every tt corner, with their" \
+  "figures; $published other libraries published"
 exit $status

@@ -339,7 +339,7 @@ Config load_config(const fs::path& file, const fs::path& root) {
     config.plan.vdd_margin = plan.number("vdd_margin");
     config.plan.voltage_step = plan.optional_number("voltage_step").value_or(0.0);
     config.plan.form = plan.optional_text("form").value_or("split");
-    config.plan.checks = plan.optional_text("checks").value_or("edges");
+    config.plan.checks = plan.optional_text("checks").value_or("lines");
     if (plan.find("refine_limit")) config.plan.refine_limit = plan.integer("refine_limit");
     if (plan.find("part_transistors")) {
       config.plan.part_transistors = plan.integer("part_transistors");
@@ -352,9 +352,10 @@ Config load_config(const fs::path& file, const fs::path& root) {
         config.plan.form != "lowrank")
       fail_at(name, line_of(plan.need("form")),
               "'form' must be spline, split, mechanism or lowrank, not '" + config.plan.form + "'");
-    if (config.plan.checks != "edges" && config.plan.checks != "lean" && config.plan.checks != "all")
+    if (config.plan.checks != "lines" && config.plan.checks != "edges" && config.plan.checks != "lean" &&
+        config.plan.checks != "all")
       fail_at(name, line_of(plan.need("checks")),
-              "'checks' must be edges, lean or all, not '" + config.plan.checks + "'");
+              "'checks' must be lines, edges, lean or all, not '" + config.plan.checks + "'");
     if (config.plan.refine_limit < 0)
       fail_at(name, line_of(plan.need("refine_limit")), "'refine_limit' must not be negative");
     const toml::array& range = plan.array("temp_range_c");

@@ -57,7 +57,7 @@ struct SamplePlan {
   double voltage_step = 0;               // V; more voltages until no step is wider
   double vdd_margin = 0.05;              // V beyond the listed voltages
   std::string form = "split";            // surrogate form
-  std::string checks = "edges";          // midpoint pattern: edges, lean or all
+  std::string checks = "lines";          // midpoint pattern: lines, edges, lean or all
   int refine_limit = 0;                  // samples added to a state line at most
   int part_transistors = default_part_transistors;  // transistors of one part's deck at most
 };

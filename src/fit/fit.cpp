@@ -323,23 +323,46 @@ std::vector<CheckPoint> check_points(const SampleGrid& grid, const std::string& 
     }
     return checks;
   }
-  if (pattern != "edges" && pattern != "lean")
-    throw Error("check points: unknown pattern \"" + pattern + "\" (edges, lean or all)");
-  const bool lean = pattern == "lean";
+  if (pattern != "lines" && pattern != "edges" && pattern != "lean")
+    throw Error("check points: unknown pattern \"" + pattern + "\" (lines, edges, lean or all)");
+  const bool edges = pattern == "edges";
 
-  // Check along T on the lowest and, unless lean, the highest voltage
+  // Check along T on the lowest voltage, on the highest with edges, and on every voltage with lines
   std::vector<size_t> lines{0};
-  if (vdds > 1 && !lean) lines.push_back(vdds - 1);
+  if (pattern == "lines")
+    for (size_t j = 1; j < vdds; ++j) lines.push_back(j);
+  else if (vdds > 1 && edges)
+    lines.push_back(vdds - 1);
   for (size_t j : lines)
     for (size_t i = 0; i + 1 < temps; ++i) add(middle_temperature(grid.temps[i], grid.temps[i + 1]), grid.vdds[j], true);
 
-  // Check along VDD at the coldest, unless lean the middle, and the hottest temperature
+  // Check along VDD at the coldest and the hottest temperature, and with edges at the middle one
   std::vector<size_t> rows{0};
-  if (temps > 2 && !lean) rows.push_back(temps / 2);
+  if (temps > 2 && edges) rows.push_back(temps / 2);
   if (temps > 1) rows.push_back(temps - 1);
   for (size_t i : rows)
     for (size_t j = 0; j + 1 < vdds; ++j) add(grid.temps[i], 0.5 * (grid.vdds[j] + grid.vdds[j + 1]), false);
   return checks;
+}
+
+std::vector<RangePoint> range_points(const SampleGrid& first_pass) {
+  if (first_pass.temps.size() < 2 || first_pass.vdds.size() < 2)
+    throw Error("range points: the grid needs two temperatures and two voltages, it has " +
+                std::to_string(first_pass.temps.size()) + " and " + std::to_string(first_pass.vdds.size()));
+  std::vector<RangePoint> points;
+  for (size_t i = 0; i + 1 < first_pass.temps.size(); ++i) {
+    const double inverse = inverse_kelvin(first_pass.temps[i]) +
+                           (inverse_kelvin(first_pass.temps[i + 1]) - inverse_kelvin(first_pass.temps[i])) / 3;
+    for (size_t j = 0; j + 1 < first_pass.vdds.size(); ++j) {
+      RangePoint point;
+      point.temp = celsius_of_inverse(inverse);
+      point.vdd = first_pass.vdds[j] + (first_pass.vdds[j + 1] - first_pass.vdds[j]) / 3;
+      point.temp_cell = i;
+      point.vdd_cell = j;
+      points.push_back(point);
+    }
+  }
+  return points;
 }
 
 Refinement refine_grid(const SampleGrid& grid, const std::vector<CheckOutcome>& outcomes, int limit,

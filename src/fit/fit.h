@@ -66,10 +66,23 @@ struct CheckPoint {
   bool along_temperature = true;  // between two sample temperatures, else two voltages
 };
 
-// Midpoints to check a grid with. "edges": along T on the lowest and highest voltage and
+// Midpoints to check a grid with. "lines": along T on every voltage and along VDD at the
+// coldest and hottest temperature. "edges": along T on the lowest and highest voltage and
 // along VDD at the coldest, middle and hottest temperature. "lean": along T on the lowest
 // voltage and along VDD at the coldest and hottest temperature. "all": every midpoint.
 std::vector<CheckPoint> check_points(const SampleGrid& grid, const std::string& pattern);
+
+// One point in each cell of a first-pass grid, a third of the way from its lower corner in 1/T
+// and in VDD. Refinement adds only midpoints (and moves a line off a listed corner by 0.5 C or
+// 10 mV), so no sample or check of the refined grid can fall on one.
+struct RangePoint {
+  double temp = 0;              // C
+  double vdd = 0;               // V
+  size_t temp_cell = 0;         // from the coldest cell
+  size_t vdd_cell = 0;          // from the lowest cell
+};
+
+std::vector<RangePoint> range_points(const SampleGrid& first_pass);
 
 struct CheckOutcome {
   CheckPoint check;

@@ -139,13 +139,17 @@ VerifyConfig read_config(const fs::path& file, const fs::path& root) {
   if (const toml::array* sections = array_of_tables(document, "section", file)) {
     for (const toml::node& node : *sections) {
       const toml::table& table = *node.as_table();
-      ConfigSection section{string_at(table, "name", file), string_at(table, "lib", file)};
+      ConfigSection section{string_at(table, "name", file), string_at(table, "lib", file), ""};
+      if (table.get("surrogate")) section.surrogate = string_at(table, "surrogate", file);
       if (config.section(section.name))
         fail_at(where, line_of(table), "section " + section.name + " is listed twice");
       config.sections.push_back(section);
     }
   }
   if (config.sections.empty()) fail_in(where, "lists no [[section]]");
+  for (const auto& section : config.sections)
+    if (!section.surrogate.empty() && !config.section(section.surrogate))
+      fail_in(where, "section " + section.name + " takes the surrogate of unknown section " + section.surrogate);
 
   // Read corners
   if (const toml::array* corners = array_of_tables(document, "corner", file)) {

@@ -26,6 +26,7 @@ struct ConfigCorner {
 struct ConfigSection {
   std::string name;
   std::string lib;            // .lib entry of the combined models
+  std::string surrogate;      // the section whose surrogate it takes, or empty
 };
 
 struct ConfigCell {
@@ -144,6 +145,42 @@ struct GridPosition {
 };
 
 GridPosition grid_position(const std::optional<SampleGrid>& grid, double temp_c, double vdd);
+
+// Range points: one in each cell of a section's first-pass sample grid, a third of the way across it
+struct RangePlace {
+  std::string name;
+  double temp_c = 0;
+  double vdd = 0;
+  size_t temp_cell = 0;       // from the coldest
+  size_t vdd_cell = 0;        // from the lowest
+};
+
+// The places a third of the way across each cell in 1/T and in VDD, by temperature cell, then voltage cell
+std::vector<RangePlace> third_points(const SampleGrid& grid);
+
+struct RangeRow {
+  std::string point;
+  double temp_c = 0, vdd = 0;
+  std::string cell, when;
+  double power_w = 0;         // the surrogate's prediction, as written
+  int line = 0;
+};
+
+struct RangeFile {
+  fs::path file;
+  std::string section;
+  SampleGrid grid;                    // the first pass's
+  std::vector<RangePlace> points;     // in order of first use
+  std::vector<RangeRow> rows;
+};
+
+// Read a range file. A missing file, a garbled line, a point off the third of a cell, a cell of the grid
+// without a point and a state given twice at a point throw with file and line.
+RangeFile read_range_file(const fs::path& file);
+
+// Throw unless the range's section owns a surrogate and its grid spans the characterised temperatures and
+// every corner that the surrogate serves
+void check_range_covers(const RangeFile& range, const VerifyConfig& config, const Spec& spec);
 
 // Decks
 struct Subckt {

@@ -1,12 +1,14 @@
 // Held-out verification run
 #include "verify/verify.h"
 
+#include <algorithm>
 #include <chrono>
 #include <cmath>
 #include <cstdio>
 #include <iostream>
 #include <map>
 #include <mutex>
+#include <optional>
 #include <set>
 #include <tuple>
 
@@ -58,6 +60,7 @@ struct SectionRun {
   std::map<std::string, size_t> corner_index;
   std::vector<DeckCell> cells;
   std::map<std::string, size_t> cell_index;
+  std::vector<size_t> ranges;       // range files of the section's surrogate
   std::vector<Probe> probes;        // of the simulated cells
   fs::path folder;
   fs::path log;
@@ -76,6 +79,14 @@ struct PointRow {
   Comparison comparison;
   bool stored = false;
   std::string position;
+  bool pass = false;
+};
+
+struct RangeRowResult {
+  std::string section, point;
+  double temp_c = 0, vdd = 0;
+  std::string cell, when;
+  Comparison comparison;
   bool pass = false;
 };
 
@@ -134,10 +145,11 @@ bool same_pins(const LibCell& first, const LibCell& second) {
   return true;
 }
 
-// Cells of one model section, each with the netlist its values were written from and its keys
-void collect_cells(SectionRun& run, const std::vector<Library>& libraries, const VerifyConfig& config,
-                   const Fingerprint& inputs) {
-  // Collect corners in order of first use
+// Cells of one model section, each with the netlist its values were written from and its keys, at the
+// corners of its libraries and at the range points of its surrogate
+void collect_cells(SectionRun& run, const std::vector<Library>& libraries, const std::vector<RangeFile>& ranges,
+                   const VerifyConfig& config, const Fingerprint& inputs) {
+  // Collect corners in order of first use, then the range points
   for (size_t index : run.libraries) {
     const ConfigCorner& corner = *libraries[index].corner;
     if (!run.corner_index.count(corner.name)) {
@@ -145,53 +157,122 @@ void collect_cells(SectionRun& run, const std::vector<Library>& libraries, const
       run.corners.push_back({corner.name, corner.vdd, corner.temp});
     }
   }
+  for (size_t index : run.ranges)
+    for (const auto& point : ranges[index].points) {
+      if (config.corner(point.name) || run.corner_index.count(point.name))
+        fail_in(ranges[index].file.string(), "range point " + point.name + " has the name of a corner");
+      run.corner_index[point.name] = run.corners.size();
+      run.corners.push_back({point.name, point.vdd, point.temp_c});
+    }
 
   std::string kit_text;
+  auto add_cell = [&](const LibCell& cell, const std::string& file, size_t corner) {
+    auto known = run.cell_index.find(cell.name);
+    if (known != run.cell_index.end()) {
+      DeckCell& first = run.cells[known->second];
+      if (!same_pins(*first.cell, cell))
+        fail_at(file, cell.line, "cell " + cell.name + " has other pins or functions than in " + first.library);
+      first.corners.insert(corner);
+      return;
+    }
+
+    // Find the netlist the values were written from: the extracted view as extract wrote it, else
+    // the netlist of record
+    DeckCell entry;
+    entry.cell = &cell;
+    entry.library = file;
+    entry.corners.insert(corner);
+    const ConfigCell& config_cell = *config.cell(cell.name);
+    std::string text;
+    if (!config_cell.extracted.empty()) {
+      if (!fs::is_regular_file(config_cell.extracted))
+        fail_in(config.file.string(), "the extracted view of " + cell.name + " does not exist: " +
+                                          config_cell.extracted.string() + " (run omleak extract)");
+      text = read_text(config_cell.extracted);
+      entry.subckt = find_subckt(text, cell.name, config_cell.extracted.string());
+      entry.include = fs::absolute(config_cell.extracted);
+    } else if (config_cell.kit) {
+      if (kit_text.empty()) kit_text = read_text(config.cells_spice);
+      entry.subckt = find_subckt(kit_text, cell.name, config.cells_spice.string());
+      text = entry.subckt.text;
+      entry.netlist = "* " + config.cells_spice.string() + "\n" + entry.subckt.text;
+    } else {
+      text = read_text(config_cell.netlist);
+      entry.subckt = find_subckt(text, cell.name, config_cell.netlist.string());
+      entry.include = fs::absolute(config_cell.netlist);
+    }
+    if (!entry.include.empty()) entry.netlist = ".include \"" + entry.include.string() + "\"";
+    entry.keys = direct_keys(inputs, text, cell, entry.subckt, run.corners, entry.library);
+    run.cell_index[cell.name] = run.cells.size();
+    run.cells.push_back(std::move(entry));
+  };
   for (size_t index : run.libraries) {
     const Library& library = libraries[index];
     size_t corner = run.corner_index.at(library.corner->name);
-    for (const auto& cell : library.text.cells) {
-      auto known = run.cell_index.find(cell.name);
-      if (known != run.cell_index.end()) {
-        DeckCell& first = run.cells[known->second];
-        if (!same_pins(*first.cell, cell))
-          fail_at(library.file.string(), cell.line,
-                  "cell " + cell.name + " has other pins or functions than in " + first.library);
-        first.corners.insert(corner);
-        continue;
-      }
+    for (const auto& cell : library.text.cells) add_cell(cell, library.file.string(), corner);
+  }
 
-      // Find the netlist the values were written from: the extracted view as extract wrote it, else
-      // the netlist of record
-      DeckCell entry;
-      entry.cell = &cell;
-      entry.library = library.file.string();
-      entry.corners.insert(corner);
-      const ConfigCell& config_cell = *config.cell(cell.name);
-      std::string text;
-      if (!config_cell.extracted.empty()) {
-        if (!fs::is_regular_file(config_cell.extracted))
-          fail_in(config.file.string(), "the extracted view of " + cell.name + " does not exist: " +
-                                            config_cell.extracted.string() + " (run omleak extract)");
-        text = read_text(config_cell.extracted);
-        entry.subckt = find_subckt(text, cell.name, config_cell.extracted.string());
-        entry.include = fs::absolute(config_cell.extracted);
-      } else if (config_cell.kit) {
-        if (kit_text.empty()) kit_text = read_text(config.cells_spice);
-        entry.subckt = find_subckt(kit_text, cell.name, config.cells_spice.string());
-        text = entry.subckt.text;
-        entry.netlist = "* " + config.cells_spice.string() + "\n" + entry.subckt.text;
-      } else {
-        text = read_text(config_cell.netlist);
-        entry.subckt = find_subckt(text, cell.name, config_cell.netlist.string());
-        entry.include = fs::absolute(config_cell.netlist);
-      }
-      if (!entry.include.empty()) entry.netlist = ".include \"" + entry.include.string() + "\"";
-      entry.keys = direct_keys(inputs, text, cell, entry.subckt, run.corners, entry.library);
-      run.cell_index[cell.name] = run.cells.size();
-      run.cells.push_back(std::move(entry));
+  // Add each cell of a range file at every range point, as the first library that lists it gives it
+  for (size_t index : run.ranges) {
+    const RangeFile& range = ranges[index];
+    std::set<std::string> names;
+    for (const auto& row : range.rows) names.insert(row.cell);
+    for (const auto& name : names) {
+      const LibCell* cell = nullptr;
+      std::string file;
+      for (const auto& library : libraries)
+        for (const auto& entry : library.text.cells)
+          if (!cell && entry.name == name) {
+            cell = &entry;
+            file = library.file.string();
+          }
+      if (!cell) fail_in(range.file.string(), "cell " + name + " is in no library given");
+      for (const auto& point : range.points) add_cell(*cell, file, run.corner_index.at(point.name));
     }
   }
+}
+
+// Hold a range file against the libraries whose corners its surrogate serves: the same cells, every
+// state of each at every point, and a first-pass grid among the libraries' sample lines
+void check_range_rows(const RangeFile& range, const std::vector<Library>& libraries, const VerifyConfig& config) {
+  const std::string file = range.file.string();
+  std::map<std::string, const LibCell*> served;
+  bool any = false;
+  for (const auto& library : libraries) {
+    const ConfigSection* section = config.section(library.corner->section);
+    if (library.corner->section != range.section && section->surrogate != range.section) continue;
+    any = true;
+    for (const auto& cell : library.text.cells) served.emplace(cell.name, &cell);
+
+    // The first pass's lines stay sample lines of the refined grid that the library was written from
+    if (!library.text.grid) fail_in(library.file.string(), "has no sample grid comments to hold " + file + " against");
+    auto among = [](const std::vector<double>& lines, double value) {
+      return std::any_of(lines.begin(), lines.end(), [&](double line) { return std::fabs(line - value) <= 1e-6; });
+    };
+    for (double temp : range.grid.temps_c)
+      if (!among(library.text.grid->temps_c, temp))
+        fail_in(file, fmt::format("first-pass temperature {:g} C is no sample of {}", temp, library.file.string()));
+    for (double vdd : range.grid.vdds)
+      if (!among(library.text.grid->vdds, vdd))
+        fail_in(file, fmt::format("first-pass voltage {:g} V is no sample of {}", vdd, library.file.string()));
+  }
+  if (!any) fail_in(file, "no library given comes from section " + range.section);
+
+  // Every cell and state of the served libraries, and no other, at every point
+  std::set<std::tuple<std::string, std::string, std::vector<int>>> rows;
+  for (const auto& row : range.rows) {
+    auto cell = served.find(row.cell);
+    if (cell == served.end())
+      fail_at(file, row.line, "cell " + row.cell + " is in no library of a corner that section " + range.section +
+                                  " serves");
+    if (!rows.insert({row.point, row.cell, parse_when(row.when, cell->second->inputs(), file, row.line)}).second)
+      fail_at(file, row.line, "cell " + row.cell + " has this state twice at " + row.point);
+  }
+  for (const auto& [name, cell] : served)
+    for (const auto& point : range.points)
+      for (const auto& state : cell->states)
+        if (!rows.count({point.name, name, state.levels}))
+          fail_in(file, "range point " + point.name + " lacks cell " + name + " in state " + state.when);
 }
 
 // A state as the store names it, whatever spacing its library used (!A&B)
@@ -244,8 +325,9 @@ std::string section_deck(SectionRun& run, const VerifyConfig& config, const fs::
 
 std::string fw(double watts) { return fmt::format("{:.4f}", watts * 1e15); }
 
-std::string report_text(const std::vector<CellRow>& cells, const std::vector<PointRow>& points,
-                        const VerifyConfig& config, const Spec& spec, size_t misses) {
+std::string report_text(const std::vector<CellRow>& cells, const std::vector<RangeRowResult>& ranges,
+                        const std::vector<PointRow>& points, const VerifyConfig& config, const Spec& spec,
+                        size_t misses) {
   std::string text = "# Verify report\n\n";
   text += fmt::format(
       "Every leakage value written in the libraries below is compared with a direct ngspice operating "
@@ -271,6 +353,39 @@ std::string report_text(const std::vector<CellRow>& cells, const std::vector<Poi
     text += fmt::format("| {} | {} | {} | {:.3f} | {} | {} | {} | {} | {} |\n", row.library, row.corner,
                         row.cell, row.worst.error_pct, fw(row.worst.error_w), fw(row.worst.allowed_w),
                         row.mean_ok ? "ok" : "miss", row.position, row.pass ? "pass" : "miss");
+
+  if (!ranges.empty()) {
+    text += "\n## Range points\n\n";
+    text += "Each section's surrogate is also compared with direct operating points at its range points, one a third of "
+            "the way across each cell of the section's first-pass sample grid in 1/T and in VDD, where no sample or check "
+            "lies. A miss there leaves the cell out of every corner that the surrogate serves. The table gives the worst "
+            "range point of each cell.\n\n";
+    text += "| section | cell | points | worst error (%) | worst error (fW) | allowed (fW) | at | verdict |\n";
+    text += "|---|---|---|---|---|---|---|---|\n";
+    std::map<std::pair<std::string, std::string>, std::vector<const RangeRowResult*>> by_cell;
+    std::vector<std::pair<std::string, std::string>> order;
+    for (const auto& row : ranges) {
+      auto key = std::make_pair(row.section, row.cell);
+      if (!by_cell.count(key)) order.push_back(key);
+      by_cell[key].push_back(&row);
+    }
+    for (const auto& key : order) {
+      const auto& rows = by_cell.at(key);
+      std::vector<Comparison> comparisons;
+      std::set<std::string> names;
+      bool pass = true;
+      for (const auto* row : rows) {
+        comparisons.push_back(row->comparison);
+        names.insert(row->point);
+        pass = pass && row->pass;
+      }
+      const RangeRowResult& worst = *rows[worst_index(comparisons)];
+      text += fmt::format("| {} | {} | {} | {:.3f} | {} | {} | `{}` at {} ({:g} C, {:g} V) | {} |\n", key.first,
+                          key.second, names.size(), worst.comparison.error_pct, fw(worst.comparison.error_w),
+                          fw(worst.comparison.allowed_w), worst.when, worst.point, worst.temp_c, worst.vdd,
+                          pass ? "pass" : "miss");
+    }
+  }
 
   text += "\n## Points\n\n";
   text += "The column `direct` is `run` for a direct value simulated in this run and `stored` for one taken from the "
@@ -310,18 +425,38 @@ VerifyResult verify_libraries(const VerifyOptions& options) {
   std::vector<Library> libraries;
   for (const auto& file : options.libraries) libraries.push_back(read_library(file, config, spec));
 
-  // Group by model section
+  // Read the range points, one file per section that owns a surrogate
+  std::vector<RangeFile> ranges;
+  for (const auto& file : options.ranges) {
+    ranges.push_back(read_range_file(file));
+    check_range_covers(ranges.back(), config, spec);
+    check_range_rows(ranges.back(), libraries, config);
+    for (size_t k = 0; k + 1 < ranges.size(); ++k)
+      if (ranges[k].section == ranges.back().section)
+        fail_in(file.string(), "section " + ranges.back().section + " has a range file already: " +
+                                   ranges[k].file.string());
+  }
+  if (!ranges.empty())
+    for (const auto& library : libraries) {
+      const ConfigSection* section = config.section(library.corner->section);
+      const std::string& owner = section->surrogate.empty() ? section->name : section->surrogate;
+      if (std::none_of(ranges.begin(), ranges.end(), [&](const RangeFile& range) { return range.section == owner; }))
+        fail_in(library.file.string(), "no range file is given for section " + owner + ", whose surrogate it comes from");
+    }
+
+  // Group by model section, with the range points of a section's surrogate in its own run
   std::vector<SectionRun> runs;
   std::map<std::string, size_t> run_of;
-  for (size_t i = 0; i < libraries.size(); ++i) {
-    const std::string& section = libraries[i].corner->section;
+  auto run_for = [&](const std::string& section) -> SectionRun& {
     if (!run_of.count(section)) {
       run_of[section] = runs.size();
       runs.emplace_back();
       runs.back().section = config.section(section);
     }
-    runs[run_of[section]].libraries.push_back(i);
-  }
+    return runs[run_of[section]];
+  };
+  for (size_t i = 0; i < libraries.size(); ++i) run_for(libraries[i].corner->section).libraries.push_back(i);
+  for (size_t i = 0; i < ranges.size(); ++i) run_for(ranges[i].section).ranges.push_back(i);
 
   // Read each cell's store when it is first asked for
   fs::path template_file = options.root / "decks" / "verify.sp";
@@ -346,7 +481,7 @@ VerifyResult verify_libraries(const VerifyOptions& options) {
   std::vector<size_t> job_runs;
   for (size_t i = 0; i < runs.size(); ++i) {
     SectionRun& run = runs[i];
-    collect_cells(run, libraries, config, deck_inputs(config, *run.section, deck_template));
+    collect_cells(run, libraries, ranges, config, deck_inputs(config, *run.section, deck_template));
     std::vector<std::string> simulated;
     for (auto& entry : run.cells)
       if (options.direct.empty() || !take_stored(run, entry, store_of(entry.cell->name)))
@@ -462,7 +597,7 @@ VerifyResult verify_libraries(const VerifyOptions& options) {
           cell_pass = false;
           ++library_misses;
           result.misses.push_back(
-              {library.file, library.corner->name, cell.name, state.when, comparison.error_pct, comparison.error_w});
+              {library.file, library.corner->name, cell.name, state.when, comparison.error_pct, comparison.error_w, "", 0, 0});
           fmt::print("verify: MISS {} {} {}: Liberty {:.6g} W, direct {:.6g} W, error {:.2f}%, allowed {:.6g} W{}\n",
                      library.corner->name, cell.name, state.when, liberty, direct, comparison.error_pct,
                      comparison.allowed_w, library.position.held_out ? "" : ", corner is a sample point");
@@ -473,7 +608,7 @@ VerifyResult verify_libraries(const VerifyOptions& options) {
       if (!mean_ok) {
         cell_pass = false;
         ++library_misses;
-        result.misses.push_back({library.file, library.corner->name, cell.name, "", 0, 0});
+        result.misses.push_back({library.file, library.corner->name, cell.name, "", 0, 0, "", 0, 0});
         fmt::print("verify: MISS {} {}: cell_leakage_power is not the mean of the written states\n",
                    library.corner->name, cell.name);
       }
@@ -492,13 +627,56 @@ VerifyResult verify_libraries(const VerifyOptions& options) {
                library_misses, library.position.text);
   }
 
+  // Compare the surrogate's prediction at every range point, which no sample or check of the grid meets
+  std::vector<RangeRowResult> range_rows;
+  for (const auto& range : ranges) {
+    const SectionRun& run = runs[run_of.at(range.section)];
+    const std::string name = fs::proximate(range.file, options.root).string();
+    std::optional<SampleGrid> grid;
+    for (const auto& library : libraries) {
+      const ConfigSection* section = config.section(library.corner->section);
+      if (!grid && (section->name == range.section || section->surrogate == range.section)) grid = library.text.grid;
+    }
+    std::vector<Comparison> range_points;
+    std::vector<std::string> labels;
+    size_t range_misses = 0;
+    for (const auto& row : range.rows) {
+      const RangePlace& point = *std::find_if(range.points.begin(), range.points.end(),
+                                              [&](const RangePlace& entry) { return entry.name == row.point; });
+      const DeckCell& entry = run.cells[run.cell_index.at(row.cell)];
+      std::vector<int> levels = parse_when(row.when, entry.cell->inputs(), range.file.string(), row.line);
+      const Direct& direct = run.direct.at({row.cell, row.point, levels});
+      Comparison comparison =
+          compare_point(row.power_w, direct.power_w, spec.relative_pct, spec.class_of.at(row.cell).absolute_fw);
+      GridPosition position = grid_position(grid, point.temp_c, point.vdd);
+      bool pass = comparison.within && position.held_out;
+      points.push_back({name, row.point, row.cell, row.when, comparison, direct.stored, position.text, pass});
+      range_rows.push_back({range.section, row.point, point.temp_c, point.vdd, row.cell, row.when, comparison, pass});
+      range_points.push_back(comparison);
+      labels.push_back(row.cell + " " + row.when + " at " + row.point);
+      if (pass) continue;
+      ++range_misses;
+      result.misses.push_back({range.file, row.point, row.cell, row.when, comparison.error_pct, comparison.error_w,
+                               range.section, point.temp_c, point.vdd});
+      fmt::print("verify: MISS range point {} of {} ({:g} C, {:g} V) {} {}: predicted {:.6g} W, direct {:.6g} W, "
+                 "error {:.2f}%, allowed {:.6g} W{}\n",
+                 row.point, range.section, point.temp_c, point.vdd, row.cell, row.when, row.power_w, direct.power_w,
+                 comparison.error_pct, comparison.allowed_w, position.held_out ? "" : ", the point is a sample point");
+    }
+    misses += range_misses;
+    size_t worst = worst_index(range_points);
+    fmt::print("verify: {}: {} range points of {}, {} values, worst {:.2f}% ({} fW) on {}, {} misses\n", name,
+               range.points.size(), range.section, range_points.size(), range_points[worst].error_pct,
+               fw(range_points[worst].error_w), labels[worst], range_misses);
+  }
+
   // Write results, and each library as it was read, so that a published file can be compared with it
   fs::remove_all(options.out / "libraries");
   for (size_t i = 0; i < libraries.size(); ++i)
     write_atomic(options.out / "libraries" / read_rows[i].copy, libraries[i].bytes);
   write_atomic(options.out / "libraries.tsv", format_read_libraries(read_rows));
   write_atomic(options.out / "points.tsv", points_tsv(points));
-  write_atomic(options.out / "report.md", report_text(cells, points, config, spec, misses));
+  write_atomic(options.out / "report.md", report_text(cells, range_rows, points, config, spec, misses));
   fmt::print("verify: {} points, {} misses\n", points.size(), misses);
   std::fflush(stdout);
   result.points = points.size();

@@ -15,14 +15,17 @@ struct VerifyOptions {
   std::filesystem::path out;             // build/verify
   std::filesystem::path models;          // model copies, build/models
   std::filesystem::path direct;          // direct-value store, build/direct; empty for none
+  std::vector<std::filesystem::path> ranges;  // range points of the sections that the libraries come from
   int workers = 1;
 };
 
 struct VerifyMiss {
-  std::filesystem::path library;
-  std::string corner, cell, when;   // when is empty for a cell_leakage_power miss
+  std::filesystem::path library;    // the range file for a miss at a range point
+  std::string corner, cell, when;   // when is empty for a cell_leakage_power miss; corner names the range point
   double error_pct = 0;
   double error_w = 0;
+  std::string section;              // of a range point, whose surrogate the miss rules out; else empty
+  double temp_c = 0, vdd = 0;       // of a range point
 };
 
 struct VerifyResult {
@@ -31,7 +34,8 @@ struct VerifyResult {
 };
 
 // Simulate every state of every cell of each library directly at its corner and compare
-// it with the written value. A cell whose every value of a section is stored in `direct` under
+// it with the written value. With range files, also compare the surrogate's prediction of every
+// state at each range point of a section; every library must then come from a section with one. A cell whose every value of a section is stored in `direct` under
 // the key of its current deck inputs takes the stored values instead of a run, and every
 // simulated value is stored. Throws an Error when a check cannot run.
 VerifyResult verify_libraries(const VerifyOptions& options);

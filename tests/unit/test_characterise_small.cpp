@@ -368,6 +368,34 @@ TEST_F(SmallLibrary, WarnsOnceOfAnExtrapolatedCorner) {
   EXPECT_EQ(progress.find("tt_025C_1v80 is extrapolated"), std::string::npos);
 }
 
+// Start from an exclusion list of an earlier release, which has no column "at", and refuse a garbled one
+TEST_F(SmallLibrary, ReadsTheExclusionsOfAnEarlierRelease) {
+  ASSERT_EQ(status_, 0);
+  const fs::path out = copy_of(*out_, "small_exclusions");
+  write_atomic(out / "verify/excluded.tsv", "cell\tcorner\twhen\terror_pct\terror_fw\n"
+                                            "sky130_fd_sc_hd__nand2_1\ttt_025C_1v80\tA&B\t7.5000\t10.0000\n");
+  CharacteriseOptions options = options_for("small.toml", out);
+  options.collect = true;
+  testing::internal::CaptureStdout();
+  run_characterise(options);
+  std::cout << testing::internal::GetCapturedStdout() << std::flush;
+  std::string left_out = read_text(out / "report/left_out.tsv");
+  EXPECT_NE(left_out.find("tt_025C_1v80\tsky130_fd_sc_hd__nand2_1\tearlier verify miss of 7.50% (10.000 fW) in state "
+                          "A&B\n"),
+            std::string::npos)
+      << left_out;
+
+  write_atomic(out / "verify/excluded.tsv", "cell\tcorner\twhen\terror_pct\terror_fw\tat\n"
+                                            "sky130_fd_sc_hd__nand2_1\ttt_025C_1v80\tA&B\t7.5000\t10.0000\t\n");
+  try {
+    run_characterise(options);
+    ADD_FAILURE() << "an exclusion without its place was read";
+  } catch (const Error& error) {
+    EXPECT_NE(std::string(error.what()).find("excluded.tsv:2: the column at is empty"), std::string::npos)
+        << error.what();
+  }
+}
+
 namespace {
 
 // The summary line of a --collect run on a copy of the suite's folder

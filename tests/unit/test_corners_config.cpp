@@ -73,7 +73,7 @@ TEST(CornersConfig, LoadsLibraryConfiguration) {
   EXPECT_DOUBLE_EQ(config.plan.voltage_step, 0.25);
   EXPECT_DOUBLE_EQ(config.plan.vdd_margin, 0.05);
   EXPECT_EQ(config.plan.form, "split");
-  EXPECT_EQ(config.plan.checks, "lean");
+  EXPECT_EQ(config.plan.checks, "lines");
   EXPECT_EQ(config.plan.refine_limit, 3);
 
   EXPECT_EQ(config.sections.size(), 7u);
@@ -243,7 +243,7 @@ INSTANTIATE_TEST_SUITE_P(
         Limit{"negative_margin", "vdd_margin = 0.05", "vdd_margin = -0.001", "must not be negative"},
         Limit{"negative_step", "voltage_step = 0.25", "voltage_step = -0.001", "must not be negative"},
         Limit{"unknown_form", "form = \"split\"", "form = \"splines\"", "'form' must be spline, split"},
-        Limit{"unknown_checks", "checks = \"edges\"", "checks = \"edge\"", "'checks' must be edges, lean or all"},
+        Limit{"unknown_checks", "checks = \"edges\"", "checks = \"edge\"", "'checks' must be lines, edges, lean or all"},
         Limit{"negative_refine", "refine_limit = 3", "refine_limit = -1", "must not be negative"},
         Limit{"zero_part", "part_transistors = 400", "part_transistors = 0", "'part_transistors' must be at least 1"},
         Limit{"negative_part", "part_transistors = 400", "part_transistors = -1", "must be at least 1"},

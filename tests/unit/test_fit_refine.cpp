@@ -79,6 +79,24 @@ TEST(CheckPoints, LeanPattern) {
   }
 }
 
+TEST(CheckPoints, LinesPatternChecksTemperatureOnEveryVoltage) {
+  auto checks = check_points(small_grid(), "lines");
+
+  // Expect 3 T-midpoints on each of the three voltages and 2 V-midpoints at the coldest and hottest temperature
+  ASSERT_EQ(checks.size(), 3u * 3u + 2u * 2u);
+  std::vector<int> per_voltage(3, 0);
+  for (const auto& check : checks) {
+    if (!check.along_temperature) {
+      EXPECT_TRUE(check.point.temp == -40 || check.point.temp == 125) << check.point.temp;
+      continue;
+    }
+    const std::vector<double> vdds = small_grid().vdds;
+    for (size_t j = 0; j < vdds.size(); ++j) per_voltage[j] += check.point.vdd == vdds[j];
+  }
+  EXPECT_EQ(per_voltage, (std::vector<int>{3, 3, 3}));
+  std::cout << "lines pattern: " << checks.size() << " checks on a 4 x 3 grid" << std::endl;
+}
+
 TEST(CheckPoints, AllPatternIsEveryMidpoint) {
   SampleGrid grid = small_grid();
   auto checks = check_points(grid, "all");
@@ -187,4 +205,54 @@ TEST(Refine, SurrogateMissTriggersAtHalfTheBound) {
               << std::endl;
     EXPECT_EQ(refinement.temps.size(), target > 0.5 ? 1u : 0u);
   }
+}
+
+TEST(RangePoints, AThirdAcrossEveryCell) {
+  SampleGrid grid = small_grid();
+  auto points = range_points(grid);
+  ASSERT_EQ(points.size(), 3u * 2u);
+
+  // The first cell by hand: 1/T from 1/233.15 K a third of the way to 1/273.15 K, VDD 1.2 V to 1.3 V
+  const double inverse = 1.0 / 233.15 + (1.0 / 273.15 - 1.0 / 233.15) / 3;
+  EXPECT_NEAR(points[0].temp, 1.0 / inverse - 273.15, 1e-9);
+  EXPECT_NEAR(points[0].temp, -28.0352, 1e-3);
+  EXPECT_NEAR(points[0].vdd, 1.3, 1e-12);
+  EXPECT_EQ(points[0].temp_cell, 0u);
+  EXPECT_EQ(points[0].vdd_cell, 0u);
+
+  // The last cell lies between 50 C and 125 C and between 1.5 V and 1.8 V
+  EXPECT_GT(points.back().temp, 50);
+  EXPECT_LT(points.back().temp, 125);
+  EXPECT_NEAR(points.back().vdd, 1.6, 1e-12);
+  EXPECT_EQ(points.back().temp_cell, 2u);
+  EXPECT_EQ(points.back().vdd_cell, 1u);
+}
+
+TEST(RangePoints, GridOfOneVoltageThrows) {
+  SampleGrid grid = small_grid();
+  grid.vdds = {1.8};
+  EXPECT_THROW(range_points(grid), Error);
+}
+
+// Refine a grid three times over with every check missing, and hold each range point of the first
+// pass away from every sample and check line of every pass
+TEST(RangePoints, NoRefinedSampleOrCheckLandsOnOne) {
+  SampleGrid grid = small_grid();
+  const auto points = range_points(grid);
+  auto apart = [](double a, double b) { return std::abs(a - b) > 1e-6; };
+  for (int pass = 0; pass < 4; ++pass) {
+    auto checks = check_points(grid, "all");
+    for (const auto& point : points) {
+      for (double temp : grid.temps) EXPECT_TRUE(apart(point.temp, temp)) << "pass " << pass << " T " << temp;
+      for (double vdd : grid.vdds) EXPECT_TRUE(apart(point.vdd, vdd)) << "pass " << pass << " V " << vdd;
+      for (const auto& check : checks)
+        EXPECT_TRUE(apart(point.temp, check.point.temp) || apart(point.vdd, check.point.vdd))
+            << "pass " << pass << " check " << check.point.temp << " C " << check.point.vdd << " V";
+    }
+    std::vector<CheckOutcome> outcomes;
+    for (const auto& check : checks) outcomes.push_back({check, 1.0});
+    grid = extend_grid(grid, refine_grid(grid, outcomes, 100, 0, 0, {}));
+  }
+  std::cout << "range points: " << points.size() << " points clear of a grid refined to " << grid.temps.size()
+            << " x " << grid.vdds.size() << std::endl;
 }

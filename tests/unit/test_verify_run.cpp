@@ -365,3 +365,73 @@ TEST_F(VerifyRun, ReadsTheExtractedViewOfTheConfiguration) {
   EXPECT_NE(error.find("the extracted view of sky130_fd_sc_hd__inv_1 does not exist"), std::string::npos) << error;
   EXPECT_NE(error.find("run omleak extract"), std::string::npos) << error;
 }
+
+namespace {
+
+// The one range point of the tt surrogate on a first-pass grid of -40 C and 125 C by 1.55 V and 1.85 V
+double third_in_inverse(double cold, double hot) {
+  double low = 1 / (cold + 273.15), high = 1 / (hot + 273.15);
+  return 1 / (low + (high - low) / 3) - 273.15;
+}
+
+const Condition range_point{"tt_range_t0_v0", 1.65, third_in_inverse(-40, 125)};
+
+std::string range_file_text(const InverterPowers& powers, double scale, bool both_states = true) {
+  std::string text = "section\ttt\ntemps_c\t-40\t125\nvdds\t1.55\t1.85\npoint\ttemp_c\tvdd\tcell\twhen\tpower_w\n";
+  text += fmt::format("tt_range_t0_v0\t{:.12g}\t1.65\tsky130_fd_sc_hd__inv_1\t!A\t{:.9e}\n", range_point.temp,
+                      scale * powers.input_low);
+  if (both_states)
+    text += fmt::format("tt_range_t0_v0\t{:.12g}\t1.65\tsky130_fd_sc_hd__inv_1\tA\t{:.9e}\n", range_point.temp,
+                        scale * powers.input_high);
+  return text;
+}
+
+}  // namespace
+
+// The surrogate's prediction at a range point against a second deck of the same point
+TEST_F(VerifyRun, RangePointWithinTheBoundPasses) {
+  std::printf("[ verify   ] simulating inv_1 in a separate deck at %.3f C, 1.65 V\n", range_point.temp);
+  const InverterPowers at_range = simulate_inverter({range_point}).front();
+  const InverterPowers& powers = simulated()[0];
+  VerifyOptions options =
+      options_for(write_case("range.lib", library_text("tt_025C_1v80", 1.8, 25, "!A", "A", powers, true)), "range");
+  options.ranges = {write_case("tt_range.tsv", range_file_text(at_range, 1.0))};
+  VerifyResult result = verify_libraries(options);
+  EXPECT_TRUE(result.misses.empty());
+  EXPECT_EQ(result.points, 4u);
+
+  std::string rows = read_text(options.out / "points.tsv");
+  EXPECT_NE(rows.find("\ttt_range_t0_v0\tsky130_fd_sc_hd__inv_1\t!A\t"), std::string::npos) << rows;
+  EXPECT_NE(read_text(options.out / "report.md").find("## Range points"), std::string::npos);
+
+  // Six per cent high at the range point misses, and names the section whose surrogate it rules out
+  options.out = work / "range_high";
+  options.ranges = {write_case("tt_range_high.tsv", range_file_text(at_range, 1.06))};
+  result = verify_libraries(options);
+  ASSERT_EQ(result.misses.size(), 2u);
+  EXPECT_EQ(result.misses[0].section, "tt");
+  EXPECT_EQ(result.misses[0].corner, "tt_range_t0_v0");
+  EXPECT_NEAR(result.misses[0].temp_c, range_point.temp, 1e-6);
+  EXPECT_DOUBLE_EQ(result.misses[0].vdd, 1.65);
+  EXPECT_NEAR(result.misses[0].error_pct, 6.0, 0.2);
+}
+
+TEST_F(VerifyRun, RangeLackingAStateThrows) {
+  VerifyOptions options =
+      options_for(write_case("range_state.lib", library_text("tt_025C_1v80", 1.8, 25, "!A", "A", unused, true)),
+                  "range_state");
+  options.ranges = {write_case("tt_one_state.tsv", range_file_text(unused, 1.0, false))};
+  std::string error = error_of(options);
+  EXPECT_NE(error.find("lacks cell sky130_fd_sc_hd__inv_1 in state A"), std::string::npos) << error;
+}
+
+TEST_F(VerifyRun, LibraryOfASectionWithoutItsRangeFileThrows) {
+  VerifyOptions options =
+      options_for(write_case("range_tt.lib", library_text("tt_025C_1v80", 1.8, 25, "!A", "A", unused, true)),
+                  "range_missing");
+  options.libraries.push_back(
+      write_case("range_ff.lib", library_text("ff_100C_1v65", 1.65, 100, "!A", "A", unused, true)));
+  options.ranges = {write_case("tt_range_only.tsv", range_file_text(unused, 1.0))};
+  std::string error = error_of(options);
+  EXPECT_NE(error.find("no range file is given for section ff"), std::string::npos) << error;
+}
