@@ -35,11 +35,14 @@ TEST(CornersBounds, LoadsSpecification) {
   EXPECT_DOUBLE_EQ(bounds.relative_pct, 5.0);
   EXPECT_DOUBLE_EQ(bounds.characterised_low, -40);
   EXPECT_DOUBLE_EQ(bounds.characterised_high, 125);
-  EXPECT_EQ(bounds.class_of.size(), 9u);
+  EXPECT_EQ(bounds.class_of.size(), 14u);
   EXPECT_EQ(bounds.class_of.at("omleak_nand4_1").name, "single-stage");
   EXPECT_DOUBLE_EQ(bounds.class_of.at("omleak_nand4_1").absolute_fw, 0.5);
   EXPECT_EQ(bounds.class_of.at("sky130_fd_sc_hd__buf_1").name, "multi-stage");
   EXPECT_EQ(bounds.class_of.at("omleak_mux2t_1").name, "pass-gate");
+  EXPECT_EQ(bounds.class_of.at("sky130_fd_sc_hd__dfrtp_1").name, "sequential");
+  EXPECT_DOUBLE_EQ(bounds.class_of.at("sky130_fd_sc_hd__dfrtp_1").absolute_fw, 1.0);
+  EXPECT_EQ(bounds.class_of.at("sky130_fd_sc_hd__ebufn_1").name, "three-state");
 }
 
 TEST(CornersBounds, AllowedTakesLargerBound) {
