@@ -118,6 +118,12 @@ Serious findings
      - One cut device file serves every section. ``omleak bins`` solves one transistor of each (device, L, W, nf) of the library, off and on, at the coldest and the hottest listed temperature of each section with a surrogate of its own, with the shipped ``.lib`` and with the copy, and requires the same printed values. Each section of the copy has a ``.lib`` file of its own, because ngspice reads the included files of every section of a library file.
      - The model bins stage of ``tests/run.sh`` (``omleak bins``), whose time the method gives (section "Test stages and their time"). ``ModelKit.CopyPrintsTheSameCurrentsAsTheShippedModels`` compares one nfet and one pfet at two temperatures in a unit test. ``ModelCut.SectionLibsRepeatTheShippedEntriesWithAbsoluteIncludes``.
 
+   * - R28
+     - Added ``ss_110C_1v70``: extracted ``inv_1`` ``A`` missed 6.4%, unchecked between ss samples.
+     - high
+     - Temperature checks on every sample voltage (``lines``). Verify holds range points, leaving a missing cell out of the section.
+     - Stage "added corner", ``planted_range_miss``, ``RangePoints.*``.
+
 Minor findings
 --------------
 

@@ -1,6 +1,6 @@
 # omleak
 
-omleak characterises the state-dependent leakage of standard cells and writes it as Liberty. One ngspice session per model section loads the sky130 models once and solves every input state of every cell at every sample point. A surrogate in 1/T and VDD is fitted per state, checked between the samples and refined in the same session, every listed PVT corner is predicted from it, and one Liberty file per corner is written with a `leakage_power` group per state (`when`, `related_pg_pin`, `value`) and `cell_leakage_power`. Every written value is held against a direct ngspice run at a point that the fit never saw before the library is published.
+omleak characterises the state-dependent leakage of standard cells and writes it as Liberty. One ngspice session per model section loads the sky130 models once and solves every input state of every cell at every sample point. A surrogate in 1/T and VDD is fitted per state, checked between the samples and refined in the same session, every listed PVT corner is predicted from it, and one Liberty file per corner is written with a `leakage_power` group per state (`when`, `related_pg_pin`, `value`) and `cell_leakage_power`. Every written value is held against a direct ngspice run at a point that the fit never saw before the library is published, and so is every surrogate at a fixed set of range points spread over its section's sampled range.
 
 ## Tools you need
 
@@ -26,7 +26,7 @@ Write the default library (every corner that passes verify, under `build/lib/`):
 
     cmake -S . -B build/cmake -G Ninja && cmake --build build/cmake && build/cmake/omleak characterise
 
-Pass the tests (unit tests, the model bin check, floor study check, extraction and characterisation with its verify, the extraction report, the pending check of what was left out, a byte comparison of the published libraries with the files that verify passed, verification of the committed samples, a planted miss on a patched copy, OpenSTA, Yosys mapping, the kit-cell test library with its extraction report, the calibration and multiplier reports, the design leakage check, the Slurm job array of a small library and `signoff run`, each for the hd library and, where it applies, for the hdll library):
+Pass the tests (unit tests, the model bin check, floor study check, extraction and characterisation with its verify, the extraction report, the pending check of what was left out, a byte comparison of the published libraries with the files that verify passed, verification of the committed samples, a planted miss on a patched copy, a corner added between two ss sample temperatures, OpenSTA, Yosys mapping, the kit-cell test library with its extraction report, the calibration and multiplier reports, the design leakage check, the Slurm job array of a small library and `signoff run`, each for the hd library and, where it applies, for the hdll library):
 
     bash tests/run.sh
 
@@ -38,12 +38,12 @@ On two pinned cores (`taskset -c 0,1`) the whole `.ci/run` took 21.8 minutes on 
 
 | command | does |
 |---|---|
-| `omleak characterise` | simulates, fits and refines each part of each section, writes `build/stage/`, verifies it, and publishes what passes to `build/lib/CORNER/NAME__CORNER.lib` (section "Library name"), with reports in `build/report/` |
+| `omleak characterise` | simulates, fits and refines each part of each section, writes `build/stage/` and the predictions at each section's range points to `build/range/`, verifies both, and publishes what passes to `build/lib/CORNER/NAME__CORNER.lib` (section "Library name"), with reports in `build/report/` |
 | `omleak characterise --collect` | refits, verifies and publishes from the result tables and extracted views already in `build/`, and refuses a table of other inputs |
 | `omleak extract` | extracts every cell that names a `layout` with Magic, matches it with netgen against its netlist of record, and writes its DC view; `characterise` runs it first |
 | `omleak view-ratios` | the extracted views against their netlists of record, per state and corner, and against runs of their leaking transistors alone; reads `report/predictions.tsv` under the build folder (`--out`) and writes `doc/reports/extraction.md` |
 | `omleak characterise --section tt` | builds one section (and nothing that borrows from another) |
-| `omleak verify [LIB...]` | compares every written value with a direct run, or with the stored direct value of a cell whose deck inputs are unchanged; writes `build/verify/` and `build/direct/` and exits 1 on any miss |
+| `omleak verify [LIB...]` | compares every written value with a direct run, or with the stored direct value of a cell whose deck inputs are unchanged; writes `build/verify/` and `build/direct/` and exits 1 on any miss. With `--range build/range/SECTION.tsv` for each section of the libraries, it also holds the surrogates at the range points (section "Range points") |
 | `omleak verify --published` | simulates nothing: holds `build/lib/` byte for byte against the files that the verify passes of the last `characterise` read and passed |
 | `omleak floor` | the gmin floor study; `--check` fails when its choice differs from `config/library.toml` |
 | `omleak bins` | one transistor of each size of the library, off and on, with the kit's models as shipped and with the copy that every deck loads; exits 1 when a printed value differs, and writes `build/report/bins.md` |
@@ -56,6 +56,10 @@ On two pinned cores (`taskset -c 0,1`) the whole `.ci/run` took 21.8 minutes on 
 Every command takes `-j N` for the number of ngspice processes at once (default: the number of cores), before or after the command's name. `--config` and `--bounds`, given before the command's name, take another library configuration and specification in place of `config/library.toml` and `spec/leakage.toml`. Each ngspice process runs one thread in its own folder under `build/`, and prints its progress on standard error. A cell that misses at a corner is left out of that corner and listed in `build/verify/excluded.tsv`, which later runs start from. `omleak --version` prints the version and the commit that the program was built from. After each `characterise`, `build/lib/` holds exactly the corners of that run that passed verify, so a run with `--section` leaves only that section's corners there. An interrupt (Ctrl-C, SIGTERM or SIGHUP) kills and reaps every ngspice process of the run and removes the files it was writing, and omleak exits with 128 plus the signal number (130 for Ctrl-C). An ngspice error in the parse or in a pass ends the run with the deck, ngspice's lines and, where one included netlist holds it, the netlist file and line.
 
 Verify stores each direct value that it simulates in `build/direct/` (one file per cell), under a key of the inputs that decide them in the cell's verify deck at that corner: its netlist, the models, gmin, the ngspice program and its settings, the deck template, its instances and the corner's VDD and temperature. A later verify, or a verify pass of `characterise`, simulates only the cells whose inputs changed and takes the stored values of the others, and it prints per section what it did (`verify tt: 1 cell simulated (omleak_nand4_1), 8 took stored values`). The column `direct` of `build/verify/points.tsv` and of the report says per point whether the value was simulated in this run (`run`) or `stored`. Every written value is compared afresh either way. Delete `build/direct/` to simulate every cell again, for example after an update of ngspice or of the kit's model files, which the key does not cover in full (section "Stored direct values" of the method).
+
+## Range points
+
+The listed corners alone do not show that a surrogate holds between them, so the first verify pass of `characterise` also holds every written state at the range points of its section. There is one range point in each cell of the section's first-pass sample grid, a third of the way across the cell in 1/T and in VDD, where no sample or check of the refined grid can lie. The points follow from the plan and the corners alone, so they are the same in every run. A state that misses its bound at a range point leaves its cell out of every corner that the section's surrogate serves (hh and ll take tt's), and `build/verify/excluded.tsv` and the left-out table name the point with its error. A corner that you add anywhere inside the sampled range is therefore predicted by a surrogate that has been held at points spread across that range, and its own verify holds it again. The method (section "Range points") gives the file format and the figures.
 
 ## What a library holds
 

@@ -14,7 +14,7 @@ In `omleak_mux2t_1` the input drivers carry a large share. With both data inputs
 
 ### Reading the total for the fit
 
-ngspice resolves the current of a bias pin whose junctions all sit at zero bias (`VPB` of a state whose output is high, `VNB` of one whose output is low) only to its floating-point round-off. The readings come in multiples of about 1.4e-17 A and change sign from point to point. The surrogate study measured up to 0.71 fW of it in the defined total, at 1.9 V (`omleak study`, doc/reports/surrogate.md, first table). The same power can be read on either side of the cell, because by Kirchhoff's current law what `VPWR`, `VPB` and the high inputs deliver leaves through `VGND`, `VNB` and the low inputs. The fit therefore takes each state's total on the side whose bias pin carries a real current. A bias pin counts as round-off when its current changes sign over the state's samples. The check points are read the same way, so that refinement judges the surrogate and not the round-off.
+ngspice resolves the current of a bias pin whose junctions all sit at zero bias (`VPB` of a state whose output is high, `VNB` of one whose output is low) only to its floating-point round-off. The readings come in multiples of about 1.4e-17 A and change sign from point to point. The surrogate study measured up to 0.88 fW of it in the defined total, at 1.9 V (`omleak study` at 284a830, doc/reports/surrogate.md, first table). The same power can be read on either side of the cell, because by Kirchhoff's current law what `VPWR`, `VPB` and the high inputs deliver leaves through `VGND`, `VNB` and the low inputs. The fit therefore takes each state's total on the side whose bias pin carries a real current. A bias pin counts as round-off when its current changes sign over the state's samples. The check points are read the same way, so that refinement judges the surrogate and not the round-off.
 
 The device models are the kit's combined models (`$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice`), one `.lib` entry per model section. Every deck loads them through a copy that holds only the model cards its transistor sizes use (section "Model bins"), and every card it holds is the kit's card as shipped. Kit cells are read from the kit's SPICE netlists at run time. Own cells are plain sky130_fd_pr netlists in `cells/`, in the kit's port order.
 
@@ -149,16 +149,27 @@ Each model section that owns a surrogate is sampled on a grid of temperatures an
 | `voltage_step` | 0.25 V | voltages spaced evenly over the listed voltages widened by `vdd_margin`, as many as keep every step within 0.25 V |
 | `voltages` | 3 | the fewest voltages |
 | `vdd_margin` | 0.05 V | widening beyond the lowest and highest listed voltage |
-| `checks` | `lean` | where the check points lie |
+| `checks` | `lines` | where the check points lie |
 | `refine_limit` | 3 | samples that refinement may add to a state line |
 | `part_transistors` | 300 | deck transistors of one part at most (section "Parts") |
 | `form` | `split` | the surrogate form |
 
 tt thus starts with 4 voltages from 1.25 V to 2.00 V, ss with 4, and ff, sf and fs with 3. The temperatures of tt reach 150 C, those of `tt_150C_1v80`. The planner fails when any sample point equals a listed corner, so every listed corner is held out.
 
-The first pass solves the samples and the check points together. With `lean` the checks are the midpoints along T (the mean in 1/T) on the lowest sample voltage, and the midpoints along VDD at the coldest and the hottest sample temperature. `edges` adds the midpoints along T on the highest voltage and along VDD at the middle temperature, and `all` checks every midpoint and cell centre of the grid, as the first landing did. The plan is the cheapest in operating points, samples and checks together, that met the bound at every reference point of the surrogate study (doc/reports/surrogate.md). Run the study again when you add a cell class, because the checks then guard cells that the study has not seen. The study in doc/reports/surrogate.md was run on the first four cells. It has not been run again since the team's other cells, among them the first pass-gate cell, were added, so on them the plan rests on the check points and the verify alone.
+The first pass solves the samples and the check points together. With `lines` the checks are the midpoints along T (the mean in 1/T) on every sample voltage, and the midpoints along VDD at the coldest and the hottest sample temperature. Every voltage is checked in temperature because the knee of a state, where a flat drain leakage hands over to a steep climb, moves with VDD, so a check on one voltage line says little about the next. `lean` checks along T on the lowest voltage only, `edges` on the lowest and the highest voltage and along VDD at the middle temperature as well, and `all` checks every midpoint and cell centre of the grid. Whatever the pattern, verify holds each surrogate at its range points, across the whole sampled range (section "Range points").
 
-omleak then fits every state and compares it with every check point. Where a check misses by more than half its bound, its temperature (for a check along T) or its voltage (along VDD) becomes a sample line of the whole grid, worst first. A new line that would hit a listed corner moves by 0.5 C or 10 mV. The same session solves the new samples and the midpoints beside them, and omleak fits again. This stops when no check misses by more than half its bound or when a state line has gained `refine_limit` samples. A state whose worst check still misses its bound is reported by name with its miss, and its cell is left out of every corner that the surrogate serves. The characterisation report (`build/report/characterise.md`) gives each section's passes, samples and checks, the lines that refinement added, and each state's worst check. With the nine cells in two parts per section, `omleak -j 6 characterise` at 3795526 refined every part but ff-1, sf-1 and both parts of fs. The part of `omleak_aoi221_1` to `omleak_mux2t_1` in tt gained three temperatures and three voltages and ended with 12 by 7 samples and 23 checks, while the part of the kit cells and the NAND4s gained one voltage and ended with 9 by 5. The fourteen runs took 573 operating points in all, 14 model loads (`build/report/characterise.md` of that run).
+The table gives each pattern's cost and its worst range point, as a share of the allowed error, on the hd library and the hdll library. Each was a whole `characterise` of `config/library.toml` or `config/library_hdll.toml` with only `checks` changed, at bd7216d on six shared cores (`omleak -j 6`, one-off runs that are not part of the tests). The operating points are those of every part's samples, checks and identity points, and the CPU time is ngspice's, summed over the parts.
+
+| checks | hd operating points | hd ngspice CPU s | hd worst range point | hdll operating points | hdll ngspice CPU s | hdll worst range point |
+|---|---|---|---|---|---|---|
+| `lean` | 1060 | 68.2 | 1.25, a miss (`inv_1` `A` at `ss_range_t7_v0`, 102.8 C and 1.294 V, 6.26%), so every ss corner is left out whole | 707 | 55.7 | 0.82 |
+| `edges` | 1338 | 85.4 | 0.77 (`inv_1` `A` at `ss_range_t6_v0`) | 956 | 62.9 | 0.49 |
+| `lines` | 1610 | 130.6 | 0.80 (`omleak_aoi221_1` `A1&A2&B1&B2&!C1` at `ss_range_t4_v0`) | 964 | 63.0 | 0.82 (`omleak_hdll_aoi221_1` `A1&A2&B1&B2&!C1` at `tt_range_t4_v0`) |
+| `all` | 3026 | 244.0 | 0.57 | not run | | |
+
+`edges` met every range point of these libraries with fewer operating points than `lines`. `lines` is the default all the same, because it checks every voltage line that a section has, while `edges` leaves the middle lines of a section with four or more voltages unchecked in temperature. On the hdll library `lean` met every range point as well.
+
+omleak then fits every state and compares it with every check point. Where a check misses by more than half its bound, its temperature (for a check along T) or its voltage (along VDD) becomes a sample line of the whole grid, worst first. A new line that would hit a listed corner moves by 0.5 C or 10 mV. The same session solves the new samples and the midpoints beside them, and omleak fits again. This stops when no check misses by more than half its bound or when a state line has gained `refine_limit` samples. A state whose worst check still misses its bound is reported by name with its miss, and its cell is left out of every corner that the surrogate serves. The characterisation report (`build/report/characterise.md`) gives each section's passes, samples and checks, the lines that refinement added, and each state's worst check. In the characterise stage of the two-core run of `.ci/run` at 284a830, the hd library's 20 parts of sections that own a surrogate took 1610 operating points in 28 model loads, and refinement added lines to 11 of them. The part of `omleak_aoi221_1` in tt ended with 12 by 7 samples, and each ss part gained one to three temperatures, among them 108.1 C between the samples at 92.6 C and 125 C in the part of the kit cells (`build/report/characterise.md` of that run).
 
 ## Surrogate
 
@@ -172,7 +183,7 @@ The default form (`split`) separates the mechanisms in linear power, using the c
 
 A bias pin read as round-off has no part. Each part gets a tensor-product cubic spline of its logarithm in x = 1/T (T in kelvin) and 1/VDD, with not-a-knot ends, and the parts are added. Each part on its own is a smooth exponential, so the knee of the total (for example a drain-leakage floor that a 0.9 eV term overtakes near 60 C) needs no samples of its own. Where a part is below 1e-4 of the state's total, or not positive, its logarithm is continued linearly in 1/T from the samples where it counts, because a part that sinks to ngspice's resolution would otherwise ring through the whole spline. A state whose part is negative beyond that share is fitted on its total.
 
-Three more forms can be chosen with `form`: `spline` (one spline of ln P of the total in 1/T and VDD, the first landing's form), `mechanism` (a sum of drain-leakage, subthreshold, junction and linear-floor terms in linear power, fitted by Levenberg-Marquardt on ln P) and `lowrank` (the states of a cell share the mean and 3 basis functions of ln P over the grid, each interpolated by a spline). `omleak study` compares the forms on dense reference sweeps at several budgets and writes doc/reports/surrogate.md. On the first three kit cells all four forms were tried, and the split form met the bound with the fewest operating points and extrapolated to 150 C several times better than the others. On the nine cells, with the pass-gate cell, the study at 91249e0 (`omleak -j 4 study --form split --form spline --budget "7 T, lean" --budget "9 T, lean" --budget "9 T, edges"`, 41 minutes on four cores) tried the split and spline forms only. The default plan, `split` at 9 T and `lean` checks, met the bound at every reference point of every section with 329 operating points, the fewest of the trials that met it, with a worst ratio of 0.77. At 7 T the split form missed (1.44, `omleak_nand4_1` at -35 C), and the spline form at 9 T, lean missed in fs (1.10). The default plan therefore stays. The mechanism and lowrank forms were not run on the nine cells.
+Three more forms can be chosen with `form`: `spline` (one spline of ln P of the total in 1/T and VDD, the first landing's form), `mechanism` (a sum of drain-leakage, subthreshold, junction and linear-floor terms in linear power, fitted by Levenberg-Marquardt on ln P) and `lowrank` (the states of a cell share the mean and 3 basis functions of ln P over the grid, each interpolated by a spline). `omleak study` compares the forms on dense reference sweeps at several budgets and writes doc/reports/surrogate.md. On the first three kit cells all four forms were tried, and the split form met the bound with the fewest operating points and extrapolated to 150 C several times better than the others. The study at 284a830 (`omleak -j 6 study --form split --form spline --budget "7 T, lean" --budget "9 T, lean" --budget "9 T, edges" --budget "9 T, lines"`, 23 minutes on six cores) ran in the kit's compatibility mode, on the kit cells' extracted views with their netlists of record beside them. The split form at 9 T met the bound at every reference point of every section with each of the three check patterns, at a worst ratio of 0.83, with 333 operating points for `lean`, 403 for `edges` and 511 for `lines`. At 7 T it missed (1.46, `omleak_nand4_1` `!A&B&C&!D` at -35 C and 1.95 V in tt), and the spline form missed at 9 T with `lean` (1.10 in fs). The mechanism and lowrank forms were not run on the nine cells. The study builds each section as one part of every cell, so a line that refinement adds for one cell serves them all. `characterise` refines each part apart, and there the part of the kit cells in ss, refined by its own checks alone, missed with `lean` at a range point (section "Sample plan"). The study therefore does not choose the check pattern. The default is `split` at 9 T with `lines`, and the range points hold it in every run.
 
 Beyond the sampled range a spline continues along the tangent at its end knot. A prediction outside the characterised range, or outside the sampled voltages, is flagged as extrapolated, also where the samples of its section reach it. The flag is written as a comment on the library and on every cell, in the characterisation report and on standard error. An extrapolated corner is held to the same bound as any other.
 
@@ -301,11 +312,11 @@ In the combined models, hh and ll load the same transistor parameters as tt and 
 
 Each corner is first written to `build/stage/CORNER/NAME__CORNER.lib`, where NAME is `name` under `[library]` in the configuration, or `omleak` without that table, and the library group takes the same name. The units, operating conditions and voltage map are the kit's Liberty header of that corner where the kit ships one (read up to the first `cell` group, from the exact file name). For other corners the units come from the header of the configuration's `header_template` corner (`tt_025C_1v80`), read once per run, and the conditions from the corner. A kit Liberty whose name ends in `.lib.gz`, as the hdll files do, is inflated whole with zlib before its header is read, so that a file that is truncated or garbled past its header still stops the run with its path. Each state gets one `leakage_power` group with the full minterm as `when` (`!A&B`), `related_pg_pin : "VPWR"` and its value in the header's `leakage_power_unit`. `cell_leakage_power` is the mean over all states, the leakage at equal state probability. The area of a kit cell is read from the kit's LEF. The area of an own cell comes from `config/library.toml`, where it is stated as an estimate until its layout exists.
 
-`omleak characterise` then verifies every staged library as `omleak verify` does. A cell with any missed value is added to `build/verify/excluded.tsv` (cell, corner, state and error) and to the report's left-out table, its corner is written again without it and verified again, and only libraries that pass are moved into `build/lib/CORNER/`. A corner is published only when it keeps `sky130_fd_sc_hd__inv_1`, `sky130_fd_sc_hd__buf_1` and `sky130_fd_sc_hd__nand2_1`, because ABC cannot map with less, so a corner that loses one of them is left out whole. A later run starts from the same exclusion list, so a miss never comes back as a published value. Delete the list to try the cell again. `characterise` exits with 1 when it publishes no library.
+`omleak characterise` then verifies every staged library as `omleak verify` does. A cell with any missed value is added to `build/verify/excluded.tsv` (cell, corner, state, error and the range point where it missed, if it did) and to the report's left-out table, its corner is written again without it and verified again, and only libraries that pass are moved into `build/lib/CORNER/`. A corner is published only when it keeps `sky130_fd_sc_hd__inv_1`, `sky130_fd_sc_hd__buf_1` and `sky130_fd_sc_hd__nand2_1`, because ABC cannot map with less, so a corner that loses one of them is left out whole. A later run starts from the same exclusion list, so a miss never comes back as a published value. Delete the list to try the cell again. `characterise` exits with 1 when it publishes no library.
 
 Each verify pass keeps, beside its report, a copy of every library as it read it (`libraries/`) and a table of them with their points and misses (`libraries.tsv`). The first pass reports to `build/verify`, and each later pass to `build/verify/pass-N`. `omleak verify --published` simulates nothing. It holds every file in `build/lib` against the copy that the last pass to read its corner read, byte for byte, requires that pass to have found no miss there, and requires every corner whose last pass found no miss to be published. It fails on a stale corner left in `build/lib`, on a file changed after verify, and on a missing or garbled record.
 
-`tests/run.sh` fails when a cell or corner that characterise left out has no row in `signoff/pending`. Its planted-miss stage builds a copy of omleak with a patch (`tests/faults/planted_miss.patch`) that writes `omleak_nand4_1` 20% high at `tt_100C_1v80`, refits the tt section from the main run's result tables, and requires that run to publish every other library and cell, to list the cell with its measured error, and to leave it out again on a second run.
+`tests/run.sh` fails when a cell or corner that characterise left out has no row in `signoff/pending`. Its planted-miss stage builds a copy of omleak with two patches, `tests/faults/planted_miss.patch`, which writes `omleak_nand4_1` 20% high at `tt_100C_1v80`, and `tests/faults/planted_range_miss.patch`, which writes `omleak_maj3_1` 20% high at the tt range points (section "Range points"). It refits the tt section from the main run's result tables, and requires that run to leave `omleak_nand4_1` out of that corner alone and `omleak_maj3_1` out of every tt corner, to publish every other library and cell, to list both cells with their measured errors, and to leave them out again on a second run.
 
 The copy is built as every fault build is (`tests/fault_build.sh`). The build of `tests/run.sh` compiles through ccache, with its cache in `build/ccache` and paths taken relative to the project, and a copy of the project takes its build folder along. A copied `build/cmake` still names the original's sources in its CMake cache, so an incremental build there would compile the unpatched files. The copy is therefore configured afresh in `build/fault`, which lies as deep as `build/cmake`, and ccache serves every object whose source and headers the patch left alone. The script names the sources it compiled again. The planted-miss stage fails unless that is exactly `src/characterise.cpp`, and the left-out cell then shows that the patched code ran.
 
@@ -314,6 +325,39 @@ The copy is built as every fault build is (`tests/fault_build.sh`). The build of
 `omleak verify` shares no code with the characterisation except the Liberty header reader. It parses each written file, turns every `when` back into input levels, and solves each state in a deck of its own (`decks/verify.sp`), one session per model section. There every terminal has its own independent source at 0 V or VDD, VDD is set per corner with `alter` on each source at VDD, which keeps the parsed circuit, and the power is the sum of V times the current delivered by each source. The deck saves only the vectors that it prints. With every node and branch kept, the prints of one corner took about 5 s on the tt deck of the nine cells, and a tt verify session took 78 s instead of 54 s on one core, with the same printed values (a one-off timing of the tt verify deck of the run at e58afc4, not part of the tests). It checks its own operating points in the same way as the characterisation.
 
 A written value passes when its error against the defined total is within the larger of the relative and absolute bounds of its cell's class, and when its corner is not a sample point. Verify also checks that `cell_leakage_power` is the mean of the written states. The report marks every compared point as off the grid in VDD, in T or in both, and names a last interval or a point beyond the sampled range. Verify fails on any miss. It also checks the committed sample in `liberty/`, so a library that no longer matches its netlists is caught.
+
+### Range points
+
+A surrogate is written for every corner inside its section's sampled range, not only for the listed ones, so verify also holds it across that range. The range points of a section lie one in each cell of its first-pass sample grid, a third of the way across the cell in 1/T and in VDD. Refinement adds only midpoints between lines, and moves a line that would hit a listed corner by 0.5 C or 10 mV, so no sample or check of the refined grid falls on a range point (`RangePoints.NoRefinedSampleOrCheckLandsOnOne`). A cell centre would not serve, because refinement can make it a sample, and a spline reproduces its samples. The first-pass grid follows from the plan and the corners, so every run of the same configuration holds the same points: 24 in tt and ss and 16 in ff, sf and fs for the hd library, and 16 in tt and ss and 8 in ff, sf and fs for the hdll library.
+
+`omleak characterise` writes the prediction of every state of every written cell at each range point to `build/range/SECTION.tsv`, one file per section that owns a surrogate, and its first verify pass reads these files with the staged libraries (`omleak verify --range`). A file holds the section, the temperatures and voltages of its first-pass grid, and one row per point, cell and state, in tab-separated columns. These lines are from the ss file of the `lines` run of the table in section "Sample plan".
+
+    section         ss
+    temps_c         -40            -27.2625157274  ...  92.6412422421  125
+    vdds            1.23           1.42333333333   1.61666666667   1.81
+    point           temp_c         vdd             cell                    when  power_w
+    ss_range_t7_v0  102.826802349  1.29444444444   sky130_fd_sc_hd__inv_1  A     3.433466294e-12
+
+Verify works the points out again from the grid and refuses the file, naming it and the line, when a point lies elsewhere, a cell of the grid has no point, a state of a written cell is missing or given twice, the grid falls short of the characterised temperatures or of any corner that the section's surrogate serves, or a first-pass line is not a sample line of the libraries. With range files given, every library must come from a section that has one. The points are simulated in the section's verify deck as corners are, and their direct values are stored in the same way (section "Stored direct values"). A point passes when its error is within the bound of the cell's class and it is no sample point.
+
+A state that misses at a range point leaves its cell out of every corner that the section's surrogate serves, hh and ll with tt, because its model does not hold over the section's range. `build/verify/excluded.tsv` lists the cell at each of those corners and names the point in its column `at` (`corner` for a miss at the corner itself), and a later run starts from the same list. A list from an earlier release, without that column, is read as misses at corners. The planted-miss stage writes `omleak_maj3_1` 20% high at the tt range points (`tests/faults/planted_range_miss.patch`), and requires the cell to be left out of every tt corner, each with its range point and error, while its values at the corners are written as fitted.
+
+In the characterise stage of the two-core run of `.ci/run` at 284a830, every range point of both libraries passed. The worst point of each section, as a share of the allowed error:
+
+| library | section | points | values | worst | where |
+|---|---|---|---|---|---|
+| hd | tt | 24 | 2208 | 0.60 | `omleak_nand4_1` `!A&!B&C&D` at `tt_range_t0_v1`, 3.00% |
+| hd | ss | 24 | 2208 | 0.80 | `omleak_aoi221_1` `A1&A2&B1&B2&!C1` at `ss_range_t4_v0`, 4.00% |
+| hd | ff | 16 | 1472 | 0.36 | `sky130_fd_sc_hd__nand2_1` `!A&!B` at `ff_range_t1_v1`, 0.180 fW (12.5%) |
+| hd | sf | 16 | 1472 | 0.60 | `omleak_aoi221_1` `A1&!A2&B1&B2&!C1` at `sf_range_t1_v0`, 2.99% |
+| hd | fs | 16 | 1472 | 0.52 | `omleak_nand4_4` `!A&B&C&!D` at `fs_range_t0_v1`, 2.58% |
+| hdll | tt | 16 | 1472 | 0.81 | `omleak_hdll_aoi221_1` `A1&A2&B1&B2&!C1` at `tt_range_t4_v0`, 4.07% |
+| hdll | ss | 16 | 1472 | 0.44 | `omleak_hdll_aoi221_1` `A1&A2&!B1&B2&C1` at `ss_range_t0_v0`, 2.19% |
+| hdll | ff | 8 | 736 | 0.42 | `omleak_hdll_aoi221_1` `A1&A2&B1&B2&!C1` at `ff_range_t0_v0`, 2.12% |
+| hdll | sf | 8 | 736 | 0.40 | `omleak_hdll_aoi221_1` `!A1&!A2&B1&B2&!C1` at `sf_range_t4_v0`, 1.99% |
+| hdll | fs | 8 | 736 | 0.49 | `omleak_hdll_nand4_4` `!A&B&C&!D` at `fs_range_t0_v0`, 2.44% |
+
+At the listed corners of the same run the worst point was 0.30 of the allowed error on the hd library and 0.60 on the hdll library, so the range points are the stricter test of the hd surrogates. The range points add 8832 values to the hd verify and 5152 to the hdll verify, against 2576 and 1104 at the listed corners (`build/verify/points.tsv` and `build/hdll/verify/points.tsv` of that run).
 
 ### Stored direct values
 
@@ -355,7 +399,7 @@ For `inv_1` and `nand2_1` the absolute bound there is several times the state it
 
 At `ss_n40C_1v28` the relative bound governs every class for the netlists of record, because 5% of each class's smallest state is larger than its absolute bound. The multi-stage and pass-gate bounds of 1 fW sit above the wander of their cells and below 5% of their smallest states, as the plan intends.
 
-The single-stage class contradicts its absolute bound. ngspice's wander in the defined total of `omleak_aoi221_1` (0.68 fW, in a state that draws 1.72 pW through `VPB`) is larger than the class's 0.5 fW. The bound stays as specified. It does not govern any written value of the cell, because 5% of the cell's smallest state at any corner is larger than the wander, but a single-stage state small enough for the absolute bound to govern would be judged below ngspice's resolution. Earlier, ngspice's round-off of a zero-biased bias pin was measured at up to 0.71 fW in the defined total, 0.72 of the allowed error at one reference point of the fs section (`omleak study`, doc/reports/surrogate.md). Verify compares with the defined total, so such round-off takes part of the allowed error.
+The single-stage class contradicts its absolute bound. ngspice's wander in the defined total of `omleak_aoi221_1` (0.68 fW, in a state that draws 1.72 pW through `VPB`) is larger than the class's 0.5 fW. The bound stays as specified. It does not govern any written value of the cell, because 5% of the cell's smallest state at any corner is larger than the wander, but a single-stage state small enough for the absolute bound to govern would be judged below ngspice's resolution. The surrogate study measured ngspice's round-off of a zero-biased bias pin at up to 0.88 fW in the defined total, and at up to 0.66 of the allowed error at one reference point of the ss section (`omleak study` at 284a830, doc/reports/surrogate.md). Verify compares with the defined total, so such round-off takes part of the allowed error.
 
 Worst verify error per class, as a share of the allowed error, from the first verify pass of `omleak -j 6 characterise` at 3795526, with two parts per section (`build/verify/points.tsv`, 2576 points at 28 corners, no miss). That run samples tt up to 150 C, so no written value is extrapolated from the samples in temperature.
 
@@ -402,12 +446,12 @@ The design total must lie within 5% of the ngspice total (the relative bound of 
 | listed misses | each listed miss of `signoff/pending` still fails | the second deck of `nand2_1` |
 | model bins | the model copy prints the same currents as the shipped models for every transistor size of the library (`omleak bins`) | one transistor of each size, off and on, at two temperatures of each of five sections, with both model files |
 | floor study | the configured gmin is the largest that holds over its next two decades | every state at the coldest, lowest-voltage sample of each section, gmin 1e-12 S to 1e-20 S |
-| characterise | every published value passed a direct run at its corner, and what missed is left out | the extraction, one session per part of a section, then one verify session per section and one per rewriting pass |
+| characterise | every published value passed a direct run at its corner, every surrogate passed its range points, and what missed is left out | the extraction, one session per part of a section, then one verify session per section with its range points and one per rewriting pass |
 | view ratios report | the extracted views against their netlists of record and their leaking devices | the leaking devices of each state |
 | left out | every cell or corner left out stands on `signoff/pending` | nothing |
 | published | `build/lib` is byte for byte what the verify passes read and passed (`omleak verify --published`) | nothing |
 | verify committed samples | the committed sample in `liberty/` still agrees with direct runs of its netlists | nothing while the netlists, models and deck are those of characterise's verify, else the tt verify deck |
-| planted miss | a miss leaves one cell out of one corner and publishes the rest, also on a second run, and a fault build compiles only what its patch touches | nothing, from copied result tables and stored direct values |
+| planted miss | a miss leaves one cell out of one corner, and a miss at a range point leaves one cell out of every corner of the section, and the rest is published, also on a second run, and a fault build compiles only what its patches touch | nothing, from copied result tables and stored direct values |
 | added corner | `ss_110C_1v70`, a corner between two ss sample temperatures that the default list lacks, is published with every cell (`tests/added_corner.sh`, with the corner of `tests/cases/added_corner/corner.toml`) | the ss verify session, from copied result tables |
 | kit cells | fifteen kit cells from their Magic views characterise in shared decks at two tt corners, pass verify, and every cell left out is listed, with the extraction report of their views | their extraction, one session per part, one verify session, and their leaking devices |
 | opensta, map | OpenSTA reads every published library without a warning, and Yosys maps a small design onto each | nothing |
