@@ -75,7 +75,7 @@ Serious findings
    * - R12
      - Refinement needs the fit while ngspice is open, but the cluster flow fitted only in ``--collect``, after the session had ended.
      - medium
-     - Refinement runs inside omleak's own session loop. Each task of the Slurm array runs ``omleak characterise --run-section SECTION-PART``, which simulates, fits and refines one part of a section with ngspice held open on the node and keeps the refined result table. The collect job waits for the whole array (``afterok``) and runs ``--collect``, which refits from those tables, writes, verifies and publishes. It refuses a table whose fingerprint differs from the current inputs of its part, and names the task and log of a table that is missing. A plain ``characterise`` refits a part from its table when the fingerprint holds, so a corner added inside the sampled range costs only its verify.
+     - Refinement runs inside omleak's own session loop. Each task of the Slurm array runs ``omleak characterise --run-section SECTION-PART``, which simulates, fits and refines one part of a section with ngspice held open on the node and keeps the refined result table. The collect job waits for the whole array (``afterok``) and runs ``--collect``, which refits from those tables, writes, verifies and publishes. It refuses a table whose fingerprint differs from the current inputs of its part, and names the task and log of a table that is missing. A plain ``characterise`` refits a part from its table when the fingerprint holds, so a corner added within its section's listed voltages and sampled temperatures costs only its verify.
      - The slurm stage (``tests/slurm.sh``) starts a one-node cluster, runs the array of the tt and ss sections of ``tests/cases/slurm/small.toml``, and requires every library to equal a local run of the same configuration byte for byte. In the run of ``.ci/run`` at 33b90d2, the ss task refined its section in a second pass on the node. The stage also requires a submission without a controller to fail naming ``sbatch``, and an array with a broken section to leave its collect job unstarted and publish nothing. ``Slurm.ScriptsOfTheSmallLibrary``, ``Slurm.CollectNamesTheTaskThatLeftNoTable``, ``Slurm.FingerprintFollowsTheInputsNotTheirPlace`` (a comment or a corner inside the range keeps every fingerprint, a changed netlist changes its own part's only, and a widening corner, gmin or the plan change every part's), ``SmallLibrary.CollectRepeatsTheLibraries``, ``SmallLibrary.CollectRefusesTablesOfOtherInputs``, ``SmallLibrary.AddedCornerReusesTheTables``.
    * - R13
      - Verify simulated the netlist of record while the library was written from the extracted view. Kit ``nand2_1`` ``!A&!B`` at tt, 25 C, 1.8 V is 17.6 fW extracted and 58.6 fW in the netlist of record, so the NAND2 would miss at every corner.

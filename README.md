@@ -100,7 +100,7 @@ The library takes the extracted view's values, and verify and `signoff` simulate
 
 The cost of an operating point grows faster than linearly with the transistors in its deck, so omleak splits each section into parts. A part holds whole cells, in the order of `config/library.toml`, up to `part_transistors` in `[plan]` transistors in its deck (each state of a cell is an instance of it), and a cell larger than that has a part of its own. `characterise` prints the parts as it starts. Each part is a run of its own, named `SECTION-PART` (`tt-1`, `tt-2` and so on), with its folder in `build/runs/`, its own ngspice session and its own simulate, fit and refine loop, and every part of every section shares the `-j` workers. The libraries do not depend on `-j` or on the order in which the parts end.
 
-Each part keeps its result table (`build/runs/SECTION-PART/results.tsv`), marked with a fingerprint of what decides its samples: the models and their section, gmin, ngspice's settings, the plan, the deck template, the part's cells with their netlists, and its planned points, which hold the sampled range. A later `characterise` refits a part from its table, without simulating it, when the fingerprint still holds, and says `reuse tt-1`. A corner that you add inside the sampled range therefore costs only its own verify. A corner that widens the range, a changed netlist or a changed plan makes the parts concerned simulate again, and omleak says so (`simulate tt-1 again`). The characterisation report gives each run's wall time, ngspice CPU time and peak memory (section "Runs").
+Each part keeps its result table (`build/runs/SECTION-PART/results.tsv`), marked with a fingerprint of what decides its samples: the models and their section, gmin, ngspice's settings, the plan, the deck template, the part's cells with their netlists, and its planned points, which hold the sampled range. A later `characterise` refits a part from its table, without simulating it, when the fingerprint still holds, and says `reuse tt-1`. A corner that you add within the voltages of its section's listed corners and within the sampled temperatures therefore costs only its own verify. One above or below those voltages moves the section's sample voltages, which follow the listed voltages widened by `vdd_margin`, so the section simulates again and its libraries change. So does a corner beyond the sampled temperatures, a changed netlist or a changed plan, and omleak says so (`simulate tt-1 again`). The characterisation report gives each run's wall time, ngspice CPU time and peak memory (section "Runs").
 
 ## Running on a cluster
 
