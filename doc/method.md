@@ -462,32 +462,35 @@ The design total must lie within 5% of the ngspice total (the relative bound of 
 
 The table below gives each stage's time in two runs of `.ci/run`, each alone on two pinned cores (`taskset -c 0,1`) of this machine, on a fresh clone with the Debian packages already installed. The run "before" is that of 7a802d9, with the kit cells written from their extracted views, which took 37.8 minutes. The run "after" is that of fea6899, with the model copy in every deck, four parts of at most 300 deck transistors per section, one thread per ngspice process and the stored direct values of verify, which took 21.8 minutes (1310 s). Work on the other six cores of the machine went on during the "after" run, so a stage can vary by about a fifth between runs. The budget is the time that each stage may take once the hdll twins and the own layouts are in, and it sums to 50 minutes. A change that adds a stage or grows one states its cost against this table.
 
-| stage | before (s) | after (s) | 43e6930 (s) | 158f86e (s) | budget (s) | the budget allows for |
-|---|---|---|---|---|---|---|
-| install | 0 | 6 | 3 | 3 | 120 | the Debian packages on a fresh machine (every run found them installed) |
-| build | 293 | 349 | 177 | 210 | 400 | the CDL conversion and the layout scripts |
-| unit tests | 256 | 136 | 71 | 90 | 200 | their tests, with Magic runs of the layout scripts |
-| listed misses | 9 | 12 | 7 | 8 | 15 |  |
-| model bins |  | 39 | 21 | 46 | 60 | about twice the sizes, with the hdll pfets at L 0.18 µm |
-| floor study | 127 | 42 | 19 | 31 | 120 | about three times the states per section |
-| view ratios report | 39 | 4 | 2 | 4 | 90 | Magic and netgen on 15 more layouts, and their report |
-| characterise | 489 | 143 | 72 | 99 | 650 | about four times the deck transistors per section (the hdll twins, and the own cells' extracted views with their netlists of record as twins) |
-| left out, published | 0 | 0 | 0 | 0 | 5 |  |
-| verify committed samples | 32 | 0 | 0 | 0 | 35 | a sample whose netlists changed since characterise |
-| planted miss | 155 | 37 | 17 | 18 | 80 | the copy's fault build and both libraries |
-| kit cells |  |  | 32 | 28 | 120 | the kit cells that a user adds (the plan, section "Cells a user adds"), at two tt corners |
-| opensta, map | 14 | 19 | 10 | 13 | 40 | the hdll libraries |
-| calibrate, multiplier | 51 | 11 | 6 | 8 | 40 | the hdll kit cells at tt and ff |
-| design | 116 | 60 | 29 | 34 | 130 | one design at one hdll corner |
-| slurm | 116 | 52 | 44 | 45 | 90 | the same small library |
-| signoff `omleak` | 559 | 400 | 254 | 279 | 450 | the `own_layout_short` fault |
-| signoff `omleak_hdll` |  |  |  | 97 | 300 | 12 corners of 9 cells, where the hd library's logic and arcs checks took 226 s and 270 s on 28 corners, and `hdll_pfet_length` |
-| all | 2256 | 1310 | 764 | 1013 | 2945 |  |
+| stage | before (s) | after (s) | 43e6930 (s) | 158f86e (s) | 284a830 (s) | budget (s) | the budget allows for |
+|---|---|---|---|---|---|---|---|
+| install | 0 | 6 | 3 | 3 | not timed | 120 | the Debian packages on a fresh machine (every run found them installed) |
+| build | 293 | 349 | 177 | 210 | 353 | 400 | the CDL conversion and the layout scripts |
+| unit tests | 256 | 136 | 71 | 90 | 195 | 200 | their tests, with Magic runs of the layout scripts |
+| listed misses | 9 | 12 | 7 | 8 | 9 | 15 |  |
+| model bins |  | 39 | 21 | 46 | 77 | 60 | about twice the sizes, with the hdll pfets at L 0.18 µm |
+| floor study | 127 | 42 | 19 | 31 | 72 | 120 | about three times the states per section |
+| view ratios report | 39 | 4 | 2 | 4 | 7 | 90 | Magic and netgen on 15 more layouts, and their report |
+| characterise | 489 | 143 | 72 | 99 | 439 | 650 | about four times the deck transistors per section (the hdll twins, and the own cells' extracted views with their netlists of record as twins) |
+| left out, published | 0 | 0 | 0 | 0 | 0 | 5 |  |
+| verify committed samples | 32 | 0 | 0 | 0 | 0 | 25 | a sample whose netlists changed since characterise |
+| planted miss | 155 | 37 | 17 | 18 | 34 | 80 | the copy's fault build and both libraries |
+| added corner |  |  |  |  | 89 | 90 | the ss verify session with the new corner |
+| kit cells |  |  | 32 | 28 | 70 | 120 | the kit cells that a user adds (the plan, section "Cells a user adds"), at two tt corners |
+| opensta, map | 14 | 19 | 10 | 13 | 20 | 30 | the hdll libraries |
+| calibrate, multiplier | 51 | 11 | 6 | 8 | 13 | 25 | the hdll kit cells at tt and ff |
+| design | 116 | 60 | 29 | 34 | 55 | 130 | one design at one hdll corner |
+| slurm | 116 | 52 | 44 | 45 | 46 | 90 | the same small library |
+| signoff `omleak` | 559 | 400 | 254 | 279 | 445 | 450 | the `own_layout_short` fault |
+| signoff `omleak_hdll` |  |  |  | 97 | 155 | 300 | 12 corners of 9 cells, where the hd library's logic and arcs checks took 226 s and 270 s on 28 corners, and `hdll_pfet_length` |
+| all | 2256 | 1310 | 764 | 1013 | 2079 | 3000 |  |
 
 Characterise fell from 489 s to 143 s. With the shipped models each of its 14 sessions spent about 8 s reading the includes of every section of the kit's `.lib` before it built every card for every transistor, and each of its 28 sessions now loads the section's own `.lib` of the copy in well under a second (section "Model bins"). The same cut shows in the floor study, the unit tests, the calibration and the design check, whose decks are small and were dominated by the load. The planted miss and the committed samples simulate nothing now, because their verify takes the direct values that characterise stored. The planted miss's copy still compiles `src/characterise.cpp` again and refits the tt section. The signoff stage fell from 559 s to 400 s, of which its logic and arcs checks, which simulate with the shipped models, took 226 s and 270 s, and its five faults 124 s. The `doubled_length` build simulated only the part of `omleak_nand4_1` again, and its verify simulated that cell alone and took the other eight cells' values from the store (`verify tt: 1 cell simulated (omleak_nand4_1), 8 took stored values`). The `pruned_card_line` fault compiles `src/models/bins.cpp` again and runs `omleak bins`. The model bins stage costs 39 s, almost all of it in the five decks that load the shipped `.lib`.
 
 The column 43e6930 is a third run of `.ci/run`, on a fresh clone of that commit and on the same two pinned cores, which took 12.7 minutes (764 s). It adds the stage "kit cells", 32 s against its budget of 120 s, and the unit test of the kit-cell trial. Most other stages took about half their time in the run at fea6899 although their work hardly changed, so the load of the machine's other six cores differed between the runs, and the column is no measure of a speed-up.
 
-The column 158f86e is a fourth run on a fresh clone and the same two pinned cores, which took 16.9 minutes (1013 s). It adds the hdll library to the stages model bins, floor study, characterise, view ratios report, left out, published, verify committed samples, opensta, map, calibrate and design, and the stage "signoff `omleak_hdll`" with its fault `hdll_pfet_length`, and every ngspice process runs in the kit's compatibility mode (section "The kit's compatibility mode"), so the hd library simulated afresh as well. Against the run at 43e6930 the whole run grew by 249 s, of which the new signoff stage takes 97 s, characterise 27 s, the model bins 25 s, the unit tests 19 s and the floor study 12 s, on a machine whose load differs from run to run. No stage is over its budget, and the run is 1932 s under the budget of 2945 s, which must still hold the own layouts and their extracted views.
+The column 158f86e is a fourth run on a fresh clone and the same two pinned cores, which took 16.9 minutes (1013 s). It adds the hdll library to the stages model bins, floor study, characterise, view ratios report, left out, published, verify committed samples, opensta, map, calibrate and design, and the stage "signoff `omleak_hdll`" with its fault `hdll_pfet_length`, and every ngspice process runs in the kit's compatibility mode (section "The kit's compatibility mode"), so the hd library simulated afresh as well. Against the run at 43e6930 the whole run grew by 249 s, of which the new signoff stage takes 97 s, characterise 27 s, the model bins 25 s, the unit tests 19 s and the floor study 12 s, on a machine whose load differs from run to run. No stage is over its budget, and the run is 1932 s under the budget of 2945 s of that time, which must still hold the own layouts and their extracted views.
 
-The build grew from 293 s to 349 s, with the model copy, the identity stage, the direct-value store and their tests, and it is the largest stage outside signoff. No stage of the run is over its budget. The stages add up to 1310 s, 1635 s under the budget of 2945 s, which must still hold the hdll twins, the own layouts and the kit cells that a user adds.
+The build grew from 293 s to 349 s, with the model copy, the identity stage, the direct-value store and their tests, and it is the largest stage outside signoff. No stage of the run is over its budget. The stages add up to 1310 s, 1635 s under the budget of 2945 s of that time, which must still hold the hdll twins, the own layouts and the kit cells that a user adds.
+
+The column 284a830 is a fifth run on a fresh clone and the same two pinned cores, with nothing else running on the machine but a one-minute characterisation of a copy on the other cores at its start, which took 34.7 minutes (2079 s). It adds the `lines` checks, the range points and the stage "added corner", whose verify simulates every ss cell again at every ss corner and range point, because the new corner leaves each cell's stored values incomplete (section "Stored direct values"). The stages that the change does not touch took 1.3 to 1.7 times as long as at 158f86e (build 353 s against 210 s, model bins 77 s against 46 s, signoff `omleak` 445 s against 279 s), so the machine ran slower than then, and model bins went over its budget of 60 s. Characterise grew from 99 s to 439 s, with the slower machine, the plan's 550 more operating points on the hd library and 257 more on the hdll library, and the range points, which add 8832 values to the hd verify and 5152 to the hdll verify, so that each verify session solves 8 to 24 more points. An earlier run of the same commit on the same cores, while a surrogate study ran on the other six cores, took 1618 s, with characterise at 301 s and the added corner at 59 s. The budget of the new stage, 90 s, comes from calibrate and multiplier (40 s to 25 s), opensta and map (40 s to 30 s) and the committed samples (35 s to 25 s), which no run came near, so the budget sums to 3000 s.
