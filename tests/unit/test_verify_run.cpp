@@ -435,3 +435,27 @@ TEST_F(VerifyRun, LibraryOfASectionWithoutItsRangeFileThrows) {
   std::string error = error_of(options);
   EXPECT_NE(error.find("no range file is given for section ff"), std::string::npos) << error;
 }
+
+// A first-pass line that the libraries do not sample, and a cell that no library lists, stop verify
+TEST_F(VerifyRun, RangeOffTheLibrariesThrows) {
+  VerifyOptions options =
+      options_for(write_case("range_off.lib", library_text("tt_025C_1v80", 1.8, 25, "!A", "A", unused, true)),
+                  "range_off");
+  std::string text = range_file_text(unused, 1.0);
+  std::string shifted = text;
+  shifted.replace(shifted.find("vdds\t1.55\t1.85"), 14, "vdds\t1.55\t1.90");
+  for (size_t at = shifted.find("\t1.65\t"); at != std::string::npos; at = shifted.find("\t1.65\t", at + 1))
+    shifted.replace(at, 6, "\t1.66666666667\t");
+  options.ranges = {write_case("tt_range_unsampled.tsv", shifted)};
+  std::string error = error_of(options);
+  EXPECT_NE(error.find("first-pass voltage 1.9 V is no sample of"), std::string::npos) << error;
+
+  std::string renamed = text;
+  for (size_t at = renamed.find("sky130_fd_sc_hd__inv_1"); at != std::string::npos;
+       at = renamed.find("sky130_fd_sc_hd__inv_1", at + 1))
+    renamed.replace(at, 22, "nokit_inv_1");
+  options.ranges = {write_case("tt_range_nokit.tsv", renamed)};
+  error = error_of(options);
+  EXPECT_NE(error.find("cell nokit_inv_1 is in no library of a corner that section tt serves"), std::string::npos)
+      << error;
+}
