@@ -346,17 +346,20 @@ std::vector<CheckPoint> check_points(const SampleGrid& grid, const std::string& 
 }
 
 std::vector<RangePoint> range_points(const SampleGrid& first_pass) {
-  if (first_pass.temps.size() < 2 || first_pass.vdds.size() < 2)
-    throw Error("range points: the grid needs two temperatures and two voltages, it has " +
+  if (first_pass.temps.size() < 2 || first_pass.vdds.empty())
+    throw Error("range points: the grid needs two temperatures and a voltage, it has " +
                 std::to_string(first_pass.temps.size()) + " and " + std::to_string(first_pass.vdds.size()));
   std::vector<RangePoint> points;
+  const std::vector<double>& vdds = first_pass.vdds;
   for (size_t i = 0; i + 1 < first_pass.temps.size(); ++i) {
     const double inverse = inverse_kelvin(first_pass.temps[i]) +
                            (inverse_kelvin(first_pass.temps[i + 1]) - inverse_kelvin(first_pass.temps[i])) / 3;
-    for (size_t j = 0; j + 1 < first_pass.vdds.size(); ++j) {
+    // A grid of one voltage gets its points on that voltage
+    const size_t vdd_cells = vdds.size() == 1 ? 1 : vdds.size() - 1;
+    for (size_t j = 0; j < vdd_cells; ++j) {
       RangePoint point;
       point.temp = celsius_of_inverse(inverse);
-      point.vdd = first_pass.vdds[j] + (first_pass.vdds[j + 1] - first_pass.vdds[j]) / 3;
+      point.vdd = vdds.size() == 1 ? vdds[0] : vdds[j] + (vdds[j + 1] - vdds[j]) / 3;
       point.temp_cell = i;
       point.vdd_cell = j;
       points.push_back(point);

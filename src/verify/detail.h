@@ -155,7 +155,8 @@ struct RangePlace {
   size_t vdd_cell = 0;        // from the lowest
 };
 
-// The places a third of the way across each cell in 1/T and in VDD, by temperature cell, then voltage cell
+// The places a third of the way across each cell in 1/T and in VDD, by temperature cell, then voltage cell; on a
+// grid of one voltage, on that voltage
 std::vector<RangePlace> third_points(const SampleGrid& grid);
 
 struct RangeRow {

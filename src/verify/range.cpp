@@ -21,11 +21,13 @@ constexpr double zero_celsius = 273.15;
 
 const char* const column_header = "point\ttemp_c\tvdd\tcell\twhen\tpower_w";
 
-std::vector<double> numbers_of(const std::vector<std::string>& fields, const std::string& file, int line) {
+std::vector<double> numbers_of(const std::vector<std::string>& fields, size_t least, const std::string& file,
+                               int line) {
   std::vector<double> values;
   for (size_t i = 1; i < fields.size(); ++i)
     values.push_back(parse_double(fields[i], file + ":" + std::to_string(line)));
-  if (values.size() < 2) fail_at(file, line, fields[0] + " needs two values at least");
+  if (values.size() < least)
+    fail_at(file, line, fields[0] + " needs " + (least == 1 ? "a value" : std::to_string(least) + " values"));
   for (size_t i = 1; i < values.size(); ++i)
     if (!(values[i] > values[i - 1])) fail_at(file, line, fields[0] + " does not rise strictly");
   return values;
@@ -38,6 +40,7 @@ std::vector<RangePlace> third_points(const SampleGrid& grid) {
   for (size_t i = 0; i + 1 < grid.temps_c.size(); ++i) {
     double cold = 1 / (grid.temps_c[i] + zero_celsius), hot = 1 / (grid.temps_c[i + 1] + zero_celsius);
     double temp = 1 / (cold + (hot - cold) / 3) - zero_celsius;
+    if (grid.vdds.size() == 1) places.push_back({"", temp, grid.vdds[0], i, 0});
     for (size_t j = 0; j + 1 < grid.vdds.size(); ++j)
       places.push_back({"", temp, grid.vdds[j] + (grid.vdds[j + 1] - grid.vdds[j]) / 3, i, j});
   }
@@ -65,10 +68,10 @@ RangeFile read_range_file(const fs::path& path) {
   range.section = section[1];
   auto temps = next("the sample temperatures");
   if (temps[0] != "temps_c") fail_at(file, line_number(), "expected the first-pass temperatures (temps_c)");
-  range.grid.temps_c = numbers_of(temps, file, line_number());
+  range.grid.temps_c = numbers_of(temps, 2, file, line_number());
   auto vdds = next("the sample voltages");
   if (vdds[0] != "vdds") fail_at(file, line_number(), "expected the first-pass voltages (vdds)");
-  range.grid.vdds = numbers_of(vdds, file, line_number());
+  range.grid.vdds = numbers_of(vdds, 1, file, line_number());
   next("the column header");
   if (lines[at - 1] != column_header) fail_at(file, line_number(), "missing or wrong column header");
 
@@ -141,7 +144,8 @@ void check_range_covers(const RangeFile& range, const VerifyConfig& config, cons
   if (temps.front() > cold + position_tolerance || temps.back() < hot - position_tolerance)
     fail_in(file, fmt::format("the grid spans {:g} C to {:g} C, short of the range {:g} C to {:g} C", temps.front(),
                               temps.back(), cold, hot));
-  if (vdds.front() > low + position_tolerance || vdds.back() < high - position_tolerance)
+  // A grid of one voltage claims that voltage alone, and a corner off it is flagged as extrapolated
+  if (vdds.size() > 1 && (vdds.front() > low + position_tolerance || vdds.back() < high - position_tolerance))
     fail_in(file, fmt::format("the grid spans {:g} V to {:g} V, short of the listed {:g} V to {:g} V", vdds.front(),
                               vdds.back(), low, high));
 }

@@ -228,9 +228,14 @@ TEST(RangePoints, AThirdAcrossEveryCell) {
   EXPECT_EQ(points.back().vdd_cell, 1u);
 }
 
-TEST(RangePoints, GridOfOneVoltageThrows) {
+TEST(RangePoints, GridOfOneVoltageHasPointsOnIt) {
   SampleGrid grid = small_grid();
   grid.vdds = {1.8};
+  auto points = range_points(grid);
+  ASSERT_EQ(points.size(), 3u);
+  for (const auto& point : points) EXPECT_EQ(point.vdd, 1.8);
+  EXPECT_NEAR(points[2].temp, 1.0 / (1.0 / 323.15 + (1.0 / 398.15 - 1.0 / 323.15) / 3) - 273.15, 1e-9);
+  grid.temps = {25};
   EXPECT_THROW(range_points(grid), Error);
 }
 

@@ -118,6 +118,18 @@ TEST_F(VerifyRange, ReadsAFileAsCharacteriseWritesIt) {
   EXPECT_DOUBLE_EQ(range.rows[3].power_w, 2.5e-12);
 }
 
+// A grid of one voltage has its points on that voltage, and no span of listed voltages to cover
+TEST_F(VerifyRange, GridOfOneVoltage) {
+  std::string text = "section\ttt\ntemps_c\t-40\t125\nvdds\t1.7\npoint\ttemp_c\tvdd\tcell\twhen\tpower_w\n" +
+                     fmt::format("tt_range_t0_v0\t{:.12g}\t1.7\tsky130_fd_sc_hd__inv_1\tA\t2e-12\n", third_temp(-40, 125));
+  RangeFile range = read_range_file(write_case("one_voltage.tsv", text));
+  ASSERT_EQ(range.points.size(), 1u);
+  EXPECT_DOUBLE_EQ(range.points[0].vdd, 1.7);
+  EXPECT_EQ(error_covering("one_voltage_covers.tsv", text), "");
+  EXPECT_NE(error_reading("no_voltage.tsv", replaced(text, "vdds\t1.7\n", "vdds\n")).find("vdds needs a value"),
+            std::string::npos);
+}
+
 TEST_F(VerifyRange, PointOffTheThirdThrows) {
   std::string text = range_text();
   std::string first = fmt::format("{:.12g}", third_temp(-40, 20));
