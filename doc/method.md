@@ -328,7 +328,7 @@ A written value passes when its error against the defined total is within the la
 
 ### Range points
 
-A surrogate is written for every corner inside its section's sampled range, not only for the listed ones, so verify also holds it across that range. The range points of a section lie one in each cell of its first-pass sample grid, a third of the way across the cell in 1/T and in VDD. Refinement adds only midpoints between lines, and moves a line that would hit a listed corner by 0.5 C or 10 mV, so no sample or check of the refined grid falls on a range point (`RangePoints.NoRefinedSampleOrCheckLandsOnOne`). A cell centre would not serve, because refinement can make it a sample, and a spline reproduces its samples. The first-pass grid follows from the plan and the corners, so every run of the same configuration holds the same points: 24 in tt and ss and 16 in ff, sf and fs for the hd library, and 16 in tt and ss and 8 in ff, sf and fs for the hdll library.
+A surrogate is written for every corner inside its section's sampled range, not only for the listed ones, so verify also holds it across that range. The range points of a section lie one in each cell of its first-pass sample grid, a third of the way across the cell in 1/T and in VDD. Refinement adds only midpoints between lines, and moves a line that would hit a listed corner by 0.5 C or 10 mV, so no sample or check of the refined grid falls on a range point (`RangePoints.NoRefinedSampleOrCheckLandsOnOne`). A cell centre would not serve, because refinement can make it a sample, and a spline reproduces its samples. On a plan of one sample voltage the points lie on that voltage. The first-pass grid follows from the plan and the corners, so every run of the same configuration holds the same points: 24 in tt and ss and 16 in ff, sf and fs for the hd library, and 16 in tt and ss and 8 in ff, sf and fs for the hdll library.
 
 `omleak characterise` writes the prediction of every state of every written cell at each range point to `build/range/SECTION.tsv`, one file per section that owns a surrogate, and its first verify pass reads these files with the staged libraries (`omleak verify --range`). A file holds the section, the temperatures and voltages of its first-pass grid, and one row per point, cell and state, in tab-separated columns. These lines are from the ss file of the `lines` run of the table in section "Sample plan".
 
