@@ -95,6 +95,12 @@ const ConfigCell* VerifyConfig::cell(const std::string& name) const {
   return nullptr;
 }
 
+const std::string& VerifyConfig::surrogate_of(const std::string& name) const {
+  const ConfigSection* entry = section(name);
+  if (!entry) throw Error(file.string() + ": no section " + name);
+  return entry->surrogate.empty() ? entry->name : entry->surrogate;
+}
+
 VerifyConfig read_config(const fs::path& file, const fs::path& root) {
   toml::table document = parse_toml(file);
   VerifyConfig config;

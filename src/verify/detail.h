@@ -51,6 +51,8 @@ struct VerifyConfig {
   const ConfigCorner* corner(const std::string& name) const;
   const ConfigSection* section(const std::string& name) const;
   const ConfigCell* cell(const std::string& name) const;
+  // The section whose surrogate a section's corners take: its own, or the one it names
+  const std::string& surrogate_of(const std::string& section) const;
 };
 
 // Read config/library.toml; relative netlist paths start at root

@@ -130,8 +130,7 @@ void check_range_covers(const RangeFile& range, const VerifyConfig& config, cons
   double low = 0, high = 0;
   bool served = false;
   for (const auto& corner : config.corners) {
-    const ConfigSection* owner = config.section(corner.section);
-    if (corner.section != range.section && owner->surrogate != range.section) continue;
+    if (config.surrogate_of(corner.section) != range.section) continue;
     cold = std::min(cold, corner.temp);
     hot = std::max(hot, corner.temp);
     low = served ? std::min(low, corner.vdd) : corner.vdd;

@@ -239,8 +239,7 @@ void check_range_rows(const RangeFile& range, const std::vector<Library>& librar
   std::map<std::string, const LibCell*> served;
   bool any = false;
   for (const auto& library : libraries) {
-    const ConfigSection* section = config.section(library.corner->section);
-    if (library.corner->section != range.section && section->surrogate != range.section) continue;
+    if (config.surrogate_of(library.corner->section) != range.section) continue;
     any = true;
     for (const auto& cell : library.text.cells) served.emplace(cell.name, &cell);
 
@@ -438,8 +437,7 @@ VerifyResult verify_libraries(const VerifyOptions& options) {
   }
   if (!ranges.empty())
     for (const auto& library : libraries) {
-      const ConfigSection* section = config.section(library.corner->section);
-      const std::string& owner = section->surrogate.empty() ? section->name : section->surrogate;
+      const std::string& owner = config.surrogate_of(library.corner->section);
       if (std::none_of(ranges.begin(), ranges.end(), [&](const RangeFile& range) { return range.section == owner; }))
         fail_in(library.file.string(), "no range file is given for section " + owner + ", whose surrogate it comes from");
     }
@@ -633,10 +631,8 @@ VerifyResult verify_libraries(const VerifyOptions& options) {
     const SectionRun& run = runs[run_of.at(range.section)];
     const std::string name = fs::proximate(range.file, options.root).string();
     std::optional<SampleGrid> grid;
-    for (const auto& library : libraries) {
-      const ConfigSection* section = config.section(library.corner->section);
-      if (!grid && (section->name == range.section || section->surrogate == range.section)) grid = library.text.grid;
-    }
+    for (const auto& library : libraries)
+      if (!grid && config.surrogate_of(library.corner->section) == range.section) grid = library.text.grid;
     std::vector<Comparison> range_points;
     std::vector<std::string> labels;
     size_t range_misses = 0;
