@@ -23,21 +23,9 @@ grep -E '^(reuse|simulate|characterise:|left out:)' "$out/characterise.out" || t
 [ $status -eq 0 ] || { echo "added corner: characterise exited with $status" >&2; exit 1; }
 
 # The corner must be published with every cell of the configuration, and nothing left out
+source tests/published_whole.sh
 fail=0
-lib=$out/lib/$corner/omleak__$corner.lib
-if [ ! -f "$lib" ]; then
-  echo "added corner: FAIL: $corner was not published" >&2
-  fail=1
-else
-  for cell in $(awk -F'"' '/^name = / && prev == "[[cell]]" { print $2 } { prev = $0 }' config/library.toml); do
-    grep -q "cell (\"$cell\")" "$lib" || { echo "added corner: FAIL: $cell is missing from $corner" >&2; fail=1; }
-  done
-fi
-if [ "$(tail -n +2 "$out/report/left_out.tsv" | wc -l)" -ne 0 ]; then
-  echo "added corner: FAIL: characterise left out:" >&2
-  tail -n +2 "$out/report/left_out.tsv" >&2
-  fail=1
-fi
+published_whole "$out" "$corner" || fail=1
 
 # Name the worst point at the corner
 awk -F'\t' -v c="$corner" '$2 == c { r = $8 / $10; if (r > worst) { worst = r; line = $3 " " $4 " " $9 "%" } }

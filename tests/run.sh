@@ -144,6 +144,10 @@ run_stage_case() {
 stage "added corner"
 run_stage_case added-corner tests/added_corner.sh
 
+# A corner below tt's listed voltages moves the tt samples, and tt is published whole
+stage "low corner"
+run_stage_case low-corner tests/low_corner.sh
+
 # Kit cells that a user adds, from their Magic views in shared decks, at two tt corners
 stage "kit cells"
 kitcells=(--config tests/cases/kitcells/library.toml --bounds tests/cases/kitcells/bounds.toml --out build/kitcells)
