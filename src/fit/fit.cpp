@@ -336,10 +336,15 @@ std::vector<CheckPoint> check_points(const SampleGrid& grid, const std::string& 
   for (size_t j : lines)
     for (size_t i = 0; i + 1 < temps; ++i) add(middle_temperature(grid.temps[i], grid.temps[i + 1]), grid.vdds[j], true);
 
-  // Check along VDD at the coldest and the hottest temperature, and with edges at the middle one
+  // Check along VDD at the coldest and the hottest temperature, at the middle one with edges, and
+  // at every temperature with lines
   std::vector<size_t> rows{0};
-  if (temps > 2 && edges) rows.push_back(temps / 2);
-  if (temps > 1) rows.push_back(temps - 1);
+  if (pattern == "lines") {
+    for (size_t i = 1; i < temps; ++i) rows.push_back(i);
+  } else {
+    if (temps > 2 && edges) rows.push_back(temps / 2);
+    if (temps > 1) rows.push_back(temps - 1);
+  }
   for (size_t i : rows)
     for (size_t j = 0; j + 1 < vdds; ++j) add(grid.temps[i], 0.5 * (grid.vdds[j] + grid.vdds[j + 1]), false);
   return checks;

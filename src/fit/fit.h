@@ -66,10 +66,10 @@ struct CheckPoint {
   bool along_temperature = true;  // between two sample temperatures, else two voltages
 };
 
-// Midpoints to check a grid with. "lines": along T on every voltage and along VDD at the
-// coldest and hottest temperature. "edges": along T on the lowest and highest voltage and
-// along VDD at the coldest, middle and hottest temperature. "lean": along T on the lowest
-// voltage and along VDD at the coldest and hottest temperature. "all": every midpoint.
+// Midpoints to check a grid with. "lines": along T on every voltage and along VDD on every
+// temperature. "edges": along T on the lowest and highest voltage and along VDD at the coldest,
+// middle and hottest temperature. "lean": along T on the lowest voltage and along VDD at the
+// coldest and hottest temperature. "all": every midpoint, cell centres included.
 std::vector<CheckPoint> check_points(const SampleGrid& grid, const std::string& pattern);
 
 // One point in each cell of a first-pass grid, a third of the way from its lower corner in 1/T

@@ -79,21 +79,24 @@ TEST(CheckPoints, LeanPattern) {
   }
 }
 
-TEST(CheckPoints, LinesPatternChecksTemperatureOnEveryVoltage) {
-  auto checks = check_points(small_grid(), "lines");
+TEST(CheckPoints, LinesPatternChecksEverySampleLine) {
+  const SampleGrid grid = small_grid();
+  auto checks = check_points(grid, "lines");
 
-  // Expect 3 T-midpoints on each of the three voltages and 2 V-midpoints at the coldest and hottest temperature
-  ASSERT_EQ(checks.size(), 3u * 3u + 2u * 2u);
-  std::vector<int> per_voltage(3, 0);
+  // Expect 3 T-midpoints on each of the three voltages and 2 V-midpoints at each of the four temperatures
+  ASSERT_EQ(checks.size(), 3u * 3u + 4u * 2u);
+  std::vector<int> per_voltage(3, 0), per_temperature(4, 0);
   for (const auto& check : checks) {
-    if (!check.along_temperature) {
-      EXPECT_TRUE(check.point.temp == -40 || check.point.temp == 125) << check.point.temp;
-      continue;
+    if (check.along_temperature) {
+      for (size_t j = 0; j < grid.vdds.size(); ++j) per_voltage[j] += check.point.vdd == grid.vdds[j];
+    } else {
+      for (size_t i = 0; i < grid.temps.size(); ++i) per_temperature[i] += check.point.temp == grid.temps[i];
+      EXPECT_TRUE(std::abs(check.point.vdd - 1.35) < 1e-12 || std::abs(check.point.vdd - 1.65) < 1e-12)
+          << check.point.vdd;
     }
-    const std::vector<double> vdds = small_grid().vdds;
-    for (size_t j = 0; j < vdds.size(); ++j) per_voltage[j] += check.point.vdd == vdds[j];
   }
   EXPECT_EQ(per_voltage, (std::vector<int>{3, 3, 3}));
+  EXPECT_EQ(per_temperature, (std::vector<int>{2, 2, 2, 2}));
   std::cout << "lines pattern: " << checks.size() << " checks on a 4 x 3 grid" << std::endl;
 }
 
