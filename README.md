@@ -26,11 +26,11 @@ Write the default library (every corner that passes verify, under `build/lib/`):
 
     cmake -S . -B build/cmake -G Ninja && cmake --build build/cmake && build/cmake/omleak characterise
 
-Pass the tests (unit tests, the model bin check, floor study check, extraction and characterisation with its verify, the extraction report, the pending check of what was left out, a byte comparison of the published libraries with the files that verify passed, verification of the committed samples, a planted miss on a patched copy, a corner added between two ss sample temperatures, OpenSTA, Yosys mapping, the kit-cell test library with its extraction report, the calibration and multiplier reports, the design leakage check, the Slurm job array of a small library and `signoff run`, each for the hd library and, where it applies, for the hdll library):
+Pass the tests (unit tests, the model bin check, floor study check, extraction and characterisation with its verify, the extraction report, the pending check of what was left out, a byte comparison of the published libraries with the files that verify passed, verification of the committed samples, a planted miss on a patched copy, a corner added between two ss sample temperatures, a tt corner added below the listed tt voltages, OpenSTA, Yosys mapping, the kit-cell test library with its extraction report, the calibration and multiplier reports, the design leakage check, the Slurm job array of a small library and `signoff run`, each for the hd library and, where it applies, for the hdll library):
 
     bash tests/run.sh
 
-On two pinned cores (`taskset -c 0,1`) the whole `.ci/run` took 21.8 minutes on a fresh clone of fea6899, with the packages already installed, where it had taken 37.8 minutes at 7a802d9 before every deck loaded the model copy. A later run on the same cores at 43e6930, with the kit-cell stage, took 12.7 minutes, though most of its stages did the same work as at fea6899 in about half the time, so the load of the machine differed. With the hdll library and its sign-off, a run on the same cores at 158f86e took 16.9 minutes. With the `lines` checks, the range points and the added corner, a run on the same cores at 284a830 took 34.7 minutes, on a day when the stages that this left alone took 1.3 to 1.7 times as long as at 158f86e. The section "Test stages and their time" of the method gives each stage's time in these runs, what each stage proves, and the time budget per stage.
+On two pinned cores (`taskset -c 0,1`) the whole `.ci/run` took 21.8 minutes on a fresh clone of fea6899, with the packages already installed, where it had taken 37.8 minutes at 7a802d9 before every deck loaded the model copy. A later run on the same cores at 43e6930, with the kit-cell stage, took 12.7 minutes, though most of its stages did the same work as at fea6899 in about half the time, so the load of the machine differed. With the hdll library and its sign-off, a run on the same cores at 158f86e took 16.9 minutes. With the `lines` checks, the range points and the added corner, a run on the same cores at 284a830 took 34.7 minutes, on a day when the stages that this left alone took 1.3 to 1.7 times as long as at 158f86e. With the checks along VDD at every sample temperature and the low-corner stage, a run on the same cores at b85f980 took 32.6 minutes, while a surrogate study ran on the other six cores for its first 21 minutes. The section "Test stages and their time" of the method gives each stage's time in these runs, what each stage proves, and the time budget per stage.
 
 `.ci/run` installs the Debian packages and runs the second command. The run ends with `signoff run signoff/omleak.toml` and `signoff run signoff/omleak_hdll.toml`, each whole, whose last lines are their verdicts, and prints `signoff/pending`. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands on the pending list.
 

@@ -14,7 +14,7 @@ In `omleak_mux2t_1` the input drivers carry a large share. With both data inputs
 
 ### Reading the total for the fit
 
-ngspice resolves the current of a bias pin whose junctions all sit at zero bias (`VPB` of a state whose output is high, `VNB` of one whose output is low) only to its floating-point round-off. The readings come in multiples of about 1.4e-17 A and change sign from point to point. The surrogate study measured up to 0.88 fW of it in the defined total, at 1.9 V (`omleak study` at 284a830, doc/reports/surrogate.md, first table). The same power can be read on either side of the cell, because by Kirchhoff's current law what `VPWR`, `VPB` and the high inputs deliver leaves through `VGND`, `VNB` and the low inputs. The fit therefore takes each state's total on the side whose bias pin carries a real current. A bias pin counts as round-off when its current changes sign over the state's samples. The check points are read the same way, so that refinement judges the surrogate and not the round-off.
+ngspice resolves the current of a bias pin whose junctions all sit at zero bias (`VPB` of a state whose output is high, `VNB` of one whose output is low) only to its floating-point round-off. The readings come in multiples of about 1.4e-17 A and change sign from point to point. The surrogate study measured up to 0.88 fW of it in the defined total, at 1.9 V (`omleak study` at b85f980, doc/reports/surrogate.md, first table). The same power can be read on either side of the cell, because by Kirchhoff's current law what `VPWR`, `VPB` and the high inputs deliver leaves through `VGND`, `VNB` and the low inputs. The fit therefore takes each state's total on the side whose bias pin carries a real current. A bias pin counts as round-off when its current changes sign over the state's samples. The check points are read the same way, so that refinement judges the surrogate and not the round-off.
 
 The device models are the kit's combined models (`$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice`), one `.lib` entry per model section. Every deck loads them through a copy that holds only the model cards its transistor sizes use (section "Model bins"), and every card it holds is the kit's card as shipped. Kit cells are read from the kit's SPICE netlists at run time. Own cells are plain sky130_fd_pr netlists in `cells/`, in the kit's port order.
 
@@ -156,20 +156,29 @@ Each model section that owns a surrogate is sampled on a grid of temperatures an
 
 tt thus starts with 4 voltages from 1.25 V to 2.00 V, ss with 4, and ff, sf and fs with 3. The temperatures of tt reach 150 C, those of `tt_150C_1v80`. The planner fails when any sample point equals a listed corner, so every listed corner is held out.
 
-The first pass solves the samples and the check points together. With `lines` the checks are the midpoints along T (the mean in 1/T) on every sample voltage, and the midpoints along VDD at the coldest and the hottest sample temperature. Every voltage is checked in temperature because the knee of a state, where a flat drain leakage hands over to a steep climb, moves with VDD, so a check on one voltage line says little about the next. `lean` checks along T on the lowest voltage only, `edges` on the lowest and the highest voltage and along VDD at the middle temperature as well, and `all` checks every midpoint and cell centre of the grid. Whatever the pattern, verify holds each surrogate at its range points, across the whole sampled range (section "Range points").
+The first pass solves the samples and the check points together. With `lines` the checks are the midpoints along T (the mean in 1/T) on every sample voltage, and the midpoints along VDD at every sample temperature. Every voltage is checked in temperature because the knee of a state, where a flat drain leakage hands over to a steep climb, moves with VDD, so a check on one voltage line says little about the next. Every temperature is checked in VDD for the same reason the other way round. With `tt_025C_1v28` listed (stage "low corner"), the tt samples start at 1.23 V, and a bend of `omleak_aoi221_1` between 1.23 V and 1.42 V shows at the middle temperatures only. With checks along VDD at -40 C and 150 C alone, every check of `A1&A2&!B1&B2&!C1` read 0.14 of the bound or less, while its range point at 13.7 C and 1.294 V missed by 5.45% (`tests/low_corner.sh` at 9be6e4c, whose `lines` pattern had no other checks along VDD). `lean` checks along T on the lowest voltage only, `edges` on the lowest and the highest voltage and along VDD at the middle temperature as well, and `all` checks every midpoint and cell centre of the grid. Whatever the pattern, verify holds each surrogate at its range points, across the whole sampled range (section "Range points").
 
-The table gives each pattern's cost and its worst range point, as a share of the allowed error, on the hd library and the hdll library. Each was a whole `characterise` of `config/library.toml` or `config/library_hdll.toml` with only `checks` changed, at bd7216d on six shared cores (`omleak -j 6`, one-off runs that are not part of the tests). The operating points are those of every part's samples, checks and identity points, and the CPU time is ngspice's, summed over the parts.
+The table gives each pattern's cost and its worst range point, as a share of the allowed error, on the hd library and the hdll library. Each was a whole `characterise` of `config/library.toml` or `config/library_hdll.toml` with only `checks` changed, on six shared cores (`omleak -j 6`, one-off runs that are not part of the tests). The rows `lean`, `edges` and `all` were run at bd7216d, whose patterns of those names are the present ones, and the row `lines` at b85f980. The operating points are those of every part's samples, checks and identity points, and the CPU time is ngspice's, summed over the parts. It depends on the load of the machine (the same hd `lines` characterisation took 122.4 s of it in the two-core run of `.ci/run` at b85f980), so the operating points are the firmer measure of cost.
 
 | checks | hd operating points | hd ngspice CPU s | hd worst range point | hdll operating points | hdll ngspice CPU s | hdll worst range point |
 |---|---|---|---|---|---|---|
 | `lean` | 1060 | 68.2 | 1.25, a miss (`inv_1` `A` at `ss_range_t7_v0`, 102.8 C and 1.294 V, 6.26%), so every ss corner is left out whole | 707 | 55.7 | 0.82 |
 | `edges` | 1338 | 85.4 | 0.77 (`inv_1` `A` at `ss_range_t6_v0`) | 956 | 62.9 | 0.49 |
-| `lines` | 1610 | 130.6 | 0.80 (`omleak_aoi221_1` `A1&A2&B1&B2&!C1` at `ss_range_t4_v0`) | 964 | 63.0 | 0.82 (`omleak_hdll_aoi221_1` `A1&A2&B1&B2&!C1` at `tt_range_t4_v0`) |
+| `lines` | 2211 | 185.8 | 0.60 (`omleak_nand4_1` `!A&!B&C&D` at `tt_range_t0_v1`) | 1249 | 106.0 | 0.49 (`omleak_hdll_nand4_4` `!A&B&C&!D` at `fs_range_t0_v0`) |
 | `all` | 3026 | 244.0 | 0.57 | not run | | |
 
-`edges` met every range point of these libraries with fewer operating points than `lines`. `lines` is the default all the same, because it checks every voltage line that a section has, while `edges` leaves the middle lines of a section with four or more voltages unchecked in temperature. On the hdll library `lean` met every range point as well.
+With `tt_025C_1v28` listed as well (the configuration of the stage "low corner"), tt's five sample voltages run from 1.23 V to 2.00 V. The next table gives the tt section's cost and its worst range point in that configuration, from `characterise --section tt` with only `checks` changed, at b85f980 on six shared cores (one-off runs), and for `lines` from the stage "low corner" of the two-core run of `.ci/run` at b85f980.
 
-omleak then fits every state and compares it with every check point. Where a check misses by more than half its bound, its temperature (for a check along T) or its voltage (along VDD) becomes a sample line of the whole grid, worst first. A new line that would hit a listed corner moves by 0.5 C or 10 mV. The same session solves the new samples and the midpoints beside them, and omleak fits again. This stops when no check misses by more than half its bound or when a state line has gained `refine_limit` samples. A state whose worst check still misses its bound is reported by name with its miss, and its cell is left out of every corner that the surrogate serves. The characterisation report (`build/report/characterise.md`) gives each section's passes, samples and checks, the lines that refinement added, and each state's worst check. In the characterise stage of the two-core run of `.ci/run` at 284a830, the hd library's 20 parts of sections that own a surrogate took 1610 operating points in 28 model loads, and refinement added lines to 11 of them. The part of `omleak_aoi221_1` in tt ended with 12 by 7 samples, and each ss part gained one to three temperatures, among them 108.1 C between the samples at 92.6 C and 125 C in the part of the kit cells (`build/report/characterise.md` of that run).
+| checks | tt operating points | worst tt range point |
+|---|---|---|
+| `lean` | 279 | 1.09, a miss (`omleak_aoi221_1` `A1&A2&!B1&B2&!C1` at `tt_range_t3_v0`, 13.7 C and 1.294 V, 5.46%), so the cell is left out of every tt corner |
+| `edges` | 385 | 0.43 |
+| `lines` | 692 | 0.43 (`omleak_nand4_1` `!A&!B&C&D` at `tt_range_t0_v3`, 2.17%) |
+| `all` | 948 | 0.43 |
+
+`edges` met every range point of these configurations with fewer operating points than `lines`, because its checks along VDD at the middle temperature found the bend of `omleak_aoi221_1` as well. `lines` is the default all the same, because it checks every sample line of a section in both directions, while `edges` leaves the middle voltage lines unchecked in temperature and every temperature line but three unchecked in VDD. On the hdll library `lean` met every range point as well.
+
+omleak then fits every state and compares it with every check point. Where a check misses by more than half its bound, its temperature (for a check along T) or its voltage (along VDD) becomes a sample line of the whole grid, worst first. A new line that would hit a listed corner moves by 0.5 C or 10 mV. The same session solves the new samples and the midpoints beside them, and omleak fits again. This stops when no check misses by more than half its bound or when a state line has gained `refine_limit` samples. A state whose worst check still misses its bound is reported by name with its miss, and its cell is left out of every corner that the surrogate serves. The characterisation report (`build/report/characterise.md`) gives each section's passes, samples and checks, the lines that refinement added, and each state's worst check. In the characterise stage of the two-core run of `.ci/run` at b85f980, the hd library's 20 parts of sections that own a surrogate took 2211 operating points in 28 model loads, and refinement added lines to 11 of them. The part of `omleak_aoi221_1` in tt ended with 12 by 7 samples, and each ss part gained one to three temperatures and one or two voltages, among the temperatures 108.1 C between the samples at 92.6 C and 125 C in every ss part (`build/report/characterise.md` of that run).
 
 ## Surrogate
 
@@ -183,7 +192,7 @@ The default form (`split`) separates the mechanisms in linear power, using the c
 
 A bias pin read as round-off has no part. Each part gets a tensor-product cubic spline of its logarithm in x = 1/T (T in kelvin) and 1/VDD, with not-a-knot ends, and the parts are added. Each part on its own is a smooth exponential, so the knee of the total (for example a drain-leakage floor that a 0.9 eV term overtakes near 60 C) needs no samples of its own. Where a part is below 1e-4 of the state's total, or not positive, its logarithm is continued linearly in 1/T from the samples where it counts, because a part that sinks to ngspice's resolution would otherwise ring through the whole spline. A state whose part is negative beyond that share is fitted on its total.
 
-Three more forms can be chosen with `form`: `spline` (one spline of ln P of the total in 1/T and VDD, the first landing's form), `mechanism` (a sum of drain-leakage, subthreshold, junction and linear-floor terms in linear power, fitted by Levenberg-Marquardt on ln P) and `lowrank` (the states of a cell share the mean and 3 basis functions of ln P over the grid, each interpolated by a spline). `omleak study` compares the forms on dense reference sweeps at several budgets and writes doc/reports/surrogate.md. On the first three kit cells all four forms were tried, and the split form met the bound with the fewest operating points and extrapolated to 150 C several times better than the others. The study at 284a830 (`omleak -j 6 study --form split --form spline --budget "7 T, lean" --budget "9 T, lean" --budget "9 T, edges" --budget "9 T, lines"`, 23 minutes on six cores) ran in the kit's compatibility mode, on the kit cells' extracted views with their netlists of record beside them. The split form at 9 T met the bound at every reference point of every section with each of the three check patterns, at a worst ratio of 0.83, with 333 operating points for `lean`, 403 for `edges` and 511 for `lines`. At 7 T it missed (1.46, `omleak_nand4_1` `!A&B&C&!D` at -35 C and 1.95 V in tt), and the spline form missed at 9 T with `lean` (1.10 in fs). The mechanism and lowrank forms were not run on the nine cells. The study builds each section as one part of every cell, so a line that refinement adds for one cell serves them all. `characterise` refines each part apart, and there the part of the kit cells in ss, refined by its own checks alone, missed with `lean` at a range point (section "Sample plan"). The study therefore does not choose the check pattern. The default is `split` at 9 T with `lines`, and the range points hold it in every run.
+Three more forms can be chosen with `form`: `spline` (one spline of ln P of the total in 1/T and VDD, the first landing's form), `mechanism` (a sum of drain-leakage, subthreshold, junction and linear-floor terms in linear power, fitted by Levenberg-Marquardt on ln P) and `lowrank` (the states of a cell share the mean and 3 basis functions of ln P over the grid, each interpolated by a spline). `omleak study` compares the forms on dense reference sweeps at several budgets and writes doc/reports/surrogate.md. On the first three kit cells all four forms were tried, and the split form met the bound with the fewest operating points and extrapolated to 150 C several times better than the others. The study at b85f980 (`omleak -j 6 study --form split --form spline --budget "7 T, lean" --budget "9 T, lean" --budget "9 T, edges" --budget "9 T, lines"`, 20 minutes on six cores) ran in the kit's compatibility mode, on the kit cells' extracted views with their netlists of record beside them. The split form at 9 T met the bound at every reference point of every section with each of the three check patterns, at a worst ratio of 0.83, with 333 operating points for `lean`, 403 for `edges` and 738 for `lines`. At 7 T it missed (1.46, `omleak_nand4_1` `!A&B&C&!D` at -35 C and 1.95 V in tt), and the spline form missed at 9 T with `lean` (1.10 in fs). The mechanism and lowrank forms were not run on the nine cells. The study builds each section as one part of every cell, so a line that refinement adds for one cell serves them all. `characterise` refines each part apart, and there the part of the kit cells in ss, refined by its own checks alone, missed with `lean` at a range point (section "Sample plan"). The study therefore does not choose the check pattern. The default is `split` at 9 T with `lines`, and the range points hold it in every run.
 
 Beyond the sampled range a spline continues along the tangent at its end knot. A prediction outside the characterised range, or outside the sampled voltages, is flagged as extrapolated, also where the samples of its section reach it. The flag is written as a comment on the library and on every cell, in the characterisation report and on standard error. An extrapolated corner is held to the same bound as any other.
 
@@ -330,34 +339,34 @@ A written value passes when its error against the defined total is within the la
 
 A surrogate is written for every corner inside its section's sampled range, not only for the listed ones, so verify also holds it across that range. The range points of a section lie one in each cell of its first-pass sample grid, a third of the way across the cell in 1/T and in VDD. Refinement adds only midpoints between lines, and moves a line that would hit a listed corner by 0.5 C or 10 mV, so no sample or check of the refined grid falls on a range point (`RangePoints.NoRefinedSampleOrCheckLandsOnOne`). A cell centre would not serve, because refinement can make it a sample, and a spline reproduces its samples. On a plan of one sample voltage the points lie on that voltage. The first-pass grid follows from the plan and the corners, so every run of the same configuration holds the same points: 24 in tt and ss and 16 in ff, sf and fs for the hd library, and 16 in tt and ss and 8 in ff, sf and fs for the hdll library.
 
-`omleak characterise` writes the prediction of every state of every written cell at each range point to `build/range/SECTION.tsv`, one file per section that owns a surrogate, and its first verify pass reads these files with the staged libraries (`omleak verify --range`). A file holds the section, the temperatures and voltages of its first-pass grid, and one row per point, cell and state, in tab-separated columns. These lines are from the ss file of the `lines` run of the table in section "Sample plan".
+`omleak characterise` writes the prediction of every state of every written cell at each range point to `build/range/SECTION.tsv`, one file per section that owns a surrogate, and its first verify pass reads these files with the staged libraries (`omleak verify --range`). A file holds the section, the temperatures and voltages of its first-pass grid, and one row per point, cell and state, in tab-separated columns. These lines are from the ss file of the two-core run of `.ci/run` at b85f980.
 
     section         ss
     temps_c         -40            -27.2625157274  ...  92.6412422421  125
     vdds            1.23           1.42333333333   1.61666666667   1.81
     point           temp_c         vdd             cell                    when  power_w
-    ss_range_t7_v0  102.826802349  1.29444444444   sky130_fd_sc_hd__inv_1  A     3.433466294e-12
+    ss_range_t7_v0  102.826802349  1.29444444444   sky130_fd_sc_hd__inv_1  A     3.375602716e-12
 
 Verify works the points out again from the grid and refuses the file, naming it and the line, when a point lies elsewhere, a cell of the grid has no point, a state of a written cell is missing or given twice, the grid falls short of the characterised temperatures or of any corner that the section's surrogate serves, or a first-pass line is not a sample line of the libraries. With range files given, every library must come from a section that has one. The points are simulated in the section's verify deck as corners are, and their direct values are stored in the same way (section "Stored direct values"). A point passes when its error is within the bound of the cell's class and it is no sample point.
 
 A state that misses at a range point leaves its cell out of every corner that the section's surrogate serves, hh and ll with tt, because its model does not hold over the section's range. `build/verify/excluded.tsv` lists the cell at each of those corners and names the point in its column `at` (`corner` for a miss at the corner itself), and a later run starts from the same list. A list from an earlier release, without that column, is read as misses at corners. The planted-miss stage writes `omleak_maj3_1` 20% high at the tt range points (`tests/faults/planted_range_miss.patch`), and requires the cell to be left out of every tt corner, each with its range point and error, while its values at the corners are written as fitted.
 
-In the characterise stage of the two-core run of `.ci/run` at 284a830, every range point of both libraries passed. The worst point of each section, as a share of the allowed error:
+In the characterise stage of the two-core run of `.ci/run` at b85f980, every range point of both libraries passed. The worst point of each section, as a share of the allowed error:
 
 | library | section | points | values | worst | where |
 |---|---|---|---|---|---|
 | hd | tt | 24 | 2208 | 0.60 | `omleak_nand4_1` `!A&!B&C&D` at `tt_range_t0_v1`, 3.00% |
-| hd | ss | 24 | 2208 | 0.80 | `omleak_aoi221_1` `A1&A2&B1&B2&!C1` at `ss_range_t4_v0`, 4.00% |
+| hd | ss | 24 | 2208 | 0.43 | `omleak_nand4_4` `!A&B&C&!D` at `ss_range_t0_v1`, 2.15% |
 | hd | ff | 16 | 1472 | 0.36 | `sky130_fd_sc_hd__nand2_1` `!A&!B` at `ff_range_t1_v1`, 0.180 fW (12.5%) |
-| hd | sf | 16 | 1472 | 0.60 | `omleak_aoi221_1` `A1&!A2&B1&B2&!C1` at `sf_range_t1_v0`, 2.99% |
+| hd | sf | 16 | 1472 | 0.29 | `omleak_nand4_1` `!A&!B&C&D` at `sf_range_t1_v0`, 1.43% |
 | hd | fs | 16 | 1472 | 0.52 | `omleak_nand4_4` `!A&B&C&!D` at `fs_range_t0_v1`, 2.58% |
-| hdll | tt | 16 | 1472 | 0.81 | `omleak_hdll_aoi221_1` `A1&A2&B1&B2&!C1` at `tt_range_t4_v0`, 4.07% |
+| hdll | tt | 16 | 1472 | 0.44 | `omleak_hdll_maj3_1` `!A&B&C` at `tt_range_t1_v0`, 2.19% |
 | hdll | ss | 16 | 1472 | 0.44 | `omleak_hdll_aoi221_1` `A1&A2&!B1&B2&C1` at `ss_range_t0_v0`, 2.19% |
 | hdll | ff | 8 | 736 | 0.42 | `omleak_hdll_aoi221_1` `A1&A2&B1&B2&!C1` at `ff_range_t0_v0`, 2.12% |
 | hdll | sf | 8 | 736 | 0.40 | `omleak_hdll_aoi221_1` `!A1&!A2&B1&B2&!C1` at `sf_range_t4_v0`, 1.99% |
 | hdll | fs | 8 | 736 | 0.49 | `omleak_hdll_nand4_4` `!A&B&C&!D` at `fs_range_t0_v0`, 2.44% |
 
-At the listed corners of the same run the worst point was 0.30 of the allowed error on the hd library and 0.60 on the hdll library, so the range points are the stricter test of the hd surrogates. The range points add 8832 values to the hd verify and 5152 to the hdll verify, against 2576 and 1104 at the listed corners (`build/verify/points.tsv` and `build/hdll/verify/points.tsv` of that run).
+At the listed corners of the same run the worst point was 0.32 of the allowed error on the hd library (`omleak_aoi221_1` `A1&A2&!B1&B2&C1` at `ss_n40C_1v28`, 1.62%) and 0.46 on the hdll library, so the range points are the stricter test of both. The range points add 8832 values to the hd verify and 5152 to the hdll verify, against 2576 and 1104 at the listed corners (`build/verify/points.tsv` and `build/hdll/verify/points.tsv` of that run). In the stage "low corner" of the same run, whose tt samples start at 1.23 V, the 32 tt range points passed with a worst of 0.43 (`omleak_nand4_1` `!A&!B&C&D` at `tt_range_t0_v3`, 2.17%).
 
 ### Stored direct values
 
@@ -399,7 +408,7 @@ For `inv_1` and `nand2_1` the absolute bound there is several times the state it
 
 At `ss_n40C_1v28` the relative bound governs every class for the netlists of record, because 5% of each class's smallest state is larger than its absolute bound. The multi-stage and pass-gate bounds of 1 fW sit above the wander of their cells and below 5% of their smallest states, as the plan intends.
 
-The single-stage class contradicts its absolute bound. ngspice's wander in the defined total of `omleak_aoi221_1` (0.68 fW, in a state that draws 1.72 pW through `VPB`) is larger than the class's 0.5 fW. The bound stays as specified. It does not govern any written value of the cell, because 5% of the cell's smallest state at any corner is larger than the wander, but a single-stage state small enough for the absolute bound to govern would be judged below ngspice's resolution. The surrogate study measured ngspice's round-off of a zero-biased bias pin at up to 0.88 fW in the defined total, and at up to 0.66 of the allowed error at one reference point of the ss section (`omleak study` at 284a830, doc/reports/surrogate.md). Verify compares with the defined total, so such round-off takes part of the allowed error.
+The single-stage class contradicts its absolute bound. ngspice's wander in the defined total of `omleak_aoi221_1` (0.68 fW, in a state that draws 1.72 pW through `VPB`) is larger than the class's 0.5 fW. The bound stays as specified. It does not govern any written value of the cell, because 5% of the cell's smallest state at any corner is larger than the wander, but a single-stage state small enough for the absolute bound to govern would be judged below ngspice's resolution. The surrogate study measured ngspice's round-off of a zero-biased bias pin at up to 0.88 fW in the defined total, and at up to 0.66 of the allowed error at one reference point of the ss section (`omleak study` at b85f980, doc/reports/surrogate.md). Verify compares with the defined total, so such round-off takes part of the allowed error.
 
 Worst verify error per class, as a share of the allowed error, from the first verify pass of `omleak -j 6 characterise` at 3795526, with two parts per section (`build/verify/points.tsv`, 2576 points at 28 corners, no miss). That run samples tt up to 150 C, so no written value is extrapolated from the samples in temperature.
 
@@ -453,6 +462,7 @@ The design total must lie within 5% of the ngspice total (the relative bound of 
 | verify committed samples | the committed sample in `liberty/` still agrees with direct runs of its netlists | nothing while the netlists, models and deck are those of characterise's verify, else the tt verify deck |
 | planted miss | a miss leaves one cell out of one corner, and a miss at a range point leaves one cell out of every corner of the section, and the rest is published, also on a second run, and a fault build compiles only what its patches touch | nothing, from copied result tables and stored direct values |
 | added corner | `ss_110C_1v70`, a corner between two ss sample temperatures that the default list lacks, is published with every cell (`tests/added_corner.sh`, with the corner of `tests/cases/added_corner/corner.toml`) | the ss verify session, from copied result tables |
+| low corner | with `tt_025C_1v28`, below tt's listed voltages, appended to the default list, every tt corner is published with every cell and nothing is left out (`tests/low_corner.sh`, with the corner of `tests/cases/low_corner/corner.toml`) | the tt section from empty result tables, with its verify session |
 | kit cells | fifteen kit cells from their Magic views characterise in shared decks at two tt corners, pass verify, and every cell left out is listed, with the extraction report of their views | their extraction, one session per part, one verify session, and their leaking devices |
 | opensta, map | OpenSTA reads every published library without a warning, and Yosys maps a small design onto each | nothing |
 | calibrate, multiplier | the calibration and single-multiplier reports can be made from the published libraries | single devices |
@@ -462,28 +472,29 @@ The design total must lie within 5% of the ngspice total (the relative bound of 
 
 The table below gives each stage's time in two runs of `.ci/run`, each alone on two pinned cores (`taskset -c 0,1`) of this machine, on a fresh clone with the Debian packages already installed. The run "before" is that of 7a802d9, with the kit cells written from their extracted views, which took 37.8 minutes. The run "after" is that of fea6899, with the model copy in every deck, four parts of at most 300 deck transistors per section, one thread per ngspice process and the stored direct values of verify, which took 21.8 minutes (1310 s). Work on the other six cores of the machine went on during the "after" run, so a stage can vary by about a fifth between runs. The budget is the time that each stage may take once the hdll twins and the own layouts are in, and it sums to 50 minutes. A change that adds a stage or grows one states its cost against this table.
 
-| stage | before (s) | after (s) | 43e6930 (s) | 158f86e (s) | 284a830 (s) | budget (s) | the budget allows for |
-|---|---|---|---|---|---|---|---|
-| install | 0 | 6 | 3 | 3 | not timed | 120 | the Debian packages on a fresh machine (every run found them installed) |
-| build | 293 | 349 | 177 | 210 | 353 | 400 | the CDL conversion and the layout scripts |
-| unit tests | 256 | 136 | 71 | 90 | 195 | 200 | their tests, with Magic runs of the layout scripts |
-| listed misses | 9 | 12 | 7 | 8 | 9 | 15 |  |
-| model bins |  | 39 | 21 | 46 | 77 | 60 | about twice the sizes, with the hdll pfets at L 0.18 µm |
-| floor study | 127 | 42 | 19 | 31 | 72 | 120 | about three times the states per section |
-| view ratios report | 39 | 4 | 2 | 4 | 7 | 90 | Magic and netgen on 15 more layouts, and their report |
-| characterise | 489 | 143 | 72 | 99 | 439 | 650 | about four times the deck transistors per section (the hdll twins, and the own cells' extracted views with their netlists of record as twins) |
-| left out, published | 0 | 0 | 0 | 0 | 0 | 5 |  |
-| verify committed samples | 32 | 0 | 0 | 0 | 0 | 25 | a sample whose netlists changed since characterise |
-| planted miss | 155 | 37 | 17 | 18 | 34 | 80 | the copy's fault build and both libraries |
-| added corner |  |  |  |  | 89 | 90 | the ss verify session with the new corner |
-| kit cells |  |  | 32 | 28 | 70 | 120 | the kit cells that a user adds (the plan, section "Cells a user adds"), at two tt corners |
-| opensta, map | 14 | 19 | 10 | 13 | 20 | 30 | the hdll libraries |
-| calibrate, multiplier | 51 | 11 | 6 | 8 | 13 | 25 | the hdll kit cells at tt and ff |
-| design | 116 | 60 | 29 | 34 | 55 | 130 | one design at one hdll corner |
-| slurm | 116 | 52 | 44 | 45 | 46 | 90 | the same small library |
-| signoff `omleak` | 559 | 400 | 254 | 279 | 445 | 450 | the `own_layout_short` fault |
-| signoff `omleak_hdll` |  |  |  | 97 | 155 | 300 | 12 corners of 9 cells, where the hd library's logic and arcs checks took 226 s and 270 s on 28 corners, and `hdll_pfet_length` |
-| all | 2256 | 1310 | 764 | 1013 | 2079 | 3000 |  |
+| stage | before (s) | after (s) | 43e6930 (s) | 158f86e (s) | 284a830 (s) | b85f980 (s) | budget (s) | the budget allows for |
+|---|---|---|---|---|---|---|---|---|
+| install | 0 | 6 | 3 | 3 | not timed | not timed | 120 | the Debian packages on a fresh machine (every run found them installed) |
+| build | 293 | 349 | 177 | 210 | 353 | 361 | 400 | the CDL conversion and the layout scripts |
+| unit tests | 256 | 136 | 71 | 90 | 195 | 131 | 200 | their tests, with Magic runs of the layout scripts |
+| listed misses | 9 | 12 | 7 | 8 | 9 | 7 | 15 |  |
+| model bins |  | 39 | 21 | 46 | 77 | 54 | 60 | about twice the sizes, with the hdll pfets at L 0.18 µm |
+| floor study | 127 | 42 | 19 | 31 | 72 | 45 | 120 | about three times the states per section |
+| view ratios report | 39 | 4 | 2 | 4 | 7 | 7 | 90 | Magic and netgen on 15 more layouts, and their report |
+| characterise | 489 | 143 | 72 | 99 | 439 | 343 | 650 | about four times the deck transistors per section (the hdll twins, and the own cells' extracted views with their netlists of record as twins) |
+| left out, published | 0 | 0 | 0 | 0 | 0 | 0 | 5 |  |
+| verify committed samples | 32 | 0 | 0 | 0 | 0 | 0 | 20 | a sample whose netlists changed since characterise |
+| planted miss | 155 | 37 | 17 | 18 | 34 | 36 | 80 | the copy's fault build and both libraries |
+| added corner |  |  |  |  | 89 | 85 | 90 | the ss verify session with the new corner |
+| low corner |  |  |  |  |  | 126 | 150 | the tt section from empty result tables |
+| kit cells |  |  | 32 | 28 | 70 | 62 | 100 | the kit cells that a user adds (the plan, section "Cells a user adds"), at two tt corners |
+| opensta, map | 14 | 19 | 10 | 13 | 20 | 19 | 25 | the hdll libraries |
+| calibrate, multiplier | 51 | 11 | 6 | 8 | 13 | 10 | 20 | the hdll kit cells at tt and ff |
+| design | 116 | 60 | 29 | 34 | 55 | 53 | 100 | one design at one hdll corner |
+| slurm | 116 | 52 | 44 | 45 | 46 | 51 | 70 | the same small library |
+| signoff `omleak` | 559 | 400 | 254 | 279 | 445 | 419 | 450 | the `own_layout_short` fault |
+| signoff `omleak_hdll` |  |  |  | 97 | 155 | 146 | 235 | 12 corners of 9 cells, where the hd library's logic and arcs checks took 226 s and 270 s on 28 corners, and `hdll_pfet_length` |
+| all | 2256 | 1310 | 764 | 1013 | 2079 | 1955 | 3000 |  |
 
 Characterise fell from 489 s to 143 s. With the shipped models each of its 14 sessions spent about 8 s reading the includes of every section of the kit's `.lib` before it built every card for every transistor, and each of its 28 sessions now loads the section's own `.lib` of the copy in well under a second (section "Model bins"). The same cut shows in the floor study, the unit tests, the calibration and the design check, whose decks are small and were dominated by the load. The planted miss and the committed samples simulate nothing now, because their verify takes the direct values that characterise stored. The planted miss's copy still compiles `src/characterise.cpp` again and refits the tt section. The signoff stage fell from 559 s to 400 s, of which its logic and arcs checks, which simulate with the shipped models, took 226 s and 270 s, and its five faults 124 s. The `doubled_length` build simulated only the part of `omleak_nand4_1` again, and its verify simulated that cell alone and took the other eight cells' values from the store (`verify tt: 1 cell simulated (omleak_nand4_1), 8 took stored values`). The `pruned_card_line` fault compiles `src/models/bins.cpp` again and runs `omleak bins`. The model bins stage costs 39 s, almost all of it in the five decks that load the shipped `.lib`.
 
@@ -494,3 +505,5 @@ The column 158f86e is a fourth run on a fresh clone and the same two pinned core
 The build grew from 293 s to 349 s, with the model copy, the identity stage, the direct-value store and their tests, and it is the largest stage outside signoff. No stage of the run is over its budget. The stages add up to 1310 s, 1635 s under the budget of 2945 s of that time, which must still hold the hdll twins, the own layouts and the kit cells that a user adds.
 
 The column 284a830 is a fifth run on a fresh clone and the same two pinned cores, with nothing else running on the machine but a one-minute characterisation of a copy on the other cores at its start, which took 34.7 minutes (2079 s). It adds the `lines` checks, the range points and the stage "added corner", whose verify simulates every ss cell again at every ss corner and range point, because the new corner leaves each cell's stored values incomplete (section "Stored direct values"). The stages that the change does not touch took 1.3 to 1.7 times as long as at 158f86e (build 353 s against 210 s, model bins 77 s against 46 s, signoff `omleak` 445 s against 279 s), so the machine ran slower than then, and model bins went over its budget of 60 s. Characterise grew from 99 s to 439 s, with the slower machine, the plan's 550 more operating points on the hd library and 257 more on the hdll library, and the range points, which add 8832 values to the hd verify and 5152 to the hdll verify, so that each verify session solves 8 to 24 more points. An earlier run of the same commit on the same cores, while a surrogate study ran on the other six cores, took 1618 s, with characterise at 301 s and the added corner at 59 s. The budget of the new stage, 90 s, comes from calibrate and multiplier (40 s to 25 s), opensta and map (40 s to 30 s) and the committed samples (35 s to 25 s), which no run came near, so the budget sums to 3000 s.
+
+The column b85f980 is a sixth run on a fresh clone and the same two pinned cores, which took 32.6 minutes (1955 s), while a surrogate study ran on the other six cores for its first 21 minutes. It adds the checks along VDD at every sample temperature and the stage "low corner", 126 s against its budget of 150 s. Characterise took 343 s for the hd library's 2211 operating points and the hdll library's 1249, 601 and 285 more than at 284a830. The run ended in a failure of signoff `omleak_hdll`, whose `rebuilt` check found the committed hdll sample 3% off the library just built in seven states of `omleak_hdll_aoi221_1`, because the new checks refined its tt part. The sample was copied again in the next commit, and no other check failed. The budget of the new stage comes from signoff `omleak_hdll` (300 s to 235 s), design (130 s to 100 s), slurm (90 s to 70 s), kit cells (120 s to 100 s), calibrate and multiplier (25 s to 20 s), opensta and map (30 s to 25 s) and the committed samples (25 s to 20 s), none of which took as much as its new budget in any run since 158f86e, so the budget still sums to 3000 s.
