@@ -356,11 +356,12 @@ std::vector<RangePoint> range_points(const SampleGrid& first_pass) {
                 std::to_string(first_pass.temps.size()) + " and " + std::to_string(first_pass.vdds.size()));
   std::vector<RangePoint> points;
   const std::vector<double>& vdds = first_pass.vdds;
+
+  // Give a grid of one voltage its points on that voltage
+  const size_t vdd_cells = vdds.size() == 1 ? 1 : vdds.size() - 1;
   for (size_t i = 0; i + 1 < first_pass.temps.size(); ++i) {
     const double inverse = inverse_kelvin(first_pass.temps[i]) +
                            (inverse_kelvin(first_pass.temps[i + 1]) - inverse_kelvin(first_pass.temps[i])) / 3;
-    // A grid of one voltage gets its points on that voltage
-    const size_t vdd_cells = vdds.size() == 1 ? 1 : vdds.size() - 1;
     for (size_t j = 0; j < vdd_cells; ++j) {
       RangePoint point;
       point.temp = celsius_of_inverse(inverse);

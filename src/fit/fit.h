@@ -73,8 +73,9 @@ struct CheckPoint {
 std::vector<CheckPoint> check_points(const SampleGrid& grid, const std::string& pattern);
 
 // One point in each cell of a first-pass grid, a third of the way from its lower corner in 1/T
-// and in VDD, or on the voltage of a grid of one. Refinement adds only midpoints (and moves a line off a listed corner by 0.5 C or
-// 10 mV), so no sample or check of the refined grid can fall on one.
+// and in VDD, or on the voltage of a grid of one. Refinement adds only midpoints (and moves a
+// line off a listed corner by 0.5 C or 10 mV), so no sample or check of the refined grid can
+// fall on one.
 struct RangePoint {
   double temp = 0;              // C
   double vdd = 0;               // V
