@@ -124,7 +124,7 @@ Serious findings
      - Temperature checks on every sample voltage (``lines``). Verify holds range points, leaving a missing cell out of the section.
      - Stage "added corner", ``planted_range_miss``, ``RangePoints.*``.
    * - R29
-     - Added ``tt_025C_1v28`` moved tt's samples, and ``omleak_aoi221_1`` missed 5.45% between the two lowest, unchecked, leaving every tt corner.
+     - Added ``tt_025C_1v28`` moved tt's samples; ``omleak_aoi221_1`` missed 5.45% between the lowest two (stage "low corner" at 9be6e4c), leaving every tt corner.
      - high
      - ``lines`` checks along VDD at every sample temperature too.
      - Stage "low corner", ``CheckPoints.LinesPatternChecksEverySampleLine``.
